@@ -1,0 +1,80 @@
+RXDLL closed loop on transistors
+* ------------------------------------------------------------------
+* loop.sp  Closed-loop lock run of the whole analog top level
+* ------------------------------------------------------------------
+
+* ---------------- supplies ----------------
+* vdd_ip feeds the IP and the sampler loads, vdd_src the clock source alone
+vdd_ip  vdd     0 {vdd}
+vdd_src vdd_src 0 {vdd}
+vss     vss     0 0
+
+* ---------------- forwarded clock ----------------
+* Ideal pulses with 20 ps edges into kit inverters and a 50 ohm source
+* impedance, so that ckp and ckn arrive with real edges.
+vckp_in ckp_in 0 pulse(0 {vdd} {tper/2} 20p 20p {tper/2-20p} {tper})
+vckn_in ckn_in 0 pulse({vdd} 0 {tper/2} 20p 20p {tper/2-20p} {tper})
+xdrvp   vss vdd_src ckp_in ckp_drv INVx2_ASAP7_75t_L
+xdrvn   vss vdd_src ckn_in ckn_drv INVx2_ASAP7_75t_L
+Rsrcp   ckp_drv ckp {50*res_spread}
+Rsrcn   ckn_drv ckn {50*res_spread}
+Cw_ckp  ckp     vss {0.15f*wire_scale}
+Cw_ckn  ckn     vss {0.15f*wire_scale}
+
+* ---------------- bias input ----------------
+* 20 uA from the chip's bias block
+ibias   vdd ibias_pin 20u
+
+* ---------------- controls ----------------
+* Band code and enables stand in for the logic. The line and detector are
+* enabled together, and the ckp-clocked latch in ckin_buf picks the edge.
+vband0  band0 0 {vdd*band0}
+vband1  band1 0 {vdd*band1}
+vband2  band2 0 {vdd*band2}
+ven     en      0 {vdd}
+venline en_line 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
+venloop en_loop 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
+vpreset preset  0 0
+veqen   eq_en   0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
+veqpre  eq_pre  0 pwl(0 {vdd} {tenable} {vdd} {tenable+20p} 0)
+
+* ---------------- the IP ----------------
+xdll ckp ckn ibias_pin p0 p1 p2 p3 p4 p5 p6 p7 clk_div
++ en en_line en_loop preset band0 band1 band2 eq_en eq_pre
++ early inwin harm below above vdd vss rxdll
+
+* ---------------- phase distribution and lane samplers ----------------
+.subckt lane_load p vdd vss
+C1   p    vss {5f*wire_scale*cap_spread}
+R1   p    far {100*wire_scale*res_spread}
+C2   far  vss {5f*wire_scale*cap_spread}
+xs1  far vdd vss sampler_load
+xs2  far vdd vss sampler_load
+xs3  far vdd vss sampler_load
+xs4  far vdd vss sampler_load
+.ends lane_load
+xl0 p0 vdd vss lane_load
+xl1 p1 vdd vss lane_load
+xl2 p2 vdd vss lane_load
+xl3 p3 vdd vss lane_load
+xl4 p4 vdd vss lane_load
+xl5 p5 vdd vss lane_load
+xl6 p6 vdd vss lane_load
+xl7 p7 vdd vss lane_load
+Cw_clk_div clk_div vss {0.15f*wire_scale}
+
+* ---------------- start ----------------
+* vctrl starts off its lock point, so the line begins with a phase error.
+.ic v(xdll.vctrl)={vctrl_start}
+.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
+.tran {tper/200} {tstop} 0 {tper/200}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata loop.dat v(ckp) v(ckn) v(xdll.ref_fb) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xdll.vctrl) i(vdd_ip) v(xdll.up) v(xdll.dn) v(xdll.trim_r1) v(xdll.trim_f1) v(xdll.trim_r4) v(xdll.trim_f4) v(early) v(inwin) v(harm) v(clk_div)
+echo RXDLL_END
+.endc
+.end

@@ -1,0 +1,171 @@
+# ------------------------------------------------------------------
+# spicerun.py  Compose, run and read ngspice decks for the benches
+# ------------------------------------------------------------------
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+END_MARK = "RXDLL_END"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ---------------- corner from the environment ----------------
+
+def corner():
+    """Corner settings that signoff passes to a command bench."""
+    names = ("CORNER", "PROCESS", "VDD", "TEMP", "DIR", "HEADER", "NETLIST",
+             "CAP_SPREAD", "RES_SPREAD", "WIRE_SCALE")
+    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
+    if missing:
+        raise SimulationError("missing SIGNOFF_" + ", SIGNOFF_".join(missing))
+    env = {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
+    for key in ("vdd", "temp", "cap_spread", "res_spread", "wire_scale"):
+        env[key] = float(env[key])
+    env["dir"] = Path(env["dir"])
+    env["seed"] = os.environ.get("SIGNOFF_MISMATCH_SEED") or os.environ.get("SIGNOFF_SEED") or ""
+    return env
+
+
+# ---------------- deck composition and run ----------------
+
+def compose(deck, header, netlist, includes=(), params=None):
+    """Insert the corner header, the cells and the top-level includes after the deck's title line."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"empty deck {deck}")
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    body += [f".include {ROOT / inc}" for inc in includes]
+    for name, value in (params or {}).items():
+        body.append(f".param {name}={value}")
+    body += lines[1:]
+    return "\n".join(body) + "\n"
+
+
+def run(deck_text, workdir, name):
+    """Run one deck in batch mode; fail on any error line or a missing end mark."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.exists():
+        raise SimulationError(f"no OSDI model at {osdi}")
+    (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    deck_file = workdir / f"{name}.sp"
+    log_file = workdir / f"{name}.log"
+    deck_file.write_text(deck_text)
+
+    # ngspice can abort with exit code 0, so the log decides
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run(["ngspice", "-b", deck_file.name], cwd=workdir,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_file.write_text(proc.stdout)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    check_log(proc.stdout, proc.returncode, log_file)
+    return proc.stdout, cpu
+
+
+def check_log(text, returncode, where="log"):
+    bad = [l for l in text.splitlines()
+           if re.match(r"\s*(error|fatal error)\s*:", l, re.I) or "simulation(s) aborted" in l
+           or "timestep too small" in l.lower()]
+    if returncode != 0 or bad or END_MARK not in text:
+        detail = "; ".join(bad[:5]) or f"exit {returncode}, no {END_MARK}"
+        raise SimulationError(f"ngspice failed ({where}): {detail}")
+
+
+# ---------------- results ----------------
+
+def read_wrdata(path, names):
+    """Read a file written with wr_singlescale and wr_vecnames into a dict of arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SimulationError(f"garbled data file {path}: {error}") from error
+    if data.size == 0:
+        raise SimulationError(f"empty data file {path}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"non-finite value in {path}")
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise SimulationError(f"{path.name} has no column {name}")
+        columns[name] = data[:, header.index(name)]
+    columns["time"] = data[:, 0]
+    return columns
+
+
+def measures(text):
+    """Values of .meas lines and print statements, name = number."""
+    found = {}
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    for match in re.finditer(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({number})(?=\s|$)", text, re.M):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+# ---------------- transistor count ----------------
+
+def count_transistors(files, top_instances):
+    """Transistors under the given top-level instance lines, through every subcircuit level."""
+    subckts, stack = {}, []
+    for file in files:
+        for words in _cards(Path(file).read_text()):
+            key = words[0].lower()
+            if key == ".subckt":
+                stack.append(words[1].lower())
+                subckts[stack[-1]] = []
+            elif key == ".ends":
+                if stack:
+                    stack.pop()
+            elif stack:
+                subckts[stack[-1]].append(words)
+    memo = {}
+
+    def devices(name):
+        if name not in memo:
+            if name not in subckts:
+                raise SimulationError(f"subcircuit {name} not found")
+            memo[name] = sum(_count_card(words, devices) for words in subckts[name])
+        return memo[name]
+
+    return sum(_count_card(words, devices) for words in _cards("\n".join(top_instances)))
+
+
+def _count_card(words, devices):
+    first = words[0][0].lower()
+    if first == "n":
+        return 1
+    if first == "x":
+        ports = [w for w in words[1:] if "=" not in w]
+        return devices(ports[-1].lower())
+    return 0
+
+
+def _cards(text):
+    """Cards as word lists: comment lines skipped, end-of-line comments cut, continuations joined."""
+    cards = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].strip()
+        if line.startswith("+"):
+            if cards:
+                cards[-1] += line[1:].split()
+            continue
+        if line:
+            cards.append(line.split())
+    return cards

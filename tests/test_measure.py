@@ -1,0 +1,271 @@
+# ------------------------------------------------------------------
+# test_measure.py  Known-answer tests of the bench measurements
+# ------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+T = 500e-12
+PS = 1e-12
+
+
+# ---------------- crossings ----------------
+
+def test_crossings_triangle_exact():
+    corners = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    time = np.unique(np.concatenate((corners, np.linspace(0, 1, 37) ** 2 * 4e-9)))
+    volts = np.interp(time, corners, [0, 1, 0, 1, 0])
+    rise = measure.crossings(time, volts, 0.25, "rise")
+    fall = measure.crossings(time, volts, 0.25, "fall")
+    np.testing.assert_allclose(rise, [0.25e-9, 2.25e-9], rtol=0, atol=1e-21)
+    np.testing.assert_allclose(fall, [1.75e-9, 3.75e-9], rtol=0, atol=1e-21)
+
+
+def test_crossings_sine_variable_step():
+    rng = np.random.default_rng(7)
+    time = np.sort(rng.uniform(0, 3e-9, 3000))
+    volts = np.sin(2 * np.pi * 1e9 * time)
+    rise = measure.crossings(time, volts, 0.5, "rise")
+    fall = measure.crossings(time, volts, 0.5, "fall")
+    np.testing.assert_allclose(rise, (np.arange(3) + 1 / 12) * 1e-9, rtol=0, atol=1e-14)
+    np.testing.assert_allclose(fall, (np.arange(3) + 5 / 12) * 1e-9, rtol=0, atol=1e-14)
+
+
+def test_crossings_sample_on_level_counts_once():
+    rise = measure.crossings([0, 1, 2, 3], [0, 0.5, 0.5, 1], 0.5, "rise")
+    np.testing.assert_array_equal(rise, [1.0])
+
+
+@pytest.mark.parametrize("time, volts, level, edge", [
+    ([0, 1, 2], [0, 1, 0], 0.5, "up"),
+    ([0, 2, 1], [0, 1, 0], 0.5, "rise"),
+    ([0, 1, 1], [0, 1, 0], 0.5, "rise"),
+    ([0, 1, 2], [0, np.nan, 0], 0.5, "rise"),
+    ([0, 1, 2], [0, 1], 0.5, "rise"),
+    ([0], [0], 0.5, "rise"),
+    ([], [], 0.5, "rise"),
+    (None, [0, 1], 0.5, "rise"),
+    (["a", "b"], [0, 1], 0.5, "rise"),
+    ([0, 1, 2], [0, 1, 0], float("nan"), "rise"),
+])
+def test_crossings_bad_input(time, volts, level, edge):
+    with pytest.raises(ValueError):
+        measure.crossings(time, volts, level, edge)
+
+
+# ---------------- edge pairing ----------------
+
+def test_pair_edges_sign_and_ends():
+    ref = np.arange(10) * T
+    error = np.array([3, -2, 4, 1, -5, 2]) * PS
+    fb = ref[2:8] + error
+    np.testing.assert_allclose(measure.pair_edges(ref, fb, T), error, rtol=0, atol=1e-24)
+    np.testing.assert_array_equal(measure.paired_reference(ref, fb, T), ref[2:8])
+
+
+def test_pair_edges_early_feedback_first():
+    ref = np.arange(1, 6) * T
+    fb = np.arange(0, 6) * T - 7 * PS
+    np.testing.assert_allclose(measure.pair_edges(ref, fb, T), np.full(5, -7 * PS), atol=1e-24)
+
+
+@pytest.mark.parametrize("fb", [
+    np.delete(np.arange(10) * T + 5 * PS, 4),
+    np.sort(np.append(np.arange(10) * T + 5 * PS, 4 * T + 30 * PS)),
+    np.array([20 * T]),
+    np.array([]),
+])
+def test_pair_edges_bad_feedback(fb):
+    with pytest.raises(ValueError):
+        measure.pair_edges(np.arange(10) * T, fb, T)
+
+
+def test_pair_edges_bad_period():
+    with pytest.raises(ValueError):
+        measure.pair_edges([0, T], [0, T], 0)
+
+
+# ---------------- series ----------------
+
+def test_peak_to_peak_and_window():
+    assert measure.peak_to_peak([3, -1, 2]) == 4
+    np.testing.assert_array_equal(measure.window([1, 2, 3, 4, 5], 2), [4, 5])
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.peak_to_peak([1.0]),
+    lambda: measure.peak_to_peak([]),
+    lambda: measure.peak_to_peak([1, np.inf]),
+    lambda: measure.window([1, 2, 3], 4),
+    lambda: measure.window([1, 2, 3], 0),
+    lambda: measure.window([1, 2, 3], 1.5),
+    lambda: measure.window(None, 1),
+])
+def test_series_bad_input(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# ---------------- phases ----------------
+
+OFFSET = np.arange(8) * T / 8 + np.array([0, 1, -2, 3, 0, -1, 2, -3]) * PS
+
+
+def phase_edges(cycles, shift=20 * PS, skew=None):
+    skew = np.zeros((cycles + 1, 8)) if skew is None else skew
+    return [shift + np.arange(cycles + 1) * T + OFFSET[k] + skew[:, k] for k in range(8)]
+
+
+def test_phase_intervals_known_offsets():
+    edges = phase_edges(4)
+    edges[6] = edges[6][1:]
+    intervals = measure.phase_intervals(edges, T)
+    expected = np.diff(np.append(OFFSET, T + OFFSET[0]))
+    assert intervals.shape == (3, 8)
+    np.testing.assert_allclose(intervals, np.tile(expected, (3, 1)), rtol=0, atol=1e-24)
+    assert intervals[0, 7] == pytest.approx(T / 8 + 3 * PS, abs=1e-24)
+
+
+def test_spacing_error_worst_first_and_last():
+    intervals = np.full((3, 8), T / 8) + 1 * PS
+    intervals[0, 0] = T / 8 - 4 * PS
+    assert measure.spacing_error(intervals, T) == pytest.approx(4 * PS, abs=1e-24)
+    intervals = np.full((3, 8), T / 8) - 1 * PS
+    intervals[2, 7] = T / 8 + 4 * PS
+    assert measure.spacing_error(intervals, T) == pytest.approx(4 * PS, abs=1e-24)
+
+
+@pytest.mark.parametrize("change", [
+    lambda edges: edges.pop(),
+    lambda edges: edges.__setitem__(3, np.delete(edges[3], 2)),
+    lambda edges: edges.__setitem__(7, edges[7] + T / 4),
+    lambda edges: edges.__setitem__(0, edges[0][::-1]),
+    lambda edges: edges.__setitem__(2, np.array([])),
+])
+def test_phase_intervals_bad_edges(change):
+    edges = phase_edges(4)
+    change(edges)
+    with pytest.raises(ValueError):
+        measure.phase_intervals(edges, T)
+
+
+@pytest.mark.parametrize("intervals", [None, np.ones((3, 7)), np.ones(8), np.full((2, 8), np.nan)])
+def test_spacing_error_bad_input(intervals):
+    with pytest.raises(ValueError):
+        measure.spacing_error(intervals, T)
+
+
+@pytest.mark.parametrize("worst", [0, 7])
+def test_phase_jitter_per_phase(worst):
+    skew = np.zeros((6, 8))
+    skew[:, :] = np.array([0, 0.5, 0, -0.5, 0, 0.5])[:, None] * PS
+    skew[:, worst] = np.array([0, 2, -1, 0, 1, 0]) * PS
+    ref = np.arange(-1, 8) * T
+    per_phase, largest = measure.phase_jitter(phase_edges(5, skew=skew), ref, T)
+    expected = np.full(8, 1.0 * PS)
+    expected[worst] = 3 * PS
+    np.testing.assert_allclose(per_phase, expected, rtol=0, atol=1e-24)
+    assert largest == pytest.approx(3 * PS, abs=1e-24)
+
+
+def test_phase_jitter_bad_reference():
+    with pytest.raises(ValueError):
+        measure.phase_jitter(phase_edges(5), np.array([0, 2 * T, 3 * T, 5 * T]), T)
+    with pytest.raises(ValueError):
+        measure.phase_jitter(phase_edges(5), [], T)
+
+
+# ---------------- power ----------------
+
+def test_average_power_ramp_both_conventions():
+    time = np.array([0, 0.3, 1.1, 1.7, 2.0, 3.2, 4.0]) * 1e-9
+    drawn = 1e-3 + 1e-3 * time / 4e-9
+    expected = 0.7 * (1e-3 + 1e-3 * 2e-9 / 4e-9)
+    power = measure.average_power(time, -drawn, 0.7, 0.5e-9, 3.5e-9, convention="ngspice")
+    assert power == pytest.approx(expected, rel=1e-12)
+    power = measure.average_power(time, drawn, 0.7, 0.5e-9, 3.5e-9, convention="drawn")
+    assert power == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("current, start, stop, convention", [
+    (1e-3, 0, 1e-9, "ngspice"),
+    (-1e-3, 0, 1e-9, "source"),
+    (-1e-3, 1e-9, 1e-9, "ngspice"),
+    (-1e-3, -1e-9, 1e-9, "ngspice"),
+    (-1e-3, 0, 5e-9, "ngspice"),
+])
+def test_average_power_bad_input(current, start, stop, convention):
+    time = np.linspace(0, 2e-9, 5)
+    with pytest.raises(ValueError):
+        measure.average_power(time, np.full(5, current), 0.7, start, stop, convention=convention)
+
+
+def test_average_power_needs_convention():
+    with pytest.raises(TypeError):
+        measure.average_power([0, 1], [-1, -1], 0.7, 0, 1)
+
+
+# ---------------- loop response ----------------
+
+@pytest.mark.parametrize("a, e_inf, e0", [(0.9, 2 * PS, 20 * PS), (0.5, -1 * PS, -30 * PS)])
+def test_fit_decay_known(a, e_inf, e0):
+    steps = np.arange(60)
+    errors = e_inf + (e0 - e_inf) * a ** steps
+    fitted, final = measure.fit_decay(errors)
+    assert fitted == pytest.approx(a, abs=1e-6)
+    assert final == pytest.approx(e_inf, abs=1e-6 * PS)
+
+
+def test_fit_decay_with_ripple():
+    steps = np.arange(80)
+    errors = 20 * PS * 0.85 ** steps + 0.2 * PS * (-1) ** steps
+    fitted, final = measure.fit_decay(errors)
+    assert fitted == pytest.approx(0.85, abs=0.005)
+    assert final == pytest.approx(0, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("errors", [
+    np.full(30, 3 * PS),
+    np.arange(30) * PS,
+    1.1 ** np.arange(30) * PS,
+    (-1.0) ** np.arange(30) * PS,
+    [20 * PS, 10 * PS, 5 * PS],
+    [1, np.nan, 3, 4],
+])
+def test_fit_decay_rejects(errors):
+    with pytest.raises(ValueError):
+        measure.fit_decay(errors)
+
+
+@pytest.mark.parametrize("a", [0.5, 0.9, 0.99])
+def test_bandwidth_3db_half_power(a):
+    frequency = measure.bandwidth_3db(a, 2e9)
+    z = np.exp(-2j * np.pi * frequency / 2e9)
+    gain = abs((1 - a) * z / (1 - a * z)) ** 2
+    assert gain == pytest.approx(0.5, abs=1e-12)
+
+
+def test_bandwidth_3db_small_step_limit():
+    assert measure.bandwidth_3db(0.99, 2e9) == pytest.approx(0.01 * 2e9 / (2 * math.pi), rel=0.01)
+
+
+@pytest.mark.parametrize("a", [0.1, 0, 1, -0.5, float("nan")])
+def test_bandwidth_3db_rejects(a):
+    with pytest.raises(ValueError):
+        measure.bandwidth_3db(a, 2e9)
+
+
+def test_settled():
+    ripple = np.tile([0.4, -0.4], 20) * PS
+    assert measure.settled(np.concatenate((np.full(5, 30 * PS), ripple)), 30, 1 * PS, 0.5 * PS)
+    assert not measure.settled(ripple + 0.6 * PS, 30, 1 * PS, 0.5 * PS)
+    assert not measure.settled(ripple * 3, 30, 1 * PS, 0.5 * PS)
+    assert not measure.settled(np.concatenate((np.full(5, 30 * PS), ripple)), 42, 1 * PS, 0.5 * PS)
+    with pytest.raises(ValueError):
+        measure.settled(ripple, 41, 1 * PS, 0.5 * PS)

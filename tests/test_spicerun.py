@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------
+# test_spicerun.py  Tests of deck composition, logs and data files
+# ------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spicerun  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+GOOD_LOG = "Circuit: check\ntdelay              =   1.90783e-11\nRXDLL_END\n"
+
+
+# ---------------- transistor count ----------------
+
+def test_count_transistors_hierarchy():
+    cells = [CASES / "cells.sp"]
+    assert spicerun.count_transistors(cells, ["Xinv a b vdd 0 inv"]) == 2
+    assert spicerun.count_transistors(cells, ["Xbuf a b vdd 0 buffer"]) == 4
+    top = ["Xdrv in out vdd 0 driver", "Xinv a b vdd 0", "+ inv"]
+    assert spicerun.count_transistors(cells, top) == 9
+
+
+def test_count_transistors_unknown_cell():
+    with pytest.raises(SimulationError):
+        spicerun.count_transistors([CASES / "cells.sp"], ["X1 a b vdd 0 nand"])
+
+
+def test_count_transistors_missing_file():
+    with pytest.raises(OSError):
+        spicerun.count_transistors([CASES / "absent.sp"], ["X1 a b vdd 0 inv"])
+
+
+# ---------------- data files ----------------
+
+def test_read_wrdata_good():
+    data = spicerun.read_wrdata(CASES / "wave.txt", ["v(out)", "i(vvdd)"])
+    np.testing.assert_array_equal(data["time"], [0, 1e-12, 3e-12])
+    np.testing.assert_array_equal(data["v(out)"], [0, 0.35, 0.7])
+    np.testing.assert_array_equal(data["i(vvdd)"], [0, -2e-4, -1e-4])
+
+
+@pytest.mark.parametrize("name, columns", [
+    ("garbled.txt", ["v(out)"]),
+    ("absent.txt", ["v(out)"]),
+    ("wave.txt", ["v(in)"]),
+])
+def test_read_wrdata_bad(name, columns):
+    with pytest.raises((SimulationError, ValueError)):
+        spicerun.read_wrdata(CASES / name, columns)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_read_wrdata_header_only(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text(" time            v(out)\n")
+    with pytest.raises(SimulationError):
+        spicerun.read_wrdata(path, ["v(out)"])
+
+
+# ---------------- logs ----------------
+
+def test_check_log_good():
+    spicerun.check_log(GOOD_LOG, 0)
+    assert spicerun.measures(GOOD_LOG) == {"tdelay": pytest.approx(1.90783e-11)}
+
+
+@pytest.mark.parametrize("text, returncode", [
+    ("Circuit: check\ntdelay = 1e-11\n", 0),
+    ("Error: measure  tbad  when(WHEN) : out of interval\nRXDLL_END\n", 0),
+    ("doAnalyses: TRAN:  Timestep too small\nRXDLL_END\n", 0),
+    ("ngspice: 1 simulation(s) aborted\nRXDLL_END\n", 0),
+    (GOOD_LOG, 1),
+])
+def test_check_log_bad(text, returncode):
+    with pytest.raises(SimulationError):
+        spicerun.check_log(text, returncode)
+
+
+# ---------------- composition ----------------
+
+def test_compose_order():
+    text = spicerun.compose(CASES / "deck.sp", "/run/header.spice", "/run/cells.spice",
+                            includes=["spice/rxdll.sp"], params={"tstop": "2n"})
+    lines = text.splitlines()
+    assert lines[:5] == ["compose check",
+                         ".include /run/header.spice",
+                         ".include /run/cells.spice",
+                         f".include {spicerun.ROOT / 'spice/rxdll.sp'}",
+                         ".param tstop=2n"]
+    assert lines[5:] == (CASES / "deck.sp").read_text().splitlines()[1:]
+
+
+def test_compose_empty_deck(tmp_path):
+    (tmp_path / "empty.sp").write_text("")
+    with pytest.raises(SimulationError):
+        spicerun.compose(tmp_path / "empty.sp", "header.spice", "cells.spice")
+
+
+# ---------------- netlist and log corner cases ----------------
+
+INV = ".subckt inv a y vdd vss\nNp y a vdd vdd pmos_lvt nfin=2\nNn y a vss vss nmos_lvt nfin=1\n.ends\n"
+
+
+def test_count_dollar_comment(tmp_path):
+    (tmp_path / "cells.sp").write_text(INV)
+    assert spicerun.count_transistors([tmp_path / "cells.sp"], ["X1 a y vdd 0 inv $ load"]) == 2
+
+
+def test_count_continuation_after_comment(tmp_path):
+    (tmp_path / "cells.sp").write_text(INV + ".subckt two a y vdd vss\nX1 a m vdd vss inv\n"
+                                       "X2 m y vdd vss\n* second stage\n+ inv\n.ends\n")
+    assert spicerun.count_transistors([tmp_path / "cells.sp"], ["X1 a y vdd 0 two"]) == 4
+
+
+def test_count_nested_definition(tmp_path):
+    (tmp_path / "cells.sp").write_text(INV + ".subckt outer a y vdd vss\n.subckt inner a y vdd vss\n"
+                                       "X1 a y vdd vss inv\n.ends inner\nX2 a y vdd vss inner\n"
+                                       ".ends outer\n")
+    assert spicerun.count_transistors([tmp_path / "cells.sp"], ["X1 a y vdd 0 outer"]) == 2
+
+
+def test_count_top_comment(tmp_path):
+    (tmp_path / "cells.sp").write_text(INV)
+    assert spicerun.count_transistors([tmp_path / "cells.sp"], ["* load", "X1 a y vdd 0 inv"]) == 2
+
+
+def test_check_log_error_named_vector():
+    spicerun.check_log("error_pp = 1.000000e+00\nRXDLL_END\n", 0)
