@@ -5,7 +5,7 @@ CONFIG  := signoff/rxdll.toml
 CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
 
-.PHONY: test unit signoff loop tune pump clocks eqcheck plots pending
+.PHONY: test unit signoff loop tune pump clocks eqcheck start plots pending
 
 # ---------------- CI entry ----------------
 test: unit signoff
@@ -22,10 +22,10 @@ pending:
 	@cat signoff/pending
 
 # ---------------- single benches at one corner ----------------
-loop tune pump clocks eqcheck:
+loop tune pump clocks eqcheck start:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------- plots ----------------
 plots:
-	$(PYTHON) benches/plot_tune.py build/signoff/rxdll.sim.tune/spec/tune/$(CORNER) doc/tune_tt.png
+	$(PYTHON) benches/plot_tune.py build/signoff/rxdll.sim.tune/spec/tune/$(CORNER)/tune_data.csv doc/tune_tt.png
 	$(PYTHON) benches/plot_loop.py build/signoff/rxdll.sim.loop/spec/loop/$(CORNER) doc/lock_tt.png

@@ -13,48 +13,60 @@ import spicerun
 # Band code and starting vctrl at 2 GHz. The start lies below the lock
 # point, so the line begins slow and P4 about 40 ps late.
 PRESET = {
-    "tt": {"band": 3, "vctrl_start": 0.42},
-    "ss": {"band": 0, "vctrl_start": 0.45},
-    "ff": {"band": 7, "vctrl_start": 0.40},
+    "tt": {"band": 3, "vctrl_start": 0.303},
+    "ss": {"band": 1, "vctrl_start": 0.282},
+    "ff": {"band": 6, "vctrl_start": 0.301},
 }
 
 F_REF = 2.0e9
-CYCLES = 200
+CYCLES = 130
 WINDOW = 64
-ENABLE_CYCLES = 2
+ENABLE_CYCLES = 12
 
 SIGNALS = ["v(ckp)", "v(xdll.ref_fb)", "v(xdll.vctrl)", "i(vdd_ip)"] + [f"v(p{k})" for k in range(8)]
 
 
 def main():
     corner = spicerun.corner()
-    preset = PRESET[corner["process"]]
     period = 1.0 / F_REF
     cycles = int(sys.argv[1]) if len(sys.argv) > 1 else CYCLES
-    band = preset["band"]
-    params = {
-        "tper": f"{period:.6e}",
-        "tstop": f"{cycles * period:.6e}",
-        "tenable": f"{ENABLE_CYCLES * period:.6e}",
-        "vctrl_start": preset["vctrl_start"],
-        "band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
-    }
+    params = deck_params(corner["process"], period, ENABLE_CYCLES * period, cycles * period)
     deck = spicerun.compose(Path(__file__).with_suffix(".sp"), corner["header"], corner["netlist"],
                             includes=["spice/rxdll.sp"], params=params)
     log, cpu = spicerun.run(deck, corner["dir"], "loop")
     data = spicerun.read_wrdata(corner["dir"] / "loop.dat", SIGNALS)
-    figures = evaluate(data, corner["vdd"], period)
-
-    deck_lines = [l for l in deck.splitlines() if l[:1].lower() == "x"]
-    figures["transistors"] = spicerun.count_transistors(
-        [corner["netlist"], spicerun.ROOT / "spice/rxdll.sp", Path(__file__).with_suffix(".sp")],
-        deck_lines)
+    figures = evaluate(data, corner["vdd"], period, corner["dir"])
+    figures["transistors"] = transistors(deck, corner)
     figures["cpu_s"] = round(cpu, 1)
     for name, value in figures.items():
         print(f"{name} = {value}")
 
 
-def evaluate(data, vdd, period):
+def deck_params(process, period, enable, stop, steps=200):
+    preset = PRESET[process]
+    band = preset["band"]
+    return {
+        "tper": f"{period:.6e}",
+        "steps": steps,
+        "tstop": f"{stop:.6e}",
+        "tenable": f"{enable:.6e}",
+        "vctrl_start": preset["vctrl_start"],
+        "band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
+    }
+
+
+def transistors(deck, corner):
+    instances, depth = [], 0
+    for line in deck.splitlines():
+        key = line.split()[0].lower() if line.strip() else ""
+        depth += (key == ".subckt") - (key == ".ends")
+        if depth == 0 and key != ".ends":
+            instances.append(line)
+    files = [corner["netlist"], spicerun.ROOT / "spice/rxdll.sp", Path(__file__).with_suffix(".sp")]
+    return spicerun.count_transistors(files, instances)
+
+
+def evaluate(data, vdd, period, run_dir):
     time = data["time"]
     half = vdd / 2
 
@@ -91,7 +103,7 @@ def evaluate(data, vdd, period):
     locked = measure.settled(last, WINDOW, 2e-12, period / 16) and worst_interval < 0.25 * period / 8
     paired = measure.paired_reference(ref_edges, fb_edges, period)
     vctrl = np.interp(paired, time, data["v(xdll.vctrl)"])
-    np.savetxt(Path(spicerun.corner()["dir"]) / "loop_trace.csv",
+    np.savetxt(Path(run_dir) / "loop_trace.csv",
                np.column_stack([paired, errors, vctrl]), delimiter=",",
                header="ref_edge_s,phase_error_s,vctrl_v")
     return {

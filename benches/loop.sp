@@ -66,8 +66,10 @@ Cw_clk_div clk_div vss {0.15f*wire_scale}
 * ---------------- start ----------------
 * vctrl starts off its lock point, so the line begins with a phase error.
 .ic v(xdll.vctrl)={vctrl_start}
-.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
-.tran {tper/200} {tstop} 0 {tper/200}
+* The latches in ckin_buf and div4 have no DC solution, so the run starts
+* from zero with uic. chgtol keeps trap from stalling at the pump's edges.
+.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-17
+.tran {tper/steps} {tstop} 0 {tper/steps} uic
 
 .control
 set wr_singlescale

@@ -51,6 +51,22 @@ def _count(name, value):
     return int(value)
 
 
+def _waveform(time, values, name="values"):
+    time = _increasing("time", time, 2)
+    values = _series(name, values, 2)
+    if values.size != time.size:
+        raise ValueError(f"time has {time.size} samples but {name} has {values.size}")
+    return time, values
+
+
+def _span(time, start, stop):
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window [{start}, {stop}] is empty or outside [{time[0]}, {time[-1]}]")
+    return start, stop
+
+
 # ---------------- edges ----------------
 
 def crossings(time, volts, level, edge):
@@ -121,6 +137,92 @@ def paired_reference(ref_times, fb_times, period):
     return ref[first:last + 1]
 
 
+def first_after(times, start):
+    """First edge time later than start, NaN when no edge follows it."""
+    times = _increasing("times", times)
+    start = _number("start", start)
+    later = times[times > start]
+    return float(later[0]) if later.size else math.nan
+
+
+def window_delays(launch_times, arrive_times, windows):
+    """Delay from the first launch edge in each (start, stop) window to the next arrival in it."""
+    launch = _increasing("launch_times", launch_times)
+    arrive = _increasing("arrive_times", arrive_times)
+    if windows is None or len(windows) == 0:
+        raise ValueError("windows are missing")
+
+    delays = []
+    for number, bounds in enumerate(windows):
+        start, stop = (_number(f"window {number}", value) for value in bounds)
+        if stop <= start:
+            raise ValueError(f"window {number} is empty")
+        sent = launch[(launch >= start) & (launch < stop)]
+        if sent.size == 0:
+            raise ValueError(f"window {number} holds no launch edge")
+        received = arrive[(arrive > sent[0]) & (arrive < stop)]
+        if received.size == 0:
+            raise ValueError(f"window {number} holds no arrival after its launch edge")
+        delays.append(received[0] - sent[0])
+    return np.array(delays)
+
+
+def rise_time(time, volts, low, high, start):
+    """From the first rising crossing of low after start to the next rising crossing of high."""
+    low = _number("low", low)
+    high = _number("high", high)
+    start = _number("start", start)
+    if high <= low:
+        raise ValueError(f"high level {high} is not above low level {low}")
+    lower = crossings(time, volts, low, "rise")
+    upper = crossings(time, volts, high, "rise")
+
+    lower = lower[lower >= start]
+    if lower.size == 0:
+        raise ValueError(f"no rising edge through {low} after {start}")
+    upper = upper[upper > lower[0]]
+    if upper.size == 0:
+        raise ValueError(f"the edge never reaches {high}")
+    return float(upper[0] - lower[0])
+
+
+def runt_count(time, volts, vdd, start, min_width):
+    """Pulses narrower than min_width, plus excursions that leave a rail and return to it.
+
+    Counting starts at start. An excursion counts when the signal leaves the
+    20 % or 80 % rail band and comes back to that rail without crossing
+    mid-rail.
+    """
+    time, volts = _waveform(time, volts, "volts")
+    vdd = _number("vdd", vdd, positive=True)
+    start = _number("start", start)
+    min_width = _number("min_width", min_width, positive=True)
+    keep = time >= start
+    time, volts = time[keep], volts[keep]
+
+    edges = np.sort(np.concatenate((crossings(time, volts, vdd / 2, "rise"),
+                                    crossings(time, volts, vdd / 2, "fall"))))
+    narrow = int(np.sum(np.diff(edges) < min_width))
+
+    partial, state, left = 0, None, False
+    for value in volts:
+        if value < 0.2 * vdd:
+            if state == "low" and left:
+                partial += 1
+            state, left = "low", False
+        elif value > 0.8 * vdd:
+            if state == "high" and left:
+                partial += 1
+            state, left = "high", False
+        elif state == "low" and value > 0.5 * vdd:
+            state = "rising"
+        elif state == "high" and value < 0.5 * vdd:
+            state = "falling"
+        elif state in ("low", "high"):
+            left = True
+    return narrow + partial
+
+
 # ---------------- series ----------------
 
 def peak_to_peak(values):
@@ -135,6 +237,136 @@ def window(series, count):
     if series.size < count:
         raise ValueError(f"series has {series.size} items, window needs {count}")
     return series[-count:]
+
+
+# ---------------- levels and settling ----------------
+
+def logic_level(time, volts, when, vdd):
+    """1 when volts is above vdd/2 at time when, else 0."""
+    time, volts = _waveform(time, volts, "volts")
+    when = _number("when", when)
+    vdd = _number("vdd", vdd, positive=True)
+    if not time[0] <= when <= time[-1]:
+        raise ValueError(f"time {when} is outside [{time[0]}, {time[-1]}]")
+    return int(np.interp(when, time, volts) > vdd / 2)
+
+
+def mean_over(time, values, start, stop):
+    """Time average of a sampled signal over [start, stop], trapezoidal."""
+    time, values = _waveform(time, values)
+    start, stop = _span(time, start, stop)
+    points = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(points, time, values), points) / (stop - start))
+
+
+def time_all_high(time, signals, level, start, stop):
+    """Time within [start, stop] during which every signal is above level.
+
+    Signals share the time axis and are taken as linear between samples. Each
+    sample interval adds the part where all of them sit above level.
+    """
+    time = _increasing("time", time, 2)
+    if signals is None or len(signals) == 0:
+        raise ValueError("signals are missing")
+    signals = [_waveform(time, values, f"signal {k}")[1] for k, values in enumerate(signals)]
+    level = _number("level", level)
+    start, stop = _span(time, start, stop)
+
+    points = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    left, right = points[:-1], points[1:]
+    begin, end = left.copy(), right.copy()
+    for values in signals:
+        v0 = np.interp(left, time, values) - level
+        v1 = np.interp(right, time, values) - level
+        crossing = left + v0 / np.where(v0 == v1, 1.0, v0 - v1) * (right - left)
+        begin = np.where((v0 <= 0) & (v1 > 0), np.maximum(begin, crossing), begin)
+        end = np.where((v0 > 0) & (v1 <= 0), np.minimum(end, crossing), end)
+        end = np.where((v0 <= 0) & (v1 <= 0), begin, end)
+    return float(np.sum(np.clip(end - begin, 0.0, None)))
+
+
+def settle_time(time, signals, band):
+    """First sample time after which every signal stays within band of its own last value."""
+    time = _increasing("time", time, 2)
+    if signals is None or len(signals) == 0:
+        raise ValueError("signals are missing")
+    band = _number("band", band, positive=True)
+
+    last = time[0]
+    for k, values in enumerate(signals):
+        _, values = _waveform(time, values, f"signal {k}")
+        outside = np.flatnonzero(np.abs(values - values[-1]) > band)
+        if outside.size:
+            last = max(last, time[outside[-1] + 1])
+    return float(last)
+
+
+def step_after_edge(time, values, edges, start, delay):
+    """Change of values from start to delay after the first edge later than start."""
+    time, values = _waveform(time, values)
+    start = _number("start", start)
+    delay = _number("delay", delay)
+    if delay < 0:
+        raise ValueError(f"delay must not be negative, got {delay}")
+    if not time[0] <= start <= time[-1]:
+        raise ValueError(f"start {start} is outside [{time[0]}, {time[-1]}]")
+    edge = first_after(edges, start)
+    if math.isnan(edge):
+        raise ValueError(f"no edge after {start}")
+    if edge + delay > time[-1]:
+        raise ValueError("the record ends before the step is complete")
+    return float(np.interp(edge + delay, time, values) - np.interp(start, time, values))
+
+
+# ---------------- tuning curves ----------------
+
+def _curve(x, y):
+    x = _increasing("x", x, 3)
+    y = _series("y", y, 3)
+    if y.size != x.size:
+        raise ValueError(f"x has {x.size} points but y has {y.size}")
+    if np.any(y <= 0):
+        raise ValueError("y must be positive to take its logarithm")
+    return x, y
+
+
+def log_slope(x, y, at):
+    """d ln(y)/dx at x = at, from the quadratic through the three points nearest to at."""
+    x, y = _curve(x, y)
+    at = _number("at", at)
+    if not x[0] <= at <= x[-1]:
+        raise ValueError(f"{at} is outside [{x[0]}, {x[-1]}]")
+    nearest = np.argsort(np.abs(x - at), kind="stable")[:3]
+    coeff = np.polyfit(x[nearest], np.log(y[nearest]), 2)
+    return float(2 * coeff[0] * at + coeff[1])
+
+
+def control_at_delay(control, delay, target):
+    """Control value where a falling delay curve meets target, None when target is off the curve.
+
+    ln(delay) is interpolated linearly between the points.
+    """
+    control, delay = _curve(control, delay)
+    target = _number("target", target, positive=True)
+    log_delay = np.log(delay)
+    if np.any(np.diff(log_delay) >= 0):
+        raise ValueError("delay does not fall steadily with control")
+    if not log_delay[-1] <= math.log(target) <= log_delay[0]:
+        return None
+    return float(np.interp(-math.log(target), -log_delay, control))
+
+
+def least_overlap_pct(low, high):
+    """Smallest overlap of neighbouring ranges [low, high], in % of the narrower of the two."""
+    low = _series("low", low, 2)
+    high = _series("high", high, 2)
+    if high.size != low.size:
+        raise ValueError(f"low has {low.size} ranges but high has {high.size}")
+    if np.any(high <= low):
+        raise ValueError("every range needs high above low")
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    narrow = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
+    return float(np.min(100 * shared / narrow))
 
 
 # ---------------- phases ----------------

@@ -15,6 +15,14 @@ xs2   s1p   s1n   s2p s2n vctrl trim_r2 trim_f2 band0 band1 band2 vdd vss vcdl_s
 xs3   s2p   s2n   s3p s3n vctrl trim_r3 trim_f3 band0 band1 band2 vdd vss vcdl_stage
 xs4   s3p   s3n   s4p s4n vctrl trim_r4 trim_f4 band0 band1 band2 vdd vss vcdl_stage
 
+* ---------------- stage 4 dummy load ----------------
+* Stage 4 drives no next stage, so two buffer inputs on each output stand in
+* for one, to keep its delay equal to the others.
+xdm4p1 s4p dm4p1 vdd vss phase_buffer
+xdm4p2 s4p dm4p2 vdd vss phase_buffer
+xdm4n1 s4n dm4n1 vdd vss phase_buffer
+xdm4n2 s4n dm4n2 vdd vss phase_buffer
+
 * ---------------- phase buffers ----------------
 xpb1  s1p p1 vdd vss phase_buffer
 xpb2  s2p p2 vdd vss phase_buffer
@@ -29,6 +37,9 @@ xpb0  s4n p0 vdd vss phase_buffer
 * The detector's reference passes through a phase buffer with a phase's
 * own wire and sampler load, so that P4's buffer delay cancels.
 xpbr  ref_pd ref_fb vdd vss phase_buffer
+* ref_p drives a stage input of twice a buffer's input, so a second buffer
+* input pads ref_pd to the same load and keeps their delays equal.
+xpbd  ref_pd ref_dummy vdd vss phase_buffer
 Cwr1  ref_fb  vss {5f*wire_scale*cap_spread}
 Rwr   ref_fb  ref_far {100*wire_scale*res_spread}
 Cwr2  ref_far vss {5f*wire_scale*cap_spread}
@@ -46,12 +57,27 @@ xwin  vctrl vlo vhi below above vdd vss vctrl_window
 xmon  ref_fb p1 p2 p3 p4 early inwin harm vdd vss phase_monitor
 
 * ---------------- equaliser ----------------
-*EQUALISER*
+* Each dvvc senses the two intervals that end at its stage's outputs, and
+* eq_clockgen retimes its window on p0.
+xeqclk clk_div p0 eq_en phi1 phi2 phi3 vdd vss eq_clockgen
+xdvvc1 p4 p1 p0 p5 phi1 phi2 phi3 ieq eq_ichg eq_mean q_r1 q_f1 vdd vss dvvc
+xdvvc2 p5 p2 p1 p6 phi1 phi2 phi3 ieq eq_ichg eq_mean q_r2 q_f2 vdd vss dvvc
+xdvvc3 p6 p3 p2 p7 phi1 phi2 phi3 ieq eq_ichg eq_mean q_r3 q_f3 vdd vss dvvc
+xdvvc4 p7 p4 p3 p0 phi1 phi2 phi3 ieq eq_ichg eq_mean q_r4 q_f4 vdd vss dvvc
+xavg1  q_r1 q_f1 eq_mean phi2 eq_preset ieq trim_r1 trim_f1 vdd vss averager
+xavg2  q_r2 q_f2 eq_mean phi2 eq_preset ieq trim_r2 trim_f2 vdd vss averager
+xavg3  q_r3 q_f3 eq_mean phi2 eq_preset ieq trim_r3 trim_f3 vdd vss averager
+xavg4  q_r4 q_f4 eq_mean phi2 eq_preset ieq trim_r4 trim_f4 vdd vss averager
 
 * ---------------- wire load ----------------
 Cw_ref_p   ref_p   vss {0.15f*wire_scale}
 Cw_ref_n   ref_n   vss {0.15f*wire_scale}
 Cw_ref_pd  ref_pd  vss {0.15f*wire_scale}
+Cw_ref_dummy ref_dummy vss {0.15f*wire_scale}
+Cw_dm4p1   dm4p1   vss {0.15f*wire_scale}
+Cw_dm4p2   dm4p2   vss {0.15f*wire_scale}
+Cw_dm4n1   dm4n1   vss {0.15f*wire_scale}
+Cw_dm4n2   dm4n2   vss {0.15f*wire_scale}
 Cw_ref_div ref_div vss {0.15f*wire_scale}
 Cw_s1p     s1p     vss {0.15f*wire_scale}
 Cw_s1n     s1n     vss {0.15f*wire_scale}
@@ -68,4 +94,37 @@ Cw_ieq     ieq     vss {0.15f*wire_scale}
 Cw_vlo     vlo     vss {0.15f*wire_scale}
 Cw_vmid    vmid    vss {0.15f*wire_scale}
 Cw_vhi     vhi     vss {0.15f*wire_scale}
+Cw_vctrl     vctrl     vss {0.15f*wire_scale}
+Cw_ref_fb    ref_fb    vss {0.15f*wire_scale}
+Cw_ref_far   ref_far   vss {0.15f*wire_scale}
+Cw_clk_div   clk_div   vss {0.15f*wire_scale}
+Cw_phi1      phi1      vss {0.15f*wire_scale}
+Cw_phi2      phi2      vss {0.15f*wire_scale}
+Cw_phi3      phi3      vss {0.15f*wire_scale}
+Cw_eq_ichg   eq_ichg   vss {0.15f*wire_scale}
+Cw_eq_mean   eq_mean   vss {0.15f*wire_scale}
+Cw_q_r1      q_r1      vss {0.15f*wire_scale}
+Cw_q_f1      q_f1      vss {0.15f*wire_scale}
+Cw_q_r2      q_r2      vss {0.15f*wire_scale}
+Cw_q_f2      q_f2      vss {0.15f*wire_scale}
+Cw_q_r3      q_r3      vss {0.15f*wire_scale}
+Cw_q_f3      q_f3      vss {0.15f*wire_scale}
+Cw_q_r4      q_r4      vss {0.15f*wire_scale}
+Cw_q_f4      q_f4      vss {0.15f*wire_scale}
+Cw_trim_r1   trim_r1   vss {0.15f*wire_scale}
+Cw_trim_f1   trim_f1   vss {0.15f*wire_scale}
+Cw_trim_r2   trim_r2   vss {0.15f*wire_scale}
+Cw_trim_f2   trim_f2   vss {0.15f*wire_scale}
+Cw_trim_r3   trim_r3   vss {0.15f*wire_scale}
+Cw_trim_f3   trim_f3   vss {0.15f*wire_scale}
+Cw_trim_r4   trim_r4   vss {0.15f*wire_scale}
+Cw_trim_f4   trim_f4   vss {0.15f*wire_scale}
+Cw_p0        p0        vss {0.15f*wire_scale}
+Cw_p1        p1        vss {0.15f*wire_scale}
+Cw_p2        p2        vss {0.15f*wire_scale}
+Cw_p3        p3        vss {0.15f*wire_scale}
+Cw_p4        p4        vss {0.15f*wire_scale}
+Cw_p5        p5        vss {0.15f*wire_scale}
+Cw_p6        p6        vss {0.15f*wire_scale}
+Cw_p7        p7        vss {0.15f*wire_scale}
 .ends rxdll

@@ -1,0 +1,147 @@
+* ------------------------------------------------------------
+* charge_pump.sp  Current-steering charge pump with matching servo
+* ------------------------------------------------------------
+.subckt charge_pump up dn en ibias vctrl vdd vss
+
+* ---------------- steering drive ----------------
+* up_a = nand(up, en), low while up is active; up_b is its inverse
+Np_ua    up_a   up     vdd    vdd  pmos_lvt nfin=4 l=20n
+Np_ub    up_a   en     vdd    vdd  pmos_lvt nfin=4 l=20n
+Nn_ua    up_a   up     up_m   vss  nmos_lvt nfin=4 l=20n
+Nn_ub    up_m   en     vss    vss  nmos_lvt nfin=4 l=20n
+Np_ui    up_b   up_a   vdd    vdd  pmos_lvt nfin=4 l=20n
+Nn_ui    up_b   up_a   vss    vss  nmos_lvt nfin=3 l=20n
+* always-on pass gate, matches the inverter delay on the other phase
+Np_ut    up_c   vss    up_a   vdd  pmos_lvt nfin=3 l=20n
+Nn_ut    up_c   vdd    up_a   vss  nmos_lvt nfin=3 l=20n
+
+* The last stages fall fast and rise slowly, so the PMOS pair makes before it breaks.
+Np_ug    up_g   up_b   vdd    vdd  pmos_lvt nfin=2 l=20n
+Nn_ug    up_g   up_b   vss    vss  nmos_lvt nfin=8 l=20n
+Np_ud    up_d   up_c   vdd    vdd  pmos_lvt nfin=2 l=20n
+Nn_ud    up_d   up_c   vss    vss  nmos_lvt nfin=8 l=20n
+
+* dn_a = nand(dn, en), same chain
+Np_da    dn_a   dn     vdd    vdd  pmos_lvt nfin=4 l=20n
+Np_db    dn_a   en     vdd    vdd  pmos_lvt nfin=4 l=20n
+Nn_da    dn_a   dn     dn_m   vss  nmos_lvt nfin=4 l=20n
+Nn_db    dn_m   en     vss    vss  nmos_lvt nfin=4 l=20n
+Np_di    dn_b   dn_a   vdd    vdd  pmos_lvt nfin=4 l=20n
+Nn_di    dn_b   dn_a   vss    vss  nmos_lvt nfin=3 l=20n
+Np_dt    dn_c   vss    dn_a   vdd  pmos_lvt nfin=3 l=20n
+Nn_dt    dn_c   vdd    dn_a   vss  nmos_lvt nfin=3 l=20n
+
+* These rise fast and fall slowly, so the NMOS pair makes before it breaks.
+Np_dg    dn_g   dn_c   vdd    vdd  pmos_lvt nfin=8 l=20n
+Nn_dg    dn_g   dn_c   vss    vss  nmos_lvt nfin=3 l=20n  $ trims the net switching charge
+Np_dd    dn_gn  dn_b   vdd    vdd  pmos_lvt nfin=8 l=20n
+Nn_dd    dn_gn  dn_b   vss    vss  nmos_lvt nfin=2 l=20n
+
+* ---------------- reference mirror ----------------
+* icp sinks 20 uA from ibias, turned round to set the sink bias vbn. The ibias
+* diode also biases the PMOS tails of the servo and the dump buffer.
+Np_rf1   ibias  ibias  vdd    vdd  pmos_lvt nfin=2 l=40n
+Np_rf2   ibias  ibias  vdd    vdd  pmos_lvt nfin=2 l=40n
+Np_rf3   ibias  ibias  vdd    vdd  pmos_lvt nfin=2 l=40n
+Np_rf4   ibias  ibias  vdd    vdd  pmos_lvt nfin=2 l=40n
+Np_cy1   vbn    ibias  vdd    vdd  pmos_lvt nfin=2 l=40n
+Np_cy2   vbn    ibias  vdd    vdd  pmos_lvt nfin=2 l=40n
+Np_cy3   vbn    ibias  vdd    vdd  pmos_lvt nfin=2 l=40n
+Np_cy4   vbn    ibias  vdd    vdd  pmos_lvt nfin=2 l=40n
+Nn_dd1   vbn    vbn    vss    vss  nmos_lvt nfin=2 l=40n
+Nn_dd2   vbn    vbn    vss    vss  nmos_lvt nfin=2 l=40n
+Nn_dd3   vbn    vbn    vss    vss  nmos_lvt nfin=2 l=40n
+Nn_dd4   vbn    vbn    vss    vss  nmos_lvt nfin=2 l=40n
+
+* ---------------- sources and sinks, 200 uA ----------------
+Np_sr1   src_p  vbp    vdd    vdd  pmos_lvt nfin=36 l=40n
+Np_sr2   src_p  vbp    vdd    vdd  pmos_lvt nfin=36 l=40n
+Np_sr3   src_p  vbp    vdd    vdd  pmos_lvt nfin=36 l=40n
+Np_sr4   src_p  vbp    vdd    vdd  pmos_lvt nfin=36 l=40n
+Nn_sk1   snk_n  vbn    vss    vss  nmos_lvt nfin=20 l=40n
+Nn_sk2   snk_n  vbn    vss    vss  nmos_lvt nfin=20 l=40n
+Nn_sk3   snk_n  vbn    vss    vss  nmos_lvt nfin=20 l=40n
+Nn_sk4   snk_n  vbn    vss    vss  nmos_lvt nfin=20 l=40n
+
+* ---------------- steering switches ----------------
+* The NMOS switches run as cascodes because vctrl sits near 0.64 vdd.
+Np_swu   vctrl  up_g   src_p  vdd  pmos_lvt nfin=48 l=20n
+Np_swud  dump   up_d   src_p  vdd  pmos_lvt nfin=48 l=20n
+Nn_swd   vctrl  dn_g   snk_n  vss  nmos_lvt nfin=16 l=20n
+Nn_swdd  dump   dn_gn  snk_n  vss  nmos_lvt nfin=16 l=20n
+
+* ---------------- replica, one quarter ----------------
+Np_rsr   rep_p  vbp    vdd    vdd  pmos_lvt nfin=36 l=40n
+Np_rsw   rep    vss    rep_p  vdd  pmos_lvt nfin=12  l=20n
+Nn_rsw   rep    vdd    rep_n  vss  nmos_lvt nfin=4  l=20n
+Nn_rsk   rep_n  vbn    vss    vss  nmos_lvt nfin=20 l=40n
+
+* ---------------- servo amplifier ----------------
+* Drives vbp until the replica node equals vctrl, so up and dn match there. An NMOS and
+* a PMOS pair drive vbp in parallel, because vctrl spans 0.2 to 0.45 V and a single pair
+* starves its tail at one end.
+Nn_st    sv_t   vbn    vss    vss  nmos_lvt nfin=8  l=40n
+Nn_sa    sv_a   rep    sv_t   vss  nmos_lvt nfin=4  l=80n
+Nn_sb    vbp    vctrl  sv_t   vss  nmos_lvt nfin=4  l=80n
+Np_sla   sv_a   sv_a   vdd    vdd  pmos_lvt nfin=4  l=80n
+Np_slb   vbp    sv_a   vdd    vdd  pmos_lvt nfin=4  l=80n
+
+Np_st    sv_u   ibias  vdd    vdd  pmos_lvt nfin=8  l=40n
+Np_sa    sv_c   rep    sv_u   vdd  pmos_lvt nfin=4  l=80n
+Np_sb    vbp    vctrl  sv_u   vdd  pmos_lvt nfin=4  l=80n
+Nn_slc   sv_c   sv_c   vss    vss  nmos_lvt nfin=4  l=80n
+Nn_sld   vbp    sv_c   vss    vss  nmos_lvt nfin=4  l=80n
+
+* The dominant pole is split between the rails so that a supply step from zero
+* (uic start) leaves vbp near its working level instead of at vdd.
+Csvd     vbp    vdd    {0.25p*cap_spread}
+Csvs     vbp    vss    {0.25p*cap_spread}
+
+* ---------------- dump buffer ----------------
+* unity-gain follower of vctrl, complementary input for the same reason as the servo
+Nn_bt    bf_t   vbn    vss    vss  nmos_lvt nfin=20 l=40n
+Nn_ba    bf_a   vctrl  bf_t   vss  nmos_lvt nfin=16 l=20n
+Nn_bb    dump   dump   bf_t   vss  nmos_lvt nfin=16 l=20n
+Np_bla   bf_a   bf_a   vdd    vdd  pmos_lvt nfin=8  l=20n
+Np_blb   dump   bf_a   vdd    vdd  pmos_lvt nfin=8  l=20n
+
+Np_bt    bf_u   ibias  vdd    vdd  pmos_lvt nfin=20 l=40n
+Np_ba    bf_c   vctrl  bf_u   vdd  pmos_lvt nfin=16 l=20n
+Np_bb    dump   dump   bf_u   vdd  pmos_lvt nfin=16 l=20n
+Nn_bla   bf_c   bf_c   vss    vss  nmos_lvt nfin=8  l=20n
+Nn_blb   dump   bf_c   vss    vss  nmos_lvt nfin=8  l=20n
+
+* split for the same start-up reason as the servo capacitor
+Cdumpd   dump   vdd    {0.5p*cap_spread}
+Cdumps   dump   vss    {0.5p*cap_spread}
+
+* ---------------- wire loads ----------------
+Cw_up_a  up_a   vss {0.15f*wire_scale}
+Cw_up_m  up_m   vss {0.15f*wire_scale}
+Cw_up_b  up_b   vss {0.15f*wire_scale}
+Cw_up_c  up_c   vss {0.15f*wire_scale}
+Cw_up_g  up_g   vss {0.15f*wire_scale}
+Cw_up_d  up_d   vss {0.15f*wire_scale}
+Cw_dn_a  dn_a   vss {0.15f*wire_scale}
+Cw_dn_m  dn_m   vss {0.15f*wire_scale}
+Cw_dn_b  dn_b   vss {0.15f*wire_scale}
+Cw_dn_c  dn_c   vss {0.15f*wire_scale}
+Cw_dn_g  dn_g   vss {0.15f*wire_scale}
+Cw_dn_gn dn_gn  vss {0.15f*wire_scale}
+Cw_vbn   vbn    vss {0.15f*wire_scale}
+Cw_vbp   vbp    vss {0.15f*wire_scale}
+Cw_src_p src_p  vss {0.15f*wire_scale}
+Cw_snk_n snk_n  vss {0.15f*wire_scale}
+Cw_dump  dump   vss {0.15f*wire_scale}
+Cw_rep_p rep_p  vss {0.15f*wire_scale}
+Cw_rep   rep    vss {0.15f*wire_scale}
+Cw_rep_n rep_n  vss {0.15f*wire_scale}
+Cw_sv_t  sv_t   vss {0.15f*wire_scale}
+Cw_sv_a  sv_a   vss {0.15f*wire_scale}
+Cw_bf_t  bf_t   vss {0.15f*wire_scale}
+Cw_bf_a  bf_a   vss {0.15f*wire_scale}
+Cw_sv_u  sv_u   vss {0.15f*wire_scale}
+Cw_sv_c  sv_c   vss {0.15f*wire_scale}
+Cw_bf_u  bf_u   vss {0.15f*wire_scale}
+Cw_bf_c  bf_c   vss {0.15f*wire_scale}
+.ends charge_pump

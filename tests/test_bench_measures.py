@@ -1,0 +1,237 @@
+# ------------------------------------------------------------------
+# test_bench_measures.py  Known-answer tests of the bench helpers
+# ------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+PS = 1e-12
+T = 500 * PS
+
+
+def pulse(corners, levels, points=401):
+    """Piecewise-linear wave through corners, sampled on an uneven grid."""
+    fine = np.linspace(0, 1, points) ** 1.3 * corners[-1]
+    time = np.unique(np.concatenate((corners, fine)))
+    return time, np.interp(time, corners, levels)
+
+
+# ---------------- edges ----------------
+
+def test_first_after_picks_next_edge():
+    edges = [1.0, 2.0, 3.0]
+    assert measure.first_after(edges, 1.0) == 2.0
+    assert measure.first_after(edges, 0.5) == 1.0
+    assert math.isnan(measure.first_after(edges, 3.0))
+
+
+@pytest.mark.parametrize("times, start", [
+    ([], 0.0), (None, 0.0), ([2.0, 1.0], 0.0), ([1.0, np.nan], 0.0), ([1.0, 2.0], np.nan),
+])
+def test_first_after_bad_input(times, start):
+    with pytest.raises(ValueError):
+        measure.first_after(times, start)
+
+
+def test_window_delays_first_edges():
+    launch = [10, 110, 130, 210]
+    arrive = [5, 40, 50, 125, 170, 260]
+    delays = measure.window_delays(launch, arrive, [(0, 100), (100, 200), (200, 300)])
+    np.testing.assert_array_equal(delays, [30, 15, 50])
+
+
+@pytest.mark.parametrize("launch, arrive, windows", [
+    ([10, 110], [40, 190], [(0, 100), (200, 300)]),
+    ([10, 110], [40, 205], [(0, 100), (100, 200)]),
+    ([10, 110], [40, 105], [(0, 100), (100, 200)]),
+    ([10, 110], [40, 150], []),
+    ([10, 110], [40, 150], [(100, 100)]),
+    ([110, 10], [40, 150], [(0, 100)]),
+    ([10, 110], [], [(0, 100)]),
+])
+def test_window_delays_bad_input(launch, arrive, windows):
+    with pytest.raises(ValueError):
+        measure.window_delays(launch, arrive, windows)
+
+
+def test_rise_time_ramp_after_start():
+    # a 10 ps ramp, then a 40 ps ramp once start has passed the first
+    time, volts = pulse([0, 10, 30, 100, 140, 200, 220, 300],
+                        [0, 1, 1, 0, 1, 1, 0, 0])
+    assert measure.rise_time(time, volts, 0.2, 0.8, 0) == pytest.approx(6, abs=1e-9)
+    assert measure.rise_time(time, volts, 0.2, 0.8, 50) == pytest.approx(24, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high, start", [(0.8, 0.2, 0), (0.2, 0.8, 150), (0.2, 1.5, 0)])
+def test_rise_time_bad_input(low, high, start):
+    time, volts = pulse([0, 100, 140, 300], [0, 0, 1, 1])
+    with pytest.raises(ValueError):
+        measure.rise_time(time, volts, low, high, start)
+
+
+def test_runt_count_narrow_and_partial():
+    # full pulse, 100 ps runt to vdd, then an excursion to 0.4 V that returns low
+    corners = [0, 100, 105, 605, 610, 1000, 1005, 1105, 1110, 1500, 1505, 1510, 2000]
+    levels = [0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 0.4, 0, 0]
+    time, volts = pulse(np.array(corners) * PS, levels, 4001)
+    assert measure.runt_count(time, volts, 1.0, 0, 200 * PS) == 2
+    assert measure.runt_count(time, volts, 1.0, 1200 * PS, 200 * PS) == 1
+    assert measure.runt_count(time, volts, 1.0, 0, 50 * PS) == 1
+
+
+@pytest.mark.parametrize("volts, start, width", [
+    ([0, 1, 0], 0, 1.0), ([0, np.nan, 0, 1], 0, 1.0), ([0, 1, 0, 1], 5, 1.0), ([0, 1, 0, 1], 0, 0),
+])
+def test_runt_count_bad_input(volts, start, width):
+    with pytest.raises(ValueError):
+        measure.runt_count([0, 1, 2, 3], volts, 1.0, start, width)
+
+
+# ---------------- levels and settling ----------------
+
+def test_logic_level_reads_threshold():
+    time, volts = [0, 1, 2, 3], [0, 0.7, 0.7, 0]
+    assert measure.logic_level(time, volts, 1.5, 0.7) == 1
+    assert measure.logic_level(time, volts, 0.4, 0.7) == 0
+    assert measure.logic_level(time, volts, 2.6, 0.7) == 0
+    with pytest.raises(ValueError):
+        measure.logic_level(time, volts, 3.5, 0.7)
+    with pytest.raises(ValueError):
+        measure.logic_level(time, volts[:3], 1.5, 0.7)
+
+
+def test_mean_over_ramp_and_step():
+    time = np.array([0, 0.3, 1.1, 2.0, 3.2, 4.0]) * 1e-9
+    assert measure.mean_over(time, time * 1e9, 1e-9, 3e-9) == pytest.approx(2.0, rel=1e-12)
+    assert measure.mean_over(time, -time * 1e9, 0, 4e-9) == pytest.approx(-2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(2e-9, 1e-9), (1e-9, 1e-9), (-1e-9, 1e-9), (0, 5e-9)])
+def test_mean_over_bad_window(start, stop):
+    time = np.linspace(0, 4e-9, 9)
+    with pytest.raises(ValueError):
+        measure.mean_over(time, np.ones(9), start, stop)
+
+
+def test_time_all_high_overlap_only():
+    # up is high from 10 to 40, dn from 30 to 70, both above 0.5 from 30 to 40
+    up = ([0, 9, 11, 39, 41, 100], [0, 0, 1, 1, 0, 0])
+    dn = ([0, 29, 31, 69, 71, 100], [0, 0, 1, 1, 0, 0])
+    time = np.linspace(0, 100, 1001)
+    signals = [np.interp(time, *up), np.interp(time, *dn)]
+    assert measure.time_all_high(time, signals, 0.5, 0, 100) == pytest.approx(10, abs=1e-9)
+    assert measure.time_all_high(time, signals[::-1], 0.5, 0, 100) == pytest.approx(10, abs=1e-9)
+    assert measure.time_all_high(time, signals[:1], 0.5, 0, 100) == pytest.approx(30, abs=1e-9)
+    assert measure.time_all_high(time, signals, 0.5, 35, 100) == pytest.approx(5, abs=1e-9)
+    assert measure.time_all_high(time, signals, 0.5, 50, 100) == 0
+
+
+def test_time_all_high_bad_input():
+    time = np.linspace(0, 100, 11)
+    with pytest.raises(ValueError):
+        measure.time_all_high(time, [], 0.5, 0, 100)
+    with pytest.raises(ValueError):
+        measure.time_all_high(time, [np.ones(10)], 0.5, 0, 100)
+    with pytest.raises(ValueError):
+        measure.time_all_high(time, [np.ones(11)], 0.5, 0, 120)
+
+
+def test_settle_time_latest_signal():
+    time = np.arange(10.0)
+    early = np.array([5, 3, 1.5, 0, 0, 0, 0, 0, 0, 0.0])
+    late = np.array([0, 0, 0, 0, 0, 0, -2, 0.5, 0, 0.0])
+    assert measure.settle_time(time, [early, late], 1.0) == 7
+    assert measure.settle_time(time, [late, early], 1.0) == 7
+    assert measure.settle_time(time, [early], 1.0) == 3
+    assert measure.settle_time(time, [np.zeros(10)], 1.0) == 0
+
+
+@pytest.mark.parametrize("signals, band", [
+    ([], 1.0), ([np.zeros(9)], 1.0), ([np.full(10, np.nan)], 1.0), ([np.zeros(10)], 0),
+])
+def test_settle_time_bad_input(signals, band):
+    with pytest.raises(ValueError):
+        measure.settle_time(np.arange(10.0), signals, band)
+
+
+def test_step_after_edge_sign_and_delay():
+    time = np.linspace(0, 10, 101)
+    values = np.where(time < 6, 0.3, 0.32) + 0.001 * time
+    edges = [2.0, 5.0, 8.0]
+    assert measure.step_after_edge(time, values, edges, 3.0, 2.0) == pytest.approx(0.024, abs=1e-12)
+    assert measure.step_after_edge(time, -values, edges, 3.0, 2.0) == pytest.approx(-0.024, abs=1e-12)
+    assert measure.step_after_edge(time, values, edges, 3.0, 0.5) == pytest.approx(0.0025, abs=1e-12)
+
+
+@pytest.mark.parametrize("edges, start, delay", [
+    ([2.0, 5.0], 6.0, 1.0), ([2.0, 9.5], 3.0, 1.0), ([], 3.0, 1.0), ([2.0, 5.0], 11.0, 1.0),
+    ([2.0, 5.0], 3.0, -1.0),
+])
+def test_step_after_edge_bad_input(edges, start, delay):
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(ValueError):
+        measure.step_after_edge(time, time, edges, start, delay)
+
+
+# ---------------- tuning curves ----------------
+
+def test_log_slope_exponential():
+    vctrl = np.array([0.28, 0.31, 0.35, 0.38])
+    delay = 20 * np.exp(-4.2 * vctrl)
+    assert measure.log_slope(vctrl, delay, 0.28) == pytest.approx(-4.2, rel=1e-9)
+    assert measure.log_slope(vctrl, delay, 0.38) == pytest.approx(-4.2, rel=1e-9)
+    assert measure.log_slope(vctrl, 1 / delay, 0.38) == pytest.approx(4.2, rel=1e-9)
+
+
+def test_log_slope_uses_nearest_three():
+    # ln y = x^2 on the first three points and a wild fourth one
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.exp(np.array([0.0, 1.0, 4.0, 0.0]))
+    assert measure.log_slope(x, y, 0.0) == pytest.approx(0.0, abs=1e-9)
+    assert measure.log_slope(x, y, 2.0) == pytest.approx(-0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("x, y, at", [
+    ([0, 1, 2], [1, 0, 1], 1), ([0, 1], [1, 2], 0), ([0, 2, 1], [1, 2, 3], 1),
+    ([0, 1, 2], [1, 2, 3], 3), ([0, 1, 2], [1, np.nan, 3], 1),
+])
+def test_log_slope_bad_input(x, y, at):
+    with pytest.raises(ValueError):
+        measure.log_slope(x, y, at)
+
+
+def test_control_at_delay_geometric():
+    vctrl = [0.3, 0.4, 0.5]
+    delay = [100, 50, 25]
+    assert measure.control_at_delay(vctrl, delay, 50) == pytest.approx(0.4)
+    assert measure.control_at_delay(vctrl, delay, 50 / math.sqrt(2)) == pytest.approx(0.45)
+    assert measure.control_at_delay(vctrl, delay, 20) is None
+    assert measure.control_at_delay(vctrl, delay, 120) is None
+
+
+@pytest.mark.parametrize("delay, target", [([25, 50, 100], 50), ([100, 50, 60], 55), ([100, 50, 25], 0)])
+def test_control_at_delay_bad_input(delay, target):
+    with pytest.raises(ValueError):
+        measure.control_at_delay([0.3, 0.4, 0.5], delay, target)
+
+
+def test_least_overlap_pct_worst_pair():
+    # bands 0 and 1 share 1 of 2 GHz, bands 1 and 2 share 1.5 of 2 GHz
+    low = [3.0, 2.0, 1.5]
+    high = [5.0, 4.0, 3.5]
+    assert measure.least_overlap_pct(low, high) == pytest.approx(50)
+    assert measure.least_overlap_pct(low[::-1], high[::-1]) == pytest.approx(50)
+    assert measure.least_overlap_pct(low[1:], high[1:]) == pytest.approx(75)
+    assert measure.least_overlap_pct([3.0, 1.0], [4.0, 2.5]) == pytest.approx(-50)
+
+
+@pytest.mark.parametrize("low, high", [([1.0], [2.0]), ([1, 2], [2, 1.5]), ([1, 2], [2, 3, 4]), (None, [1, 2])])
+def test_least_overlap_pct_bad_input(low, high):
+    with pytest.raises(ValueError):
+        measure.least_overlap_pct(low, high)

@@ -1,0 +1,42 @@
+# dvvc: interval-to-charge converter
+
+## 1 Design
+
+Each stage has one dvvc, which turns the two intervals that end at the stage's outputs into charge. Interval a runs from P(a) rising to P(a+1) rising. For stage k the rising-edge interval ends at P(k) and the falling-edge interval ends at P(k+4).
+
+The four dvvc blocks share one charging bus (ichg). Each dvvc feeds it with a pmos mirror of ieq, 10 uA, so the bus carries 40 uA. Exactly one of the eight steering paths conducts at any time, because the eight interval pulses tile the period. The current for interval a flows while P(a) is high and P(a+1) is low. Each path is a series pair of pmos devices, one gated by P(a+4) (the complement of P(a)) and one gated by P(a+1), and each device is four repeated instances. Every interval is therefore charged by the same summed source, and mismatch between the source copies does not enter the comparison.
+
+Each interval has its own enable latch, a transmission gate that passes phi1 while P(a+4) is high. The interval carries no current during that half period, and the latch holds through the half period in which the interval can conduct, so a window edge never splits a pulse. The latch node drives the window switch and the dump device directly. An enabled path charges a held capacitor (q, 12.5 fF) and its copy (12.5 fF) through one nmos window switch of l = 40 nm. The long channel keeps the leakage from the parked head node small. A disabled path dumps into vss, so the bus never stops. At the end of the window the copies are shared on the mean bus during phi2, which then holds the mean of the eight charges. The held capacitors keep their own charge for the averager. phi3 resets both.
+
+phi1 must change between two latch closures. The closures fall on the eight phase edges, so the phi1 edges must lie inside one T/8 slot. eq_clockgen retimes phi1 on p0, and its edges follow p0 by 20 to 28 ps at tt. This leaves about 35 ps of margin at 2 GHz and 24 ps at 2.4 GHz.
+
+## 2 Ports
+
+The port order is given in the next table. It is unchanged from the first cut.
+
+| Port | Direction | Description |
+|---|---|---|
+| start_r | in | P(k+3), opens the rising-edge interval's steering on its falling edge |
+| stop_r | in | P(k), ends the rising-edge interval on its rising edge |
+| start_f | in | P(k-1), opens the falling-edge interval's steering on its falling edge |
+| stop_f | in | P(k+4), ends the falling-edge interval on its rising edge |
+| phi1 | in | window from eq_clockgen, retimed on p0 |
+| phi2 | in | share and compare |
+| phi3 | in | reset |
+| ieq | in | bias gate, nmos_lvt nfin=2 l=40n carrying 5 uA |
+| ichg | inout | charging bus, common to the four dvvc blocks |
+| mean | inout | mean bus, common to the four dvvc and averager blocks |
+| q_r, q_f | out | held interval charge, to the averager |
+| vdd, vss | supply | |
+
+Indices are modulo 8. start_r and start_f are complements, so each latch takes its nmos gate from one and its pmos gate from the other. Every phase drives eight steering gates and two latch gates.
+
+## 3 Results
+
+The figures below come from the schematic at tt_0p70v_25c (`signoff sim build/dev/equaliser.toml eqcheck --corner tt_0p70v_25c`). The phases are ideal pulses at 2 GHz with 20 ps edges through two-inverter buffers.
+
+| Quantity | Value |
+|---|---|
+| held voltage at T/8, two pulses | 0.17 V |
+| conversion gain (q per ps of interval error) | DVVC_GAIN mV/ps |
+| transistors | 35 |

@@ -1,0 +1,44 @@
+# eq_clockgen: equaliser phases
+
+## 1 Design
+
+The equaliser runs a cycle of two clk_div periods, eight reference periods. Two state bits mark the four half periods of the cycle in Gray code. t is a single-phase flop clocked on the rising edge of clk_div, and it toggles while en is high. u is a single-phase latch that follows t while clk_div is low, so u is t delayed by half a clk_div period. The states are given in the next table.
+
+| Half period | t | u | Output |
+|---|---|---|---|
+| first high half | 1 | 0 | raw window |
+| first low half | 1 | 1 | none, the last pulses finish |
+| second high half | 0 | 1 | phi2 |
+| second low half | 0 | 0 | phi3 |
+
+The raw window (t high, u low) starts and ends on a state change, so it lasts exactly one clk_div high half apart from the difference of the two clock-to-output delays. It is retimed by a single-phase flop on the rising edge of wclk, one phase of the line, so that phi1 spans whole reference periods and its edges lie in one T/8 slot of the dvvc enable latches. phi2 is a NOR of t and the complement of u. phi3 is a NOR of t and u, where u is taken through a long-channel inverter and phi3 has a weak pull-up, so phi3 rises only after phi2 has fallen.
+
+When en is low the flop parks t at 0 at the next rising edge of clk_div. phi1 and phi2 then stay low and phi3 stays high, so the trims are held and the interval capacitors are kept empty. A window that has started always completes. en should change away from the rising edge of clk_div, because it feeds the state flop directly.
+
+## 2 Ports
+
+The port order is given in the next table. It is unchanged from the first cut.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_div | in | f_ref/4 from div4 |
+| wclk | in | one phase of the line (p0 in the top level) |
+| en | in | high runs the equaliser |
+| phi1 | out | integration window, whole reference periods |
+| phi2 | out | share, compare and update |
+| phi3 | out | reset of the interval capacitors, high while idle |
+| vdd, vss | supply | |
+
+## 3 Timing
+
+The figures below were read from the check at tt_0p70v_25c at 2 GHz (`signoff sim build/dev/equaliser.toml eqcheck --corner tt_0p70v_25c`).
+
+| Quantity | Value |
+|---|---|
+| phi1 edge after p0 rising | PHI1_LAG |
+| phi1 length | WINDOW reference periods |
+| phi2 falling to phi3 rising, at vdd/2 | GAP ps |
+
+The phi1 edges must fall between two dvvc latch closures, which are T/8 apart. A slower corner moves both edges later by the flop delay, and at 2.4 GHz the slot is 52 ps long.
+
+The block has 42 transistors. Its flop and latch are dynamic, so a deck that contains it must start with `uic`. The first clk_div period after start-up can give a short phi2, so preset must be high until the first window has completed.
