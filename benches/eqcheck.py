@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # eqcheck.py  Open-loop check of the phase equaliser blocks
 # ------------------------------------------------------------------
-import math
 import re
 import resource
 import sys
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
 import spicerun as sr
 
 DECK = Path(__file__).resolve().with_name("eqcheck.sp")
@@ -24,42 +24,12 @@ CM_STEP = 0.04
 DIFF_STEP = 0.02
 STEPPED = ("trim_r1", "trim_f1")
 PRESET_END = 4e-9
+MIN_UPDATES = 4
+SAMPLE_LEAD = 50e-12
+END_MARGIN = 100e-12
+PHASE_START = 2e-9
 TREF = 500e-12
 SAVED = ["v(p0)", "v(phi1)", "v(phi2)", "v(phi3)"] + [f"v({name})" for name in TRIMS] + ["v(q_r2)", "v(q_r3)"]
-
-
-def rising_edges(time, wave, level):
-    above = wave > level
-    index = np.where(~above[:-1] & above[1:])[0]
-    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
-
-
-def updates(data, vdd, after):
-    """Trim values just before each phi2 and at the end of the run."""
-    time = data["time"]
-    edges = rising_edges(time, data["v(phi2)"], vdd / 2)
-    edges = edges[edges > after]
-    falls = rising_edges(time, vdd - data["v(phi2)"], vdd / 2)
-    times = edges - 50e-12
-    if len(falls) and len(edges) and falls[-1] > edges[-1] and time[-1] - falls[-1] > 100e-12:
-        times = np.append(times, time[-1])
-    if len(times) < 4:
-        raise sr.SimulationError(f"only {len(times)} trim samples after {after * 1e9:.1f} ns")
-    names = TRIMS + ["q_r2", "q_r3"]
-    return {name: np.interp(times, time, data[f"v({name})"]) for name in names}, edges
-
-
-def slope(values):
-    return float(np.polyfit(np.arange(len(values)), values, 1)[0])
-
-
-def settle_cycles(gain):
-    decay = abs(1.0 - gain)
-    if decay >= 1.0:
-        return float("inf")
-    if decay == 0.0:
-        return CYCLES_PER_UPDATE
-    return math.ceil(math.log(SETTLE_RESIDUAL) / math.log(decay)) * CYCLES_PER_UPDATE
 
 
 def main():
@@ -99,53 +69,56 @@ def main():
     if errors:
         raise sr.SimulationError("; ".join(errors))
 
+    # ---------------- held samples ----------------
+    # The interval charges are reset by phi3 after the last update, so they
+    # are read before each phi2 only, never at the end of the record.
+    def held(name, keys=TRIMS, margin=END_MARGIN):
+        data = results[name]
+        times = measure.update_sample_times(data["time"], data["v(phi2)"], vdd / 2, PRESET_END,
+                                            SAMPLE_LEAD, margin, MIN_UPDATES)
+        return {key: measure.sample_at(data["time"], data[f"v({key})"], times) for key in keys}
+
     # ---------------- differential update ----------------
-    values, _ = updates(results["eq_skew"], vdd, PRESET_END)
-    moves = {name: slope(values[name]) * 1e3 for name in TRIMS}
+    values = held("eq_skew")
+    moves = {name: measure.least_squares_slope(values[name]) * 1e3 for name in TRIMS}
     common = sum(moves.values()) / len(TRIMS)
     untouched = [name for name in TRIMS if name not in (LONG, SHORT)]
-    dvvc_gain = float(np.mean(values["q_r2"] - values["q_r3"])) * 1e3 / (2 * SKEW_PS)
-    per_ps = (moves[LONG] - common) / SKEW_PS
+    untouched_worst = measure.worst_magnitude([moves[name] for name in untouched])
+    untouched_diff = measure.worst_magnitude([moves[name] - common for name in untouched])
+    charges = held("eq_skew", ["q_r2", "q_r3"], float(results["eq_skew"]["time"][-1]))
+    dvvc_gain = measure.differential_gain(charges["q_r2"] * 1e3, charges["q_r3"] * 1e3, 2 * SKEW_PS)
+    per_ps = measure.differential_gain(moves[LONG], common, SKEW_PS)
 
     # ---------------- common-mode pull ----------------
-    # Each update moves the mean trim by a + b * mean, so the rest point
-    # is -a / b and the common-mode gain per update is -b.
-    # The first update after start-up is skipped, because its interval
-    # charges are not valid.
-    cm_values, _ = updates(results["eq_cm"], vdd, PRESET_END)
-    cm_mean = np.mean([cm_values[name] for name in TRIMS], axis=0) - vdd / 2
-    b, a = np.polyfit(cm_mean[:-1], np.diff(cm_mean), 1)
-    cm_rest = -a / b if b < 0 else float("nan")
+    cm_values = held("eq_cm")
+    cm_mean = measure.common_mode([cm_values[name] for name in TRIMS], vdd / 2)
+    cm_gain, cm_rest = measure.fit_geometric_approach(cm_mean)
     quiet = [name for name in TRIMS if name not in STEPPED]
-    lock_step = max(abs(cm_values[name][-1] - cm_values[name][-2]) for name in quiet)
+    lock_step = measure.worst_magnitude([measure.final_step(cm_values[name]) for name in quiet])
 
     # ---------------- differential leak ----------------
     # The stepped pair sees equal intervals, so any decay of its
     # difference is leakage through the transconductor outputs.
-    split = cm_values[STEPPED[0]] - cm_values[STEPPED[1]]
-    leak = 1.0 - float(np.exp(np.mean(np.diff(np.log(np.abs(split))))))
+    leak = measure.decay_per_step(cm_values[STEPPED[0]] - cm_values[STEPPED[1]])
 
     # ---------------- phase timing ----------------
     data = results["eq_skew"]
     time = data["time"]
-    p0_rise = rising_edges(time, data["v(p0)"], vdd / 2)
-    phi1_rise = rising_edges(time, data["v(phi1)"], vdd / 2)
-    phi1_fall = rising_edges(time, vdd - data["v(phi1)"], vdd / 2)
-    phi2_fall = rising_edges(time, vdd - data["v(phi2)"], vdd / 2)
-    phi3_rise = rising_edges(time, data["v(phi3)"], vdd / 2)
-    phi1_rise = phi1_rise[phi1_rise > 2e-9]
-    phi1_fall = phi1_fall[phi1_fall > phi1_rise[0]]
-    lag = [edge - p0_rise[p0_rise < edge][-1] for edge in np.concatenate([phi1_rise, phi1_fall])]
-    windows = (phi1_fall[:len(phi1_rise)] - phi1_rise[:len(phi1_fall)]) / TREF
-    gaps = [rise - phi2_fall[phi2_fall < rise][-1] for rise in phi3_rise if np.any(phi2_fall < rise)]
+    p0_rise = measure.crossings(time, data["v(p0)"], vdd / 2, "rise")
+    phi1_rise, phi1_fall = measure.pulse_edges(time, data["v(phi1)"], vdd / 2, PHASE_START)
+    phi2_fall = measure.crossings(time, data["v(phi2)"], vdd / 2, "fall")
+    phi3_rise = measure.crossings(time, data["v(phi3)"], vdd / 2, "rise")
+    lag = measure.lag_after(np.concatenate([phi1_rise, phi1_fall]), p0_rise)
+    windows = measure.pulse_widths(phi1_rise, phi1_fall) / TREF
+    gaps = measure.lag_after(phi3_rise, phi2_fall, skip_early=True)
 
     print(f"trim_long_mv = {moves[LONG]:.4f}")
     print(f"trim_short_mv = {moves[SHORT]:.4f}")
     print(f"sum_mv = {sum(moves.values()):.4f}")
-    print(f"untouched_mv = {max(abs(moves[name]) for name in untouched):.4f}")
-    print(f"untouched_diff_mv = {max(abs(moves[name] - common) for name in untouched):.4f}")
+    print(f"untouched_mv = {untouched_worst:.4f}")
+    print(f"untouched_diff_mv = {untouched_diff:.4f}")
     print(f"cm_rest_mv = {cm_rest * 1e3:.3f}")
-    print(f"cm_gain = {-b:.4f}")
+    print(f"cm_gain = {cm_gain:.4f}")
     print(f"cm_start_mv = {cm_mean[0] * 1e3:.3f}")
     print(f"cm_end_mv = {cm_mean[-1] * 1e3:.3f}")
     print(f"lock_step_mv = {lock_step * 1e3:.4f}")
@@ -160,8 +133,9 @@ def main():
     for sensitivity in SENSITIVITY:
         gain = per_ps * sensitivity
         tag = str(sensitivity).replace(".", "p")
+        cycles = measure.settle_cycles(gain, SETTLE_RESIDUAL, CYCLES_PER_UPDATE)
         print(f"loop_gain_at_{tag} = {gain:.4f}")
-        print(f"settle_cycles_at_{tag} = {settle_cycles(gain)}")
+        print(f"settle_cycles_at_{tag} = {cycles}")
 
     instances = [line for line in DECK.read_text().splitlines()
                  if line[:1] in ("X", "N") and not line.startswith(("Nb1", "Nb2"))]

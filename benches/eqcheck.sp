@@ -4,7 +4,7 @@
 .param skew   = 5p
 .param tedge  = 20p
 .param tpre   = 4n
-.param tstop  = 28n
+.param tstop  = 26.4n
 .param cmstep = 0
 .param dstep  = 0
 .param preset_on = 1

@@ -13,15 +13,16 @@ import spicerun
 # Band code and starting vctrl at 2 GHz. The start lies below the lock
 # point, so the line begins slow and P4 about 40 ps late.
 PRESET = {
-    "tt": {"band": 3, "vctrl_start": 0.303},
-    "ss": {"band": 1, "vctrl_start": 0.282},
+    "tt": {"band": 3, "vctrl_start": 0.321},
+    "ss": {"band": 1, "vctrl_start": 0.298},
     "ff": {"band": 6, "vctrl_start": 0.301},
 }
 
 F_REF = 2.0e9
-CYCLES = 130
+CYCLES = 126
 WINDOW = 64
-ENABLE_CYCLES = 12
+ENABLE_CYCLES = 8
+DECAY_FLOOR = 2e-12
 
 SIGNALS = ["v(ckp)", "v(xdll.ref_fb)", "v(xdll.vctrl)", "i(vdd_ip)"] + [f"v(p{k})" for k in range(8)]
 
@@ -89,8 +90,8 @@ def evaluate(data, vdd, period, run_dir):
     # power over the measuring window
     power = measure.average_power(time, data["i(vdd_ip)"], vdd, start, time[-1], convention="ngspice")
 
-    # bandwidth from the decay of the phase error
-    decay, _ = measure.fit_decay(errors[: len(errors) - WINDOW // 2])
+    # bandwidth from the decay per cycle while the error is well above ripple
+    decay = measure.decay_ratio(errors, DECAY_FLOOR)
     bandwidth = measure.bandwidth_3db(decay, 1.0 / period)
 
     # insertion delay from ckp to the phases, less k T/8
@@ -113,6 +114,7 @@ def evaluate(data, vdd, period, run_dir):
         "spacing_ps": round(spacing * 1e12, 3),
         "power_mw": round(power * 1e3, 3),
         "bw_mhz": round(bandwidth / 1e6, 2),
+        "decay_per_cycle": round(decay, 4),
         "insertion_ps": round(float(np.mean(insertion)) * 1e12, 2),
         "cycles_run": len(errors),
     }

@@ -65,7 +65,10 @@ Cw_clk_div clk_div vss {0.15f*wire_scale}
 
 * ---------------- start ----------------
 * vctrl starts off its lock point, so the line begins with a phase error.
+* The trims start at their preset, mid-range.
 .ic v(xdll.vctrl)={vctrl_start}
+.ic v(xdll.trim_r1)={vdd/2} v(xdll.trim_f1)={vdd/2} v(xdll.trim_r2)={vdd/2} v(xdll.trim_f2)={vdd/2}
+.ic v(xdll.trim_r3)={vdd/2} v(xdll.trim_f3)={vdd/2} v(xdll.trim_r4)={vdd/2} v(xdll.trim_f4)={vdd/2}
 * The latches in ckin_buf and div4 have no DC solution, so the run starts
 * from zero with uic. chgtol keeps trap from stalling at the pump's edges.
 .option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-17

@@ -535,6 +535,24 @@ def fit_decay(errors):
     return math.exp(-rate), float(e_inf)
 
 
+def decay_ratio(errors, floor, minimum=5):
+    """Median of e[n+1] / e[n] over consecutive cycles whose errors both exceed floor, same sign.
+
+    The median leaves out the few cycles in which another loop (the equaliser's
+    update) moves the phase, which a single exponential fit would absorb.
+    """
+    errors = _series("errors", errors, minimum=2)
+    floor = _number("floor", floor, positive=True)
+    first, second = errors[:-1], errors[1:]
+    usable = (np.abs(first) > floor) & (np.abs(second) > floor) & (np.sign(first) == np.sign(second))
+    if usable.sum() < minimum:
+        raise ValueError(f"only {int(usable.sum())} cycle pairs above {floor}, need {minimum}")
+    ratio = float(np.median(second[usable] / first[usable]))
+    if not 0 < ratio < 1:
+        raise ValueError(f"error does not decay: median ratio {ratio}")
+    return ratio
+
+
 def bandwidth_3db(a, f_ref):
     """-3 dB frequency of H(z) = (1-a) z^-1 / (1 - a z^-1) sampled at f_ref."""
     a = _number("a", a)
@@ -555,3 +573,179 @@ def settled(errors, count, pp_limit, mean_limit):
     mean_limit = _number("mean_limit", mean_limit, positive=True)
     recent = window(errors, count)
     return bool(peak_to_peak(recent) < pp_limit and abs(float(recent.mean())) < mean_limit)
+
+
+# ---------------- held values and updates ----------------
+
+def update_sample_times(time, update, level, after, lead, margin, minimum):
+    """Times to read held values, lead before each rising update edge later than after.
+
+    The record end is added as a last sample when the final update pulse has
+    fallen more than margin before it.
+    """
+    time, update = _waveform(time, update, "update")
+    level = _number("level", level)
+    after = _number("after", after)
+    lead = _number("lead", lead)
+    margin = _number("margin", margin)
+    minimum = _count("minimum", minimum)
+    if lead < 0 or margin < 0:
+        raise ValueError("lead and margin must not be negative")
+
+    rises = crossings(time, update, level, "rise")
+    rises = rises[rises > after]
+    falls = crossings(time, update, level, "fall")
+    times = rises - lead
+    if rises.size and falls.size and falls[-1] > rises[-1] and time[-1] - falls[-1] > margin:
+        times = np.append(times, time[-1])
+    if times.size < minimum:
+        raise ValueError(f"only {times.size} samples after {after}, need {minimum}")
+    if times[0] < time[0]:
+        raise ValueError("the first sample falls before the record starts")
+    return times
+
+
+def sample_at(time, values, times):
+    """values interpolated at each of times, which must lie inside the record."""
+    time, values = _waveform(time, values)
+    times = _increasing("times", times)
+    if times[0] < time[0] or times[-1] > time[-1]:
+        raise ValueError(f"sample times leave the record [{time[0]}, {time[-1]}]")
+    return np.interp(times, time, values)
+
+
+def least_squares_slope(values):
+    """Least-squares slope of values against their index, the mean change per step."""
+    values = _series("values", values, 3)
+    return float(np.polyfit(np.arange(values.size), values, 1)[0])
+
+
+def final_step(values):
+    """Change from the second-last to the last value."""
+    values = _series("values", values, 2)
+    return float(values[-1] - values[-2])
+
+
+def worst_magnitude(values):
+    """Largest |value|."""
+    values = _series("values", values)
+    return float(np.max(np.abs(values)))
+
+
+def differential_gain(plus, minus, stimulus):
+    """Mean of plus - minus per unit of a differential stimulus."""
+    plus = _series("plus", np.atleast_1d(plus))
+    minus = _series("minus", np.atleast_1d(minus))
+    if minus.size not in (1, plus.size):
+        raise ValueError(f"plus has {plus.size} values but minus has {minus.size}")
+    stimulus = _number("stimulus", stimulus)
+    if stimulus == 0:
+        raise ValueError("stimulus must not be zero")
+    return float(np.mean(plus - minus)) / stimulus
+
+
+def common_mode(series, reference):
+    """Mean of several equally long series, item by item, less reference."""
+    if series is None or len(series) == 0:
+        raise ValueError("series are missing")
+    rows = [_series(f"series {k}", values) for k, values in enumerate(series)]
+    if len({row.size for row in rows}) != 1:
+        raise ValueError("series differ in length")
+    reference = _number("reference", reference)
+    return np.mean(rows, axis=0) - reference
+
+
+def fit_geometric_approach(values):
+    """Fit of x[n+1] - x[n] = gain * (rest - x[n]), returning (gain, rest).
+
+    The step is fitted as a straight line in x[n] by least squares. rest is NaN
+    when gain is not positive, because the series then has no point it is
+    pulled towards.
+    """
+    values = _series("values", values, 4)
+    start = values[:-1]
+    if np.ptp(start) == 0:
+        raise ValueError("values do not move, nothing to fit")
+    b, a = np.polyfit(start, np.diff(values), 1)
+    return float(-b), float(-a / b) if b < 0 else math.nan
+
+
+def decay_per_step(values):
+    """1 - a for a series whose magnitude falls as a^n, from its first and last values.
+
+    The series must keep one sign, because a zero crossing would make the
+    magnitude fall and rise again.
+    """
+    values = _series("values", values, 3)
+    if np.any(values == 0) or not (np.all(values > 0) or np.all(values < 0)):
+        raise ValueError("values must keep one sign and never be zero")
+    return 1.0 - float(np.exp(np.mean(np.diff(np.log(np.abs(values))))))
+
+
+def settle_cycles(gain, residual, cycles_per_update):
+    """Cycles until an error falls below residual of its start, at gain per update.
+
+    An error left by one update is (1 - gain) times the one before it. The
+    result is infinite when |1 - gain| is 1 or more.
+    """
+    gain = _number("gain", gain)
+    residual = _number("residual", residual)
+    cycles_per_update = _count("cycles_per_update", cycles_per_update)
+    if not 0 < residual < 1:
+        raise ValueError(f"residual must lie in (0, 1), got {residual}")
+
+    decay = abs(1.0 - gain)
+    if decay >= 1.0:
+        return math.inf
+    if decay == 0.0:
+        return cycles_per_update
+    return math.ceil(math.log(residual) / math.log(decay)) * cycles_per_update
+
+
+# ---------------- clock phases ----------------
+
+def pulse_edges(time, volts, level, start):
+    """Rising edges after start and the falling edges after the first of them."""
+    rises = crossings(time, volts, level, "rise")
+    falls = crossings(time, volts, level, "fall")
+    start = _number("start", start)
+    rises = rises[rises > start]
+    if rises.size == 0:
+        raise ValueError(f"no rising edge after {start}")
+    return rises, falls[falls > rises[0]]
+
+
+def pulse_widths(rises, falls):
+    """High time of each pulse, pairing every rise with the fall that follows it.
+
+    Edges must alternate, starting with a rise. A last rise without its fall
+    is left out.
+    """
+    rises = _increasing("rises", rises)
+    falls = _increasing("falls", falls)
+    if not rises.size - 1 <= falls.size <= rises.size:
+        raise ValueError(f"{rises.size} rises cannot pair with {falls.size} falls")
+    paired = rises[:falls.size]
+    following = np.append(rises[1:], math.inf)[:falls.size]
+    if np.any(falls <= paired) or np.any(falls >= following):
+        raise ValueError("rises and falls do not alternate")
+    return falls - paired
+
+
+def lag_after(edges, reference, skip_early=False):
+    """Time from the latest earlier reference edge to each edge.
+
+    Edges that come before every reference edge raise, or are dropped when
+    skip_early is set.
+    """
+    edges = _series("edges", edges)
+    reference = _increasing("reference", reference)
+    skip_early = bool(skip_early)
+    index = np.searchsorted(reference, edges, side="left") - 1
+    if skip_early:
+        edges, index = edges[index >= 0], index[index >= 0]
+        if edges.size == 0:
+            raise ValueError("no edge comes after a reference edge")
+    elif np.any(index < 0):
+        raise ValueError("an edge comes before every reference edge")
+    return edges - reference[index]

@@ -23,8 +23,8 @@ Npre_r    trim_r  preset half   vss nmos_lvt nfin=2 l=40n
 Npre_f    trim_f  preset half   vss nmos_lvt nfin=2 l=40n
 
 * ---------------- trim capacitors ----------------
-Ctrim_r   trim_r  vss    {90f*cap_spread}
-Ctrim_f   trim_f  vss    {90f*cap_spread}
+Ctrim_r   trim_r  vss    {100f*cap_spread}
+Ctrim_f   trim_f  vss    {100f*cap_spread}
 
 * ---------------- rising-edge transconductor ----------------
 * The mean side sources into the trim and the interval side sinks through
@@ -32,32 +32,35 @@ Ctrim_f   trim_f  vss    {90f*cap_spread}
 * The mirrors return through a phi2 switch. They must stop with phi2,
 * because a mirror left to discharge its own gate pulls every trim down
 * by several millivolts in proportion to its level.
-Ngate_m   foot_m  phi2   vss    vss nmos_lvt nfin=4 l=20n
+Ngate_m   foot_m  phi2   vss    vss nmos_lvt nfin=4 l=20n  $ both mirrors, 10 uA
 
 Ntail_r   tail_r  pb     vdd    vdd pmos_lvt nfin=4 l=40n  $ 10 uA
 Nin_r     a_r     q_r    tail_r vdd pmos_lvt nfin=4 l=80n
-Nref_r    trim_r  mean   tail_r vdd pmos_lvt nfin=4 l=80n
+Nref_r    trim_r  mean   tail_r vdd pmos_lvt nfin=4 l=80n  $ long, output resistance
 Nld_r     a_r     a_r    foot_m vss nmos_lvt nfin=2 l=40n
 Nsnk_r    trim_r  a_r    foot_m vss nmos_lvt nfin=2 l=40n
 
 * ---------------- falling-edge transconductor ----------------
 Ntail_f   tail_f  pb     vdd    vdd pmos_lvt nfin=4 l=40n
 Nin_f     a_f     q_f    tail_f vdd pmos_lvt nfin=4 l=80n
-Nref_f    trim_f  mean   tail_f vdd pmos_lvt nfin=4 l=80n
+Nref_f    trim_f  mean   tail_f vdd pmos_lvt nfin=4 l=80n  $ long, output resistance
 Nld_f     a_f     a_f    foot_m vss nmos_lvt nfin=2 l=40n
 Nsnk_f    trim_f  a_f    foot_m vss nmos_lvt nfin=2 l=40n
 
 * ---------------- common-mode pull ----------------
 * Lifts the shared mean bus when this stage's trims sit above mid-range,
-* which lowers all eight trims alike. The mean bus sits near 0.17 V, too
+* which lowers all eight trims alike. The mean bus sits near 0.18 V, too
 * low for a pair drain, so the mid-range side goes to vdd and a half-tail
 * copy sinks from the bus instead.
 Ntail_c   tail_c  ieq    foot_c vss nmos_lvt nfin=2 l=40n  $ 5 uA
-Nsink_c   mean    ieq    foot_c vss nmos_lvt nfin=1 l=40n  $ 2.5 uA
+Nsink_c   mean    ieq    foot_c vss nmos_lvt nfin=1 l=40n  $ half the tail, 2.5 uA
 Ngate_c   foot_c  phi2   vss    vss nmos_lvt nfin=4 l=20n
-Nsen_r    d_c     trim_r tail_c vss nmos_lvt nfin=1 l=40n
-Nsen_f    d_c     trim_f tail_c vss nmos_lvt nfin=1 l=40n
-Nmid      vdd     half   tail_c vss nmos_lvt nfin=2 l=40n
+* The pair is wide so that tail_c sits close to the bus, and the tail and
+* the sink see similar drain voltages. A narrow pair moved the rest point
+* by 10 to 20 mV.
+Nsen_r    d_c     trim_r tail_c vss nmos_lvt nfin=3 l=40n
+Nsen_f    d_c     trim_f tail_c vss nmos_lvt nfin=3 l=40n
+Nmid      vdd     half   tail_c vss nmos_lvt nfin=6 l=40n
 Nld_c     d_c     d_c    vdd    vdd pmos_lvt nfin=2 l=40n
 Nsrc_c    mean    d_c    vdd    vdd pmos_lvt nfin=2 l=40n
 

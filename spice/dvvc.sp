@@ -8,7 +8,7 @@
 * on at any time, so all eight intervals see the same summed source.
 Nmir      pbias ieq     vss    vss nmos_lvt nfin=2 l=40n   $ ieq copy, 5 uA
 Ndio      pbias pbias   vdd    vdd pmos_lvt nfin=2 l=40n
-Nsrc      ichg  pbias   vdd    vdd pmos_lvt nfin=4 l=40n   $ 10 uA
+Nsrc      ichg  pbias   vdd    vdd pmos_lvt nfin=4 l=40n   $ twice the diode, 10 uA
 
 Nphi2b_p  phi2b phi2    vdd    vdd pmos_lvt nfin=1 l=20n
 Nphi2b_n  phi2b phi2    vss    vss nmos_lvt nfin=1 l=20n

@@ -269,3 +269,44 @@ def test_settled():
     assert not measure.settled(np.concatenate((np.full(5, 30 * PS), ripple)), 42, 1 * PS, 0.5 * PS)
     with pytest.raises(ValueError):
         measure.settled(ripple, 41, 1 * PS, 0.5 * PS)
+
+
+# ---------------- decay ratio ----------------
+
+def test_decay_ratio_known():
+    errors = 40e-12 * 0.86 ** np.arange(30)
+    assert measure.decay_ratio(errors, 1e-12) == pytest.approx(0.86, rel=1e-9)
+
+
+def test_decay_ratio_ignores_few_kicks():
+    errors = list(40e-12 * 0.9 ** np.arange(25))
+    errors[6] *= 0.7
+    errors[14] *= 0.7
+    assert measure.decay_ratio(errors, 1e-12) == pytest.approx(0.9, rel=1e-9)
+
+
+def test_decay_ratio_negative_start():
+    errors = -30e-12 * 0.8 ** np.arange(20)
+    assert measure.decay_ratio(errors, 1e-12) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_decay_ratio_not_factor_two():
+    errors = 40e-12 * 0.5 ** np.arange(12)
+    assert measure.decay_ratio(errors, 1e-14) == pytest.approx(0.5, rel=1e-9)
+    assert measure.decay_ratio(errors, 1e-14) != pytest.approx(0.25, rel=0.1)
+
+
+def test_decay_ratio_growth_fails():
+    with pytest.raises(ValueError):
+        measure.decay_ratio(1e-12 * 1.1 ** np.arange(20), 1e-13)
+
+
+def test_decay_ratio_below_floor_fails():
+    with pytest.raises(ValueError):
+        measure.decay_ratio(np.full(20, 0.1e-12), 1e-12)
+
+
+@pytest.mark.parametrize("bad", [None, [], [1.0], [1.0, float("nan"), 0.5], "abc"])
+def test_decay_ratio_bad_input(bad):
+    with pytest.raises(ValueError):
+        measure.decay_ratio(bad, 1e-12)

@@ -35,10 +35,10 @@ The figures below were read from the check at tt_0p70v_25c at 2 GHz (`signoff si
 
 | Quantity | Value |
 |---|---|
-| phi1 edge after p0 rising | PHI1_LAG |
-| phi1 length | WINDOW reference periods |
-| phi2 falling to phi3 rising, at vdd/2 | GAP ps |
+| phi1 edges after p0 rising | 20 ps and 28 ps |
+| phi1 length | 2.015 reference periods |
+| phi2 falling to phi3 rising, at vdd/2 | 11.7 ps |
 
-The phi1 edges must fall between two dvvc latch closures, which are T/8 apart. A slower corner moves both edges later by the flop delay, and at 2.4 GHz the slot is 52 ps long.
+The two phi1 edges leave the retiming flop with different delays, so phi1 is 8 ps longer than two reference periods. The dvvc latches sample it at fixed phases, so this does not reach the interval charges. The phi1 edges must fall between two dvvc latch closures, which are T/8 apart. A slower corner moves both edges later by the flop delay, and at 2.4 GHz the slot is 52 ps long.
 
 The block has 42 transistors. Its flop and latch are dynamic, so a deck that contains it must start with `uic`. The first clk_div period after start-up can give a short phi2, so preset must be high until the first window has completed.

@@ -6,9 +6,9 @@ Each stage has one dvvc, which turns the two intervals that end at the stage's o
 
 The four dvvc blocks share one charging bus (ichg). Each dvvc feeds it with a pmos mirror of ieq, 10 uA, so the bus carries 40 uA. Exactly one of the eight steering paths conducts at any time, because the eight interval pulses tile the period. The current for interval a flows while P(a) is high and P(a+1) is low. Each path is a series pair of pmos devices, one gated by P(a+4) (the complement of P(a)) and one gated by P(a+1), and each device is four repeated instances. Every interval is therefore charged by the same summed source, and mismatch between the source copies does not enter the comparison.
 
-Each interval has its own enable latch, a transmission gate that passes phi1 while P(a+4) is high. The interval carries no current during that half period, and the latch holds through the half period in which the interval can conduct, so a window edge never splits a pulse. The latch node drives the window switch and the dump device directly. An enabled path charges a held capacitor (q, 12.5 fF) and its copy (12.5 fF) through one nmos window switch of l = 40 nm. The long channel keeps the leakage from the parked head node small. A disabled path dumps into vss, so the bus never stops. At the end of the window the copies are shared on the mean bus during phi2, which then holds the mean of the eight charges. The held capacitors keep their own charge for the averager. phi3 resets both.
+Each interval has its own enable latch, a transmission gate that passes phi1 while P(a+4) is high. The interval carries no current during that half period, and the latch holds through the half period in which the interval can conduct, so a window edge never splits a pulse. The latch node drives the window switch and the dump device directly. It floats while the interval conducts, which the nmos window switch tolerates because its source sits near vss. An enabled path charges a held capacitor (q, 12.5 fF) and its copy (12.5 fF) through one nmos window switch of l = 40 nm. The long channel keeps the leakage from the parked head node small. A disabled path dumps into vss, so the bus never stops. At the end of the window the copies are shared on the mean bus during phi2, which then holds the mean of the eight charges. The held capacitors keep their own charge for the averager. phi3 resets both.
 
-phi1 must change between two latch closures. The closures fall on the eight phase edges, so the phi1 edges must lie inside one T/8 slot. eq_clockgen retimes phi1 on p0, and its edges follow p0 by 20 to 28 ps at tt. This leaves about 35 ps of margin at 2 GHz and 24 ps at 2.4 GHz.
+phi1 must change between two latch closures. The closures fall on the eight phase edges, so the phi1 edges must lie inside one T/8 slot. eq_clockgen retimes phi1 on p0, and its edges follow p0 by 20 to 28 ps at tt. This leaves at least 20 ps on either side at 2 GHz and about 24 ps before the next closure at 2.4 GHz.
 
 ## 2 Ports
 
@@ -37,6 +37,9 @@ The figures below come from the schematic at tt_0p70v_25c (`signoff sim build/de
 
 | Quantity | Value |
 |---|---|
-| held voltage at T/8, two pulses | 0.17 V |
-| conversion gain (q per ps of interval error) | DVVC_GAIN mV/ps |
+| held voltage at T/8, two pulses | 0.18 V |
+| conversion gain (q per ps of interval error) | 2.45 mV/ps |
+| worst untouched interval, apparent error | 0.62 ps (interval 4) |
 | transistors | 35 |
+
+The two intervals that start on an edge of p0 (0 and 4) read 0.53 ps and 0.62 ps short, and every other untouched interval is within 0.3 ps. p0 also clocks the retiming flop in eq_clockgen, which loads the check's p0 buffer. In the top level the phase buffers drive heavier loads, so the extra flop load should matter less, but this has not been run there.
