@@ -35,9 +35,10 @@ The findings and their coverage are listed in the following table.
      - high
      - The window is defined by gm/I at the lock point, held within
        1.45:1, with Icp = 200 uA and C = 2 pF.
-     - Row kv_spread of the tune bench (gm/I at both window edges of every
-       band). Rows bandwidth, model_bandwidth_low and model_bandwidth_high
-       are pending (model not built).
+     - Row kv_spread of the tune bench (the line's gain at both window
+       edges of every band) and row bandwidth of the loop run at every
+       corner. Rows model_bandwidth_low and model_bandwidth_high are not yet
+       covered (model not built).
    * - DR-2
      - Comparing each interval with its ring neighbours spreads the
        equaliser's modes over 9:1, and a common trim error walks every
@@ -45,9 +46,9 @@ The findings and their coverage are listed in the following table.
      - high
      - Each interval is compared with the mean of all eight, and a slow
        common-mode path pulls the mean trim to mid-range.
-     - Bench eqcheck (zero-sum update and common-mode pull, open loop).
-       The equaliser bench and the 20 us model case at 125 C are not yet
-       covered.
+     - Rows eq_long_interval, eq_short_interval and eq_common_mode of the
+       eqcheck bench (open loop). The equaliser bench and the 20 us model
+       case at 125 C are not yet covered.
    * - DR-3
      - 20 mV on one starving device moves an edge by about 5 ps, and stage
        1's trims saturate in about one seed in four.
@@ -91,8 +92,9 @@ The findings and their coverage are listed in the following table.
      - The line and the detector are ungated on a ckp edge, and the
        detector is cleared with every preset.
      - Row first_pair of the clocks bench (the first ref_pd edge follows
-       the first ref_p edge by T/2 at eight release times). The release
-       sweep of the closed loop is not yet covered.
+       the first ref_p edge by T/2 at eight release times) and row
+       first_correction of the start bench (the closed loop released at
+       eight phases of ckp, sign of the first vctrl step).
    * - DR-9
      - The loop deck with about 800 transistors needs 29 minutes for 300
        cycles, over a bench's 30-minute limit.
@@ -106,8 +108,9 @@ The findings and their coverage are listed in the following table.
      - medium
      - The averager has a preset that holds every trim at mid-range
        during reset, band search and every restart.
-     - Bench eqcheck starts from the preset. The cold-start case with the
-       trims at either end is not yet covered (model not built).
+     - The averager's preset is used by every equaliser and loop run. The
+       cold-start case with the trims at either end is not yet covered
+       (model not built).
    * - R2-2
      - Standby keeps clocking the equaliser while the phases stand still,
        so the trims are driven to their ends, and relock is declared
@@ -132,4 +135,5 @@ The findings and their coverage are listed in the following table.
      - medium
      - P(k) is defined as k T/8 plus a common insertion delay from ckp,
        which is measured at every corner and given in the datasheet.
-     - Figure insertion_ps of the loop run.
+     - Figure insertion_ps of the loop run at every corner (28.6 to 53.8
+       ps), stated in the datasheet's port table.

@@ -64,7 +64,7 @@ Nn_sk3   snk_n  vbn    vss    vss  nmos_lvt nfin=20 l=40n
 Nn_sk4   snk_n  vbn    vss    vss  nmos_lvt nfin=20 l=40n
 
 * ---------------- steering switches ----------------
-* The NMOS switches run as cascodes because vctrl sits near 0.64 vdd.
+* The NMOS switches sit in series with the sinks and act as their cascodes.
 Np_swu   vctrl  up_g   src_p  vdd  pmos_lvt nfin=48 l=20n
 Np_swud  dump   up_d   src_p  vdd  pmos_lvt nfin=48 l=20n
 Nn_swd   vctrl  dn_g   snk_n  vss  nmos_lvt nfin=16 l=20n

@@ -32,7 +32,29 @@ ngspice, one block a file in spice/.
 The figures below come from the schematic (no layout exists) at tt_0p70v_25c and 2 GHz.
 Each names the run that made it.
 
-RESULTS_TABLE
+The main figures of the closed loop at the typical corner are given in the next table. They
+come from the loop bench (`signoff run signoff/rxdll.toml`, bench loop, tt_0p70v_25c), a run of
+126 reference cycles with trap at 200 steps a cycle, started from band 3 with vctrl 23 mV below
+its lock point, so that P4 starts 43 ps late, on the schematic. doc/lock_tt.png shows the lock
+transient of that run, and doc/tune_tt.png the tuning curves of the tune bench at tt.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Locked (detector error under 2 ps peak to peak over the last 64 cycles) | yes | lock |
+| Static phase error at the detector | -0.09 ps | +/- 8 ps (at ss) |
+| Deterministic jitter, worst phase, peak to peak | 0.80 ps | 1.5 ps |
+| Loop bandwidth (from the decay per cycle, 0.858) | 49.0 MHz | 20 to 50 MHz |
+| Power from vdd, with phase buffers and sampler loads | 0.84 mW | 35 mW |
+| Worst adjacent spacing error, no mismatch | 2.25 ps | (3 ps applies with mismatch) |
+| Insertion delay from ckp to the phases, less k T/8 | 38.2 ps | none |
+| Transistors in the deck | 957 | |
+| CPU time of the run | 1467 s | |
+
+The loop also locks at ss_0p665v_125c and ff_0p735v_m40c in the same sign-off run. At the fast
+corner the bandwidth (65.4 MHz) and the deterministic jitter (1.68 ps) miss their limits. The
+corners, the block benches and every row of the specification are listed with their sources in
+doc/datasheet.md. Rows not yet met or not yet built are in
+signoff/pending.
 
 ## 3 Set-up
 

@@ -1,0 +1,39 @@
+# loop_filter: loop capacitor, preset and window divider
+
+## 1 Design
+
+The loop filter is a single 2 pF capacitor on vctrl, which with the 200 uA pump and a stage gain near 4 /V sets the main loop's bandwidth. A transmission gate (pmos 32 fins, nmos 16 fins, both l=40n) connects vctrl to vmid while preset is high. The long channel keeps its off leakage low, because vctrl must hold on the capacitor through standby.
+
+A divider of four resistors makes the window levels, which are given in the next table as fractions of vdd. Its ratios do not depend on res_spread.
+
+| Level | Fraction of vdd | At 0.70 V |
+|---|---:|---:|
+| vhi | 0.5414 | 0.379 V |
+| vmid | 0.4700 | 0.329 V |
+| vlo | 0.3986 | 0.279 V |
+
+The half window of 0.0714 vdd is set by the line's gain, so that each band spans about 1.5:1 in frequency. The divider totals 8.75 kohm and draws 80 uA at 0.7 V. This current is set by preset settling, because the divider's own source resistance at vmid (about 2.2 kohm) dominates the time constant with 2 pF. Scaling the four resistors together trades divider current against settling time in proportion. The block contains 4 transistors, all in the preset switch and its inverter.
+
+## 2 Ports
+
+The ports are listed in the next table in subcircuit order.
+
+| Port | Direction | Description |
+|---|---|---|
+| vctrl | inout | control voltage, the capacitor's top plate |
+| preset | in | high connects vctrl to vmid |
+| vlo, vmid, vhi | out | window levels, to vctrl_window and the preset switch |
+| vdd, vss | supply | 0.7 V |
+
+## 3 Results
+
+The pump bench reads the divider levels from the first point of a short transient, and its start-up case leaves vctrl floating on the capacitor at vmid with every other node at 0 V, preset low and the pump parked, for 20 ns. The figures in the next table come from the schematic in the sign-off run `signoff run signoff/rxdll.toml`, bench pump (the levels are the bench's divider line in command.log).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| vlo (V) | 0.2790 | 0.2651 | 0.2930 |
+| vmid (V) | 0.3290 | 0.3126 | 0.3455 |
+| vhi (V) | 0.3790 | 0.3600 | 0.3979 |
+| drift_mv, vctrl over 20 ns | 0.18 | 0.18 | 0.23 |
+
+The drift contains the start-up of the pump's bias and is not a measure of standby droop. Preset settling is not measured by the sign-off run. Development runs recorded in the note "Loop filter: preset too slow with a 20 uA divider" gave 24 ns at tt and 34 ns at ss for vctrl to come from 0 V to within 1 % of vmid. The bandwidth that the capacitor sets is a figure of the loop bench.
