@@ -11,7 +11,7 @@ import spicerun
 
 # ---------------- preset per corner ----------------
 # Band code and starting vctrl at 2 GHz. The start lies below the lock
-# point, so the line begins slow and P4 about 40 ps late.
+# point, so the line begins slow and P4 late (43 ps at tt and ss, 96 ps at ff).
 PRESET = {
     "tt": {"band": 3, "vctrl_start": 0.321},
     "ss": {"band": 1, "vctrl_start": 0.298},
@@ -83,8 +83,8 @@ def evaluate(data, vdd, period, run_dir):
     start = ck_edges[-WINDOW - 1]
     recent = [edges[edges >= start] for edges in phase_edges]
     intervals = measure.phase_intervals(recent, period)
-    spacing = np.abs(intervals.mean(axis=0) - period / 8).max()
-    worst_interval = np.abs(intervals - period / 8).max()
+    spacing = measure.mean_spacing_error(intervals, period)
+    worst_interval = measure.spacing_error(intervals, period)
     _, jitter = measure.phase_jitter(recent, ck_edges[ck_edges >= start], period)
 
     # power over the measuring window
@@ -95,11 +95,7 @@ def evaluate(data, vdd, period, run_dir):
     bandwidth = measure.bandwidth_3db(decay, 1.0 / period)
 
     # insertion delay from ckp to the phases, less k T/8
-    insertion = []
-    for k, edges in enumerate(recent):
-        shifted = edges - k * period / 8
-        nearest = ck_edges[np.abs(shifted[:, None] - ck_edges[None, :]).argmin(axis=1)]
-        insertion.append(np.mean(shifted - nearest))
+    insertion = measure.insertion_delay(recent, ck_edges, period)
 
     locked = measure.settled(last, WINDOW, 2e-12, period / 16) and worst_interval < 0.25 * period / 8
     paired = measure.paired_reference(ref_edges, fb_edges, period)
@@ -115,7 +111,7 @@ def evaluate(data, vdd, period, run_dir):
         "power_mw": round(power * 1e3, 3),
         "bw_mhz": round(bandwidth / 1e6, 2),
         "decay_per_cycle": round(decay, 4),
-        "insertion_ps": round(float(np.mean(insertion)) * 1e12, 2),
+        "insertion_ps": round(insertion * 1e12, 2),
         "cycles_run": len(errors),
     }
 

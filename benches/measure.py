@@ -535,6 +535,31 @@ def fit_decay(errors):
     return math.exp(-rate), float(e_inf)
 
 
+def mean_spacing_error(intervals, period):
+    """Worst |mean interval - period/8| over the eight phases, from a cycles x 8 array."""
+    intervals = np.asarray(intervals, dtype=float)
+    period = _number("period", period, positive=True)
+    if intervals.ndim != 2 or intervals.shape[1] != 8 or intervals.shape[0] < 1:
+        raise ValueError(f"intervals must be cycles x 8, got shape {intervals.shape}")
+    if not np.all(np.isfinite(intervals)):
+        raise ValueError("intervals hold non-finite values")
+    return float(np.abs(intervals.mean(axis=0) - period / 8).max())
+
+
+def insertion_delay(edge_lists, ref_times, period):
+    """Mean delay of P(k) edges after the nearest reference edge, less k T/8, over all phases."""
+    period = _number("period", period, positive=True)
+    if edge_lists is None or len(edge_lists) != 8:
+        raise ValueError("insertion_delay needs the edge times of eight phases")
+    ref_times = _increasing("ref_times", ref_times, minimum=2)
+    delays = []
+    for k, edges in enumerate(edge_lists):
+        shifted = _increasing(f"phase {k} edges", edges) - k * period / 8
+        nearest = ref_times[np.abs(shifted[:, None] - ref_times[None, :]).argmin(axis=1)]
+        delays.append(np.mean(shifted - nearest))
+    return float(np.mean(delays))
+
+
 def decay_ratio(errors, floor, minimum=5):
     """Median of e[n+1] / e[n] over consecutive cycles whose errors both exceed floor, same sign.
 

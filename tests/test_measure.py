@@ -310,3 +310,68 @@ def test_decay_ratio_below_floor_fails():
 def test_decay_ratio_bad_input(bad):
     with pytest.raises(ValueError):
         measure.decay_ratio(bad, 1e-12)
+
+
+# ---------------- mean spacing and insertion delay ----------------
+
+def _intervals(offsets, cycles=4, period=500e-12):
+    row = np.full(8, period / 8) + np.asarray(offsets)
+    return np.tile(row, (cycles, 1))
+
+
+def test_mean_spacing_known():
+    offsets = [2e-12, -2e-12, 0, 0, 0, 0, 0, 0]
+    assert measure.mean_spacing_error(_intervals(offsets), 500e-12) == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_mean_spacing_worst_first_and_last():
+    first = [-3e-12, 1e-12, 1e-12, 1e-12, 0, 0, 0, 0]
+    last = [0, 0, 0, 0, 1e-12, 1e-12, 1e-12, -3e-12]
+    assert measure.mean_spacing_error(_intervals(first), 500e-12) == pytest.approx(3e-12, rel=1e-9)
+    assert measure.mean_spacing_error(_intervals(last), 500e-12) == pytest.approx(3e-12, rel=1e-9)
+
+
+def test_mean_spacing_averages_cycles():
+    data = _intervals([0] * 8, cycles=2)
+    data[0, 2] += 4e-12
+    data[1, 2] -= 2e-12
+    data[0, 3] -= 4e-12
+    data[1, 3] += 2e-12
+    assert measure.mean_spacing_error(data, 500e-12) == pytest.approx(1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [None, [], np.zeros((3, 7)), np.full((2, 8), np.nan)])
+def test_mean_spacing_bad(bad):
+    with pytest.raises(ValueError):
+        measure.mean_spacing_error(bad, 500e-12)
+
+
+def _phases(delay, cycles=6, period=500e-12):
+    return [np.arange(cycles) * period + k * period / 8 + delay for k in range(8)]
+
+
+def test_insertion_known():
+    ref = np.arange(-1, 8) * 500e-12
+    assert measure.insertion_delay(_phases(38e-12), ref, 500e-12) == pytest.approx(38e-12, rel=1e-9)
+
+
+def test_insertion_sign():
+    ref = np.arange(-1, 8) * 500e-12
+    assert measure.insertion_delay(_phases(-20e-12), ref, 500e-12) == pytest.approx(-20e-12, rel=1e-9)
+
+
+def test_insertion_not_doubled():
+    ref = np.arange(-1, 8) * 500e-12
+    value = measure.insertion_delay(_phases(30e-12), ref, 500e-12)
+    assert value != pytest.approx(60e-12, rel=0.1)
+
+
+@pytest.mark.parametrize("lists", [None, _phases(1e-12)[:7]])
+def test_insertion_bad_lists(lists):
+    with pytest.raises(ValueError):
+        measure.insertion_delay(lists, np.arange(8) * 500e-12, 500e-12)
+
+
+def test_insertion_bad_reference():
+    with pytest.raises(ValueError):
+        measure.insertion_delay(_phases(1e-12), [0.0], 500e-12)
