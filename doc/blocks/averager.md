@@ -26,7 +26,7 @@ The port order is given in the next table. It is unchanged from the first cut.
 
 ## 3 Results
 
-The figures below come from the schematic at tt_0p70v_25c (`signoff sim build/dev/equaliser.toml eqcheck --corner tt_0p70v_25c`). The check runs open loop at 2 GHz. In the first run the interval that ends at P2 is 5 ps long and the next one 5 ps short, and the trims start at vdd/2 under preset. In the second run the intervals are equal, every trim starts 40 mV above vdd/2, and trim_r1 and trim_f1 start a further 20 mV above and below. Slopes are fitted over the updates after preset.
+The figures below come from the schematic at tt_0p70v_25c (`signoff sim signoff/rxdll.toml eqcheck --corner tt_0p70v_25c`). The check runs open loop at 2 GHz. In the first run the interval that ends at P2 is 5 ps long and the next one 5 ps short, and the trims start at vdd/2 under preset. In the second run the intervals are equal, every trim starts 40 mV above vdd/2, and trim_r1 and trim_f1 start a further 20 mV above and below. Slopes are fitted over the updates after preset.
 
 The results are given in the next table. The common movement is the sum of the eight slopes divided by eight.
 

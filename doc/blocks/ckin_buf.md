@@ -27,7 +27,7 @@ The delay from the ckp crossing to ref_p rising must equal the delay from the fa
 
 ## 4 Results
 
-The clocks bench (`python3 benches/clocks.py`) drives the pins from ideal 2 GHz pulses with 20 ps edges through INVx2_ASAP7_75t_L. It loads ref_p and ref_n with a 6+6 fin inverter each and ref_pd with two 3+3 fin inverters. It releases en_line at eight phases spread over one period and disables it at other phases. The results of `signoff sim build/dev/clocks.toml clocks --corner CORNER` are given in the next table.
+The clocks bench (`python3 benches/clocks.py`) drives the pins from ideal 2 GHz pulses with 20 ps edges through INVx2_ASAP7_75t_L. It loads ref_p and ref_n with a 6+6 fin inverter each and ref_pd with two 3+3 fin inverters. It releases en_line at eight phases spread over one period and disables it at other phases. The results of `signoff sim signoff/rxdll.toml clocks --corner CORNER` are given in the next table.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|

@@ -16,7 +16,7 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The clocks bench counts clk_div edges over eight ck periods with en_line low and expects four. It measures the period and duty from every clk_div edge in the run. The results of `signoff sim build/dev/clocks.toml clocks --corner CORNER` at 2 GHz are given in the next table.
+The clocks bench counts clk_div edges over eight ck periods with en_line low and expects four. It measures the period and duty from every clk_div edge in the run. The results of `signoff sim signoff/rxdll.toml clocks --corner CORNER` at 2 GHz are given in the next table.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|

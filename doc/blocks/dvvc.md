@@ -33,7 +33,7 @@ Indices are modulo 8. start_r and start_f are complements, so each latch takes i
 
 ## 3 Results
 
-The figures below come from the schematic at tt_0p70v_25c (`signoff sim build/dev/equaliser.toml eqcheck --corner tt_0p70v_25c`). The phases are ideal pulses at 2 GHz with 20 ps edges through two-inverter buffers.
+The figures below come from the schematic at tt_0p70v_25c (`signoff sim signoff/rxdll.toml eqcheck --corner tt_0p70v_25c`). The phases are ideal pulses at 2 GHz with 20 ps edges through two-inverter buffers.
 
 | Quantity | Value |
 |---|---|

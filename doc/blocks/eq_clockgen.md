@@ -31,7 +31,7 @@ The port order is given in the next table. It is unchanged from the first cut.
 
 ## 3 Timing
 
-The figures below were read from the check at tt_0p70v_25c at 2 GHz (`signoff sim build/dev/equaliser.toml eqcheck --corner tt_0p70v_25c`).
+The figures below were read from the check at tt_0p70v_25c at 2 GHz (`signoff sim signoff/rxdll.toml eqcheck --corner tt_0p70v_25c`).
 
 | Quantity | Value |
 |---|---|

@@ -42,7 +42,7 @@ The offset is p4 rising minus ref rising at the block's pins, and the early thre
 
 ## 4 Results
 
-The clocks bench drives ref and p1 to p4 from ideal sources through one nfin 2 inverter each. It sets p4 at -30, -5, +5 and +30 ps from ref with p1 to p3 at 3T/8, 2T/8 and T/8 before ref, and then moves p2 by half a period for the harmonic pattern. `signoff sim build/dev/clocks.toml clocks --corner CORNER` gave the expected readings at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c, which are given in the next table.
+The clocks bench drives ref and p1 to p4 from ideal sources through one nfin 2 inverter each. It sets p4 at -30, -5, +5 and +30 ps from ref with p1 to p3 at 3T/8, 2T/8 and T/8 before ref, and then moves p2 by half a period for the harmonic pattern. `signoff sim signoff/rxdll.toml clocks --corner CORNER` gave the expected readings at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c, which are given in the next table.
 
 | p4 offset | early | inwin | harm |
 |---|---|---|---|

@@ -12,4 +12,4 @@ Most of the count sat in storage that the function does not need. The phase moni
 
 The monitor now has four TSPC samplers: three on p4 and one whose first stage is a nand of p1 to p3. The samplers drive the outputs directly, so the outputs change after the rising edge of ref. The sample clock is two stages. In ckin_buf only the capture latch stays static, the line and detector latches are dynamic C2MOS, and the latches share the gate clocks. div4 is a Johnson counter of two TSPC flip-flops. The counts are now 68, 52 plus the kit inverter, and 24.
 
-The bench gives each release four periods, drives the monitor through one inverter per input instead of two, and loads ref_pd with two 3+3 fin inverters and ref_p with one 6+6 fin inverter, as at the top level, so the padding capacitor is gone. It holds 174 transistors, and `signoff sim build/dev/clocks.toml clocks` took 50 to 66 CPU seconds over two runs at tt_0p70v_25c, 52 at ss_0p665v_125c and 59 at ff_0p735v_m40c, with every figure passing. The CPU time of one deck varies by about a quarter with the load on the machine.
+The bench gives each release four periods, drives the monitor through one inverter per input instead of two, and loads ref_pd with two 3+3 fin inverters and ref_p with one 6+6 fin inverter, as at the top level, so the padding capacitor is gone. It holds 174 transistors, and `signoff sim signoff/rxdll.toml clocks` took 50 to 66 CPU seconds over two runs at tt_0p70v_25c, 52 at ss_0p665v_125c and 59 at ff_0p735v_m40c, with every figure passing. The CPU time of one deck varies by about a quarter with the load on the machine.

@@ -24,7 +24,7 @@ The equaliser now has 282 transistors. The gain was raised by a stronger tail (1
 
 ## 4 Results
 
-The figures below come from `signoff sim build/dev/equaliser.toml eqcheck --corner tt_0p70v_25c`.
+The figures below come from `signoff sim signoff/rxdll.toml eqcheck --corner tt_0p70v_25c`.
 
 The results are given in the next table. The check runs open loop at 2 GHz with one interval 5 ps long and the next 5 ps short.
 
