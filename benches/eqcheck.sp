@@ -1,4 +1,7 @@
-* eqcheck.sp  Equaliser block check, open loop, one interval 5 ps long
+RXDLL equaliser block check
+* ------------------------------------------------------------------
+* eqcheck.sp  Equaliser block check, one interval 5 ps long
+* ------------------------------------------------------------------
 .param tref   = 500p
 .param tdiv   = 2n
 .param skew   = 5p
