@@ -3,14 +3,12 @@
 # ------------------------------------------------------------------
 from pathlib import Path
 
-
 import loop
 import measure
 import spicerun
 
 RELEASES = 8
 CYCLES_AFTER = 3
-ENABLE_CYCLES = 8
 STEPS = 100
 SIGNALS = ["v(xdll.ref_fb)", "v(xdll.vctrl)"]
 
@@ -23,7 +21,7 @@ def main():
 
     # the preset puts P4 late, so the first correction must raise vctrl
     for index in range(RELEASES):
-        enable = (ENABLE_CYCLES + index / RELEASES) * period
+        enable = (loop.ENABLE_CYCLES + index / RELEASES) * period
         params = loop.deck_params(corner["process"], period, enable, enable + CYCLES_AFTER * period,
                                   steps=STEPS)
         deck = spicerun.compose(deck_file, corner["header"], corner["netlist"],
