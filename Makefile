@@ -8,10 +8,16 @@ PYTHON  ?= python3
 .PHONY: test unit signoff loop tune pump clocks eqcheck start plots pending
 
 # ---------------- CI entry ----------------
-test: unit signoff
+test: synth unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Yosys must find no latch and no multiple driver in rxdll_ctrl.
+.PHONY: synth
+synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log rtl/synth.ys
 
 # The pending list is printed whatever the verdict.
 signoff:

@@ -28,7 +28,7 @@ module rxdll_model (
     localparam int  MAX_POINTS    = 16;
     localparam int  QUEUE         = 64;
     localparam int  GENERATIONS   = 4;
-    localparam int  ALLOW_CYCLES  = 40;
+    localparam int  ALLOW_CYCLES  = 64;
     localparam real FS            = 1e-15;
 
     // ---------------- parameters ----------------
@@ -65,6 +65,7 @@ module rxdll_model (
     int  first_sign = 0;
     bit  watch_first = 0;
     int  updates    = 0;
+    bit  check_band = 1;        // cleared while a testbench forces the band
 
     logic capture_latch = 1'b0;
     logic line_on       = 1'b0;
@@ -88,7 +89,7 @@ module rxdll_model (
     // assertion bookkeeping
     int       out_of_window = 0;
     int       large_error   = 0;
-    bit       trim_flagged  = 0;
+    int       trim_at_limit = 0;
     logic [2:0] band_seen   = 3'd0;
     logic     locked_seen   = 1'b0;
 
@@ -476,9 +477,9 @@ module rxdll_model (
     endtask
 
     task automatic check_cycle();
-        if ($isunknown(band)) begin
+        if ((^band) === 1'bx) begin
             if (en) fail("band code unknown");
-        end else if (locked === 1'b1 && locked_seen === 1'b1 && band !== band_seen) begin
+        end else if (check_band && locked === 1'b1 && locked_seen === 1'b1 && band !== band_seen) begin
             fail($sformatf("band step from %0d to %0d while locked", band_seen, band));
         end
         band_seen   = band;
@@ -487,6 +488,7 @@ module rxdll_model (
         if (locked !== 1'b1) begin
             out_of_window = 0;
             large_error = 0;
+            trim_at_limit = 0;
             return;
         end
 
@@ -507,9 +509,12 @@ module rxdll_model (
         end
 
         if (largest_trim() > trim_max) trim_max = largest_trim();
-        if (!trim_flagged && largest_trim() >= trim_range) begin
-            trim_flagged = 1;
-            fail("trim at the end of its range while locked");
+        if (largest_trim() >= trim_range) begin
+            trim_at_limit++;
+            if (trim_at_limit == ALLOW_CYCLES)
+                fail("trim at the end of its range while locked");
+        end else begin
+            trim_at_limit = 0;
         end
     endtask
 

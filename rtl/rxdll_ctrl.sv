@@ -65,17 +65,17 @@ module rxdll_ctrl (
         .control(control_cfg), .status(status_cfg), .status_update(status_update)
     );
 
-    // Single-bit fields cross through their own synchronisers to keep the
-    // wake latency short; the held band and its enable cross as one word.
-    rxdll_sync #(.WIDTH(4), .INIT({CONTROL_RESET[7], CONTROL_RESET[2:0]})) u_control_sync (
-        .clk(clk_div), .rst_n(div_rst_n),
-        .d({control_cfg[7], control_cfg[2:0]}),
-        .q({control[7], control[2:0]})
+    // Run, standby and the equaliser enable cross through their own
+    // synchronisers to keep the wake latency short. The held band, its
+    // enable and the restart toggle cross as one word, so that a restart
+    // never overtakes a band written before it.
+    rxdll_sync #(.WIDTH(3), .INIT(CONTROL_RESET[2:0])) u_control_sync (
+        .clk(clk_div), .rst_n(div_rst_n), .d(control_cfg[2:0]), .q(control[2:0])
     );
 
-    rxdll_cdc #(.WIDTH(4), .INIT(CONTROL_RESET[6:3])) u_band_cdc (
-        .src_clk(cfg_clk), .src_rst_n(cfg_rst_n), .src_data(control_cfg[6:3]),
-        .dst_clk(clk_div), .dst_rst_n(div_rst_n), .dst_data(control[6:3]), .dst_update()
+    rxdll_cdc #(.WIDTH(5), .INIT(CONTROL_RESET[7:3])) u_band_cdc (
+        .src_clk(cfg_clk), .src_rst_n(cfg_rst_n), .src_data(control_cfg[7:3]),
+        .dst_clk(clk_div), .dst_rst_n(div_rst_n), .dst_data(control[7:3]), .dst_update()
     );
 
     rxdll_cdc #(.WIDTH(17)) u_status_cdc (
