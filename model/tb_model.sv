@@ -232,6 +232,11 @@ module tb_model;
             man_en_line = 1'b1;
             man_eq_en   = 1'b1;
             repeat (settle) @(posedge ckp);
+
+            // moved after a falling edge, so the next rising edge launches
+            // the first displaced cycle
+            @(negedge ckp);
+            #1;
             model.vctrl = displaced_vctrl(code, model.vctrl, step_s);
             model.advance_vctrl(now());
             for (int n = 0; n < cycles; n++) begin
