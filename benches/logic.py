@@ -26,6 +26,7 @@ CASES = [
     ("standby",    "model_tt.params"),
     ("refstop",    "model_tt.params"),
     ("regs",       "model_tt.params"),
+    ("regs_fast_bus", "model_tt.params"),
 ]
 
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\d+[munpf]?s\)$")

@@ -74,7 +74,8 @@ module tb_logic;
     end
 
     // 7.5 ns keeps the bus clock unrelated to every clk_div used here
-    always #(3.75 * NS) cfg_clk = ~cfg_clk;
+    longint cfg_half_fs = 3750000;
+    always #(cfg_half_fs) cfg_clk = ~cfg_clk;
 
     // ==================================================================
     // Helpers
@@ -294,6 +295,7 @@ module tb_logic;
     // a phase step of 60 ps, beyond the monitor's window, held for 40 cycles
     task automatic phase_case();
         bit done;
+        logic [7:0] data;
         int start_band;
         real t_step;
         set_fref(2.0e9);
@@ -317,6 +319,9 @@ module tb_logic;
         check((now() - t_step) / period_s() <= 200.0,
               $sformatf("relock in %.0f reference cycles", (now() - t_step) / period_s()));
         check(band === 3'(start_band) && steps_before_lock == 0, "band kept");
+        run_for(0.2e-6);
+        cfg_read(A_EVENTS, data);
+        check(data[3:0] === 4'd1, $sformatf("EVENTS counts one loss (%h)", data));
     endtask
 
     // the line forced into band 7 at three half periods, paired one period late
@@ -412,7 +417,9 @@ module tb_logic;
         cfg_read(A_STATUS, data);
         check(data[4] === 1'b1 && data[5] === 1'b1, $sformatf("clk_div stop flagged (%h)", data));
 
+        // the reference returns at another frequency
         presets = 0;
+        set_fref(2.4e9);
         ref_running = 1'b1;
         fork
             begin : count_presets
@@ -427,6 +434,7 @@ module tb_logic;
         disable count_presets;
         check(presets > 0, "calibration restarted after the stop");
         check(locked === 1'b1, "locked again");
+        check(band === 3'(search_band()), $sformatf("band %0d for 2.4 GHz", band));
         cfg_read(A_STATUS, data);
         check(data[4] === 1'b0 && data[5] === 1'b1, $sformatf("stop cleared, seen bit kept (%h)", data));
         cfg_write(A_STATUS, 8'h20);
@@ -434,10 +442,10 @@ module tb_logic;
         check(data[5] === 1'b0, "seen bit cleared by writing 1");
     endtask
 
-    task automatic regs_case();
+    task automatic regs_case(input real hz, input logic [2:0] held);
         bit done;
         logic [7:0] data;
-        set_fref(2.0e9);
+        set_fref(hz);
         reset_and_start();
         repeat (4) @(posedge cfg_clk);
 
@@ -461,15 +469,15 @@ module tb_logic;
         check(data === 8'h00, $sformatf("EVENTS %h", data));
 
         // held band through the word crossing, then the search again
-        cfg_write(A_BAND, 8'h02);
+        cfg_write(A_BAND, {5'd0, held});
         cfg_write(A_CTRL, CTRL_HOLD);
         cfg_write(A_CMD, 8'h01);
         `WAIT_LEVEL(locked, 1'b0, 1e-6, done)
         wait_settled(5e-6, done);
-        check(locked === 1'b1 && band === 3'd2, $sformatf("locks in held band 2 (%0d)", band));
+        check(locked === 1'b1 && band === held, $sformatf("locks in held band %0d (%0d)", held, band));
         run_for(0.1e-6);
         cfg_read(A_BANDSTAT, data);
-        check(data[2:0] === 3'd2, $sformatf("BANDSTAT reads band 2 (%h)", data));
+        check(data[2:0] === held, $sformatf("BANDSTAT reads the held band (%h)", data));
         cfg_write(A_CTRL, CTRL_RUN);
         cfg_write(A_CMD, 8'h01);
         `WAIT_LEVEL(locked, 1'b0, 1e-6, done)
@@ -506,7 +514,12 @@ module tb_logic;
         else if (case_name == "harmonic")   harmonic_case();
         else if (case_name == "standby")    standby_case();
         else if (case_name == "refstop")    refstop_case();
-        else if (case_name == "regs")       regs_case();
+        else if (case_name == "regs")       regs_case(2.0e9, 3'd2);
+        else if (case_name == "regs_fast_bus") begin
+            // a bus clock of 1 GHz, faster than clk_div at 1.6 GHz
+            cfg_half_fs = 500000;
+            regs_case(1.6e9, 3'd5);
+        end
         else $fatal(1, "LOGIC ERROR unknown case %s", case_name);
 
         check(unknown_seen == 0, $sformatf("no unknown output (%0d cycles)", unknown_seen));

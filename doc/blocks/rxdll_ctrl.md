@@ -210,16 +210,17 @@ The logic bench, benches/logic.py, compiles model/tb_logic.sv with the RTL and t
 | range_low, range_high | tt, 0.8 and 5.0 GHz | cal_fail after a release, band 7 or band 0, never locked, STATUS, a restart fails again | 10 each |
 | band_step | ss, 2.4 GHz | search stops at band 1, one window step to band 0 before lock, none after | 7 |
 | drift | tt, reference raised 0.2 % every 20 ns from 2.0 GHz | loss of lock as vctrl leaves the window, no step while locked, one step and relock in band 2 | 7 |
-| phase_loss | tt, 2.0 GHz | vctrl moved for 60 ps with the pump held for 40 cycles, loss of lock, relock within 200 reference cycles in the same band | 6 |
+| phase_loss | tt, 2.0 GHz | vctrl moved for 60 ps with the pump held for 40 cycles, loss of lock, relock within 200 reference cycles in the same band, EVENTS counts one loss | 7 |
 | harmonic | tt, 3.0 GHz | line forced into band 7 at three half periods, harm seen, preset, relock in band 1 | 9 |
 | standby | tt, 2.0 GHz | en_line and en_loop low, clk_div running, vctrl and band kept for 2 us, relock within 200 reference cycles of the wake write | 11 |
-| refstop | tt, 2.0 GHz | ckp stopped for 2 us, STATUS shows the stop, calibration restarts, lock, clear of the seen bit | 7 |
-| regs | tt, 2.0 GHz | reset values, SCRATCH, STATUS, BANDSTAT, EVENTS, held band 2, search again, run low and high | 18 |
+| refstop | tt, 2.0 GHz, back at 2.4 GHz | ckp stopped for 2 us, STATUS shows the stop, calibration restarts, lock in the band for 2.4 GHz, clear of the seen bit | 8 |
+| regs | tt, 2.0 GHz, cfg_clk 133 MHz | reset values, SCRATCH, STATUS, BANDSTAT, EVENTS, held band 2, search again, run low and high | 18 |
+| regs_fast_bus | tt, 1.6 GHz, cfg_clk 1 GHz | as regs, with held band 5 and a bus clock faster than clk_div | 18 |
 
 The phase step in phase_loss holds the pump off, because the loop alone pulls a 60 ps error back inside the monitor's window in about three logic cycles, under the 4-cycle rule. The harmonic case forces the band seen by the model, as a fault on the analog side, because no band of the tt tables holds both the right lock point and the harmonic one.
 
 The reset test, model/tb_reset.sv, drives rxdll_ctrl alone. It asserts rst_n from power-up with both clocks running and samples the 21 output bits twice during reset and at 400 clk_div edges after release. It then asserts reset again with both clocks stopped, samples once, and samples at 100 edges after the second release. reset_unknowns is the sum of unknown bits over those 503 samples.
 
-`signoff sim signoff/rxdll.toml logic --corner tt_0p70v_25c` gave failures = 0, reset_unknowns = 0 and cases = 12 in 15.6 CPU s. The planted fault tests/faults/logic_band_search.patch makes the search release one band slower than the first late band. Applied to a copy, the logic bench then gave failures = 7 (the search's band in every cold case and in band_step, and an extra window step at 2.0 and 2.4 GHz).
+`signoff sim signoff/rxdll.toml logic --corner tt_0p70v_25c` gave failures = 0, reset_unknowns = 0 and cases = 13 in 16.6 CPU s. The planted fault tests/faults/logic_band_search.patch makes the search release one band slower than the first late band. Applied to a copy, the logic bench then gave failures = 8 (the search's band in every cold case and in band_step, an extra window step at 2.0 and 2.4 GHz, and the band of the second search in regs_fast_bus). The same copy with cfg_rdata left without reset gave 8 unknown bits in the reset test.
 
 The model's own cases were run by hand with tb_model. At 50.5 % duty the cold lock took 224 to 541 ns over the three parameter files at 1.6, 2.0 and 2.4 GHz, the longest at ff and 1.6 GHz in band 7. At 50 % duty and 2.4 GHz every start phase from 0 to 7/8 of a period gave the expected first sign with each file. These are model figures, with the parameter files of section 8.1, and not the model bench's.
