@@ -199,6 +199,8 @@ module rxdll_seq #(
                             state_next          = S_PRESET;
                             retries_next        = retries + 2'd1;
                             search_pending_next = 1'b1;
+                            trims_fresh_next    = 1'b1;
+                            eq_settled_next     = 1'b0;
                             last_step_next      = DIR_NONE;
                             band_load           = 1'b1;
                         end

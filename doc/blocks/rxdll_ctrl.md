@@ -217,7 +217,7 @@ The logic bench, benches/logic.py, compiles model/tb_logic.sv with the RTL and t
 | regs | tt, 2.0 GHz, cfg_clk 133 MHz | reset values, SCRATCH, STATUS, BANDSTAT, EVENTS, held band 2, search again, run low and high | 18 |
 | regs_fast_bus | tt, 1.6 GHz, cfg_clk 1 GHz | as regs, with held band 5 and a bus clock faster than clk_div | 18 |
 
-The phase step in phase_loss holds the pump off, because the loop alone pulls a 60 ps error back inside the monitor's window in about three logic cycles, under the 4-cycle rule. The harmonic case forces the band seen by the model, as a fault on the analog side, because no band of the tt tables holds both the right lock point and the harmonic one.
+The phase step in phase_loss holds the pump off, because the loop alone pulls a 60 ps error back inside the monitor's window in about three logic cycles, under the 4-cycle rule. The harmonic case forces the band seen by the model, as a fault on the analog side, because no band of the tt tables holds both the right lock point and the harmonic one. It also holds the pump off for four reference cycles while vctrl is set to the harmonic point, so that the detector restarts with P4 paired one period late.
 
 The reset test, model/tb_reset.sv, drives rxdll_ctrl alone. It asserts rst_n from power-up with both clocks running and samples the 21 output bits twice during reset and at 400 clk_div edges after release. It then asserts reset again with both clocks stopped, samples once, and samples at 100 edges after the second release. reset_unknowns is the sum of unknown bits over those 503 samples.
 
