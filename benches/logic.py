@@ -14,19 +14,19 @@ PARAMS = ROOT / "tests" / "cases"
 
 # ---------------- cases and their parameter files ----------------
 CASES = [
-    ("cold_1g6",   "model_tt.params"),
-    ("cold_2g0",   "model_tt.params"),
-    ("cold_2g4",   "model_tt.params"),
-    ("range_low",  "model_tt.params"),
-    ("range_high", "model_tt.params"),
-    ("band_step",  "model_ss.params"),
-    ("drift",      "model_tt.params"),
-    ("phase_loss", "model_tt.params"),
-    ("harmonic",   "model_tt.params"),
-    ("standby",    "model_tt.params"),
-    ("refstop",    "model_tt.params"),
-    ("regs",       "model_tt.params"),
-    ("regs_fast_bus", "model_tt.params"),
+    ("cold_1g6",        "model_tt.params"),
+    ("cold_2g0",        "model_tt.params"),
+    ("cold_2g4",        "model_tt.params"),
+    ("range_low",       "model_tt.params"),
+    ("range_high",      "model_tt.params"),
+    ("band_step",       "model_ss.params"),
+    ("drift",           "model_tt.params"),
+    ("phase_loss",      "model_tt.params"),
+    ("harmonic",        "model_tt.params"),
+    ("standby",         "model_tt.params"),
+    ("refstop",         "model_tt.params"),
+    ("regs",            "model_tt.params"),
+    ("regs_fast_bus",   "model_tt.params"),
 ]
 
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\d+[munpf]?s\)$")
