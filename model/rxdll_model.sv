@@ -1,7 +1,7 @@
 // ------------------------------------------------------------------
 // rxdll_model.sv  Real-number model of the RXDLL analog part
 // ------------------------------------------------------------------
-// Times are kept in seconds as reals; the simulator's time unit is 1 fs.
+// Times are kept in seconds as reals, and the simulator's unit is 1 fs.
 // Edges of the line, the detector and the monitor are computed once a
 // reference half period from the reals below, and the detector's events
 // are worked off in time order at the next rising ckp edge.

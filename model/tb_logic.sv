@@ -123,7 +123,7 @@ module tb_logic;
         data = cfg_rdata;
     endtask
 
-    // waits for locked or cal_fail; false on a time-out
+    // wait for locked or cal_fail, false on a time-out
     task automatic wait_settled(input real limit_s, output bit done);
         real limit;
         limit = now() + limit_s;

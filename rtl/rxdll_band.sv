@@ -2,7 +2,7 @@
 // rxdll_band.sv  Band register for search and window steps
 // ------------------------------------------------------------------
 // Band 0 is the fastest. A step down moves to a faster band, a step up
-// to a slower one; a step past either end is reported and not taken.
+// to a slower one. A step past either end is reported and not taken.
 module rxdll_band (
     input  logic       clk,
     input  logic       rst_n,

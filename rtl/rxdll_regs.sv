@@ -40,7 +40,7 @@ module rxdll_regs #(
 
     // ---------------- writes and clk_div watchdog ----------------
     // A stop is declared after STOP_CYCLES configuration cycles without a
-    // status transfer; the first transfer after a stop restarts the
+    // status transfer. The first transfer after a stop restarts the
     // calibration, because the reference may return at another frequency.
     always_ff @(posedge cfg_clk or negedge rst_n) begin
         if (!rst_n) begin
