@@ -221,6 +221,6 @@ The phase step in phase_loss holds the pump off, because the loop alone pulls a 
 
 The reset test, model/tb_reset.sv, drives rxdll_ctrl alone. It asserts rst_n from power-up with both clocks running and samples the 21 output bits twice during reset and at 400 clk_div edges after release. It then asserts reset again with both clocks stopped, samples once, and samples at 100 edges after the second release. reset_unknowns is the sum of unknown bits over those 503 samples.
 
-`signoff sim signoff/rxdll.toml logic --corner tt_0p70v_25c` gave failures = 0, reset_unknowns = 0 and cases = 13 in 16.6 CPU s. The planted fault tests/faults/logic_band_search.patch makes the search release one band slower than the first late band. Applied to a copy, the logic bench then gave failures = 8 (the search's band in every cold case and in band_step, an extra window step at 2.0 and 2.4 GHz, and the band of the second search in regs_fast_bus). A copy with the reset of cfg_rdata removed gave reset_unknowns = 8 in the reset test.
+`signoff sim signoff/rxdll.toml logic --corner tt_0p70v_25c` gave failures = 0, reset_unknowns = 0 and cases = 13 in 16.4 CPU s. The planted fault tests/faults/logic_band_search.patch makes the search release one band slower than the first late band. Applied to a copy, the logic bench then gave failures = 8 (the search's band in every cold case and in band_step, an extra window step at 2.0 and 2.4 GHz, and the band of the second search in regs_fast_bus). A copy with the reset of cfg_rdata removed gave reset_unknowns = 8 in the reset test.
 
 The model's own cases were run by hand with tb_model. At 50.5 % duty the cold lock took 224 to 541 ns over the three parameter files at 1.6, 2.0 and 2.4 GHz, the longest at ff and 1.6 GHz in band 7. At 50 % duty and 2.4 GHz every start phase from 0 to 7/8 of a period gave the expected first sign with each file. These are model figures, with the parameter files of section 8.1, and not the model bench's.
