@@ -35,3 +35,9 @@ loop tune pump clocks eqcheck start:
 plots:
 	$(PYTHON) benches/plot_tune.py build/signoff/rxdll.sim.tune/spec/tune/$(CORNER)/tune_data.csv doc/tune_tt.png
 	$(PYTHON) benches/plot_loop.py build/signoff/rxdll.sim.loop/spec/loop/$(CORNER) doc/lock_tt.png
+
+# ---------------- phase noise estimate ----------------
+.PHONY: phasenoise
+phasenoise:
+	signoff sim $(CONFIG) model --corner tt_0p70v_25c
+	$(PYTHON) benches/plot_phase_noise.py build/signoff/rxdll.sim.model/spec/model/tt_0p70v_25c/jitter_sources.csv tt_0p70v_25c doc/phase_noise_tt.png

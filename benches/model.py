@@ -1,0 +1,483 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# model.py  Block measurements, model fit and model runs
+# ------------------------------------------------------------------
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import clocks  # noqa: E402
+import eqcheck  # noqa: E402
+import jitter  # noqa: E402
+import measure  # noqa: E402
+import modelfit  # noqa: E402
+import pump  # noqa: E402
+import spicerun as sr  # noqa: E402
+import tune  # noqa: E402
+
+ROOT = sr.ROOT
+FILE_LIST = ROOT / "model" / "rxdll.f"
+TESTBENCH = ROOT / "model" / "tb_model.sv"
+
+# ---------------- plan ----------------
+TARGETS = (1.6e9, 2.0e9, 2.4e9)
+DUTY = 0.5
+DUTY_END = 0.505             # input duty at the range ends
+TUNE_POINTS = (-1.4, -0.47, 0.47, 1.4)   # vctrl in half windows from vmid
+EDGE_INSET = 0.05            # lock this far inside the band's span, of the span
+STANDBY = 10e-6              # the datasheet's longest standby
+STEP = 40e-12
+STEP_CYCLES = 100
+STEP_FLOOR = 1e-12
+SETTLED_CYCLES = 16
+LONG_TIME = 20e-6            # at 125 C, where leakage is largest
+SHORT_TIME = 5e-6
+START_PHASES = 8
+
+# ---------------- pump runs ----------------
+PUMP_PERIOD = 500e-12
+PUMP_CYCLES = 6
+PUMP_SETTLE = 3
+PRESET_STOP = 40e-9
+PRESET_OFFSET = 0.05         # V below vlo at the preset's start
+
+# ---------------- equaliser run ----------------
+EQ_STOP = "10.4n"
+EQ_CM_STEP = 0.04
+EQ_FIRST = 1e-9
+EQ_SAMPLES = 3
+
+# ---------------- monitor sweep ----------------
+MONITOR_OFFSETS = np.arange(-24, 25, 4) * 1e-12
+MONITOR_LEAD = 2
+
+
+def note(text):
+    print(text, file=sys.stderr)
+
+
+# ==================================================================
+# Block measurements
+# ==================================================================
+
+def measure_levels(env):
+    """vlo, vmid and vhi from the loop filter's divider."""
+    _, wave, cpu = pump.simulate(env, "levels", pump.stimulus())
+    return tuple(float(wave[n][0]) for n in ("v(vlo)", "v(vmid)", "v(vhi)")), cpu
+
+
+def measure_line(env, levels):
+    """Stage delay against vctrl for every band, and the trim's reach and slope."""
+    vlo, vmid, vhi = levels
+    half = (vhi - vlo) / 2
+    volts = np.array([vmid + p * half for p in TUNE_POINTS])
+    settings = [dict(band=b, vctrl=v, trim_r=env["vdd"] / 2) for b in range(modelfit.BANDS) for v in volts]
+    segments, data, cpu = tune.simulate(env, settings, "model_tune")
+    delays = tune.stage_delays(data, segments, env["vdd"]).reshape(modelfit.BANDS, volts.size) * 1e-12
+
+    # trims at the 2 GHz lock point, read on the whole line
+    band = modelfit.search_band(volts, delays, vmid, 2.0e9 / (2 * DUTY))
+    vlock = measure.control_at_delay(volts, delays[band], 1 / (8 * 2.0e9))
+    vlock = vmid if vlock is None else vlock
+    vdd, step = env["vdd"], tune.TRIM_STEP
+    trims = [0.5 * vdd, tune.TRIM_LOW * vdd, 0.5 * vdd - step, 0.5 * vdd + step, tune.TRIM_HIGH * vdd]
+    settings = [dict(band=band, vctrl=vlock, trim_r=t) for t in trims]
+    tsegments, tdata, tcpu = tune.simulate(env, settings, "model_trim")
+    line = 4 * tune.stage_delays(tdata, tsegments, vdd) * 1e-12
+    slope = (line[2] - line[3]) / (2 * step * 1e3)
+    reach = min(line[1] - line[0], line[0] - line[4])
+    if slope <= 0 or reach <= 0:
+        raise sr.SimulationError(f"trim_r slows the line the wrong way ({slope:.3e} s/mV)")
+    return volts, delays, slope, reach, cpu + tcpu
+
+
+def measure_pump(env, vmid):
+    """Pump currents at vmid, net charge and overlap with aligned inputs."""
+    cpu_total, figures = 0.0, {}
+    for side, key, sign in (("ref", "icp_up", 1), ("fb", "icp_dn", -1)):
+        _, wave, cpu = pump.simulate(env, f"model_hold_{key}", pump.hold_case(side, vmid))
+        cpu_total += cpu
+        figures[key] = sign * measure.mean_over(wave["time"], wave["icp"], 0.6 * pump.HOLD, pump.HOLD)
+
+    stop = pump.FIRST + (PUMP_CYCLES + 0.5) * PUMP_PERIOD
+    params = pump.stimulus(ref_td=pump.FIRST, ref_pw=PUMP_PERIOD / 2 - pump.EDGE, ref_per=PUMP_PERIOD,
+                           fb_td=pump.FIRST, fb_pw=PUMP_PERIOD / 2 - pump.EDGE, fb_per=PUMP_PERIOD,
+                           tstop=stop, tmax=2e-12, vc=vmid)
+    _, wave, cpu = pump.simulate(env, "model_aligned", params)
+    cpu_total += cpu
+    start = pump.FIRST + PUMP_SETTLE * PUMP_PERIOD - PUMP_PERIOD / 4
+    end = start + (PUMP_CYCLES - PUMP_SETTLE) * PUMP_PERIOD
+    figures["qnet"] = measure.mean_over(wave["time"], wave["icp"], start, end) * PUMP_PERIOD
+    both = measure.time_all_high(wave["time"], [wave["v(up)"], wave["v(dn)"]], env["vdd"] / 2, start, end)
+    figures["pfd_overlap"] = both / (PUMP_CYCLES - PUMP_SETTLE)
+    for key in ("icp_up", "icp_dn"):
+        if figures[key] <= 0:
+            raise sr.SimulationError(f"{key} flows the wrong way: {figures[key]:.3e} A")
+    return figures, cpu_total
+
+
+def _pump_variant(env, name, edit):
+    """The pump deck with its text changed by edit, composed for this corner."""
+    text = edit(pump.DECK.read_text())
+    workdir = env["dir"] / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.in.sp"
+    path.write_text(text)
+    return path
+
+
+def _replace_once(text, pattern, replacement):
+    text, count = re.subn(pattern, replacement, text, flags=re.M)
+    if count != 1:
+        raise sr.SimulationError(f"pump.sp has no single line matching {pattern}")
+    return text
+
+
+def measure_leak(env, levels):
+    """Current into vctrl with the pump parked, at vlo, vmid and vhi; the worst with its sign."""
+    def edit(text):
+        return _replace_once(text, r"^(wrdata pump\.dat .*)$", r"\1 i(vvc)")
+
+    deck = _pump_variant(env, "model_leak", edit)
+    currents, cpu_total = [], 0.0
+    for tag, level in zip(("lo", "mid", "hi"), levels):
+        params = pump.stimulus(vc=level, tstop=0.2e-9)
+        text = sr.compose(deck, env["header"], env["netlist"], params=params)
+        workdir = env["dir"] / f"model_leak_{tag}"
+        _, cpu = sr.run(text, workdir, f"leak_{tag}")
+        cpu_total += cpu
+        wave = sr.read_wrdata(workdir / "pump.dat", ["i(vvc)"])
+        # i(vvc) flows from vctrl into the holding source, so it is what the
+        # circuit pushes into vctrl.
+        currents.append(float(wave["i(vvc)"][-1]))
+    return modelfit.worst_signed(currents), currents, cpu_total
+
+
+def measure_preset(env, levels):
+    """Time constant of vctrl pulled to vmid by the preset switch."""
+    vlo, vmid, _ = levels
+
+    def edit(text):
+        text = _replace_once(text, r"^vvc\s.*$", ".ic v(vctrl)={vc}")
+        text = _replace_once(text, r"^vpre\s.*$", "vpre     preset 0      {vdd}")
+        return _replace_once(text, r"^(\.tran .*)$", r"\1 uic")
+
+    deck = _pump_variant(env, "model_preset", edit)
+    params = pump.stimulus(vc=vlo - PRESET_OFFSET, tstop=PRESET_STOP, tmax=40e-12)
+    text = sr.compose(deck, env["header"], env["netlist"], params=params)
+    workdir = env["dir"] / "model_preset"
+    _, cpu = sr.run(text, workdir, "preset")
+    wave = sr.read_wrdata(workdir / "pump.dat", ["v(vctrl)"])
+    if abs(wave["v(vctrl)"][-1] - vmid) > 0.02 * (vmid - vlo + PRESET_OFFSET):
+        raise sr.SimulationError("vctrl is not preset to vmid by the end of the run")
+    return modelfit.settle_tau(wave["time"], wave["v(vctrl)"]), cpu
+
+
+def measure_equaliser(env):
+    """Update gain per ps of interval error, sensing offset, common-mode pull and update period."""
+    text = re.sub(r"(?m)^wrdata .*$", "wrdata eq_model.dat " + " ".join(eqcheck.SAVED),
+                  eqcheck.DECK.read_text())
+    for key, value in (("skew", f"{eqcheck.SKEW_PS}p"), ("preset_on", 0), ("cmstep", EQ_CM_STEP),
+                       ("dstep", 0), ("tstop", EQ_STOP)):
+        text, found = re.subn(rf"(?m)^\.param {key} +=.*$", f".param {key} = {value}", text)
+        if found != 1:
+            raise sr.SimulationError(f"eqcheck.sp has no .param {key}")
+    workdir = env["dir"] / "model_eq"
+    workdir.mkdir(parents=True, exist_ok=True)
+    source = workdir / "eq_model.in.sp"
+    source.write_text(text)
+    _, cpu = sr.run(sr.compose(source, env["header"], env["netlist"]), workdir, "eq_model")
+    data = sr.read_wrdata(workdir / "eq_model.dat", eqcheck.SAVED)
+
+    vdd, time = env["vdd"], data["time"]
+    times = measure.update_sample_times(time, data["v(phi2)"], vdd / 2, EQ_FIRST, eqcheck.SAMPLE_LEAD,
+                                        eqcheck.END_MARGIN, EQ_SAMPLES)
+    values = {name: measure.sample_at(time, data[f"v({name})"], times) for name in eqcheck.TRIMS}
+    moves = {name: measure.least_squares_slope(values[name]) * 1e3 for name in eqcheck.TRIMS}
+    common = sum(moves.values()) / len(moves)
+    per_ps = measure.differential_gain(moves[eqcheck.LONG], common, eqcheck.SKEW_PS)
+    untouched = [moves[n] - common for n in eqcheck.TRIMS if n not in (eqcheck.LONG, eqcheck.SHORT)]
+    offset_ps = measure.worst_magnitude(untouched) / per_ps if per_ps > 0 else math.nan
+    mean = measure.common_mode([values[name] for name in eqcheck.TRIMS], vdd / 2)
+    cm_gain, _ = measure.fit_geometric_approach(mean)
+    rises = measure.crossings(time, data["v(phi2)"], vdd / 2, "rise")
+    cycles = modelfit.update_cycles(rises, eqcheck.TREF)
+    if per_ps <= 0:
+        raise sr.SimulationError(f"the equaliser moves the long interval's trim the wrong way ({per_ps:.3f} mV/ps)")
+    count = sr.count_transistors([env["netlist"], eqcheck.DECK],
+                                 [l for l in eqcheck.DECK.read_text().splitlines() if l[:1] in ("X", "N")])
+    return {"per_ps": per_ps, "offset_ps": offset_ps, "cm_gain": cm_gain, "cycles": cycles}, cpu, count
+
+
+def measure_monitor(env):
+    """Lock window and early threshold of the phase monitor, and the divider's delay."""
+    vdd, period = env["vdd"], clocks.PERIOD
+    lead = clocks.MONITOR_START
+    refs = [lead + k * period for k in range(MONITOR_LEAD + MONITOR_OFFSETS.size + 1)]
+    offsets = [0.0] * MONITOR_LEAD + list(MONITOR_OFFSETS) + [0.0]
+    lines = [clocks.pwl_line("vdrive_en", "en_line", [(0.0, 0.0)])]
+    phases = {"ref": refs, "p1": [r - 3 * period / 8 for r in refs], "p2": [r - 2 * period / 8 for r in refs],
+              "p3": [r - period / 8 for r in refs], "p4": [r + o for r, o in zip(refs, offsets)]}
+    for name, rises in phases.items():
+        lines.append(clocks.pwl_line(f"vmonitor_{name}", f"monitor_{name}_src",
+                                     clocks.clock_points(rises, vdd, inverted=True)))
+    workdir = env["dir"] / "model_monitor"
+    workdir.mkdir(parents=True, exist_ok=True)
+    stimulus = workdir / "monitor_stimulus.sp"
+    stimulus.write_text("\n".join(lines) + "\n")
+    stop = refs[-1] + period
+    params = {"period": period, "clock_start": clocks.CLOCK_START,
+              "step": "1p", "stop": f"{stop * 1e9:.3f}n", "max_step": "2p"}
+    deck = sr.compose(Path(clocks.__file__).with_name("clocks.sp"), env["header"], env["netlist"],
+                      includes=[stimulus], params=params)
+    _, cpu = sr.run(deck, workdir, "clocks")
+    data = sr.read_wrdata(workdir / "clocks.dat", ["v(ckp)", "v(ckn)", "v(clk_div)", "v(monitor_ref)",
+                                                    "v(monitor_p4)", "v(early)", "v(inwin)"])
+    time = data["time"]
+
+    # outputs held from a ref edge to the next, read late in the cycle
+    ref_rise = measure.crossings(time, data["v(monitor_ref)"], vdd / 2, "rise")
+    p4_rise = measure.crossings(time, data["v(monitor_p4)"], vdd / 2, "rise")
+    pin_offsets, early, inwin = [], [], []
+    for k in range(MONITOR_LEAD, MONITOR_LEAD + MONITOR_OFFSETS.size):
+        r = measure.first_after(ref_rise, refs[k] - period / 4)
+        p = measure.first_after(p4_rise, r - period / 4)
+        when = r + 0.8 * period
+        pin_offsets.append(p - r)
+        early.append(measure.logic_level(time, data["v(early)"], when, vdd))
+        inwin.append(measure.logic_level(time, data["v(inwin)"], when, vdd))
+    low, high = modelfit.window_edges(pin_offsets, inwin)
+    threshold = modelfit.early_threshold(pin_offsets, early)
+
+    starts = measure.crossings(time, data["v(ckp)"] - data["v(ckn)"], 0.0, "rise")
+    div_rise = measure.crossings(time, data["v(clk_div)"], vdd / 2, "rise")
+    div_delay = modelfit.divider_delay(starts, div_rise[div_rise > starts[0] + 4 * period], period)
+    count = sr.count_transistors([env["netlist"]], [l for l in deck.splitlines() if l[:1].lower() in ("x", "n")])
+    return {"inwin_low": low, "inwin_high": high, "early": threshold, "div_delay": div_delay}, cpu, count
+
+
+# ==================================================================
+# Model runs
+# ==================================================================
+
+def compile_model(workdir):
+    for path in (FILE_LIST, TESTBENCH):
+        if not path.exists():
+            raise sr.SimulationError(f"no {path.relative_to(ROOT)}")
+    binary = workdir / "tb_model.vvp"
+    proc = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-f", str(FILE_LIST), str(TESTBENCH)],
+                          cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (workdir / "iverilog.log").write_text(proc.stdout)
+    if proc.returncode != 0 or not binary.exists():
+        raise sr.SimulationError(f"iverilog failed: {proc.stdout.strip()[-400:]}")
+    return binary
+
+
+def run_model(binary, params_file, workdir, name, required, **args):
+    """One testbench case; its output is checked for assertions, results and the end mark."""
+    command = ["vvp", "-n", str(binary), f"+params={params_file}"]
+    command += [f"+{key}={value}" for key, value in args.items()]
+    proc = subprocess.run(command, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (workdir / f"{name}.log").write_text(" ".join(command) + "\n" + proc.stdout)
+    if proc.returncode != 0 or "MODEL ERROR" in proc.stdout:
+        raise sr.SimulationError(f"model case {name} failed (exit {proc.returncode})")
+    try:
+        return modelfit.read_model_output(proc.stdout, required)
+    except modelfit.ModelError as error:
+        raise sr.SimulationError(f"model case {name}: {error}") from None
+
+
+def frequency_cases(volts, delays, levels):
+    """1.6, 2.0 and 2.4 GHz, and where the band picked there locks at either edge of its span."""
+    _, vmid, vhi = levels
+    cases = {f"{f / 1e9:.1f}g": f for f in TARGETS}
+    for f in TARGETS:
+        band = modelfit.search_band(volts, delays, vmid, f / (2 * DUTY))
+        for tag, edge in zip(("mid", "hi"), modelfit.edge_frequencies(volts, delays, band, vmid, vhi, EDGE_INSET)):
+            if TARGETS[0] <= edge <= TARGETS[-1]:
+                cases[f"b{band}_{tag}"] = edge
+    return cases
+
+
+def model_figures(binary, params_file, workdir, cases, volts, delays, levels, long_time):
+    cold, relock, bandwidth, bands, droops = {}, {}, {}, {}, {}
+    fmt = "{:.6e}".format
+
+    # cold lock at every frequency, and 50.5 % duty at the range ends
+    runs = [(tag, f, DUTY) for tag, f in cases.items()]
+    runs += [(f"{TARGETS[0] / 1e9:.1f}g_duty", TARGETS[0], DUTY_END),
+             (f"{TARGETS[-1] / 1e9:.1f}g_duty", TARGETS[-1], DUTY_END)]
+    for tag, f, duty in runs:
+        results, _, _ = run_model(binary, params_file, workdir, f"cold_{tag}", ("cold_lock_s", "band"),
+                                  case="cold", fref=fmt(f), duty=duty)
+        cold[tag] = results["cold_lock_s"]
+        note(f"cold {tag}: {f / 1e9:.4f} GHz duty {duty}, band {int(results['band'])}, "
+             f"vctrl {results.get('vctrl', math.nan):.4f} V, {results['cold_lock_s'] * 1e9:.1f} ns")
+
+    # relock after the stated standby
+    for f in TARGETS:
+        tag = f"{f / 1e9:.1f}g"
+        results, _, _ = run_model(binary, params_file, workdir, f"relock_{tag}",
+                                  ("relock_cycles", "standby_droop_v"),
+                                  case="relock", fref=fmt(f), duty=DUTY, standby=fmt(STANDBY))
+        relock[tag] = results["relock_cycles"]
+        droops[tag] = results["standby_droop_v"]
+
+    # phase step at every frequency, in the band the search picks
+    for tag, f in cases.items():
+        results, _, errors = run_model(binary, params_file, workdir, f"step_{tag}", ("band",),
+                                       case="step", fref=fmt(f), duty=DUTY, step=fmt(STEP),
+                                       cycles=STEP_CYCLES)
+        bw, decay = modelfit.step_bandwidth(errors, f, STEP_FLOOR, SETTLED_CYCLES)
+        bandwidth[tag] = (bw, decay, f)
+        bands[tag] = int(results["band"])
+        note(f"step {tag}: band {bands[tag]}, decay {decay:.4f} a cycle, {bw / 1e6:.2f} MHz")
+
+    # phase step with the lock point nearest either window edge, bands set by hand
+    for f in TARGETS:
+        locks = modelfit.window_locks(volts, delays, f / (2 * DUTY), levels[0], levels[2])
+        if locks is None:
+            raise sr.SimulationError(f"no band locks {f / 1e9:.1f} GHz inside the window")
+        for edge, (band, vctrl) in zip(("lo", "hi"), locks):
+            tag = f"{f / 1e9:.1f}g_{edge}"
+            _, _, errors = run_model(binary, params_file, workdir, f"step_{tag}", ("band",),
+                                     case="step", fref=fmt(f), duty=DUTY, step=fmt(STEP),
+                                     cycles=STEP_CYCLES, band=band, vctrl=f"{vctrl:.6f}")
+            bw, decay = modelfit.step_bandwidth(errors, f, STEP_FLOOR, SETTLED_CYCLES)
+            bandwidth[tag] = (bw, decay, f)
+            bands[tag] = band
+            note(f"step {tag}: band {band} at {vctrl:.4f} V, decay {decay:.4f} a cycle, {bw / 1e6:.2f} MHz")
+
+    # trims over a long run, and the detector's start at eight phases
+    long_results, _, _ = run_model(binary, params_file, workdir, "long", ("trim_max_s", "trim_range_s"),
+                                   case="long", fref=fmt(TARGETS[1]), duty=DUTY, time=fmt(long_time))
+    wrong_start = 0
+    for f in (TARGETS[0], TARGETS[-1]):
+        for k in range(START_PHASES):
+            results, _, _ = run_model(binary, params_file, workdir, f"start_{f / 1e9:.1f}g_{k}",
+                                      ("first_sign", "expected_sign"), case="start", fref=fmt(f),
+                                      duty=DUTY, phase=k / START_PHASES)
+            wrong_start += int(results["first_sign"] != results["expected_sign"])
+    return cold, relock, bandwidth, bands, droops, long_results, wrong_start
+
+
+# ==================================================================
+# Main
+# ==================================================================
+
+def main():
+    env = sr.corner()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    counts = {}
+
+    def spent():
+        now = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (now.ru_utime - before.ru_utime) + (now.ru_stime - before.ru_stime)
+
+    # blocks
+    levels, _ = measure_levels(env)
+    volts, delays, trim_slope, trim_reach, _ = measure_line(env, levels)
+    counts["tune"] = tune.transistor_count(env)
+    note(f"cpu after the line: {spent():.1f} s")
+    pumped, _ = measure_pump(env, levels[1])
+    leak, leaks, _ = measure_leak(env, levels)
+    preset_tau, _ = measure_preset(env, levels)
+    counts["pump"] = sr.count_transistors([env["netlist"]], [l for l in pump.DECK.read_text().splitlines()
+                                                            if l[:1].lower() in ("x", "n")])
+    note(f"cpu after the pump: {spent():.1f} s")
+    equaliser, _, counts["eq"] = measure_equaliser(env)
+    note(f"cpu after the equaliser: {spent():.1f} s")
+    monitor, _, counts["monitor"] = measure_monitor(env)
+    note(f"cpu after the monitor: {spent():.1f} s")
+    note(f"leak at vlo, vmid, vhi: {', '.join(f'{i * 1e12:.1f} pA' for i in leaks)}")
+
+    # parameter file
+    cap = 2e-12 * env["cap_spread"]
+    params = {
+        "vdd": env["vdd"], "tune_points": volts.size,
+        "icp_up": pumped["icp_up"], "icp_dn": pumped["icp_dn"], "cap": cap,
+        "qnet": pumped["qnet"], "pfd_overlap": pumped["pfd_overlap"], "leak": leak,
+        "vlo": levels[0], "vmid": levels[1], "vhi": levels[2],
+        "inwin_window": min(-monitor["inwin_low"], monitor["inwin_high"]),
+        "early_offset": monitor["early"],
+        "eq_gain": modelfit.equaliser_gain(equaliser["per_ps"], trim_slope * 1e12),
+        "eq_cycles": equaliser["cycles"], "eq_offset": equaliser["offset_ps"] * 1e-12,
+        "eq_cm": equaliser["cm_gain"], "trim_range": trim_reach,
+        "div_delay": monitor["div_delay"], "preset_tau": preset_tau,
+    }
+    for i, v in enumerate(volts):
+        params[f"tune_v_{i}"] = float(v)
+        for b in range(modelfit.BANDS):
+            params[f"tune_d_{b}_{i}"] = float(delays[b, i])
+    params_file = env["dir"] / "model.params"
+    params_file.write_text(modelfit.parameter_text(params))
+
+    # model
+    binary = compile_model(env["dir"])
+    cases = frequency_cases(volts, delays, levels)
+    cold, relock, bandwidth, bands, droops, long_results, wrong_start = \
+        model_figures(binary, params_file, env["dir"], cases, volts, delays, levels,
+                      LONG_TIME if env["temp"] >= 125 else SHORT_TIME)
+
+    note(f"cpu after the model runs: {spent():.1f} s")
+
+    # random jitter at the 2 GHz lock point
+    f_mid = TARGETS[1]
+    band = modelfit.search_band(volts, delays, levels[1], f_mid / (2 * DUTY))
+    vlock = measure.control_at_delay(volts, delays[band], 1 / (8 * f_mid))
+    if vlock is None:
+        raise sr.SimulationError(f"band {band} does not reach {f_mid / 1e9} GHz inside the table")
+    decays = {f: bandwidth[f"{f / 1e9:.1f}g"][1] for f in TARGETS}
+    rj = jitter.estimate(env, 1 / f_mid, band, vlock, 1 / (8 * f_mid), decays)
+    counts["jitter"] = rj["transistors"]
+    for key, (integral, square) in rj["integrals"].items():
+        note(f"kicks {key}: integral {integral:.4e} s^2/C, square integral {square:.4e} s^3/C^2")
+    for path, (flicker, white) in rj["fits"].items():
+        note(f"noise {path}: flicker {flicker:.3e} A^2, white {white:.3e} A^2/Hz")
+
+    cpu = spent()
+
+    _, cold_worst = modelfit.worst(cold, "max")
+    _, relock_worst = modelfit.worst(relock, "max")
+    _, bw_low = modelfit.worst({k: v[0] for k, v in bandwidth.items()}, "min")
+    _, bw_high = modelfit.worst({k: v[0] for k, v in bandwidth.items()}, "max")
+    figures = {
+        "cold_lock_us": cold_worst * 1e6,
+        "relock_cycles": relock_worst,
+        "bw_low_mhz": bw_low / 1e6,
+        "bw_high_mhz": bw_high / 1e6,
+        "rj_ps": rj["rms"] * 1e12,
+        "standby_droop_mv": modelfit.worst({k: abs(v) for k, v in droops.items()}, "max")[1] * 1e3,
+        "leak_na": leak * 1e9,
+        "trim_max_share": long_results["trim_max_s"] / long_results["trim_range_s"],
+        "wrong_start": wrong_start,
+        "bands_used": len(set(bands.values())),
+        "icp_up_ua": pumped["icp_up"] * 1e6,
+        "icp_dn_ua": pumped["icp_dn"] * 1e6,
+        "eq_gain": params["eq_gain"],
+        "preset_tau_ns": preset_tau * 1e9,
+        "inwin_window_ps": params["inwin_window"] * 1e12,
+        "early_offset_ps": params["early_offset"] * 1e12,
+        "transistors": sum(counts.values()),
+        "cpu_s": cpu,
+    }
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sr.SimulationError, ValueError) as error:
+        note(f"model bench failed: {error}")
+        sys.exit(1)
