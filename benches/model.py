@@ -205,7 +205,7 @@ def measure_equaliser(env):
     untouched = [moves[n] - common for n in eqcheck.TRIMS if n not in (eqcheck.LONG, eqcheck.SHORT)]
     offset_ps = measure.worst_magnitude(untouched) / per_ps if per_ps > 0 else math.nan
     mean = measure.common_mode([values[name] for name in eqcheck.TRIMS], vdd / 2)
-    cm_gain, _ = measure.fit_geometric_approach(mean)
+    cm_gain = modelfit.approach_gain(mean)
     rises = measure.crossings(time, data["v(phi2)"], vdd / 2, "rise")
     cycles = modelfit.update_cycles(rises, eqcheck.TREF)
     if per_ps <= 0:

@@ -280,6 +280,19 @@ def _flags(flags, size):
     return flags.astype(int)
 
 
+def approach_gain(values):
+    """Share of the distance to its rest point that a series closes each
+    step, from the ratio of its successive steps (three values or more)."""
+    values = measure._series("values", values, 3)
+    steps = np.diff(values)
+    if np.all(steps[:-1] == 0):
+        raise ValueError("the series does not move")
+    ratio = float(np.dot(steps[1:], steps[:-1]) / np.dot(steps[:-1], steps[:-1]))
+    if not 0 < ratio < 1:
+        raise ValueError(f"the series does not approach a rest point (step ratio {ratio:.3f})")
+    return 1.0 - ratio
+
+
 def droop(leak, seconds, cap):
     """Change of vctrl held on cap while leak flows into it."""
     leak = measure._number("leak", leak)

@@ -253,6 +253,20 @@ def test_equaliser_gain_is_the_product():
         modelfit.equaliser_gain("1.46", None)
 
 
+@pytest.mark.parametrize("rest, start", [(0.002, 0.04), (-0.003, -0.05)])
+def test_approach_gain_known_answer(rest, start):
+    values = rest + (start - rest) * 0.6 ** np.arange(4)
+    assert modelfit.approach_gain(values) == pytest.approx(0.4)
+    assert modelfit.approach_gain(values[:3]) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("values", [[0.04, 0.04, 0.04], [0.04, 0.02], [0.01, 0.02, 0.04],
+                                    [0.04, 0.0, 0.04], [0.04, np.nan, 0.01]])
+def test_approach_gain_bad_input(values):
+    with pytest.raises(ValueError):
+        modelfit.approach_gain(values)
+
+
 def test_update_cycles_counts_whole_cycles():
     period = 500 * PS
     times = 1e-9 + np.arange(6) * 8 * period
