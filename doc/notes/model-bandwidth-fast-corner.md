@@ -6,8 +6,8 @@ The model bench at ff_0p735v_m40c gave a phase-step bandwidth of 42.2 to 53.9 MH
 
 ## 2 Cause
 
-At ff the filter capacitor is 15 % low (1.7 pF) and the pump delivers 200 uA against 191 uA at tt, while the line's gain at the lock point stays near 4.3 /V. The decay a cycle falls to 0.845 at 2 GHz, against 0.883 at tt. The loop is centred about 20 % too high for the fast corner, the same excess that the transistor loop run showed as 65.4 MHz at ff (doc/notes/loop-fast-corner.md).
+At ff the filter capacitor is 15 % low (1.7 pF) and the pump delivers 200 uA against 191 uA at tt, while the line's gain at the lock point stays near 4.3 /V. The decay a cycle falls to 0.845 at 2 GHz, against 0.883 at tt. The spread of 2.3 to 1 from the lowest ss figure to the highest ff figure fits inside 20 to 50 MHz, but its geometric centre lies at 35.7 MHz, 13 % above that of the window (31.6 MHz). The transistor loop run showed the same excess as 65.4 MHz at ff (doc/notes/loop-fast-corner.md).
 
 ## 3 Fix
 
-None is made in the model bench. The pump, bias and filter are being recentred, and the bench takes their currents and capacitor from the block runs at each corner, so the figure moves with that work. Until then model_bandwidth_high stays on the pending list.
+None is made in the model bench, which takes the pump currents and the capacitor from the block runs at each corner. Lowering the pump current or raising the capacitor by about 13 % would centre the spread, with 26 MHz left at ss. model_bandwidth_high stays on the pending list until the loop is recentred.
