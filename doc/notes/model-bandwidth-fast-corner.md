@@ -10,4 +10,4 @@ At ff the filter capacitor is 15 % low (1.7 pF) and the pump delivers 200 uA aga
 
 ## 3 Fix
 
-None is made in the model bench, which takes the pump currents and the capacitor from the block runs at each corner. Lowering the pump current or raising the capacitor by about 13 % would centre the spread, with 26 MHz left at ss. model_bandwidth_high stays on the pending list until the loop is recentred.
+None is made in the model bench, which takes the pump currents and the capacitor from the block runs at each corner. Lowering the pump current or raising the capacitor by about 13 % would centre the spread, which would leave about 21 MHz at ss and 48 MHz at ff. model_bandwidth_high stays on the pending list until the loop is recentred.
