@@ -25,7 +25,7 @@ WARM_CYCLES = 2
 PRE_CYCLES = 4
 GROUP = 4
 SPAN = (-2.6, 1.2)            # kick window around a crossing, in stage delays
-STEPS = 140
+STEPS = 110
 
 # ---------------- noise plan ----------------
 PER_DECADE = 10
@@ -198,16 +198,21 @@ def estimate(env, period, band, vctrl, stage_delay, decays):
     results = {}
     for fref, decay in decays.items():
         results[fref] = budget(kicks, spectra, decay, fref, grid)
-    worst_fref, _ = modelfit.worst({f: r[3] for f, r in results.items()}, "max")
-    sources, total, shaped, rms, fits = results[worst_fref]
+    worst_fref, worst_rms = modelfit.worst({f: r[3] for f, r in results.items()}, "max")
 
-    rows = [f"# carrier_hz {worst_fref:.6e}", "frequency_hz," + ",".join(sources) + ",line_total,after_loop"]
+    # the sources are drawn at the frequency whose lock point was kicked
+    kicked = [f for f in results if abs(f * period - 1) < 1e-6]
+    if len(kicked) != 1:
+        raise ValueError(f"no loop decay is given at the kicked frequency {1e-9 / period:.2f} GHz")
+    fref = kicked[0]
+    sources, total, shaped, _, fits = results[fref]
+    rows = [f"# carrier_hz {fref:.6e}", "frequency_hz," + ",".join(sources) + ",line_total,after_loop"]
     for k, f in enumerate(grid):
         values = [sources[s][k] for s in sources] + [total[k], shaped[k]]
         rows.append(f"{f:.6e}," + ",".join(f"{v:.6e}" for v in values))
     (env["dir"] / "jitter_sources.csv").write_text("\n".join(rows) + "\n")
     summary = {
-        "rms": rms,
+        "rms": worst_rms,
         "fref": worst_fref,
         "cpu": cpu_isf + cpu_noise,
         "transistors": isf_count + noise_count,

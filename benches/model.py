@@ -437,6 +437,7 @@ def main():
     decays = {f: bandwidth[f"{f / 1e9:.1f}g"][1] for f in TARGETS}
     rj = jitter.estimate(env, 1 / f_mid, band, vlock, 1 / (8 * f_mid), decays)
     counts["jitter"] = rj["transistors"]
+    note(f"random jitter worst with the loop at {rj['fref'] / 1e9:.1f} GHz")
     for key, (integral, square) in rj["integrals"].items():
         note(f"kicks {key}: integral {integral:.4e} s^2/C, square integral {square:.4e} s^3/C^2")
     for path, (flicker, white) in rj["fits"].items():
