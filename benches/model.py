@@ -46,6 +46,11 @@ PUMP_CYCLES = 6
 PUMP_SETTLE = 3
 PRESET_STOP = 40e-9
 PRESET_OFFSET = 0.05         # V below vlo at the preset's start
+CAP_ENABLE = 5e-9            # after the pump's bias has settled from zero
+CAP_EDGE = 6e-9
+CAP_SKIP = 0.15e-9
+CAP_STOP = 0.65e-9
+CAP_BELOW = 0.03
 
 # ---------------- equaliser run ----------------
 EQ_STOP = "10.4n"
@@ -157,6 +162,17 @@ def measure_leak(env, levels):
         # circuit pushes into vctrl.
         currents.append(float(wave["i(vvc)"][-1]))
     return modelfit.worst_signed(currents), currents, cpu_total
+
+
+def measure_cap(env, levels):
+    """Filter capacitance from the slope of vctrl, floating, under the held up current."""
+    _, vmid, _ = levels
+    deck = pump.startup_deck(env["dir"] / "model_cap")
+    params = pump.stimulus(en_on=CAP_ENABLE, ref_td=CAP_EDGE, vc=vmid - CAP_BELOW,
+                           tstop=CAP_EDGE + CAP_STOP, tmax=10e-12)
+    _, wave, cpu = pump.simulate(env, "model_cap", params, deck)
+    start, stop = CAP_EDGE + CAP_SKIP, CAP_EDGE + CAP_STOP
+    return modelfit.capacitance(wave["time"], wave["v(vctrl)"], wave["icp"], start, stop), cpu
 
 
 def measure_preset(env, levels):
@@ -389,6 +405,7 @@ def main():
     pumped, _ = measure_pump(env, levels[1])
     leak, leaks, _ = measure_leak(env, levels)
     preset_tau, _ = measure_preset(env, levels)
+    cap, _ = measure_cap(env, levels)
     counts["pump"] = sr.count_transistors([env["netlist"]], [l for l in pump.DECK.read_text().splitlines()
                                                             if l[:1].lower() in ("x", "n")])
     note(f"cpu after the pump: {spent():.1f} s")
@@ -399,7 +416,6 @@ def main():
     note(f"leak at vlo, vmid, vhi: {', '.join(f'{i * 1e12:.1f} pA' for i in leaks)}")
 
     # parameter file
-    cap = 2e-12 * env["cap_spread"]
     params = {
         "vdd": env["vdd"], "tune_points": volts.size,
         "icp_up": pumped["icp_up"], "icp_dn": pumped["icp_dn"], "cap": cap,
@@ -464,6 +480,7 @@ def main():
         "icp_dn_ua": pumped["icp_dn"] * 1e6,
         "eq_gain": params["eq_gain"],
         "preset_tau_ns": preset_tau * 1e9,
+        "cap_pf": cap * 1e12,
         "inwin_window_ps": params["inwin_window"] * 1e12,
         "early_offset_ps": params["early_offset"] * 1e12,
         "transistors": sum(counts.values()),

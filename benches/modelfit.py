@@ -293,6 +293,23 @@ def approach_gain(values):
     return 1.0 - ratio
 
 
+def capacitance(time, volts, current, start, stop):
+    """Mean current over the slope of a straight-line fit to volts, in [start, stop]."""
+    time, volts = measure._waveform(time, volts, "volts")
+    _, current = measure._waveform(time, current, "current")
+    start, stop = measure._span(time, start, stop)
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 3:
+        raise ValueError("fewer than three samples in the window")
+    slope = np.polyfit(time[keep], volts[keep], 1)[0]
+    mean = measure.mean_over(time, current, start, stop)
+    if abs(slope) * (stop - start) < 1e-4:
+        raise ValueError("the node moves less than 0.1 mV in the window")
+    if mean == 0 or np.sign(slope) != np.sign(mean):
+        raise ValueError(f"the current ({mean:.3e} A) does not charge the node ({slope:.3e} V/s)")
+    return float(mean / slope)
+
+
 def droop(leak, seconds, cap):
     """Change of vctrl held on cap while leak flows into it."""
     leak = measure._number("leak", leak)

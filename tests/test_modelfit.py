@@ -237,6 +237,26 @@ def test_step_bandwidth_bad_input(errors):
         modelfit.step_bandwidth(errors, 2.0e9, PS, 16)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_capacitance_known_answer(sign):
+    time = np.linspace(0, 2e-9, 401)
+    current = sign * 190e-6 * np.ones(time.size)
+    volts = 0.3 + sign * 190e-6 / 2e-12 * time
+    assert modelfit.capacitance(time, volts, current, 0.5e-9, 1.5e-9) == pytest.approx(2e-12)
+    assert modelfit.capacitance(time, volts, 2 * current, 0.5e-9, 1.5e-9) == pytest.approx(4e-12)
+
+
+def test_capacitance_bad_input():
+    time = np.linspace(0, 2e-9, 401)
+    volts = 0.3 + 95e6 * time
+    with pytest.raises(ValueError):
+        modelfit.capacitance(time, volts, -190e-6 * np.ones(time.size), 0.5e-9, 1.5e-9)
+    with pytest.raises(ValueError):
+        modelfit.capacitance(time, np.full(time.size, 0.3), 190e-6 * np.ones(time.size), 0.5e-9, 1.5e-9)
+    with pytest.raises(ValueError):
+        modelfit.capacitance(time, volts, 190e-6 * np.ones(time.size), 1.5e-9, 2.5e-9)
+
+
 def test_droop_sign_and_size():
     assert modelfit.droop(-3e-9, 10e-6, 2.3e-12) == pytest.approx(-13.04e-3, rel=1e-3)
     assert modelfit.droop(1e-9, 10e-6, 2e-12) == pytest.approx(5e-3)
