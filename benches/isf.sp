@@ -71,6 +71,8 @@ xw7 p7 vss isf_wire
 xwr ref_fb vss isf_wire
 
 * ---------------- wire load ----------------
+Cw_ckp_drv ckp_drv vss {0.15f*wire_scale}
+Cw_ckn_drv ckn_drv vss {0.15f*wire_scale}
 Cw_ckp     ckp     vss {0.15f*wire_scale}
 Cw_ckn     ckn     vss {0.15f*wire_scale}
 Cw_ref_p   ref_p   vss {0.15f*wire_scale}
@@ -85,6 +87,11 @@ Cw_s3p     s3p     vss {0.15f*wire_scale}
 Cw_s3n     s3n     vss {0.15f*wire_scale}
 Cw_s4p     s4p     vss {0.15f*wire_scale}
 Cw_s4n     s4n     vss {0.15f*wire_scale}
+Cw_ref_dummy ref_dummy vss {0.15f*wire_scale}
+Cw_dm4p1   dm4p1   vss {0.15f*wire_scale}
+Cw_dm4p2   dm4p2   vss {0.15f*wire_scale}
+Cw_dm4n1   dm4n1   vss {0.15f*wire_scale}
+Cw_dm4n2   dm4n2   vss {0.15f*wire_scale}
 
 * ---------------- charge kicks ----------------
 .include isf_kicks.sp

@@ -89,7 +89,8 @@ def measure_line(env, levels):
     # trims at the 2 GHz lock point, read on the whole line
     band = modelfit.search_band(volts, delays, vmid, 2.0e9 / (2 * DUTY))
     vlock = measure.control_at_delay(volts, delays[band], 1 / (8 * 2.0e9))
-    vlock = vmid if vlock is None else vlock
+    if vlock is None:
+        raise sr.SimulationError(f"band {band} does not reach 2 GHz inside the table")
     vdd, step = env["vdd"], tune.TRIM_STEP
     trims = [0.5 * vdd, tune.TRIM_LOW * vdd, 0.5 * vdd - step, 0.5 * vdd + step, tune.TRIM_HIGH * vdd]
     settings = [dict(band=band, vctrl=vlock, trim_r=t) for t in trims]
