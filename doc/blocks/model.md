@@ -1,0 +1,82 @@
+# model: model bench, parameter fit and random jitter estimate
+
+## 1 Design
+
+The model bench (benches/model.py) measures every analog block at one corner, writes the real-number model's parameter file, compiles the model with rxdll_ctrl in Icarus and runs its scenario testbench (model/tb_model.sv). It is a command bench with every block in its cell list, so each sign-off corner fits its own model from that corner's netlists. The block runs reuse the decks and functions of the tune, pump, eqcheck and clocks benches with shorter stimulus. The random jitter estimate (benches/jitter.py) runs inside the same command, and the arithmetic of the fit and the budget is in benches/modelfit.py with its tests.
+
+A figure printed by the bench comes from the model where it names a lock time, a cycle count or a bandwidth, and from the schematic where it names a block figure. The random jitter is an estimate from simulated sensitivities and device noise.
+
+## 2 Parameters
+
+Each parameter is measured at the corner by the run given in the next table. Times are in seconds and currents in amperes in the file.
+
+| Parameter | Run | Measurement |
+|---|---|---|
+| tune_v_I, tune_d_B_I | tune deck, every band at four vctrl points from 1.4 half windows below vmid to 1.4 above | a quarter of the pref to P4 delay |
+| trim_range | tune deck, trim_r1 at 0.2 vdd, mid-range and 0.8 vdd at the 2 GHz lock point | the smaller of the two reaches |
+| icp_up, icp_dn | pump deck, one detector edge held, vctrl on a source at vmid | mean current over the last 40 % of 3 ns |
+| qnet, pfd_overlap | pump deck, aligned 2 GHz inputs, three cycles after three | mean charge and up-and-down overlap a cycle |
+| leak | pump deck with en low, vctrl on a source at vlo, vmid and vhi | the source's current; the largest, with its sign |
+| vlo, vmid, vhi | pump deck operating point | the loop filter's divider |
+| preset_tau | pump deck, preset high, vctrl released 50 mV below vlo | fit of the settling from 60 % to 10 % |
+| eq_gain, eq_offset, eq_cm, eq_cycles | eqcheck deck, one interval 5 ps long and every trim 40 mV high, 10.4 ns | differential trim move per ps times the trim's ps per mV; the untouched trims' differential move; the common-mode approach; phi2's spacing |
+| inwin_window, early_offset | clocks deck, P4 swept from -24 to +24 ps of ref in 4 ps steps, one offset a cycle | the narrower half of the inwin run; the early threshold |
+| div_delay | the same clocks run | ckp crossing to clk_div rising |
+| cap | pump deck with vctrl floating on the filter and one detector edge holding up, after the bias has settled from zero | mean pump current over vctrl's slope, 0.15 to 0.65 ns after the edge |
+
+## 3 Cases
+
+The model runs the cases in the next table. Every case fails the bench on an assertion, a missing RESULT or a missing end mark.
+
+| Case | Frequencies | Figure |
+|---|---|---|
+| cold | 1.6, 2.0 and 2.4 GHz, and the frequencies at which the band picked there locks 5 % inside vmid and vhi, within 1.6 to 2.4 GHz | cold_lock_us, the worst |
+| cold, 50.5 % duty | 1.6 and 2.4 GHz | cold_lock_us, the worst |
+| relock after 10 us of standby | 1.6, 2.0 and 2.4 GHz | relock_cycles, standby_droop_mv |
+| step of 40 ps after a cold lock | every cold frequency at 50 % duty | bw_low_mhz, bw_high_mhz |
+| step of 40 ps, band and vctrl set | at 1.6, 2.0 and 2.4 GHz, the bands that lock nearest vlo and nearest vhi inside the window | bw_low_mhz, bw_high_mhz |
+| long | 2.0 GHz, 20 us at 125 C and 5 us at the other corners | trim_max_share |
+| start | 1.6 and 2.4 GHz, released at eight phases of ckp | wrong_start |
+
+The bandwidth of a step is the -3 dB frequency of the sampled first-order loop whose decay a cycle is the median ratio of successive phase errors, taken about the mean of the last 16 of 100 cycles (measure.decay_ratio and measure.bandwidth_3db). The standby of 10 us is the length the datasheet states. With the largest leakage measured (0.32 nA drawn out of vctrl at ss and vlo) the capacitor droops 1.4 mV over it, which moves the line by about 0.6 %.
+
+## 4 Random jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is estimated from the line's impulse sensitivity and from device noise. The estimate covers the delay line's own devices. The input buffer, the phase buffers, the pump and the bias are not included.
+
+The impulse sensitivity comes from one transient of the four-stage line at the 2 GHz lock point (benches/isf.sp), driven through ckin_buf from a kit inverter and 50 ohm, with the IP's phase buffers and stage-4 dummies. The phase buffers drive their wires without samplers, since they isolate the line from the lanes. Twenty kicks of 0.1 fC are placed on stage 2's output s2p, ten across its rising edge and ten across its falling edge, from 2.6 stage delays before the crossing to 1.2 after it in a fixed shuffled order. The shift of P4's and P0's edges against clean cycles gives four sensitivities: pull-up and pull-down, each on the edge's own path and on the complementary path through the keepers.
+
+The device noise comes from .noise on one stage at the same band and vctrl (benches/noise.sp), with in_p high, in_n low and both outputs held at mid-rail, where the starved paths set the edges. The held outputs' noise currents are fitted as a flicker part A/f and a white part B. A source's slow noise reaches the edge through the integral of its sensitivity and its white noise through the integral of the sensitivity's square, spread over the sampled band. Every edge crosses two stages on its own path and two on the complementary one. The sum is shaped by the loop's high pass (1 - z^-1)/(1 - a z^-1), with a from the model's step at each frequency, and integrated from 1 MHz to 1 GHz or f_ref/2, whichever is lower. rj_ps is the worst of 1.6, 2.0 and 2.4 GHz.
+
+At tt the flicker corner of the held outputs' noise lies near 0.7 MHz on the pull-up side and 0.35 MHz on the pull-down side, so the white part, which each cycle adds afresh, sets the estimate. The loop's high pass removes the slow part below its bandwidth and lifts the white part by a few percent near f_ref/2, so the worst case is the frequency with the fastest loop decay.
+
+doc/phase_noise_tt.png shows the phase noise of P4 by source at tt, at 2.0 GHz, the kicked lock point. It is drawn by `make phasenoise`, which runs the bench at tt and then benches/plot_phase_noise.py on its jitter_sources.csv.
+
+## 5 Results
+
+The figures in the next table come from `signoff sim signoff/rxdll.toml model --corner CORNER`. Lock times, cycle counts and bandwidths come from the model, block figures from the schematic, and rj_ps is the estimate of section 4.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| cold_lock_us, worst case | 0.409 | 0.334 | 0.541 |
+| relock_cycles, worst case | 86 | 86 | 86 |
+| bw_low_mhz | 31.7 | 23.8 | 41.5 |
+| bw_high_mhz | 39.7 | 27.6 | 53.9 |
+| rj_ps, estimate | 0.59 | 0.73 | 0.43 |
+| standby_droop_mv over 10 us | 0.08 | 1.39 | 0.19 |
+| leak_na, into vctrl | -0.017 | -0.320 | -0.032 |
+| trim_max_share, long case | 0.024 | 0.041 | 0.022 |
+| wrong_start | 0 | 0 | 0 |
+| bands_used | 5 | 3 | 3 |
+| icp_up_ua, icp_dn_ua at vmid | 191.4, 191.9 | 177.7, 177.6 | 200.0, 200.7 |
+| eq_gain | 0.317 | 0.028 | 0.959 |
+| preset_tau_ns | 5.47 | 7.42 | 3.80 |
+| cap_pf | 2.00 | 2.30 | 1.70 |
+| inwin_window_ps, early_offset_ps | 10.0, -2.0 | 14.0, -2.0 | 5.9, -2.0 |
+| cpu_s of the bench | 321 | 307 | 371 |
+
+Every case locked without an assertion failure at every corner. At ff the bandwidth reaches 53.9 MHz at 2.0 GHz in band 7, over the specification's 50 MHz, which is described in doc/notes/model-bandwidth-fast-corner.md. At ss only one band locks each frequency inside the window, so the window-edge steps repeat the search's band there. The equaliser gain at ss (0.028 an update) is the weakness recorded for the equaliser, and it leaves the trims nearly still in the long case. The bench's CPU time was measured on a shared machine and exceeds the 4 minutes aimed at by 28 % to 55 %. The tune sweep takes about a third of it, the kick run and the equaliser run about a fifth each.
+
+## 6 Fault
+
+tests/faults/pump_mirror.patch removes two of the four devices of the bias block's icp mirror, which halves the pump current. With the patch applied to a copy, the bench at tt_0p70v_25c measured 102.5 uA of pump current and a bandwidth of 17.7 to 22.9 MHz, so model_bandwidth_low (at least 20 MHz) fails. The lowest figure comes from the step with band 3 locked at 0.292 V, near vlo, at 1.6 GHz.
