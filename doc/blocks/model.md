@@ -46,7 +46,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The impulse sensitivity comes from one transient of the four-stage line at the 2 GHz lock point (benches/isf.sp), driven through ckin_buf from a kit inverter and 50 ohm, with the IP's phase buffers and stage-4 dummies. The phase buffers drive their wires without samplers, since they isolate the line from the lanes. Twenty kicks of 0.1 fC are placed on stage 2's output s2p, ten across its rising edge and ten across its falling edge, from 2.6 stage delays before the crossing to 1.2 after it in a fixed shuffled order. The shift of P4's and P0's edges against clean cycles gives four sensitivities: pull-up and pull-down, each on the edge's own path and on the complementary path through the keepers.
 
-The device noise comes from .noise on one stage at the same band and vctrl (benches/noise.sp), with in_p high, in_n low and both outputs held at mid-rail, where the starved paths set the edges. The held outputs' noise currents are fitted as a flicker part A/f and a white part B. A source's slow noise reaches the edge through the integral of its sensitivity and its white noise through the integral of the sensitivity's square, spread over the sampled band. Every edge crosses two stages on its own path and two on the complementary one. The sum is shaped by the loop's high pass (1 - z^-1)/(1 - a z^-1), with a from the model's step at each frequency, and integrated from 1 MHz to 1 GHz or f_ref/2, whichever is lower. rj_ps is the worst of 1.6, 2.0 and 2.4 GHz.
+The device noise comes from .noise on one stage at the same band and vctrl (benches/noise.sp), with in_p high, in_n low and both outputs held at mid-rail, where the starved paths set the edges. The held outputs' noise currents are fitted as a flicker part A/f and a white part B. A source's slow noise reaches the edge through the integral of its sensitivity and its white noise through the integral of the sensitivity's square, spread over the sampled band. Every edge crosses two stages on its own path and two on the complementary one. The sum is shaped by the loop's high pass (1 - z^-1)/(1 - a z^-1), with a from the model's step at each frequency, and integrated from 1 MHz to 1 GHz or f_ref/2, whichever is lower. The sensitivities and the noise come from the 2 GHz lock point alone, and rj_ps is the worst over the loop responses and sampled bands of 1.6, 2.0 and 2.4 GHz.
 
 At tt the flicker corner of the held outputs' noise lies near 0.7 MHz on the pull-up side and 0.35 MHz on the pull-down side, so the white part, which each cycle adds afresh, sets the estimate. The loop's high pass removes the slow part below its bandwidth and lifts the white part by a few percent near f_ref/2, so the worst case is the frequency with the fastest loop decay.
 
