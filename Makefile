@@ -29,3 +29,10 @@ loop tune pump clocks eqcheck start:
 plots:
 	$(PYTHON) benches/plot_tune.py build/signoff/rxdll.sim.tune/spec/tune/$(CORNER)/tune_data.csv doc/tune_tt.png
 	$(PYTHON) benches/plot_loop.py build/signoff/rxdll.sim.loop/spec/loop/$(CORNER) doc/lock_tt.png
+
+# ---------------- corner crossings, outside CI ----------------
+# tune, pump, clocks and eqcheck once at each crossing of
+# crossings/rxdll_crossings.toml; a run that fails to simulate fails
+.PHONY: crossings
+crossings:
+	$(PYTHON) benches/crossings.py
