@@ -193,6 +193,19 @@ def run_all(jobs, config, out, slots=SLOTS):
 
 # ---------------- summary ----------------
 
+def revision(root=ROOT):
+    """Short hash of HEAD, marked when the design or its benches differ from it."""
+    def git(*words):
+        done = subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise CrossingError(f"git {words[0]} failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    head = git("rev-parse", "--short", "HEAD")
+    changed = git("status", "--porcelain", "--", "spice", "benches", "signoff", "crossings")
+    return f"{head} with local changes" if changed else head
+
+
 def collect(config, corner, bench, out, returncode):
     """Rows and outcome of one run; a run that simulated nothing is a failure."""
     folder = run_dir(out, corner, bench) / "spec"
@@ -238,7 +251,11 @@ def main(argv=None):
     jobs = [(corner, bench) for corner in corners for bench in args.bench or BENCHES]
 
     out = ROOT / args.out
+    stamp = out / "revision.txt"
     if args.summary_only:
+        if not stamp.exists():
+            raise CrossingError(f"no {stamp.name} in {args.out}")
+        made_at = stamp.read_text().strip()
         runs = {}
         for job in jobs:
             log = out / job[0] / f"{job[1]}.rc"
@@ -247,13 +264,18 @@ def main(argv=None):
             code, cpu = log.read_text().split()
             runs[job] = {"returncode": int(code), "cpu_s": float(cpu)}
     else:
+        made_at = revision()
+        out.mkdir(parents=True, exist_ok=True)
+        stamp.write_text(made_at + "\n")
         started = time.time()
         runs = run_all(jobs, args.config, out)
         for (corner, bench), run in runs.items():
             (out / corner / f"{bench}.rc").write_text(f"{run['returncode']} {run['cpu_s']}\n")
         print(f"all runs ended after {time.time() - started:.0f} s of wall time")
 
-    lines, failures = ["# Corner crossings", ""], []
+    lines = ["# Corner crossings", "",
+             f"Revision {made_at}, schematic, wire_scale 1.0, `make crossings`.", ""]
+    failures = []
     for corner, bench in jobs:
         run = runs[(corner, bench)]
         try:

@@ -141,6 +141,7 @@ def fake_run(out, bench, table, log, code="1"):
     shutil.copy(CASES / table, folder / "table.md")
     shutil.copy(CASES / log, folder / bench / f"{CORNER}_wire_scale_1.0" / "command.log")
     (out / CORNER / f"{bench}.rc").write_text(f"{code} 120.5\n")
+    (out / "revision.txt").write_text("abc1234\n")
 
 
 def test_main_records_missed_row(tmp_path):
@@ -151,6 +152,21 @@ def test_main_records_missed_row(tmp_path):
     assert code == 0
     assert "| kv_spread | tune.kv_spread | 2.4627 |  | at most 1.45 | missed on the schematic |" in text
     assert "CPU time of the run: 120.5 s" in text
+    assert "Revision abc1234, schematic" in text
+
+
+def test_main_needs_revision(tmp_path):
+    fake_run(tmp_path, "tune", "table_tune.md", "command.log")
+    (tmp_path / "revision.txt").unlink()
+    with pytest.raises(CrossingError):
+        crossings.main(["--config", str(CONFIG), "--out", str(tmp_path),
+                        "--bench", "tune", "--summary-only"])
+
+
+def test_revision_is_head():
+    head = crossings.revision()
+    assert len(head.split()[0]) >= 7
+    assert set(head.split()[0]) <= set("0123456789abcdef")
 
 
 def test_main_fails_on_unsimulated_run(tmp_path):
