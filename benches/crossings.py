@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("crossings/rxdll_crossings.toml")
 OUT = Path("build/crossings")
 BENCHES = ("tune", "pump", "clocks", "eqcheck")
-LOCKED = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
 WIRE = "wire_scale=1.0"
 SLOTS = 2
 
@@ -43,17 +42,19 @@ def load_config(path, root=ROOT, seen=None):
     except tomllib.TOMLDecodeError as error:
         raise CrossingError(f"{path}: {error}") from error
 
+    own = [corner["name"] for corner in data.get("corner", [])]
     corners, rows = list(data.get("corner", [])), list(data.get("spec", []))
     includes = data.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
         more = load_config(name, root, seen)
         corners += more["corners"]
         rows += more["rows"]
-    return {"corners": corners, "rows": rows}
+    return {"corners": corners, "rows": rows, "own": own}
 
 
 def crossing_corners(config):
-    names = [corner["name"] for corner in config["corners"] if corner["name"] not in LOCKED]
+    """Corners that the top configuration adds to the ones it includes."""
+    names = config["own"]
     if not names:
         raise CrossingError("the configuration sets no crossing corner")
     return names

@@ -29,12 +29,14 @@ def test_load_config_follows_include(config):
         "eq_short_interval", "kv_spread", "range_low", "range_low_wire2x"}
 
 
-def test_crossing_corners_skip_locked(config):
+def test_crossing_corners_skip_included(config):
     assert crossings.crossing_corners(config) == [CORNER]
+    locked = crossings.load_config(Path("tests/cases/crossings/limits.toml"))
+    assert locked["own"] == ["tt_0p70v_25c"]
 
 
 def test_crossing_corners_none():
-    only_locked = {"corners": [{"name": "tt_0p70v_25c"}], "rows": []}
+    only_locked = {"corners": [{"name": "tt_0p70v_25c"}], "rows": [], "own": []}
     with pytest.raises(CrossingError):
         crossings.crossing_corners(only_locked)
 
