@@ -15,7 +15,7 @@ The rows ask for at least +1 mV an update on the trim that ends the long interva
 
 ## 2 Reading
 
-A 5 ns copy of the eq_skew deck with the block's inner nodes saved was run at ff_0p665v_125c and at ss_0p665v_m40c, with the run's own header and cells. The latch node ub is left floating high while clk_div is high, which is the whole raw window. At ff and 125 C it drooped from 0.665 V to 0.49 V within 0.2 ns, to 0.31 V by 0.7 ns, and to 0.26 V at the p0 edge that should keep the window open (4.02 ns). u, which follows ub through the long-channel inverter, had risen to 0.62 V by then, and the window flop's first node w2 (the NAND of t and ub) had risen to 0.58 V. The flop therefore took the window as closed one p0 edge early, and phi1 fell at 4.05 ns instead of 4.55 ns. At ss and -40 C ub fell only to 0.55 V over the same half period, and phi1 spanned both periods.
+A 5 ns copy of the eq_skew deck with the block's inner nodes saved was run at ff_0p665v_125c and at ss_0p665v_m40c, with the run's own header and cells. The latch node ub is left floating high while clk_div is high, which is the whole raw window. At ff and 125 C it drooped from 0.665 V to 0.49 V within 0.3 ns of the clk_div rising edge, to 0.31 V by 0.8 ns, and to 0.26 V at the p0 edge that should keep the window open (4.02 ns). u, which follows ub through the long-channel inverter, had risen to 0.62 V by then, and the window flop's first node w2 (the NAND of t and ub) had risen above 0.58 V. The flop therefore took the window as closed one p0 edge early, and phi1 fell at 4.05 ns instead of 4.55 ns. At ss and -40 C ub fell only to 0.55 V over the same half period, and phi1 spanned both periods.
 
 The same 5 ns deck was run once more with the passives of the locked slow corner ss_0p665v_125c (spread 1.15). ub fell to 0.21 V by 4.0 ns and the window was again cut to one period. The pending row eq_short_interval at that corner (+0.22 mV an update) was therefore taken with half the intended window.
 
