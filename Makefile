@@ -32,7 +32,8 @@ plots:
 
 # ---------------- corner crossings, outside CI ----------------
 # tune, pump, clocks and eqcheck once at each crossing of
-# crossings/rxdll_crossings.toml; a run that fails to simulate fails
+# crossings/rxdll_crossings.toml. Exits non-zero when a run fails to
+# simulate; a missed row is only recorded.
 .PHONY: crossings
 crossings:
 	$(PYTHON) benches/crossings.py

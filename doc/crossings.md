@@ -75,10 +75,10 @@ Each finding below has a note in doc/notes with the figure, the waveform reading
 | ff_0p665v_125c, ss_0p665v_125c_rc085 | eqcheck | phi1 lasts one reference period instead of two, because the latch node ub droops at 125 C | eq_clockgen-crossing-hot-window.md |
 | ss_0p665v_m40c, ff_0p665v_125c | eqcheck | The mean trim rests at +15.9 mV and -20.0 mV from vdd/2 | averager-crossing-common-mode.md |
 
-The pump failure at ss_0p665v_m40c is a failure to simulate, so `make crossings` exits non-zero at this revision. The operating point exists and is ordinary. Any change to ngspice's Newton path (a nodeset on the bias nodes or a larger iteration limit) finds it, so the bench, not the block, needs the change.
+The pump failure at ss_0p665v_m40c is a failure to simulate, so `make crossings` exits non-zero at this revision. The operating point exists and is ordinary. Each of four small changes to ngspice's Newton path (a nodeset on the bias nodes, a larger iteration limit, a lower gmin or a shunt conductance) found it, so the bench, not the block, needs the change.
 
 The short phi1 window also bears on the locked slow corner. A 5 ns copy of the equaliser deck with the passives of ss_0p665v_125c showed the same droop and the same one-period window. The pending row eq_short_interval at that corner was therefore taken with half the intended window.
 
 ## 5 Not run
 
-The closed-loop benches loop and start were not run at any crossing, because each takes tens of CPU minutes a corner. Loop bandwidth, deterministic jitter and static phase error are therefore not known at the crossings, and the steep line gain at ss_0p665v_m40c has not been carried into a loop figure. The pump bench at ss_0p665v_m40c stopped at its fourth deck, so its flag, aligned-clock and start-up cases were not reached there. The doubled wire load, the mismatch run and the equaliser settling bench were not run at the crossings.
+The closed-loop benches loop and start were not run at any crossing, because each takes tens of CPU minutes a corner. Loop bandwidth, deterministic jitter and static phase error are therefore not known at the crossings, and the steep line gain at ss_0p665v_m40c has not been carried into a loop figure. The pump bench at ss_0p665v_m40c stopped at its fourth deck, so its flag, aligned-clock and start-up cases were not reached there. The doubled wire load and the mismatch run were not run at the crossings, and the equaliser settling bench does not exist yet.
