@@ -41,3 +41,11 @@ plots:
 phasenoise:
 	signoff sim $(CONFIG) model --corner tt_0p70v_25c
 	$(PYTHON) benches/plot_phase_noise.py build/signoff/rxdll.sim.model/spec/model/tt_0p70v_25c/jitter_sources.csv tt_0p70v_25c doc/phase_noise_tt.png
+
+# ---------------- corner crossings, outside CI ----------------
+# tune, pump, clocks and eqcheck once at each crossing of
+# crossings/rxdll_crossings.toml. Exits non-zero when a run fails to
+# simulate; a missed row is only recorded.
+.PHONY: crossings
+crossings:
+	$(PYTHON) benches/crossings.py
