@@ -5,7 +5,7 @@ CONFIG  := signoff/rxdll.toml
 CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
 
-.PHONY: test unit signoff loop tune pump clocks eqcheck start plots pending
+.PHONY: test unit signoff loop tune pump clocks eqcheck start plots pending loop-range
 
 # ---------------- CI entry ----------------
 test: unit signoff
@@ -24,6 +24,11 @@ pending:
 # ---------------- single benches at one corner ----------------
 loop tune pump clocks eqcheck start:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---------------- loop at the range ends, outside CI ----------------
+# About 25 CPU minutes a frequency at tt; figures go into doc/notes/loop-range.md.
+loop-range:
+	signoff sim $(CONFIG) loop --corner tt_0p70v_25c --at f_ref_ghz=1.6,2.4 --out build/signoff/loop-range
 
 # ---------------- plots ----------------
 plots:

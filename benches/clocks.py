@@ -23,6 +23,11 @@ MONITOR_FIRST_CYCLE = 2
 SEGMENT_CYCLES = 4
 P4_OFFSETS = (("m30", -30e-12), ("m5", -5e-12), ("p5", 5e-12), ("p30", 30e-12))
 
+# early and inwin at each P4 offset, harm on the correct and the harmonic pattern
+MONITOR_FLAGS = {"early_m30": 1, "inwin_m30": 0, "early_m5": 1, "inwin_m5": 1,
+                 "early_p5": 0, "inwin_p5": 1, "early_p30": 0, "inwin_p30": 0,
+                 "harm_correct": 0, "harm_wrong": 1}
+
 SIGNALS = ("v(ckp)", "v(ckn)", "v(en_line)", "v(ref_p)", "v(ref_n)", "v(ref_pd)",
            "v(clk_div)", "v(monitor_ref)", "v(monitor_p4)", "v(early)", "v(inwin)", "v(harm)")
 
@@ -139,10 +144,8 @@ def main():
     line_quiet = np.sum((refp_rise > window_start) & (refp_rise <= window_stop)) == 0
     running = int(div_edges == 4 and line_quiet)
 
-    settled = div_rise[div_rise > window_start]
-    div_period = np.mean(np.diff(settled))
-    highs = [f - r for r in settled[:-1] for f in div_fall[(div_fall > r)][:1]]
-    div_duty = 100 * np.mean(highs) / div_period
+    div_period, div_duty = measure.period_and_duty(*measure.pulse_edges(t, wave["clk_div"], vdd / 2,
+                                                                         window_start))
 
     # runts across every release and disable
     runts = sum(measure.runt_count(t, wave[name], vdd, window_start, 0.4 * PERIOD)
@@ -161,20 +164,12 @@ def main():
     first_pair_ok = int(np.all(np.isfinite(pair_errors)) and np.all(np.abs(pair_errors) < 10e-12))
 
     # delays and skew in steady enabled cycles
-    skews, delays_p, delays_pd, delays_n = [], [], [], []
-    for r in refp_rise:
-        pd = measure.first_after(refpd_rise, r)
-        if pd - r < PERIOD:
-            skews.append(pd - r - PERIOD / 2)
-        rise = ck_rise[ck_rise < r]
-        fall = ck_fall[ck_fall < pd] if np.isfinite(pd) else []
-        if len(rise):
-            delays_p.append(r - rise[-1])
-        if len(fall) and pd - r < PERIOD:
-            delays_pd.append(pd - fall[-1])
-        n = measure.first_after(refn_fall, r - PERIOD / 4)
-        if len(rise) and n - r < PERIOD / 4:
-            delays_n.append(n - rise[-1])
+    after_p = measure.lag_after(refpd_rise, refp_rise, skip_early=True)
+    skews = after_p[after_p < PERIOD] - PERIOD / 2
+    delays_p, delays_pd, delays_n = (
+        lags[lags < PERIOD / 4] for lags in (measure.lag_after(refp_rise, ck_rise, skip_early=True),
+                                             measure.lag_after(refpd_rise, ck_fall, skip_early=True),
+                                             measure.lag_after(refn_fall, ck_rise, skip_early=True)))
 
     # monitor readings, two cycles before the end of each segment
     monitor = {}
@@ -194,7 +189,7 @@ def main():
 
     # figures
     for name, values in (("skew", skews), ("ref_p delay", delays_p), ("ref_pd delay", delays_pd),
-                         ("ref_n delay", delays_n), ("clk_div duty", highs)):
+                         ("ref_n delay", delays_n)):
         if not len(values):
             raise sr.SimulationError(f"no edges for the {name}")
     figures = {"clkdiv_running_disabled": running,
@@ -212,6 +207,8 @@ def main():
         figures[f"inwin_{label}"] = monitor[s]["inwin"]
     figures["harm_correct"] = max(monitor[s]["harm"] for s in range(len(P4_OFFSETS)))
     figures["harm_wrong"] = monitor[len(P4_OFFSETS)]["harm"]
+    observed = {name: figures[name] for name in MONITOR_FLAGS}
+    figures["monitor_flag_errors"] = measure.flag_errors(observed, MONITOR_FLAGS)
 
     top = [l for l in deck.splitlines() if l[:1].lower() in ("x", "n")]
     figures["transistors"] = sr.count_transistors([env["netlist"]], top)

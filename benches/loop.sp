@@ -11,9 +11,10 @@ vss     vss     0 0
 
 * ---------------- forwarded clock ----------------
 * Ideal pulses with 20 ps edges into kit inverters and a 50 ohm source
-* impedance, so that ckp and ckn arrive with real edges.
-vckp_in ckp_in 0 pulse(0 {vdd} {tper/2} 20p 20p {tper/2-20p} {tper})
-vckn_in ckn_in 0 pulse({vdd} 0 {tper/2} 20p 20p {tper/2-20p} {tper})
+* impedance, so that ckp and ckn arrive with real edges. ckp_in first rises
+* at tlead, half a period unless the run starts from a saved state.
+vckp_in ckp_in 0 pulse(0 {vdd} {tlead} 20p 20p {tper/2-20p} {tper})
+vckn_in ckn_in 0 pulse({vdd} 0 {tlead} 20p 20p {tper/2-20p} {tper})
 xdrvp   vss vdd_src ckp_in ckp_drv INVx2_ASAP7_75t_L
 xdrvn   vss vdd_src ckn_in ckn_drv INVx2_ASAP7_75t_L
 Rsrcp   ckp_drv ckp {50*res_spread}
@@ -28,6 +29,8 @@ ibias   vdd ibias_pin 20u
 * ---------------- controls ----------------
 * Band code and enables stand in for the logic. The line and detector are
 * enabled together, and the ckp-clocked latch in ckin_buf picks the edge.
+* The equaliser stays in its preset until teq, so the main loop's decay is
+* its own and the trims are settled while it is measured.
 vband0  band0 0 {vdd*band0}
 vband1  band1 0 {vdd*band1}
 vband2  band2 0 {vdd*band2}
@@ -35,8 +38,8 @@ ven     en      0 {vdd}
 venline en_line 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
 venloop en_loop 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
 vpreset preset  0 0
-veqen   eq_en   0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
-veqpre  eq_pre  0 pwl(0 {vdd} {tenable} {vdd} {tenable+20p} 0)
+veqen   eq_en   0 pwl(0 0 {teq} 0 {teq+20p} {vdd})
+veqpre  eq_pre  0 pwl(0 {vdd} {teq} {vdd} {teq+20p} 0)
 
 * ---------------- the IP ----------------
 xdll ckp ckn ibias_pin p0 p1 p2 p3 p4 p5 p6 p7 clk_div
@@ -65,21 +68,28 @@ Cw_clk_div clk_div vss {0.15f*wire_scale}
 
 * ---------------- start ----------------
 * vctrl starts off its lock point, so the line begins with a phase error.
-* The trims start at their preset, mid-range.
+* The trims and the averagers' mid-range nodes start at the preset level, so
+* the preset switches share no charge and release the trims at vdd/2.
 .ic v(xdll.vctrl)={vctrl_start}
 .ic v(xdll.trim_r1)={vdd/2} v(xdll.trim_f1)={vdd/2} v(xdll.trim_r2)={vdd/2} v(xdll.trim_f2)={vdd/2}
 .ic v(xdll.trim_r3)={vdd/2} v(xdll.trim_f3)={vdd/2} v(xdll.trim_r4)={vdd/2} v(xdll.trim_f4)={vdd/2}
+.ic v(xdll.xavg1.half)={vdd/2} v(xdll.xavg2.half)={vdd/2} v(xdll.xavg3.half)={vdd/2} v(xdll.xavg4.half)={vdd/2}
+* The equaliser's clock generator starts parked (t and u low, no phase
+* active but the reset), because from all-zero nodes it fires one update
+* before its enable and moves trim_r1 about 60 mV off the preset.
+.ic v(xdll.xeqclk.t)=0 v(xdll.xeqclk.tb)={vdd} v(xdll.xeqclk.u)=0 v(xdll.xeqclk.ub)={vdd}
+.ic v(xdll.xeqclk.winb)={vdd} v(xdll.phi1)=0 v(xdll.phi2)=0 v(xdll.phi3)={vdd}
 * The latches in ckin_buf and div4 have no DC solution, so the run starts
 * from zero with uic. chgtol keeps trap from stalling at the pump's edges.
 .option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-17
-.tran {tper/steps} {tstop} 0 {tper/steps} uic
+.tran {tper/steps} {tstop} {tstart} {tper/steps} uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata loop.dat v(ckp) v(ckn) v(xdll.ref_fb) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xdll.vctrl) i(vdd_ip) v(xdll.up) v(xdll.dn) v(xdll.trim_r1) v(xdll.trim_f1) v(xdll.trim_r4) v(xdll.trim_f4) v(early) v(inwin) v(harm) v(clk_div)
+wrdata loop.dat v(ckp) v(ckn) v(xdll.ref_fb) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xdll.vctrl) i(vdd_ip) v(xdll.up) v(xdll.dn) v(xdll.trim_r1) v(xdll.trim_f1) v(xdll.trim_r4) v(xdll.trim_f4) v(early) v(inwin) v(harm) v(below) v(above) v(clk_div)
 echo RXDLL_END
 .endc
 .end

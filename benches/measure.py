@@ -137,12 +137,43 @@ def paired_reference(ref_times, fb_times, period):
     return ref[first:last + 1]
 
 
+def detector_errors(time, ref, fb, level, period):
+    """Reference edges and the signed error fb - ref of each (positive = feedback late).
+
+    Both waveforms are read on their rising crossings of level.
+    """
+    ref_edges = crossings(time, ref, level, "rise")
+    fb_edges = crossings(time, fb, level, "rise")
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise ValueError("the reference or the feedback has no rising edge")
+    return paired_reference(ref_edges, fb_edges, period), pair_edges(ref_edges, fb_edges, period)
+
+
 def first_after(times, start):
     """First edge time later than start, NaN when no edge follows it."""
     times = _increasing("times", times)
     start = _number("start", start)
     later = times[times > start]
     return float(later[0]) if later.size else math.nan
+
+
+def time_to_next(now, first, period):
+    """Time from now to the next event of a train at first + n period, in (0, period]."""
+    now = _number("now", now)
+    first = _number("first", first)
+    period = _number("period", period, positive=True)
+    wait = (first - now) % period
+    return float(wait if wait > 0 else period)
+
+
+def step_ratio(step, error, gain):
+    """A control step over gain times the error that caused it (1 for an exact step, negative for a wrong sign)."""
+    step = _number("step", step)
+    error = _number("error", error)
+    gain = _number("gain", gain, positive=True)
+    if error == 0:
+        raise ValueError("the error is zero, so no step is expected")
+    return step / (gain * error)
 
 
 def window_delays(launch_times, arrive_times, windows):
@@ -240,6 +271,29 @@ def window(series, count):
 
 
 # ---------------- levels and settling ----------------
+
+def flags_held(time, signals, times, vdd, high):
+    """True when every signal reads high (or low, for high=False) at every one of times."""
+    time = _increasing("time", time, 2)
+    times = _increasing("times", times)
+    if signals is None or len(signals) == 0:
+        raise ValueError("signals are missing")
+    if times[0] < time[0] or times[-1] > time[-1]:
+        raise ValueError(f"read times leave the record [{time[0]}, {time[-1]}]")
+    vdd = _number("vdd", vdd, positive=True)
+    for k, values in enumerate(signals):
+        _, values = _waveform(time, values, f"signal {k}")
+        above = np.interp(times, time, values) > vdd / 2
+        if not np.all(above == bool(high)):
+            return False
+    return True
+
+
+def drift(values):
+    """Change over a series from its least-squares line, last item against the first."""
+    values = _series("values", values, 3)
+    return least_squares_slope(values) * (values.size - 1)
+
 
 def logic_level(time, volts, when, vdd):
     """1 when volts is above vdd/2 at time when, else 0."""
@@ -354,6 +408,48 @@ def control_at_delay(control, delay, target):
     if not log_delay[-1] <= math.log(target) <= log_delay[0]:
         return None
     return float(np.interp(-math.log(target), -log_delay, control))
+
+
+def line_gains(control, delays, low, high):
+    """-d ln(delay)/d control of every band (rows of delays) at low and at high."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 2 or delays.shape[0] < 1:
+        raise ValueError(f"delays must be bands x points, got shape {delays.shape}")
+    return np.array([[-log_slope(control, row, low), -log_slope(control, row, high)] for row in delays])
+
+
+def nearest_band(control, delays, target, centre):
+    """(band, control) of the band whose control for delay target lies nearest centre.
+
+    Raises when no band reaches target inside the swept control range.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 2 or delays.shape[0] < 1:
+        raise ValueError(f"delays must be bands x points, got shape {delays.shape}")
+    centre = _number("centre", centre)
+    found = []
+    for band, row in enumerate(delays):
+        value = control_at_delay(control, row, target)
+        if value is not None:
+            found.append((abs(value - centre), band, value))
+    if not found:
+        raise ValueError(f"no band reaches a delay of {target} inside the control range")
+    _, band, value = min(found)
+    return band, value
+
+
+def trim_figures(delays, step):
+    """Slope and reach of a trim from line delays at mid, low end, mid - step, mid + step, high end.
+
+    A higher trim speeds the line, so the slope is the delay lost per unit of trim.
+    """
+    delays = _series("delays", delays, 5)
+    if delays.size != 5:
+        raise ValueError(f"need five delays, got {delays.size}")
+    step = _number("step", step, positive=True)
+    return {"slope": float((delays[2] - delays[3]) / (2 * step)),
+            "slow": float(delays[1] - delays[0]),
+            "fast": float(delays[0] - delays[4])}
 
 
 def least_overlap_pct(low, high):
@@ -488,53 +584,6 @@ def average_power(time, current, vdd, start, stop, *, convention):
 
 # ---------------- loop response ----------------
 
-def _decay_residual(errors, steps, rate):
-    basis = np.column_stack((np.ones_like(steps), np.exp(-rate * steps)))
-    solution, _, _, _ = np.linalg.lstsq(basis, errors, rcond=None)
-    residual = errors - basis @ solution
-    return float(residual @ residual), solution
-
-
-def fit_decay(errors):
-    """Least-squares fit of e[n] = e_inf + (e0 - e_inf) a^n, returning (a, e_inf).
-
-    The decay rate -ln(a) is searched on a log grid and refined by golden
-    section, with e_inf and the amplitude solved linearly at each rate.
-    """
-    errors = _series("errors", errors, 4)
-    steps = np.arange(errors.size, dtype=float)
-    if np.ptp(errors) == 0:
-        raise ValueError("error series is constant, nothing decays")
-
-    # A best rate on either end of the grid (a above 0.99999 or below 2e-9)
-    # is no measurable decay.
-    rates = np.logspace(-5, math.log10(20), 400)
-    scores = [_decay_residual(errors, steps, rate)[0] for rate in rates]
-    best = int(np.argmin(scores))
-    if best in (0, rates.size - 1):
-        raise ValueError("error series does not decay within the record")
-
-    low, high = math.log(rates[best - 1]), math.log(rates[best + 1])
-    golden = (math.sqrt(5) - 1) / 2
-    for _ in range(100):
-        left = high - golden * (high - low)
-        right = low + golden * (high - low)
-        if _decay_residual(errors, steps, math.exp(left))[0] < \
-                _decay_residual(errors, steps, math.exp(right))[0]:
-            high = right
-        else:
-            low = left
-    rate = math.exp((low + high) / 2)
-    score, (e_inf, amplitude) = _decay_residual(errors, steps, rate)
-
-    # Ripple alone can be fitted by a tiny amplitude, so the decaying part
-    # must stand clear of what the fit leaves over.
-    rms = math.sqrt(score / errors.size)
-    if abs(amplitude) <= 3 * rms:
-        raise ValueError(f"decay amplitude {amplitude} is not above 3x the residual rms {rms}")
-    return math.exp(-rate), float(e_inf)
-
-
 def mean_spacing_error(intervals, period):
     """Worst |mean interval - period/8| over the eight phases, from a cycles x 8 array."""
     intervals = np.asarray(intervals, dtype=float)
@@ -578,6 +627,12 @@ def decay_ratio(errors, floor, minimum=5):
     return ratio
 
 
+def step_decay_ratio(errors, floor, minimum=5):
+    """decay_ratio of the cycle-to-cycle steps of errors, so a static offset drops out."""
+    errors = _series("errors", errors, minimum=3)
+    return decay_ratio(np.diff(errors), floor, minimum)
+
+
 def bandwidth_3db(a, f_ref):
     """-3 dB frequency of H(z) = (1-a) z^-1 / (1 - a z^-1) sampled at f_ref."""
     a = _number("a", a)
@@ -598,6 +653,53 @@ def settled(errors, count, pp_limit, mean_limit):
     mean_limit = _number("mean_limit", mean_limit, positive=True)
     recent = window(errors, count)
     return bool(peak_to_peak(recent) < pp_limit and abs(float(recent.mean())) < mean_limit)
+
+
+# ---------------- pump and detector ----------------
+
+def worst_mismatch_pct(up, dn):
+    """Largest |up - dn| over their mean, in %, across matching points."""
+    up = _series("up", up)
+    dn = _series("dn", dn)
+    if up.size != dn.size:
+        raise ValueError(f"up has {up.size} points but dn has {dn.size}")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise ValueError("currents must be positive magnitudes")
+    return float(np.max(np.abs(up - dn) / (0.5 * (up + dn))) * 100)
+
+
+def small_offset_gain_ratio(early_small, aligned, late_small, small, early_big, late_big, big):
+    """Least one-sided gain at +/-small over the gain across +/-big, from mean pump currents.
+
+    A dead zone reads near 0 on the side where it lies, and a linear detector
+    reads 1 on both sides.
+    """
+    values = [_number(name, value) for name, value in (
+        ("early_small", early_small), ("aligned", aligned), ("late_small", late_small),
+        ("early_big", early_big), ("late_big", late_big))]
+    early_small, aligned, late_small, early_big, late_big = values
+    small = _number("small", small, positive=True)
+    big = _number("big", big, positive=True)
+    if big <= small:
+        raise ValueError("the big offset must exceed the small one")
+    slope = (late_big - early_big) / (2 * big)
+    if slope <= 0:
+        raise ValueError(f"the detector's gain across +/-{big} is not positive")
+    late = (late_small - aligned) / small
+    early = (aligned - early_small) / small
+    return float(min(late, early) / slope)
+
+
+def flag_errors(observed, expected):
+    """Number of flags whose reading differs from the expected level."""
+    if not expected:
+        raise ValueError("expected flags are missing")
+    if observed is None or set(observed) != set(expected):
+        raise ValueError(f"flags {sorted(observed or [])} differ from {sorted(expected)}")
+    for name, value in observed.items():
+        if value not in (0, 1):
+            raise ValueError(f"flag {name} reads {value!r}, not 0 or 1")
+    return sum(int(observed[name] != expected[name]) for name in expected)
 
 
 # ---------------- held values and updates ----------------
@@ -755,6 +857,14 @@ def pulse_widths(rises, falls):
     if np.any(falls <= paired) or np.any(falls >= following):
         raise ValueError("rises and falls do not alternate")
     return falls - paired
+
+
+def period_and_duty(rises, falls):
+    """Mean period of the rises and mean high time as % of it, every rise paired with its fall."""
+    rises = _increasing("rises", rises, 2)
+    widths = pulse_widths(rises, falls)
+    period = float(np.mean(np.diff(rises)))
+    return period, float(100 * np.mean(widths) / period)
 
 
 def lag_after(edges, reference, skip_early=False):

@@ -14,6 +14,7 @@ DECK = Path(__file__).resolve().parent / "pump.sp"
 PERIOD   = 500e-12
 HOLD     = 3e-9
 OFFSET   = 20e-12
+SMALL    = 2e-12
 WINDOW   = 10e-3
 CYCLES   = 12
 SETTLE   = 4
@@ -22,6 +23,10 @@ FIRST    = 0.4e-9
 NEVER    = 1e-6
 START    = 20e-9
 BAND     = 5e-3
+
+# below and above at vlo - 10 mV, vmid and vhi + 10 mV
+WINDOW_FLAGS = {"below_lo": 1, "above_lo": 0, "below_mid": 0, "above_mid": 0,
+                "below_hi": 0, "above_hi": 1}
 
 WAVES = ["icp", "v(up)", "v(dn)", "v(below)", "v(above)",
          "v(vctrl)", "v(xcp.vbp)", "v(xcp.vbn)", "v(xcp.dump)", "v(vlo)", "v(vmid)", "v(vhi)"]
@@ -95,34 +100,40 @@ def main():
             cpu_total += cpu
             current = measure.mean_over(wave["time"], wave["icp"], 0.6 * HOLD, HOLD)
             figures[f"icp_{direction}_ua_{tag}"] = sign * current * 1e6
-    mismatch = []
-    for tag in names:
-        up, dn = figures[f"icp_up_ua_{tag}"], figures[f"icp_dn_ua_{tag}"]
-        mismatch.append(abs(up - dn) / (0.5 * (up + dn)) * 100)
-    figures["match_pct"] = max(mismatch)
+    figures["match_pct"] = measure.worst_mismatch_pct(
+        [figures[f"icp_up_ua_{tag}"] for tag in names], [figures[f"icp_dn_ua_{tag}"] for tag in names])
 
     # window flags at the operating point just outside and inside the window
+    observed = {}
     for tag, level in (("lo", vlo - WINDOW), ("mid", vmid), ("hi", vhi + WINDOW)):
         _, wave, cpu = simulate(env, f"flags_{tag}", stimulus(vc=level))
         cpu_total += cpu
-        figures[f"flag_below_{tag}"] = int(wave["v(below)"][-1] > vdd / 2)
-        figures[f"flag_above_{tag}"] = int(wave["v(above)"][-1] > vdd / 2)
+        for flag in ("below", "above"):
+            observed[f"{flag}_{tag}"] = measure.logic_level(wave["time"], wave[f"v({flag})"],
+                                                            wave["time"][-1], vdd)
+    figures.update({f"flag_{name}": value for name, value in observed.items()})
+    figures["window_flag_errors"] = measure.flag_errors(observed, WINDOW_FLAGS)
 
     # aligned, late and early clocks at vmid
     start = FIRST + SETTLE * PERIOD - PERIOD / 4
     stop = start + (CYCLES - SETTLE) * PERIOD
     count = CYCLES - SETTLE
-    for tag, delay in (("aligned", 0.0), ("late", OFFSET), ("early", -OFFSET)):
+    means = {}
+    for tag, delay in (("aligned", 0.0), ("late", OFFSET), ("early", -OFFSET),
+                       ("late_small", SMALL), ("early_small", -SMALL)):
         _, wave, cpu = simulate(env, tag, clock_case(vmid, delay))
         cpu_total += cpu
-        mean = measure.mean_over(wave["time"], wave["icp"], start, stop)
+        means[tag] = measure.mean_over(wave["time"], wave["icp"], start, stop)
         if tag == "aligned":
-            figures["qnet_fc"] = mean * PERIOD * 1e15
             pulses = [wave["v(up)"], wave["v(dn)"]]
             both = measure.time_all_high(wave["time"], pulses, vdd / 2, start, stop)
             figures["overlap_ps"] = both / count * 1e12
-        else:
-            figures[f"iavg_{tag}_ua"] = mean * 1e6
+    figures["qnet_fc"] = means["aligned"] * PERIOD * 1e15
+    for tag in ("late", "early", "late_small", "early_small"):
+        figures[f"iavg_{tag}_ua"] = means[tag] * 1e6
+    figures["gain_ratio_2ps"] = measure.small_offset_gain_ratio(
+        means["early_small"], means["aligned"], means["late_small"], SMALL,
+        means["early"], means["late"], OFFSET)
 
     # supplies on at zero with every node at 0 V except vctrl, en held low
     deck = startup_deck(env["dir"] / "startup")

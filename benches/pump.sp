@@ -46,6 +46,15 @@ xcp      up     dn     en     icp    cp_out vdd    vss    charge_pump
 xlf      vctrl  preset vlo    vmid   vhi    vdd    vss    loop_filter
 xwin     vctrl  vlo    vhi    below  above  vdd    vss    vctrl_window
 
+* ---------------- equaliser bias load ----------------
+* ieq feeds the gates of four dvvc mirrors (2 fins each) and four averagers
+* (5 fins each) in the IP, 28 fins at l=40n in all.
+Nieq1    vdd    ieq    vss    vss  nmos_lvt nfin=7 l=40n
+Nieq2    vdd    ieq    vss    vss  nmos_lvt nfin=7 l=40n
+Nieq3    vdd    ieq    vss    vss  nmos_lvt nfin=7 l=40n
+Nieq4    vdd    ieq    vss    vss  nmos_lvt nfin=7 l=40n
+Cw_ieq   ieq    vss    {0.15f*wire_scale}
+
 * The default charge tolerance stalled the time step at detector edges. A tighter
 * reltol cured that too, but it broke the operating point at ff and -40 C.
 .option chgtol=1e-17

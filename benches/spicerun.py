@@ -75,7 +75,7 @@ def run(deck_text, workdir, name):
 def check_log(text, returncode, where="log"):
     bad = [l for l in text.splitlines()
            if re.match(r"\s*(error|fatal error)\s*:", l, re.I) or "simulation(s) aborted" in l
-           or "timestep too small" in l.lower()]
+           or "timestep too small" in l.lower() or "ic on non-existent node" in l.lower()]
     if returncode != 0 or bad or END_MARK not in text:
         detail = "; ".join(bad[:5]) or f"exit {returncode}, no {END_MARK}"
         raise SimulationError(f"ngspice failed ({where}): {detail}")
@@ -105,6 +105,40 @@ def read_wrdata(path, names):
         columns[name] = data[:, header.index(name)]
     columns["time"] = data[:, 0]
     return columns
+
+
+def read_state(path):
+    """Node voltages at the last point of an ASCII raw file, by node name.
+
+    Device-internal nodes (names with #) and currents are left out, because
+    .ic cannot reach them.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no raw file {path}")
+    text = path.read_text()
+    try:
+        head, values = text.split("Values:", 1)
+        count = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.M).group(1))
+        points = int(re.search(r"^No\. Points:\s*(\d+)", head, re.M).group(1))
+        names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("Variables:", 1)[1], re.M)
+        numbers = np.array(values.split(), dtype=float)
+    except (AttributeError, ValueError, IndexError) as error:
+        raise SimulationError(f"garbled raw file {path}: {error}") from None
+    if len(names) != count or points < 1 or numbers.size != points * (count + 1):
+        raise SimulationError(f"raw file {path} holds {numbers.size} numbers for {points} points "
+                              f"of {count} variables named {len(names)} times")
+    last = numbers[-count:]
+    if not np.all(np.isfinite(last)):
+        raise SimulationError(f"non-finite value in {path}")
+    state = {}
+    for name, value in zip(names, last):
+        match = re.fullmatch(r"v\(([^#()]+)\)", name)
+        if match:
+            state[match.group(1)] = float(value)
+    if not state:
+        raise SimulationError(f"raw file {path} holds no node voltage")
+    return state
 
 
 def measures(text):
@@ -142,6 +176,59 @@ def count_transistors(files, top_instances):
         return memo[name]
 
     return sum(_count_card(words, devices) for words in _cards("\n".join(top_instances)))
+
+
+def gate_area(files, subckt, node):
+    """Sum of nfin times l (nm) over every transistor gate on node, through every subcircuit level."""
+    subckts, stack = {}, []
+    for file in files:
+        for words in _cards(Path(file).read_text()):
+            key = words[0].lower()
+            if key == ".subckt":
+                stack.append(words[1].lower())
+                subckts[stack[-1]] = {"ports": [w.lower() for w in words[2:] if "=" not in w], "cards": []}
+            elif key == ".ends":
+                if stack:
+                    stack.pop()
+            elif stack:
+                subckts[stack[-1]]["cards"].append(words)
+
+    def area(name, net):
+        if name not in subckts:
+            raise SimulationError(f"subcircuit {name} not found")
+        total = 0.0
+        for words in subckts[name]["cards"]:
+            first = words[0][0].lower()
+            if first == "n":
+                if len(words) < 6:
+                    raise SimulationError(f"short transistor card {' '.join(words)}")
+                if words[2].lower() == net:
+                    total += _fins(words) * _length_nm(words)
+            elif first == "x":
+                ports = [w.lower() for w in words[1:] if "=" not in w]
+                inner = subckts.get(ports[-1], {}).get("ports")
+                if inner is None:
+                    raise SimulationError(f"subcircuit {ports[-1]} not found")
+                total += sum(area(ports[-1], inner[k]) for k, p in enumerate(ports[:-1]) if p == net)
+        return total
+
+    return area(subckt.lower(), node.lower())
+
+
+def _fins(words):
+    values = dict(w.lower().split("=", 1) for w in words if "=" in w)
+    if "nfin" not in values:
+        raise SimulationError(f"no nfin on {words[0]}")
+    return int(values["nfin"])
+
+
+def _length_nm(words):
+    values = dict(w.lower().split("=", 1) for w in words if "=" in w)
+    text = values.get("l", "")
+    match = re.fullmatch(r"([\d.]+)n", text)
+    if not match:
+        raise SimulationError(f"length {text!r} on {words[0]} is not in nm")
+    return float(match.group(1))
 
 
 def _count_card(words, devices):

@@ -149,28 +149,21 @@ def main():
 
     f_low = 1e3 / (8 * delay[:, 0])     # each band at vlo
     f_high = 1e3 / (8 * delay[:, -1])   # each band at vhi
+    kv = measure.line_gains(vpoints, delay, vlo, vhi)
     gains = {}
     for b in range(BANDS):
-        gains[f"kv_b{b}_lo"] = -measure.log_slope(vpoints, delay[b], vlo)
-        gains[f"kv_b{b}_hi"] = -measure.log_slope(vpoints, delay[b], vhi)
+        gains[f"kv_b{b}_lo"] = kv[b, 0]
+        gains[f"kv_b{b}_hi"] = kv[b, 1]
 
     # presets: the band whose lock point sits nearest vmid
-    presets = {}
-    for f in TARGETS_GHZ:
-        target = 1e3 / (8 * f)
-        found = [(abs(v - vmid), b, v) for b in range(BANDS)
-                 if (v := measure.control_at_delay(vpoints, delay[b], target)) is not None]
-        if found:
-            presets[f] = min(found)[1:]
-        else:
-            print(f"tune: no band reaches {f} GHz inside the window", file=sys.stderr)
+    presets = {f: measure.nearest_band(vpoints, delay, 1e3 / (8 * f), vmid) for f in TARGETS_GHZ}
 
     # trim run at the 2 GHz lock point, first stage alone, read on the whole line
-    band, vlock = presets.get(2.0, (BANDS // 2, vmid))
+    band, vlock = presets[2.0]
     trims = [0.5 * vdd, TRIM_LOW * vdd, 0.5 * vdd - TRIM_STEP, 0.5 * vdd + TRIM_STEP, TRIM_HIGH * vdd]
     settings = [dict(band=band, vctrl=vlock, trim_r=t) for t in trims]
     tsegments, tdata, tcpu = simulate(env, settings, "tune_trim")
-    tdelay = 4 * stage_delays(tdata, tsegments, vdd)
+    trim = measure.trim_figures(4 * stage_delays(tdata, tsegments, vdd), TRIM_STEP * 1e3)
     rise = rise_time_ps(tdata, tsegments, vdd)
 
     figures = {
@@ -178,13 +171,10 @@ def main():
         "f_high_ghz": f_high.max(),
         "overlap_pct": measure.least_overlap_pct(f_low, f_high),
         **gains,
-        "kv_spread": max(gains.values()) / min(gains.values()),
-        "vlo_v": vlo,
-        "vmid_v": vmid,
-        "vhi_v": vhi,
-        "trim_ps_per_mv": (tdelay[2] - tdelay[3]) / (2 * TRIM_STEP * 1e3),
-        "trim_slow_ps": tdelay[1] - tdelay[0],
-        "trim_fast_ps": tdelay[0] - tdelay[4],
+        "kv_spread": kv.max() / kv.min(),
+        "trim_ps_per_mv": trim["slope"],
+        "trim_slow_ps": trim["slow"],
+        "trim_fast_ps": trim["fast"],
         "p4_rise_ps": rise,
     }
     for f, (b, v) in presets.items():

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------
 .subckt loop_filter vctrl preset vlo vmid vhi vdd vss
 
-Cfilt    vctrl  vss    {2p*cap_spread}
+Cfilt    vctrl  vss    {2.5p*cap_spread}  $ sets the bandwidth near 32 MHz with the line's gain in the loop
 
 * ---------------- preset switch ----------------
 * l=40n keeps the off leakage low for standby droop
@@ -14,7 +14,7 @@ Nn_tg    vctrl  preset   vmid vss  nmos_lvt nfin=16 l=40n
 
 * ---------------- divider ----------------
 * vmid = 0.47 vdd, window +/- 0.0714 vdd, set by the line's gain. The 80 uA is set by preset settling,
-* because the divider's 2 kohm source resistance dominates the 2 pF time constant.
+* because the divider's 2 kohm source resistance dominates the filter's time constant.
 Rtop     vdd    vhi    {4.013k*res_spread}
 Rhigh    vhi    vmid   {0.625k*res_spread}
 Rlow     vmid   vlo    {0.625k*res_spread}

@@ -48,6 +48,27 @@ xsr2  ref_far vdd vss sampler_load
 xsr3  ref_far vdd vss sampler_load
 xsr4  ref_far vdd vss sampler_load
 
+* ---------------- phase load padding ----------------
+* Each inverter pads its phase to P4's gate load (16 fins at l=20n from the
+* detector, the monitor and the dvvc), so every phase buffer and the
+* reference replica drive the same load.
+Npad0_p   pad0  p0     vdd vdd pmos_lvt nfin=1 l=20n
+Npad0_n   pad0  p0     vss vss nmos_lvt nfin=1 l=20n
+Npad1_p   pad1  p1     vdd vdd pmos_lvt nfin=2 l=20n
+Npad1_n   pad1  p1     vss vss nmos_lvt nfin=2 l=20n
+Npad2_p   pad2  p2     vdd vdd pmos_lvt nfin=2 l=20n
+Npad2_n   pad2  p2     vss vss nmos_lvt nfin=2 l=20n
+Npad3_p   pad3  p3     vdd vdd pmos_lvt nfin=2 l=20n
+Npad3_n   pad3  p3     vss vss nmos_lvt nfin=2 l=20n
+Npad5_p   pad5  p5     vdd vdd pmos_lvt nfin=3 l=20n
+Npad5_n   pad5  p5     vss vss nmos_lvt nfin=3 l=20n
+Npad6_p   pad6  p6     vdd vdd pmos_lvt nfin=3 l=20n
+Npad6_n   pad6  p6     vss vss nmos_lvt nfin=3 l=20n
+Npad7_p   pad7  p7     vdd vdd pmos_lvt nfin=3 l=20n
+Npad7_n   pad7  p7     vss vss nmos_lvt nfin=3 l=20n
+Npadr_p   padr  ref_fb vdd vdd pmos_lvt nfin=5 l=20n
+Npadr_n   padr  ref_fb vss vss nmos_lvt nfin=5 l=20n
+
 * ---------------- main loop ----------------
 xbias ibias en icp ieq vdd vss bias
 xpfd  ref_fb p4 en_loop up dn vdd vss pfd
@@ -119,6 +140,14 @@ Cw_trim_r3   trim_r3   vss {0.15f*wire_scale}
 Cw_trim_f3   trim_f3   vss {0.15f*wire_scale}
 Cw_trim_r4   trim_r4   vss {0.15f*wire_scale}
 Cw_trim_f4   trim_f4   vss {0.15f*wire_scale}
+Cw_pad0      pad0      vss {0.15f*wire_scale}
+Cw_pad1      pad1      vss {0.15f*wire_scale}
+Cw_pad2      pad2      vss {0.15f*wire_scale}
+Cw_pad3      pad3      vss {0.15f*wire_scale}
+Cw_pad5      pad5      vss {0.15f*wire_scale}
+Cw_pad6      pad6      vss {0.15f*wire_scale}
+Cw_pad7      pad7      vss {0.15f*wire_scale}
+Cw_padr      padr      vss {0.15f*wire_scale}
 Cw_p0        p0        vss {0.15f*wire_scale}
 Cw_p1        p1        vss {0.15f*wire_scale}
 Cw_p2        p2        vss {0.15f*wire_scale}

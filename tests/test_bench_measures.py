@@ -235,3 +235,155 @@ def test_least_overlap_pct_worst_pair():
 def test_least_overlap_pct_bad_input(low, high):
     with pytest.raises(ValueError):
         measure.least_overlap_pct(low, high)
+
+
+# ---------------- pump and detector ----------------
+
+def test_worst_mismatch_pct_both_orders():
+    up = [200.0, 190.0, 180.0]
+    dn = [200.0, 192.0, 180.0]
+    assert measure.worst_mismatch_pct(up, dn) == pytest.approx(2 / 191 * 100, rel=1e-9)
+    assert measure.worst_mismatch_pct(dn, up) == pytest.approx(2 / 191 * 100, rel=1e-9)
+    assert measure.worst_mismatch_pct([190.0, 200.0], [192.0, 201.0]) == pytest.approx(2 / 191 * 100)
+
+
+@pytest.mark.parametrize("up, dn", [([1.0], [1.0, 2.0]), ([], []), ([1.0], [-1.0]), (None, [1.0])])
+def test_worst_mismatch_pct_bad_input(up, dn):
+    with pytest.raises(ValueError):
+        measure.worst_mismatch_pct(up, dn)
+
+
+def test_small_offset_gain_linear_and_dead_zone():
+    gain = 0.4e-6 / 1e-12
+    linear = measure.small_offset_gain_ratio(-2 * gain * 1e-12, 0.0, 2 * gain * 1e-12, 2e-12,
+                                             -20 * gain * 1e-12, 20 * gain * 1e-12, 20e-12)
+    assert linear == pytest.approx(1.0, rel=1e-9)
+    dead_late = measure.small_offset_gain_ratio(-2 * gain * 1e-12, 0.0, 0.2 * gain * 1e-12, 2e-12,
+                                                -20 * gain * 1e-12, 20 * gain * 1e-12, 20e-12)
+    assert dead_late == pytest.approx(0.1, rel=1e-9)
+    dead_early = measure.small_offset_gain_ratio(-0.2 * gain * 1e-12, 0.0, 2 * gain * 1e-12, 2e-12,
+                                                 -20 * gain * 1e-12, 20 * gain * 1e-12, 20e-12)
+    assert dead_early == pytest.approx(0.1, rel=1e-9)
+
+
+def test_small_offset_gain_offset_cancels():
+    ratio = measure.small_offset_gain_ratio(-0.6e-6, 0.2e-6, 1.0e-6, 2e-12, -7.8e-6, 8.2e-6, 20e-12)
+    assert ratio == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("args", [
+    (1e-6, 0.0, -1e-6, 2e-12, 8e-6, -8e-6, 20e-12),
+    (-1e-6, 0.0, 1e-6, 20e-12, -8e-6, 8e-6, 2e-12),
+    (-1e-6, float("nan"), 1e-6, 2e-12, -8e-6, 8e-6, 20e-12),
+    (-1e-6, 0.0, 1e-6, 0.0, -8e-6, 8e-6, 20e-12),
+])
+def test_small_offset_gain_bad_input(args):
+    with pytest.raises(ValueError):
+        measure.small_offset_gain_ratio(*args)
+
+
+def test_flag_errors_counts_each_miss():
+    expected = {"below_lo": 1, "above_lo": 0, "below_hi": 0, "above_hi": 1}
+    assert measure.flag_errors(dict(expected), expected) == 0
+    swapped = {"below_lo": 0, "above_lo": 1, "below_hi": 0, "above_hi": 1}
+    assert measure.flag_errors(swapped, expected) == 2
+
+
+@pytest.mark.parametrize("observed", [None, {}, {"below_lo": 1}, {"below_lo": 1, "above_lo": 2},
+                                      {"below_lo": 1, "above_lo": 0, "extra": 0}])
+def test_flag_errors_bad_input(observed):
+    with pytest.raises(ValueError):
+        measure.flag_errors(observed, {"below_lo": 1, "above_lo": 0})
+
+
+# ---------------- clock period and duty ----------------
+
+def test_period_and_duty_known():
+    rises = np.arange(6) * 2e-9
+    period, duty = measure.period_and_duty(rises, rises + 0.8e-9)
+    assert period == pytest.approx(2e-9, rel=1e-12)
+    assert duty == pytest.approx(40.0, rel=1e-9)
+    period, duty = measure.period_and_duty(rises, (rises + 1.2e-9)[:-1])
+    assert duty == pytest.approx(60.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ([0.0], [0.5]),
+    ([0.0, 2.0, 4.0], [2.5, 4.5]),
+    ([0.0, 2.0, 4.0], [0.5]),
+    ([0.0, 2.0], [1.0, 3.0, 5.0]),
+])
+def test_period_and_duty_bad_input(rises, falls):
+    with pytest.raises(ValueError):
+        measure.period_and_duty(rises, falls)
+
+
+# ---------------- band table ----------------
+
+def _bands():
+    control = np.array([0.28, 0.313, 0.346, 0.38])
+    scale = np.array([[1.0], [1.3], [1.7]])
+    return control, scale * 60.0 * np.exp(-4.0 * (control - 0.28))
+
+
+def test_line_gains_per_band():
+    control, delays = _bands()
+    gains = measure.line_gains(control, delays, 0.28, 0.38)
+    np.testing.assert_allclose(gains, np.full((3, 2), 4.0), rtol=1e-6)
+
+
+def test_line_gains_bad_input():
+    with pytest.raises(ValueError):
+        measure.line_gains([0.28, 0.38, 0.4], [1.0, 2.0, 3.0], 0.28, 0.38)
+
+
+def test_nearest_band_picks_centre():
+    control, delays = _bands()
+    target = 60.0 * 1.3 * np.exp(-4.0 * 0.05)
+    band, value = measure.nearest_band(control, delays, target, 0.33)
+    assert band == 1
+    assert value == pytest.approx(0.33, abs=1e-9)
+    band, _ = measure.nearest_band(control, delays[::-1], target, 0.33)
+    assert band == 1
+
+
+def test_nearest_band_none_fails():
+    control, delays = _bands()
+    with pytest.raises(ValueError):
+        measure.nearest_band(control, delays, 10.0, 0.33)
+    with pytest.raises(ValueError):
+        measure.nearest_band(control, delays, 500.0, 0.33)
+
+
+def test_trim_figures_known():
+    figures = measure.trim_figures([250.0, 268.0, 252.0, 248.0, 226.0], 10.0)
+    assert figures == {"slope": pytest.approx(0.2), "slow": pytest.approx(18.0), "fast": pytest.approx(24.0)}
+
+
+@pytest.mark.parametrize("delays, step", [([1.0, 2.0, 3.0, 4.0], 1.0), ([1.0] * 6, 1.0), ([1.0] * 5, 0.0)])
+def test_trim_figures_bad_input(delays, step):
+    with pytest.raises(ValueError):
+        measure.trim_figures(delays, step)
+
+
+# ---------------- release timing and first step ----------------
+
+def test_time_to_next_phase():
+    period = 500e-12
+    assert measure.time_to_next(7.25 * period, 0.5 * period, period) == pytest.approx(0.25 * period)
+    assert measure.time_to_next(7.75 * period, 0.5 * period, period) == pytest.approx(0.75 * period)
+    assert measure.time_to_next(7.5 * period, 0.5 * period, period) == pytest.approx(period)
+
+
+def test_step_ratio_size_and_sign():
+    gain = 200e-6 / 2e-12
+    assert measure.step_ratio(4.3e-3, 43e-12, gain) == pytest.approx(1.0)
+    assert measure.step_ratio(8.6e-3, 43e-12, gain) == pytest.approx(2.0)
+    assert measure.step_ratio(-4.3e-3, 43e-12, gain) == pytest.approx(-1.0)
+    assert measure.step_ratio(-4.3e-3, -43e-12, gain) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("args", [(1e-3, 0.0, 1e8), (1e-3, 1e-12, 0.0), (float("nan"), 1e-12, 1e8)])
+def test_step_ratio_bad_input(args):
+    with pytest.raises(ValueError):
+        measure.step_ratio(*args)

@@ -213,36 +213,6 @@ def test_average_power_needs_convention():
 
 # ---------------- loop response ----------------
 
-@pytest.mark.parametrize("a, e_inf, e0", [(0.9, 2 * PS, 20 * PS), (0.5, -1 * PS, -30 * PS)])
-def test_fit_decay_known(a, e_inf, e0):
-    steps = np.arange(60)
-    errors = e_inf + (e0 - e_inf) * a ** steps
-    fitted, final = measure.fit_decay(errors)
-    assert fitted == pytest.approx(a, abs=1e-6)
-    assert final == pytest.approx(e_inf, abs=1e-6 * PS)
-
-
-def test_fit_decay_with_ripple():
-    steps = np.arange(80)
-    errors = 20 * PS * 0.85 ** steps + 0.2 * PS * (-1) ** steps
-    fitted, final = measure.fit_decay(errors)
-    assert fitted == pytest.approx(0.85, abs=0.005)
-    assert final == pytest.approx(0, abs=0.05 * PS)
-
-
-@pytest.mark.parametrize("errors", [
-    np.full(30, 3 * PS),
-    np.arange(30) * PS,
-    1.1 ** np.arange(30) * PS,
-    (-1.0) ** np.arange(30) * PS,
-    [20 * PS, 10 * PS, 5 * PS],
-    [1, np.nan, 3, 4],
-])
-def test_fit_decay_rejects(errors):
-    with pytest.raises(ValueError):
-        measure.fit_decay(errors)
-
-
 @pytest.mark.parametrize("a", [0.5, 0.9, 0.99])
 def test_bandwidth_3db_half_power(a):
     frequency = measure.bandwidth_3db(a, 2e9)
@@ -312,6 +282,24 @@ def test_decay_ratio_bad_input(bad):
         measure.decay_ratio(bad, 1e-12)
 
 
+def test_step_decay_ratio_ignores_offset():
+    errors = -5e-12 + 40e-12 * 0.9 ** np.arange(40)
+    assert measure.step_decay_ratio(errors, 0.1e-12) == pytest.approx(0.9, rel=1e-9)
+    assert measure.step_decay_ratio(-errors, 0.1e-12) == pytest.approx(0.9, rel=1e-9)
+
+
+def test_step_decay_ratio_not_factor_two():
+    errors = 2e-12 + 40e-12 * 0.8 ** np.arange(30)
+    assert measure.step_decay_ratio(errors, 0.01e-12) == pytest.approx(0.8, rel=1e-9)
+    assert measure.step_decay_ratio(errors, 0.01e-12) != pytest.approx(0.64, rel=0.1)
+
+
+@pytest.mark.parametrize("bad", [None, [1.0, 2.0], np.full(30, 1e-12), 1e-12 * 1.1 ** np.arange(20)])
+def test_step_decay_ratio_bad_input(bad):
+    with pytest.raises(ValueError):
+        measure.step_decay_ratio(bad, 0.1e-12)
+
+
 # ---------------- mean spacing and insertion delay ----------------
 
 def _intervals(offsets, cycles=4, period=500e-12):
@@ -375,3 +363,141 @@ def test_insertion_bad_lists(lists):
 def test_insertion_bad_reference():
     with pytest.raises(ValueError):
         measure.insertion_delay(_phases(1e-12), [0.0], 500e-12)
+
+
+# ---------------- detector errors, flags and drift ----------------
+
+def _clock(time, rises, vdd=0.7, edge=10 * PS, width=T / 2):
+    points = np.sort(np.concatenate([rises - edge / 2, rises + edge / 2,
+                                     rises + width - edge / 2, rises + width + edge / 2]))
+    levels = np.tile([0.0, vdd, vdd, 0.0], rises.size)
+    return np.interp(time, points, levels[np.argsort(np.argsort(points))], left=0.0, right=0.0)
+
+
+def test_detector_errors_late_feedback_positive():
+    time = np.arange(0, 20 * T, 1 * PS)
+    rises = np.arange(2, 18) * T + 100 * PS
+    late = rises + np.linspace(9, 1, rises.size) * PS
+    edges, errors = measure.detector_errors(time, _clock(time, rises), _clock(time, late), 0.35, T)
+    np.testing.assert_allclose(edges, rises, atol=1e-15)
+    np.testing.assert_allclose(errors, np.linspace(9, 1, rises.size) * PS, atol=1e-15)
+    _, swapped = measure.detector_errors(time, _clock(time, late), _clock(time, rises), 0.35, T)
+    assert np.all(swapped < 0)
+
+
+def test_detector_errors_flat_feedback_fails():
+    time = np.arange(0, 20 * T, 1 * PS)
+    with pytest.raises(ValueError):
+        measure.detector_errors(time, _clock(time, np.arange(2, 18) * T), np.zeros_like(time), 0.35, T)
+
+
+def test_flags_held_high_and_low():
+    time = np.linspace(0, 10e-9, 1001)
+    high = np.full_like(time, 0.7)
+    dip = high.copy()
+    dip[500:510] = 0.0
+    reads = np.array([1e-9, 5.02e-9, 9e-9])
+    assert measure.flags_held(time, [high], reads, 0.7, high=True)
+    assert not measure.flags_held(time, [high, dip], reads, 0.7, high=True)
+    assert measure.flags_held(time, [0.7 - high], reads, 0.7, high=False)
+    assert not measure.flags_held(time, [0.7 - dip], reads, 0.7, high=False)
+
+
+@pytest.mark.parametrize("signals, reads", [
+    ([], [1e-9]),
+    (None, [1e-9]),
+    ([np.zeros(5)], [1e-9]),
+    ([np.zeros(1001)], [11e-9]),
+    ([np.zeros(1001)], [2e-9, 1e-9]),
+])
+def test_flags_held_bad_input(signals, reads):
+    with pytest.raises(ValueError):
+        measure.flags_held(np.linspace(0, 10e-9, 1001), signals, reads, 0.7, high=True)
+
+
+def test_drift_line_and_ripple():
+    ramp = 0.33 + 1e-5 * np.arange(33)
+    assert measure.drift(ramp) == pytest.approx(32e-5, rel=1e-9)
+    assert measure.drift(-ramp) == pytest.approx(-32e-5, rel=1e-9)
+    ripple = 0.33 + 2e-3 * (-1) ** np.arange(32)
+    assert abs(measure.drift(ripple)) < 0.4e-3
+
+
+@pytest.mark.parametrize("bad", [None, [1.0, 2.0], [1.0, np.nan, 2.0], "abc"])
+def test_drift_bad_input(bad):
+    with pytest.raises(ValueError):
+        measure.drift(bad)
+
+
+# ---------------- loop run figures ----------------
+
+import loop  # noqa: E402
+
+
+def _lock_record(offset=3 * PS, drift=0.0, harm=False, cycles=96, skew=0.0):
+    """A synthetic lock run: P4 decays 0.9 a cycle from 40 ps late onto offset."""
+    vdd, step = 0.7, 2 * PS
+    time = np.arange(0, cycles * T, step)
+    n = np.arange(cycles)
+    enabled = n >= 8
+    error = np.where(enabled, offset + 40 * PS * 0.9 ** (n - 8), 0.0)
+    base = n * T + 30 * PS
+    data = {"time": time, "v(ckp)": _clock(time, n * T + 1 * PS, vdd)}
+    data["v(xdll.ref_fb)"] = _clock(time, (base + T / 2)[enabled], vdd)
+    for k in range(8):
+        shift = skew if k == 2 else 0.0
+        data[f"v(p{k})"] = _clock(time, (base + k * T / 8 + error + shift)[enabled], vdd)
+    settle = np.interp(time, n * T, 0.33 - 0.01 * 0.9 ** np.maximum(n - 8, 0))
+    data["v(xdll.vctrl)"] = settle + drift * time / time[-1]
+    data["i(vdd_ip)"] = np.full_like(time, -2e-3)
+    data["v(inwin)"] = np.full_like(time, vdd)
+    data["v(harm)"] = np.full_like(time, vdd if harm else 0.0)
+    data["v(below)"] = np.zeros_like(time)
+    data["v(above)"] = np.zeros_like(time)
+    return data, vdd
+
+
+def test_loop_evaluate_known_lock():
+    data, vdd = _lock_record()
+    figures, trace = loop.evaluate(data, vdd, T, 60 * T)
+    assert figures["locked"] == 1
+    assert figures["spe_ps"] == pytest.approx(3.0, abs=0.05)
+    assert figures["start_error_ps"] == pytest.approx(43.0, abs=0.05)
+    assert figures["decay_per_cycle"] == pytest.approx(0.9, abs=0.002)
+    assert figures["spacing_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(1.4, rel=1e-6)
+    assert abs(figures["vctrl_drift_mv"]) < 0.05
+    assert trace.shape == (88, 3)
+    assert trace[0, 1] == pytest.approx(43 * PS, abs=0.05 * PS)
+
+
+def test_loop_evaluate_early_feedback_negative():
+    data, vdd = _lock_record(offset=-5 * PS)
+    figures, _ = loop.evaluate(data, vdd, T, 60 * T)
+    assert figures["spe_ps"] == pytest.approx(-5.0, abs=0.05)
+
+
+@pytest.mark.parametrize("change", [
+    {"offset": 9 * PS},
+    {"drift": 6e-3},
+    {"harm": True},
+    {"skew": 20 * PS},
+])
+def test_loop_evaluate_unlocked(change):
+    data, vdd = _lock_record(**change)
+    figures, _ = loop.evaluate(data, vdd, T, 60 * T)
+    assert figures["locked"] == 0
+
+
+def test_loop_evaluate_spacing_from_one_phase():
+    data, vdd = _lock_record(skew=1.5 * PS)
+    figures, _ = loop.evaluate(data, vdd, T, 60 * T)
+    assert figures["spacing_ps"] == pytest.approx(1.5, abs=0.01)
+    assert figures["locked"] == 1
+
+
+def test_loop_evaluate_missing_signal():
+    data, vdd = _lock_record()
+    del data["v(below)"]
+    with pytest.raises(KeyError):
+        loop.evaluate(data, vdd, T, 60 * T)

@@ -74,6 +74,7 @@ def test_check_log_good():
     ("Error: measure  tbad  when(WHEN) : out of interval\nRXDLL_END\n", 0),
     ("doAnalyses: TRAN:  Timestep too small\nRXDLL_END\n", 0),
     ("ngspice: 1 simulation(s) aborted\nRXDLL_END\n", 0),
+    ("Warning : IC on non-existent node - xdll.xeqclk.t, ignored\nRXDLL_END\n", 0),
     (GOOD_LOG, 1),
 ])
 def test_check_log_bad(text, returncode):
@@ -131,3 +132,56 @@ def test_count_top_comment(tmp_path):
 
 def test_check_log_error_named_vector():
     spicerun.check_log("error_pp = 1.000000e+00\nRXDLL_END\n", 0)
+
+
+# ---------------- gate load ----------------
+
+def test_gate_area_through_levels():
+    cells = [CASES / "loads.sp"]
+    assert spicerun.gate_area(cells, "inv", "a") == 60.0
+    assert spicerun.gate_area(cells, "pair", "b") == 120.0
+    assert spicerun.gate_area(cells, "top", "p") == 60.0 + 120.0 + 80.0
+    assert spicerun.gate_area(cells, "top", "q") == 120.0 + 60.0
+    assert spicerun.gate_area(cells, "top", "vss") == 0.0
+
+
+@pytest.mark.parametrize("subckt, node", [("absent", "a"), ("bad", "a")])
+def test_gate_area_bad_input(subckt, node):
+    with pytest.raises(SimulationError):
+        spicerun.gate_area([CASES / "loads.sp"], subckt, node)
+
+
+def test_phase_loads_equal():
+    spice = Path(__file__).resolve().parent.parent / "spice"
+    files = [f for f in sorted(spice.glob("*.sp"))]
+    loads = {node: spicerun.gate_area(files, "rxdll", node) for node in
+             [f"p{k}" for k in range(8)] + ["ref_fb"]}
+    assert len(set(loads.values())) == 1, loads
+
+
+# ---------------- saved state ----------------
+
+def test_read_state_last_point_nodes_only():
+    state = spicerun.read_state(CASES / "state.raw")
+    assert set(state) == {"in", "mid", "out", "vdd"}
+    assert state["mid"] == pytest.approx(0.6999994610483193, abs=1e-15)
+    assert state["out"] == pytest.approx(2.126307965649688e-06, rel=1e-12)
+    assert state["in"] == 0.0
+
+
+def test_read_state_bad_files(tmp_path):
+    with pytest.raises(SimulationError):
+        spicerun.read_state(tmp_path / "absent.raw")
+    text = (CASES / "state.raw").read_text()
+    short = tmp_path / "short.raw"
+    short.write_text(text.replace("No. Points: 3", "No. Points: 4"))
+    with pytest.raises(SimulationError):
+        spicerun.read_state(short)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(text.replace("7.000000000000001e-01", "seven"))
+    with pytest.raises(SimulationError):
+        spicerun.read_state(garbled)
+    headless = tmp_path / "headless.raw"
+    headless.write_text(text.split("Values:")[1])
+    with pytest.raises(SimulationError):
+        spicerun.read_state(headless)
