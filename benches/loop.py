@@ -23,10 +23,13 @@ PRESET = {
 }
 
 # ---------------- run plan, in reference cycles ----------------
+# The equaliser is released after the main loop's decay and the figures are
+# read over the last WINDOW cycles. ff settles fastest and costs most a
+# cycle, so it runs shortest.
 F_REF          = 2.0e9
 ENABLE_CYCLES  = 8
-EQ_HOLD_CYCLES = 32
-CYCLES         = 104
+EQ_HOLD_CYCLES = {"tt": 32, "ss": 32, "ff": 16}
+CYCLES         = {"tt": 104, "ss": 104, "ff": 88}
 WINDOW         = 32
 
 # ---------------- lock rule ----------------
@@ -43,10 +46,11 @@ def main():
     corner = spicerun.corner()
     f_ghz = float(os.environ.get("SIGNOFF_F_REF_GHZ", F_REF / 1e9))
     period = 1e-9 / f_ghz
-    cycles = int(sys.argv[1]) if len(sys.argv) > 1 else CYCLES
+    process = corner["process"]
+    cycles = int(sys.argv[1]) if len(sys.argv) > 1 else CYCLES[process]
     enable = ENABLE_CYCLES * period
-    equaliser = (ENABLE_CYCLES + EQ_HOLD_CYCLES) * period
-    params = deck_params(corner["process"], period, enable, cycles * period, equaliser=equaliser)
+    equaliser = (ENABLE_CYCLES + EQ_HOLD_CYCLES[process]) * period
+    params = deck_params(process, period, enable, cycles * period, equaliser=equaliser)
     deck = spicerun.compose(Path(__file__).with_suffix(".sp"), corner["header"], corner["netlist"],
                             includes=["spice/rxdll.sp"], params=params)
     log, cpu = spicerun.run(deck, corner["dir"], "loop")

@@ -156,7 +156,16 @@ def main():
         gains[f"kv_b{b}_hi"] = kv[b, 1]
 
     # presets: the band whose lock point sits nearest vmid
-    presets = {f: measure.nearest_band(vpoints, delay, 1e3 / (8 * f), vmid) for f in TARGETS_GHZ}
+    # The trim run needs the 2 GHz point, so its absence fails the bench. The
+    # range ends only lose their preset lines, and the range rows judge them.
+    presets = {}
+    for f in TARGETS_GHZ:
+        try:
+            presets[f] = measure.nearest_band(vpoints, delay, 1e3 / (8 * f), vmid)
+        except ValueError as error:
+            if f == 2.0:
+                raise
+            print(f"tune: {error} ({f} GHz)", file=sys.stderr)
 
     # trim run at the 2 GHz lock point, first stage alone, read on the whole line
     band, vlock = presets[2.0]

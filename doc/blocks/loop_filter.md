@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The loop filter is a single 2 pF capacitor on vctrl, which with the 200 uA pump and a stage gain near 4 /V sets the main loop's bandwidth. A transmission gate (pmos 32 fins, nmos 16 fins, both l=40n) connects vctrl to vmid while preset is high. The long channel keeps its off leakage low, because vctrl must hold on the capacitor through standby.
+The loop filter is a single 2.5 pF capacitor on vctrl, which with the 200 uA pump and the line's gain at the lock point sets the main loop's bandwidth near 32 MHz (doc/notes/loop-fast-corner.md). A transmission gate (pmos 32 fins, nmos 16 fins, both l=40n) connects vctrl to vmid while preset is high. The long channel keeps its off leakage low, because vctrl must hold on the capacitor through standby.
 
 A divider of four resistors makes the window levels, which are given in the next table as fractions of vdd. Its ratios do not depend on res_spread.
 
@@ -12,7 +12,7 @@ A divider of four resistors makes the window levels, which are given in the next
 | vmid | 0.4700 | 0.329 V |
 | vlo | 0.3986 | 0.279 V |
 
-The half window of 0.0714 vdd is set by the line's gain, so that each band spans about 1.5:1 in frequency. The divider totals 8.75 kohm and draws 80 uA at 0.7 V. This current is set by preset settling, because the divider's own source resistance at vmid (about 2.2 kohm) dominates the time constant with 2 pF. Scaling the four resistors together trades divider current against settling time in proportion. The block contains 4 transistors, all in the preset switch and its inverter.
+The half window of 0.0714 vdd is set by the line's gain, so that each band spans about 1.5:1 in frequency. The divider totals 8.75 kohm and draws 80 uA at 0.7 V. This current is set by preset settling, because the divider's own source resistance at vmid (about 2.2 kohm) dominates the time constant with the filter capacitor. Scaling the four resistors together trades divider current against settling time in proportion. The block contains 4 transistors, all in the preset switch and its inverter.
 
 ## 2 Ports
 
@@ -36,4 +36,4 @@ The pump bench reads the divider levels from the first point of a short transien
 | vhi (V) | 0.3790 | 0.3600 | 0.3979 |
 | drift_mv, vctrl over 20 ns | 0.18 | 0.18 | 0.23 |
 
-The drift contains the start-up of the pump's bias and is not a measure of standby droop. Preset settling is not measured by the sign-off run. Development runs recorded in the note "Loop filter: preset too slow with a 20 uA divider" gave 24 ns at tt and 34 ns at ss for vctrl to come from 0 V to within 1 % of vmid. The bandwidth that the capacitor sets is a figure of the loop bench.
+The drift contains the start-up of the pump's bias and is not a measure of standby droop. Preset settling is not measured by the sign-off run. Development runs recorded in the note "Loop filter: preset too slow with a 20 uA divider" gave 24 ns at tt and 34 ns at ss for vctrl to come from 0 V to within 1 % of vmid with the earlier 2 pF capacitor. With 2.5 pF the time constant, and so the settling time, is a quarter longer (about 30 ns at tt and 43 ns at ss, scaled from those runs, not simulated). The bandwidth that the capacitor sets is a figure of the loop bench.
