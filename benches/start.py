@@ -12,7 +12,7 @@ import spicerun
 
 RELEASES     = 8
 SETTLE       = 7.25     # cycles of the shared run before the saved state
-CYCLES_AFTER = 2
+CYCLES_AFTER = 3
 STEPS        = 100
 SIGNALS      = ["v(xdll.ref_fb)", "v(p4)", "v(xdll.vctrl)"]
 

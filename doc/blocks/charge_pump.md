@@ -24,7 +24,7 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The pump bench drives the pump from the bias block and the detector, and reads its current on an ammeter in series with vctrl. In the hold cases one detector edge leaves up or dn on, vctrl is held at vlo, vmid or vhi from the loop filter's divider, and the current is averaged over the last 40 % of 3 ns. The aligned case runs ref and fb together at 2 GHz, and qnet_fc is the mean charge a cycle. The start-up case begins with every node at 0 V except vctrl, which floats on the filter at vmid, and holds en low for 20 ns. settle_ns is the time after which vbp, vbn and dump stay within 5 mV of their values at the end of the run, and drift_mv is the change of vctrl over the run. The figures in the next table come from the schematic in the sign-off run `signoff run signoff/rxdll.toml`, bench pump.
+The pump bench drives the pump from the bias block and the detector, and reads its current on an ammeter in series with vctrl. The bias block's ieq output carries 28 fins of mirror gates at l=40n, the load of the four dvvc and four averagers in the IP. In the hold cases one detector edge leaves up or dn on, vctrl is held at vlo, vmid or vhi from the loop filter's divider, and the current is averaged over the last 40 % of 3 ns. The aligned case runs ref and fb together at 2 GHz, and qnet_fc is the mean charge a cycle. The start-up case begins with every node at 0 V except vctrl, which floats on the filter at vmid, and holds en low for 20 ns. settle_ns is the time after which vbp, vbn and dump stay within 5 mV of their values at the end of the run, and drift_mv is the change of vctrl over the run. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml pump` at each corner.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
@@ -33,7 +33,7 @@ The pump bench drives the pump from the bias block and the detector, and reads i
 | match_pct, worst of the three | 0.261 | 0.261 | 0.381 |
 | qnet_fc, aligned | -0.023 | -0.058 | -0.051 |
 | settle_ns, en low | 3.33 | 5.42 | 2.46 |
-| drift_mv, en low, 20 ns | 0.18 | 0.18 | 0.23 |
+| drift_mv, en low, 20 ns | 0.14 | 0.14 | 0.19 |
 
 The match is within the 1 % of the static phase error budget and the net charge within 0.1 fC a cycle at every corner. The pump current falls by 11 % from ff to ss at vmid and rises by 3 % to 6 % from vlo to vhi.
 

@@ -27,13 +27,13 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The pump bench reads the divider levels from the first point of a short transient, and its start-up case leaves vctrl floating on the capacitor at vmid with every other node at 0 V, preset low and the pump parked, for 20 ns. The figures in the next table come from the schematic in the sign-off run `signoff run signoff/rxdll.toml`, bench pump (the levels are the bench's divider line in command.log).
+The pump bench reads the divider levels from the first point of a short transient, and its start-up case leaves vctrl floating on the capacitor at vmid with every other node at 0 V, preset low and the pump parked, for 20 ns. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml pump` at each corner (the levels are the bench's divider line in command.log).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
 | vlo (V) | 0.2790 | 0.2651 | 0.2930 |
 | vmid (V) | 0.3290 | 0.3126 | 0.3455 |
 | vhi (V) | 0.3790 | 0.3600 | 0.3979 |
-| drift_mv, vctrl over 20 ns | 0.18 | 0.18 | 0.23 |
+| drift_mv, vctrl over 20 ns, 2.5 pF | 0.14 | 0.14 | 0.19 |
 
 The drift contains the start-up of the pump's bias and is not a measure of standby droop. Preset settling is not measured by the sign-off run. Development runs recorded in the note "Loop filter: preset too slow with a 20 uA divider" gave 24 ns at tt and 34 ns at ss for vctrl to come from 0 V to within 1 % of vmid with the earlier 2 pF capacitor. With 2.5 pF the time constant, and so the settling time, is a quarter longer (about 30 ns at tt and 43 ns at ss, scaled from those runs, not simulated). The bandwidth that the capacitor sets is a figure of the loop bench.

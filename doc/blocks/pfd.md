@@ -23,14 +23,17 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The pump bench drives ref and fb from ideal 2 GHz pulses with 20 ps edges through two inverters each, and the detector drives the charge pump with vctrl held at vmid. Each case runs 12 periods and is read over the last 8. The figures in the next table come from the schematic in the sign-off run `signoff run signoff/rxdll.toml`, bench pump.
+The pump bench drives ref and fb from ideal 2 GHz pulses with 20 ps edges through two inverters each, and the detector drives the charge pump with vctrl held at vmid. Each case runs 12 periods and is read over the last 8. The gain ratio is the smaller of the two one-sided slopes of the mean pump current at fb 2 ps late and 2 ps early (each against the aligned case) over the slope across 20 ps late to 20 ps early, so a dead zone on either side reads near 0. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml pump` at each corner.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
 | overlap_ps, up and dn both high, aligned | 25.67 | 34.83 | 19.85 |
-| iavg_late_ua, fb 20 ps late | 7.943 | 7.353 | 8.253 |
+| iavg_late_ua, fb 20 ps late | 7.942 | 7.353 | 8.253 |
 | iavg_early_ua, fb 20 ps early | -7.959 | -7.408 | -8.396 |
+| iavg_late_small_ua, fb 2 ps late | 0.8083 | 0.6628 | 0.8187 |
+| iavg_early_small_ua, fb 2 ps early | -0.9019 | -0.8989 | -0.9936 |
+| gain_ratio_2ps (row detector_small_offset, 0.8 to 1.25) | 1.075 | 1.054 | 1.072 |
 
-The late and early currents agree within 0.2 % at tt, 0.8 % at ss and 1.7 % at ff. Both are 3 to 4 % above the held pump current of the same corner times 20/500. The overlap at ss is well under the 80 ps assumed in the static phase error budget (RXDLL architecture, section 3).
+The late and early currents at 20 ps agree within 0.2 % at tt, 0.8 % at ss and 1.7 % at ff. Both are 3 to 4 % above the held pump current of the same corner times 20/500. The gain at 2 ps is 5 to 8 % above the gain across 20 ps on both sides, so the detector has no dead zone, and the reset overlap (20 to 35 ps) needs no added delay. The overlap at ss is well under the 80 ps assumed in the static phase error budget (RXDLL architecture, section 3).
 
-The hold cases of the pump bench show that one ref edge or one fb edge alone leaves up or dn high for 3 ns. The dead zone, the offset of the detector alone and its behaviour with inputs of different frequency were not measured.
+The hold cases of the pump bench show that one ref edge or one fb edge alone leaves up or dn high for 3 ns. The offset of the detector alone and its behaviour with inputs of different frequency were not measured.

@@ -4,7 +4,7 @@
 
 The buffer is two inverters. The input inverter (3+3 fins) is the only load that the buffer puts on a delay stage, and it drives the output inverter at a fan-out of about four. The output inverter (14 pmos and 10 nmos fins) drives the phase's distribution wire, a pi of 5 fF, 100 ohm and 5 fF that scales with wire_scale, and four sampler loads at its far end. It was sized for a 20 to 80 % rise under 15 ps at the far end. The block contains 4 transistors.
 
-The top level uses the same buffer for all eight phases and for the detector's reference (ref_fb), which carries its own wire and four sampler loads, so that the buffer delay of P4 cancels at the detector. Stage 4 has no next stage, so two buffer inputs on each of its outputs stand in for one stage input. A further buffer input on ref_pd pads it to the load of the first stage's input on ref_p.
+The top level uses the same buffer for all eight phases and for the detector's reference (ref_fb), which carries its own wire and four sampler loads, so that the buffer delay of P4 cancels at the detector. Stage 4 has no next stage, so two buffer inputs on each of its outputs stand in for one stage input. A further buffer input on ref_pd pads it to the load of the first stage's input on ref_p. Beyond its wire and samplers, each phase also drives the detector, the monitor, the dvvc inputs or the equaliser clock, which load them unequally (P4 carries 16 fins of gate at l=20n, ref_fb 6 and P5 to P7 10 with the present equaliser). One padding inverter on each of the other phases and on ref_fb brings them all to P4's 16 fins, so every buffer sees the same load and ref_fb's delay matches P4's. A unit test sums the gate load on each of these nets through the netlists and fails when they differ.
 
 ## 2 Ports
 

@@ -25,7 +25,7 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The tune bench runs four stages with their phase buffers, distribution wires and sampler loads, with vctrl swept over the window (vlo to vhi) in every band and both trims at vdd/2. The stage delay is a quarter of the delay from the replica reference to P4 rising. The gain is K = -d ln(delay) / d vctrl at vlo and vhi in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. trim_slow_ps is the shift with trim_r at 0.2 vdd and trim_fast_ps with trim_r at 0.8 vdd. The figures in the next table come from the schematic in the sign-off run `signoff run signoff/rxdll.toml`, bench tune, at wire_scale 1.
+The tune bench runs four stages with their phase buffers, distribution wires and sampler loads, and stage 4 carries two further buffer inputs on each output as in the IP, with vctrl swept over the window (vlo to vhi) in every band and both trims at vdd/2. The stage delay is a quarter of the delay from the replica reference to P4 rising. The gain is K = -d ln(delay) / d vctrl at vlo and vhi in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. trim_slow_ps is the shift with trim_r at 0.2 vdd and trim_fast_ps with trim_r at 0.8 vdd. The figures in the next table come from the schematic in the sign-off run `signoff run signoff/rxdll.toml`, bench tune, at wire_scale 1.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|

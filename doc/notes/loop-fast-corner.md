@@ -26,7 +26,12 @@ The deterministic jitter at ff comes mostly from the equaliser's updates, whose 
 
 ## 4 Loop runs with the 2.5 pF filter
 
-The figures of `signoff sim signoff/rxdll.toml loop --corner CORNER` (schematic, 104 cycles) are given in the next table.
+The figures of `signoff sim signoff/rxdll.toml loop --corner CORNER` (schematic, 2 GHz) are given in the next table.
 
-| Corner | bw_mhz | decay_per_cycle | dj_ps | spe_ps | locked |
-|---|---:|---:|---:|---:|---:|
+| Corner | Cycles | bw_mhz | decay_per_cycle | dj_ps | spe_ps | locked |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 104 | 35.28 | 0.8952 | 0.575 | 0.167 | 1 |
+| ss_0p665v_125c | 104 | 23.40 | 0.9292 | 0.716 | 0.184 | 1 |
+| ff_0p735v_m40c | 88 | 42.89 | 0.8741 | 0.976 | 0.191 | 1 |
+
+Every corner lies inside 22 to 45 MHz at 2 GHz, with 1.4 MHz to spare at ss and 2.1 MHz at ff, and the deterministic jitter is within the 1.2 ps budget at every corner. The spread over 1.6 to 2.4 GHz and over the bands is the model's to show (rows model_bandwidth_low and model_bandwidth_high).

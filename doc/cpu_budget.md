@@ -1,0 +1,23 @@
+# RXDLL sign-off CPU budget
+
+## 1 Budget
+
+The whole sign-off run, faults included, is held at 220 CPU minutes, which is about 30 minutes on 8 cores and stays inside CI's 120-minute limit on 2 cores. Every bench prints its transistor count and its CPU time (cpu_s), and this table is priced from those figures where a run exists and from an estimate where it does not. The loop bench's time limit (minutes in signoff/rxdll.toml) is kept at 1.5 times its longest measured CPU time or more.
+
+## 2 Runs
+
+Each bench runs once per corner and per combination of its rows' 'at' values. The runs of one whole sign-off run are given in the next table. "Measured" figures are the cpu_s of `signoff sim signoff/rxdll.toml BENCH --corner CORNER` on the schematic, on a machine shared with other simulations (load average about 7 on 8 cores), which inflates CPU time by a quarter to a third against an idle machine.
+
+| Bench | Corners | 'at' values, seeds | Runs | CPU a run (s) | Source | CPU (min) |
+|---|---|---|---:|---|---|---:|
+TABLE
+
+## 3 Loop run length
+
+The loop deck holds 973 transistors and costs 12.5 to 21 CPU seconds a reference cycle under that load (10 to 15 s in the first loop's run). Its length is set per corner from the main loop's settling once the loop was centred: 8 cycles before the release, the equaliser held for the decay (32 cycles at tt and ss, 16 at ff), then the equaliser's first updates and a 32-cycle measuring window that holds four equaliser updates. ss settles slowest (decay 0.93 a cycle) and runs 104 cycles, tt 104, and ff, which settles fastest and costs most a cycle, 88.
+
+The start bench runs the loop deck once for 7.25 cycles with the loop held off and saves every node voltage. Each of its eight releases starts from that state, with the clock in the same phase, and runs 0.75 to 1.6 cycles before the release and 3 after it, instead of repeating the 8-cycle start-up for every release.
+
+## 4 Not in this run
+
+The mismatch bench (five seeds at each corner), the equaliser bench (1x and 2x wire) and the OpenROAD flow are not built, so their rows stand on signoff/pending and they cost nothing yet. Priced from the plan (mismatch about 85 cycles at 100 steps, at about 6 CPU s a cycle; equaliser 3 minutes a run; flow 5 minutes), they would add about 128, 18 and 5 CPU minutes, which does not fit the 220 minutes beside the loop runs. The mismatch run must be shortened, for example by starting it from the equaliser's settled state, before it is added.
