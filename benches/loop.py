@@ -33,10 +33,11 @@ CYCLES         = {"tt": 104, "ss": 104, "ff": 88}
 WINDOW         = 32
 
 # ---------------- lock rule ----------------
+# Over the window: peak to peak and mean of the detector error, vctrl drift
 DECAY_STEP_FLOOR = 0.3e-12
-LOCK_PP        = 2e-12
-LOCK_MEAN      = 8e-12
-LOCK_DRIFT     = 1e-3
+LOCK_PP          = 2e-12
+LOCK_MEAN        = 8e-12
+LOCK_DRIFT       = 1e-3
 
 SIGNALS = ["v(ckp)", "v(xdll.ref_fb)", "v(xdll.vctrl)", "i(vdd_ip)",
            "v(inwin)", "v(harm)", "v(below)", "v(above)"] + [f"v(p{k})" for k in range(8)]

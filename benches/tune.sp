@@ -12,6 +12,8 @@ Vtr    trim_r  0  {vdd/2}
 * ================= clock entry =================
 Rckp   ckp_src  ckp  {100*res_spread}
 Rckn   ckn_src  ckn  {100*res_spread}
+Cw_ckp ckp  0 {0.15f*wire_scale}
+Cw_ckn ckn  0 {0.15f*wire_scale}
 Xdrv_p ckp  in_p  vdd 0 phase_buffer
 Xdrv_n ckn  in_n  vdd 0 phase_buffer
 
@@ -77,7 +79,9 @@ Xt5    p5    vdd 0 tune_tap
 Xt6    p6    vdd 0 tune_tap
 Xt7    p7    vdd 0 tune_tap
 
-.options method=trap
+* The default charge tolerance stalled the time step on ckp at ff and -40 C
+* once stage 4 carried its dummy buffers, and so did ckp without its wire load.
+.options method=gear chgtol=1e-17
 
 .control
 set wr_singlescale

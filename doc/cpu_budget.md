@@ -10,7 +10,17 @@ Each bench runs once per corner and per combination of its rows' 'at' values. Th
 
 | Bench | Corners | 'at' values, seeds | Runs | CPU a run (s) | Source | CPU (min) |
 |---|---|---|---:|---|---|---:|
-TABLE
+| tune | tt, ss, ff | wire_scale 1 and 2 | 6 | 75 to 134 | measured | TUNE |
+| pump | tt, ss, ff |  | 3 | 146, 152, 137 | measured | 7.3 |
+| clocks | tt, ss, ff |  | 3 | 77, 64, 59 | measured | 3.3 |
+| eqcheck | tt, ss, ff |  | 3 | 300 | estimate of the reworked bench | 15.0 |
+| start | tt, ss, ff |  | 3 | 488, 331, 454 | measured | 21.2 |
+| loop | tt, ss, ff |  | 3 | 1751, 1302, 1782 | measured | 80.6 |
+| model | tt, ss, ff |  | 3 | 240 | estimate | 12.0 |
+| logic | tt |  | 1 | 60 | estimate | 1.0 |
+| fault on a model row | tt, ss, ff |  | 3 | 240 | estimate | 12.0 |
+| fault on the logic bench | tt |  | 1 | 60 | estimate | 1.0 |
+| Total | | | 31 | | | TOTAL |
 
 ## 3 Loop run length
 
