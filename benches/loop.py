@@ -54,7 +54,7 @@ def main():
     params = deck_params(process, period, enable, cycles * period, equaliser=equaliser)
     deck = spicerun.compose(Path(__file__).with_suffix(".sp"), corner["header"], corner["netlist"],
                             includes=["spice/rxdll.sp"], params=params)
-    log, cpu = spicerun.run(deck, corner["dir"], "loop")
+    _, cpu = spicerun.run(deck, corner["dir"], "loop")
     data = spicerun.read_wrdata(corner["dir"] / "loop.dat", SIGNALS)
     figures, trace = evaluate(data, corner["vdd"], period, equaliser)
     np.savetxt(Path(corner["dir"]) / "loop_trace.csv", trace, delimiter=",",

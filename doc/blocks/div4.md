@@ -24,7 +24,7 @@ The clocks bench counts clk_div edges over eight ck periods with en_line low and
 | clkdiv_period_ps | 2000 | 2000 | 2000 |
 | clkdiv_duty_pct | 49.54 | 49.23 | 49.69 |
 
-The duty falls slightly below 50 % because the rising edge of z passes through one more stage of the flip-flop than the falling edge.
+The duty falls slightly below 50 % because the rising edge of z passes through one more stage of the flip-flop than the falling edge. The period and the duty are judged by rows of the project's own (clkdiv_period, 1995 to 2005 ps, and clkdiv_duty, 45 to 55 %), and the same figures came from the run with the bench's arithmetic in tested measurement functions.
 
 ## 4 Integration
 

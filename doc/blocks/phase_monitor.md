@@ -52,6 +52,8 @@ The clocks bench drives ref and p1 to p4 from ideal sources through one nfin 2 i
 | +30 ps | 0 | 0 | 0 |
 | 0 ps, p2 late by T/2 | | | 1 |
 
+The bench counts the readings that differ from this table as monitor_flag_errors, which the row monitor_flags holds at 0. It was 0 at all three corners.
+
 ## 5 Integration
 
 The block contains 68 transistors. Its flip-flops hold their state on dynamic nodes for at most one period, which is safe down to 1.6 GHz. With ref stopped the outputs are not valid.

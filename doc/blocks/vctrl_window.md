@@ -22,7 +22,7 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The pump bench holds vctrl on a source at 10 mV below vlo, at vmid and at 10 mV above vhi, and reads both flags at the end of a short transient. The readings in the next table come from the schematic in the sign-off run `signoff run signoff/rxdll.toml`, bench pump, and were the same at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c.
+The pump bench holds vctrl on a source at 10 mV below vlo, at vmid and at 10 mV above vhi, and reads both flags at the end of a short transient. The readings in the next table come from the schematic, `signoff sim signoff/rxdll.toml pump`, and were the same at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c. The bench counts the readings that differ from this table as window_flag_errors, which the row pump_window_flags holds at 0.
 
 | vctrl | below | above |
 |---|---:|---:|
