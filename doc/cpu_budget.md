@@ -10,8 +10,8 @@ Each bench runs once per corner and per combination of its rows' 'at' values. Th
 
 | Bench | Corners | 'at' values, seeds | Runs | CPU a run (s) | Source | CPU (min) |
 |---|---|---|---:|---|---|---:|
-| tune | tt, ss, ff | wire_scale 1 and 2 | 6 | 75 to 134 | measured | TUNE |
-| pump | tt, ss, ff |  | 3 | 146, 152, 137 | measured | 7.3 |
+| tune | tt, ss, ff | wire_scale 1 and 2 | 6 | 201, 162, 286 at 1x and 183, 125, 233 at 2x | measured | 19.8 |
+| pump | tt, ss, ff |  | 3 | 146, 152, 137 | measured | 7.2 |
 | clocks | tt, ss, ff |  | 3 | 77, 64, 59 | measured | 3.3 |
 | eqcheck | tt, ss, ff |  | 3 | 300 | estimate of the reworked bench | 15.0 |
 | start | tt, ss, ff |  | 3 | 488, 331, 454 | measured | 21.2 |
@@ -20,7 +20,11 @@ Each bench runs once per corner and per combination of its rows' 'at' values. Th
 | logic | tt |  | 1 | 60 | estimate | 1.0 |
 | fault on a model row | tt, ss, ff |  | 3 | 240 | estimate | 12.0 |
 | fault on the logic bench | tt |  | 1 | 60 | estimate | 1.0 |
-| Total | | | 31 | | | TOTAL |
+| Total | | | 29 | | | 173.2 |
+
+The total is 173 CPU minutes, 47 under the budget, of which 41 are estimates for benches built elsewhere. The loop's limit of 50 minutes is 1.7 times its longest measured run (ff, 1782 s). The tune bench integrates with gear, because trap stalled its time step at ff, which raised its CPU time at tt from 86 s to 201 s.
+
+The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1353 and 1177 CPU s.
 
 ## 3 Loop run length
 
