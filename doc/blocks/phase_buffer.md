@@ -18,12 +18,12 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The tune bench loads each of its nine buffers as in the top level and reads the 20 to 80 % rise at the far end of the P4 wire in the last period of the trim run. The figures in the next table come from the schematic in the sign-off run `signoff run signoff/rxdll.toml`, bench tune.
+The tune bench loads each of its nine buffers as in the top level and reads the 20 to 80 % rise at the far end of the P4 wire in the last period of the trim run. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune -j 1 --out build/signoff/tune_all`.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
-| p4_rise_ps, wire_scale 1 | 14.9 | 23.5 | 9.9 |
-| p4_rise_ps, wire_scale 2 | 25.4 | 42.4 | 15.9 |
+| p4_rise_ps, wire_scale 1 | 14.4 | 23.7 | 9.4 |
+| p4_rise_ps, wire_scale 2 | 25.2 | 42.4 | 15.7 |
 
 The rise meets the 15 ps sizing aim at tt and ff with the estimated wire load and misses it at ss. With every wire load doubled it misses it at tt and ss.
 

@@ -25,20 +25,20 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The tune bench runs four stages with their phase buffers, distribution wires and sampler loads, and stage 4 carries two further buffer inputs on each output as in the IP, with vctrl swept over the window (vlo to vhi) in every band and both trims at vdd/2. The stage delay is a quarter of the delay from the replica reference to P4 rising. The gain is K = -d ln(delay) / d vctrl at vlo and vhi in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. trim_slow_ps is the shift with trim_r at 0.2 vdd and trim_fast_ps with trim_r at 0.8 vdd. The figures in the next table come from the schematic in the sign-off run `signoff run signoff/rxdll.toml`, bench tune, at wire_scale 1.
+The tune bench runs four stages with their phase buffers, distribution wires and sampler loads, and stage 4 carries two further buffer inputs on each output as in the IP, with vctrl swept over the window (vlo to vhi) in every band and both trims at vdd/2. The stage delay is a quarter of the delay from the replica reference to P4 rising. The gain is K = -d ln(delay) / d vctrl at vlo and vhi in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. trim_slow_ps is the shift with trim_r at 0.2 vdd and trim_fast_ps with trim_r at 0.8 vdd. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune -j 1 --out build/signoff/tune_all`, at wire_scale 1.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
-| stage delay, band 0 at vhi (ps) | 27.7 | 40.5 | 18.2 |
-| stage delay, band 7 at vlo (ps) | 139.5 | 204.4 | 85.5 |
-| K, least over bands (/V) | 4.08 | 3.52 | 4.00 |
-| K, greatest over bands (/V) | 4.38 | 4.24 | 4.54 |
-| kv_spread | 1.073 | 1.203 | 1.135 |
-| 2 GHz lock point (band, vctrl) | 3, 0.341 V | 1, 0.320 V | 6, 0.339 V |
-| trim_ps_per_mv at vdd/2 | 0.185 | 0.170 | 0.234 |
-| trim_slow_ps | 18.2 | 17.7 | 22.3 |
-| trim_fast_ps | 24.0 | 21.7 | 26.9 |
+| stage delay, band 0 at vhi (ps) | 28.7 | 41.8 | 19.0 |
+| stage delay, band 7 at vlo (ps) | 141.1 | 206.1 | 86.8 |
+| K, least over bands (/V) | 4.11 | 3.50 | 4.09 |
+| K, greatest over bands (/V) | 4.38 | 4.24 | 4.46 |
+| kv_spread | 1.065 | 1.211 | 1.091 |
+| 2 GHz lock point (band, vctrl) | 3, 0.345 V | 1, 0.326 V | 6, 0.342 V |
+| trim_ps_per_mv at vdd/2 | 0.180 | 0.159 | 0.223 |
+| trim_slow_ps | 17.0 | 16.4 | 21.6 |
+| trim_fast_ps | 23.1 | 20.4 | 25.9 |
 
-Over the three corners at both wire loads, K lies between 3.49 and 4.54 /V, a spread of 1.30:1. The band ranges and the figures with every wire load doubled are given in RXDLL lock range and wire-load sensitivity, sections 1 and 2.
+Over the three corners at both wire loads, K lies between 3.50 and 4.46 /V, a spread of 1.27:1. The band ranges and the figures with every wire load doubled are given in RXDLL lock range and wire-load sensitivity, sections 1 and 2. In the closed loop the decay per cycle implies a larger gain than K at the lock point (doc/notes/loop-fast-corner.md), which the filter capacitor was sized from.
 
 The trim range of one stage is below the +/-25 ps of the spacing budget (RXDLL architecture, section 3) on the slow side at every corner, and on the fast side at tt and ss. The bench does not measure mismatch, supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.
