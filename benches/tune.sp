@@ -12,6 +12,8 @@ Vtr    trim_r  0  {vdd/2}
 * ================= clock entry =================
 Rckp   ckp_src  ckp  {100*res_spread}
 Rckn   ckn_src  ckn  {100*res_spread}
+Cw_ckp ckp  0 {0.15f*wire_scale}
+Cw_ckn ckn  0 {0.15f*wire_scale}
 Xdrv_p ckp  in_p  vdd 0 phase_buffer
 Xdrv_n ckn  in_n  vdd 0 phase_buffer
 
@@ -32,6 +34,17 @@ Cw_s3_p  s3_p  0 {0.15f*wire_scale}
 Cw_s3_n  s3_n  0 {0.15f*wire_scale}
 Cw_s4_p  s4_p  0 {0.15f*wire_scale}
 Cw_s4_n  s4_n  0 {0.15f*wire_scale}
+
+* ================= stage 4 dummy load =================
+* two buffer inputs on each output stand in for a next stage, as in the IP
+Xdm4p1 s4_p  dm4p1 vdd 0 phase_buffer
+Xdm4p2 s4_p  dm4p2 vdd 0 phase_buffer
+Xdm4n1 s4_n  dm4n1 vdd 0 phase_buffer
+Xdm4n2 s4_n  dm4n2 vdd 0 phase_buffer
+Cw_dm4p1 dm4p1 0 {0.15f*wire_scale}
+Cw_dm4p2 dm4p2 0 {0.15f*wire_scale}
+Cw_dm4n1 dm4n1 0 {0.15f*wire_scale}
+Cw_dm4n2 dm4n2 0 {0.15f*wire_scale}
 
 * ================= phase buffers =================
 * pref is a replica of the P4 path on the line input, as the detector sees it
@@ -66,7 +79,9 @@ Xt5    p5    vdd 0 tune_tap
 Xt6    p6    vdd 0 tune_tap
 Xt7    p7    vdd 0 tune_tap
 
-.options method=trap
+* The default charge tolerance stalled the time step on ckp at ff and -40 C
+* once stage 4 carried its dummy buffers, and so did ckp without its wire load.
+.options method=gear chgtol=1e-17
 
 .control
 set wr_singlescale
