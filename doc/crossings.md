@@ -82,3 +82,5 @@ The short phi1 window also bears on the locked slow corner. A 5 ns copy of the e
 ## 5 Not run
 
 The closed-loop benches loop and start were not run at any crossing, because each takes tens of CPU minutes a corner. Loop bandwidth, deterministic jitter and static phase error are therefore not known at the crossings, and the steep line gain at ss_0p665v_m40c has not been carried into a loop figure. The pump bench at ss_0p665v_m40c stopped at its fourth deck, so its flag, aligned-clock and start-up cases were not reached there. The doubled wire load and the mismatch run were not run at the crossings, and the equaliser settling bench does not exist yet.
+
+The filter capacitor (now 2.5 pF), the phase padding and the pump and tune benches changed after revision 93463cf, so these results describe the earlier blocks. `make crossings` has not been run on the present blocks, and the findings above stand on signoff/pending (corner_crossings) until it is.
