@@ -36,9 +36,11 @@ The findings and their coverage are listed in the following table.
      - The window is defined by gm/I at the lock point, held within
        1.45:1, with Icp = 200 uA and C = 2 pF.
      - Row kv_spread of the tune bench (the line's gain at both window
-       edges of every band) and row bandwidth of the loop run at every
-       corner. Rows model_bandwidth_low and model_bandwidth_high are not yet
-       covered (model not built).
+       edges of every band), row bandwidth of the loop run at every
+       corner, and rows model_bandwidth_low and model_bandwidth_high of
+       the model bench (phase steps at both window edges at 1.6, 2.0 and
+       2.4 GHz). model_bandwidth_high is missed at ff and stands on the
+       pending list.
    * - DR-2
      - Comparing each interval with its ring neighbours spreads the
        equaliser's modes over 9:1, and a common trim error walks every
@@ -47,8 +49,9 @@ The findings and their coverage are listed in the following table.
      - Each interval is compared with the mean of all eight, and a slow
        common-mode path pulls the mean trim to mid-range.
      - Rows eq_long_interval, eq_short_interval and eq_common_mode of the
-       eqcheck bench (open loop). The equaliser bench and the 20 us model
-       case at 125 C are not yet covered.
+       eqcheck bench (open loop), and the model bench's 20 us case at ss
+       and 125 C with the trims' range asserted. The closed-loop
+       equaliser bench is not built.
    * - DR-3
      - 20 mV on one starving device moves an edge by about 5 ps, and stage
        1's trims saturate in about one seed in four.
@@ -70,21 +73,27 @@ The findings and their coverage are listed in the following table.
      - high
      - With no late band the search keeps the slowest band and releases
        vctrl.
-     - Not yet covered (logic and model not built).
+     - The logic bench's cases range_low and range_high (cal_fail) and
+       cold_1g6, and the model bench's cold lock at ff, 1.6 GHz and 50.5 %
+       duty (row cold_lock).
    * - DR-6
      - Band steps on a one-sided pump fired during acquisition and in
        lock.
      - high
      - vctrl_window drives band steps before lock only.
-     - The window comparators' thresholds are checked in the pump bench.
-       The logic bench cases are not yet covered.
+     - Row pump_window_flags of the pump bench, and the logic bench's
+       cases band_step (one step before lock), drift (loss of lock and
+       relock) and the cold cases (no step), with the model's assertion
+       that the band never steps in lock.
    * - DR-7
      - Standby gated the input buffer, which also fed the divider, so
        clk_div stopped and the wake request was never seen.
      - high
      - ref_div and div4 never stop, and standby gates only the line and
        detector paths through a latch clocked by ckp.
-     - Rows clkdiv_standby and clock_runts of the clocks bench.
+     - Rows clkdiv_standby and clock_runts of the clocks bench, and the
+       logic bench's standby case (clk_div keeps running, relock after
+       wake).
    * - DR-8
      - A detector enabled between the reference edge and P4's edge pairs
        P4 with the next reference edge and locks at 3T/2.
@@ -94,7 +103,9 @@ The findings and their coverage are listed in the following table.
      - Row first_pair of the clocks bench (the first ref_pd edge follows
        the first ref_p edge by T/2 at eight release times) and row
        first_correction of the start bench (the closed loop released at
-       eight phases of ckp, sign of the first vctrl step).
+       eight phases of ckp, sign and size of the first vctrl step), and
+       row model_start of the model bench (eight release phases at 1.6
+       and 2.4 GHz).
    * - DR-9
      - The loop deck with about 800 transistors needs 29 minutes for 300
        cycles, over a bench's 30-minute limit.
@@ -108,9 +119,9 @@ The findings and their coverage are listed in the following table.
      - medium
      - The averager has a preset that holds every trim at mid-range
        during reset, band search and every restart.
-     - The averager's preset is used by every equaliser and loop run. The
-       cold-start case with the trims at either end is not yet covered
-       (model not built).
+     - The averager's preset is used by every equaliser and loop run, and
+       the logic presets the trims at every restart of the search. The
+       cold-start case with the trims at either end is not built.
    * - R2-2
      - Standby keeps clocking the equaliser while the phases stand still,
        so the trims are driven to their ends, and relock is declared
@@ -120,7 +131,10 @@ The findings and their coverage are listed in the following table.
        trims are isolated in standby. Trim droop joins vctrl droop in the
        longest standby, and relock ends only with every interval within
        3 ps.
-     - Not yet covered (logic and model not built).
+     - The logic drops eq_en before en_line (model assertion in every
+       logic case), and the model's relock case after 10 us of standby
+       (row relock). Trim droop in standby and relock ended only with
+       every interval within 3 ps are not built.
    * - R2-3
      - A 28 mV comparator offset on vctrl_window rejects lock points that
        the range and overlap rows accept.
@@ -137,3 +151,167 @@ The findings and their coverage are listed in the following table.
        which is measured at every corner and given in the datasheet.
      - Figure insertion_ps of the loop run at every corner (28.6 to 53.8
        ps), stated in the datasheet's port table.
+
+1.2  Findings of the first loop's review
+========================================
+
+The first closed loop was reviewed after it locked at all three corners.
+Every netlist and bench was read, short decks were run on single blocks,
+and the sign-off run's figures were compared. The findings and their
+coverage are listed in the following table, in the same form as section
+1.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - Each dvvc started its interval on the falling edge of the
+       complementary phase, so a skew between P(k-1) rising and P(k+3)
+       falling was invisible and one 20 mV starver offset was left
+       uncorrected.
+     - high
+     - Not fixed in the IP. A rework that steers each interval by one
+       nmos switch gated by P(k-1) and not P(k) met single-edge cases in
+       both directions at every corner open loop, but kept the closed loop
+       out of lock at ss and ff (doc/notes/equaliser-closed-loop.md).
+     - Not yet covered. The pending row equaliser_rework stands for it.
+   * - DR-11
+     - The averager's pmos pair left 0.1 to 0.2 V across its output
+       device, so its DC gain into the trim fell to 0.8 to 3.5 at ss.
+     - high
+     - Not fixed in the IP. A cascoded averager reached a DC gain of 35
+       to 747 open loop, and belongs to the same rework.
+     - Not yet covered (equaliser_rework on the pending list).
+   * - DR-12
+     - The equaliser's loop gain spread 32:1 over the corners, so it
+       settled in 840 to 1448 cycles at ss and nearly rang at ff.
+     - high
+     - Not fixed. The rework still spread 6.6:1 (loop gain 0.28 tt,
+       0.11 ss, 0.75 ff), which is what kept its closed loop out of lock.
+     - Rows eq_long_interval and eq_short_interval (eq_short_interval is
+       missed at ss and stands on the pending list).
+   * - DR-13
+     - Stopping the line during phi1 left dvvc1 integrating the bus
+       current, and every later update moved the trims by up to 100 mV.
+     - high
+     - The logic drops eq_en 4 clk_div cycles before en_line, so the
+       equaliser's clock stops before the line does. The valid flag in
+       eq_clockgen that discards a cut window belongs to the rework and
+       is not in the IP.
+     - The logic bench's standby case with the model's assertion that
+       en_line never falls with eq_en high. The transistor stop case is
+       not yet covered.
+   * - DR-14
+     - The loop's bandwidth was fitted while the trims drifted and the
+       equaliser made its first updates, and it sat at 49.0 MHz at tt and
+       65.4 MHz at ff.
+     - high
+     - The equaliser is held in its preset while the decay is fitted, and
+       the filter capacitor is 2.5 pF, which centres the corners near
+       32 MHz. A pump current that tracks the line's gain is not built.
+     - Row bandwidth of the loop run at every corner, and rows
+       model_bandwidth_low and model_bandwidth_high of the model bench
+       (model_bandwidth_high is missed at ff and stands on the pending
+       list).
+   * - DR-15
+     - The equaliser's updates kicked the phases at ff (1.68 ps of
+       deterministic jitter).
+     - medium
+     - The loop centring of DR-14, with the equaliser held during the
+       decay.
+     - Row deterministic_jitter of the loop run at every corner, and the
+       loop at 1.6 and 2.4 GHz at tt (make loop-range, outside CI, before
+       the equaliser rework).
+   * - DR-16
+     - The tune bench's stage 4 drove one buffer input where the IP's
+       drives three, ref_fb carried less gate load than P4, and P0 more
+       than the other phases.
+     - medium
+     - The tune bench loads stage 4 as the IP does, and every phase and
+       ref_fb is padded to the same gate load.
+     - The unit test test_phase_loads_equal (gate area on P0 to P7 and
+       ref_fb) and the tune rows.
+   * - DR-17
+     - The loop run started the trims off their preset, because nodes
+       that the preset switch shares charge with had no initial
+       condition.
+     - medium
+     - Every such node has its own initial condition in the loop deck
+       (the trims, the averager's half nodes and the parked states of
+       eq_clockgen), and a run whose log reports an initial condition on
+       a missing node fails.
+     - The loop run at every corner.
+   * - DR-18
+     - eqcheck's clk_div was an ideal pulse and its phases had no lane
+       load.
+     - medium
+     - Not fixed in the IP's bench. The rework's eqcheck drove every
+       clock through a real source and loaded the phases as the loop does.
+     - Not yet covered (equaliser_rework on the pending list).
+   * - DR-19
+     - The detector's reset overlap was checked only at +/-20 ps.
+     - low
+     - Pump-bench points at +/-2 ps.
+     - Row detector_small_offset (gain at +/-2 ps against +/-20 ps) at
+       every corner.
+   * - DR-20
+     - A phi1 edge can meet a dvvc latch closing at some frequency inside
+       1.6 to 2.4 GHz at ss.
+     - low
+     - Not fixed in the IP. The rework bounded the delay at 13.6 to
+       29.8 ps open loop.
+     - Not yet covered (equaliser_rework on the pending list).
+   * - DR-21
+     - The loop run's spacing without mismatch was 2.25 ps at tt and
+       4.17 ps at ss.
+     - high
+     - The equaliser repairs of DR-10 to DR-13, which are not in the IP.
+     - Row loop_spacing (at most 1.0 ps) at every corner. It is missed
+       and stands on the pending list.
+   * - DR-22
+     - The whole sign-off run took 146 CPU minutes with half of the
+       benches, and the ff loop run 1900 CPU s.
+     - high
+     - Every bench, corner and fault rerun is priced in one table, and
+       the start bench releases from a saved state.
+     - doc/cpu_budget.md and the cpu_s figure of every bench.
+   * - DR-23
+     - ub in eq_clockgen's latch drooped at 125 C and halved the
+       equaliser's window at ss.
+     - high
+     - Not fixed in the IP. Keepers on tb and ub held the window at 2.006
+       to 2.011 periods in the rework.
+     - Not yet covered (equaliser_rework on the pending list).
+   * - DR-24
+     - The lock rule accepted P4 pinned 20 ps late, and the ss figures
+       were taken on a drifting loop.
+     - medium
+     - locked also needs the mean error within 8 ps, inwin high, harm,
+       below and above low, every interval within T/32 and a vctrl drift
+       under 1 mV over the window.
+     - Rows lock, lock_tt and loop_vctrl_drift of the loop run.
+   * - DR-25
+     - Printed figures carried no row, some were constants, and bench
+       arithmetic was untested.
+     - medium
+     - Rows for the window flags, the monitor flags and the divider's
+       period and duty, simulated figures only, and the arithmetic of the
+       benches in tested measurement functions (benches/measure.py and
+       benches/modelfit.py). eqcheck still scales its loop gains by
+       typed-in sensitivities.
+     - Rows pump_window_flags, monitor_flags, clkdiv_period and
+       clkdiv_duty, and the unit tests (swapping the loop's two edge
+       lists fails a test).
+   * - DR-26
+     - The duty mode (r1 = -f1) had twice the equaliser's gain of the
+       other six modes.
+     - medium
+     - Not fixed in the IP. A second 100 fF on trim_r1 and trim_f1
+       halved stage 1's update gain in the rework.
+     - Not yet covered (equaliser_rework on the pending list).
