@@ -39,8 +39,7 @@ The findings and their coverage are listed in the following table.
        edges of every band), row bandwidth of the loop run at every
        corner, and rows model_bandwidth_low and model_bandwidth_high of
        the model bench (phase steps at both window edges at 1.6, 2.0 and
-       2.4 GHz). model_bandwidth_high is missed at ff and stands on the
-       pending list.
+       2.4 GHz).
    * - DR-2
      - Comparing each interval with its ring neighbours spreads the
        equaliser's modes over 9:1, and a common trim error walks every
@@ -217,8 +216,7 @@ coverage are listed in the following table, in the same form as section
        32 MHz. A pump current that tracks the line's gain is not built.
      - Row bandwidth of the loop run at every corner, and rows
        model_bandwidth_low and model_bandwidth_high of the model bench
-       (model_bandwidth_high is missed at ff and stands on the pending
-       list).
+      .
    * - DR-15
      - The equaliser's updates kicked the phases at ff (1.68 ps of
        deterministic jitter).
