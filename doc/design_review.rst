@@ -39,7 +39,8 @@ The findings and their coverage are listed in the following table.
        edges of every band), row bandwidth of the loop run at every
        corner, and rows model_bandwidth_low and model_bandwidth_high of
        the model bench (phase steps at both window edges at 1.6, 2.0 and
-       2.4 GHz).
+       2.4 GHz). model_bandwidth_low is missed at ss and stands on the
+       pending list.
    * - DR-2
      - Comparing each interval with its ring neighbours spreads the
        equaliser's modes over 9:1, and a common trim error walks every
@@ -216,7 +217,8 @@ coverage are listed in the following table, in the same form as section
        32 MHz. A pump current that tracks the line's gain is not built.
      - Row bandwidth of the loop run at every corner, and rows
        model_bandwidth_low and model_bandwidth_high of the model bench
-      .
+       (model_bandwidth_low is missed at ss and stands on the pending
+       list).
    * - DR-15
      - The equaliser's updates kicked the phases at ff (1.68 ps of
        deterministic jitter).

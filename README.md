@@ -6,8 +6,9 @@ stages locks to half the period of the 1.6 to 2.4 GHz forwarded clock, so its tr
 complementary outputs give phases P0 to P7 spaced T/8 (52 to 78 ps). A second, continuous
 loop in transistors equalises the eight intervals: a delay-variance voltage converter (dvvc)
 turns each interval into charge, and an averager compares it with the mean of all eight and
-moves the stage's rising-edge and falling-edge trims. Circuits are hand-written SPICE for
-ngspice, one block a file in spice/.
+moves the stage's rising-edge and falling-edge trims. Circuits
+are hand-written SPICE for ngspice, one block a file in spice/. The control logic, rxdll_ctrl,
+is SystemVerilog in rtl/, and a real-number model of the analog part runs around it in model/.
 
 ## 1 Block diagram
 
@@ -19,70 +20,102 @@ ngspice, one block a file in spice/.
                +--ref_div--> div4 --> clk_div          pfd <-- P4 (phase_buffer of stage 4)
                                 |                        | up/dn
                                 v                        v
-                           eq_clockgen            charge_pump --> vctrl (loop_filter, 2 pF)
+                      eq_clockgen (on P0)        charge_pump --> vctrl (loop_filter, 2.5 pF)
                                 | phi1..3                            |
                P0..P7 --> dvvc x4 --> averager x4 --> trims      vctrl_window --> below/above
                P1..P4, ref_fb --> phase_monitor --> early, inwin, harm
                ibias --> bias --> icp (pump), ieq (equaliser)
  each P(k): phase_buffer --> distribution wire --> four lane samplers
+ clk_div, flags --> rxdll_ctrl --> en, en_line, en_loop, preset, band, eq_en, eq_preset
+ cfg bus (cfg_clk) --> registers of rxdll_ctrl
 ```
 
 ## 2 Results
 
-The figures below come from the schematic (no layout exists) at tt_0p70v_25c and 2 GHz.
-Each names the run that made it.
+The figures below come from the sign-off run of revision f97895b (`.ci/run` on a clean clone,
+which calls `make test` and so `signoff run signoff/rxdll.toml`). Loop, block and power
+figures come from the schematic (no layout exists). Lock times, relock cycles and the model's
+bandwidths come from the real-number model fitted to the schematic's block runs at each
+corner, and the random jitter is an estimate from simulated sensitivities and device noise.
+The main figures are given in the next table.
 
-The main figures of the closed loop at the typical corner are given in the next table. They
-come from the loop bench (`signoff run signoff/rxdll.toml`, bench loop, tt_0p70v_25c), a run of
-126 reference cycles with trap at 200 steps a cycle, started from band 3 with vctrl 23 mV below
-its lock point, so that P4 starts 43 ps late, on the schematic. doc/lock_tt.png shows the lock
-transient of that run, and doc/tune_tt.png the tuning curves of the tune bench at tt.
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---:|---:|---:|---|
+| Closed loop on transistors locked | yes | yes | yes | lock |
+| Static phase error at the detector (ps) | 0.167 | 0.184 | 0.191 | +/- 8 (at ss) |
+| Deterministic jitter, worst phase (ps) | 0.575 | 0.716 | 0.976 | 1.5 |
+| Loop bandwidth at 2 GHz (MHz) | 35.28 | 23.4 | 42.89 | 20 to 50 |
+| Worst adjacent spacing error, no mismatch (ps) | 2.179 | 3.711 | 1.742 | 1.0 (own row, missed) |
+| Power with phase buffers and sampler loads (mW) | 0.84 | | | 35 (at tt) |
+| Cold lock with band search, worst (us, model) | 0.409 | 0.336 | 0.541 | 1 |
+| Relock after 10 us of standby (cycles, model) | 86 | 86 | 86 | 200 |
+| Loop bandwidth over 1.6 to 2.4 GHz and bands (MHz, model) | 25.5 to 31.2 | 19.3 to 22.5 | 32.3 to 42.4 | 20 to 50 |
+| Random jitter, 1 MHz to 1 GHz (ps rms, estimate) | 0.57 | 0.69 | 0.42 | 3 |
+| Logic bench failures, unknowns after reset | 0, 0 | | | 0 |
 
-| Figure | Value | Limit |
-|---|---|---|
-| Locked (detector error under 2 ps peak to peak over the last 64 cycles) | yes | lock |
-| Static phase error at the detector | -0.09 ps | +/- 8 ps (at ss) |
-| Deterministic jitter, worst phase, peak to peak | 0.80 ps | 1.5 ps |
-| Loop bandwidth (from the decay per cycle, 0.858) | 49.0 MHz | 20 to 50 MHz |
-| Power from vdd, with phase buffers and sampler loads | 0.84 mW | 35 mW |
-| Worst adjacent spacing error, no mismatch | 2.25 ps | (3 ps applies with mismatch) |
-| Insertion delay from ckp to the phases, less k T/8 | 38.2 ps | none |
-| Transistors in the deck | 957 | |
-| CPU time of the run | 1467 s | |
-
-The loop also locks at ss_0p665v_125c and ff_0p735v_m40c in the same sign-off run. At the fast
-corner the bandwidth (65.4 MHz) and the deterministic jitter (1.68 ps) miss their limits. The
-corners, the block benches and every row of the specification are listed with their sources in
-doc/datasheet.md. Rows not yet met or not yet built are in
-signoff/pending.
+Every range and band-overlap row holds at every corner, also with every wire load doubled. The
+rows missed are the loop's spacing without mismatch (the equaliser in the IP still senses the
+wrong edges and has little gain at ss), eq_short_interval at ss and the model's lowest
+bandwidth at ss (19.27 MHz). A reworked equaliser met its open-loop rows but kept the closed
+loop out of lock at ss and ff, so it is not in the IP (doc/notes/equaliser-closed-loop.md).
+The mismatch and equaliser benches, the OpenROAD flow and the model's comparison with the
+transistor loop are not built. Each of these stands in signoff/pending with its reason, and
+doc/datasheet.md gives every row at every corner.
 
 ## 3 Set-up
 
 Two commands cover normal use. Both need ngspice 45 with OSDI, the ASAP7 kit under
-`$PDK_ROOT` and the `signoff` command on the path (see section 4).
+`$PDK_ROOT`, Yosys with its built-in slang front end, Icarus Verilog 12 or later and the
+`signoff` command on the path (see section 4).
 
 ```
 make loop     # closed-loop lock run at tt_0p70v_25c
-make test     # unit tests, then signoff run signoff/rxdll.toml, then the pending list
+make test     # synthesis check, unit tests, then signoff run signoff/rxdll.toml, then the pending list
 ```
 
-`make tune`, `make pump`, `make clocks`, `make eqcheck` and `make start` run one block bench at
-one corner (`CORNER=ss_0p665v_125c` selects another). `.ci/run` installs the Python packages
-of requirements.txt and calls `make test`.
+`make tune`, `make pump`, `make clocks`, `make eqcheck` and `make start` run one bench at one
+corner (`CORNER=ss_0p665v_125c` selects another), as `signoff sim signoff/rxdll.toml model
+--corner CORNER` does for the model bench and `signoff sim signoff/rxdll.toml logic --corner
+tt_0p70v_25c` for the logic bench. `make synth` runs Yosys on rtl/ and fails on a latch or a
+multiple driver. The targets in the
+next table run outside CI, and their results are recorded in the document named.
+
+| Target | Run | Record |
+|---|---|---|
+| crossings | tune, pump, clocks and eqcheck at the four corner crossings | doc/crossings.md |
+| loop-range | the loop at 1.6 and 2.4 GHz at tt | doc/notes/loop-range.md |
+| phasenoise | the model bench at tt, then the phase-noise plot | doc/phase_noise_tt.png |
+
+`.ci/run` installs make and Icarus when they are missing and the Python packages of
+requirements.txt, and calls `make test`.
 
 ## 4 Sign-off
 
 The project needs the `signoff` command, which runs the benches of signoff/rxdll.toml at the
-typical, slow and fast corners and holds every figure to the specification's limits
-(signoff/rxdll.limits.toml, a locked copy). The last line of a run is its verdict, and only
-SIGNOFF PASS is signed off. Rows and parts not yet met or not yet built are listed, each with
-its reason, in signoff/pending, which `make test` prints after every run.
+typical, slow and fast corners, reruns the planted faults of tests/faults/, and holds every
+figure to the specification's limits (signoff/rxdll.limits.toml, a locked copy). The last line
+of a run is its verdict, and only SIGNOFF PASS is signed off. Rows and parts not yet met or not
+yet built are listed, each with its reason, in signoff/pending, which `make test` prints after
+every run.
+
+The sign-off run of revision f97895b took 30 minutes of wall time on 8 cores for the whole
+`.ci/run`, and its benches and fault reruns about 154 CPU minutes against the budget of 220
+(doc/cpu_budget.md). Its spec check was open, with every failure on signoff/pending. Its
+verdict was SIGNOFF FAIL, because the faults check failed: the pump mirror fault is aimed at
+model_bandwidth_low, which already misses at ss, so it could catch nothing. That fault now
+stands on signoff/pending, as signoff directs, and the run that follows this change is the
+next record.
 
 ## 5 Documents
 
+The project's documents are listed in the next table.
+
 | Document | Contents |
 |---|---|
-| doc/datasheet.md | rows, sources and per-block figures |
-| doc/design_review.rst | plan review findings and the runs that cover them |
-| doc/blocks/ | one description a block |
+| doc/datasheet.md | rows at the three corners with their sources, ports, register map, standby |
+| doc/design_review.rst | plan and first-loop review findings and the runs that cover them |
+| doc/bands.md | lock range per band and the wire-load sensitivity of the range rows |
+| doc/cpu_budget.md | CPU time of every bench, corner and fault rerun of the sign-off run |
+| doc/crossings.md | the shortest benches at the corner crossings |
+| doc/blocks/ | one description a block, rxdll_ctrl and the model bench |
 | doc/notes/ | design failures, each with its cause and fix |

@@ -6,29 +6,29 @@ The whole sign-off run, faults included, is held at 220 CPU minutes, which is ab
 
 ## 2 Runs
 
-Each bench runs once per corner and per combination of its rows' 'at' values. The runs of one whole sign-off run are given in the next table. "Measured" figures are the cpu_s of `signoff sim signoff/rxdll.toml BENCH --corner CORNER` on the schematic, on a machine shared with other simulations (load average about 7 on 8 cores), which inflates CPU time by a quarter to a third against an idle machine.
+Each bench runs once per corner and per combination of its rows' 'at' values. The runs of one whole sign-off run are given in the next table. "Measured" figures are the cpu_s that each bench printed in the sign-off run of revision f97895b (`make test` on a clean clone, 8 cores, schematic). The fault reruns were not timed on their own, so they are priced at the model and logic benches' runs of the same revision.
 
 | Bench | Corners | 'at' values, seeds | Runs | CPU a run (s) | Source | CPU (min) |
 |---|---|---|---:|---|---|---:|
-| tune | tt, ss, ff | wire_scale 1 and 2 | 6 | 201, 162, 286 at 1x and 183, 125, 233 at 2x | measured | 19.8 |
-| pump | tt, ss, ff |  | 3 | 146, 152, 137 | measured | 7.2 |
-| clocks | tt, ss, ff |  | 3 | 77, 64, 59 | measured | 3.3 |
-| eqcheck | tt, ss, ff |  | 3 | 300 | estimate of the reworked bench | 15.0 |
-| start | tt, ss, ff |  | 3 | 488, 331, 454 | measured | 21.2 |
-| loop | tt, ss, ff |  | 3 | 1751, 1302, 1782 | measured | 80.6 |
-| model | tt, ss, ff |  | 3 | 240 | estimate | 12.0 |
-| logic | tt |  | 1 | 60 | estimate | 1.0 |
-| fault on a model row | tt, ss, ff |  | 3 | 240 | estimate | 12.0 |
-| fault on the logic bench | tt |  | 1 | 60 | estimate | 1.0 |
-| Total | | | 29 | | | 173.2 |
+| tune | tt, ss, ff | wire_scale 1 and 2 | 6 | 198, 167, 312 at 1x and 174, 148, 242 at 2x | measured | 20.7 |
+| pump | tt, ss, ff |  | 3 | 122, 93, 113 | measured | 5.5 |
+| clocks | tt, ss, ff |  | 3 | 48, 41, 65 | measured | 2.6 |
+| eqcheck | tt, ss, ff |  | 3 | 174, 177, 185 | measured | 8.9 |
+| start | tt, ss, ff |  | 3 | 380, 303, 435 | measured | 18.6 |
+| loop | tt, ss, ff |  | 3 | 1206, 1026, 1259 | measured | 58.2 |
+| model | tt, ss, ff |  | 3 | 360, 364, 438 | measured | 19.4 |
+| logic | tt |  | 1 | 11 | measured | 0.2 |
+| fault pump_mirror (model bench) | tt, ss, ff |  | 3 | 360 to 438 | the model bench's measured runs | 19.4 |
+| fault logic_band_search (logic bench) | tt |  | 1 | 11 | the logic bench's measured run | 0.2 |
+| Total | | | 29 | | | 153.7 |
 
-The total is 173 CPU minutes, 47 under the budget, of which 41 are estimates for benches built elsewhere. The loop's limit of 50 minutes is 1.7 times its longest measured run (ff, 1782 s). The tune bench integrates with gear, because trap stalled its time step at ff, which raised its CPU time at tt from 86 s to 201 s.
+The total is 154 CPU minutes, 66 under the budget. The loop's limit of 50 minutes is 2.4 times its longest run in this sign-off run (ff, 1259 s). The tune bench integrates with gear, because trap stalled its time step at ff. The wall time of the whole `.ci/run` on 8 cores is given in the README.
 
 The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1353 and 1177 CPU s.
 
 ## 3 Loop run length
 
-The loop deck holds 973 transistors and costs 12.5 to 21 CPU seconds a reference cycle under that load (10 to 15 s in the first loop's run). Its length is set per corner from the main loop's settling once the loop was centred: 8 cycles before the release, the equaliser held for the decay (32 cycles at tt and ss, 16 at ff), then the equaliser's first updates and a 32-cycle measuring window that holds four equaliser updates. ss settles slowest (decay 0.93 a cycle) and runs 104 cycles, tt 104, and ff, which settles fastest and costs most a cycle, 88.
+The loop deck holds 973 transistors and cost 9.9 to 14.3 CPU seconds a reference cycle in the sign-off run of revision f97895b. Its length is set per corner from the main loop's settling once the loop was centred: 8 cycles before the release, the equaliser held for the decay (32 cycles at tt and ss, 16 at ff), then the equaliser's first updates and a 32-cycle measuring window that holds four equaliser updates. ss settles slowest (decay 0.93 a cycle) and runs 104 cycles, tt 104, and ff, which settles fastest and costs most a cycle, 88.
 
 The start bench runs the loop deck once for 7.25 cycles with the loop held off and saves every node voltage. Each of its eight releases starts from that state, with the clock in the same phase, and runs 0.75 to 1.6 cycles before the release and 3 after it, instead of repeating the 8-cycle start-up for every release.
 

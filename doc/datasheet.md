@@ -2,136 +2,164 @@
 
 ## 1 Design
 
-RXDLL is the receive clock generator of a four-lane forwarded-clock receiver at 8 Gb/s per
-lane. The forwarded clock (ckp, ckn) enters ckin_buf, which drives a delay line of four
-differential current-starved stages (vcdl_stage). The main loop (pfd, charge_pump and the
-2 pF capacitor of loop_filter) sets the line to half a period by aligning the fourth stage's
-buffered output P4 with the buffered complementary reference ref_fb. The true and
-complementary outputs of the four stages give eight phases, P0 to P7, each driven to four
-lane samplers by its own phase_buffer.
+RXDLL is the receive clock generator of a four-lane forwarded-clock receiver at 8 Gb/s per lane. The forwarded clock (ckp, ckn) enters ckin_buf, which drives a delay line of four differential current-starved stages (vcdl_stage). The main loop (pfd, charge_pump and the 2.5 pF capacitor of loop_filter) sets the line to half a period by aligning the fourth stage's buffered output P4 with the buffered complementary reference ref_fb. The true and complementary outputs of the four stages give eight phases, P0 to P7, each driven to four lane samplers by its own phase_buffer. Every phase and ref_fb carries the same gate load.
 
-A second loop equalises the eight intervals between adjacent phases. Each dvvc converts the
-two intervals that end at its stage's outputs into charge from a shared 40 uA source, during
-a window of exactly two reference periods. The eight copy capacitors are shared on a mean bus,
-which then holds the charge of T/8 exactly. Each averager compares its stage's two interval
-charges with the mean bus and moves the stage's trims (trim_r for the edge family of a rising
-ckp, trim_f for the other), and a slow common-mode path pulls the mean trim to vdd/2. The
-equaliser updates once every eight reference periods, clocked by eq_clockgen from clk_div.
+A second loop equalises the eight intervals between adjacent phases. Each dvvc converts the two intervals that end at its stage's outputs into charge from a shared 40 uA source, during a window of two reference periods. The eight copy capacitors are shared on a mean bus, which then holds the charge of T/8. Each averager compares its stage's two interval charges with the mean bus and moves the stage's trims (trim_r for the edge family of a rising ckp, trim_f for the other), and a slow common-mode path pulls the mean trim to vdd/2. The equaliser updates once every eight reference periods, clocked by eq_clockgen from clk_div and retimed on P0. The review of the first loop found that this equaliser starts each interval on the complementary phase's falling edge, has little DC gain at ss and a window that halves at 125 C (doc/design_review.rst, DR-10 to DR-13 and DR-23). Those repairs are not in the IP yet, and section 3 states what this costs in spacing.
 
-Eight switched-capacitor load bands (band code 0 fastest) cover process and temperature, and
-vctrl covers the range within a band. The usable window of vctrl is vmid +/- 0.0714 vdd with
-vmid = 0.47 vdd, made by the divider of loop_filter. vctrl_window flags vctrl below vlo or
-above vhi. div4 divides the reference by four for the logic and never stops. phase_monitor
-samples P1 to P4 at the reference edge for band search, lock detection and harmonic-lock
-detection. bias mirrors the 20 uA input to the pump (icp) and the equaliser (ieq).
+Eight switched-capacitor load bands (band code 0 fastest) cover process and temperature, and vctrl covers the range within a band. vctrl_window flags vctrl below vlo or above vhi, the ends of the usable window. div4 divides the reference by four for the logic and never stops. phase_monitor samples P1 to P4 at the reference edge for band search, lock detection and harmonic-lock detection. bias mirrors the 20 uA input to the pump (icp) and the equaliser (ieq).
+
+rxdll_ctrl (rtl/, SystemVerilog) runs on clk_div. After reset it holds vctrl at vmid, searches the bands from the fastest upwards, stops at the first band whose early-late sample reads late (or at band 7), releases the loop on a ckp edge, qualifies lock and then runs the equaliser. It steps the band once when the window comparator holds below or above for 8 cycles before lock, and treats a window flag or 4 cycles without inwin as loss of lock after it. A harmonic pattern held for 8 cycles restarts the search. Standby gates only the line and the detector, so clk_div keeps running and the band and vctrl are kept. doc/blocks/rxdll_ctrl.md gives the sequencer's states and counts.
 
 ## 2 Ports
 
-The IP's analog top level (spice/rxdll.sp, subcircuit rxdll) has the ports in the next table.
-The logic-side pins are driven by the benches until rxdll_ctrl exists.
+The IP's ports are given in the next table.
 
 | Port | Direction | Description |
 |---|---|---|
 | ckp, ckn | in | forwarded clock, rail-to-rail differential, 1.6 to 2.4 GHz |
 | ibias | in | 20 uA from the chip's bias block, flowing into the pin |
-| p0 to p7 | out | phases, P(k) at k T/8 plus the insertion delay (28.6 to 53.8 ps, section 3.2) after the rising ckp crossing |
-| clk_div | out | f_ref/4, runs whenever ckp runs |
-| en | in | bias enable (power-down when low) |
-| en_line | in | line and detector enable, captured on ckp |
-| en_loop | in | detector and pump enable; low clears the detector and parks the pump |
-| preset | in | high connects vctrl to vmid |
-| band0 to band2 | in | load band code, 0 is the fastest |
-| eq_en | in | equaliser clock enable; low holds every trim |
-| eq_preset | in | high holds every trim at vdd/2 |
-| early, inwin, harm | out | monitor flags, registered on the reference edge |
-| below, above | out | vctrl outside the window |
+| p0 to p7 | out | phases, P(k) at k T/8 plus the insertion delay (section 3.2) after the rising ckp crossing |
+| clk_div | out | f_ref/4, clocks rxdll_ctrl, runs whenever ckp runs |
+| rst_n | in | asynchronous reset of rxdll_ctrl, active low |
+| cfg_clk | in | register bus clock |
+| cfg_addr[2:0], cfg_wdata[7:0], cfg_we | in | register write, sampled on the rising edge of cfg_clk |
+| cfg_rdata[7:0] | out | register read data |
+| locked, cal_fail | out | status, clk_div domain |
 | vdd, vss | supply | 0.7 V +/- 5 % |
+
+The analog top level (spice/rxdll.sp, subcircuit rxdll) takes its controls from rxdll_ctrl on the pins in the next table.
+
+| Pin | From rxdll_ctrl | Description |
+|---|---|---|
+| en | out | bias enable (power-down when low) |
+| en_line | out | line and detector enable, captured on ckp |
+| en_loop | out | detector and pump enable; low clears the detector and parks the pump |
+| preset | out | high connects vctrl to vmid |
+| band0 to band2 | out | load band code, 0 is the fastest |
+| eq_en | out | equaliser clock enable; low holds every trim |
+| eq_preset | out | high holds every trim at mid-range |
+| early, inwin, harm | in | monitor flags, registered on the reference edge |
+| below, above | in | vctrl outside the window |
 
 ## 3 Results
 
 ### 3.1 Specification rows
 
-Every row of the specification and of the project's own configuration is given in the next
-table, as the sign-off run of this revision (`make test`, which calls `signoff run
-signoff/rxdll.toml`) reported it. Every measured figure comes from the schematic, because no
-layout exists. A row marked not measured has no bench yet and stands in signoff/pending with
-its reason, as do the three rows missed.
+Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision f97895b reported it (`make test` on a clean clone, which calls `signoff run signoff/rxdll.toml`). Figures of the loop, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. Every row marked missed or not measured stands in signoff/pending with its reason.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Closed loop on transistors locks and holds lock, typical corner | at least 1 | 1 |  | tt_0p70v_25c | 1 | 1 | met on the schematic |
-| Closed loop on transistors locks and holds lock | at least 1 | 1 |  | tt_0p70v_25c | 1 | 1 | met on the schematic |
-| Lowest reference frequency reached inside the control window | at most 1.6 | 1.4622 | GHz | ff_0p735v_m40c | 0.61153 | 1.4622 | met on the schematic |
-| Highest reference frequency reached inside the control window | at least 2.4 | 3.0891 | GHz | ss_0p665v_125c | 3.0891 | 6.855 | met on the schematic |
-| Least overlap of adjacent bands, of the narrower band's range | at least 10 | 28.997 | % | ss_0p665v_125c | 28.997 | 60.352 | met on the schematic |
-| Lowest reference frequency, every wire load doubled | at most 1.6 | 1.4444 | GHz | ff_0p735v_m40c wire_scale=2.0 | 0.60041 | 1.4444 | met on the schematic |
-| Highest reference frequency, every wire load doubled | at least 2.4 | 2.7418 | GHz | ss_0p665v_125c wire_scale=2.0 | 2.7418 | 6.1018 | met on the schematic |
-| Least band overlap, every wire load doubled | at least 10 | 40.864 | % | ss_0p665v_125c wire_scale=2.0 | 40.864 | 67.264 | met on the schematic |
-| Worst adjacent phase spacing error after equalisation, 20 mV sigma mismatch | at most 3 |  | ps |  |  |  | not measured |
-| Worst adjacent phase spacing error after equalisation, stretch goal | at most 1.5 |  | ps |  |  |  | not measured (stretch) |
-| Worst spacing error left from a fixed stage offset and 1 % input duty error | at most 1 |  | ps |  |  |  | not measured |
-| Equaliser residual, every wire load doubled | at most 1 |  | ps |  |  |  | not measured |
-| Static phase error at the detector, untrimmed | at least -8, at most 8 | -0.289 | ps | ss_0p665v_125c | -0.289 | -0.289 | met on the schematic |
-| Deterministic jitter, peak to peak, worst phase | at most 1.5 | 1.681 | ps | ff_0p735v_m40c | 0.796 | 1.681 | missed on the schematic |
-| Loop bandwidth from the transistor phase-step response at 2 GHz | at least 20, at most 50 | 65.42 | MHz | ff_0p735v_m40c | 34.22 | 65.42 | missed on the schematic |
-| Power with phase buffers and sampler loads | at most 35 | 0.837 | mW | tt_0p70v_25c | 0.837 | 0.837 | met on the schematic |
-| Largest difference of model and transistor phase-step responses | at most 20 |  | % |  |  |  | not measured |
-| Cold lock with band search, worst of 1.6, 2.0 and 2.4 GHz | at most 1 |  | us |  |  |  | not measured |
-| Relock from standby, reference cycles, worst of 1.6, 2.0 and 2.4 GHz | at most 200 |  | cycles |  |  |  | not measured |
-| Random jitter from 1 MHz to 1 GHz, estimated from sensitivities and device noise | at most 3 |  | ps |  |  |  | not measured |
-| Lowest loop bandwidth over 1.6 to 2.4 GHz and every band used | at least 20 |  | MHz |  |  |  | not measured |
-| Highest loop bandwidth over 1.6 to 2.4 GHz and every band used | at most 50 |  | MHz |  |  |  | not measured |
-| Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of rxdll_ctrl, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of rxdll_ctrl, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations of the routed rxdll_ctrl | at most 0 |  |  |  |  |  | not measured |
-| Spread of the line's gain d ln(delay)/d vctrl over window edges and bands | at most 1.45 | 1.2026 |  | ss_0p665v_125c | 1.0729 | 1.2026 | met on the schematic |
-| Worst up-down current mismatch of the pump over the vctrl window | at most 1 | 0.381 | % | ff_0p735v_m40c | 0.2609 | 0.381 | met on the schematic |
-| Net switching charge of the pump a cycle with aligned detector inputs | at least -0.1, at most 0.1 | -0.05759 | fC | ss_0p665v_125c | -0.05759 | -0.02323 | met on the schematic |
-| clk_div keeps running while en_line holds the line and detector off | at least 1 | 1 |  | tt_0p70v_25c | 1 | 1 | met on the schematic |
-| Pulses under 0.4 T on ref_p, ref_n or ref_pd over enables and disables | at most 0 | 0 |  | tt_0p70v_25c | 0 | 0 | met on the schematic |
-| First ref_pd edge follows the first ref_p edge by T/2 at every release time | at least 1 | 1 |  | tt_0p70v_25c | 1 | 1 | met on the schematic |
-| Releases of the closed loop, at eight phases of ckp, whose first correction has the wrong sign | at most 0 | 0 |  | tt_0p70v_25c | 0 | 0 | met on the schematic |
-| Update of the trim that ends a 5 ps long interval, per update, open loop | at least 1 | 1.1777 | mV | ss_0p665v_125c | 1.1777 | 18.409 | met on the schematic |
-| Update of the trim that ends a 5 ps short interval, per update, open loop | at most -1 | 0.2211 | mV | ss_0p665v_125c | -13.65 | 0.2211 | missed on the schematic |
-| Rest point of the mean trim against vdd/2 | at least -10, at most 10 | 4.24 | mV | ss_0p665v_125c | 0.659 | 4.24 | met on the schematic |
+| Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Status |
+|---|---|---:|---:|---:|---|
+| lock_tt | at least 1 | 1 |  |  | met |
+| lock | at least 1 | 1 | 1 | 1 | met |
+| range_low | at most 1.6 GHz | 0.886106 | 0.606395 | 1.43967 | met |
+| range_high | at least 2.4 GHz | 4.35939 | 2.98853 | 6.58492 | met |
+| band_overlap | at least 10 % | 50.5811 | 31.3836 | 62.674 | met |
+| range_low_wire2x | at most 1.6 GHz | 0.872185 | 0.595209 | 1.4236 | met |
+| range_high_wire2x | at least 2.4 GHz | 3.88682 | 2.66344 | 5.89547 | met |
+| band_overlap_wire2x | at least 10 % | 59.1715 | 42.557 | 68.5796 | met |
+| spacing_error | at most 3 ps | not measured | not measured | not measured | not built (pending) |
+| spacing_error_stretch | at most 1.5 ps | not measured | not measured | not measured | stretch, not measured |
+| equaliser_residual | at most 1 ps | not measured | not measured | not measured | not built (pending) |
+| equaliser_residual_wire2x | at most 1 ps | not measured | not measured | not measured | not built (pending) |
+| static_phase_error | at least -8, at most 8 ps |  | 0.184 |  | met |
+| deterministic_jitter | at most 1.5 ps | 0.575 | 0.716 | 0.976 | met |
+| bandwidth | at least 20, at most 50 MHz | 35.28 | 23.4 | 42.89 | met |
+| power | at most 35 mW | 0.84 |  |  | met |
+| model_agreement | at most 20 % | not measured | not measured | not measured | not built (pending) |
+| cold_lock | at most 1 us | 0.409 | 0.336 | 0.541 | met |
+| relock | at most 200 cycles | 86 | 86 | 86 | met |
+| random_jitter | at most 3 ps | 0.56687 | 0.69397 | 0.41617 | met |
+| model_bandwidth_low | at least 20 MHz | 25.521 | 19.265 | 32.313 | missed (pending) |
+| model_bandwidth_high | at most 50 MHz | 31.22 | 22.522 | 42.416 | met |
+| logic_bench | at most 0 | 0 |  |  | met |
+| logic_reset | at most 0 | 0 |  |  | met |
+| logic_setup_slack | at least 0 ns | not measured |  |  | not built (pending) |
+| logic_hold_slack | at least 0 ns | not measured |  |  | not built (pending) |
+| logic_route | at most 0 | not measured |  |  | not built (pending) |
+| kv_spread | at most 1.45 | 1.06542 | 1.21135 | 1.09071 | met |
+| pump_match | at most 1 % | 0.2611 | 0.2609 | 0.381 | met |
+| pump_qnet | at least -0.1, at most 0.1 fC | -0.02323 | -0.05759 | -0.05055 | met |
+| pump_window_flags | at most 0 | 0 | 0 | 0 | met |
+| detector_small_offset | at least 0.8, at most 1.25 | 1.075 | 1.054 | 1.072 | met |
+| clkdiv_standby | at least 1 | 1 | 1 | 1 | met |
+| clock_runts | at most 0 | 0 | 0 | 0 | met |
+| monitor_flags | at most 0 | 0 | 0 | 0 | met |
+| clkdiv_period | at least 1995, at most 2005 ps | 2000.00 | 2000.00 | 2000.01 | met |
+| clkdiv_duty | at least 45, at most 55 % | 49.54 | 49.23 | 49.69 | met |
+| first_pair | at least 1 | 1 | 1 | 1 | met |
+| first_correction | at most 0 | 0 | 0 | 0 | met |
+| loop_spacing | at most 1 ps | 2.179 | 3.711 | 1.742 | missed (pending) |
+| loop_vctrl_drift | at least -1, at most 1 mV | -0.109 | -0.373 | -0.105 | met |
+| eq_long_interval | at least 1 mV | 7.5552 | 1.1777 | 18.4092 | met |
+| eq_short_interval | at most -1 mV | -5.1669 | 0.2211 | -13.6497 | missed (pending) |
+| eq_common_mode | at least -10, at most 10 mV | 1.595 | 4.240 | 0.659 | met |
+| model_start | at most 0 | 0 | 0 | 0 | met |
 
 ### 3.2 Closed loop at each corner
 
-The loop bench runs the whole transistor deck at 2 GHz for 126 reference cycles (trap, 200
-steps a cycle), from a preset band and a vctrl below the lock point, so that P4 starts late
-(43 ps at tt and at ss, 96 ps at ff), and measures over the last 64 cycles. Its figures at each corner, from the same
-sign-off run, are given in the next table.
+The loop bench runs the whole transistor deck at 2 GHz from a preset band and a vctrl below the lock point, so that P4 starts about 40 ps late, holds the equaliser in its preset while the main loop's decay is fitted, then releases it and measures over the last 32 reference cycles. Its figures at each corner, from the same run, are given in the next table.
 
 | Figure | Unit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
-|---|---|---|---|---|
+|---|---|---:|---:|---:|
 | Locked (1 = yes) |  | 1 | 1 | 1 |
-| Static phase error at the detector | ps | -0.089 | -0.289 | 0.074 |
-| Deterministic jitter, worst phase | ps | 0.796 | 1.174 | 1.681 |
-| Loop bandwidth | MHz | 48.98 | 34.22 | 65.42 |
-| Phase-error decay per reference cycle |  | 0.8576 | 0.8982 | 0.8148 |
-| Worst adjacent spacing error, no mismatch | ps | 2.248 | 4.171 | 1.812 |
-| Insertion delay from ckp, less k T/8 | ps | 38.21 | 53.8 | 28.62 |
-| Power from vdd | mW | 0.837 | 0.69 | 1.036 |
-| Transistors in the deck |  | 957 | 957 | 957 |
-| CPU time of the run | s | 1467.0 | 1254.2 | 1859.8 |
+| Start error at the detector | ps | 42.08 | 40.39 | 40.1 |
+| Static phase error at the detector | ps | 0.167 | 0.184 | 0.191 |
+| Deterministic jitter, worst phase | ps | 0.575 | 0.716 | 0.976 |
+| Loop bandwidth | MHz | 35.28 | 23.4 | 42.89 |
+| Phase-error decay per reference cycle |  | 0.8952 | 0.9292 | 0.8741 |
+| Worst adjacent spacing error, no mismatch | ps | 2.179 | 3.711 | 1.742 |
+| vctrl drift over the window | mV | -0.109 | -0.373 | -0.105 |
+| Insertion delay from ckp, less k T/8 | ps | 38.75 | 54.58 | 29.01 |
+| Power from vdd | mW | 0.84 | 0.693 | 1.04 |
+| Detector errors recorded |  | 95 | 95 | 79 |
+| Transistors in the deck |  | 973 | 973 | 973 |
+| CPU time of the run | s | 1206.2 | 1026.3 | 1258.9 |
 
-The insertion delay is the common delay from the rising ckp crossing to the phases (the
-phase-buffer outputs), less
-k T/8, so P(k) arrives at k T/8 plus 28.6 to 53.8 ps over the three corners. The lanes must
-centre their data on that. The bandwidth comes from the median ratio of the phase error in
-consecutive cycles while it exceeds 2 ps, through the -3 dB point of the sampled first-order
-loop. The median leaves out the cycles in which an equaliser update lands.
+The insertion delay is the common delay from the rising ckp crossing to the phases, less k T/8, so P(k) arrives at k T/8 plus the figure above, and the lanes must centre their data on that. The bandwidth is the -3 dB frequency of the sampled first-order loop whose decay a cycle is fitted on cycle-to-cycle steps of the detector error. The loop at 1.6 and 2.4 GHz at tt is recorded in doc/notes/loop-range.md (`make loop-range`, outside CI). doc/lock_tt.png shows a lock transient at tt and doc/tune_tt.png the tuning curves at tt. Both were drawn by `make plots` (benches/plot_loop.py and benches/plot_tune.py) from `signoff sim` runs of the loop and tune benches on the same circuits, not from the sign-off run.
 
-### 3.3 Lock range and wire load
+### 3.3 Model
 
-Each band's range at each corner, and the movement of every range margin with every wire load
-doubled, are given in doc/bands.md.
+The model bench's figures at each corner, from the same run, are given in the next table. The cases behind them are described in doc/blocks/model.md.
 
-## 4 Not yet built
+| Figure | Unit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---:|---:|---:|
+| Cold lock with band search, worst case | us | 0.409 | 0.336 | 0.541 |
+| Relock after 10 us of standby, worst | cycles | 86 | 86 | 86 |
+| Lowest loop bandwidth | MHz | 25.521 | 19.265 | 32.313 |
+| Highest loop bandwidth | MHz | 31.22 | 22.522 | 42.416 |
+| Random jitter, 1 MHz to 1 GHz (estimate) | ps rms | 0.56687 | 0.69397 | 0.41617 |
+| Releases with a wrong first correction |  | 0 | 0 | 0 |
+| vctrl droop over 10 us of standby | mV | 0.069078 | 1.1144 | 0.15142 |
+| Largest leakage into vctrl, en low | nA | -0.01728 | -0.32056 | -0.032173 |
+| CPU time of the run | s | 359.89 | 364.28 | 437.63 |
 
-The logic (rxdll_ctrl), the real-number SystemVerilog model with its random-jitter budget, the
-mismatch and equaliser benches, the OpenROAD flow and the four planted faults are not built.
-Their rows are listed in signoff/pending, and section 3.1 shows them as not measured.
+doc/phase_noise_tt.png shows the estimated phase noise of P4 by source at tt (`make phasenoise`).
 
+### 3.4 Lock range and wire load
+
+Each band's range at each corner, and the movement of every range margin with every wire load doubled, are given in doc/bands.md.
+
+## 4 Register map
+
+The registers of rxdll_ctrl are given in the next table. Reserved bits read 0, and writes to read-only registers are ignored. The IP locks after reset with no register access.
+
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0 | CTRL | read, write | 0x05 | 0 run, 1 standby, 2 eq_allow, 3 band_hold |
+| 1 | BAND | read, write | 0x03 | 2:0 band used while band_hold is set |
+| 2 | CMD | write | 0x00 | 0 restart (writing 1 restarts the calibration), reads 0 |
+| 3 | STATUS | read, bit 5 write 1 to clear | 0x00 | 0 locked, 1 cal_fail, 2 standby, 3 calibrating, 4 clk_stopped, 5 clk_stop_seen |
+| 4 | BANDSTAT | read | 0x00 | 2:0 band in use, 7:4 sequencer state |
+| 5 | EVENTS | read | 0x00 | 3:0 lock losses (saturating), 5:4 restarts since the last lock |
+| 6 | VERSION | read | 0x01 | register map version |
+| 7 | SCRATCH | read, write | 0x00 | bus test |
+
+Control fields cross into the clk_div domain through synchronisers and status returns the same way. clk_stopped is raised after 64 cfg_clk cycles without a status transfer from the clk_div domain, because logic clocked by the forwarded clock cannot see that clock vanish, and its return starts a recalibration.
+
+## 5 Standby
+
+Standby keeps vctrl on the filter capacitor and the trims on theirs. The longest standby after which relock from standby is stated is 10 us. The model bench measures the pump's leakage into vctrl with en low at each corner and runs relock after 10 us of standby at 1.6, 2.0 and 2.4 GHz (row relock). Trim droop during standby is not modelled.
+
+## 6 Not yet built
+
+The mismatch and equaliser benches, the doubled-wire re-run of the equaliser, the OpenROAD flow of rxdll_ctrl, the model's comparison with the transistor loop's phase step, the second circuit fault and the layout fault are not built. Their rows are listed in signoff/pending with every row that is missed, each with its reason.
