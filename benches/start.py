@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # start.py  Loop release at eight phases of one ckp cycle
 # ------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -14,10 +15,11 @@ CYCLES_AFTER = 3
 STEPS        = 100
 SIGNALS      = ["v(xdll.ref_fb)", "v(p4)", "v(xdll.vctrl)"]
 
-# Nominal pump current and filter capacitor. The first step must lie within
-# a factor of two of their ratio times the first detector error.
+# Nominal pump current, and the filter capacitor read from its netlist. The
+# first step must lie within a factor of two of their ratio times the first
+# detector error.
 PUMP_CURRENT = 200e-6
-FILTER_CAP   = 2.5e-12
+FILTER_FILE  = Path(__file__).resolve().parent.parent / "spice" / "loop_filter.sp"
 STEP_RANGE   = (0.5, 2.0)
 
 
@@ -39,7 +41,7 @@ def main():
 
     # each release starts from that state, its clock in the same phase
     lead = measure.time_to_next(saved, period / 2, period)
-    capacitor = FILTER_CAP * corner["cap_spread"]
+    capacitor = filter_capacitance(FILTER_FILE.read_text()) * corner["cap_spread"]
     wrong, ratios = 0, []
     for index in range(RELEASES):
         release = enable + index * period / RELEASES - saved
@@ -65,6 +67,14 @@ def main():
     print(f"wrong_first = {wrong}")
     print(f"transistors = {loop.transistors(deck, corner)}")
     print(f"cpu_s = {cpu_total:.1f}")
+
+
+def filter_capacitance(netlist):
+    """Nominal value of Cfilt, written as {Np*cap_spread} in the loop filter."""
+    found = re.findall(r"^Cfilt\s+\S+\s+\S+\s+\{([0-9.]+)p\*cap_spread\}", netlist, flags=re.M)
+    if len(found) != 1:
+        raise ValueError("loop_filter.sp has no single Cfilt line of the form {Np*cap_spread}")
+    return float(found[0]) * 1e-12
 
 
 def save_state_deck(deck):

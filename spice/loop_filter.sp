@@ -3,7 +3,7 @@
 * ------------------------------------------------------------
 .subckt loop_filter vctrl preset vlo vmid vhi vdd vss
 
-Cfilt    vctrl  vss    {2.5p*cap_spread}  $ sets the bandwidth near 32 MHz with the line's gain in the loop
+Cfilt    vctrl  vss    {2.3p*cap_spread}  $ centres 19 to 43 MHz (2.5 pF runs) in the 20 to 50 MHz window
 
 * ---------------- preset switch ----------------
 * l=40n keeps the off leakage low for standby droop
