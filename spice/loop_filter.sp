@@ -3,7 +3,7 @@
 * ------------------------------------------------------------
 .subckt loop_filter vctrl preset vlo vmid vhi vdd vss
 
-Cfilt    vctrl  vss    {2.3p*cap_spread}  $ centres 19 to 43 MHz (2.5 pF runs) in the 20 to 50 MHz window
+Cfilt    vctrl  vss    {2.35p*cap_spread}  $ between the ss model case (at most 2.4 pF) and the ff loop (at least 2.31 pF)
 
 * ---------------- preset switch ----------------
 * l=40n keeps the off leakage low for standby droop

@@ -10,12 +10,16 @@ The pump current is fixed (178 uA at ss, 191 uA at tt, 200 uA at ff), so the ban
 
 ## 3 Fix
 
-The capacitor is 2.3 pF, which places the 2.2:1 spread near the geometric centre of the window. The model bench (schematic block runs, 2.3 pF) gave the figures in the next table.
+The capacitor is 2.35 pF. The model's lowest case bounds it from above and the ff loop run from below, as the runs in the next table show (`signoff sim signoff/rxdll.toml model` and `loop`, schematic block runs and decks).
 
-| Corner | bw_low_mhz | bw_high_mhz |
-|---|---:|---:|
-| tt_0p70v_25c | 27.89 | 33.92 |
-| ss_0p665v_125c | 20.77 | 24.18 |
-| ff_0p735v_m40c | 35.44 | 46.31 |
+| Capacitor | model bw_low_mhz, ss | model bw_high_mhz, ff | loop bw_mhz, ff (2 GHz) |
+|---|---:|---:|---:|
+| 2.5 pF | 19.27 | 42.4 | 42.89 |
+| 2.3 pF | 20.77 | 46.31 | 50.03 |
+| 2.35 pF | 20.35 | not run | 46.23 |
 
-The margin is 3.9 % at the low end and 7.4 % at the high end. A fixed capacitor cannot hold the 22 to 45 MHz aimed for at 2 GHz and also cover the bands and the frequency range, because the spread itself is 2.2:1. A pump current proportional to absolute temperature would cancel the q/kT part of the line's gain (doc/notes/loop-fast-corner.md, section 3) and is the way to a wider margin. This was attempt 2 of 3.
+At 2.35 pF the lowest bandwidth is 1.7 % above 20 MHz and the highest 7.5 % below 50 MHz. The ff loop figure moved more than the capacitor between 2.3 and 2.35 pF, because its decay is fitted over 15 cycles only. The corners, the frequency range and the bands span 2.3:1 with a fixed pump current, so a fixed capacitor can neither hold 22 to 45 MHz at 2 GHz nor give a wide margin at both ends.
+
+## 4 Next step
+
+A pump current proportional to absolute temperature over a resistor would cancel the q/kT part of the line's gain and leave the 1.35:1 of the resistor and capacitor spread, so the span would fall to about 1.8:1 (doc/notes/loop-fast-corner.md, section 3). It has not been built. The row is met with the 2.35 pF capacitor (attempt 2).
