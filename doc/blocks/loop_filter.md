@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The loop filter is a single 2.35 pF capacitor on vctrl. With the 200 uA pump and the line's gain at the lock point it places the loop's bandwidth over the corners, the frequency range and the bands inside 20 to 50 MHz with about equal margin at both ends (doc/notes/model-bandwidth-slow-corner.md). A transmission gate (pmos 32 fins, nmos 16 fins, both l=40n) connects vctrl to vmid while preset is high. The long channel keeps its off leakage low, because vctrl must hold on the capacitor through standby.
+The loop filter is a single 2.35 pF capacitor on vctrl. With the 200 uA pump and the line's gain at the lock point it places the loop's bandwidth over the corners, the frequency range and the bands inside 20 to 50 MHz (doc/notes/model-bandwidth-slow-corner.md). A transmission gate (pmos 32 fins, nmos 16 fins, both l=40n) connects vctrl to vmid while preset is high. The long channel keeps its off leakage low, because vctrl must hold on the capacitor through standby.
 
 A divider of four resistors makes the window levels, which are given in the next table as fractions of vdd. Its ratios do not depend on res_spread.
 
