@@ -85,14 +85,7 @@ def deck_params(process, period, enable, stop, steps=200, equaliser=None, lead=N
 
 
 def transistors(deck, corner):
-    instances, depth = [], 0
-    for line in deck.splitlines():
-        key = line.split()[0].lower() if line.strip() else ""
-        depth += (key == ".subckt") - (key == ".ends")
-        if depth == 0 and key != ".ends":
-            instances.append(line)
-    files = [corner["netlist"], spicerun.ROOT / "spice/rxdll.sp", Path(__file__).with_suffix(".sp")]
-    return spicerun.count_transistors(files, instances)
+    return spicerun.deck_transistors(deck, [corner["netlist"], spicerun.ROOT / "spice/rxdll.sp"])
 
 
 # ---------------- figures ----------------

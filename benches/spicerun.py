@@ -150,41 +150,22 @@ def measures(text):
     return found
 
 
-# ---------------- transistor count ----------------
+# ---------------- netlist structure ----------------
 
-def count_transistors(files, top_instances):
-    """Transistors under the given top-level instance lines, through every subcircuit level."""
-    subckts, stack = {}, []
-    for file in files:
-        for words in _cards(Path(file).read_text()):
+def _subcircuits(texts):
+    """Subcircuits of the given netlist texts by name (ports and cards), and
+    the cards outside every definition.
+
+    A definition nested in another is a subcircuit of its own, and its cards
+    stay out of the outer one.
+    """
+    subckts, stack, top = {}, [], []
+    for text in texts:
+        for words in _cards(text):
             key = words[0].lower()
             if key == ".subckt":
-                stack.append(words[1].lower())
-                subckts[stack[-1]] = []
-            elif key == ".ends":
-                if stack:
-                    stack.pop()
-            elif stack:
-                subckts[stack[-1]].append(words)
-    memo = {}
-
-    def devices(name):
-        if name not in memo:
-            if name not in subckts:
-                raise SimulationError(f"subcircuit {name} not found")
-            memo[name] = sum(_count_card(words, devices) for words in subckts[name])
-        return memo[name]
-
-    return sum(_count_card(words, devices) for words in _cards("\n".join(top_instances)))
-
-
-def gate_area(files, subckt, node):
-    """Sum of nfin times l (nm) over every transistor gate on node, through every subcircuit level."""
-    subckts, stack = {}, []
-    for file in files:
-        for words in _cards(Path(file).read_text()):
-            key = words[0].lower()
-            if key == ".subckt":
+                if len(words) < 2:
+                    raise SimulationError("a .subckt card without a name")
                 stack.append(words[1].lower())
                 subckts[stack[-1]] = {"ports": [w.lower() for w in words[2:] if "=" not in w], "cards": []}
             elif key == ".ends":
@@ -192,6 +173,50 @@ def gate_area(files, subckt, node):
                     stack.pop()
             elif stack:
                 subckts[stack[-1]]["cards"].append(words)
+            else:
+                top.append(words)
+    return subckts, top
+
+
+def _read(files):
+    return [Path(file).read_text() for file in files]
+
+
+# ---------------- transistor count ----------------
+
+def count_transistors(files, top_instances):
+    """Transistors under the given top-level instance lines, through every subcircuit level."""
+    subckts, _ = _subcircuits(_read(files))
+    _, top = _subcircuits(["\n".join(top_instances)])
+    return _count_cards(subckts, top)
+
+
+def deck_transistors(deck_text, files):
+    """Transistors under a deck's top-level instances, through its own
+    subcircuits and those defined in files. The first line is the title."""
+    body = deck_text.split("\n", 1)[1] if "\n" in deck_text else ""
+    subckts, top = _subcircuits(_read(files) + [body])
+    return _count_cards(subckts, top)
+
+
+def _count_cards(subckts, cards):
+    memo = {}
+
+    def devices(name):
+        if name not in memo:
+            if name not in subckts:
+                raise SimulationError(f"subcircuit {name} not found")
+            memo[name] = sum(_count_card(words, devices) for words in subckts[name]["cards"])
+        return memo[name]
+
+    return sum(_count_card(words, devices) for words in cards)
+
+
+# ---------------- gate load ----------------
+
+def gate_area(files, subckt, node):
+    """Sum of nfin times l (nm) over every transistor gate on node, through every subcircuit level."""
+    subckts, _ = _subcircuits(_read(files))
 
     def area(name, net):
         if name not in subckts:

@@ -117,16 +117,7 @@ def rise_time_ps(data, segments, vdd):
 
 def transistor_count(env):
     """Devices under the deck's top-level instances, sampler loads included."""
-    tops, inside = [], False
-    for line in DECK.read_text().splitlines():
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".subckt":
-            inside = True
-        elif word == ".ends":
-            inside = False
-        elif not inside and word.startswith("x"):
-            tops.append(line)
-    return sr.count_transistors([env["netlist"], DECK], tops)
+    return sr.deck_transistors(DECK.read_text(), [env["netlist"]])
 
 
 def main():

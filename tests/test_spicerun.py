@@ -35,6 +35,20 @@ def test_count_transistors_missing_file():
         spicerun.count_transistors([CASES / "absent.sp"], ["X1 a b vdd 0 inv"])
 
 
+def test_count_nested_file():
+    # inner's two devices and its switch, then outer's own load
+    assert spicerun.count_transistors([CASES / "nested.sp"], ["X1 a y vdd 0 outer"]) == 4
+    assert spicerun.count_transistors([CASES / "nested.sp"], ["X1 a y vdd 0 inner"]) == 3
+
+
+def test_deck_transistors_own_subcircuits():
+    # the title line begins with n and is no transistor
+    deck = (CASES / "nested_deck.sp").read_text()
+    assert spicerun.deck_transistors(deck, [CASES / "nested.sp"]) == 4 + 4 + 1
+    with pytest.raises(SimulationError):
+        spicerun.deck_transistors(deck, [CASES / "cells.sp"])
+
+
 # ---------------- data files ----------------
 
 def test_read_wrdata_good():
@@ -143,6 +157,14 @@ def test_gate_area_through_levels():
     assert spicerun.gate_area(cells, "top", "p") == 60.0 + 120.0 + 80.0
     assert spicerun.gate_area(cells, "top", "q") == 120.0 + 60.0
     assert spicerun.gate_area(cells, "top", "vss") == 0.0
+
+
+def test_gate_area_nested():
+    cells = [CASES / "nested.sp"]
+    # a reaches inv's two gates and the switch inside inner, and outer's load
+    assert spicerun.gate_area(cells, "inner", "a") == 60.0 + 60.0
+    assert spicerun.gate_area(cells, "outer", "a") == 60.0 + 60.0 + 160.0
+    assert spicerun.gate_area(cells, "outer", "y") == 0.0
 
 
 @pytest.mark.parametrize("subckt, node", [("absent", "a"), ("bad", "a")])
