@@ -2,12 +2,15 @@
 # loop.py  Closed-loop lock run and its figures
 # ------------------------------------------------------------------
 import os
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 import measure
+import model
+import modelfit
 import spicerun
 
 # ---------------- preset per corner and reference ----------------
@@ -39,12 +42,20 @@ LOCK_PP          = 2e-12
 LOCK_MEAN        = 8e-12
 LOCK_DRIFT       = 1e-3
 
+# ---------------- model comparison ----------------
+# The model repeats the release with the equaliser held, on a table of the
+# locked band from just below the preset vctrl to past the lock point.
+TABLE_STEPS    = np.arange(-12, 61, 12) * 1e-3
+MODEL_CYCLES   = 100
+MODEL_SETTLED  = 16
+
 SIGNALS = ["v(ckp)", "v(xdll.ref_fb)", "v(xdll.vctrl)", "i(vdd_ip)",
            "v(inwin)", "v(harm)", "v(below)", "v(above)"] + [f"v(p{k})" for k in range(8)]
 
 
 def main():
     corner = spicerun.corner()
+    corner["dir"].mkdir(parents=True, exist_ok=True)
     f_ghz = float(os.environ.get("SIGNOFF_F_REF_GHZ", F_REF / 1e9))
     period = 1e-9 / f_ghz
     process = corner["process"]
@@ -52,24 +63,39 @@ def main():
     enable = ENABLE_CYCLES * period
     equaliser = (ENABLE_CYCLES + EQ_HOLD_CYCLES[process]) * period
     params = deck_params(process, period, enable, cycles * period, equaliser=equaliser)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # model of the same release, from this corner's block runs
+    modelled = model_release(corner, process, period)
+    model_cpu = spent(before)
+
+    # transistors
     deck = spicerun.compose(Path(__file__).with_suffix(".sp"), corner["header"], corner["netlist"],
                             includes=["spice/rxdll.sp"], params=params)
-    _, cpu = spicerun.run(deck, corner["dir"], "loop")
+    spicerun.run(deck, corner["dir"], "loop")
     data = spicerun.read_wrdata(corner["dir"] / "loop.dat", SIGNALS)
     figures, trace = evaluate(data, corner["vdd"], period, equaliser)
     np.savetxt(Path(corner["dir"]) / "loop_trace.csv", trace, delimiter=",",
                header="ref_edge_s,phase_error_s,vctrl_v")
+
+    # comparison on the decay with the equaliser held
+    compared = compare(trace, equaliser, modelled, period)
+    report(compared, modelled, trace, corner["dir"], model_cpu)
+    figures["model_bw_mhz"] = round(compared["model_bw"] / 1e6, 2)
+    figures["agreement_pct"] = round(compared["agreement"], 2)
     figures["transistors"] = transistors(deck, corner)
-    figures["cpu_s"] = round(cpu, 1)
+    figures["cpu_s"] = round(spent(before), 1)
     for name, value in figures.items():
         print(f"{name} = {value}")
 
 
+def spent(before):
+    now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (now.ru_utime - before.ru_utime) + (now.ru_stime - before.ru_stime)
+
+
 def deck_params(process, period, enable, stop, steps=200, equaliser=None, lead=None, start=0.0):
-    key = (process, round(1e-9 / period, 3))
-    if key not in PRESET:
-        raise spicerun.SimulationError(f"no preset for {key[0]} at {key[1]} GHz")
-    preset = PRESET[key]
+    preset = preset_at(process, period)
     band = preset["band"]
     return {
         "tper": f"{period:.6e}",
@@ -86,6 +112,100 @@ def deck_params(process, period, enable, stop, steps=200, equaliser=None, lead=N
 
 def transistors(deck, corner):
     return spicerun.deck_transistors(deck, [corner["netlist"], spicerun.ROOT / "spice/rxdll.sp"])
+
+
+# ---------------- model of the release ----------------
+
+def model_release(env, process, period):
+    """Phase error a cycle of the model released from the loop run's preset.
+
+    Only the blocks that act in the held decay are measured: the locked
+    band's delay around its lock point, the pump and detector, and the filter.
+    """
+    preset = preset_at(process, period)
+    band, start = preset["band"], preset["vctrl_start"]
+    levels, _ = model.measure_levels(env)
+    volts = start + TABLE_STEPS
+    delays, _ = model.measure_band(env, band, volts)
+    lock = measure.control_at_delay(volts, delays, period / 8)
+    if lock is None:
+        raise spicerun.SimulationError(f"band {band} does not lock inside {volts[0]:.3f} to {volts[-1]:.3f} V")
+    pumped, _ = model.measure_pump(env, lock)
+    leak, _, _ = model.measure_leak(env, levels)
+    preset_tau, _ = model.measure_preset(env, levels)
+    cap, _ = model.measure_cap(env, levels)
+
+    params = {
+        "vdd": env["vdd"], "tune_points": volts.size,
+        "icp_up": pumped["icp_up"], "icp_dn": pumped["icp_dn"], "cap": cap,
+        "qnet": pumped["qnet"], "pfd_overlap": pumped["pfd_overlap"], "leak": leak,
+        "vlo": levels[0], "vmid": levels[1], "vhi": levels[2], "preset_tau": preset_tau,
+    }
+    for i, v in enumerate(volts):
+        params[f"tune_v_{i}"] = float(v)
+        params[f"tune_d_{band}_{i}"] = float(delays[i])
+    params_file = env["dir"] / "loop_model.params"
+    params_file.write_text(modelfit.parameter_text(params, partial=True))
+
+    binary = model.compile_model(env["dir"])
+    fmt = "{:.6e}".format
+    results, _, errors = model.run_model(binary, params_file, env["dir"], "loop_release", ("band",),
+                                         case="step", fref=fmt(1 / period), duty=0.5, step=fmt(0.0),
+                                         cycles=MODEL_CYCLES, band=band, vctrl=f"{start:.6f}",
+                                         settle=0, hold_eq=1)
+    if int(results["band"]) != band:
+        raise spicerun.SimulationError(f"the model ran band {int(results['band'])}, not {band}")
+    return {"errors": errors, "band": band, "vctrl": start, "lock": lock,
+            "icp": (pumped["icp_up"] + pumped["icp_dn"]) / 2, "cap": cap}
+
+
+def preset_at(process, period):
+    key = (process, round(1e-9 / period, 3))
+    if key not in PRESET:
+        raise spicerun.SimulationError(f"no preset for {key[0]} at {key[1]} GHz")
+    return PRESET[key]
+
+
+def compare(trace, equaliser, modelled, period):
+    """Bandwidths and agreement of the transistor and model responses over
+    the cycles in which the loop run holds the equaliser."""
+    edges, errors = trace[:, 0], trace[:, 1]
+    held = errors[edges < equaliser]
+    final = float(measure.window(errors, WINDOW).mean())
+    model_errors = modelled["errors"]
+    model_final = modelfit.settled_value(model_errors, MODEL_SETTLED)
+
+    bandwidth = measure.bandwidth_3db(measure.step_decay_ratio(held, DECAY_STEP_FLOOR), 1 / period)
+    model_bw = measure.bandwidth_3db(
+        measure.step_decay_ratio(model_errors[:held.size], DECAY_STEP_FLOOR), 1 / period)
+    response = modelfit.response_difference_pct(held, model_errors, final, model_final, held.size)
+    spread = modelfit.bandwidth_difference_pct(bandwidth, model_bw)
+    return {
+        "bw": bandwidth, "model_bw": model_bw, "response": response, "bandwidth": spread,
+        "agreement": modelfit.agreement_pct(response, spread),
+        "measured": modelfit.normalised_response(held, final),
+        "modelled": modelfit.normalised_response(model_errors[:held.size], model_final),
+        "final": final, "model_final": model_final,
+    }
+
+
+def report(compared, modelled, trace, workdir, model_cpu):
+    """The two normalised responses as a table in the log, and as a file."""
+    errors, vctrl = trace[:, 1], trace[:, 2]
+    print(f"Model comparison: band {modelled['band']}, preset vctrl {modelled['vctrl']:.4f} V "
+          f"(transistors {vctrl[0]:.4f} V at the first detector edge), model lock point "
+          f"{modelled['lock']:.4f} V, pump {modelled['icp'] * 1e6:.1f} uA, filter {modelled['cap'] * 1e12:.3f} pF")
+    print(f"Start error {errors[0] * 1e12:.2f} ps on transistors and {modelled['errors'][0] * 1e12:.2f} ps "
+          f"in the model, settled at {compared['final'] * 1e12:.3f} and {compared['model_final'] * 1e12:.3f} ps")
+    print(f"Bandwidth {compared['bw'] / 1e6:.2f} MHz on transistors and {compared['model_bw'] / 1e6:.2f} MHz "
+          f"in the model, {compared['bandwidth']:.2f} % apart; responses at most {compared['response']:.2f} % "
+          f"of the step apart; block runs and model took {model_cpu:.1f} CPU s")
+    print(f"{'cycle':>5}  {'transistors':>11}  {'model':>7}  {'difference':>10}")
+    rows = np.column_stack([compared["measured"], compared["modelled"]])
+    for n, (one, other) in enumerate(rows):
+        print(f"{n:5d}  {one:11.4f}  {other:7.4f}  {other - one:+10.4f}")
+    np.savetxt(Path(workdir) / "loop_agreement.csv", np.column_stack([np.arange(len(rows)), rows]),
+               delimiter=",", header="cycle,transistors,model")
 
 
 # ---------------- figures ----------------

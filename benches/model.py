@@ -103,6 +103,13 @@ def measure_line(env, levels):
     return volts, delays, slope, reach, cpu + tcpu
 
 
+def measure_band(env, band, volts):
+    """Stage delay of one band at each of volts."""
+    settings = [dict(band=band, vctrl=v, trim_r=env["vdd"] / 2) for v in volts]
+    segments, data, cpu = tune.simulate(env, settings, f"model_band{band}")
+    return tune.stage_delays(data, segments, env["vdd"]) * 1e-12, cpu
+
+
 def measure_pump(env, vmid):
     """Pump currents at vmid, net charge and overlap with aligned inputs."""
     cpu_total, figures = 0.0, {}

@@ -20,6 +20,12 @@ SCALARS = ("vdd", "tune_points", "icp_up", "icp_dn", "cap", "qnet", "pfd_overlap
 POSITIVE = ("vdd", "icp_up", "icp_dn", "cap", "inwin_window", "eq_gain", "eq_cycles",
             "trim_range", "div_delay", "preset_tau")
 
+# Blocks that a partial file may leave out as a whole, with the bands, when
+# its case holds them off
+HELD_OFF = (("eq_gain", "eq_cycles", "eq_offset", "eq_cm", "trim_range"),
+            ("inwin_window", "early_offset"),
+            ("div_delay",))
+
 
 class ModelError(ValueError):
     pass
@@ -27,25 +33,41 @@ class ModelError(ValueError):
 
 # ---------------- parameter file ----------------
 
-def tune_names(points):
+def tune_names(points, bands=range(BANDS)):
     names = [f"tune_v_{i}" for i in range(points)]
-    names += [f"tune_d_{b}_{i}" for b in range(BANDS) for i in range(points)]
+    names += [f"tune_d_{b}_{i}" for b in bands for i in range(points)]
     return names
 
 
-def check_parameters(params):
-    """Every parameter present, finite and in its physical range; raises ValueError."""
+def _given(params, partial):
+    """(scalars, bands) the file must hold: all of them, or for a partial
+    file every group and band of which any name is given."""
+    if not partial:
+        return SCALARS, tuple(range(BANDS))
+    left_out = {name for group in HELD_OFF if not any(n in params for n in group) for name in group}
+    bands = tuple(b for b in range(BANDS) if any(k.startswith(f"tune_d_{b}_") for k in params))
+    if not bands:
+        raise ValueError("a partial parameter file needs at least one band")
+    return tuple(n for n in SCALARS if n not in left_out), bands
+
+
+def check_parameters(params, partial=False):
+    """Every parameter present, finite and in its physical range; raises ValueError.
+
+    With partial, whole bands and the groups of HELD_OFF may be left out.
+    """
     if not isinstance(params, dict):
         raise ValueError("parameters must be a dict")
-    missing = [n for n in SCALARS if n not in params]
+    scalars, bands = _given(params, partial)
+    missing = [n for n in scalars if n not in params]
     if missing:
         raise ValueError(f"missing parameters: {', '.join(missing)}")
     points = params["tune_points"]
     if isinstance(points, bool) or not float(points).is_integer() or points < 3:
         raise ValueError(f"tune_points must be an integer of at least 3, got {points!r}")
     points = int(points)
-    expected = set(SCALARS) | set(tune_names(points))
-    missing = [n for n in tune_names(points) if n not in params]
+    expected = set(scalars) | set(tune_names(points, bands))
+    missing = [n for n in tune_names(points, bands) if n not in params]
     if missing:
         raise ValueError(f"missing tuning points: {', '.join(missing[:4])}")
     unknown = sorted(set(params) - expected)
@@ -57,31 +79,33 @@ def check_parameters(params):
         if not math.isfinite(value):
             raise ValueError(f"{name} is not finite")
     for name in POSITIVE:
-        if params[name] <= 0:
+        if name in scalars and params[name] <= 0:
             raise ValueError(f"{name} must be positive, got {params[name]}")
     if not params["vlo"] < params["vmid"] < params["vhi"] < params["vdd"]:
         raise ValueError("the window needs vlo < vmid < vhi < vdd")
-    if not float(params["eq_cycles"]).is_integer():
-        raise ValueError(f"eq_cycles must be a whole number of cycles, got {params['eq_cycles']}")
-    if not params["eq_gain"] < 2:
-        raise ValueError(f"eq_gain {params['eq_gain']} would make the equaliser unstable")
-    if not 0 <= params["eq_cm"] < 1:
-        raise ValueError(f"eq_cm must lie in [0, 1), got {params['eq_cm']}")
+    if "eq_gain" in scalars:
+        if not float(params["eq_cycles"]).is_integer():
+            raise ValueError(f"eq_cycles must be a whole number of cycles, got {params['eq_cycles']}")
+        if not params["eq_gain"] < 2:
+            raise ValueError(f"eq_gain {params['eq_gain']} would make the equaliser unstable")
+        if not 0 <= params["eq_cm"] < 1:
+            raise ValueError(f"eq_cm must lie in [0, 1), got {params['eq_cm']}")
     volts = np.array([params[f"tune_v_{i}"] for i in range(points)])
     if np.any(np.diff(volts) <= 0):
         raise ValueError("tuning voltages must rise")
-    for b in range(BANDS):
+    for b in bands:
         delays = np.array([params[f"tune_d_{b}_{i}"] for i in range(points)])
         if np.any(delays <= 0) or np.any(np.diff(delays) >= 0):
             raise ValueError(f"band {b} delays must be positive and fall with vctrl")
     return points
 
 
-def parameter_text(params):
+def parameter_text(params, partial=False):
     """The model's parameter file, one 'name value' a line."""
-    points = check_parameters(params)
+    points = check_parameters(params, partial)
+    scalars, bands = _given(params, partial)
     lines = []
-    for name in SCALARS + tuple(tune_names(points)):
+    for name in scalars + tuple(tune_names(points, bands)):
         value = params[name]
         if name in ("tune_points", "eq_cycles"):
             lines.append(f"{name} {int(value)}")
@@ -90,7 +114,7 @@ def parameter_text(params):
     return "\n".join(lines) + "\n"
 
 
-def read_parameters(text):
+def read_parameters(text, partial=False):
     """Parse a parameter file back, failing on any garbled or repeated line."""
     params = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -103,7 +127,7 @@ def read_parameters(text):
             raise ValueError(f"line {number} repeats {words[0]}")
         value = float(words[1])
         params[words[0]] = int(value) if words[0] in ("tune_points", "eq_cycles") else value
-    check_parameters(params)
+    check_parameters(params, partial)
     return params
 
 
@@ -236,13 +260,66 @@ def step_bandwidth(errors, fref, floor, settled):
     the mean of its last settled cycles."""
     errors = measure._series("errors", errors, 2)
     settled = measure._count("settled", settled)
+    final = settled_value(errors, settled)
+    decay = measure.decay_ratio(errors - final, floor)
+    return measure.bandwidth_3db(decay, fref), decay
+
+
+def settled_value(errors, settled):
+    """Mean of the last settled cycles of a phase-step response, which must
+    lie within a tenth of the step."""
+    errors = measure._series("errors", errors, 2)
+    settled = measure._count("settled", settled)
     if errors.size < 2 * settled:
         raise ValueError(f"{errors.size} cycles cannot hold a settled tail of {settled}")
     tail = errors[-settled:]
     if np.ptp(tail) > 0.1 * abs(errors[0] - tail.mean()):
         raise ValueError("the response has not settled by the end of the record")
-    decay = measure.decay_ratio(errors - tail.mean(), floor)
-    return measure.bandwidth_3db(decay, fref), decay
+    return float(tail.mean())
+
+
+def normalised_response(errors, final):
+    """Phase-step response as (e - final) / (e[0] - final), 1 at the step and 0 when settled."""
+    errors = measure._series("errors", errors, 2)
+    final = measure._number("final", final)
+    step = errors[0] - final
+    if step == 0:
+        raise ValueError("the response starts at its final value, so it holds no step")
+    return (errors - final) / step
+
+
+def response_difference_pct(measured, modelled, measured_final, modelled_final, cycles):
+    """Largest difference of two normalised phase-step responses over their
+    first cycles, in percent of the step. Both must step the same way."""
+    cycles = measure._count("cycles", cycles)
+    measured = measure._series("measured", measured, 2)
+    modelled = measure._series("modelled", modelled, 2)
+    measured_final = measure._number("measured_final", measured_final)
+    modelled_final = measure._number("modelled_final", modelled_final)
+    if measured.size < cycles or modelled.size < cycles:
+        raise ValueError(f"{cycles} cycles are compared, but the responses hold "
+                         f"{measured.size} and {modelled.size}")
+    if np.sign(measured[0] - measured_final) != np.sign(modelled[0] - modelled_final):
+        raise ValueError("the two responses start on opposite sides of lock")
+    one = normalised_response(measured[:cycles], measured_final)
+    other = normalised_response(modelled[:cycles], modelled_final)
+    return float(100 * np.max(np.abs(one - other)))
+
+
+def bandwidth_difference_pct(measured, modelled):
+    """Difference of the modelled bandwidth from the measured one, in percent of the measured."""
+    measured = measure._number("measured", measured, positive=True)
+    modelled = measure._number("modelled", modelled, positive=True)
+    return 100 * abs(modelled - measured) / measured
+
+
+def agreement_pct(response_pct, bandwidth_pct):
+    """The larger of the response and bandwidth differences."""
+    values = [measure._number(name, value) for name, value in
+              (("response_pct", response_pct), ("bandwidth_pct", bandwidth_pct))]
+    if min(values) < 0:
+        raise ValueError("a difference cannot be negative")
+    return max(values)
 
 
 def window_edges(offsets, flags):

@@ -46,6 +46,12 @@ module rxdll_model (
     int  eq_cycles;
     real div_delay;
 
+    // A parameter file may leave out a whole band, the equaliser, the
+    // monitor or the divider when its case holds that block off. Using a
+    // block that was left out is an error.
+    bit  fitted_band[0:7];
+    bit  fitted_eq, fitted_monitor, fitted_divider;
+
     // ---------------- state ----------------
     real vctrl      = 0.0;
     real vctrl_time = 0.0;
@@ -149,11 +155,14 @@ module rxdll_model (
         tune_points  = int'(param("tune_points"));
         if (tune_points < 2 || tune_points > MAX_POINTS)
             $fatal(1, "MODEL ERROR tune_points must be 2 to %0d", MAX_POINTS);
+        for (int b = 0; b < 8; b++)
+            fitted_band[b] = has_param($sformatf("tune_d_%0d_0", b));
         for (int i = 0; i < tune_points; i++) begin
             tune_v[i] = param($sformatf("tune_v_%0d", i));
             if (i > 0 && tune_v[i] <= tune_v[i-1])
                 $fatal(1, "MODEL ERROR tune_v_%0d does not rise", i);
             for (int b = 0; b < 8; b++) begin
+                if (!fitted_band[b]) continue;
                 value = param($sformatf("tune_d_%0d_%0d", b, i));
                 if (value <= 0.0)
                     $fatal(1, "MODEL ERROR tune_d_%0d_%0d is not positive", b, i);
@@ -167,18 +176,35 @@ module rxdll_model (
         pfd_overlap  = param("pfd_overlap");
         leak         = param("leak");
         vctrl        = 0.0;
-        inwin_window = param("inwin_window");
-        early_offset = param("early_offset");
-        eq_gain      = param("eq_gain");
-        eq_cycles    = int'(param("eq_cycles"));
-        eq_offset    = param("eq_offset");
-        eq_cm        = param("eq_cm");
-        trim_range   = param("trim_range");
-        div_delay    = param("div_delay");
         preset_tau   = param("preset_tau");
-        if (eq_cycles < 1)
-            $fatal(1, "MODEL ERROR eq_cycles must be at least 1");
+
+        // blocks a case may hold off
+        fitted_monitor = has_param("inwin_window");
+        if (fitted_monitor) begin
+            inwin_window = param("inwin_window");
+            early_offset = param("early_offset");
+        end
+        fitted_eq = has_param("eq_gain");
+        if (fitted_eq) begin
+            eq_gain    = param("eq_gain");
+            eq_cycles  = int'(param("eq_cycles"));
+            eq_offset  = param("eq_offset");
+            eq_cm      = param("eq_cm");
+            trim_range = param("trim_range");
+            if (eq_cycles < 1)
+                $fatal(1, "MODEL ERROR eq_cycles must be at least 1");
+        end
+        fitted_divider = has_param("div_delay");
+        if (fitted_divider)
+            div_delay = param("div_delay");
     endtask
+
+    function automatic bit has_param(string name);
+        for (int k = 0; k < param_count; k++)
+            if (param_names[k] == name)
+                return 1;
+        return 0;
+    endfunction
 
     function automatic real param(string name);
         for (int k = 0; k < param_count; k++)
@@ -196,6 +222,8 @@ module rxdll_model (
     function automatic real stage_delay(int code, real v);
         int i;
         real slope;
+        if (!fitted_band[code])
+            $fatal(1, "MODEL ERROR band %0d has no tuning table", code);
         i = 0;
         while (i < tune_points - 2 && v > tune_v[i+1])
             i++;
@@ -339,6 +367,8 @@ module rxdll_model (
         real error[0:7];
         real gain, mean;
 
+        if (!fitted_eq)
+            $fatal(1, "MODEL ERROR the equaliser runs but its parameters were left out");
         if (!(valid_r[0] && valid_f[0] && valid_f[1])) return;
         edge_time[0] = rise_f[1][4];
         for (int k = 1; k <= 4; k++) edge_time[k] = rise_r[0][k];
@@ -398,8 +428,8 @@ module rxdll_model (
 
         // divider, never gated
         div_count = (div_count + 1) % 4;
-        if (div_count == 0) clk_div <= #(longint'(div_delay / FS)) 1'b1;
-        if (div_count == 2) clk_div <= #(longint'(div_delay / FS)) 1'b0;
+        if (fitted_divider && div_count == 0) clk_div <= #(longint'(div_delay / FS)) 1'b1;
+        if (fitted_divider && div_count == 2) clk_div <= #(longint'(div_delay / FS)) 1'b0;
 
         // equaliser
         if (eq_preset || !en) begin
@@ -458,7 +488,7 @@ module rxdll_model (
         // complementary reference into the detector and the monitor
         if (en && det_on && period > 0.0) begin
             push_ref(t);
-            sample_monitor(t);
+            if (fitted_monitor) sample_monitor(t);
             phase_valid = valid_r[0];
             if (valid_r[0]) phase_error = rise_r[0][4] - t;
         end else begin

@@ -4,7 +4,7 @@
 // Plusargs: +params=FILE +fref=HZ +duty=FRACTION +case=NAME, and per case
 //   cold     none
 //   relock   +standby=SECONDS
-//   step     +step=SECONDS +cycles=N [+band=N +vctrl=V] [+settle=N]
+//   step     +step=SECONDS +cycles=N [+band=N +vctrl=V] [+settle=N] [+hold_eq=1]
 //   long     +time=SECONDS
 //   start    +phase=FRACTION [+band=N +vctrl=V]
 // Output: "RESULT name value" in SI units, "TRACE cycle phase_error_s"
@@ -29,6 +29,7 @@ module tb_model;
     real   phase      = 0.0;
     int    band_arg   = -1;
     real   vctrl_arg  = -1.0;
+    int    hold_eq    = 0;
 
     // ---------------- clocks and bus ----------------
     logic       ckp = 1'b0;
@@ -152,6 +153,8 @@ module tb_model;
 
     task automatic cold_lock(output bit ok);
         real t_release;
+        if (!(model.fitted_monitor && model.fitted_divider))
+            $fatal(1, "MODEL ERROR the logic needs the monitor and divider parameters");
         rst_n = 1'b0;
         run_for(20e-9);
         rst_n = 1'b1;
@@ -185,6 +188,7 @@ module tb_model;
         void'($value$plusargs("phase=%f", phase));
         void'($value$plusargs("band=%d", band_arg));
         void'($value$plusargs("vctrl=%f", vctrl_arg));
+        void'($value$plusargs("hold_eq=%d", hold_eq));
         if (fref <= 0.0 || duty <= 0.0 || duty >= 1.0)
             $fatal(1, "MODEL ERROR fref must be positive and duty between 0 and 1");
         period_fs = longint'(1.0 / fref / FS);
@@ -228,9 +232,10 @@ module tb_model;
                 v = model.vctrl;
             end
             start_manual(code, v);
-            man_en_loop = 1'b1;
-            man_en_line = 1'b1;
-            man_eq_en   = 1'b1;
+            man_en_loop   = 1'b1;
+            man_en_line   = 1'b1;
+            man_eq_en     = !hold_eq;
+            man_eq_preset = hold_eq != 0;
             repeat (settle) @(posedge ckp);
 
             // moved after a falling edge, so the next rising edge launches

@@ -68,3 +68,50 @@ def test_missing_parameter_file(model_image, tmp_path):
     proc = run_model(model_image, tmp_path / "absent.params", "+case=cold")
     assert proc.returncode != 0
     assert "cannot open parameter file" in proc.stdout + proc.stderr
+
+
+# ---------------- partial parameter files ----------------
+
+HELD_OFF = ("eq_gain", "eq_cycles", "eq_offset", "eq_cm", "trim_range", "inwin_window",
+            "early_offset", "div_delay")
+
+
+def partial(tmp_path):
+    """model_tt.params with band 3 alone and no equaliser, monitor or divider."""
+    lines = []
+    for line in (CASES / "model_tt.params").read_text().splitlines():
+        name = line.split()[0] if line.split() else ""
+        if name in HELD_OFF or (name.startswith("tune_d_") and not name.startswith("tune_d_3_")):
+            continue
+        lines.append(line)
+    params = tmp_path / "partial.params"
+    params.write_text("\n".join(lines) + "\n")
+    return params
+
+
+def held_step(*args, band=3):
+    return ["+case=step", "+fref=1.6e9", "+step=0", "+cycles=20", f"+band={band}", "+vctrl=0.279",
+            "+settle=0", *args]
+
+
+def test_held_step_from_a_partial_file(model_image, tmp_path):
+    proc = run_model(model_image, partial(tmp_path), *held_step("+hold_eq=1"))
+    assert proc.returncode == 0, proc.stdout
+    assert "MODEL DONE" in proc.stdout
+    errors = [float(m.group(1)) for m in re.finditer(r"^TRACE \d+ (\S+)$", proc.stdout, re.M)]
+    # four stages of 83.333 ps against half of 625 ps, P4 late
+    assert errors[0] == pytest.approx(20.833e-12, abs=0.01e-12)
+    assert 0 < errors[1] < errors[0]
+    assert len(errors) == 20
+
+
+@pytest.mark.parametrize("args, message", [
+    (held_step(), "equaliser runs but its parameters were left out"),
+    (held_step("+hold_eq=1", band=2), "band 2 has no tuning table"),
+    (["+case=cold"], "the logic needs the monitor and divider parameters"),
+])
+def test_partial_file_refuses_a_left_out_block(model_image, tmp_path, args, message):
+    proc = run_model(model_image, partial(tmp_path), *args)
+    assert proc.returncode != 0
+    assert message in proc.stdout + proc.stderr
+    assert "MODEL DONE" not in proc.stdout

@@ -80,6 +80,46 @@ def test_parameter_check_catches_a_missing_name():
         modelfit.parameter_text(values)
 
 
+def partial_params():
+    """Band 3 alone, with the equaliser, monitor and divider left out."""
+    values = params()
+    for name in list(values):
+        if name in sum(modelfit.HELD_OFF, ()) or (name.startswith("tune_d_") and not name.startswith("tune_d_3_")):
+            del values[name]
+    return values
+
+
+def test_partial_parameter_file_round_trip():
+    text = modelfit.parameter_text(partial_params(), partial=True)
+    assert "eq_gain" not in text and "div_delay" not in text and "tune_d_2_0" not in text
+    assert "tune_d_3_3 " in text and "preset_tau " in text
+    back = modelfit.read_parameters(text, partial=True)
+    assert back.keys() == partial_params().keys()
+    with pytest.raises(ValueError):
+        modelfit.read_parameters(text)
+
+
+@pytest.mark.parametrize("add, remove", [
+    ({"eq_gain": 0.27}, ()), ({"inwin_window": 10e-12}, ()), ({}, ("tune_d_3_2",)),
+    ({"tune_d_5_0": 80 * PS}, ()), ({}, ("icp_up",)), ({}, ("preset_tau",)), ({"cap": -2e-12}, ()),
+])
+def test_partial_parameter_check_catches_a_part(add, remove):
+    values = partial_params()
+    values["div_delay"] = 60e-12
+    modelfit.parameter_text(values, partial=True)
+    values.update(add)
+    for name in remove:
+        del values[name]
+    with pytest.raises(ValueError):
+        modelfit.parameter_text(values, partial=True)
+
+
+def test_partial_parameter_check_needs_a_band():
+    values = {k: v for k, v in partial_params().items() if not k.startswith("tune_d_")}
+    with pytest.raises(ValueError):
+        modelfit.parameter_text(values, partial=True)
+
+
 @pytest.mark.parametrize("line", [
     "cap 2p", "cap", "cap 2e-12 F", "Cap 2e-12", "cap 2e-12e3", "cap =2e-12",
 ])
@@ -235,6 +275,73 @@ def test_step_bandwidth_removes_a_static_offset():
 def test_step_bandwidth_bad_input(errors):
     with pytest.raises(ValueError):
         modelfit.step_bandwidth(errors, 2.0e9, PS, 16)
+
+
+# ---------------- model against transistors ----------------
+
+# Normalised: 1, 0.5, 0.25, 0.125 against 1, 0.55, 0.3, 0, so 12.5 % apart at
+# most, and 5 % over the first three cycles
+MEASURED = np.array([40.5, 20.5, 10.5, 5.5]) * PS
+MODELLED = np.array([42.0, 24.0, 14.0, 2.0]) * PS
+
+
+def test_settled_value_known_answer():
+    assert modelfit.settled_value(step_trace(0.88, offset=3 * PS), 16) == pytest.approx(3 * PS, abs=0.01 * PS)
+    with pytest.raises(ValueError):
+        modelfit.settled_value(step_trace(0.99), 16)
+    with pytest.raises(ValueError):
+        modelfit.settled_value(step_trace(0.88)[:20], 16)
+
+
+def test_normalised_response_known_answer():
+    assert modelfit.normalised_response(MEASURED, 0.5 * PS) == pytest.approx([1, 0.5, 0.25, 0.125])
+    assert modelfit.normalised_response(-MEASURED, -0.5 * PS) == pytest.approx([1, 0.5, 0.25, 0.125])
+    with pytest.raises(ValueError):
+        modelfit.normalised_response(MEASURED, MEASURED[0])
+
+
+def test_response_difference_known_answer():
+    assert modelfit.response_difference_pct(MEASURED, MODELLED, 0.5 * PS, 2 * PS, 4) == pytest.approx(12.5)
+    assert modelfit.response_difference_pct(MODELLED, MEASURED, 2 * PS, 0.5 * PS, 4) == pytest.approx(12.5)
+    assert modelfit.response_difference_pct(MEASURED, MODELLED, 0.5 * PS, 2 * PS, 3) == pytest.approx(5.0)
+    # a step of the other sign, with the same shape, agrees
+    assert modelfit.response_difference_pct(-MEASURED, -MODELLED, -0.5 * PS, -2 * PS, 4) == pytest.approx(12.5)
+
+
+def test_response_difference_scale_free():
+    # twice the step with the same shape gives the same answer
+    assert modelfit.response_difference_pct(MEASURED, 2 * MODELLED, 0.5 * PS, 4 * PS, 4) == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("measured, modelled, finals, cycles", [
+    (MEASURED, -MODELLED, (0.5 * PS, -2 * PS), 4),
+    (MEASURED, MODELLED[:3], (0.5 * PS, 2 * PS), 4),
+    (MEASURED, MODELLED, (0.5 * PS, 2 * PS), 0),
+    (MEASURED, MODELLED, (math.nan, 2 * PS), 4),
+    (MEASURED, MODELLED, (0.5 * PS, MODELLED[0]), 4),
+    ([], MODELLED, (0.5 * PS, 2 * PS), 4),
+    (["a"] * 4, MODELLED, (0.5 * PS, 2 * PS), 4),
+])
+def test_response_difference_bad_input(measured, modelled, finals, cycles):
+    with pytest.raises(ValueError):
+        modelfit.response_difference_pct(measured, modelled, finals[0], finals[1], cycles)
+
+
+def test_bandwidth_difference_known_answer():
+    assert modelfit.bandwidth_difference_pct(40e6, 30e6) == pytest.approx(25.0)
+    assert modelfit.bandwidth_difference_pct(40e6, 50e6) == pytest.approx(25.0)
+    assert modelfit.bandwidth_difference_pct(30e6, 40e6) == pytest.approx(100 / 3)
+    for bad in [(0.0, 30e6), (40e6, -1.0), (math.nan, 30e6), ("fast", 30e6)]:
+        with pytest.raises(ValueError):
+            modelfit.bandwidth_difference_pct(*bad)
+
+
+def test_agreement_takes_the_larger():
+    assert modelfit.agreement_pct(12.0, 7.0) == 12.0
+    assert modelfit.agreement_pct(7.0, 12.0) == 12.0
+    for bad in [(-1.0, 5.0), (5.0, math.nan), (None, 5.0)]:
+        with pytest.raises(ValueError):
+            modelfit.agreement_pct(*bad)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
