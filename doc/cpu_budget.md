@@ -26,6 +26,8 @@ The total is 154 CPU minutes, 66 under the budget. The loop's limit of 50 minute
 
 The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1353 and 1177 CPU s.
 
+The loop bench now measures its band, the pump, the filter and the detector and runs the model on its own release before the transistor deck (doc/blocks/model.md, section 7). In `signoff sim` runs of each corner that part took 73.8, 65.4 and 97.4 CPU s at tt, ss and ff, and the whole bench took 1886, 1434 and 1976 CPU s. Those runs shared the machine with other loop and model runs, which is why the transistor deck took longer than in the sign-off run above. The loop rows of the table are kept at the sign-off run's figures until the next sign-off run, which adds about 4 CPU minutes for the three model comparisons.
+
 ## 3 Loop run length
 
 The loop deck holds 973 transistors and cost 9.9 to 14.3 CPU seconds a reference cycle in the sign-off run of revision f97895b. Its length is set per corner from the main loop's settling once the loop was centred: 8 cycles before the release, the equaliser held for the decay (32 cycles at tt and ss, 16 at ff), then the equaliser's first updates and a 32-cycle measuring window that holds four equaliser updates. ss settles slowest (decay 0.93 a cycle) and runs 104 cycles, tt 104, and ff, which settles fastest and costs most a cycle, 88.

@@ -80,3 +80,32 @@ Every case locked without an assertion failure at every corner. At ff the bandwi
 ## 6 Fault
 
 tests/faults/pump_mirror.patch removes two of the four devices of the bias block's icp mirror, which halves the pump current. With the patch applied to a copy, the bench at tt_0p70v_25c measured 102.5 uA of pump current and a bandwidth of 17.7 to 22.9 MHz, so model_bandwidth_low (at least 20 MHz) fails. The lowest figure comes from the step with band 3 locked at 0.292 V, near vlo, at 1.6 GHz.
+
+## 7 Comparison with the transistor loop
+
+The loop bench (benches/loop.py) compares the model with the transistors on the loop run's own phase step. Before the transistor deck runs, the same command measures the blocks that act while the equaliser is held and fits a model of that corner from them. It writes a partial parameter file that holds only these blocks, so the model fails if a case reaches a block that was left out. The runs are given in the next table.
+
+| Parameter | Run |
+|---|---|
+| tune_v_I, tune_d_B_I | tune deck, the preset band B alone, seven vctrl points from 12 mV below the preset vctrl to 60 mV above it in 12 mV steps |
+| icp_up, icp_dn, qnet, pfd_overlap | the model bench's pump runs, held at the lock point that this table gives for 2 GHz |
+| leak, vlo, vmid, vhi, cap, preset_tau | the model bench's runs |
+
+The equaliser, the phase monitor and the divider are left out, because the loop run holds the equaliser in its preset during the decay and the model's logic stays in reset. preset_tau is measured although the case overwrites vctrl at the release, because the model reads it while its preset is asserted before then.
+
+The model's step case is run with the preset band and vctrl, the step set to zero, no settling cycles and the equaliser held (+hold_eq=1), so it starts from the same state as the transistor deck at its release. Its first phase error is the model's own start error. Both responses are normalised as (e - e_final)/(e_0 - e_final), where e_final is the mean of the last 32 cycles of the transistor run and of the last 16 of the 100 model cycles. They are compared over the cycles that the transistor run holds the equaliser (31 at tt and ss, 15 at ff). The model's bandwidth comes from the same cycles with the same estimator as the transistor figure (measure.step_decay_ratio). agreement_pct is the larger of the bandwidths' difference in percent of the transistor bandwidth and the largest difference of the two normalised responses in percent of the step. The log of the bench holds both responses as a table, and loop_agreement.csv holds them in the run's folder.
+
+The figures in the next table come from `signoff sim signoff/rxdll.toml loop --corner CORNER` on this revision's schematic. Bandwidths and start errors are given for the transistor run and the model.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| band, preset vctrl (V) | 3, 0.312 | 1, 0.287 | 6, 0.311 |
+| start error, transistors and model (ps) | 42.08, 44.24 | 40.39, 44.41 | 40.10, 43.13 |
+| bw_mhz, transistors | 35.28 | 23.40 | 42.89 |
+| model_bw_mhz | 34.53 | 23.87 | 45.99 |
+| bandwidth difference (%) | 2.12 | 1.99 | 7.23 |
+| largest response difference (% of the step) | 2.42 | 3.88 | 0.65 |
+| agreement_pct | 2.42 | 3.88 | 7.23 |
+| CPU of the block runs and the model (s) | 73.8 | 65.4 | 97.4 |
+
+The specification's limit of 20 % is met at every corner. The largest response difference falls on the first cycle at tt and ss, where the transistor error drops 2 to 4 % of the step further than the model's and the two then decay side by side. The tune deck's line is slower than the IP's at the same vctrl, so the model starts 2.2 to 4.0 ps further from lock and locks 1.7 to 4.6 mV higher than the transistor loop settles. At ff the responses agree within 0.65 %, but the median ratio of successive steps over only 15 held cycles reads 0.874 on the transistors, whose steps scatter with the pump's kicks, against 0.865 in the model, so the bandwidths differ by 7.2 %.
