@@ -88,7 +88,7 @@ The loop bench (benches/loop.py) compares the model with the transistors on the 
 | Parameter | Run |
 |---|---|
 | tune_v_I, tune_d_B_I | tune deck, the preset band B alone, seven vctrl points from 12 mV below the preset vctrl to 60 mV above it in 12 mV steps |
-| icp_up, icp_dn, qnet, pfd_overlap | the model bench's pump runs, held at the lock point that this table gives for 2 GHz |
+| icp_up, icp_dn, qnet, pfd_overlap | the model bench's pump runs, with vctrl held at the lock point that this table gives |
 | leak, vlo, vmid, vhi, cap, preset_tau | the model bench's runs |
 
 The equaliser, the phase monitor and the divider are left out, because the loop run holds the equaliser in its preset during the decay and the model's logic stays in reset. preset_tau is measured although the case overwrites vctrl at the release, because the model reads it while its preset is asserted before then.
