@@ -1,3 +1,4 @@
++incdir+model
 rtl/rxdll_sync.sv
 rtl/rxdll_reset_sync.sv
 rtl/rxdll_cdc.sv

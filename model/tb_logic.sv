@@ -8,9 +8,6 @@
 
 module tb_logic;
 
-    localparam real FS = 1e-15;
-    localparam real NS = 1e6;
-
     localparam logic [2:0] A_CTRL = 3'd0, A_BAND = 3'd1, A_CMD = 3'd2, A_STATUS = 3'd3;
     localparam logic [2:0] A_BANDSTAT = 3'd4, A_EVENTS = 3'd5, A_VERSION = 3'd6;
     localparam logic [2:0] A_SCRATCH = 3'd7;
@@ -20,36 +17,11 @@ module tb_logic;
     int    checks = 0;
     int    failures = 0;
 
-    // ---------------- clocks and bus ----------------
-    logic       ckp = 1'b0;
-    logic       ref_running = 1'b0;
-    longint     period_fs = 500000, high_fs = 250000;
-    logic       cfg_clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic [2:0] cfg_addr = 3'd0;
-    logic [7:0] cfg_wdata = 8'h00;
-    logic       cfg_we = 1'b0;
-    logic [7:0] cfg_rdata;
-
-    // ---------------- logic and model ----------------
-    logic       clk_div;
-    logic       early, inwin, harm, below, above;
-    logic       en, en_line, en_loop, preset, eq_en, eq_preset;
-    logic [2:0] band;
-    logic       locked, cal_fail;
+    `include "tb_common.svh"
 
     // fault injection on the analog side
     logic       force_band = 1'b0, force_loop = 1'b0;
     logic [2:0] forced_band = 3'd0;
-
-    rxdll_ctrl dut (
-        .clk_div(clk_div), .rst_n(rst_n),
-        .en(en), .en_line(en_line), .en_loop(en_loop), .preset(preset),
-        .band(band), .eq_en(eq_en), .eq_preset(eq_preset),
-        .early(early), .inwin(inwin), .harm(harm), .below(below), .above(above),
-        .cfg_clk(cfg_clk), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_we(cfg_we),
-        .cfg_rdata(cfg_rdata), .locked(locked), .cal_fail(cal_fail)
-    );
 
     rxdll_model model (
         .ckp(ckp), .clk_div(clk_div),
@@ -59,20 +31,6 @@ module tb_logic;
         .locked(locked)
     );
 
-    initial begin
-        #(1 * NS);
-        forever begin
-            if (ref_running) begin
-                ckp = 1'b1;
-                #(high_fs);
-                ckp = 1'b0;
-                #(period_fs - high_fs);
-            end else begin
-                #(period_fs);
-            end
-        end
-    end
-
     // 7.5 ns keeps the bus clock unrelated to every clk_div used here
     longint cfg_half_fs = 3750000;
     always #(cfg_half_fs) cfg_clk = ~cfg_clk;
@@ -80,10 +38,6 @@ module tb_logic;
     // ==================================================================
     // Helpers
     // ==================================================================
-    function automatic real now();
-        return $realtime * FS;
-    endfunction
-
     function automatic real period_s();
         return period_fs * FS;
     endfunction
@@ -101,19 +55,6 @@ module tb_logic;
             failures++;
             $display("CHECK FAIL %s %s", case_name, text);
         end
-    endtask
-
-    task automatic run_for(input real seconds);
-        #(longint'(seconds / FS));
-    endtask
-
-    task automatic cfg_write(input logic [2:0] addr, input logic [7:0] data);
-        @(negedge cfg_clk);
-        cfg_addr  = addr;
-        cfg_wdata = data;
-        cfg_we    = 1'b1;
-        @(negedge cfg_clk);
-        cfg_we    = 1'b0;
     endtask
 
     task automatic cfg_read(input logic [2:0] addr, output logic [7:0] data);

@@ -14,9 +14,6 @@
 
 module tb_model;
 
-    localparam real FS = 1e-15;
-    localparam real NS = 1e6;
-
     // ---------------- settings ----------------
     string case_name;
     real   fref       = 2.0e9;
@@ -30,22 +27,7 @@ module tb_model;
     int    band_arg   = -1;
     real   vctrl_arg  = -1.0;
 
-    // ---------------- clocks and bus ----------------
-    logic       ckp = 1'b0;
-    logic       ref_running = 1'b0;
-    logic       cfg_clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic [2:0] cfg_addr = 3'd0;
-    logic [7:0] cfg_wdata = 8'h00;
-    logic       cfg_we = 1'b0;
-    logic [7:0] cfg_rdata;
-
-    // ---------------- logic and model ----------------
-    logic       clk_div;
-    logic       early, inwin, harm, below, above;
-    logic       ctl_en, ctl_en_line, ctl_en_loop, ctl_preset, ctl_eq_en, ctl_eq_preset;
-    logic [2:0] ctl_band;
-    logic       locked, cal_fail;
+    `include "tb_common.svh"
 
     // a case may drive the analog controls itself instead of the logic
     logic       manual = 1'b0;
@@ -53,71 +35,28 @@ module tb_model;
     logic       man_eq_en = 1'b0, man_eq_preset = 1'b1;
     logic [2:0] man_band = 3'd0;
 
-    rxdll_ctrl dut (
-        .clk_div(clk_div), .rst_n(rst_n),
-        .en(ctl_en), .en_line(ctl_en_line), .en_loop(ctl_en_loop), .preset(ctl_preset),
-        .band(ctl_band), .eq_en(ctl_eq_en), .eq_preset(ctl_eq_preset),
-        .early(early), .inwin(inwin), .harm(harm), .below(below), .above(above),
-        .cfg_clk(cfg_clk), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_we(cfg_we),
-        .cfg_rdata(cfg_rdata), .locked(locked), .cal_fail(cal_fail)
-    );
-
     rxdll_model model (
         .ckp(ckp), .clk_div(clk_div),
-        .en(manual ? man_en : ctl_en),
-        .en_line(manual ? man_en_line : ctl_en_line),
-        .en_loop(manual ? man_en_loop : ctl_en_loop),
-        .preset(manual ? man_preset : ctl_preset),
-        .band(manual ? man_band : ctl_band),
-        .eq_en(manual ? man_eq_en : ctl_eq_en),
-        .eq_preset(manual ? man_eq_preset : ctl_eq_preset),
+        .en(manual ? man_en : en),
+        .en_line(manual ? man_en_line : en_line),
+        .en_loop(manual ? man_en_loop : en_loop),
+        .preset(manual ? man_preset : preset),
+        .band(manual ? man_band : band),
+        .eq_en(manual ? man_eq_en : eq_en),
+        .eq_preset(manual ? man_eq_preset : eq_preset),
         .early(early), .inwin(inwin), .harm(harm), .below(below), .above(above),
         .locked(manual ? 1'b0 : locked)
     );
 
-    // ---------------- reference ----------------
-    longint period_fs, high_fs;
-
-    initial begin
-        #(1 * NS);
-        forever begin
-            if (ref_running) begin
-                ckp = 1'b1;
-                #(high_fs);
-                ckp = 1'b0;
-                #(period_fs - high_fs);
-            end else begin
-                #(period_fs);
-            end
-        end
-    end
-
     always #(5 * NS) cfg_clk = ~cfg_clk;
 
     // ---------------- helpers ----------------
-    function automatic real now();
-        return $realtime * FS;
-    endfunction
-
-    task automatic cfg_write(input logic [2:0] addr, input logic [7:0] data);
-        @(negedge cfg_clk);
-        cfg_addr  = addr;
-        cfg_wdata = data;
-        cfg_we    = 1'b1;
-        @(negedge cfg_clk);
-        cfg_we    = 1'b0;
-    endtask
-
     task automatic wait_locked(input real limit_s, output bit ok);
         real limit;
         limit = now() + limit_s;
         while (locked !== 1'b1 && cal_fail !== 1'b1 && now() < limit)
             #(1 * NS);
         ok = locked === 1'b1;
-    endtask
-
-    task automatic run_for(input real seconds);
-        #(longint'(seconds / FS));
     endtask
 
     task automatic result(input string name, input real value);
@@ -159,11 +98,11 @@ module tb_model;
         wait_locked(20e-6, ok);
         if (ok) begin
             result("cold_lock_s", now() - t_release);
-            count("band", ctl_band);
+            count("band", band);
             result("vctrl", model.vctrl);
         end else begin
             $display("ASSERT FAIL %.4e no lock after reset (cal_fail %b, band %0d)",
-                     now(), cal_fail, ctl_band);
+                     now(), cal_fail, band);
         end
         count("cal_fail", cal_fail === 1'b1);
     endtask
@@ -201,7 +140,7 @@ module tb_model;
             if (ok) begin
                 run_for(200.0 / fref);
                 cfg_write(3'd0, 8'h07);
-                while (ctl_en_line !== 1'b0) #(1 * NS);
+                while (en_line !== 1'b0) #(1 * NS);
                 v_mark = model.vctrl;
                 run_for(standby_s);
                 model.advance_vctrl(now());
@@ -224,7 +163,7 @@ module tb_model;
             end else begin
                 cold_lock(ok);
                 run_for(100.0 / fref);
-                code = ctl_band;
+                code = band;
                 v = model.vctrl;
             end
             start_manual(code, v);

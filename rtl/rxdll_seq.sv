@@ -116,8 +116,8 @@ module rxdll_seq #(
         band_step_up        = 1'b0;
         band_step_down      = 1'b0;
 
-        // a full calibration from the first band
-        if (restart && state != S_OFF && run) begin
+        // a full calibration from the first band, on run or on restart
+        if (run && (restart || state == S_OFF)) begin
             state_next          = S_PRESET;
             count_next          = '0;
             search_pending_next = 1'b1;
@@ -129,19 +129,7 @@ module rxdll_seq #(
             band_load           = 1'b1;
         end else begin
             case (state)
-                S_OFF: begin
-                    count_next = '0;
-                    if (run) begin
-                        state_next          = S_PRESET;
-                        search_pending_next = 1'b1;
-                        trims_fresh_next    = 1'b1;
-                        eq_settled_next     = 1'b0;
-                        last_step_next      = DIR_NONE;
-                        retries_next        = '0;
-                        losses_next         = '0;
-                        band_load           = 1'b1;
-                    end
-                end
+                S_OFF: count_next = '0;
 
                 S_PRESET: begin
                     if (!run) begin
