@@ -63,3 +63,12 @@
         @(negedge cfg_clk);
         cfg_we    = 1'b0;
     endtask
+
+    // wait for locked or cal_fail, false on a time-out
+    task automatic wait_settled(input real limit_s, output bit done);
+        real limit;
+        limit = now() + limit_s;
+        while (locked !== 1'b1 && cal_fail !== 1'b1 && now() < limit)
+            #(1 * NS);
+        done = locked === 1'b1 || cal_fail === 1'b1;
+    endtask

@@ -64,15 +64,6 @@ module tb_logic;
         data = cfg_rdata;
     endtask
 
-    // wait for locked or cal_fail, false on a time-out
-    task automatic wait_settled(input real limit_s, output bit done);
-        real limit;
-        limit = now() + limit_s;
-        while (locked !== 1'b1 && cal_fail !== 1'b1 && now() < limit)
-            #(1 * NS);
-        done = locked === 1'b1 || cal_fail === 1'b1;
-    endtask
-
     real wait_limit;
 
     `define WAIT_LEVEL(signal, level, limit_s, seen) \

@@ -52,10 +52,7 @@ module tb_model;
 
     // ---------------- helpers ----------------
     task automatic wait_locked(input real limit_s, output bit ok);
-        real limit;
-        limit = now() + limit_s;
-        while (locked !== 1'b1 && cal_fail !== 1'b1 && now() < limit)
-            #(1 * NS);
+        wait_settled(limit_s, ok);
         ok = locked === 1'b1;
     endtask
 
