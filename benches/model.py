@@ -32,6 +32,9 @@ DUTY_END = 0.505             # input duty at the range ends
 TUNE_POINTS = (-1.4, -0.47, 0.47, 1.4)   # vctrl in half windows from vmid
 EDGE_INSET = 0.05            # lock this far inside the band's span, of the span
 STANDBY = 10e-6              # the datasheet's longest standby
+TRIM_ENDS = ("low", "high")
+RELOCK_RESULTS = ("relock_cycles", "relock_lock_cycles", "relock_equalised", "standby_droop_v",
+                  "trim_droop_v", "wake_interval_s")
 STEP = 40e-12
 STEP_CYCLES = 100
 STEP_FLOOR = 1e-12
@@ -57,6 +60,15 @@ EQ_STOP = "10.4n"
 EQ_CM_STEP = 0.04
 EQ_FIRST = 1e-9
 EQ_SAMPLES = 3
+
+# ---------------- trims in standby ----------------
+STANDBY_DECK = Path(__file__).resolve().with_name("standby.sp")
+STANDBY_FIRST = 10e-9        # bias and internal nodes settle from zero
+STANDBY_EDGE = 20e-12
+STANDBY_PRESET_TIME = 80e-9
+STANDBY_STEP = 0.2e-9
+STANDBY_LONG_STEP = 20e-9
+STANDBY_MEAN = 0.18          # mean bus during updates, where standby leaves it
 
 # ---------------- monitor sweep ----------------
 MONITOR_OFFSETS = np.arange(-24, 25, 4) * 1e-12
@@ -232,6 +244,77 @@ def measure_equaliser(env):
     return {"per_ps": per_ps, "offset_ps": offset_ps, "cm_gain": cm_gain, "cycles": cycles}, cpu, count
 
 
+def standby_levels(vdd):
+    """Start level of each trim in the droop run, both trims of an averager
+    on the same side of mid-range, from the bottom to the top of the range."""
+    levels = np.linspace(tune.TRIM_LOW * vdd, tune.TRIM_HIGH * vdd, len(eqcheck.TRIMS))
+    return dict(zip(eqcheck.TRIMS, levels))
+
+
+def standby_analysis(mode, env):
+    """Analysis lines of the standby deck: every trim floating from its own
+    level for the standby, or from either end of the range under the preset."""
+    vdd = env["vdd"]
+    if mode == "droop":
+        starts = standby_levels(vdd)
+        preset = "Veq_preset eq_preset 0 0"
+        stop, step = STANDBY_FIRST + STANDBY, STANDBY_LONG_STEP
+    elif mode == "preset":
+        low, high = tune.TRIM_LOW * vdd, tune.TRIM_HIGH * vdd
+        starts = {name: low if name[-1] in "12" else high for name in eqcheck.TRIMS}
+        preset = (f"Veq_preset eq_preset 0 pwl(0 0 {STANDBY_FIRST:.4e} 0 "
+                  f"{STANDBY_FIRST + STANDBY_EDGE:.4e} {vdd})")
+        stop, step = STANDBY_FIRST + STANDBY_PRESET_TIME, STANDBY_STEP
+    else:
+        raise ValueError(f"no standby run {mode!r}")
+    lines = [preset] + [f".ic v({name})={level:.6f}" for name, level in starts.items()]
+    saved = " ".join(f"v({name})" for name in eqcheck.TRIMS) + " v(mean)"
+    # gear, because trap rings on the floating nodes over long steps
+    lines += [".options method=gear chgtol=1e-17",
+              f".tran {STANDBY_STEP:.4e} {stop:.5e} 0 {step:.4e} uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+              f"wrdata standby_{mode}.dat {saved}", "echo RXDLL_END", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_standby(env, volts, delays, levels):
+    """Droop rate of the trim nodes over the standby with the equaliser
+    stopped, and the preset's settling of the trims from either end of their range."""
+    vdd = env["vdd"]
+    band = modelfit.search_band(volts, delays, levels[1], TARGETS[1] / (2 * DUTY))
+    vlock = measure.control_at_delay(volts, delays[band], 1 / (8 * TARGETS[1]))
+    if vlock is None:
+        raise sr.SimulationError(f"band {band} does not reach 2 GHz inside the table")
+    params = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
+              "vctrl_hold": f"{vlock:.6f}", "mean_start": STANDBY_MEAN}
+    names = [f"v({name})" for name in eqcheck.TRIMS]
+    data, cpu_total = {}, 0.0
+    for mode in ("droop", "preset"):
+        workdir = env["dir"] / f"model_standby_{mode}"
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / "standby_analysis.sp").write_text(standby_analysis(mode, env))
+        text = sr.compose(STANDBY_DECK, env["header"], env["netlist"], params=params)
+        _, cpu = sr.run(text, workdir, "standby")
+        cpu_total += cpu
+        data[mode] = sr.read_wrdata(workdir / f"standby_{mode}.dat", names)
+
+    # droop rate against the trim's voltage, rising-edge and falling-edge trims apart
+    wave = data["droop"]
+    start, stop = STANDBY_FIRST, STANDBY_FIRST + STANDBY
+    tables = {edge: modelfit.droop_table(wave["time"], [wave[f"v({name})"] for name in eqcheck.TRIMS
+                                                         if name[5] == edge], start, stop)
+              for edge in modelfit.TRIM_EDGES}
+
+    # preset from the range ends
+    wave = data["preset"]
+    keep = wave["time"] >= STANDBY_FIRST
+    taus = [modelfit.settle_tau(wave["time"][keep], wave[name][keep]) for name in names]
+
+    deck_lines = [line for line in STANDBY_DECK.read_text().splitlines() if line[:1].lower() in ("x", "n")]
+    count = sr.count_transistors([env["netlist"]], deck_lines)
+    return {"tables": tables, "preset_tau": max(taus)}, cpu_total, count
+
+
 def measure_monitor(env):
     """Lock window and early threshold of the phase monitor, and the divider's delay."""
     vdd, period = env["vdd"], clocks.PERIOD
@@ -326,25 +409,30 @@ def model_figures(binary, params_file, workdir, cases, volts, delays, levels, lo
     cold, relock, bandwidth, bands, droops = {}, {}, {}, {}, {}
     fmt = "{:.6e}".format
 
-    # cold lock at every frequency, and 50.5 % duty at the range ends
-    runs = [(tag, f, DUTY) for tag, f in cases.items()]
-    runs += [(f"{TARGETS[0] / 1e9:.1f}g_duty", TARGETS[0], DUTY_END),
-             (f"{TARGETS[-1] / 1e9:.1f}g_duty", TARGETS[-1], DUTY_END)]
-    for tag, f, duty in runs:
+    # cold lock at every frequency, 50.5 % duty at the range ends, and every
+    # trim at either end of its range at 1.6, 2.0 and 2.4 GHz
+    runs = [(tag, f, DUTY, {}) for tag, f in cases.items()]
+    runs += [(f"{TARGETS[0] / 1e9:.1f}g_duty", TARGETS[0], DUTY_END, {}),
+             (f"{TARGETS[-1] / 1e9:.1f}g_duty", TARGETS[-1], DUTY_END, {})]
+    runs += [(f"{f / 1e9:.1f}g_trims_{side}", f, DUTY, {"trims": side}) for f in TARGETS for side in TRIM_ENDS]
+    for tag, f, duty, extra in runs:
         results, _, _ = run_model(binary, params_file, workdir, f"cold_{tag}", ("cold_lock_s", "band"),
-                                  case="cold", fref=fmt(f), duty=duty)
+                                  case="cold", fref=fmt(f), duty=duty, **extra)
         cold[tag] = results["cold_lock_s"]
         note(f"cold {tag}: {f / 1e9:.4f} GHz duty {duty}, band {int(results['band'])}, "
              f"vctrl {results.get('vctrl', math.nan):.4f} V, {results['cold_lock_s'] * 1e9:.1f} ns")
 
-    # relock after the stated standby
+    # relock after the stated standby, until every interval is within 3 ps
     for f in TARGETS:
         tag = f"{f / 1e9:.1f}g"
-        results, _, _ = run_model(binary, params_file, workdir, f"relock_{tag}",
-                                  ("relock_cycles", "standby_droop_v"),
+        results, _, _ = run_model(binary, params_file, workdir, f"relock_{tag}", RELOCK_RESULTS,
                                   case="relock", fref=fmt(f), duty=DUTY, standby=fmt(STANDBY))
         relock[tag] = results["relock_cycles"]
-        droops[tag] = results["standby_droop_v"]
+        droops[tag] = (results["standby_droop_v"], results["trim_droop_v"])
+        note(f"relock {tag}: trims droop up to {results['trim_droop_v'] * 1e3:.2f} mV inside their range, worst interval "
+             f"{results['wake_interval_s'] * 1e12:.2f} ps at lock after {results['relock_lock_cycles']:.0f} "
+             f"cycles, within 3 ps after {results['relock_cycles']:.0f}"
+             + ("" if results["relock_equalised"] else " (not equalised by the end of the run)"))
 
     # phase step at every frequency, in the band the search picks
     for tag, f in cases.items():
@@ -414,6 +502,12 @@ def main():
     note(f"cpu after the equaliser: {spent():.1f} s")
     monitor, _, counts["monitor"] = measure_monitor(env)
     note(f"cpu after the monitor: {spent():.1f} s")
+    standby, _, counts["standby"] = measure_standby(env, volts, delays, levels)
+    note(f"cpu after the standby runs: {spent():.1f} s")
+    for edge, (trim_levels, rates, changes) in standby["tables"].items():
+        note(f"trim_{edge} droop over {STANDBY * 1e6:.0f} us: " + ", ".join(
+            f"{change * 1e3:+.2f} mV at {level:.3f} V" for level, change in zip(trim_levels, changes)))
+    note(f"trim preset time constant {standby['preset_tau'] * 1e9:.2f} ns")
     note(f"leak at vlo, vmid, vhi: {', '.join(f'{i * 1e12:.1f} pA' for i in leaks)}")
 
     # parameter file
@@ -428,7 +522,13 @@ def main():
         "eq_cycles": equaliser["cycles"], "eq_offset": equaliser["offset_ps"] * 1e-12,
         "eq_cm": equaliser["cm_gain"], "trim_range": trim_reach,
         "div_delay": monitor["div_delay"], "preset_tau": preset_tau,
+        "trim_slope": trim_slope * 1e3, "trim_preset_tau": standby["preset_tau"],
+        "trim_droop_points": len(standby["tables"]["r"][0]),
     }
+    for edge, (trim_levels, rates, _) in standby["tables"].items():
+        for i, (level, rate) in enumerate(zip(trim_levels, rates)):
+            params[f"trim_droop_v_{edge}_{i}"] = float(level)
+            params[f"trim_droop_rate_{edge}_{i}"] = float(rate)
     for i, v in enumerate(volts):
         params[f"tune_v_{i}"] = float(v)
         for b in range(modelfit.BANDS):
@@ -472,7 +572,8 @@ def main():
         "bw_low_mhz": bw_low / 1e6,
         "bw_high_mhz": bw_high / 1e6,
         "rj_ps": rj["rms"] * 1e12,
-        "standby_droop_mv": modelfit.worst({k: abs(v) for k, v in droops.items()}, "max")[1] * 1e3,
+        "standby_droop_mv": modelfit.worst({k: abs(v[0]) for k, v in droops.items()}, "max")[1] * 1e3,
+        "trim_droop_mv": max(np.max(np.abs(table[2])) for table in standby["tables"].values()) * 1e3,
         "leak_na": leak * 1e9,
         "trim_max_share": long_results["trim_max_s"] / long_results["trim_range_s"],
         "wrong_start": wrong_start,

@@ -16,9 +16,12 @@ NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 # Scalars of the model's parameter file, SI units
 SCALARS = ("vdd", "tune_points", "icp_up", "icp_dn", "cap", "qnet", "pfd_overlap", "leak",
            "vlo", "vmid", "vhi", "inwin_window", "early_offset", "eq_gain", "eq_cycles",
-           "eq_offset", "eq_cm", "trim_range", "div_delay", "preset_tau")
+           "eq_offset", "eq_cm", "trim_range", "div_delay", "preset_tau",
+           "trim_slope", "trim_preset_tau", "trim_droop_points")
 POSITIVE = ("vdd", "icp_up", "icp_dn", "cap", "inwin_window", "eq_gain", "eq_cycles",
-            "trim_range", "div_delay", "preset_tau")
+            "trim_range", "div_delay", "preset_tau", "trim_slope", "trim_preset_tau")
+COUNTS = ("tune_points", "eq_cycles", "trim_droop_points")
+TRIM_EDGES = ("r", "f")
 
 
 class ModelError(ValueError):
@@ -33,6 +36,15 @@ def tune_names(points):
     return names
 
 
+def droop_names(points):
+    return [f"trim_droop_{kind}_{edge}_{i}" for edge in TRIM_EDGES for kind in ("v", "rate")
+            for i in range(points)]
+
+
+def table_names(params):
+    return tune_names(int(params["tune_points"])) + droop_names(int(params["trim_droop_points"]))
+
+
 def check_parameters(params):
     """Every parameter present, finite and in its physical range; raises ValueError."""
     if not isinstance(params, dict):
@@ -44,10 +56,13 @@ def check_parameters(params):
     if isinstance(points, bool) or not float(points).is_integer() or points < 3:
         raise ValueError(f"tune_points must be an integer of at least 3, got {points!r}")
     points = int(points)
-    expected = set(SCALARS) | set(tune_names(points))
-    missing = [n for n in tune_names(points) if n not in params]
+    droops = params["trim_droop_points"]
+    if isinstance(droops, bool) or not float(droops).is_integer() or droops < 2:
+        raise ValueError(f"trim_droop_points must be an integer of at least 2, got {droops!r}")
+    expected = set(SCALARS) | set(table_names(params))
+    missing = [n for n in table_names(params) if n not in params]
     if missing:
-        raise ValueError(f"missing tuning points: {', '.join(missing[:4])}")
+        raise ValueError(f"missing table points: {', '.join(missing[:4])}")
     unknown = sorted(set(params) - expected)
     if unknown:
         raise ValueError(f"unknown parameters: {', '.join(unknown)}")
@@ -74,16 +89,20 @@ def check_parameters(params):
         delays = np.array([params[f"tune_d_{b}_{i}"] for i in range(points)])
         if np.any(delays <= 0) or np.any(np.diff(delays) >= 0):
             raise ValueError(f"band {b} delays must be positive and fall with vctrl")
+    for edge in TRIM_EDGES:
+        levels = np.array([params[f"trim_droop_v_{edge}_{i}"] for i in range(int(droops))])
+        if np.any(np.diff(levels) <= 0) or levels[0] < 0 or levels[-1] > params["vdd"]:
+            raise ValueError(f"trim_{edge} droop levels must rise inside the supply")
     return points
 
 
 def parameter_text(params):
     """The model's parameter file, one 'name value' a line."""
-    points = check_parameters(params)
+    check_parameters(params)
     lines = []
-    for name in SCALARS + tuple(tune_names(points)):
+    for name in SCALARS + tuple(table_names(params)):
         value = params[name]
-        if name in ("tune_points", "eq_cycles"):
+        if name in COUNTS:
             lines.append(f"{name} {int(value)}")
         else:
             lines.append(f"{name} {float(value):.9g}")
@@ -102,7 +121,7 @@ def read_parameters(text):
         if words[0] in params:
             raise ValueError(f"line {number} repeats {words[0]}")
         value = float(words[1])
-        params[words[0]] = int(value) if words[0] in ("tune_points", "eq_cycles") else value
+        params[words[0]] = int(value) if words[0] in COUNTS else value
     check_parameters(params)
     return params
 
@@ -355,6 +374,46 @@ def settle_tau(time, values):
     if slope >= 0:
         raise ValueError("the signal does not settle")
     return float(-1.0 / slope)
+
+
+
+# ---------------- trims in standby ----------------
+
+def droop_table(time, waves, start, stop):
+    """(levels, rates, droops) of floating nodes: the mean voltage of each
+    over [start, stop], its mean rate of change and its whole change, sorted
+    by level."""
+    start, stop = measure._span(measure._series("time", time, 2), start, stop)
+    rows = []
+    for wave in waves:
+        _, wave = measure._waveform(time, wave, "wave")
+        first, last = np.interp([start, stop], time, wave)
+        rows.append((measure.mean_over(time, wave, start, stop), (last - first) / (stop - start), last - first))
+    if len(rows) < 2:
+        raise ValueError("at least two nodes are needed for a table")
+    rows.sort()
+    levels = np.array([row[0] for row in rows])
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("two nodes share one level")
+    return levels, np.array([row[1] for row in rows]), np.array([row[2] for row in rows])
+
+
+def trim_droop(levels, rates, start, seconds, steps=1000):
+    """Voltage change of a floating node over seconds from start, with its
+    rate of change interpolated in its voltage and held at the table's ends."""
+    levels = measure._increasing("levels", levels, 2)
+    rates = measure._series("rates", rates, 2)
+    if rates.size != levels.size:
+        raise ValueError("one rate is needed for every level")
+    seconds = measure._number("seconds", seconds)
+    if seconds < 0:
+        raise ValueError("a hold time cannot be negative")
+    steps = measure._count("steps", steps)
+    first = measure._number("start", start)
+    volts = first
+    for _ in range(steps):
+        volts += float(np.interp(volts, levels, rates)) * seconds / steps
+    return volts - first
 
 
 # ---------------- kick runs ----------------

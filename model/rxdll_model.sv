@@ -45,10 +45,16 @@ module rxdll_model (
     real eq_gain, eq_offset, eq_cm, trim_range;
     int  eq_cycles;
     real div_delay;
+    real trim_slope, trim_preset_tau;
+    int  droop_points;
+    real droop_v   [0:1][0:MAX_POINTS-1];    // rising-edge trims 0, falling 1
+    real droop_rate[0:1][0:MAX_POINTS-1];
 
     // ---------------- state ----------------
     real vctrl      = 0.0;
     real vctrl_time = 0.0;
+    real trim_time  = 0.0;
+    real interval_error = -1.0; // worst interval error, updated at every rising ckp edge
     real trim_r[1:4];
     real trim_f[1:4];
     real skew_r[1:4];           // fixed stage offsets a testbench may set
@@ -176,8 +182,22 @@ module rxdll_model (
         trim_range   = param("trim_range");
         div_delay    = param("div_delay");
         preset_tau   = param("preset_tau");
+        trim_slope   = param("trim_slope");
+        trim_preset_tau = param("trim_preset_tau");
+        droop_points = int'(param("trim_droop_points"));
         if (eq_cycles < 1)
             $fatal(1, "MODEL ERROR eq_cycles must be at least 1");
+        if (trim_slope <= 0.0 || trim_preset_tau <= 0.0)
+            $fatal(1, "MODEL ERROR trim_slope and trim_preset_tau must be positive");
+        if (droop_points < 2 || droop_points > MAX_POINTS)
+            $fatal(1, "MODEL ERROR trim_droop_points must be 2 to %0d", MAX_POINTS);
+        for (int e = 0; e < 2; e++)
+            for (int i = 0; i < droop_points; i++) begin
+                droop_v[e][i]    = param($sformatf("trim_droop_v_%s_%0d", e == 0 ? "r" : "f", i));
+                droop_rate[e][i] = param($sformatf("trim_droop_rate_%s_%0d", e == 0 ? "r" : "f", i));
+                if (i > 0 && droop_v[e][i] <= droop_v[e][i-1])
+                    $fatal(1, "MODEL ERROR trim droop levels do not rise");
+            end
     endtask
 
     function automatic real param(string name);
@@ -380,6 +400,69 @@ module rxdll_model (
     endfunction
 
     // ==================================================================
+    // Trims between updates
+    // ==================================================================
+    // A trim in seconds of delay sits at vdd/2 - trim / trim_slope volts.
+    // The preset pulls every trim to mid-range, and while the equaliser is
+    // stopped each one droops at the rate measured at its voltage.
+    function automatic real trim_volts(real trim);
+        return 0.5 * vdd - trim / trim_slope;
+    endfunction
+
+    function automatic real droop_rate_at(int side, real v);
+        int i;
+        if (v <= droop_v[side][0]) return droop_rate[side][0];
+        if (v >= droop_v[side][droop_points-1]) return droop_rate[side][droop_points-1];
+        i = 0;
+        while (v > droop_v[side][i+1]) i++;
+        return droop_rate[side][i] + (droop_rate[side][i+1] - droop_rate[side][i])
+               * (v - droop_v[side][i]) / (droop_v[side][i+1] - droop_v[side][i]);
+    endfunction
+
+    // Past the end of its range a trim no longer moves the line, so the
+    // drooped delay is held at the range's end.
+    function automatic real drooped(int side, real trim, real dt);
+        real v;
+        v = trim_volts(trim);
+        return limit_trim((0.5 * vdd - (v + droop_rate_at(side, v) * dt)) * trim_slope);
+    endfunction
+
+    task automatic advance_trims(real t);
+        real dt, shrink;
+        dt = t - trim_time;
+        if (dt <= 0.0) return;
+        trim_time = t;
+        if (eq_preset) begin
+            shrink = $exp(-dt / trim_preset_tau);
+            for (int k = 1; k <= 4; k++) begin
+                trim_r[k] = trim_r[k] * shrink;
+                trim_f[k] = trim_f[k] * shrink;
+            end
+        end else if (!eq_en) begin
+            for (int k = 1; k <= 4; k++) begin
+                trim_r[k] = drooped(0, trim_r[k], dt);
+                trim_f[k] = drooped(1, trim_f[k], dt);
+            end
+        end
+    endtask
+
+    // Worst error of the eight intervals of the last complete cycle, without
+    // the equaliser's sensing offset; -1 while the line has no such cycle.
+    // The generations line up only at a rising ckp edge before the shift.
+    function automatic real worst_interval();
+        real start, stop, worst;
+        if (!(valid_r[0] && valid_f[0] && valid_f[1]) || period <= 0.0) return -1.0;
+        worst = 0.0;
+        start = rise_f[1][4];
+        for (int k = 1; k <= 8; k++) begin
+            stop = k <= 4 ? rise_r[0][k] : rise_f[0][k-4];
+            if ($abs(stop - start - period / 8.0) > worst) worst = $abs(stop - start - period / 8.0);
+            start = stop;
+        end
+        return worst;
+    endfunction
+
+    // ==================================================================
     // Reference edges
     // ==================================================================
     // ckin_buf: the capture latch closes on the falling edge, the line
@@ -402,8 +485,8 @@ module rxdll_model (
         if (div_count == 2) clk_div <= #(longint'(div_delay / FS)) 1'b0;
 
         // equaliser
+        advance_trims(t);
         if (eq_preset || !en) begin
-            for (int k = 1; k <= 4; k++) begin trim_r[k] = 0.0; trim_f[k] = 0.0; end
             eq_count = 0;
         end else if (eq_en && line_on && period > 0.0) begin
             eq_count++;
@@ -412,6 +495,8 @@ module rxdll_model (
                 equaliser_update();
             end
         end
+
+        interval_error = worst_interval();
 
         // rising family of the line
         for (int g = GENERATIONS - 1; g > 0; g--) begin

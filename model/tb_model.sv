@@ -2,7 +2,7 @@
 // tb_model.sv  Scenario testbench of the model with rxdll_ctrl
 // ------------------------------------------------------------------
 // Plusargs: +params=FILE +fref=HZ +duty=FRACTION +case=NAME, and per case
-//   cold     none
+//   cold     [+trims=low|high]
 //   relock   +standby=SECONDS
 //   step     +step=SECONDS +cycles=N [+band=N +vctrl=V] [+settle=N]
 //   long     +time=SECONDS
@@ -26,6 +26,12 @@ module tb_model;
     real   phase      = 0.0;
     int    band_arg   = -1;
     real   vctrl_arg  = -1.0;
+    string trims_arg  = "";
+
+    // relock trims as shares of the range, summing to zero
+    real spread_r[0:3] = '{0.8, -0.8, 0.0, 0.4};
+    real spread_f[0:3] = '{-0.8, 0.8, 0.0, -0.4};
+    localparam real RELOCK_LIMIT = 20000.0;  // cycles
 
     `include "tb_common.svh"
 
@@ -86,13 +92,44 @@ module tb_model;
         model.advance_vctrl(now());
     endtask
 
+    // every trim at the low or high end of its voltage range, which is
+    // the slow or the fast end of its delay
+    task automatic set_trims(input string side);
+        real value;
+        if (side == "low") value = model.trim_range;
+        else if (side == "high") value = -model.trim_range;
+        else $fatal(1, "MODEL ERROR +trims must be low or high, not %s", side);
+        for (int k = 1; k <= 4; k++) begin
+            model.trim_r[k] = value;
+            model.trim_f[k] = value;
+        end
+    endtask
+
+    // locked, with every trim inside its range and every interval within 3 ps
+    task automatic wait_equalised(input real limit_s, output bit ok);
+        real limit, worst;
+        limit = now() + limit_s;
+        ok = 0;
+        while (!ok && now() < limit) begin
+            @(posedge ckp);
+            worst = model.interval_error;
+            ok = locked === 1'b1 && worst >= 0.0 && worst < 3e-12
+                 && model.largest_trim() < model.trim_range;
+        end
+    endtask
+
     task automatic cold_lock(output bit ok);
         real t_release;
         rst_n = 1'b0;
         run_for(20e-9);
+        if (trims_arg != "") set_trims(trims_arg);
         rst_n = 1'b1;
         t_release = now();
         wait_locked(20e-6, ok);
+        if (ok && trims_arg != "") begin
+            wait_equalised(20e-6, ok);
+            if (!ok) $display("ASSERT FAIL %.4e trims not back in range or intervals not equalised", now());
+        end
         if (ok) begin
             result("cold_lock_s", now() - t_release);
             count("band", band);
@@ -121,6 +158,7 @@ module tb_model;
         void'($value$plusargs("phase=%f", phase));
         void'($value$plusargs("band=%d", band_arg));
         void'($value$plusargs("vctrl=%f", vctrl_arg));
+        void'($value$plusargs("trims=%s", trims_arg));
         if (fref <= 0.0 || duty <= 0.0 || duty >= 1.0)
             $fatal(1, "MODEL ERROR fref must be positive and duty between 0 and 1");
         period_fs = longint'(1.0 / fref / FS);
@@ -135,20 +173,51 @@ module tb_model;
         end else if (case_name == "relock") begin
             cold_lock(ok);
             if (ok) begin
+                real held_r[1:4], held_f[1:4], droop;
+
+                // stage offsets held by trims near mid-range and near both ends
+                for (int k = 1; k <= 4; k++) begin
+                    model.trim_r[k] = spread_r[k-1] * model.trim_range;
+                    model.trim_f[k] = spread_f[k-1] * model.trim_range;
+                    model.skew_r[k] = -model.trim_r[k];
+                    model.skew_f[k] = -model.trim_f[k];
+                end
                 run_for(200.0 / fref);
+                if (model.interval_error < 0.0 || model.interval_error >= 3e-12)
+                    $display("ASSERT FAIL %.4e intervals not equalised before standby", now());
+
                 cfg_write(3'd0, 8'h07);
                 while (en_line !== 1'b0) #(1 * NS);
                 v_mark = model.vctrl;
+                for (int k = 1; k <= 4; k++) begin
+                    held_r[k] = model.trim_volts(model.trim_r[k]);
+                    held_f[k] = model.trim_volts(model.trim_f[k]);
+                end
                 run_for(standby_s);
                 model.advance_vctrl(now());
+                model.advance_trims(now());
                 result("standby_droop_v", model.vctrl - v_mark);
+                droop = 0.0;
+                for (int k = 1; k <= 4; k++) begin
+                    if ($abs(model.trim_volts(model.trim_r[k]) - held_r[k]) > $abs(droop))
+                        droop = model.trim_volts(model.trim_r[k]) - held_r[k];
+                    if ($abs(model.trim_volts(model.trim_f[k]) - held_f[k]) > $abs(droop))
+                        droop = model.trim_volts(model.trim_f[k]) - held_f[k];
+                end
+                result("trim_droop_v", droop);
+
                 cfg_write(3'd0, 8'h05);
                 t_mark = now();
                 wait_locked(20e-6, ok);
-                if (ok)
+                if (ok) begin
+                    result("relock_lock_cycles", (now() - t_mark) * fref);
+                    result("wake_interval_s", model.interval_error);
+                    wait_equalised(RELOCK_LIMIT / fref - (now() - t_mark), ok);
                     result("relock_cycles", (now() - t_mark) * fref);
-                else
+                    count("relock_equalised", ok);
+                end else begin
                     $display("ASSERT FAIL %.4e no relock after standby", now());
+                end
                 run_for(100.0 / fref);
             end
         end else if (case_name == "step") begin

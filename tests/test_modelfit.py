@@ -15,6 +15,8 @@ import modelfit  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
 VOLTS = [0.28, 0.31, 0.35, 0.38]
+TRIM_LEVELS = {"r": [0.15, 0.27, 0.39, 0.51], "f": [0.19, 0.31, 0.43, 0.54]}
+TRIM_RATES = {"r": [2010.0, 1320.0, 1340.0, 990.0], "f": [-1570.0, -1680.0, -2520.0, -3190.0]}
 
 
 def table():
@@ -29,12 +31,17 @@ def params():
         "qnet": -2e-17, "pfd_overlap": 25e-12, "leak": -1e-9, "vlo": 0.28, "vmid": 0.33,
         "vhi": 0.38, "inwin_window": 10e-12, "early_offset": -0.5e-12, "eq_gain": 0.27,
         "eq_cycles": 8, "eq_offset": 0.2e-12, "eq_cm": 0.4, "trim_range": 18e-12,
-        "div_delay": 60e-12, "preset_tau": 4e-9,
+        "div_delay": 60e-12, "preset_tau": 4e-9, "trim_slope": 160e-12,
+        "trim_preset_tau": 12e-9, "trim_droop_points": 4,
     }
     for i, v in enumerate(VOLTS):
         values[f"tune_v_{i}"] = v
         for b in range(8):
             values[f"tune_d_{b}_{i}"] = float(table()[b, i])
+    for edge in "rf":
+        for i, (v, rate) in enumerate(zip(TRIM_LEVELS[edge], TRIM_RATES[edge])):
+            values[f"trim_droop_v_{edge}_{i}"] = v
+            values[f"trim_droop_rate_{edge}_{i}"] = rate
     return values
 
 
@@ -60,7 +67,8 @@ def test_parameter_file_reads_the_committed_case():
     {"cap": -2e-12}, {"icp_dn": 0.0}, {"vlo": 0.34}, {"vhi": 0.75}, {"eq_gain": 2.5},
     {"eq_cycles": 7.5}, {"eq_cm": 1.0}, {"tune_points": 2}, {"leak": math.nan},
     {"tune_v_2": 0.30}, {"tune_d_3_1": 70 * PS}, {"tune_d_0_0": -1.0}, {"extra": 1.0},
-    {"trim_range": "18p"},
+    {"trim_range": "18p"}, {"trim_slope": 0.0}, {"trim_droop_points": 1}, {"trim_droop_v_r_1": 0.10},
+    {"trim_droop_v_f_3": 0.9}, {"trim_droop_rate_r_4": 1.0}, {"trim_preset_tau": -1e-9},
 ])
 def test_parameter_check_catches_bad_values(change):
     values = params()
@@ -76,6 +84,10 @@ def test_parameter_check_catches_a_missing_name():
         modelfit.parameter_text(values)
     values = params()
     del values["tune_d_7_3"]
+    with pytest.raises(ValueError):
+        modelfit.parameter_text(values)
+    values = params()
+    del values["trim_droop_rate_f_2"]
     with pytest.raises(ValueError):
         modelfit.parameter_text(values)
 
@@ -314,6 +326,54 @@ def test_settle_tau_bad_input(values):
     with pytest.raises(ValueError):
         modelfit.settle_tau(np.linspace(0, 40e-9, values.size), values)
 
+
+
+# ---------------- trims in standby ----------------
+
+def test_droop_table_known_answer_in_both_orders():
+    time = np.linspace(0, 10e-6, 1001)
+    rising = 0.15 + 2000.0 * time           # +20 mV over the standby
+    falling = 0.45 - 3000.0 * time          # -30 mV
+    for waves in ([rising, falling], [falling, rising]):
+        levels, rates, droops = modelfit.droop_table(time, waves, 0.0, 10e-6)
+        assert levels == pytest.approx([0.16, 0.435])
+        assert rates == pytest.approx([2000.0, -3000.0])
+        assert droops == pytest.approx([0.02, -0.03])
+    levels, rates, _ = modelfit.droop_table(time, [rising, falling], 5e-6, 10e-6)
+    assert levels[0] == pytest.approx(0.165)
+    assert rates[1] == pytest.approx(-3000.0)
+
+
+@pytest.mark.parametrize("waves, start, stop", [
+    ([np.full(11, 0.2)], 0.0, 1e-6),
+    ([np.full(11, 0.2), np.full(11, 0.2)], 0.0, 1e-6),
+    ([np.full(11, 0.2), np.full(10, 0.3)], 0.0, 1e-6),
+    ([np.full(11, 0.2), np.full(11, np.nan)], 0.0, 1e-6),
+    ([np.full(11, 0.2), np.full(11, 0.3)], 0.0, 2e-6),
+])
+def test_droop_table_bad_input(waves, start, stop):
+    with pytest.raises(ValueError):
+        modelfit.droop_table(np.linspace(0, 1e-6, 11), waves, start, stop)
+
+
+def test_trim_droop_known_answer():
+    levels, rates = [0.1, 0.6], [1000.0, 1000.0]
+    assert modelfit.trim_droop(levels, rates, 0.3, 10e-6) == pytest.approx(0.01)
+    assert modelfit.trim_droop(levels, [-1000.0, -1000.0], 0.3, 10e-6) == pytest.approx(-0.01)
+    # the rate held at the table's end outside it
+    assert modelfit.trim_droop(levels, [500.0, 2000.0], 0.7, 10e-6) == pytest.approx(0.02)
+    # a rate that grows with the level: v' = 1e4 (v - 0.1)
+    change = modelfit.trim_droop([0.1, 0.6], [0.0, 5000.0], 0.2, 100e-6, steps=20000)
+    assert change == pytest.approx(0.1 * (math.exp(1.0) - 1), rel=1e-3)
+
+
+@pytest.mark.parametrize("args", [
+    ([0.1, 0.6], [1000.0], 0.3, 1e-6), ([0.6, 0.1], [1.0, 2.0], 0.3, 1e-6),
+    ([0.1, 0.6], [1.0, 2.0], 0.3, -1e-6), ([0.1, 0.6], [1.0, np.nan], 0.3, 1e-6),
+])
+def test_trim_droop_bad_input(args):
+    with pytest.raises(ValueError):
+        modelfit.trim_droop(*args)
 
 # ---------------- monitor sweep ----------------
 

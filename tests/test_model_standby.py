@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------
+# test_model_standby.py  Trim levels and analysis of the standby deck
+# ------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model  # noqa: E402
+
+ENV = {"vdd": 0.7}
+
+
+def initial_levels(text):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^\.ic v\((trim_[rf]\d)\)=(\S+)$", text, re.M)}
+
+
+def test_droop_levels_span_the_range_with_each_averager_on_one_side():
+    levels = model.standby_levels(0.7)
+    assert sorted(levels.values()) == pytest.approx([0.14 + k * 0.06 for k in range(8)])
+    for stage in range(1, 5):
+        pair = [levels[f"trim_r{stage}"] - 0.35, levels[f"trim_f{stage}"] - 0.35]
+        assert pair[0] * pair[1] > 0
+    droop = initial_levels(model.standby_analysis("droop", ENV))
+    assert droop == pytest.approx(levels)
+
+
+def test_preset_run_starts_every_trim_at_an_end():
+    text = model.standby_analysis("preset", ENV)
+    levels = initial_levels(text)
+    assert len(levels) == 8
+    assert {round(v, 3) for v in levels.values()} == {0.14, 0.56}
+    for stage in range(1, 5):
+        assert levels[f"trim_r{stage}"] == levels[f"trim_f{stage}"]
+    assert re.search(r"^Veq_preset eq_preset 0 pwl\(0 0 ", text, re.M)
+
+
+def test_droop_run_holds_the_preset_off_for_the_standby():
+    text = model.standby_analysis("droop", ENV)
+    assert re.search(r"^Veq_preset eq_preset 0 0$", text, re.M)
+    stop = float(re.search(r"^\.tran \S+ (\S+) ", text, re.M).group(1))
+    assert stop == pytest.approx(model.STANDBY_FIRST + model.STANDBY)
+    assert "uic" in text and "method=gear" in text
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(ValueError):
+        model.standby_analysis("sweep", ENV)

@@ -23,6 +23,9 @@ Each parameter is measured at the corner by the run given in the next table. Tim
 | inwin_window, early_offset | clocks deck, P4 swept from -24 to +24 ps of ref in 4 ps steps, one offset a cycle | the narrower half of the inwin run; the early threshold |
 | div_delay | the same clocks run | ckp crossing to clk_div rising |
 | cap | pump deck with vctrl floating on the filter and one detector edge holding up, after the bias has settled from zero | mean pump current over vctrl's slope, 0.15 to 0.65 ns after the edge |
+| trim_slope | the tune runs of trim_range | line delay per volt of trim_r1 at mid-range |
+| trim_droop_v_E_I, trim_droop_rate_E_I | standby deck, the trims floating for 10 us from eight levels between 0.2 and 0.8 vdd | mean level and mean rate of change of each trim, rising-edge (E = r) and falling-edge (E = f) trims apart |
+| trim_preset_tau | standby deck, the preset closing on trims at 0.2 vdd (averagers 1 and 2) and 0.8 vdd (3 and 4) | the slowest fit of the settling from 60 % to 10 % |
 
 ## 3 Cases
 
