@@ -244,29 +244,35 @@ def measure_equaliser(env):
     return {"per_ps": per_ps, "offset_ps": offset_ps, "cm_gain": cm_gain, "cycles": cycles}, cpu, count
 
 
-def standby_levels(vdd):
-    """Start level of each trim in the droop run, both trims of an averager
-    on the same side of mid-range, from the bottom to the top of the range."""
-    levels = np.linspace(tune.TRIM_LOW * vdd, tune.TRIM_HIGH * vdd, len(eqcheck.TRIMS))
-    return dict(zip(eqcheck.TRIMS, levels))
+def standby_levels(mode, vdd):
+    """Start level of each trim: both trims of an averager at one level from
+    the bottom to the top of the range (droop), the two trims of an averager
+    apart in both orders (split), or every trim at an end (preset)."""
+    low, high = tune.TRIM_LOW * vdd, tune.TRIM_HIGH * vdd
+    if mode == "droop":
+        pairs = [(v, v) for v in np.linspace(low, high, 4)]
+    elif mode == "split":
+        inner = low + (high - low) / 3, high - (high - low) / 3
+        pairs = [(low, high), (high, low), inner, inner[::-1]]
+    elif mode == "preset":
+        pairs = [(low, low), (low, low), (high, high), (high, high)]
+    else:
+        raise ValueError(f"no standby run {mode!r}")
+    return {name: pairs[int(name[6]) - 1][0 if name[5] == "r" else 1] for name in eqcheck.TRIMS}
 
 
 def standby_analysis(mode, env):
     """Analysis lines of the standby deck: every trim floating from its own
     level for the standby, or from either end of the range under the preset."""
     vdd = env["vdd"]
-    if mode == "droop":
-        starts = standby_levels(vdd)
-        preset = "Veq_preset eq_preset 0 0"
-        stop, step = STANDBY_FIRST + STANDBY, STANDBY_LONG_STEP
-    elif mode == "preset":
-        low, high = tune.TRIM_LOW * vdd, tune.TRIM_HIGH * vdd
-        starts = {name: low if name[-1] in "12" else high for name in eqcheck.TRIMS}
+    starts = standby_levels(mode, vdd)
+    if mode == "preset":
         preset = (f"Veq_preset eq_preset 0 pwl(0 0 {STANDBY_FIRST:.4e} 0 "
                   f"{STANDBY_FIRST + STANDBY_EDGE:.4e} {vdd})")
         stop, step = STANDBY_FIRST + STANDBY_PRESET_TIME, STANDBY_STEP
     else:
-        raise ValueError(f"no standby run {mode!r}")
+        preset = "Veq_preset eq_preset 0 0"
+        stop, step = STANDBY_FIRST + STANDBY, STANDBY_LONG_STEP
     lines = [preset] + [f".ic v({name})={level:.6f}" for name, level in starts.items()]
     saved = " ".join(f"v({name})" for name in eqcheck.TRIMS) + " v(mean)"
     # gear, because trap rings on the floating nodes over long steps
@@ -278,8 +284,9 @@ def standby_analysis(mode, env):
 
 
 def measure_standby(env, volts, delays, levels):
-    """Droop rate of the trim nodes over the standby with the equaliser
-    stopped, and the preset's settling of the trims from either end of their range."""
+    """Droop of the trim nodes over the standby with the equaliser stopped,
+    the pull between the two trims of an averager, and the preset's settling
+    of the trims from either end of their range."""
     vdd = env["vdd"]
     band = modelfit.search_band(volts, delays, levels[1], TARGETS[1] / (2 * DUTY))
     vlock = measure.control_at_delay(volts, delays[band], 1 / (8 * TARGETS[1]))
@@ -289,7 +296,7 @@ def measure_standby(env, volts, delays, levels):
               "vctrl_hold": f"{vlock:.6f}", "mean_start": STANDBY_MEAN}
     names = [f"v({name})" for name in eqcheck.TRIMS]
     data, cpu_total = {}, 0.0
-    for mode in ("droop", "preset"):
+    for mode in ("droop", "split", "preset"):
         workdir = env["dir"] / f"model_standby_{mode}"
         workdir.mkdir(parents=True, exist_ok=True)
         (workdir / "standby_analysis.sp").write_text(standby_analysis(mode, env))
@@ -298,21 +305,30 @@ def measure_standby(env, volts, delays, levels):
         cpu_total += cpu
         data[mode] = sr.read_wrdata(workdir / f"standby_{mode}.dat", names)
 
-    # droop rate against the trim's voltage, rising-edge and falling-edge trims apart
-    wave = data["droop"]
+    # droop rate against the level, from the averagers whose trims start together
     start, stop = STANDBY_FIRST, STANDBY_FIRST + STANDBY
-    tables = {edge: modelfit.droop_table(wave["time"], [wave[f"v({name})"] for name in eqcheck.TRIMS
-                                                         if name[5] == edge], start, stop)
-              for edge in modelfit.TRIM_EDGES}
+    wave = data["droop"]
+    pairs = [(wave[f"v(trim_r{k})"], wave[f"v(trim_f{k})"]) for k in range(1, 5)]
+    table = modelfit.droop_table(wave["time"], [(r + f) / 2 for r, f in pairs], start, stop)
+
+    # pull between the two trims of an averager, from those that start apart
+    wave = data["split"]
+    ends = [np.interp([start, stop], wave["time"], wave[f"v(trim_{e}{k})"]) for k in range(1, 5) for e in "rf"]
+    couplings = [modelfit.pair_coupling(table[0], table[1], ends[2 * k], ends[2 * k + 1], STANDBY)
+                 for k in range(4)]
 
     # preset from the range ends
     wave = data["preset"]
     keep = wave["time"] >= STANDBY_FIRST
     taus = [modelfit.settle_tau(wave["time"][keep], wave[name][keep]) for name in names]
 
+    changes = [float(np.interp(stop, data[m]["time"], data[m][n]) - np.interp(start, data[m]["time"], data[m][n]))
+               for m in ("droop", "split") for n in names]
     deck_lines = [line for line in STANDBY_DECK.read_text().splitlines() if line[:1].lower() in ("x", "n")]
     count = sr.count_transistors([env["netlist"]], deck_lines)
-    return {"tables": tables, "preset_tau": max(taus)}, cpu_total, count
+    return {"levels": table[0], "rates": table[1], "droops": table[2], "couplings": couplings,
+            "worst_change": measure.worst_magnitude(changes), "split_ends": ends,
+            "preset_tau": max(taus)}, cpu_total, count
 
 
 def measure_monitor(env):
@@ -504,9 +520,13 @@ def main():
     note(f"cpu after the monitor: {spent():.1f} s")
     standby, _, counts["standby"] = measure_standby(env, volts, delays, levels)
     note(f"cpu after the standby runs: {spent():.1f} s")
-    for edge, (trim_levels, rates, changes) in standby["tables"].items():
-        note(f"trim_{edge} droop over {STANDBY * 1e6:.0f} us: " + ", ".join(
-            f"{change * 1e3:+.2f} mV at {level:.3f} V" for level, change in zip(trim_levels, changes)))
+    note(f"trims over {STANDBY * 1e6:.0f} us, both of an averager from one level: " + ", ".join(
+        f"{change * 1e3:+.2f} mV at {level:.3f} V" for level, change in zip(standby["levels"], standby["droops"])))
+    ends = standby["split_ends"]
+    note("trims of an averager from apart, r and f: " + ", ".join(
+        f"{ends[2 * k][0]:.3f} to {ends[2 * k][1]:.3f} V and {ends[2 * k + 1][0]:.3f} to {ends[2 * k + 1][1]:.3f} V"
+        for k in range(4)))
+    note("coupling of the two trims of an averager: " + ", ".join(f"{g:.3g} /s" for g in standby["couplings"]))
     note(f"trim preset time constant {standby['preset_tau'] * 1e9:.2f} ns")
     note(f"leak at vlo, vmid, vhi: {', '.join(f'{i * 1e12:.1f} pA' for i in leaks)}")
 
@@ -523,12 +543,11 @@ def main():
         "eq_cm": equaliser["cm_gain"], "trim_range": trim_reach,
         "div_delay": monitor["div_delay"], "preset_tau": preset_tau,
         "trim_slope": trim_slope * 1e3, "trim_preset_tau": standby["preset_tau"],
-        "trim_droop_points": len(standby["tables"]["r"][0]),
+        "trim_coupling": max(standby["couplings"]), "trim_droop_points": len(standby["levels"]),
     }
-    for edge, (trim_levels, rates, _) in standby["tables"].items():
-        for i, (level, rate) in enumerate(zip(trim_levels, rates)):
-            params[f"trim_droop_v_{edge}_{i}"] = float(level)
-            params[f"trim_droop_rate_{edge}_{i}"] = float(rate)
+    for i, (level, rate) in enumerate(zip(standby["levels"], standby["rates"])):
+        params[f"trim_droop_v_{i}"] = float(level)
+        params[f"trim_droop_rate_{i}"] = float(rate)
     for i, v in enumerate(volts):
         params[f"tune_v_{i}"] = float(v)
         for b in range(modelfit.BANDS):
@@ -573,7 +592,7 @@ def main():
         "bw_high_mhz": bw_high / 1e6,
         "rj_ps": rj["rms"] * 1e12,
         "standby_droop_mv": modelfit.worst({k: abs(v[0]) for k, v in droops.items()}, "max")[1] * 1e3,
-        "trim_droop_mv": max(np.max(np.abs(table[2])) for table in standby["tables"].values()) * 1e3,
+        "trim_droop_mv": standby["worst_change"] * 1e3,
         "leak_na": leak * 1e9,
         "trim_max_share": long_results["trim_max_s"] / long_results["trim_range_s"],
         "wrong_start": wrong_start,

@@ -17,11 +17,11 @@ NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 SCALARS = ("vdd", "tune_points", "icp_up", "icp_dn", "cap", "qnet", "pfd_overlap", "leak",
            "vlo", "vmid", "vhi", "inwin_window", "early_offset", "eq_gain", "eq_cycles",
            "eq_offset", "eq_cm", "trim_range", "div_delay", "preset_tau",
-           "trim_slope", "trim_preset_tau", "trim_droop_points")
+           "trim_slope", "trim_preset_tau", "trim_coupling", "trim_droop_points")
 POSITIVE = ("vdd", "icp_up", "icp_dn", "cap", "inwin_window", "eq_gain", "eq_cycles",
             "trim_range", "div_delay", "preset_tau", "trim_slope", "trim_preset_tau")
 COUNTS = ("tune_points", "eq_cycles", "trim_droop_points")
-TRIM_EDGES = ("r", "f")
+MAX_COUPLING = 1e10          # 1/s, two trims of an averager as one node
 
 
 class ModelError(ValueError):
@@ -37,8 +37,7 @@ def tune_names(points):
 
 
 def droop_names(points):
-    return [f"trim_droop_{kind}_{edge}_{i}" for edge in TRIM_EDGES for kind in ("v", "rate")
-            for i in range(points)]
+    return [f"trim_droop_{kind}_{i}" for kind in ("v", "rate") for i in range(points)]
 
 
 def table_names(params):
@@ -89,10 +88,11 @@ def check_parameters(params):
         delays = np.array([params[f"tune_d_{b}_{i}"] for i in range(points)])
         if np.any(delays <= 0) or np.any(np.diff(delays) >= 0):
             raise ValueError(f"band {b} delays must be positive and fall with vctrl")
-    for edge in TRIM_EDGES:
-        levels = np.array([params[f"trim_droop_v_{edge}_{i}"] for i in range(int(droops))])
-        if np.any(np.diff(levels) <= 0) or levels[0] < 0 or levels[-1] > params["vdd"]:
-            raise ValueError(f"trim_{edge} droop levels must rise inside the supply")
+    levels = np.array([params[f"trim_droop_v_{i}"] for i in range(int(droops))])
+    if np.any(np.diff(levels) <= 0) or levels[0] < 0 or levels[-1] > params["vdd"]:
+        raise ValueError("trim droop levels must rise inside the supply")
+    if not 0 <= params["trim_coupling"] <= MAX_COUPLING:
+        raise ValueError(f"trim_coupling must lie in [0, {MAX_COUPLING:g}], got {params['trim_coupling']}")
     return points
 
 
@@ -398,22 +398,60 @@ def droop_table(time, waves, start, stop):
     return levels, np.array([row[1] for row in rows]), np.array([row[2] for row in rows])
 
 
-def trim_droop(levels, rates, start, seconds, steps=1000):
-    """Voltage change of a floating node over seconds from start, with its
-    rate of change interpolated in its voltage and held at the table's ends."""
+def pair_droop(levels, rates, coupling, start_r, start_f, seconds, steps=2000):
+    """(end_r, end_f) of the two trims of an averager over seconds: each
+    drifts at the rate of the table at its level (held at the table's ends),
+    and their difference decays at twice the coupling."""
     levels = measure._increasing("levels", levels, 2)
     rates = measure._series("rates", rates, 2)
     if rates.size != levels.size:
         raise ValueError("one rate is needed for every level")
+    coupling = measure._number("coupling", coupling)
     seconds = measure._number("seconds", seconds)
-    if seconds < 0:
-        raise ValueError("a hold time cannot be negative")
+    if coupling < 0 or seconds < 0:
+        raise ValueError("the coupling and the hold time cannot be negative")
     steps = measure._count("steps", steps)
-    first = measure._number("start", start)
-    volts = first
+    dt = seconds / steps
+    shrink = math.exp(-2 * coupling * dt)
+    rising, falling = measure._number("start_r", start_r), measure._number("start_f", start_f)
     for _ in range(steps):
-        volts += float(np.interp(volts, levels, rates)) * seconds / steps
-    return volts - first
+        rising += float(np.interp(rising, levels, rates)) * dt
+        falling += float(np.interp(falling, levels, rates)) * dt
+        middle, half = (rising + falling) / 2, (falling - rising) / 2 * shrink
+        rising, falling = middle - half, middle + half
+    return rising, falling
+
+
+def pair_coupling(levels, rates, ends_r, ends_f, seconds, steps=400):
+    """Coupling that takes the two trims' difference from its start to its
+    end over seconds beside the drift of the table; 0 when they do not pull
+    together, MAX_COUPLING when they end as one node."""
+    (start_r, end_r), (start_f, end_f) = ends_r, ends_f
+    target = measure._number("end_f", end_f) - measure._number("end_r", end_r)
+    sign = math.copysign(1.0, measure._number("start_f", start_f) - measure._number("start_r", start_r))
+    if start_f == start_r:
+        raise ValueError("the two trims must start apart")
+
+    def gap(coupling):
+        rising, falling = pair_droop(levels, rates, coupling, start_r, start_f, seconds, steps)
+        return sign * (falling - rising)
+
+    target *= sign
+    floor = 1e-3 / measure._number("seconds", seconds, positive=True)
+    if target >= gap(0.0):
+        return 0.0
+    if target <= gap(MAX_COUPLING):
+        return MAX_COUPLING
+    if target >= gap(floor):
+        return floor
+    low, high = math.log(floor), math.log(MAX_COUPLING)
+    for _ in range(50):
+        middle = (low + high) / 2
+        if gap(math.exp(middle)) > target:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
 
 
 # ---------------- kick runs ----------------

@@ -45,10 +45,10 @@ module rxdll_model (
     real eq_gain, eq_offset, eq_cm, trim_range;
     int  eq_cycles;
     real div_delay;
-    real trim_slope, trim_preset_tau;
+    real trim_slope, trim_preset_tau, trim_coupling;
     int  droop_points;
-    real droop_v   [0:1][0:MAX_POINTS-1];    // rising-edge trims 0, falling 1
-    real droop_rate[0:1][0:MAX_POINTS-1];
+    real droop_v   [0:MAX_POINTS-1];
+    real droop_rate[0:MAX_POINTS-1];
 
     // ---------------- state ----------------
     real vctrl      = 0.0;
@@ -184,20 +184,20 @@ module rxdll_model (
         preset_tau   = param("preset_tau");
         trim_slope   = param("trim_slope");
         trim_preset_tau = param("trim_preset_tau");
+        trim_coupling = param("trim_coupling");
         droop_points = int'(param("trim_droop_points"));
         if (eq_cycles < 1)
             $fatal(1, "MODEL ERROR eq_cycles must be at least 1");
-        if (trim_slope <= 0.0 || trim_preset_tau <= 0.0)
-            $fatal(1, "MODEL ERROR trim_slope and trim_preset_tau must be positive");
+        if (trim_slope <= 0.0 || trim_preset_tau <= 0.0 || trim_coupling < 0.0)
+            $fatal(1, "MODEL ERROR trim_slope, trim_preset_tau or trim_coupling out of range");
         if (droop_points < 2 || droop_points > MAX_POINTS)
             $fatal(1, "MODEL ERROR trim_droop_points must be 2 to %0d", MAX_POINTS);
-        for (int e = 0; e < 2; e++)
-            for (int i = 0; i < droop_points; i++) begin
-                droop_v[e][i]    = param($sformatf("trim_droop_v_%s_%0d", e == 0 ? "r" : "f", i));
-                droop_rate[e][i] = param($sformatf("trim_droop_rate_%s_%0d", e == 0 ? "r" : "f", i));
-                if (i > 0 && droop_v[e][i] <= droop_v[e][i-1])
-                    $fatal(1, "MODEL ERROR trim droop levels do not rise");
-            end
+        for (int i = 0; i < droop_points; i++) begin
+            droop_v[i]    = param($sformatf("trim_droop_v_%0d", i));
+            droop_rate[i] = param($sformatf("trim_droop_rate_%0d", i));
+            if (i > 0 && droop_v[i] <= droop_v[i-1])
+                $fatal(1, "MODEL ERROR trim droop levels do not rise");
+        end
     endtask
 
     function automatic real param(string name);
@@ -403,29 +403,40 @@ module rxdll_model (
     // Trims between updates
     // ==================================================================
     // A trim in seconds of delay sits at vdd/2 - trim / trim_slope volts.
-    // The preset pulls every trim to mid-range, and while the equaliser is
-    // stopped each one droops at the rate measured at its voltage.
+    // The preset pulls every trim to mid-range. While the equaliser is
+    // stopped each trim drifts at the rate measured at its voltage, and the
+    // two trims of a stage pull together with the measured coupling.
     function automatic real trim_volts(real trim);
         return 0.5 * vdd - trim / trim_slope;
     endfunction
 
-    function automatic real droop_rate_at(int side, real v);
+    function automatic real trim_delay(real volts);
+        return (0.5 * vdd - volts) * trim_slope;
+    endfunction
+
+    function automatic real droop_rate_at(real v);
         int i;
-        if (v <= droop_v[side][0]) return droop_rate[side][0];
-        if (v >= droop_v[side][droop_points-1]) return droop_rate[side][droop_points-1];
+        if (v <= droop_v[0]) return droop_rate[0];
+        if (v >= droop_v[droop_points-1]) return droop_rate[droop_points-1];
         i = 0;
-        while (v > droop_v[side][i+1]) i++;
-        return droop_rate[side][i] + (droop_rate[side][i+1] - droop_rate[side][i])
-               * (v - droop_v[side][i]) / (droop_v[side][i+1] - droop_v[side][i]);
+        while (v > droop_v[i+1]) i++;
+        return droop_rate[i] + (droop_rate[i+1] - droop_rate[i])
+               * (v - droop_v[i]) / (droop_v[i+1] - droop_v[i]);
     endfunction
 
     // Past the end of its range a trim no longer moves the line, so the
     // drooped delay is held at the range's end.
-    function automatic real drooped(int side, real trim, real dt);
-        real v;
-        v = trim_volts(trim);
-        return limit_trim((0.5 * vdd - (v + droop_rate_at(side, v) * dt)) * trim_slope);
-    endfunction
+    task automatic droop_pair(int k, real dt);
+        real rising, falling, middle, half;
+        rising  = trim_volts(trim_r[k]);
+        falling = trim_volts(trim_f[k]);
+        rising  = rising + droop_rate_at(rising) * dt;
+        falling = falling + droop_rate_at(falling) * dt;
+        middle  = 0.5 * (rising + falling);
+        half    = 0.5 * (falling - rising) * $exp(-2.0 * trim_coupling * dt);
+        trim_r[k] = limit_trim(trim_delay(middle - half));
+        trim_f[k] = limit_trim(trim_delay(middle + half));
+    endtask
 
     task automatic advance_trims(real t);
         real dt, shrink;
@@ -439,10 +450,7 @@ module rxdll_model (
                 trim_f[k] = trim_f[k] * shrink;
             end
         end else if (!eq_en) begin
-            for (int k = 1; k <= 4; k++) begin
-                trim_r[k] = drooped(0, trim_r[k], dt);
-                trim_f[k] = drooped(1, trim_f[k], dt);
-            end
+            for (int k = 1; k <= 4; k++) droop_pair(k, dt);
         end
     endtask
 

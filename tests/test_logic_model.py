@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_logic_model.py  Model parameter reading and a known lock point
 # ------------------------------------------------------------------
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -72,23 +73,38 @@ def test_missing_parameter_file(model_image, tmp_path):
 
 # ---------------- trims ----------------
 
-def with_droop(tmp_path, rate_r, rate_f):
-    """model_tt.params with every trim drooping at one fixed rate for each edge."""
-    text = re.sub(r"^trim_droop_rate_r_(\d) .*$", rf"trim_droop_rate_r_\1 {rate_r}",
+def with_droop(tmp_path, rate, coupling):
+    """model_tt.params with every trim drifting at one rate and the two
+    trims of a stage pulled together with the given coupling."""
+    text = re.sub(r"^trim_droop_rate_(\d) .*$", rf"trim_droop_rate_\1 {rate}",
                   (CASES / "model_tt.params").read_text(), flags=re.M)
-    text = re.sub(r"^trim_droop_rate_f_(\d) .*$", rf"trim_droop_rate_f_\1 {rate_f}", text, flags=re.M)
-    params = tmp_path / f"droop_{rate_r}_{rate_f}.params"
+    text = re.sub(r"^trim_coupling .*$", f"trim_coupling {coupling}", text, flags=re.M)
+    params = tmp_path / f"droop_{rate}_{coupling}.params"
     params.write_text(text)
     return params
 
 
-@pytest.mark.parametrize("rate_r, rate_f, droop", [(1000, -2000, -0.020), (3000, -2000, 0.030)])
-def test_trim_droop_over_standby(model_image, tmp_path, rate_r, rate_f, droop):
-    proc = run_model(model_image, with_droop(tmp_path, rate_r, rate_f), "+case=relock", "+fref=2e9",
-                     "+standby=1e-5")
+def relock_values(image, params):
+    proc = run_model(image, params, "+case=relock", "+fref=2e9", "+standby=1e-5")
     assert proc.returncode == 0 and "MODEL DONE" in proc.stdout
-    values = results(proc.stdout)
-    assert values["trim_droop_v"] == pytest.approx(droop, abs=1e-4)
+    return results(proc.stdout)
+
+
+@pytest.mark.parametrize("rate", [1000, -2000])
+def test_trim_drift_over_standby(model_image, tmp_path, rate):
+    # every trim moves alike, so the intervals keep their spacing
+    values = relock_values(model_image, with_droop(tmp_path, rate, 0))
+    assert values["trim_droop_v"] == pytest.approx(rate * 1e-5, abs=1e-4)
+    assert values["wake_interval_s"] < 3e-12
+    assert values["assert_fails"] == 0
+
+
+def test_trims_pulled_together_over_standby(model_image, tmp_path):
+    # stage 1 holds 0.8 of the range with both signs, about 180 mV apart at
+    # tt, and 1e5 /s closes 1 - exp(-2) of that gap over 10 us
+    values = relock_values(model_image, with_droop(tmp_path, 0, 1e5))
+    gap = 2 * 0.8 * 18.2e-12 / 1.6e-10
+    assert abs(values["trim_droop_v"]) == pytest.approx(gap / 2 * (1 - math.exp(-2.0)), rel=0.02)
     assert values["wake_interval_s"] > 3e-12
     assert values["relock_equalised"] == 1
     assert values["relock_cycles"] > values["relock_lock_cycles"]
@@ -96,8 +112,7 @@ def test_trim_droop_over_standby(model_image, tmp_path, rate_r, rate_f, droop):
 
 
 def test_relock_without_droop_keeps_the_intervals(model_image, tmp_path):
-    proc = run_model(model_image, with_droop(tmp_path, 0, 0), "+case=relock", "+fref=2e9", "+standby=1e-5")
-    values = results(proc.stdout)
+    values = relock_values(model_image, with_droop(tmp_path, 0, 0))
     assert values["trim_droop_v"] == pytest.approx(0.0, abs=1e-6)
     assert values["wake_interval_s"] < 3e-12
     assert values["relock_cycles"] == values["relock_lock_cycles"]

@@ -17,14 +17,19 @@ def initial_levels(text):
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^\.ic v\((trim_[rf]\d)\)=(\S+)$", text, re.M)}
 
 
-def test_droop_levels_span_the_range_with_each_averager_on_one_side():
-    levels = model.standby_levels(0.7)
-    assert sorted(levels.values()) == pytest.approx([0.14 + k * 0.06 for k in range(8)])
+def test_droop_run_starts_both_trims_of_an_averager_together():
+    levels = model.standby_levels("droop", 0.7)
+    assert [levels[f"trim_r{k}"] for k in range(1, 5)] == pytest.approx([0.14, 0.28, 0.42, 0.56])
     for stage in range(1, 5):
-        pair = [levels[f"trim_r{stage}"] - 0.35, levels[f"trim_f{stage}"] - 0.35]
-        assert pair[0] * pair[1] > 0
-    droop = initial_levels(model.standby_analysis("droop", ENV))
-    assert droop == pytest.approx(levels)
+        assert levels[f"trim_r{stage}"] == levels[f"trim_f{stage}"]
+    assert initial_levels(model.standby_analysis("droop", ENV)) == pytest.approx(levels)
+
+
+def test_split_run_starts_the_two_trims_apart_in_both_orders():
+    levels = model.standby_levels("split", 0.7)
+    gaps = [levels[f"trim_f{k}"] - levels[f"trim_r{k}"] for k in range(1, 5)]
+    assert gaps == pytest.approx([0.42, -0.42, 0.14, -0.14])
+    assert initial_levels(model.standby_analysis("split", ENV)) == pytest.approx(levels)
 
 
 def test_preset_run_starts_every_trim_at_an_end():
@@ -48,3 +53,5 @@ def test_droop_run_holds_the_preset_off_for_the_standby():
 def test_unknown_mode_fails():
     with pytest.raises(ValueError):
         model.standby_analysis("sweep", ENV)
+    with pytest.raises(ValueError):
+        model.standby_levels("sweep", 0.7)

@@ -15,8 +15,8 @@ import modelfit  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
 VOLTS = [0.28, 0.31, 0.35, 0.38]
-TRIM_LEVELS = {"r": [0.15, 0.27, 0.39, 0.51], "f": [0.19, 0.31, 0.43, 0.54]}
-TRIM_RATES = {"r": [2010.0, 1320.0, 1340.0, 990.0], "f": [-1570.0, -1680.0, -2520.0, -3190.0]}
+TRIM_LEVELS = [0.15, 0.27, 0.39, 0.51]
+TRIM_RATES = [2010.0, 1320.0, -1340.0, -2990.0]
 
 
 def table():
@@ -32,16 +32,15 @@ def params():
         "vhi": 0.38, "inwin_window": 10e-12, "early_offset": -0.5e-12, "eq_gain": 0.27,
         "eq_cycles": 8, "eq_offset": 0.2e-12, "eq_cm": 0.4, "trim_range": 18e-12,
         "div_delay": 60e-12, "preset_tau": 4e-9, "trim_slope": 160e-12,
-        "trim_preset_tau": 12e-9, "trim_droop_points": 4,
+        "trim_preset_tau": 12e-9, "trim_coupling": 4e4, "trim_droop_points": 4,
     }
     for i, v in enumerate(VOLTS):
         values[f"tune_v_{i}"] = v
         for b in range(8):
             values[f"tune_d_{b}_{i}"] = float(table()[b, i])
-    for edge in "rf":
-        for i, (v, rate) in enumerate(zip(TRIM_LEVELS[edge], TRIM_RATES[edge])):
-            values[f"trim_droop_v_{edge}_{i}"] = v
-            values[f"trim_droop_rate_{edge}_{i}"] = rate
+    for i, (v, rate) in enumerate(zip(TRIM_LEVELS, TRIM_RATES)):
+        values[f"trim_droop_v_{i}"] = v
+        values[f"trim_droop_rate_{i}"] = rate
     return values
 
 
@@ -67,8 +66,9 @@ def test_parameter_file_reads_the_committed_case():
     {"cap": -2e-12}, {"icp_dn": 0.0}, {"vlo": 0.34}, {"vhi": 0.75}, {"eq_gain": 2.5},
     {"eq_cycles": 7.5}, {"eq_cm": 1.0}, {"tune_points": 2}, {"leak": math.nan},
     {"tune_v_2": 0.30}, {"tune_d_3_1": 70 * PS}, {"tune_d_0_0": -1.0}, {"extra": 1.0},
-    {"trim_range": "18p"}, {"trim_slope": 0.0}, {"trim_droop_points": 1}, {"trim_droop_v_r_1": 0.10},
-    {"trim_droop_v_f_3": 0.9}, {"trim_droop_rate_r_4": 1.0}, {"trim_preset_tau": -1e-9},
+    {"trim_range": "18p"}, {"trim_slope": 0.0}, {"trim_droop_points": 1}, {"trim_droop_v_1": 0.10},
+    {"trim_droop_v_3": 0.9}, {"trim_droop_rate_4": 1.0}, {"trim_preset_tau": -1e-9},
+    {"trim_coupling": -1.0}, {"trim_coupling": 1e11},
 ])
 def test_parameter_check_catches_bad_values(change):
     values = params()
@@ -87,7 +87,7 @@ def test_parameter_check_catches_a_missing_name():
     with pytest.raises(ValueError):
         modelfit.parameter_text(values)
     values = params()
-    del values["trim_droop_rate_f_2"]
+    del values["trim_droop_rate_2"]
     with pytest.raises(ValueError):
         modelfit.parameter_text(values)
 
@@ -356,24 +356,51 @@ def test_droop_table_bad_input(waves, start, stop):
         modelfit.droop_table(np.linspace(0, 1e-6, 11), waves, start, stop)
 
 
-def test_trim_droop_known_answer():
-    levels, rates = [0.1, 0.6], [1000.0, 1000.0]
-    assert modelfit.trim_droop(levels, rates, 0.3, 10e-6) == pytest.approx(0.01)
-    assert modelfit.trim_droop(levels, [-1000.0, -1000.0], 0.3, 10e-6) == pytest.approx(-0.01)
+def test_pair_droop_drift_known_answer():
+    levels = [0.1, 0.6]
+    assert modelfit.pair_droop(levels, [1000.0, 1000.0], 0.0, 0.3, 0.4, 10e-6) == pytest.approx((0.31, 0.41))
+    assert modelfit.pair_droop(levels, [-1000.0, -1000.0], 0.0, 0.4, 0.3, 10e-6) == pytest.approx((0.39, 0.29))
     # the rate held at the table's end outside it
-    assert modelfit.trim_droop(levels, [500.0, 2000.0], 0.7, 10e-6) == pytest.approx(0.02)
+    assert modelfit.pair_droop(levels, [500.0, 2000.0], 0.0, 0.7, 0.05, 10e-6) == pytest.approx((0.72, 0.055))
     # a rate that grows with the level: v' = 1e4 (v - 0.1)
-    change = modelfit.trim_droop([0.1, 0.6], [0.0, 5000.0], 0.2, 100e-6, steps=20000)
-    assert change == pytest.approx(0.1 * (math.exp(1.0) - 1), rel=1e-3)
+    rising, _ = modelfit.pair_droop(levels, [0.0, 5000.0], 0.0, 0.2, 0.2, 100e-6, steps=20000)
+    assert rising - 0.2 == pytest.approx(0.1 * (math.exp(1.0) - 1), rel=1e-3)
+
+
+@pytest.mark.parametrize("start_r, start_f", [(0.2, 0.4), (0.4, 0.2)])
+def test_pair_droop_coupling_pulls_together(start_r, start_f):
+    rising, falling = modelfit.pair_droop([0.1, 0.6], [0.0, 0.0], 1e5, start_r, start_f, 10e-6)
+    assert rising + falling == pytest.approx(0.6)
+    assert falling - rising == pytest.approx((start_f - start_r) * math.exp(-2.0))
+
+
+@pytest.mark.parametrize("coupling", [3e4, 2e5])
+@pytest.mark.parametrize("start_r, start_f", [(0.14, 0.56), (0.56, 0.14)])
+def test_pair_coupling_recovers_the_coupling(coupling, start_r, start_f):
+    levels, rates = TRIM_LEVELS, TRIM_RATES
+    end_r, end_f = modelfit.pair_droop(levels, rates, coupling, start_r, start_f, 10e-6, steps=400)
+    found = modelfit.pair_coupling(levels, rates, (start_r, end_r), (start_f, end_f), 10e-6)
+    assert found == pytest.approx(coupling, rel=1e-3)
+
+
+def test_pair_coupling_limits():
+    levels, rates = [0.1, 0.6], [0.0, 0.0]
+    assert modelfit.pair_coupling(levels, rates, (0.2, 0.19), (0.4, 0.41), 10e-6) == 0.0
+    assert modelfit.pair_coupling(levels, rates, (0.2, 0.3), (0.4, 0.3), 10e-6) == modelfit.MAX_COUPLING
+    with pytest.raises(ValueError):
+        modelfit.pair_coupling(levels, rates, (0.3, 0.3), (0.3, 0.3), 10e-6)
+    with pytest.raises(ValueError):
+        modelfit.pair_coupling(levels, rates, (0.2, np.nan), (0.4, 0.3), 10e-6)
 
 
 @pytest.mark.parametrize("args", [
-    ([0.1, 0.6], [1000.0], 0.3, 1e-6), ([0.6, 0.1], [1.0, 2.0], 0.3, 1e-6),
-    ([0.1, 0.6], [1.0, 2.0], 0.3, -1e-6), ([0.1, 0.6], [1.0, np.nan], 0.3, 1e-6),
+    ([0.1, 0.6], [1000.0], 0.0, 0.3, 0.3, 1e-6), ([0.6, 0.1], [1.0, 2.0], 0.0, 0.3, 0.3, 1e-6),
+    ([0.1, 0.6], [1.0, 2.0], 0.0, 0.3, 0.3, -1e-6), ([0.1, 0.6], [1.0, np.nan], 0.0, 0.3, 0.3, 1e-6),
+    ([0.1, 0.6], [1.0, 2.0], -1.0, 0.3, 0.3, 1e-6),
 ])
-def test_trim_droop_bad_input(args):
+def test_pair_droop_bad_input(args):
     with pytest.raises(ValueError):
-        modelfit.trim_droop(*args)
+        modelfit.pair_droop(*args)
 
 # ---------------- monitor sweep ----------------
 

@@ -35,13 +35,20 @@ The model runs the cases in the next table. Every case fails the bench on an ass
 |---|---|---|
 | cold | 1.6, 2.0 and 2.4 GHz, and the frequencies at which the band picked there locks 5 % inside vmid and vhi, within 1.6 to 2.4 GHz | cold_lock_us, the worst |
 | cold, 50.5 % duty | 1.6 and 2.4 GHz | cold_lock_us, the worst |
-| relock after 10 us of standby | 1.6, 2.0 and 2.4 GHz | relock_cycles, standby_droop_mv |
+| cold, every trim at the low or the high end of its range | 1.6, 2.0 and 2.4 GHz | cold_lock_us, the worst |
+| relock after 10 us of standby, trims near mid-range and near both ends | 1.6, 2.0 and 2.4 GHz | relock_cycles, standby_droop_mv |
 | step of 40 ps after a cold lock | every cold frequency at 50 % duty | bw_low_mhz, bw_high_mhz |
 | step of 40 ps, band and vctrl set | at 1.6, 2.0 and 2.4 GHz, the bands that lock nearest vlo and nearest vhi inside the window | bw_low_mhz, bw_high_mhz |
 | long | 2.0 GHz, 20 us at 125 C and 5 us at the other corners | trim_max_share |
 | start | 1.6 and 2.4 GHz, released at eight phases of ckp | wrong_start |
 
 The bandwidth of a step is the -3 dB frequency of the sampled first-order loop whose decay a cycle is the median ratio of successive phase errors, taken about the mean of the last 16 of 100 cycles (measure.decay_ratio and measure.bandwidth_3db). The standby of 10 us is the length the datasheet states. With the largest leakage measured (0.32 nA drawn out of vctrl at ss and vlo) the capacitor droops 1.4 mV over it, which moves the line by about 0.6 %.
+
+A cold case with the trims at one end sets every trim to the end of its range as reset is released. Its lock time runs until the loop is locked, every trim is back inside its range and every interval is within 3 ps, and it is one of the cases of cold_lock_us. The model's preset pulls each trim to mid-range with the fitted trim_preset_tau, which the sequencer holds through the whole band search.
+
+The relock case sets stage offsets that the trims cancel at 0.8, 0.4 and 0 of their range, with both signs, and checks that the intervals are within 3 ps before the standby. While the equaliser is stopped each trim droops at the rate that the standby deck gave at its voltage, with the rising-edge and falling-edge trims on their own tables and the delay held at the range's end. relock_cycles counts reference cycles from the wake until the loop is locked and every interval is within 3 ps. trim_droop_mv is the largest change of a trim over 10 us in the standby deck itself (schematic), over the eight start levels.
+
+The standby deck holds the four stages with their phase buffers and stage-4 dummies, the bias block and the whole equaliser, wired as in the IP. The line input is held in its stopped state (ref_p low) by kit inverters, vctrl and the band code sit at the 2 GHz lock point, and the clock generator starts parked with phi3 high. Its operating point does not converge with the FinFET models, so both runs start from zero with uic and are integrated with gear, because trap rings on the floating nodes over long steps. The lane samplers are left out, because they draw no current from a stopped phase.
 
 ## 4 Random jitter estimate
 
