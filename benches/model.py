@@ -69,6 +69,7 @@ STANDBY_PRESET_TIME = 80e-9
 STANDBY_STEP = 0.2e-9
 STANDBY_LONG_STEP = 20e-9
 STANDBY_MEAN = 0.18          # mean bus during updates, where standby leaves it
+STANDBY_CLOSED = 0.1
 
 # ---------------- monitor sweep ----------------
 MONITOR_OFFSETS = np.arange(-24, 25, 4) * 1e-12
@@ -311,11 +312,16 @@ def measure_standby(env, volts, delays, levels):
     pairs = [(wave[f"v(trim_r{k})"], wave[f"v(trim_f{k})"]) for k in range(1, 5)]
     table = modelfit.droop_table(wave["time"], [(r + f) / 2 for r, f in pairs], start, stop)
 
-    # pull between the two trims of an averager, from those that start apart
+    # pull between the two trims of an averager, from those that start apart,
+    # fitted until their difference has closed by 90 % where it does
     wave = data["split"]
-    ends = [np.interp([start, stop], wave["time"], wave[f"v(trim_{e}{k})"]) for k in range(1, 5) for e in "rf"]
-    couplings = [modelfit.pair_coupling(table[0], table[1], ends[2 * k], ends[2 * k + 1], STANDBY)
-                 for k in range(4)]
+    ends, couplings = [], []
+    for k in range(1, 5):
+        rising, falling = wave[f"v(trim_r{k})"], wave[f"v(trim_f{k})"]
+        closed = modelfit.closing_time(wave["time"], falling - rising, start, stop, STANDBY_CLOSED)
+        pair = [np.interp([start, closed], wave["time"], trim) for trim in (rising, falling)]
+        ends += pair
+        couplings.append(modelfit.pair_coupling(table[0], table[1], pair[0], pair[1], closed - start))
 
     # preset from the range ends
     wave = data["preset"]
@@ -523,7 +529,7 @@ def main():
     note(f"trims over {STANDBY * 1e6:.0f} us, both of an averager from one level: " + ", ".join(
         f"{change * 1e3:+.2f} mV at {level:.3f} V" for level, change in zip(standby["levels"], standby["droops"])))
     ends = standby["split_ends"]
-    note("trims of an averager from apart, r and f: " + ", ".join(
+    note("trims of an averager from apart, r and f, until 90 % closed or the end: " + ", ".join(
         f"{ends[2 * k][0]:.3f} to {ends[2 * k][1]:.3f} V and {ends[2 * k + 1][0]:.3f} to {ends[2 * k + 1][1]:.3f} V"
         for k in range(4)))
     note("coupling of the two trims of an averager: " + ", ".join(f"{g:.3g} /s" for g in standby["couplings"]))

@@ -422,6 +422,21 @@ def pair_droop(levels, rates, coupling, start_r, start_f, seconds, steps=2000):
     return rising, falling
 
 
+def closing_time(time, gap, start, stop, share):
+    """First time after start at which |gap| has fallen to share of its value
+    at start, or stop when it never does."""
+    time, gap = measure._waveform(time, gap, "gap")
+    start, stop = measure._span(time, start, stop)
+    share = measure._number("share", share)
+    if not 0 < share < 1:
+        raise ValueError(f"share must lie in (0, 1), got {share}")
+    first = abs(float(np.interp(start, time, gap)))
+    if first == 0:
+        raise ValueError("the gap is zero at the start")
+    inside = np.flatnonzero((time > start) & (time <= stop) & (np.abs(gap) <= share * first))
+    return float(time[inside[0]]) if inside.size else stop
+
+
 def pair_coupling(levels, rates, ends_r, ends_f, seconds, steps=400):
     """Coupling that takes the two trims' difference from its start to its
     end over seconds beside the drift of the table; 0 when they do not pull

@@ -383,6 +383,24 @@ def test_pair_coupling_recovers_the_coupling(coupling, start_r, start_f):
     assert found == pytest.approx(coupling, rel=1e-3)
 
 
+def test_closing_time_known_answer_in_both_signs():
+    time = np.linspace(0, 10e-6, 10001)
+    gap = 0.4 * np.exp(-time / 1e-6)
+    for sign in (1, -1):
+        assert modelfit.closing_time(time, sign * gap, 0.0, 10e-6, 0.1) == pytest.approx(1e-6 * math.log(10), rel=1e-3)
+    assert modelfit.closing_time(time, gap, 1e-6, 10e-6, 0.5) == pytest.approx(1e-6 + 1e-6 * math.log(2), rel=1e-3)
+    assert modelfit.closing_time(time, 0.4 - 0.01 * time / 10e-6, 0.0, 10e-6, 0.1) == 10e-6
+
+
+@pytest.mark.parametrize("args", [
+    (np.zeros(11), 0.0, 1e-6, 0.1), (np.ones(11), 0.0, 2e-6, 0.1), (np.ones(11), 0.0, 1e-6, 1.5),
+    (np.ones(10), 0.0, 1e-6, 0.1),
+])
+def test_closing_time_bad_input(args):
+    with pytest.raises(ValueError):
+        modelfit.closing_time(np.linspace(0, 1e-6, 11), *args)
+
+
 def test_pair_coupling_limits():
     levels, rates = [0.1, 0.6], [0.0, 0.0]
     assert modelfit.pair_coupling(levels, rates, (0.2, 0.19), (0.4, 0.41), 10e-6) == 0.0

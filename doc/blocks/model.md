@@ -24,7 +24,8 @@ Each parameter is measured at the corner by the run given in the next table. Tim
 | div_delay | the same clocks run | ckp crossing to clk_div rising |
 | cap | pump deck with vctrl floating on the filter and one detector edge holding up, after the bias has settled from zero | mean pump current over vctrl's slope, 0.15 to 0.65 ns after the edge |
 | trim_slope | the tune runs of trim_range | line delay per volt of trim_r1 at mid-range |
-| trim_droop_v_E_I, trim_droop_rate_E_I | standby deck, the trims floating for 10 us from eight levels between 0.2 and 0.8 vdd | mean level and mean rate of change of each trim, rising-edge (E = r) and falling-edge (E = f) trims apart |
+| trim_droop_v_I, trim_droop_rate_I | standby deck, the trims floating for 10 us, both trims of each averager from one level (0.2, 0.4, 0.6 and 0.8 vdd) | mean level and mean rate of change of each pair |
+| trim_coupling | standby deck, the two trims of each averager floating from apart (0.2 and 0.8 vdd, 0.4 and 0.6 vdd, both orders) | the rate at which their difference closes beside the drift of the table, the largest of the four |
 | trim_preset_tau | standby deck, the preset closing on trims at 0.2 vdd (averagers 1 and 2) and 0.8 vdd (3 and 4) | the slowest fit of the settling from 60 % to 10 % |
 
 ## 3 Cases
@@ -46,7 +47,7 @@ The bandwidth of a step is the -3 dB frequency of the sampled first-order loop w
 
 A cold case with the trims at one end sets every trim to the end of its range as reset is released. Its lock time runs until the loop is locked, every trim is back inside its range and every interval is within 3 ps, and it is one of the cases of cold_lock_us. The model's preset pulls each trim to mid-range with the fitted trim_preset_tau, which the sequencer holds through the whole band search.
 
-The relock case sets stage offsets that the trims cancel at 0.8, 0.4 and 0 of their range, with both signs, and checks that the intervals are within 3 ps before the standby. While the equaliser is stopped each trim droops at the rate that the standby deck gave at its voltage, with the rising-edge and falling-edge trims on their own tables and the delay held at the range's end. relock_cycles counts reference cycles from the wake until the loop is locked and every interval is within 3 ps. trim_droop_mv is the largest change of a trim over 10 us in the standby deck itself (schematic), over the eight start levels.
+The relock case sets stage offsets that the trims cancel at 0.8, 0.4 and 0 of their range, with both signs, and checks that the intervals are within 3 ps before the standby. While the equaliser is stopped each trim drifts at the rate that the standby deck gave at its voltage, the two trims of a stage pull together with the fitted coupling, and the delay is held at the range's end. relock_cycles counts reference cycles from the wake until the loop is locked and every interval is within 3 ps. trim_droop_mv is the largest change of a trim over 10 us in the standby deck itself (schematic), over both runs.
 
 The standby deck holds the four stages with their phase buffers and stage-4 dummies, the bias block and the whole equaliser, wired as in the IP. The line input is held in its stopped state (ref_p low) by kit inverters, vctrl and the band code sit at the 2 GHz lock point, and the clock generator starts parked with phi3 high. Its operating point does not converge with the FinFET models, so both runs start from zero with uic and are integrated with gear, because trap rings on the floating nodes over long steps. The lane samplers are left out, because they draw no current from a stopped phase.
 
