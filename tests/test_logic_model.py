@@ -103,7 +103,9 @@ def test_trims_pulled_together_over_standby(model_image, tmp_path):
     # stage 1 holds 0.8 of the range with both signs, about 180 mV apart at
     # tt, and 1e5 /s closes 1 - exp(-2) of that gap over 10 us
     values = relock_values(model_image, with_droop(tmp_path, 0, 1e5))
-    gap = 2 * 0.8 * 18.2e-12 / 1.6e-10
+    params = dict(line.split()[:2] for line in (CASES / "model_tt.params").read_text().splitlines()
+                  if line.strip() and not line.startswith("#"))
+    gap = 2 * 0.8 * float(params["trim_range"]) / float(params["trim_slope"])
     assert abs(values["trim_droop_v"]) == pytest.approx(gap / 2 * (1 - math.exp(-2.0)), rel=0.02)
     assert values["wake_interval_s"] > 3e-12
     assert values["relock_equalised"] == 1
