@@ -337,6 +337,17 @@ def measure_standby(env, volts, delays, levels):
             "preset_tau": max(taus)}, cpu_total, count
 
 
+def standby_params(standby, trim_slope):
+    """Model parameters of the trims from measure_standby and the trim's
+    slope in s/mV from measure_line."""
+    params = {"trim_slope": trim_slope * 1e3, "trim_preset_tau": standby["preset_tau"],
+              "trim_coupling": max(standby["couplings"]), "trim_droop_points": len(standby["levels"])}
+    for i, (level, rate) in enumerate(zip(standby["levels"], standby["rates"])):
+        params[f"trim_droop_v_{i}"] = float(level)
+        params[f"trim_droop_rate_{i}"] = float(rate)
+    return params
+
+
 def measure_monitor(env):
     """Lock window and early threshold of the phase monitor, and the divider's delay."""
     vdd, period = env["vdd"], clocks.PERIOD
@@ -548,12 +559,8 @@ def main():
         "eq_cycles": equaliser["cycles"], "eq_offset": equaliser["offset_ps"] * 1e-12,
         "eq_cm": equaliser["cm_gain"], "trim_range": trim_reach,
         "div_delay": monitor["div_delay"], "preset_tau": preset_tau,
-        "trim_slope": trim_slope * 1e3, "trim_preset_tau": standby["preset_tau"],
-        "trim_coupling": max(standby["couplings"]), "trim_droop_points": len(standby["levels"]),
     }
-    for i, (level, rate) in enumerate(zip(standby["levels"], standby["rates"])):
-        params[f"trim_droop_v_{i}"] = float(level)
-        params[f"trim_droop_rate_{i}"] = float(rate)
+    params.update(standby_params(standby, trim_slope))
     for i, v in enumerate(volts):
         params[f"tune_v_{i}"] = float(v)
         for b in range(modelfit.BANDS):

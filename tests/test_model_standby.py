@@ -55,3 +55,14 @@ def test_unknown_mode_fails():
         model.standby_analysis("sweep", ENV)
     with pytest.raises(ValueError):
         model.standby_levels("sweep", 0.7)
+
+
+def test_standby_params_carry_the_table_and_the_strongest_pull():
+    standby = {"levels": [0.2, 0.4, 0.6], "rates": [100.0, -50.0, -300.0], "couplings": [4e4, 1e5, 2e4, 0.0],
+               "preset_tau": 12e-9}
+    params = model.standby_params(standby, 0.16e-12)
+    assert params["trim_slope"] == pytest.approx(0.16e-9)
+    assert params["trim_coupling"] == 1e5
+    assert params["trim_droop_points"] == 3
+    assert params["trim_droop_v_2"] == 0.6 and params["trim_droop_rate_1"] == -50.0
+    assert params["trim_preset_tau"] == 12e-9
