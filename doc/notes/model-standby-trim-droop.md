@@ -14,10 +14,10 @@ The relock case holds the eight trims at 0.8, 0.4 and 0 of their range with both
 
 ## 2 Cause
 
-Outside phi2 a trim node sees only off devices of its averager and the gates of its stage. The two trims of an averager pull together, because the sink mirrors of both transconductors share one floating foot, and at 125 C the off current of the pmos tails also lifts every trim towards about 0.6 V. The pull takes apart the opposite rising-edge and falling-edge trims with which a stage cancels its own duty-type offset, and the lost difference adds along the line to a duty-like error between the rising and falling families. The equaliser at ss moves a trim 0.026 of the interval error an update (one update every 8 cycles), so it needs over a thousand cycles to bring 25 ps under 3 ps.
+Outside phi2 a trim node sees only off or floating devices of its averager and the gates of its stage. The sink devices of both transconductors return to one foot, whose switch is off while phi2 is low, and their gates float, so they conduct and tie the two trims of an averager together through that floating foot. At 125 C the off current of the pmos tails also lifts every trim towards about 0.6 V. The pull takes apart the opposite rising-edge and falling-edge trims with which a stage cancels its own duty-type offset, and the lost difference adds along the line to a duty-like error between the rising and falling families. The equaliser at ss moves a trim 0.026 of the interval error an update (one update every 8 cycles), so it needs over a thousand cycles to bring 25 ps under 3 ps.
 
-Two variants of the standby deck were run at ss. With the line stopped with ref_p high instead of low, every trim moved by the same amount to within 0.1 mV, so the stopped line's state plays no part. With the mean bus pulled to vdd (the reference devices of the transconductors off), the trims still rose by 74 to 405 mV and the two trims of each averager still met. In the model with the fitted pull, a standby of 0.2 us at ss still left 12 to 13 ps at lock and needed 703 to 747 cycles.
+Three variants of the standby deck were run at ss. With the line stopped with ref_p high instead of low, every trim moved by the same amount to within 0.1 mV, so the stopped line's state plays no part. With the mean bus pulled to vdd (the reference devices of the transconductors off), the trims still rose by 74 to 405 mV and the two trims of each averager still met. With the sinks' foot held at vss, the two trims of an averager no longer met, but every trim fell (0.53 V to 0.23 V and 0.13 V to 0.01 V in 2 us), which confirms that the sink devices conduct in standby. In the model with the fitted pull, a standby of 0.2 us at ss still left 12 to 13 ps at lock and needed 703 to 747 cycles.
 
 ## 3 Fix
 
-Not fixed, because the averager belongs to the equaliser's rework. The trim capacitors need a switch that isolates them from the transconductors outside phi2 (with the switch's own leakage measured at 125 C), and the equaliser's gain at ss must rise, which the rework aims at with a settling within 60 cycles at every corner. Attempt 1 of 3.
+Not fixed, because the averager belongs to the equaliser's rework. The sink devices must be held off outside phi2 (their gates clamped to the foot) or the trim capacitors isolated from the transconductors by a switch, with the remaining leakage measured at 125 C, and the equaliser's gain at ss must rise, which the rework aims at with a settling within 60 cycles at every corner. Attempt 1 of 3.
