@@ -16,13 +16,13 @@ Each bench runs once per corner and per combination of its rows' 'at' values. Th
 | eqcheck | tt, ss, ff |  | 3 | 174, 177, 185 | measured | 8.9 |
 | start | tt, ss, ff |  | 3 | 380, 303, 435 | measured | 18.6 |
 | loop | tt, ss, ff |  | 3 | 1206, 1026, 1259 | measured | 58.2 |
-| model | tt, ss, ff |  | 3 | 531, 480, 610 | measured at revisions 6a611c9 and 8075350 | 27.0 |
+| model | tt, ss, ff |  | 3 | 499, 468, 596 | measured at revision 9d9c90d | 26.1 |
 | logic | tt |  | 1 | 11 | measured | 0.2 |
-| fault pump_mirror (model bench) | tt, ss, ff |  | 3 | 480 to 610 | the model bench's measured runs | 27.0 |
+| fault pump_mirror (model bench) | tt, ss, ff |  | 3 | 468 to 596 | the model bench's measured runs | 26.1 |
 | fault logic_band_search (logic bench) | tt |  | 1 | 11 | the logic bench's measured run | 0.2 |
-| Total | | | 29 | | | 168.9 |
+| Total | | | 29 | | | 167.1 |
 
-The total is 169 CPU minutes, 51 under the budget. The model bench's figures come from single runs (`signoff sim`) while other simulations shared the machine, and the same bench without its standby runs took 496 s at tt there against 360 s in the sign-off run, so they are high by about a third. The standby runs themselves take 34 to 37 s a corner. The loop's limit of 50 minutes is 2.4 times its longest run in this sign-off run (ff, 1259 s). The tune bench integrates with gear, because trap stalled its time step at ff. The wall time of the whole `.ci/run` on 8 cores is given in the README.
+The total is 167 CPU minutes, 53 under the budget. The model bench's figures come from single runs (`signoff sim`) while other simulations shared the machine, and the same bench without its standby runs took 496 s at tt there against 360 s in the sign-off run, so they are high by about a third. The standby runs themselves take 34 to 37 s a corner. The loop's limit of 50 minutes is 2.4 times its longest run in this sign-off run (ff, 1259 s). The tune bench integrates with gear, because trap stalled its time step at ff. The wall time of the whole `.ci/run` on 8 cores is given in the README.
 
 The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1353 and 1177 CPU s.
 

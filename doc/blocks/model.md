@@ -65,7 +65,7 @@ doc/phase_noise_tt.png shows the phase noise of P4 by source at tt, at 2.0 GHz, 
 
 ## 5 Results
 
-The figures in the next table come from `signoff sim signoff/rxdll.toml model --corner CORNER` at revision 6a611c9 (tt and ff) and 8075350 (ss), which changed only the fit of the trims' pull, where a pair's difference closes within the standby (it does so at ss alone). Lock times, cycle counts and bandwidths come from the model, block figures and trim_droop_mv from the schematic, and rj_ps is the estimate of section 4.
+The figures in the next table come from `signoff sim signoff/rxdll.toml model --corner CORNER` at revision 9d9c90d. Lock times, cycle counts and bandwidths come from the model, block figures and trim_droop_mv from the schematic, and rj_ps is the estimate of section 4.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
@@ -85,7 +85,7 @@ The figures in the next table come from `signoff sim signoff/rxdll.toml model --
 | preset_tau_ns | 6.77 | 8.91 | 4.74 |
 | cap_pf | 2.50 | 2.88 | 2.12 |
 | inwin_window_ps, early_offset_ps | 10.0, -2.0 | 14.0, -2.0 | 5.9, -2.0 |
-| cpu_s of the bench | 531 | 480 | 610 |
+| cpu_s of the bench | 499 | 468 | 596 |
 
 Every case ran without an assertion failure at every corner. The cold starts with every trim at either end locked as fast as those from mid-range (the trim preset settles with 12.6 ns at tt, 16.4 ns at ss and 9.0 ns at ff, well inside the band search), so cold_lock_us is unchanged by them. relock misses the specification's 200 cycles at ss, because the trims droop in standby (doc/notes/model-standby-trim-droop.md). bw_low_mhz misses at ss as described in doc/notes/model-bandwidth-slow-corner.md. At ss only one band locks each frequency inside the window, so the window-edge steps repeat the search's band there. The bench's CPU time was measured while other simulations shared the machine. The tune sweep takes about half of it, and the three standby runs 34 to 37 s.
 
