@@ -49,7 +49,7 @@ A cold case with the trims at one end sets every trim to the end of its range as
 
 The relock case sets stage offsets that the trims cancel at 0.8, 0.4 and 0 of their range, with both signs, and checks that the intervals are within 3 ps before the standby. While the equaliser is stopped each trim drifts at the rate that the standby deck gave at its voltage, the two trims of a stage pull together with the fitted coupling, and the delay is held at the range's end. relock_cycles counts reference cycles from the wake until the loop is locked and every interval is within 3 ps. trim_droop_mv is the largest change of a trim over 10 us in the standby deck itself (schematic), over both runs.
 
-The standby deck holds the four stages with their phase buffers and stage-4 dummies, the bias block and the whole equaliser, wired as in the IP. The line input is held in its stopped state (ref_p low) by kit inverters, vctrl and the band code sit at the 2 GHz lock point, and the clock generator starts parked with phi3 high. Its operating point does not converge with the FinFET models, so both runs start from zero with uic and are integrated with gear, because trap rings on the floating nodes over long steps. The lane samplers are left out, because they draw no current from a stopped phase.
+The standby deck holds the four stages with their phase buffers and stage-4 dummies, the bias block and the whole equaliser, wired as in the IP. The line input is held in its stopped state (ref_p low) by kit inverters, vctrl and the band code sit at the 2 GHz lock point, and the clock generator starts parked with phi3 high. Its operating point does not converge with the FinFET models, so its three runs (trims together, trims apart, preset) start from zero with uic and are integrated with gear, because trap rings on the floating nodes over long steps. The lane samplers are left out, because they draw no current from a stopped phase.
 
 ## 4 Random jitter estimate
 
