@@ -16,13 +16,17 @@ NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 # Scalars of the model's parameter file, SI units
 SCALARS = ("vdd", "tune_points", "icp_up", "icp_dn", "cap", "qnet", "pfd_overlap", "leak",
            "vlo", "vmid", "vhi", "inwin_window", "early_offset", "eq_gain", "eq_cycles",
-           "eq_offset", "eq_cm", "trim_range", "div_delay", "preset_tau")
+           "eq_offset", "eq_cm", "trim_range", "div_delay", "preset_tau",
+           "trim_slope", "trim_preset_tau", "trim_coupling", "trim_droop_points")
 POSITIVE = ("vdd", "icp_up", "icp_dn", "cap", "inwin_window", "eq_gain", "eq_cycles",
-            "trim_range", "div_delay", "preset_tau")
+            "trim_range", "div_delay", "preset_tau", "trim_slope", "trim_preset_tau")
+COUNTS = ("tune_points", "eq_cycles", "trim_droop_points")
+MAX_COUPLING = 1e10          # 1/s, two trims of an averager as one node
 
 # Blocks that a partial file may leave out as a whole, with the bands, when
 # its case holds them off
-HELD_OFF = (("eq_gain", "eq_cycles", "eq_offset", "eq_cm", "trim_range"),
+HELD_OFF = (("eq_gain", "eq_cycles", "eq_offset", "eq_cm", "trim_range",
+             "trim_slope", "trim_preset_tau", "trim_coupling", "trim_droop_points"),
             ("inwin_window", "early_offset"),
             ("div_delay",))
 
@@ -39,6 +43,10 @@ def tune_names(points, bands=range(BANDS)):
     return names
 
 
+def droop_names(points):
+    return [f"trim_droop_{kind}_{i}" for kind in ("v", "rate") for i in range(points)]
+
+
 def _given(params, partial):
     """(scalars, bands) the file must hold: all of them, or for a partial
     file every group and band of which any name is given."""
@@ -49,6 +57,13 @@ def _given(params, partial):
     if not bands:
         raise ValueError("a partial parameter file needs at least one band")
     return tuple(n for n in SCALARS if n not in left_out), bands
+
+
+def table_names(params, scalars, bands):
+    names = tune_names(int(params["tune_points"]), bands)
+    if "trim_droop_points" in scalars:
+        names += droop_names(int(params["trim_droop_points"]))
+    return names
 
 
 def check_parameters(params, partial=False):
@@ -66,10 +81,13 @@ def check_parameters(params, partial=False):
     if isinstance(points, bool) or not float(points).is_integer() or points < 3:
         raise ValueError(f"tune_points must be an integer of at least 3, got {points!r}")
     points = int(points)
-    expected = set(scalars) | set(tune_names(points, bands))
-    missing = [n for n in tune_names(points, bands) if n not in params]
+    droops = params.get("trim_droop_points", 2)
+    if isinstance(droops, bool) or not float(droops).is_integer() or droops < 2:
+        raise ValueError(f"trim_droop_points must be an integer of at least 2, got {droops!r}")
+    expected = set(scalars) | set(table_names(params, scalars, bands))
+    missing = [n for n in table_names(params, scalars, bands) if n not in params]
     if missing:
-        raise ValueError(f"missing tuning points: {', '.join(missing[:4])}")
+        raise ValueError(f"missing table points: {', '.join(missing[:4])}")
     unknown = sorted(set(params) - expected)
     if unknown:
         raise ValueError(f"unknown parameters: {', '.join(unknown)}")
@@ -97,6 +115,12 @@ def check_parameters(params, partial=False):
         delays = np.array([params[f"tune_d_{b}_{i}"] for i in range(points)])
         if np.any(delays <= 0) or np.any(np.diff(delays) >= 0):
             raise ValueError(f"band {b} delays must be positive and fall with vctrl")
+    if "trim_droop_points" in scalars:
+        levels = np.array([params[f"trim_droop_v_{i}"] for i in range(int(droops))])
+        if np.any(np.diff(levels) <= 0) or levels[0] < 0 or levels[-1] > params["vdd"]:
+            raise ValueError("trim droop levels must rise inside the supply")
+        if not 0 <= params["trim_coupling"] <= MAX_COUPLING:
+            raise ValueError(f"trim_coupling must lie in [0, {MAX_COUPLING:g}], got {params['trim_coupling']}")
     return points
 
 
@@ -105,9 +129,9 @@ def parameter_text(params, partial=False):
     points = check_parameters(params, partial)
     scalars, bands = _given(params, partial)
     lines = []
-    for name in scalars + tuple(tune_names(points, bands)):
+    for name in scalars + tuple(table_names(params, scalars, bands)):
         value = params[name]
-        if name in ("tune_points", "eq_cycles"):
+        if name in COUNTS:
             lines.append(f"{name} {int(value)}")
         else:
             lines.append(f"{name} {float(value):.9g}")
@@ -126,7 +150,7 @@ def read_parameters(text, partial=False):
         if words[0] in params:
             raise ValueError(f"line {number} repeats {words[0]}")
         value = float(words[1])
-        params[words[0]] = int(value) if words[0] in ("tune_points", "eq_cycles") else value
+        params[words[0]] = int(value) if words[0] in COUNTS else value
     check_parameters(params, partial)
     return params
 
@@ -432,6 +456,99 @@ def settle_tau(time, values):
     if slope >= 0:
         raise ValueError("the signal does not settle")
     return float(-1.0 / slope)
+
+
+
+# ---------------- trims in standby ----------------
+
+def droop_table(time, waves, start, stop):
+    """(levels, rates, droops) of floating nodes: the mean voltage of each
+    over [start, stop], its mean rate of change and its whole change, sorted
+    by level."""
+    start, stop = measure._span(measure._series("time", time, 2), start, stop)
+    rows = []
+    for wave in waves:
+        _, wave = measure._waveform(time, wave, "wave")
+        first, last = np.interp([start, stop], time, wave)
+        rows.append((measure.mean_over(time, wave, start, stop), (last - first) / (stop - start), last - first))
+    if len(rows) < 2:
+        raise ValueError("at least two nodes are needed for a table")
+    rows.sort()
+    levels = np.array([row[0] for row in rows])
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("two nodes share one level")
+    return levels, np.array([row[1] for row in rows]), np.array([row[2] for row in rows])
+
+
+def pair_droop(levels, rates, coupling, start_r, start_f, seconds, steps=2000):
+    """(end_r, end_f) of the two trims of an averager over seconds: each
+    drifts at the rate of the table at its level (held at the table's ends),
+    and their difference decays at twice the coupling."""
+    levels = measure._increasing("levels", levels, 2)
+    rates = measure._series("rates", rates, 2)
+    if rates.size != levels.size:
+        raise ValueError("one rate is needed for every level")
+    coupling = measure._number("coupling", coupling)
+    seconds = measure._number("seconds", seconds)
+    if coupling < 0 or seconds < 0:
+        raise ValueError("the coupling and the hold time cannot be negative")
+    steps = measure._count("steps", steps)
+    dt = seconds / steps
+    shrink = math.exp(-2 * coupling * dt)
+    rising, falling = measure._number("start_r", start_r), measure._number("start_f", start_f)
+    for _ in range(steps):
+        rising += float(np.interp(rising, levels, rates)) * dt
+        falling += float(np.interp(falling, levels, rates)) * dt
+        middle, half = (rising + falling) / 2, (falling - rising) / 2 * shrink
+        rising, falling = middle - half, middle + half
+    return rising, falling
+
+
+def closing_time(time, gap, start, stop, share):
+    """First time after start at which |gap| has fallen to share of its value
+    at start, or stop when it never does."""
+    time, gap = measure._waveform(time, gap, "gap")
+    start, stop = measure._span(time, start, stop)
+    share = measure._number("share", share)
+    if not 0 < share < 1:
+        raise ValueError(f"share must lie in (0, 1), got {share}")
+    first = abs(float(np.interp(start, time, gap)))
+    if first == 0:
+        raise ValueError("the gap is zero at the start")
+    inside = np.flatnonzero((time > start) & (time <= stop) & (np.abs(gap) <= share * first))
+    return float(time[inside[0]]) if inside.size else stop
+
+
+def pair_coupling(levels, rates, ends_r, ends_f, seconds, steps=400):
+    """Coupling that takes the two trims' difference from its start to its
+    end over seconds beside the drift of the table; 0 when they do not pull
+    together, MAX_COUPLING when they end as one node."""
+    (start_r, end_r), (start_f, end_f) = ends_r, ends_f
+    target = measure._number("end_f", end_f) - measure._number("end_r", end_r)
+    sign = math.copysign(1.0, measure._number("start_f", start_f) - measure._number("start_r", start_r))
+    if start_f == start_r:
+        raise ValueError("the two trims must start apart")
+
+    def gap(coupling):
+        rising, falling = pair_droop(levels, rates, coupling, start_r, start_f, seconds, steps)
+        return sign * (falling - rising)
+
+    target *= sign
+    floor = 1e-3 / measure._number("seconds", seconds, positive=True)
+    if target >= gap(0.0):
+        return 0.0
+    if target <= gap(MAX_COUPLING):
+        return MAX_COUPLING
+    if target >= gap(floor):
+        return floor
+    low, high = math.log(floor), math.log(MAX_COUPLING)
+    for _ in range(50):
+        middle = (low + high) / 2
+        if gap(math.exp(middle)) > target:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
 
 
 # ---------------- kick runs ----------------

@@ -45,6 +45,10 @@ module rxdll_model (
     real eq_gain, eq_offset, eq_cm, trim_range;
     int  eq_cycles;
     real div_delay;
+    real trim_slope, trim_preset_tau, trim_coupling;
+    int  droop_points;
+    real droop_v   [0:MAX_POINTS-1];
+    real droop_rate[0:MAX_POINTS-1];
 
     // A parameter file may leave out a whole band, the equaliser, the
     // monitor or the divider when its case holds that block off. Using a
@@ -55,6 +59,8 @@ module rxdll_model (
     // ---------------- state ----------------
     real vctrl      = 0.0;
     real vctrl_time = 0.0;
+    real trim_time  = 0.0;
+    real interval_error = -1.0; // worst interval error, updated at every rising ckp edge
     real trim_r[1:4];
     real trim_f[1:4];
     real skew_r[1:4];           // fixed stage offsets a testbench may set
@@ -186,13 +192,27 @@ module rxdll_model (
         end
         fitted_eq = has_param("eq_gain");
         if (fitted_eq) begin
-            eq_gain    = param("eq_gain");
-            eq_cycles  = int'(param("eq_cycles"));
-            eq_offset  = param("eq_offset");
-            eq_cm      = param("eq_cm");
-            trim_range = param("trim_range");
+            eq_gain         = param("eq_gain");
+            eq_cycles       = int'(param("eq_cycles"));
+            eq_offset       = param("eq_offset");
+            eq_cm           = param("eq_cm");
+            trim_range      = param("trim_range");
+            trim_slope      = param("trim_slope");
+            trim_preset_tau = param("trim_preset_tau");
+            trim_coupling   = param("trim_coupling");
+            droop_points    = int'(param("trim_droop_points"));
             if (eq_cycles < 1)
                 $fatal(1, "MODEL ERROR eq_cycles must be at least 1");
+            if (trim_slope <= 0.0 || trim_preset_tau <= 0.0 || trim_coupling < 0.0)
+                $fatal(1, "MODEL ERROR trim_slope, trim_preset_tau or trim_coupling out of range");
+            if (droop_points < 2 || droop_points > MAX_POINTS)
+                $fatal(1, "MODEL ERROR trim_droop_points must be 2 to %0d", MAX_POINTS);
+            for (int i = 0; i < droop_points; i++) begin
+                droop_v[i]    = param($sformatf("trim_droop_v_%0d", i));
+                droop_rate[i] = param($sformatf("trim_droop_rate_%0d", i));
+                if (i > 0 && droop_v[i] <= droop_v[i-1])
+                    $fatal(1, "MODEL ERROR trim droop levels do not rise");
+            end
         end
         fitted_divider = has_param("div_delay");
         if (fitted_divider)
@@ -410,6 +430,77 @@ module rxdll_model (
     endfunction
 
     // ==================================================================
+    // Trims between updates
+    // ==================================================================
+    // A trim in seconds of delay sits at vdd/2 - trim / trim_slope volts.
+    // The preset pulls every trim to mid-range. While the equaliser is
+    // stopped each trim drifts at the rate measured at its voltage, and the
+    // two trims of a stage pull together with the measured coupling.
+    function automatic real trim_volts(real trim);
+        return 0.5 * vdd - trim / trim_slope;
+    endfunction
+
+    function automatic real trim_delay(real volts);
+        return (0.5 * vdd - volts) * trim_slope;
+    endfunction
+
+    function automatic real droop_rate_at(real v);
+        int i;
+        if (v <= droop_v[0]) return droop_rate[0];
+        if (v >= droop_v[droop_points-1]) return droop_rate[droop_points-1];
+        i = 0;
+        while (v > droop_v[i+1]) i++;
+        return droop_rate[i] + (droop_rate[i+1] - droop_rate[i])
+               * (v - droop_v[i]) / (droop_v[i+1] - droop_v[i]);
+    endfunction
+
+    // Past the end of its range a trim no longer moves the line, so the
+    // drooped delay is held at the range's end.
+    task automatic droop_pair(int k, real dt);
+        real rising, falling, middle, half;
+        rising  = trim_volts(trim_r[k]);
+        falling = trim_volts(trim_f[k]);
+        rising  = rising + droop_rate_at(rising) * dt;
+        falling = falling + droop_rate_at(falling) * dt;
+        middle  = 0.5 * (rising + falling);
+        half    = 0.5 * (falling - rising) * $exp(-2.0 * trim_coupling * dt);
+        trim_r[k] = limit_trim(trim_delay(middle - half));
+        trim_f[k] = limit_trim(trim_delay(middle + half));
+    endtask
+
+    task automatic advance_trims(real t);
+        real dt, shrink;
+        dt = t - trim_time;
+        if (dt <= 0.0 || !fitted_eq) return;
+        trim_time = t;
+        if (eq_preset) begin
+            shrink = $exp(-dt / trim_preset_tau);
+            for (int k = 1; k <= 4; k++) begin
+                trim_r[k] = trim_r[k] * shrink;
+                trim_f[k] = trim_f[k] * shrink;
+            end
+        end else if (!eq_en) begin
+            for (int k = 1; k <= 4; k++) droop_pair(k, dt);
+        end
+    endtask
+
+    // Worst error of the eight intervals of the last complete cycle, without
+    // the equaliser's sensing offset; -1 while the line has no such cycle.
+    // The generations line up only at a rising ckp edge before the shift.
+    function automatic real worst_interval();
+        real start, stop, worst;
+        if (!(valid_r[0] && valid_f[0] && valid_f[1]) || period <= 0.0) return -1.0;
+        worst = 0.0;
+        start = rise_f[1][4];
+        for (int k = 1; k <= 8; k++) begin
+            stop = k <= 4 ? rise_r[0][k] : rise_f[0][k-4];
+            if ($abs(stop - start - period / 8.0) > worst) worst = $abs(stop - start - period / 8.0);
+            start = stop;
+        end
+        return worst;
+    endfunction
+
+    // ==================================================================
     // Reference edges
     // ==================================================================
     // ckin_buf: the capture latch closes on the falling edge, the line
@@ -432,8 +523,8 @@ module rxdll_model (
         if (fitted_divider && div_count == 2) clk_div <= #(longint'(div_delay / FS)) 1'b0;
 
         // equaliser
+        advance_trims(t);
         if (eq_preset || !en) begin
-            for (int k = 1; k <= 4; k++) begin trim_r[k] = 0.0; trim_f[k] = 0.0; end
             eq_count = 0;
         end else if (eq_en && line_on && period > 0.0) begin
             eq_count++;
@@ -442,6 +533,8 @@ module rxdll_model (
                 equaliser_update();
             end
         end
+
+        interval_error = worst_interval();
 
         // rising family of the line
         for (int g = GENERATIONS - 1; g > 0; g--) begin

@@ -2,7 +2,7 @@
 // tb_model.sv  Scenario testbench of the model with rxdll_ctrl
 // ------------------------------------------------------------------
 // Plusargs: +params=FILE +fref=HZ +duty=FRACTION +case=NAME, and per case
-//   cold     none
+//   cold     [+trims=low|high]
 //   relock   +standby=SECONDS
 //   step     +step=SECONDS +cycles=N [+band=N +vctrl=V] [+settle=N] [+hold_eq=1]
 //   long     +time=SECONDS
@@ -13,9 +13,6 @@
 `timescale 1fs/1fs
 
 module tb_model;
-
-    localparam real FS = 1e-15;
-    localparam real NS = 1e6;
 
     // ---------------- settings ----------------
     string case_name;
@@ -30,23 +27,14 @@ module tb_model;
     int    band_arg   = -1;
     real   vctrl_arg  = -1.0;
     int    hold_eq    = 0;
+    string trims_arg  = "";
 
-    // ---------------- clocks and bus ----------------
-    logic       ckp = 1'b0;
-    logic       ref_running = 1'b0;
-    logic       cfg_clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic [2:0] cfg_addr = 3'd0;
-    logic [7:0] cfg_wdata = 8'h00;
-    logic       cfg_we = 1'b0;
-    logic [7:0] cfg_rdata;
+    // relock trims as shares of the range, summing to zero
+    real spread_r[0:3] = '{0.8, -0.8, 0.0, 0.4};
+    real spread_f[0:3] = '{-0.8, 0.8, 0.0, -0.4};
+    localparam real RELOCK_LIMIT = 20000.0;  // cycles
 
-    // ---------------- logic and model ----------------
-    logic       clk_div;
-    logic       early, inwin, harm, below, above;
-    logic       ctl_en, ctl_en_line, ctl_en_loop, ctl_preset, ctl_eq_en, ctl_eq_preset;
-    logic [2:0] ctl_band;
-    logic       locked, cal_fail;
+    `include "tb_common.svh"
 
     // a case may drive the analog controls itself instead of the logic
     logic       manual = 1'b0;
@@ -54,71 +42,25 @@ module tb_model;
     logic       man_eq_en = 1'b0, man_eq_preset = 1'b1;
     logic [2:0] man_band = 3'd0;
 
-    rxdll_ctrl dut (
-        .clk_div(clk_div), .rst_n(rst_n),
-        .en(ctl_en), .en_line(ctl_en_line), .en_loop(ctl_en_loop), .preset(ctl_preset),
-        .band(ctl_band), .eq_en(ctl_eq_en), .eq_preset(ctl_eq_preset),
-        .early(early), .inwin(inwin), .harm(harm), .below(below), .above(above),
-        .cfg_clk(cfg_clk), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_we(cfg_we),
-        .cfg_rdata(cfg_rdata), .locked(locked), .cal_fail(cal_fail)
-    );
-
     rxdll_model model (
         .ckp(ckp), .clk_div(clk_div),
-        .en(manual ? man_en : ctl_en),
-        .en_line(manual ? man_en_line : ctl_en_line),
-        .en_loop(manual ? man_en_loop : ctl_en_loop),
-        .preset(manual ? man_preset : ctl_preset),
-        .band(manual ? man_band : ctl_band),
-        .eq_en(manual ? man_eq_en : ctl_eq_en),
-        .eq_preset(manual ? man_eq_preset : ctl_eq_preset),
+        .en(manual ? man_en : en),
+        .en_line(manual ? man_en_line : en_line),
+        .en_loop(manual ? man_en_loop : en_loop),
+        .preset(manual ? man_preset : preset),
+        .band(manual ? man_band : band),
+        .eq_en(manual ? man_eq_en : eq_en),
+        .eq_preset(manual ? man_eq_preset : eq_preset),
         .early(early), .inwin(inwin), .harm(harm), .below(below), .above(above),
         .locked(manual ? 1'b0 : locked)
     );
 
-    // ---------------- reference ----------------
-    longint period_fs, high_fs;
-
-    initial begin
-        #(1 * NS);
-        forever begin
-            if (ref_running) begin
-                ckp = 1'b1;
-                #(high_fs);
-                ckp = 1'b0;
-                #(period_fs - high_fs);
-            end else begin
-                #(period_fs);
-            end
-        end
-    end
-
     always #(5 * NS) cfg_clk = ~cfg_clk;
 
     // ---------------- helpers ----------------
-    function automatic real now();
-        return $realtime * FS;
-    endfunction
-
-    task automatic cfg_write(input logic [2:0] addr, input logic [7:0] data);
-        @(negedge cfg_clk);
-        cfg_addr  = addr;
-        cfg_wdata = data;
-        cfg_we    = 1'b1;
-        @(negedge cfg_clk);
-        cfg_we    = 1'b0;
-    endtask
-
     task automatic wait_locked(input real limit_s, output bit ok);
-        real limit;
-        limit = now() + limit_s;
-        while (locked !== 1'b1 && cal_fail !== 1'b1 && now() < limit)
-            #(1 * NS);
+        wait_settled(limit_s, ok);
         ok = locked === 1'b1;
-    endtask
-
-    task automatic run_for(input real seconds);
-        #(longint'(seconds / FS));
     endtask
 
     task automatic result(input string name, input real value);
@@ -151,22 +93,53 @@ module tb_model;
         model.advance_vctrl(now());
     endtask
 
+    // every trim at the low or high end of its voltage range, which is
+    // the slow or the fast end of its delay
+    task automatic set_trims(input string side);
+        real value;
+        if (side == "low") value = model.trim_range;
+        else if (side == "high") value = -model.trim_range;
+        else $fatal(1, "MODEL ERROR +trims must be low or high, not %s", side);
+        for (int k = 1; k <= 4; k++) begin
+            model.trim_r[k] = value;
+            model.trim_f[k] = value;
+        end
+    endtask
+
+    // locked, with every trim inside its range and every interval within 3 ps
+    task automatic wait_equalised(input real limit_s, output bit ok);
+        real limit, worst;
+        limit = now() + limit_s;
+        ok = 0;
+        while (!ok && now() < limit) begin
+            @(posedge ckp);
+            worst = model.interval_error;
+            ok = locked === 1'b1 && worst >= 0.0 && worst < 3e-12
+                 && model.largest_trim() < model.trim_range;
+        end
+    endtask
+
     task automatic cold_lock(output bit ok);
         real t_release;
         if (!(model.fitted_monitor && model.fitted_divider))
             $fatal(1, "MODEL ERROR the logic needs the monitor and divider parameters");
         rst_n = 1'b0;
         run_for(20e-9);
+        if (trims_arg != "") set_trims(trims_arg);
         rst_n = 1'b1;
         t_release = now();
         wait_locked(20e-6, ok);
+        if (ok && trims_arg != "") begin
+            wait_equalised(20e-6, ok);
+            if (!ok) $display("ASSERT FAIL %.4e trims not back in range or intervals not equalised", now());
+        end
         if (ok) begin
             result("cold_lock_s", now() - t_release);
-            count("band", ctl_band);
+            count("band", band);
             result("vctrl", model.vctrl);
         end else begin
             $display("ASSERT FAIL %.4e no lock after reset (cal_fail %b, band %0d)",
-                     now(), cal_fail, ctl_band);
+                     now(), cal_fail, band);
         end
         count("cal_fail", cal_fail === 1'b1);
     endtask
@@ -189,6 +162,7 @@ module tb_model;
         void'($value$plusargs("band=%d", band_arg));
         void'($value$plusargs("vctrl=%f", vctrl_arg));
         void'($value$plusargs("hold_eq=%d", hold_eq));
+        void'($value$plusargs("trims=%s", trims_arg));
         if (fref <= 0.0 || duty <= 0.0 || duty >= 1.0)
             $fatal(1, "MODEL ERROR fref must be positive and duty between 0 and 1");
         period_fs = longint'(1.0 / fref / FS);
@@ -203,20 +177,51 @@ module tb_model;
         end else if (case_name == "relock") begin
             cold_lock(ok);
             if (ok) begin
+                real held_r[1:4], held_f[1:4], droop;
+
+                // stage offsets held by trims near mid-range and near both ends
+                for (int k = 1; k <= 4; k++) begin
+                    model.trim_r[k] = spread_r[k-1] * model.trim_range;
+                    model.trim_f[k] = spread_f[k-1] * model.trim_range;
+                    model.skew_r[k] = -model.trim_r[k];
+                    model.skew_f[k] = -model.trim_f[k];
+                end
                 run_for(200.0 / fref);
+                if (model.interval_error < 0.0 || model.interval_error >= 3e-12)
+                    $display("ASSERT FAIL %.4e intervals not equalised before standby", now());
+
                 cfg_write(3'd0, 8'h07);
-                while (ctl_en_line !== 1'b0) #(1 * NS);
+                while (en_line !== 1'b0) #(1 * NS);
                 v_mark = model.vctrl;
+                for (int k = 1; k <= 4; k++) begin
+                    held_r[k] = model.trim_volts(model.trim_r[k]);
+                    held_f[k] = model.trim_volts(model.trim_f[k]);
+                end
                 run_for(standby_s);
                 model.advance_vctrl(now());
+                model.advance_trims(now());
                 result("standby_droop_v", model.vctrl - v_mark);
+                droop = 0.0;
+                for (int k = 1; k <= 4; k++) begin
+                    if ($abs(model.trim_volts(model.trim_r[k]) - held_r[k]) > $abs(droop))
+                        droop = model.trim_volts(model.trim_r[k]) - held_r[k];
+                    if ($abs(model.trim_volts(model.trim_f[k]) - held_f[k]) > $abs(droop))
+                        droop = model.trim_volts(model.trim_f[k]) - held_f[k];
+                end
+                result("trim_droop_v", droop);
+
                 cfg_write(3'd0, 8'h05);
                 t_mark = now();
                 wait_locked(20e-6, ok);
-                if (ok)
+                if (ok) begin
+                    result("relock_lock_cycles", (now() - t_mark) * fref);
+                    result("wake_interval_s", model.interval_error);
+                    wait_equalised(RELOCK_LIMIT / fref - (now() - t_mark), ok);
                     result("relock_cycles", (now() - t_mark) * fref);
-                else
+                    count("relock_equalised", ok);
+                end else begin
                     $display("ASSERT FAIL %.4e no relock after standby", now());
+                end
                 run_for(100.0 / fref);
             end
         end else if (case_name == "step") begin
@@ -228,7 +233,7 @@ module tb_model;
             end else begin
                 cold_lock(ok);
                 run_for(100.0 / fref);
-                code = ctl_band;
+                code = band;
                 v = model.vctrl;
             end
             start_manual(code, v);

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_logic_model.py  Model parameter reading and a known lock point
 # ------------------------------------------------------------------
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -72,7 +73,8 @@ def test_missing_parameter_file(model_image, tmp_path):
 
 # ---------------- partial parameter files ----------------
 
-HELD_OFF = ("eq_gain", "eq_cycles", "eq_offset", "eq_cm", "trim_range", "inwin_window",
+HELD_OFF = ("eq_gain", "eq_cycles", "eq_offset", "eq_cm", "trim_range", "trim_slope",
+            "trim_preset_tau", "trim_coupling", "trim_droop_points", "inwin_window",
             "early_offset", "div_delay")
 
 
@@ -81,7 +83,8 @@ def partial(tmp_path):
     lines = []
     for line in (CASES / "model_tt.params").read_text().splitlines():
         name = line.split()[0] if line.split() else ""
-        if name in HELD_OFF or (name.startswith("tune_d_") and not name.startswith("tune_d_3_")):
+        if name in HELD_OFF or name.startswith("trim_droop_") or (
+                name.startswith("tune_d_") and not name.startswith("tune_d_3_")):
             continue
         lines.append(line)
     params = tmp_path / "partial.params"
@@ -114,4 +117,69 @@ def test_partial_file_refuses_a_left_out_block(model_image, tmp_path, args, mess
     proc = run_model(model_image, partial(tmp_path), *args)
     assert proc.returncode != 0
     assert message in proc.stdout + proc.stderr
+    assert "MODEL DONE" not in proc.stdout
+
+
+# ---------------- trims ----------------
+
+def with_droop(tmp_path, rate, coupling):
+    """model_tt.params with every trim drifting at one rate and the two
+    trims of a stage pulled together with the given coupling."""
+    text = re.sub(r"^trim_droop_rate_(\d) .*$", rf"trim_droop_rate_\1 {rate}",
+                  (CASES / "model_tt.params").read_text(), flags=re.M)
+    text = re.sub(r"^trim_coupling .*$", f"trim_coupling {coupling}", text, flags=re.M)
+    params = tmp_path / f"droop_{rate}_{coupling}.params"
+    params.write_text(text)
+    return params
+
+
+def relock_values(image, params):
+    proc = run_model(image, params, "+case=relock", "+fref=2e9", "+standby=1e-5")
+    assert proc.returncode == 0 and "MODEL DONE" in proc.stdout
+    return results(proc.stdout)
+
+
+@pytest.mark.parametrize("rate", [1000, -2000])
+def test_trim_drift_over_standby(model_image, tmp_path, rate):
+    # every trim moves alike, so the intervals keep their spacing
+    values = relock_values(model_image, with_droop(tmp_path, rate, 0))
+    assert values["trim_droop_v"] == pytest.approx(rate * 1e-5, abs=1e-4)
+    assert values["wake_interval_s"] < 3e-12
+    assert values["assert_fails"] == 0
+
+
+def test_trims_pulled_together_over_standby(model_image, tmp_path):
+    # stage 1 holds 0.8 of the range with both signs, about 180 mV apart at
+    # tt, and 1e5 /s closes 1 - exp(-2) of that gap over 10 us
+    values = relock_values(model_image, with_droop(tmp_path, 0, 1e5))
+    params = dict(line.split()[:2] for line in (CASES / "model_tt.params").read_text().splitlines()
+                  if line.strip() and not line.startswith("#"))
+    gap = 2 * 0.8 * float(params["trim_range"]) / float(params["trim_slope"])
+    assert abs(values["trim_droop_v"]) == pytest.approx(gap / 2 * (1 - math.exp(-2.0)), rel=0.02)
+    assert values["wake_interval_s"] > 3e-12
+    assert values["relock_equalised"] == 1
+    assert values["relock_cycles"] > values["relock_lock_cycles"]
+    assert values["assert_fails"] == 0
+
+
+def test_relock_without_droop_keeps_the_intervals(model_image, tmp_path):
+    values = relock_values(model_image, with_droop(tmp_path, 0, 0))
+    assert values["trim_droop_v"] == pytest.approx(0.0, abs=1e-6)
+    assert values["wake_interval_s"] < 3e-12
+    assert values["relock_cycles"] == values["relock_lock_cycles"]
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_cold_lock_with_every_trim_at_one_end(model_image, side):
+    proc = run_model(model_image, CASES / "model_tt.params", "+case=cold", "+fref=2e9", f"+trims={side}")
+    assert proc.returncode == 0 and "MODEL DONE" in proc.stdout
+    values = results(proc.stdout)
+    assert values["band"] == 3
+    assert values["cold_lock_s"] < 1e-6
+    assert values["assert_fails"] == 0
+
+
+def test_cold_lock_with_an_unknown_trim_end_fails(model_image):
+    proc = run_model(model_image, CASES / "model_tt.params", "+case=cold", "+trims=middle")
+    assert proc.returncode != 0
     assert "MODEL DONE" not in proc.stdout

@@ -23,6 +23,10 @@ Each parameter is measured at the corner by the run given in the next table. Tim
 | inwin_window, early_offset | clocks deck, P4 swept from -24 to +24 ps of ref in 4 ps steps, one offset a cycle | the narrower half of the inwin run; the early threshold |
 | div_delay | the same clocks run | ckp crossing to clk_div rising |
 | cap | pump deck with vctrl floating on the filter and one detector edge holding up, after the bias has settled from zero | mean pump current over vctrl's slope, 0.15 to 0.65 ns after the edge |
+| trim_slope | the tune runs of trim_range | line delay per volt of trim_r1 at mid-range |
+| trim_droop_v_I, trim_droop_rate_I | standby deck, the trims floating for 10 us, both trims of each averager from one level (0.2, 0.4, 0.6 and 0.8 vdd) | mean level and mean rate of change of each pair |
+| trim_coupling | standby deck, the two trims of each averager floating from apart (0.2 and 0.8 vdd, 0.4 and 0.6 vdd, both orders) | the rate at which their difference closes beside the drift of the table, the largest of the four |
+| trim_preset_tau | standby deck, the preset closing on trims at 0.2 vdd (averagers 1 and 2) and 0.8 vdd (3 and 4) | the slowest fit of the settling from 60 % to 10 % |
 
 ## 3 Cases
 
@@ -32,13 +36,20 @@ The model runs the cases in the next table. Every case fails the bench on an ass
 |---|---|---|
 | cold | 1.6, 2.0 and 2.4 GHz, and the frequencies at which the band picked there locks 5 % inside vmid and vhi, within 1.6 to 2.4 GHz | cold_lock_us, the worst |
 | cold, 50.5 % duty | 1.6 and 2.4 GHz | cold_lock_us, the worst |
-| relock after 10 us of standby | 1.6, 2.0 and 2.4 GHz | relock_cycles, standby_droop_mv |
+| cold, every trim at the low or the high end of its range | 1.6, 2.0 and 2.4 GHz | cold_lock_us, the worst |
+| relock after 10 us of standby, trims near mid-range and near both ends | 1.6, 2.0 and 2.4 GHz | relock_cycles, standby_droop_mv |
 | step of 40 ps after a cold lock | every cold frequency at 50 % duty | bw_low_mhz, bw_high_mhz |
 | step of 40 ps, band and vctrl set | at 1.6, 2.0 and 2.4 GHz, the bands that lock nearest vlo and nearest vhi inside the window | bw_low_mhz, bw_high_mhz |
 | long | 2.0 GHz, 20 us at 125 C and 5 us at the other corners | trim_max_share |
 | start | 1.6 and 2.4 GHz, released at eight phases of ckp | wrong_start |
 
 The bandwidth of a step is the -3 dB frequency of the sampled first-order loop whose decay a cycle is the median ratio of successive phase errors, taken about the mean of the last 16 of 100 cycles (measure.decay_ratio and measure.bandwidth_3db). The standby of 10 us is the length the datasheet states. With the largest leakage measured (0.32 nA drawn out of vctrl at ss and vlo) the capacitor droops 1.4 mV over it, which moves the line by about 0.6 %.
+
+A cold case with the trims at one end sets every trim to the end of its range as reset is released. Its lock time runs until the loop is locked, every trim is back inside its range and every interval is within 3 ps, and it is one of the cases of cold_lock_us. The model's preset pulls each trim to mid-range with the fitted trim_preset_tau, which the sequencer holds through the whole band search.
+
+The relock case sets stage offsets that the trims cancel at 0.8, 0.4 and 0 of their range, with both signs, and checks that the intervals are within 3 ps before the standby. While the equaliser is stopped each trim drifts at the rate that the standby deck gave at its voltage, the two trims of a stage pull together with the fitted coupling, and the delay is held at the range's end. relock_cycles counts reference cycles from the wake until the loop is locked and every interval is within 3 ps. trim_droop_mv is the largest change of a trim over 10 us in the standby deck itself (schematic), over both runs.
+
+The standby deck holds the four stages with their phase buffers and stage-4 dummies, the bias block and the whole equaliser, wired as in the IP. The line input is held in its stopped state (ref_p low) by kit inverters, vctrl and the band code sit at the 2 GHz lock point, and the clock generator starts parked with phi3 high. Its operating point does not converge with the FinFET models, so its three runs (trims together, trims apart, preset) start from zero with uic and are integrated with gear, because trap rings on the floating nodes over long steps. The lane samplers are left out, because they draw no current from a stopped phase.
 
 ## 4 Random jitter estimate
 
@@ -54,28 +65,29 @@ doc/phase_noise_tt.png shows the phase noise of P4 by source at tt, at 2.0 GHz, 
 
 ## 5 Results
 
-The figures in the next table come from `signoff sim signoff/rxdll.toml model --corner CORNER`. Lock times, cycle counts and bandwidths come from the model, block figures from the schematic, and rj_ps is the estimate of section 4.
+The figures in the next table come from `signoff sim signoff/rxdll.toml model --corner CORNER` at revision 9d9c90d. Lock times, cycle counts and bandwidths come from the model, block figures and trim_droop_mv from the schematic, and rj_ps is the estimate of section 4.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
-| cold_lock_us, worst case | 0.409 | 0.334 | 0.541 |
-| relock_cycles, worst case | 86 | 86 | 86 |
-| bw_low_mhz | 31.7 | 23.8 | 41.5 |
-| bw_high_mhz | 39.7 | 27.6 | 53.9 |
-| rj_ps, estimate | 0.59 | 0.73 | 0.43 |
-| standby_droop_mv over 10 us | 0.08 | 1.39 | 0.19 |
-| leak_na, into vctrl | -0.017 | -0.320 | -0.032 |
-| trim_max_share, long case | 0.024 | 0.041 | 0.022 |
+| cold_lock_us, worst case | 0.409 | 0.3365 | 0.5415 |
+| relock_cycles, worst case | 135 | 1407 | 86 |
+| bw_low_mhz | 25.5 | 19.3 | 32.3 |
+| bw_high_mhz | 31.2 | 22.5 | 42.4 |
+| rj_ps, estimate | 0.57 | 0.69 | 0.42 |
+| standby_droop_mv over 10 us | 0.07 | 1.11 | 0.15 |
+| trim_droop_mv over 10 us | 120.6 | 473.4 | 2.8 |
+| leak_na, into vctrl | -0.017 | -0.321 | -0.032 |
+| trim_max_share, long case | 0.025 | 0.045 | 0.024 |
 | wrong_start | 0 | 0 | 0 |
-| bands_used | 5 | 3 | 3 |
+| bands_used | 5 | 3 | 4 |
 | icp_up_ua, icp_dn_ua at vmid | 191.4, 191.9 | 177.7, 177.6 | 200.0, 200.7 |
-| eq_gain | 0.317 | 0.028 | 0.959 |
-| preset_tau_ns | 5.47 | 7.42 | 3.80 |
-| cap_pf | 2.00 | 2.30 | 1.70 |
+| eq_gain | 0.312 | 0.026 | 0.901 |
+| preset_tau_ns | 6.77 | 8.91 | 4.74 |
+| cap_pf | 2.50 | 2.88 | 2.12 |
 | inwin_window_ps, early_offset_ps | 10.0, -2.0 | 14.0, -2.0 | 5.9, -2.0 |
-| cpu_s of the bench | 321 | 307 | 371 |
+| cpu_s of the bench | 499 | 468 | 596 |
 
-Every case locked without an assertion failure at every corner. At ff the bandwidth reaches 53.9 MHz at 2.0 GHz in band 7, over the specification's 50 MHz, which is described in doc/notes/model-bandwidth-fast-corner.md. At ss only one band locks each frequency inside the window, so the window-edge steps repeat the search's band there. The equaliser gain at ss (0.028 an update) is the weakness recorded for the equaliser, and it leaves the trims nearly still in the long case. The bench's CPU time was measured on a shared machine and exceeds the 4 minutes aimed at by 28 % to 55 %. The tune sweep takes about a third of it, the kick run and the equaliser run about a fifth each.
+Every case ran without an assertion failure at every corner. The cold starts with every trim at either end locked as fast as those from mid-range (the trim preset settles with 12.6 ns at tt, 16.4 ns at ss and 9.0 ns at ff, well inside the band search), so cold_lock_us is unchanged by them. relock misses the specification's 200 cycles at ss, because the trims droop in standby (doc/notes/model-standby-trim-droop.md). bw_low_mhz misses at ss as described in doc/notes/model-bandwidth-slow-corner.md. At ss only one band locks each frequency inside the window, so the window-edge steps repeat the search's band there. The bench's CPU time was measured while other simulations shared the machine. The tune sweep takes about half of it, and the three standby runs 34 to 37 s.
 
 ## 6 Fault
 
