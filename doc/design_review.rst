@@ -121,7 +121,8 @@ The findings and their coverage are listed in the following table.
        during reset, band search and every restart.
      - The averager's preset is used by every equaliser and loop run, and
        the logic presets the trims at every restart of the search. The
-       cold-start case with the trims at either end is not built.
+       model's cold starts with every trim at the bottom or the top of its
+       range, at 1.6, 2.0 and 2.4 GHz, count in row cold_lock.
    * - R2-2
      - Standby keeps clocking the equaliser while the phases stand still,
        so the trims are driven to their ends, and relock is declared
@@ -133,8 +134,9 @@ The findings and their coverage are listed in the following table.
        3 ps.
      - The logic drops eq_en before en_line (model assertion in every
        logic case), and the model's relock case after 10 us of standby
-       (row relock). Trim droop in standby and relock ended only with
-       every interval within 3 ps are not built.
+       (row relock), with the trims' droop and pull fitted from transistor
+       runs of the standby deck and relock ended only with every interval
+       within 3 ps. Row relock misses at ss (DR-27).
    * - R2-3
      - A 28 mV comparator offset on vctrl_window rejects lock points that
        the range and overlap rows accept.
@@ -213,12 +215,14 @@ coverage are listed in the following table, in the same form as section
        65.4 MHz at ff.
      - high
      - The equaliser is held in its preset while the decay is fitted, and
-       the filter capacitor is 2.5 pF, which centres the corners near
-       32 MHz. A pump current that tracks the line's gain is not built.
-     - Row bandwidth of the loop run at every corner, and rows
-       model_bandwidth_low and model_bandwidth_high of the model bench
-       (model_bandwidth_low is missed at ss and stands on the pending
-       list).
+       the filter capacitor is 2.35 pF, set between the model's slowest
+       case at ss (at most 2.4 pF) and the ff loop run (at least 2.31 pF).
+       A pump current that tracks the line's gain is not built, so the
+       margin is 1.7 % at the low end.
+     - Row bandwidth of the loop run and rows model_bandwidth_low and
+       model_bandwidth_high of the model bench at every corner, and row
+       model_agreement, which compares the loop run's held decay with the
+       model's on the same release.
    * - DR-15
      - The equaliser's updates kicked the phases at ff (1.68 ps of
        deterministic jitter).
@@ -315,3 +319,14 @@ coverage are listed in the following table, in the same form as section
      - Not fixed in the IP. A second 100 fF on trim_r1 and trim_f1
        halved stage 1's update gain in the rework.
      - Not yet covered (equaliser_rework on the pending list).
+   * - DR-27
+     - Over 10 us of standby the two trims of each averager pull together
+       through the mirrors' floating return and rise towards 0.6 V at
+       125 C (473 mV at ss), so relock with every interval within 3 ps
+       takes 1407 cycles at ss.
+     - high
+     - Not fixed. The trims need isolating in standby (the sinks held off
+       outside phi2, or a switch on each trim capacitor) and more
+       equaliser gain at ss.
+     - Row relock of the model bench, fed by the standby deck's transistor
+       runs. It is missed at ss and stands on the pending list.
