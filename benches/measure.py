@@ -305,6 +305,19 @@ def logic_level(time, volts, when, vdd):
     return int(np.interp(when, time, volts) > vdd / 2)
 
 
+def operating_point(wave, nodes):
+    """First sample of each named column, keyed by the name it is given."""
+    point = {}
+    for name, column in nodes.items():
+        if column not in wave:
+            raise ValueError(f"no column {column}")
+        values = np.asarray(wave[column], dtype=float)
+        if values.size == 0 or not np.isfinite(values[0]):
+            raise ValueError(f"no finite first value in {column}")
+        point[name] = float(values[0])
+    return point
+
+
 def mean_over(time, values, start, stop):
     """Time average of a sampled signal over [start, stop], trapezoidal."""
     time, values = _waveform(time, values)

@@ -28,8 +28,13 @@ BAND     = 5e-3
 WINDOW_FLAGS = {"below_lo": 1, "above_lo": 0, "below_mid": 0, "above_mid": 0,
                 "below_hi": 0, "above_hi": 1}
 
+# Newton's first step from 0 V ran into nan at ss and -40 C for about one vctrl in eight,
+# so every operating point starts the three diode-connected bias nodes from a guess.
+BIAS_NODES = {"guess_ibias": "v(ibias)", "guess_icp": "v(icp)", "guess_vbn": "v(xcp.vbn)"}
+
 WAVES = ["icp", "v(up)", "v(dn)", "v(below)", "v(above)",
-         "v(vctrl)", "v(xcp.vbp)", "v(xcp.vbn)", "v(xcp.dump)", "v(vlo)", "v(vmid)", "v(vhi)"]
+         "v(vctrl)", "v(xcp.vbp)", "v(xcp.vbn)", "v(xcp.dump)", "v(vlo)", "v(vmid)", "v(vhi)",
+         "v(ibias)", "v(icp)"]
 
 
 # ---------------- runs ----------------
@@ -44,8 +49,8 @@ def stimulus(**changes):
     return params
 
 
-def simulate(env, name, params, deck=DECK):
-    text = sr.compose(deck, env["header"], env["netlist"], params=params)
+def simulate(env, name, params, guess, deck=DECK):
+    text = sr.compose(deck, env["header"], env["netlist"], params={**params, **guess})
     workdir = env["dir"] / name
     log, cpu = sr.run(text, workdir, name)
     wave = sr.read_wrdata(workdir / "pump.dat", WAVES)
@@ -85,10 +90,12 @@ def main():
     vdd = env["vdd"]
     cpu_total = 0.0
 
-    # divider levels, from the operating point of a short run
-    _, wave, cpu = simulate(env, "levels", stimulus())
+    # divider levels and bias nodes, from the operating point of a short run
+    guess = {name: vdd / 2 for name in BIAS_NODES}
+    _, wave, cpu = simulate(env, "levels", stimulus(), guess)
     cpu_total += cpu
     vlo, vmid, vhi = (float(wave[n][0]) for n in ("v(vlo)", "v(vmid)", "v(vhi)"))
+    guess = measure.operating_point(wave, BIAS_NODES)
     print(f"divider {vlo:.4f} {vmid:.4f} {vhi:.4f}", file=sys.stderr)
 
     # up held by one ref edge, dn by one fb edge, vctrl on a source
@@ -96,7 +103,8 @@ def main():
     names = ("lo", "mid", "hi")
     for tag, level in zip(names, (vlo, vmid, vhi)):
         for side, direction, sign in (("ref", "up", 1), ("fb", "dn", -1)):
-            _, wave, cpu = simulate(env, f"hold_{direction}_{tag}", hold_case(side, level))
+            _, wave, cpu = simulate(env, f"hold_{direction}_{tag}", hold_case(side, level),
+                                  guess)
             cpu_total += cpu
             current = measure.mean_over(wave["time"], wave["icp"], 0.6 * HOLD, HOLD)
             figures[f"icp_{direction}_ua_{tag}"] = sign * current * 1e6
@@ -106,7 +114,7 @@ def main():
     # window flags at the operating point just outside and inside the window
     observed = {}
     for tag, level in (("lo", vlo - WINDOW), ("mid", vmid), ("hi", vhi + WINDOW)):
-        _, wave, cpu = simulate(env, f"flags_{tag}", stimulus(vc=level))
+        _, wave, cpu = simulate(env, f"flags_{tag}", stimulus(vc=level), guess)
         cpu_total += cpu
         for flag in ("below", "above"):
             observed[f"{flag}_{tag}"] = measure.logic_level(wave["time"], wave[f"v({flag})"],
@@ -121,7 +129,7 @@ def main():
     means = {}
     for tag, delay in (("aligned", 0.0), ("late", OFFSET), ("early", -OFFSET),
                        ("late_small", SMALL), ("early_small", -SMALL)):
-        _, wave, cpu = simulate(env, tag, clock_case(vmid, delay))
+        _, wave, cpu = simulate(env, tag, clock_case(vmid, delay), guess)
         cpu_total += cpu
         means[tag] = measure.mean_over(wave["time"], wave["icp"], start, stop)
         if tag == "aligned":
@@ -138,7 +146,7 @@ def main():
     # supplies on at zero with every node at 0 V except vctrl, en held low
     deck = startup_deck(env["dir"] / "startup")
     params = stimulus(en_on=NEVER, vc=vmid, tstop=START, tmax=10e-12)
-    _, wave, cpu = simulate(env, "startup", params, deck)
+    _, wave, cpu = simulate(env, "startup", params, guess, deck)
     cpu_total += cpu
     nodes = [wave[n] for n in ("v(xcp.vbp)", "v(xcp.vbn)", "v(xcp.dump)")]
     figures["settle_ns"] = measure.settle_time(wave["time"], nodes, BAND) * 1e9

@@ -55,6 +55,9 @@ Nieq3    vdd    ieq    vss    vss  nmos_lvt nfin=7 l=40n
 Nieq4    vdd    ieq    vss    vss  nmos_lvt nfin=7 l=40n
 Cw_ieq   ieq    vss    {0.15f*wire_scale}
 
+* ---------------- analysis ----------------
+.nodeset v(ibias)={guess_ibias} v(icp)={guess_icp} v(xcp.vbn)={guess_vbn}
+
 * The default charge tolerance stalled the time step at detector edges. A tighter
 * reltol cured that too, but it broke the operating point at ff and -40 C.
 .option chgtol=1e-17
@@ -64,7 +67,7 @@ set wr_singlescale
 set wr_vecnames
 run
 let icp = -i(vpump)
-wrdata pump.dat icp v(up) v(dn) v(below) v(above) v(vctrl) v(xcp.vbp) v(xcp.vbn) v(xcp.dump) v(vlo) v(vmid) v(vhi)
+wrdata pump.dat icp v(up) v(dn) v(below) v(above) v(vctrl) v(xcp.vbp) v(xcp.vbn) v(xcp.dump) v(vlo) v(vmid) v(vhi) v(ibias) v(icp)
 echo RXDLL_END
 .endc
 .end

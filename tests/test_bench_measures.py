@@ -106,6 +106,22 @@ def test_logic_level_reads_threshold():
         measure.logic_level(time, volts[:3], 1.5, 0.7)
 
 
+def test_operating_point_takes_first_sample_by_name():
+    wave = {"v(a)": np.array([0.35, 0.1, 0.2]), "v(b)": np.array([0.28, 0.6, 0.7])}
+    point = measure.operating_point(wave, {"guess_a": "v(a)", "guess_b": "v(b)"})
+    assert point == {"guess_a": 0.35, "guess_b": 0.28}
+    swapped = measure.operating_point(wave, {"guess_a": "v(b)", "guess_b": "v(a)"})
+    assert swapped == {"guess_a": 0.28, "guess_b": 0.35}
+
+
+@pytest.mark.parametrize("wave", [{"v(a)": np.array([0.3])},
+                                  {"v(a)": np.array([0.3]), "v(b)": np.array([])},
+                                  {"v(a)": np.array([0.3]), "v(b)": np.array([np.nan, 0.2])}])
+def test_operating_point_missing_or_garbled(wave):
+    with pytest.raises(ValueError):
+        measure.operating_point(wave, {"guess_a": "v(a)", "guess_b": "v(b)"})
+
+
 def test_mean_over_ramp_and_step():
     time = np.array([0, 0.3, 1.1, 2.0, 3.2, 4.0]) * 1e-9
     assert measure.mean_over(time, time * 1e9, 1e-9, 3e-9) == pytest.approx(2.0, rel=1e-12)
