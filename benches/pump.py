@@ -65,9 +65,12 @@ def startup_deck(workdir):
             line, changed = ".ic v(vctrl)={vc}", changed + 1
         elif line.startswith(".tran "):
             line, changed = line + " uic", changed + 1
+        elif line.startswith(".nodeset "):
+            # under uic ngspice starts the nodeset nodes at their guess, not at 0 V
+            line, changed = "* " + line, changed + 1
         lines.append(line)
-    if changed != 2:
-        raise sr.SimulationError("pump.sp has no single vvc and .tran line to replace")
+    if changed != 3:
+        raise sr.SimulationError("pump.sp has no single vvc, .nodeset and .tran line to replace")
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / "pump_startup.sp"
     path.write_text("\n".join(lines) + "\n")
