@@ -13,74 +13,73 @@ RXDLL is signed off at three locked corners, each of which moves process, supply
 
 ## 2 Benches and method
 
-The crossings are corners of crossings/rxdll_crossings.toml. That configuration includes signoff/rxdll.toml, and with it the locked limits, and adds only the four corners. It is kept outside signoff/ so that CI's sign-off run never picks it up. `make crossings` runs benches/crossings.py, which calls `signoff sim crossings/rxdll_crossings.toml BENCH --corner CROSSING --at wire_scale=1.0 -j 1` once for each bench and crossing. signoff therefore writes the header (models, temperature, supply and passive spread) and the netlist for each run exactly as in sign-off, runs the bench, and judges its rows. The status given below is signoff's own. signoff served every crossing, so no stand-in was needed.
+The crossings are corners of crossings/rxdll_crossings.toml. That configuration includes signoff/rxdll.toml, and with it the locked limits, and adds only the four corners. It is kept outside signoff/ so that CI's sign-off run never picks it up. `make crossings` runs benches/crossings.py, which calls `signoff sim crossings/rxdll_crossings.toml BENCH --corner CROSSING --at wire_scale=1.0 -j 1` once for each bench and crossing (`--bench` picks some of the benches). signoff therefore writes the header (models, temperature, supply and passive spread) and the netlist for each run exactly as in sign-off, runs the bench, and judges its rows. The status given below is signoff's own.
 
-The four benches and the rows held on them are given in the next table. Rows that set their own wire load (range_low_wire2x, range_high_wire2x, band_overlap_wire2x) are left out, because the crossings keep the nominal wire load. The closed-loop benches loop and start are not part of these runs.
+The four benches and the rows held on them are given in the next table. Rows that set their own parameters (the doubled wire load, and the pump rows at -40 C) are left out, because each crossing fixes its own. The closed-loop benches loop and start are not part of these runs.
 
 | Bench | Blocks | Rows |
 |---|---|---|
 | tune | vcdl_stage, phase_buffer, sampler_load | range_low, range_high, band_overlap, kv_spread |
-| pump | bias, charge_pump, pfd, loop_filter, vctrl_window | pump_match, pump_qnet |
-| clocks | ckin_buf, div4, phase_monitor | clkdiv_standby, clock_runts, first_pair |
+| pump | bias, charge_pump, pfd, loop_filter, vctrl_window | pump_match, pump_qnet, pump_window_flags, detector_small_offset |
+| clocks | ckin_buf, div4, phase_monitor | clkdiv_standby, clock_runts, monitor_flags, clkdiv_period, clkdiv_duty, first_pair |
 | eqcheck | dvvc, averager, eq_clockgen | eq_long_interval, eq_short_interval, eq_common_mode |
 
 At most two simulators run at once, each single-threaded. eqcheck runs its two decks side by side, so it runs alone. The target exits non-zero when a run fails to simulate. A missed row is a recorded result and does not fail the target. Every run's output is kept in build/crossings/CROSSING/BENCH, with a summary in build/crossings/summary.md.
 
 ## 3 Results
 
-Every figure below comes from the schematic, from one `make crossings` run at revision 93463cf, and is held to the limit of its row in signoff/rxdll.toml or signoff/rxdll.limits.toml. The outcome of each run is given in the next table.
+Every figure below comes from the schematic, from one run of `python3 benches/crossings.py --bench tune --bench pump --bench clocks` at revision 4e1e26d, and is held to the limit of its row in signoff/rxdll.toml or signoff/rxdll.limits.toml. eqcheck was not run at this revision. The outcome of each run is given in the next table.
 
 | Bench | ss_0p665v_m40c | ff_0p665v_125c | ss_0p665v_125c_rc085 | ff_0p735v_m40c_rc115 |
 |---|---|---|---|---|
 | tune | kv_spread missed | met | met | met |
-| pump | did not simulate | pump_qnet missed | met | met |
+| pump | met | pump_qnet missed | met | met |
 | clocks | met | met | met | met |
-| eqcheck | eq_common_mode missed | eq_long_interval and eq_common_mode missed | eq_short_interval missed | met |
 
 The figures are given in the next table. A missed row is marked in its cell.
 
 | Row | Limit | Unit | ss_0p665v_m40c | ff_0p665v_125c | ss_0p665v_125c_rc085 | ff_0p735v_m40c_rc115 |
 |---|---|---|---|---|---|---|
-| range_low | at most 1.6 | GHz | 0.477 | 1.324 | 0.782 | 1.143 |
-| range_high | at least 2.4 | GHz | 2.823 | 5.314 | 3.545 | 6.067 |
-| band_overlap | at least 10 | % | 49.1 | 42.4 | 39.2 | 53.0 |
-| kv_spread | at most 1.45 | | 2.463 (missed) | 1.317 | 1.137 | 1.091 |
-| pump_match | at most 1 | % | not measured | 0.325 | 0.259 | 0.332 |
-| pump_qnet | -0.1 to 0.1 | fC | not measured | -0.123 (missed) | -0.056 | -0.050 |
+| range_low | at most 1.6 | GHz | 0.473 | 1.305 | 0.773 | 1.130 |
+| range_high | at least 2.4 | GHz | 2.735 | 5.100 | 3.412 | 5.853 |
+| band_overlap | at least 10 | % | 50.9 | 45.1 | 41.3 | 55.3 |
+| kv_spread | at most 1.45 | | 2.454 (missed) | 1.323 | 1.149 | 1.113 |
+| pump_match | at most 1 | % | 0.335 | 0.325 | 0.259 | 0.332 |
+| pump_qnet | -0.1 to 0.1 | fC | 0.092 | -0.123 (missed) | -0.056 | -0.050 |
+| pump_window_flags | at most 0 | | 0 | 0 | 0 | 0 |
+| detector_small_offset | 0.8 to 1.25 | | 1.008 | 1.087 | 1.054 | 1.072 |
 | clkdiv_standby | at least 1 | | 1 | 1 | 1 | 1 |
 | clock_runts | at most 0 | | 0 | 0 | 0 | 0 |
+| monitor_flags | at most 0 | | 0 | 0 | 0 | 0 |
+| clkdiv_period | 1995 to 2005 | ps | 2000 | 2000 | 2000 | 2000 |
+| clkdiv_duty | 45 to 55 | % | 49.42 | 49.59 | 49.31 | 49.68 |
 | first_pair | at least 1 | | 1 | 1 | 1 | 1 |
-| eq_long_interval | at least 1 | mV | 7.03 | -0.07 (missed) | 1.50 | 11.73 |
-| eq_short_interval | at most -1 | mV | -2.36 | -4.68 | -0.20 (missed) | -8.50 |
-| eq_common_mode | -10 to 10 | mV | 15.9 (missed) | -20.0 (missed) | 3.1 | -3.1 |
 
-The CPU time of each run, children included, is given in the next table in seconds. The sixteen runs took 2181 CPU s in all and 20 minutes of wall time.
+The CPU time of each run, children included, is given in the next table in seconds. The twelve runs took 2048 CPU s in all and 17.5 minutes of wall time. The pump run at ff_0p735v_m40c_rc115 took twice the others, because signoff also ran the bench once more for the pump rows at -40 C (added to signoff/rxdll.toml during these runs), which at that crossing repeats the same case.
 
 | Bench | ss_0p665v_m40c | ff_0p665v_125c | ss_0p665v_125c_rc085 | ff_0p735v_m40c_rc115 |
 |---|---|---|---|---|
-| tune | 151 | 74 | 114 | 85 |
-| pump | 25 | 111 | 98 | 133 |
-| clocks | 89 | 92 | 86 | 74 |
-| eqcheck | 292 | 271 | 244 | 242 |
+| tune | 285 | 220 | 226 | 286 |
+| pump | 176 | 136 | 126 | 311 |
+| clocks | 79 | 68 | 68 | 69 |
+
+The equaliser check was last run at the crossings at revision 93463cf, on the equaliser blocks that are still in the IP. That older record is kept here unchanged. eq_long_interval was 7.03, -0.07 (missed), 1.50 and 11.73 mV, eq_short_interval -2.36, -4.68, -0.20 (missed) and -8.50 mV, and eq_common_mode 15.9 (missed), -20.0 (missed), 3.1 and -3.1 mV, in the column order of the tables above. The four runs took 292, 271, 244 and 242 CPU s.
 
 ## 4 Findings
 
-Each finding below has a note in doc/notes with the figure, the waveform reading and the likely cause. The blocks were not changed, and none of these cases is yet a row of the sign-off configuration.
+Each finding below has a note in doc/notes with the figures, the waveform reading and the cause. None of the blocks was changed for them.
 
-| Crossing | Bench | Finding | Note |
-|---|---|---|---|
-| ss_0p665v_m40c | tune | The line's gain rises from 2.9 /V at vlo to 6.9 /V at vhi, a spread of 2.46 | vcdl_stage-crossing-ss-cold.md |
-| ss_0p665v_m40c | pump | ngspice finds no operating point in the hold_up_hi deck, so no pump figure exists | charge_pump-crossing-ss-cold.md |
-| ff_0p665v_125c | pump | A steady net charge of -0.123 fC a cycle with matched 25.7 ps pulses | charge_pump-crossing-ff-hot.md |
-| ff_0p665v_125c, ss_0p665v_125c_rc085 | eqcheck | phi1 lasts one reference period instead of two, because the latch node ub droops at 125 C | eq_clockgen-crossing-hot-window.md |
-| ss_0p665v_m40c, ff_0p665v_125c | eqcheck | The mean trim rests at +15.9 mV and -20.0 mV from vdd/2 | averager-crossing-common-mode.md |
+| Crossing | Bench | Revision | Finding | Note |
+|---|---|---|---|---|
+| ss_0p665v_m40c | tune | 4e1e26d | The line's gain rises from 3.0 /V at vlo to 6.8 /V at vhi, a spread of 2.45, because the starvers work in weak inversion at -40 C | vcdl_stage-crossing-ss-cold.md |
+| ff_0p665v_125c | pump | 4e1e26d | A steady net charge of -0.123 fC a cycle with matched 25.7 ps pulses, from the break of the steering switches | charge_pump-crossing-ff-hot.md |
+| ff_0p665v_125c, ss_0p665v_125c_rc085 | eqcheck | 93463cf | phi1 lasts one reference period instead of two, because the latch node ub droops at 125 C | eq_clockgen-crossing-hot-window.md |
+| ss_0p665v_m40c, ff_0p665v_125c | eqcheck | 93463cf | The mean trim rests at +15.9 mV and -20.0 mV from vdd/2 | averager-crossing-common-mode.md |
 
-The pump failure at ss_0p665v_m40c is a failure to simulate, so `make crossings` exits non-zero at this revision. The operating point exists and is ordinary. Each of four small changes to ngspice's Newton path (a nodeset on the bias nodes, a larger iteration limit, a lower gmin or a shunt conductance) found it, so the bench, not the block, needs the change.
+The pump bench found no operating point at ss_0p665v_m40c at revision 93463cf. Newton's iteration from 0 V ran into nan at about one vctrl value in ten at that crossing, so the bench now starts every operating point from a nodeset on the three bias nodes, taken from its own first run (charge_pump-crossing-ss-cold.md). The pump figures at the three locked corners did not move. The crossing now simulates and meets every pump row, and it is kept as the rows pump_match_ss_cold and pump_qnet_ss_cold, which run the pump bench at ss_0p665v_125c with the temperature set to -40 C.
 
-The short phi1 window also bears on the locked slow corner. A 5 ns copy of the equaliser deck with the passives of ss_0p665v_125c showed the same droop and the same one-period window. The pending row eq_short_interval at that corner was therefore taken with half the intended window.
+Neither miss has a small mend. The line's gain needs the starvers further into inversion at the slow supply, which moves the band table at every corner. The pump's net charge spans -0.123 to +0.092 fC over the corners and crossings, wider than the row's whole range, so no trim of the dn driver holds every case and the two breaks of the steering switches must be made to track.
 
 ## 5 Not run
 
-The closed-loop benches loop and start were not run at any crossing, because each takes tens of CPU minutes a corner. Loop bandwidth, deterministic jitter and static phase error are therefore not known at the crossings, and the steep line gain at ss_0p665v_m40c has not been carried into a loop figure. The pump bench at ss_0p665v_m40c stopped at its fourth deck, so its flag, aligned-clock and start-up cases were not reached there. The doubled wire load and the mismatch run were not run at the crossings, and the equaliser settling bench does not exist yet.
-
-The filter capacitor (now 2.5 pF), the phase padding and the pump and tune benches changed after revision 93463cf, so these results describe the earlier blocks. `make crossings` has not been run on the present blocks, and the findings above stand on signoff/pending (corner_crossings) until it is.
+The closed-loop benches loop and start were not run at any crossing, because each takes tens of CPU minutes a corner. Loop bandwidth, deterministic jitter and static phase error are therefore not known at the crossings, and the steep line gain at ss_0p665v_m40c has not been carried into a loop figure. eqcheck was not run at revision 4e1e26d, because the equaliser blocks and their bench are being reworked, so its results above describe revision 93463cf. The doubled wire load and the mismatch run were not run at the crossings, and the equaliser settling bench does not exist yet.

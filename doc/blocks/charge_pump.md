@@ -24,7 +24,7 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The pump bench drives the pump from the bias block and the detector, and reads its current on an ammeter in series with vctrl. The bias block's ieq output carries 28 fins of mirror gates at l=40n, the load of the four dvvc and four averagers in the IP. In the hold cases one detector edge leaves up or dn on, vctrl is held at vlo, vmid or vhi from the loop filter's divider, and the current is averaged over the last 40 % of 3 ns. The aligned case runs ref and fb together at 2 GHz, and qnet_fc is the mean charge a cycle. The start-up case begins with every node at 0 V except vctrl, which floats on the filter at vmid, and holds en low for 20 ns. settle_ns is the time after which vbp, vbn and dump stay within 5 mV of their values at the end of the run, and drift_mv is the change of vctrl over the run. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml pump` at each corner.
+The pump bench drives the pump from the bias block and the detector, and reads its current on an ammeter in series with vctrl. The bias block's ieq output carries 28 fins of mirror gates at l=40n, the load of the four dvvc and four averagers in the IP. In the hold cases one detector edge leaves up or dn on, vctrl is held at vlo, vmid or vhi from the loop filter's divider, and the current is averaged over the last 40 % of 3 ns. The aligned case runs ref and fb together at 2 GHz, and qnet_fc is the mean charge a cycle. The start-up case begins with every node at 0 V except vctrl, which floats on the filter at vmid, and holds en low for 20 ns. settle_ns is the time after which vbp, vbn and dump stay within 5 mV of their values at the end of the run, and drift_mv is the change of vctrl over the run. Every other case starts its operating point from a nodeset on ibias, icp and vbn, taken from the operating point of the bench's first deck, because Newton's iteration from 0 V found no solution at ss and -40 C for about one vctrl value in ten. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml pump` at each corner.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|

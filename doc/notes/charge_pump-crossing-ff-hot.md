@@ -2,12 +2,25 @@
 
 ## 1 Observation
 
-At the crossing ff_0p665v_125c (`make crossings`, bench pump, schematic) the net switching charge with aligned detector inputs was -0.123 fC a cycle, where the row pump_qnet allows -0.1 to 0.1 fC. The locked corners gave -0.023 to -0.058 fC, and the slow crossing with fast passives (ss_0p665v_125c_rc085) gave -0.056 fC. The current match at the same crossing was 0.32 %, well inside its row.
+At the crossing ff_0p665v_125c (bench pump, schematic) the net switching charge with aligned detector inputs was -0.1228 fC a cycle on revision 4e1e26d (-0.123 fC on 93463cf), where the row pump_qnet allows -0.1 to 0.1 fC. The current match at the same crossing was 0.32 %, well inside its row. The slow crossing made cold, which now simulates, lies at the other side of the range at +0.0916 fC.
 
 ## 2 Reading
 
-The charge of each of the twelve cycles of the aligned run was integrated from the ammeter current. It was -0.118 fC in the first cycle and -0.123 fC in every cycle after it, so the figure is a steady offset, not a settling residue. The up and dn pulses were both 25.7 ps wide at vdd/2 and swung to the rail, so the detector delivers matched pulses. The pump current peaked at +116 uA on the up side and -150 uA on the dn side within each pulse. The same readings at ss_0p665v_125c_rc085 were 35.0 ps pulses, +94 and -127 uA, and -0.056 fC.
+The charge of each of the twelve cycles of the aligned run was integrated from the ammeter current. It settles to a steady value within two cycles at every corner, so the figure is an offset and not a settling residue. The up and dn pulses are matched within 0.05 ps at vdd/2 and swing to the rail. Each cycle was split at the middle of the up pulse into the charge around the switches turning on and the charge around them turning off. The split is given in the next table (cycle 10 of each aligned run).
 
-## 3 Likely cause
+| Corner | Pulse width (ps) | Turn-on (fC) | Turn-off (fC) | Net (fC) |
+|---|---|---|---|---|
+| tt_0p70v_25c | 25.8 | +0.031 | -0.054 | -0.023 |
+| ss_0p665v_125c | 35.0 | -0.007 | -0.050 | -0.057 |
+| ff_0p735v_m40c | 20.0 | +0.051 | -0.102 | -0.051 |
+| ss_0p665v_m40c | 29.5 | +0.033 | +0.059 | +0.092 |
+| ff_0p665v_125c | 25.7 | +0.023 | -0.146 | -0.123 |
+| ss_0p665v_125c_rc085 | 35.0 | -0.007 | -0.049 | -0.056 |
 
-The residue comes from the steering switches, not from the pulse widths. The make-before-break skew of the last driver stages and the charge that the wide switches inject both change with supply and temperature, and the dn output driver's pull-down (Nn_dg) was trimmed at tt, where it holds the charge near zero. At ff with the low supply and 125 C the residue moves by about -0.1 fC from its typical value, which is less than one fin of that trim (about 0.15 fC a fin). A trim that holds every corner and crossing needs the residue to move less over supply and temperature, for example with matched dummy switches on the steering nodes. The block was not changed here.
+## 3 Cause
+
+The turn-on charge stays within -0.01 to +0.05 fC, and the spread comes from the turn-off. The steering drivers make before they break by giving each last stage one slow edge: up_g rises slowly through a 2-fin PMOS, and dn_g falls slowly through the 3-fin NMOS Nn_dg. The two slow edges are set by devices of opposite type, whose strengths move apart with process, supply and temperature, so the break of the up switch and of the dn switch no longer match. Their difference runs from +0.06 fC at ss and -40 C to -0.15 fC at ff, 0.665 V and 125 C.
+
+## 4 Fix needed
+
+The net charge over the corners and crossings spans -0.123 to +0.092 fC, 0.215 fC, which is wider than the row's whole range of 0.2 fC. A trim of Nn_dg (about 0.15 fC a fin) only shifts the span, so no trim holds every case. The mend needs the two breaks to track, for example slow edges on both switches set by devices of one type, or matched dummy switches that cancel the charge of each break. That change moves pump_qnet and the pump's switching at every locked corner, and with them the model and loop figures, so the block was left unchanged.
