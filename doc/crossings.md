@@ -24,7 +24,7 @@ The four benches and the rows held on them are given in the next table. Rows tha
 | clocks | ckin_buf, div4, phase_monitor | clkdiv_standby, clock_runts, monitor_flags, clkdiv_period, clkdiv_duty, first_pair |
 | eqcheck | dvvc, averager, eq_clockgen | eq_long_interval, eq_short_interval, eq_common_mode |
 
-At most two simulators run at once, each single-threaded. eqcheck runs its two decks side by side, so it runs alone. The target exits non-zero when a run fails to simulate. A missed row is a recorded result and does not fail the target. Every run's output is kept in build/crossings/CROSSING/BENCH, with a summary in build/crossings/summary.md.
+The pump rows at -40 C (pump_match_ss_cold, pump_qnet_ss_cold) make signoff run the pump bench a second time at each crossing with the temperature at -40 C. The runner leaves those rows out of the summary, and the extra run costs about 150 CPU s a crossing. At most two simulators run at once, each single-threaded. eqcheck runs its two decks side by side, so it runs alone. The target exits non-zero when a run fails to simulate. A missed row is a recorded result and does not fail the target. Every run's output is kept in build/crossings/CROSSING/BENCH, with a summary in build/crossings/summary.md.
 
 ## 3 Results
 
@@ -55,7 +55,7 @@ The figures are given in the next table. A missed row is marked in its cell.
 | clkdiv_duty | 45 to 55 | % | 49.42 | 49.59 | 49.31 | 49.68 |
 | first_pair | at least 1 | | 1 | 1 | 1 | 1 |
 
-The CPU time of each run, children included, is given in the next table in seconds. The twelve runs took 2048 CPU s in all and 17.5 minutes of wall time. The pump run at ff_0p735v_m40c_rc115 took twice the others, because signoff also ran the bench once more for the pump rows at -40 C (added to signoff/rxdll.toml during these runs), which at that crossing repeats the same case.
+The CPU time of each run, children included, is given in the next table in seconds. The twelve runs took 2048 CPU s in all and 17.5 minutes of wall time. The pump rows at -40 C were added to signoff/rxdll.toml while these runs went on, so only the pump run at ff_0p735v_m40c_rc115 holds the second run described in section 2, which at that crossing repeats the same case.
 
 | Bench | ss_0p665v_m40c | ff_0p665v_125c | ss_0p665v_125c_rc085 | ff_0p735v_m40c_rc115 |
 |---|---|---|---|---|
