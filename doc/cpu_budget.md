@@ -12,7 +12,7 @@ Each bench runs once per corner and per combination of its rows' 'at' values. Th
 |---|---|---|---:|---|---|---:|
 | tune | tt, ss, ff | wire_scale 1 and 2 | 6 | 198, 167, 312 at 1x and 174, 148, 242 at 2x | measured | 20.7 |
 | pump | tt, ss, ff |  | 3 | 122, 93, 113 | measured | 5.5 |
-| pump at -40 C | ss | temp -40 | 1 | 185 | `signoff sim` of revision 4e1e26d with the cold rows | 3.1 |
+| pump at -40 C | tt, ss, ff | temp -40 | 3 | 145, 185, about 150 | `signoff sim` of revision 4e1e26d with the cold rows at tt and ss, ff estimated | 8.0 |
 | clocks | tt, ss, ff |  | 3 | 48, 41, 65 | measured | 2.6 |
 | eqcheck | tt, ss, ff |  | 3 | 174, 177, 185 | measured | 8.9 |
 | start | tt, ss, ff |  | 3 | 380, 303, 435 | measured | 18.6 |
@@ -21,9 +21,9 @@ Each bench runs once per corner and per combination of its rows' 'at' values. Th
 | logic | tt |  | 1 | 11 | measured | 0.2 |
 | fault pump_mirror (model bench) | tt, ss, ff |  | 3 | 360 to 438 | the model bench's measured runs | 19.4 |
 | fault logic_band_search (logic bench) | tt |  | 1 | 11 | the logic bench's measured run | 0.2 |
-| Total | | | 30 | | | 156.8 |
+| Total | | | 32 | | | 161.7 |
 
-The total is 157 CPU minutes, 63 under the budget. The loop's limit of 50 minutes is 2.4 times its longest run in this sign-off run (ff, 1259 s). The tune bench integrates with gear, because trap stalled its time step at ff. The wall time of the whole `.ci/run` on 8 cores is given in the README.
+The total is 162 CPU minutes, 58 under the budget. The pump rows at -40 C name the slow corner alone, but `signoff sim` ran them at tt as well, so they are priced at all three corners. The loop's limit of 50 minutes is 2.4 times its longest run in this sign-off run (ff, 1259 s). The tune bench integrates with gear, because trap stalled its time step at ff. The wall time of the whole `.ci/run` on 8 cores is given in the README.
 
 The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1353 and 1177 CPU s.
 
