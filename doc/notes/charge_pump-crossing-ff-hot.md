@@ -23,4 +23,12 @@ The turn-on charge stays within -0.01 to +0.05 fC, and the spread comes from the
 
 ## 4 Fix needed
 
-The net charge over the corners and crossings spans -0.123 to +0.092 fC, 0.215 fC, which is wider than the row's whole range of 0.2 fC. A trim of Nn_dg (about 0.15 fC a fin) only shifts the span, so no trim holds every case. The mend needs the two breaks to track, for example slow edges on both switches set by devices of one type, or matched dummy switches that cancel the charge of each break. That change moves pump_qnet and the pump's switching at every locked corner, and with them the model and loop figures, so the block was left unchanged.
+The net charge over the corners and crossings spans -0.123 to +0.092 fC, 0.215 fC, which is wider than the row's whole range of 0.2 fC. A trim of Nn_dg only shifts the span, so no trim holds every case. The aligned deck of each crossing run was repeated with Nn_dg at 2 and 4 fins instead of 3, and the net charge a cycle is given in the next table.
+
+| Nn_dg fins | ss_0p665v_m40c (fC) | ff_0p665v_125c (fC) |
+|---|---|---|
+| 2 | -0.113 | -0.367 |
+| 3 | +0.092 | -0.123 |
+| 4 | +0.231 | +0.065 |
+
+The mend needs the two breaks to track, for example slow edges on both switches set by devices of one type, or matched dummy switches that cancel the charge of each break. That change moves pump_qnet and the pump's switching at every locked corner, and with them the model and loop figures, so the block was left unchanged.
