@@ -330,3 +330,46 @@ coverage are listed in the following table, in the same form as section
        equaliser gain at ss.
      - Row relock of the model bench, fed by the standby deck's transistor
        runs. It is missed at ss and stands on the pending list.
+
+1.3  Findings at the corner crossings
+=====================================
+
+The shortest bench of each block was run at the four crossings of
+doc/crossings.md (tune, pump and clocks at revision 4e1e26d, eqcheck at
+the older revision 93463cf). The findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-28
+     - At ss_0p665v_m40c ngspice found no operating point for the pump
+       bench at about one vctrl value in ten, so no pump figure existed
+       there.
+     - medium
+     - The pump bench starts every operating point from a nodeset on the
+       bias nodes, taken from its first deck's solution.
+     - Rows pump_match_ss_cold and pump_qnet_ss_cold (the slow corner at
+       -40 C).
+   * - DR-29
+     - The pump's net charge is -0.123 fC a cycle at ff_0p665v_125c, and
+       it spans 0.215 fC over the corners and crossings, wider than the
+       row's whole range, because the two steering switches break on
+       devices of opposite type.
+     - medium
+     - Not fixed. The breaks must track each other (one device type, or
+       dummy switches).
+     - make crossings, outside CI; corner_crossings on the pending list.
+   * - DR-30
+     - The line's gain spreads 2.45:1 over the window at ss_0p665v_m40c,
+       because the starving devices run in weak inversion at -40 C.
+     - medium
+     - Not fixed. It needs a higher window or a larger floor share, which
+       moves the tune rows at every locked corner.
+     - make crossings, outside CI; corner_crossings on the pending list.
