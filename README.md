@@ -20,7 +20,7 @@ is SystemVerilog in rtl/, and a real-number model of the analog part runs around
                +--ref_div--> div4 --> clk_div          pfd <-- P4 (phase_buffer of stage 4)
                                 |                        | up/dn
                                 v                        v
-                      eq_clockgen (on P0)        charge_pump --> vctrl (loop_filter, 2.5 pF)
+                      eq_clockgen (on P0)        charge_pump --> vctrl (loop_filter, 2.35 pF)
                                 | phi1..3                            |
                P0..P7 --> dvvc x4 --> averager x4 --> trims      vctrl_window --> below/above
                P1..P4, ref_fb --> phase_monitor --> early, inwin, harm
@@ -82,7 +82,7 @@ next table run outside CI, and their results are recorded in the document named.
 
 | Target | Run | Record |
 |---|---|---|
-| crossings | tune, pump, clocks and eqcheck at the four corner crossings | doc/crossings.md |
+| crossings | tune, pump and clocks at the four corner crossings (eqcheck is recorded from an older revision) | doc/crossings.md |
 | loop-range | the loop at 1.6 and 2.4 GHz at tt | doc/notes/loop-range.md |
 | phasenoise | the model bench at tt, then the phase-noise plot | doc/phase_noise_tt.png |
 

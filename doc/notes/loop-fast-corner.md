@@ -35,3 +35,5 @@ The figures of `signoff sim signoff/rxdll.toml loop --corner CORNER` (schematic,
 | ff_0p735v_m40c | 88 | 42.89 | 0.8741 | 0.976 | 0.191 | 1 |
 
 From 1 - a = Icp K (T/2) / C, with the pump bench's currents at vmid and the corner's capacitor, these runs imply a line gain K of 5.5 /V at tt, 4.6 /V at ss and 5.4 /V at ff, 1.2 to 1.3 times what the tune bench reads at the lock point. That difference was not resolved, so the capacitor was sized from the loop's own decay. Every corner lies inside 22 to 45 MHz at 2 GHz, with 1.4 MHz to spare at ss and 2.1 MHz at ff, and the deterministic jitter is within the 1.2 ps budget at every corner. The spread over 1.6 to 2.4 GHz and over the bands is the model's to show (rows model_bandwidth_low and model_bandwidth_high).
+
+The model's slowest case over the bands and the frequency range later fell 0.7 MHz short at ss with 2.5 pF, so the capacitor is now 2.35 pF, which keeps the ff loop run inside 50 MHz (doc/notes/model-bandwidth-slow-corner.md). The sign-off figures with 2.35 pF are in the datasheet.
