@@ -86,7 +86,7 @@ def note(text):
 
 def measure_levels(env):
     """vlo, vmid and vhi from the loop filter's divider."""
-    _, wave, cpu = pump.simulate(env, "levels", pump.stimulus())
+    _, wave, cpu = pump.simulate(env, "levels", pump.stimulus(), pump.first_guess(env["vdd"]))
     return tuple(float(wave[n][0]) for n in ("v(vlo)", "v(vmid)", "v(vhi)")), cpu
 
 
@@ -127,7 +127,8 @@ def measure_pump(env, vmid):
     """Pump currents at vmid, net charge and overlap with aligned inputs."""
     cpu_total, figures = 0.0, {}
     for side, key, sign in (("ref", "icp_up", 1), ("fb", "icp_dn", -1)):
-        _, wave, cpu = pump.simulate(env, f"model_hold_{key}", pump.hold_case(side, vmid))
+        _, wave, cpu = pump.simulate(env, f"model_hold_{key}", pump.hold_case(side, vmid),
+                                     pump.first_guess(env["vdd"]))
         cpu_total += cpu
         figures[key] = sign * measure.mean_over(wave["time"], wave["icp"], 0.6 * pump.HOLD, pump.HOLD)
 
@@ -135,7 +136,7 @@ def measure_pump(env, vmid):
     params = pump.stimulus(ref_td=pump.FIRST, ref_pw=PUMP_PERIOD / 2 - pump.EDGE, ref_per=PUMP_PERIOD,
                            fb_td=pump.FIRST, fb_pw=PUMP_PERIOD / 2 - pump.EDGE, fb_per=PUMP_PERIOD,
                            tstop=stop, tmax=2e-12, vc=vmid)
-    _, wave, cpu = pump.simulate(env, "model_aligned", params)
+    _, wave, cpu = pump.simulate(env, "model_aligned", params, pump.first_guess(env["vdd"]))
     cpu_total += cpu
     start = pump.FIRST + PUMP_SETTLE * PUMP_PERIOD - PUMP_PERIOD / 4
     end = start + (PUMP_CYCLES - PUMP_SETTLE) * PUMP_PERIOD
@@ -173,7 +174,7 @@ def measure_leak(env, levels):
     deck = _pump_variant(env, "model_leak", edit)
     currents, cpu_total = [], 0.0
     for tag, level in zip(("lo", "mid", "hi"), levels):
-        params = pump.stimulus(vc=level, tstop=0.2e-9)
+        params = {**pump.stimulus(vc=level, tstop=0.2e-9), **pump.first_guess(env["vdd"])}
         text = sr.compose(deck, env["header"], env["netlist"], params=params)
         workdir = env["dir"] / f"model_leak_{tag}"
         _, cpu = sr.run(text, workdir, f"leak_{tag}")
@@ -191,7 +192,7 @@ def measure_cap(env, levels):
     deck = pump.startup_deck(env["dir"] / "model_cap")
     params = pump.stimulus(en_on=CAP_ENABLE, ref_td=CAP_EDGE, vc=vmid - CAP_BELOW,
                            tstop=CAP_EDGE + CAP_STOP, tmax=10e-12)
-    _, wave, cpu = pump.simulate(env, "model_cap", params, deck)
+    _, wave, cpu = pump.simulate(env, "model_cap", params, pump.first_guess(env["vdd"]), deck)
     start, stop = CAP_EDGE + CAP_SKIP, CAP_EDGE + CAP_STOP
     return modelfit.capacitance(wave["time"], wave["v(vctrl)"], wave["icp"], start, stop), cpu
 
@@ -203,6 +204,8 @@ def measure_preset(env, levels):
     def edit(text):
         text = _replace_once(text, r"^vvc\s.*$", ".ic v(vctrl)={vc}")
         text = _replace_once(text, r"^vpre\s.*$", "vpre     preset 0      {vdd}")
+        # under uic the nodeset would start the bias nodes at their guess
+        text = _replace_once(text, r"^(\.nodeset .*)$", r"* \1")
         return _replace_once(text, r"^(\.tran .*)$", r"\1 uic")
 
     deck = _pump_variant(env, "model_preset", edit)

@@ -49,6 +49,11 @@ def stimulus(**changes):
     return params
 
 
+def first_guess(vdd):
+    """Mid-rail start for the bias nodes, which finds the operating point at every corner run."""
+    return {name: vdd / 2 for name in BIAS_NODES}
+
+
 def simulate(env, name, params, guess, deck=DECK):
     text = sr.compose(deck, env["header"], env["netlist"], params={**params, **guess})
     workdir = env["dir"] / name
@@ -94,7 +99,7 @@ def main():
     cpu_total = 0.0
 
     # divider levels and bias nodes, from the operating point of a short run
-    guess = {name: vdd / 2 for name in BIAS_NODES}
+    guess = first_guess(vdd)
     _, wave, cpu = simulate(env, "levels", stimulus(), guess)
     cpu_total += cpu
     vlo, vmid, vhi = (float(wave[n][0]) for n in ("v(vlo)", "v(vmid)", "v(vhi)"))
