@@ -27,3 +27,17 @@ The rework's update gain spreads 6.6:1 over the corners. At ss the loop gain of 
 ## 4 Fix
 
 Not fixed. The present dvvc, averager and eq_clockgen stay in the IP, because with them the loop holds the lock rule at every corner and the rework would lose the lock row at ss and ff. The next attempt must hold the update gain within 2:1 over the corners (a mean-bus current servo or a capacitor-ratio update) and move the common-mode rest inside 10 mV at ss, and the loop deck must start the trims from a settle of the smaller equaliser deck, as the architecture's loop bench does.
+
+## 5 Attempt 3 in the closed loop
+
+The charge-balance averager with the mean-bus servo (doc/notes/equaliser-gain-spread.md) was run in the loop deck (`signoff sim signoff/rxdll.toml loop`, 1377 transistors, 95 cycles, schematic). The figures are given in the next table.
+
+| Corner | locked | dj_ps | spacing_ps | vctrl_drift_mv | bw_mhz | spe_ps | cpu_s |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 0 | 4.873 | 1.257 | -0.527 | 40.32 | 0.070 | 2649 |
+| ss_0p665v_125c | 0 | 4.956 | 2.880 | -0.520 | 26.06 | 0.136 | 1965 |
+| ff_0p735v_m40c | 0 | 42.036 | 1.917 | 2.903 | 48.05 | -2.356 | 2536 |
+
+The lock rule failed on the detector error's spread at every corner. At tt every update dipped the trims by about 4 mV for the length of phi2, and the mean trim walked about 12 mV over the first four updates before it turned back, so P4 moved by 1 to 6 ps around each update.
+
+At ff (79 cycles) the common mode of the trims swung by 25 to 40 mV from one update to the next with growing amplitude, so the proportional and integral path on cm is unstable there, and P4 moved by up to 31 ps. Before the release stage 4's trims already sat about 15 mV above the preset level. The equaliser of the first loop, which the IP keeps, holds the lock row at every corner.
