@@ -6,32 +6,30 @@ The whole sign-off run, faults included, is held at 220 CPU minutes, which is ab
 
 ## 2 Runs
 
-Each bench runs once per corner and per combination of its rows' 'at' values. The runs of one whole sign-off run are given in the next table. "Measured" figures are the cpu_s that each bench printed in the sign-off run of revision f97895b (`make test` on a clean clone, 8 cores, schematic). The fault reruns were not timed on their own, so they are priced at the model and logic benches' runs of the same revision.
+Each bench runs once per corner and per combination of its rows' 'at' values. The runs of one whole sign-off run are given in the next table. "Measured" figures are the cpu_s that each bench printed in the sign-off run of revision 8c57b3d (`make test` on a clean clone, 8 cores, schematic). The fault reruns print the same figure and are given from the same run.
 
 | Bench | Corners | 'at' values, seeds | Runs | CPU a run (s) | Source | CPU (min) |
 |---|---|---|---:|---|---|---:|
-| tune | tt, ss, ff | wire_scale 1 and 2 | 6 | 198, 167, 312 at 1x and 174, 148, 242 at 2x | measured | 20.7 |
-| pump | tt, ss, ff |  | 3 | 122, 93, 113 | measured | 5.5 |
-| pump at -40 C | tt, ss, ff | temp -40 | 3 | 145, 185, about 150 | `signoff sim` of revision 4e1e26d with the cold rows at tt and ss, ff estimated | 8.0 |
-| clocks | tt, ss, ff |  | 3 | 48, 41, 65 | measured | 2.6 |
-| eqcheck | tt, ss, ff |  | 3 | 174, 177, 185 | measured | 8.9 |
-| start | tt, ss, ff |  | 3 | 380, 303, 435 | measured | 18.6 |
-| loop | tt, ss, ff |  | 3 | 1206, 1026, 1259 | measured | 58.2 |
-| model | tt, ss, ff |  | 3 | 499, 468, 596 | measured at revision 9d9c90d | 26.1 |
-| logic | tt |  | 1 | 11 | measured | 0.2 |
-| fault pump_mirror (model bench) | tt, ss, ff |  | 3 | 468 to 596 | the model bench's measured runs | 26.1 |
-| fault logic_band_search (logic bench) | tt |  | 1 | 11 | the logic bench's measured run | 0.2 |
-| Total | | | 32 | | | 174.8 |
+| tune | tt, ss, ff | wire_scale 1 and 2 | 6 | 238, 195, 284 at 1x and 212, 197, 238 at 2x | measured | 22.7 |
+| pump | tt, ss, ff |  | 3 | 104, 84, 104 | measured | 4.9 |
+| pump at -40 C | ss | temp -40 | 1 | 116 | measured | 1.9 |
+| clocks | tt, ss, ff |  | 3 | 54, 50, 60 | measured | 2.8 |
+| eqcheck | tt, ss, ff |  | 3 | 208, 214, 198 | measured | 10.3 |
+| start | tt, ss, ff |  | 3 | 417, 343, 508 | measured | 21.1 |
+| loop | tt, ss, ff |  | 3 | 1618, 1261, 1671 | measured | 75.8 |
+| model | tt, ss, ff |  | 3 | 403, 389, 462 | measured | 20.9 |
+| logic | tt |  | 1 | 18 | measured | 0.3 |
+| fault pump_mirror (model bench) | tt, ss, ff |  | 3 | 423, 402, 497 | measured | 22.0 |
+| fault logic_band_search (logic bench) | tt |  | 1 | 18 | measured | 0.3 |
+| Total | | | 30 | | | 183.0 |
 
-The total is 175 CPU minutes, 45 under the budget. The model bench's figures come from single runs (`signoff sim`) while other simulations shared the machine, and the same bench without its standby runs took 496 s at tt there against 360 s in the sign-off run, so they are high by about a third. The standby runs themselves take 34 to 37 s a corner. The pump rows at -40 C name the slow corner alone, but `signoff sim` ran them at tt as well, so they are priced at all three corners. The loop's limit of 50 minutes is 2.4 times its longest run in this sign-off run (ff, 1259 s). The tune bench integrates with gear, because trap stalled its time step at ff. The wall time of the whole `.ci/run` on 8 cores is given in the README.
+The total is 183 CPU minutes, 37 under the budget of 220. The loop bench's figures include its model comparison, about 65 to 100 CPU s a corner for the block runs and the model. The loop's limit of 50 minutes is 1.8 times its longest run in this sign-off run (ff, 1671 s). The tune bench integrates with gear, because trap stalled its time step at ff. The wall time of the whole `.ci/run` on 8 cores is given in the README.
 
-The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1353 and 1177 CPU s.
-
-The loop bench now measures its band, the pump, the filter and the detector and runs the model on its own release before the transistor deck (doc/blocks/model.md, section 7). In `signoff sim` runs of each corner that part took 73.8, 65.4 and 97.4 CPU s at tt, ss and ff, and the whole bench took 1886, 1434 and 1976 CPU s. Those runs shared the machine with other loop and model runs, which is why the transistor deck took longer than in the sign-off run above. The loop rows of the table are kept at the sign-off run's figures until the next sign-off run, which adds about 4 CPU minutes for the three model comparisons.
+The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1353 and 1177 CPU s at revision f97895b, before the loop bench gained its model comparison.
 
 ## 3 Loop run length
 
-The loop deck holds 973 transistors and cost 9.9 to 14.3 CPU seconds a reference cycle in the sign-off run of revision f97895b. Its length is set per corner from the main loop's settling once the loop was centred: 8 cycles before the release, the equaliser held for the decay (32 cycles at tt and ss, 16 at ff), then the equaliser's first updates and a 32-cycle measuring window that holds four equaliser updates. ss settles slowest (decay 0.93 a cycle) and runs 104 cycles, tt 104, and ff, which settles fastest and costs most a cycle, 88.
+The loop deck holds 973 transistors and cost 9.9 to 14.3 CPU seconds a reference cycle in the sign-off run of revision f97895b. In the run of revision 8c57b3d its whole bench took 1261 to 1671 CPU s a corner. Its length is set per corner from the main loop's settling once the loop was centred: 8 cycles before the release, the equaliser held for the decay (32 cycles at tt and ss, 16 at ff), then the equaliser's first updates and a 32-cycle measuring window that holds four equaliser updates. ss settles slowest (decay 0.93 a cycle) and runs 104 cycles, tt 104, and ff, which settles fastest and costs most a cycle, 88.
 
 The start bench runs the loop deck once for 7.25 cycles with the loop held off and saves every node voltage. Each of its eight releases starts from that state, with the clock in the same phase, and runs 0.75 to 1.6 cycles before the release and 3 after it, instead of repeating the 8-cycle start-up for every release.
 

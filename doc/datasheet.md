@@ -45,7 +45,7 @@ The analog top level (spice/rxdll.sp, subcircuit rxdll) takes its controls from 
 
 ### 3.1 Specification rows
 
-Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision f97895b reported it (`make test` on a clean clone, which calls `signoff run signoff/rxdll.toml`). Figures of the loop, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. Every row marked missed or not measured stands in signoff/pending with its reason.
+Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision 8c57b3d reported it (`make test` on a clean clone, which calls `signoff run signoff/rxdll.toml`). Figures of the loop, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. Every row marked missed or not measured stands in signoff/pending with its reason.
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Status |
 |---|---|---:|---:|---:|---|
@@ -57,30 +57,32 @@ Every row of the specification and of the project's own configuration is given i
 | range_low_wire2x | at most 1.6 GHz | 0.872185 | 0.595209 | 1.4236 | met |
 | range_high_wire2x | at least 2.4 GHz | 3.88682 | 2.66344 | 5.89547 | met |
 | band_overlap_wire2x | at least 10 % | 59.1715 | 42.557 | 68.5796 | met |
-| spacing_error | at most 3 ps | not measured | not measured | not measured | not built (pending) |
+| spacing_error | at most 3 ps | not measured | not measured | not measured | missed (pending) |
 | spacing_error_stretch | at most 1.5 ps | not measured | not measured | not measured | stretch, not measured |
-| equaliser_residual | at most 1 ps | not measured | not measured | not measured | not built (pending) |
-| equaliser_residual_wire2x | at most 1 ps | not measured | not measured | not measured | not built (pending) |
-| static_phase_error | at least -8, at most 8 ps |  | 0.184 |  | met |
-| deterministic_jitter | at most 1.5 ps | 0.575 | 0.716 | 0.976 | met |
-| bandwidth | at least 20, at most 50 MHz | 35.28 | 23.4 | 42.89 | met |
+| equaliser_residual | at most 1 ps | not measured | not measured | not measured | missed (pending) |
+| equaliser_residual_wire2x | at most 1 ps | not measured | not measured | not measured | missed (pending) |
+| static_phase_error | at least -8, at most 8 ps |  | 0.158 |  | met |
+| deterministic_jitter | at most 1.5 ps | 0.599 | 0.692 | 0.931 | met |
+| bandwidth | at least 20, at most 50 MHz | 37.52 | 27.26 | 46.23 | met |
 | power | at most 35 mW | 0.84 |  |  | met |
-| model_agreement | at most 20 % | not measured | not measured | not measured | not built (pending) |
-| cold_lock | at most 1 us | 0.409 | 0.336 | 0.541 | met |
-| relock | at most 200 cycles | 86 | 86 | 86 | met |
-| random_jitter | at most 3 ps | 0.56687 | 0.69397 | 0.41617 | met |
-| model_bandwidth_low | at least 20 MHz | 25.521 | 19.265 | 32.313 | missed (pending) |
-| model_bandwidth_high | at most 50 MHz | 31.22 | 22.522 | 42.416 | met |
+| model_agreement | at most 20 % | 3.32 | 7.3 | 5.56 | met |
+| cold_lock | at most 1 us | 0.409 | 0.3365 | 0.5415 | met |
+| relock | at most 200 cycles | 135 | 1399 | 86 | missed (pending) |
+| random_jitter | at most 3 ps | 0.56804 | 0.69487 | 0.41698 | met |
+| model_bandwidth_low | at least 20 MHz | 27.261 | 20.346 | 34.631 | met |
+| model_bandwidth_high | at most 50 MHz | 33.162 | 23.712 | 45.24 | met |
 | logic_bench | at most 0 | 0 |  |  | met |
 | logic_reset | at most 0 | 0 |  |  | met |
-| logic_setup_slack | at least 0 ns | not measured |  |  | not built (pending) |
-| logic_hold_slack | at least 0 ns | not measured |  |  | not built (pending) |
-| logic_route | at most 0 | not measured |  |  | not built (pending) |
+| logic_setup_slack | at least 0 ns | not measured |  |  | missed (pending) |
+| logic_hold_slack | at least 0 ns | not measured |  |  | missed (pending) |
+| logic_route | at most 0 | not measured |  |  | missed (pending) |
 | kv_spread | at most 1.45 | 1.06542 | 1.21135 | 1.09071 | met |
-| pump_match | at most 1 % | 0.2611 | 0.2609 | 0.381 | met |
+| pump_match | at most 1 % | 0.2611 | 0.2607 | 0.381 | met |
 | pump_qnet | at least -0.1, at most 0.1 fC | -0.02323 | -0.05759 | -0.05055 | met |
 | pump_window_flags | at most 0 | 0 | 0 | 0 | met |
 | detector_small_offset | at least 0.8, at most 1.25 | 1.075 | 1.054 | 1.072 | met |
+| pump_match_ss_cold | at most 1 % |  | 0.3348 |  | met |
+| pump_qnet_ss_cold | at least -0.1, at most 0.1 fC |  | 0.09155 |  | met |
 | clkdiv_standby | at least 1 | 1 | 1 | 1 | met |
 | clock_runts | at most 0 | 0 | 0 | 0 | met |
 | monitor_flags | at most 0 | 0 | 0 | 0 | met |
@@ -88,8 +90,8 @@ Every row of the specification and of the project's own configuration is given i
 | clkdiv_duty | at least 45, at most 55 % | 49.54 | 49.23 | 49.69 | met |
 | first_pair | at least 1 | 1 | 1 | 1 | met |
 | first_correction | at most 0 | 0 | 0 | 0 | met |
-| loop_spacing | at most 1 ps | 2.179 | 3.711 | 1.742 | missed (pending) |
-| loop_vctrl_drift | at least -1, at most 1 mV | -0.109 | -0.373 | -0.105 | met |
+| loop_spacing | at most 1 ps | 2.177 | 3.724 | 1.734 | missed (pending) |
+| loop_vctrl_drift | at least -1, at most 1 mV | -0.119 | -0.449 | -0.076 | met |
 | eq_long_interval | at least 1 mV | 7.5552 | 1.1777 | 18.4092 | met |
 | eq_short_interval | at most -1 mV | -5.1669 | 0.2211 | -13.6497 | missed (pending) |
 | eq_common_mode | at least -10, at most 10 mV | 1.595 | 4.240 | 0.659 | met |
@@ -102,20 +104,22 @@ The loop bench runs the whole transistor deck at 2 GHz from a preset band and a 
 | Figure | Unit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---:|---:|---:|
 | Locked (1 = yes) |  | 1 | 1 | 1 |
-| Start error at the detector | ps | 42.08 | 40.39 | 40.1 |
-| Static phase error at the detector | ps | 0.167 | 0.184 | 0.191 |
-| Deterministic jitter, worst phase | ps | 0.575 | 0.716 | 0.976 |
-| Loop bandwidth | MHz | 35.28 | 23.4 | 42.89 |
-| Phase-error decay per reference cycle |  | 0.8952 | 0.9292 | 0.8741 |
-| Worst adjacent spacing error, no mismatch | ps | 2.179 | 3.711 | 1.742 |
-| vctrl drift over the window | mV | -0.109 | -0.373 | -0.105 |
-| Insertion delay from ckp, less k T/8 | ps | 38.75 | 54.58 | 29.01 |
+| Start error at the detector | ps | 42.05 | 40.37 | 40.06 |
+| Static phase error at the detector | ps | 0.165 | 0.158 | 0.202 |
+| Deterministic jitter, worst phase | ps | 0.599 | 0.692 | 0.931 |
+| Loop bandwidth | MHz | 37.52 | 27.26 | 46.23 |
+| Phase-error decay per reference cycle |  | 0.8889 | 0.918 | 0.865 |
+| Worst adjacent spacing error, no mismatch | ps | 2.177 | 3.724 | 1.734 |
+| vctrl drift over the window | mV | -0.119 | -0.449 | -0.076 |
+| Insertion delay from ckp, less k T/8 | ps | 38.74 | 54.57 | 29.02 |
 | Power from vdd | mW | 0.84 | 0.693 | 1.04 |
-| Detector errors recorded |  | 95 | 95 | 79 |
+| Model bandwidth on the same release | MHz | 36.28 | 25.27 | 48.8 |
+| Model against transistors, largest difference | % | 3.32 | 7.3 | 5.56 |
+| Reference cycles measured |  | 95 | 95 | 79 |
 | Transistors in the deck |  | 973 | 973 | 973 |
-| CPU time of the run | s | 1206.2 | 1026.3 | 1258.9 |
+| CPU time of the run | s | 1618.2 | 1260.8 | 1671.0 |
 
-The insertion delay is the common delay from the rising ckp crossing to the phases, less k T/8, so P(k) arrives at k T/8 plus the figure above, and the lanes must centre their data on that. The bandwidth is the -3 dB frequency of the sampled first-order loop whose decay a cycle is fitted on cycle-to-cycle steps of the detector error. The loop at 1.6 and 2.4 GHz at tt is recorded in doc/notes/loop-range.md (`make loop-range`, outside CI). doc/lock_tt.png shows a lock transient at tt and doc/tune_tt.png the tuning curves at tt. Both were drawn by `make plots` (benches/plot_loop.py and benches/plot_tune.py) from `signoff sim` runs of the loop and tune benches on the same circuits, not from the sign-off run.
+The insertion delay is the common delay from the rising ckp crossing to the phases, less k T/8, so P(k) arrives at k T/8 plus the figure above, and the lanes must centre their data on that. The bandwidth is the -3 dB frequency of the sampled first-order loop whose decay a cycle is fitted on cycle-to-cycle steps of the detector error. The loop at 1.6 and 2.4 GHz at tt is recorded in doc/notes/loop-range.md (`make loop-range`, outside CI).
 
 ### 3.3 Model
 
@@ -123,15 +127,16 @@ The model bench's figures at each corner, from the same run, are given in the ne
 
 | Figure | Unit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---:|---:|---:|
-| Cold lock with band search, worst case | us | 0.409 | 0.336 | 0.541 |
-| Relock after 10 us of standby, worst | cycles | 86 | 86 | 86 |
-| Lowest loop bandwidth | MHz | 25.521 | 19.265 | 32.313 |
-| Highest loop bandwidth | MHz | 31.22 | 22.522 | 42.416 |
-| Random jitter, 1 MHz to 1 GHz (estimate) | ps rms | 0.56687 | 0.69397 | 0.41617 |
+| Cold lock with band search, worst case | us | 0.409 | 0.3365 | 0.5415 |
+| Relock after 10 us of standby, worst | cycles | 135 | 1399 | 86 |
+| Lowest loop bandwidth | MHz | 27.261 | 20.346 | 34.631 |
+| Highest loop bandwidth | MHz | 33.162 | 23.712 | 45.24 |
+| Random jitter, 1 MHz to 1 GHz (estimate) | ps rms | 0.56804 | 0.69487 | 0.41698 |
 | Releases with a wrong first correction |  | 0 | 0 | 0 |
-| vctrl droop over 10 us of standby | mV | 0.069078 | 1.1144 | 0.15142 |
-| Largest leakage into vctrl, en low | nA | -0.01728 | -0.32056 | -0.032173 |
-| CPU time of the run | s | 359.89 | 364.28 | 437.63 |
+| vctrl droop over 10 us of standby | mV | 0.070611 | 1.1848 | 0.15834 |
+| Largest trim droop over 10 us of standby (schematic) | mV | 120.59 | 473.44 | 2.8452 |
+| Largest leakage into vctrl, en low | nA | -0.016604 | -0.32037 | -0.031624 |
+| CPU time of the run | s | 403.11 | 389.09 | 461.92 |
 
 doc/phase_noise_tt.png shows the estimated phase noise of P4 by source at tt (`make phasenoise`).
 
@@ -158,7 +163,7 @@ Control fields cross into the clk_div domain through synchronisers and status re
 
 ## 5 Standby
 
-Standby keeps vctrl on the filter capacitor and the trims on theirs. The longest standby after which relock from standby is stated is 10 us. The model bench measures the pump's leakage into vctrl with en low at each corner, and the trims' droop and the pull between the two trims of each averager in transistor runs of the standby deck (benches/standby.sp). It then runs relock after 10 us of standby at 1.6, 2.0 and 2.4 GHz, counted until the loop is locked and every interval is within 3 ps (row relock). At 125 C the trims rise by up to about 470 mV over the 10 us and the two trims of a stage pull together, so relock misses its 200 cycles at ss (figures in section 3.3, note doc/notes/model-standby-trim-droop.md).
+Standby keeps vctrl on the filter capacitor and the trims on theirs. The longest standby after which relock from standby is stated is 10 us. The model bench measures the pump's leakage into vctrl with en low at each corner, and the trims' droop and the pull between the two trims of each averager in transistor runs of the standby deck (benches/standby.sp). It then runs relock after 10 us of standby at 1.6, 2.0 and 2.4 GHz, counted until the loop is locked and every interval is within 3 ps (row relock). At 125 C the trims rise by up to 473 mV over the 10 us and the two trims of a stage pull together, so relock misses its 200 cycles at ss (figures in section 3.3, note doc/notes/model-standby-trim-droop.md).
 
 ## 6 Not yet built
 
