@@ -180,8 +180,10 @@ coverage are listed in the following table, in the same form as section
      - high
      - Not fixed in the IP. A rework that steers each interval by one
        nmos switch gated by P(k-1) and not P(k) met single-edge cases in
-       both directions at every corner open loop, but kept the closed loop
-       out of lock at ss and ff (doc/notes/equaliser-closed-loop.md).
+       both directions at every corner open loop, but the averagers built
+       around it kept the closed loop out of lock at ss and ff, and at
+       every corner in the third attempt
+       (doc/notes/equaliser-closed-loop.md).
      - Not yet covered. The pending row equaliser_rework stands for it.
    * - DR-11
      - The averager's pmos pair left 0.1 to 0.2 V across its output
@@ -194,8 +196,12 @@ coverage are listed in the following table, in the same form as section
      - The equaliser's loop gain spread 32:1 over the corners, so it
        settled in 840 to 1448 cycles at ss and nearly rang at ff.
      - high
-     - Not fixed. The rework still spread 6.6:1 (loop gain 0.28 tt,
-       0.11 ss, 0.75 ff), which is what kept its closed loop out of lock.
+     - Not fixed after three attempts. The second design still spread
+       6.6:1 (loop gain 0.28 tt, 0.11 ss, 0.75 ff). The third, a
+       charge-balance averager with a mean-bus servo, reached a loop gain
+       of 0.40 and a settling of 48 cycles at tt, but its common mode
+       dipped at every update and rang at ff, so the closed loop lost
+       lock at every corner (doc/notes/equaliser-gain-spread.md).
      - Rows eq_long_interval and eq_short_interval (eq_short_interval is
        missed at ss and stands on the pending list).
    * - DR-13
