@@ -342,8 +342,10 @@ coverage are listed in the following table, in the same form as section
 
 The shortest bench of each block was run at the four crossings of
 doc/crossings.md (tune, pump and clocks at revision 4e1e26d, eqcheck at
-the older revision 93463cf). The findings are listed in the following
-table.
+revision 432971d). The eqcheck findings at the 125 C crossings (a phi1
+window of one period, the trims' common-mode rest) belong to the
+equaliser rework of DR-12 and DR-23. The other findings are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1

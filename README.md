@@ -83,7 +83,7 @@ next table run outside CI, and their results are recorded in the document named.
 
 | Target | Run | Record |
 |---|---|---|
-| crossings | tune, pump and clocks at the four corner crossings (eqcheck is recorded from an older revision) | doc/crossings.md |
+| crossings | tune, pump, clocks and eqcheck at the four corner crossings | doc/crossings.md |
 | loop-range | the loop at 1.6 and 2.4 GHz at tt | doc/notes/loop-range.md |
 | phasenoise | the model bench at tt, then the phase-noise plot | doc/phase_noise_tt.png |
 

@@ -63,7 +63,7 @@ The CPU time of each run, children included, is given in the next table in secon
 | pump | 176 | 136 | 126 | 311 |
 | clocks | 79 | 68 | 68 | 69 |
 
-The equaliser check was last run at the crossings at revision 93463cf, on the equaliser blocks that are still in the IP. That older record is kept here unchanged. eq_long_interval was 7.03, -0.07 (missed), 1.50 and 11.73 mV, eq_short_interval -2.36, -4.68, -0.20 (missed) and -8.50 mV, and eq_common_mode 15.9 (missed), -20.0 (missed), 3.1 and -3.1 mV, in the column order of the tables above. The four runs took 292, 271, 244 and 242 CPU s.
+The equaliser check was run again at the four crossings at revision 432971d (`python3 benches/crossings.py --bench eqcheck`), on the equaliser blocks that are still in the IP, and gave the same figures as at revision 93463cf. eq_long_interval was 7.03, -0.07 (missed), 1.50 and 11.73 mV, eq_short_interval -2.36, -4.68, -0.20 (missed) and -8.50 mV, and eq_common_mode 15.9 (missed), -20.0 (missed), 3.1 and -3.1 mV, in the column order of the tables above. The window lasted 1.02 periods at both 125 C crossings against 2.02 at the two cold ones. The four runs took 203, 227, 217 and 232 CPU s.
 
 ## 4 Findings
 
@@ -73,8 +73,8 @@ Each finding below has a note in doc/notes with the figures, the waveform readin
 |---|---|---|---|---|
 | ss_0p665v_m40c | tune | 4e1e26d | The line's gain rises from 3.0 /V at vlo to 6.8 /V at vhi, a spread of 2.45, because the starvers work in weak inversion at -40 C | vcdl_stage-crossing-ss-cold.md |
 | ff_0p665v_125c | pump | 4e1e26d | A steady net charge of -0.123 fC a cycle with matched 25.7 ps pulses, from the break of the steering switches | charge_pump-crossing-ff-hot.md |
-| ff_0p665v_125c, ss_0p665v_125c_rc085 | eqcheck | 93463cf | phi1 lasts one reference period instead of two, because the latch node ub droops at 125 C | eq_clockgen-crossing-hot-window.md |
-| ss_0p665v_m40c, ff_0p665v_125c | eqcheck | 93463cf | The mean trim rests at +15.9 mV and -20.0 mV from vdd/2 | averager-crossing-common-mode.md |
+| ff_0p665v_125c, ss_0p665v_125c_rc085 | eqcheck | 432971d | phi1 lasts one reference period instead of two, because the latch node ub droops at 125 C | eq_clockgen-crossing-hot-window.md |
+| ss_0p665v_m40c, ff_0p665v_125c | eqcheck | 432971d | The mean trim rests at +15.9 mV and -20.0 mV from vdd/2 | averager-crossing-common-mode.md |
 
 The pump bench found no operating point at ss_0p665v_m40c at revision 93463cf. Newton's iteration from 0 V ran into nan at about one vctrl value in ten at that crossing, so the bench now starts every operating point from a nodeset on the three bias nodes, taken from its own first run (charge_pump-crossing-ss-cold.md). The pump figures at the three locked corners did not move. The crossing now simulates and meets every pump row, and it is kept as the rows pump_match_ss_cold and pump_qnet_ss_cold, which run the pump bench at ss_0p665v_125c with the temperature set to -40 C.
 
@@ -82,4 +82,4 @@ Neither miss has a small mend. The line's gain needs the starvers further into i
 
 ## 5 Not run
 
-The closed-loop benches loop and start were not run at any crossing, because each takes tens of CPU minutes a corner. Loop bandwidth, deterministic jitter and static phase error are therefore not known at the crossings, and the steep line gain at ss_0p665v_m40c has not been carried into a loop figure. eqcheck was not run at revision 4e1e26d, because the equaliser blocks and their bench are being reworked, so its results above describe revision 93463cf. The doubled wire load and the mismatch run were not run at the crossings, and the equaliser settling bench does not exist yet.
+The closed-loop benches loop and start were not run at any crossing, because each takes tens of CPU minutes a corner. Loop bandwidth, deterministic jitter and static phase error are therefore not known at the crossings, and the steep line gain at ss_0p665v_m40c has not been carried into a loop figure. The doubled wire load and the mismatch run were not run at the crossings, and the equaliser settling bench does not exist yet.
