@@ -25,7 +25,7 @@ Each bench runs once per corner and per combination of its rows' 'at' values. Th
 
 The total is 183 CPU minutes, 37 under the budget of 220. The loop bench's figures include its model comparison, about 65 to 100 CPU s a corner for the block runs and the model. The loop's limit of 50 minutes is 1.8 times its longest run in this sign-off run (ff, 1671 s). The tune bench integrates with gear, because trap stalled its time step at ff. The wall time of the whole `.ci/run` on 8 cores is given in the README.
 
-The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1353 and 1177 CPU s at revision f97895b, before the loop bench gained its model comparison.
+The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1692 and 1535 CPU s at revision 432971d.
 
 ## 3 Loop run length
 
