@@ -135,15 +135,7 @@ def model_release(env, process, period):
     preset_tau, _ = model.measure_preset(env, levels)
     cap, _ = model.measure_cap(env, levels)
 
-    params = {
-        "vdd": env["vdd"], "tune_points": volts.size,
-        "icp_up": pumped["icp_up"], "icp_dn": pumped["icp_dn"], "cap": cap,
-        "qnet": pumped["qnet"], "pfd_overlap": pumped["pfd_overlap"], "leak": leak,
-        "vlo": levels[0], "vmid": levels[1], "vhi": levels[2], "preset_tau": preset_tau,
-    }
-    for i, v in enumerate(volts):
-        params[f"tune_v_{i}"] = float(v)
-        params[f"tune_d_{band}_{i}"] = float(delays[i])
+    params = model.loop_params(env["vdd"], volts, {band: delays}, pumped, cap, leak, levels, preset_tau)
     params_file = env["dir"] / "loop_model.params"
     params_file.write_text(modelfit.parameter_text(params, partial=True))
 

@@ -255,6 +255,22 @@ def measure_equaliser(env):
     return {"per_ps": per_ps, "offset_ps": offset_ps, "cm_gain": cm_gain, "cycles": cycles}, cpu, count
 
 
+def loop_params(vdd, volts, band_delays, pumped, cap, leak, levels, preset_tau):
+    """Model parameters of the main loop: the tuning table of the bands in
+    band_delays (band: delays at volts), the pump, detector and filter."""
+    params = {
+        "vdd": vdd, "tune_points": len(volts),
+        "icp_up": pumped["icp_up"], "icp_dn": pumped["icp_dn"], "cap": cap,
+        "qnet": pumped["qnet"], "pfd_overlap": pumped["pfd_overlap"], "leak": leak,
+        "vlo": levels[0], "vmid": levels[1], "vhi": levels[2], "preset_tau": preset_tau,
+    }
+    for i, v in enumerate(volts):
+        params[f"tune_v_{i}"] = float(v)
+        for band, delays in band_delays.items():
+            params[f"tune_d_{band}_{i}"] = float(delays[i])
+    return params
+
+
 def standby_levels(mode, vdd):
     """Start level of each trim: both trims of an averager at one level from
     the bottom to the top of the range (droop), the two trims of an averager
@@ -340,8 +356,7 @@ def measure_standby(env, volts, delays, levels):
 
     changes = [float(np.interp(stop, data[m]["time"], data[m][n]) - np.interp(start, data[m]["time"], data[m][n]))
                for m in ("droop", "split") for n in names]
-    deck_lines = [line for line in STANDBY_DECK.read_text().splitlines() if line[:1].lower() in ("x", "n")]
-    count = sr.count_transistors([env["netlist"]], deck_lines)
+    count = sr.deck_transistors(STANDBY_DECK.read_text(), [env["netlist"]])
     return {"levels": table[0], "rates": table[1], "droops": table[2], "couplings": couplings,
             "worst_change": measure.worst_magnitude(changes), "split_ends": ends,
             "preset_tau": max(taus)}, cpu_total, count
@@ -471,7 +486,7 @@ def model_figures(binary, params_file, workdir, cases, volts, delays, levels, lo
         results, _, _ = run_model(binary, params_file, workdir, f"relock_{tag}", RELOCK_RESULTS,
                                   case="relock", fref=fmt(f), duty=DUTY, standby=fmt(STANDBY))
         relock[tag] = results["relock_cycles"]
-        droops[tag] = (results["standby_droop_v"], results["trim_droop_v"])
+        droops[tag] = results["standby_droop_v"]
         note(f"relock {tag}: trims droop up to {results['trim_droop_v'] * 1e3:.2f} mV inside their range, worst interval "
              f"{results['wake_interval_s'] * 1e12:.2f} ps at lock after {results['relock_lock_cycles']:.0f} "
              f"cycles, within 3 ps after {results['relock_cycles']:.0f}"
@@ -558,23 +573,16 @@ def main():
     note(f"leak at vlo, vmid, vhi: {', '.join(f'{i * 1e12:.1f} pA' for i in leaks)}")
 
     # parameter file
-    params = {
-        "vdd": env["vdd"], "tune_points": volts.size,
-        "icp_up": pumped["icp_up"], "icp_dn": pumped["icp_dn"], "cap": cap,
-        "qnet": pumped["qnet"], "pfd_overlap": pumped["pfd_overlap"], "leak": leak,
-        "vlo": levels[0], "vmid": levels[1], "vhi": levels[2],
+    params = loop_params(env["vdd"], volts, dict(enumerate(delays)), pumped, cap, leak, levels, preset_tau)
+    params.update({
         "inwin_window": min(-monitor["inwin_low"], monitor["inwin_high"]),
         "early_offset": monitor["early"],
         "eq_gain": modelfit.equaliser_gain(equaliser["per_ps"], trim_slope * 1e12),
         "eq_cycles": equaliser["cycles"], "eq_offset": equaliser["offset_ps"] * 1e-12,
         "eq_cm": equaliser["cm_gain"], "trim_range": trim_reach,
-        "div_delay": monitor["div_delay"], "preset_tau": preset_tau,
-    }
+        "div_delay": monitor["div_delay"],
+    })
     params.update(standby_params(standby, trim_slope))
-    for i, v in enumerate(volts):
-        params[f"tune_v_{i}"] = float(v)
-        for b in range(modelfit.BANDS):
-            params[f"tune_d_{b}_{i}"] = float(delays[b, i])
     params_file = env["dir"] / "model.params"
     params_file.write_text(modelfit.parameter_text(params))
 
@@ -614,7 +622,7 @@ def main():
         "bw_low_mhz": bw_low / 1e6,
         "bw_high_mhz": bw_high / 1e6,
         "rj_ps": rj["rms"] * 1e12,
-        "standby_droop_mv": modelfit.worst({k: abs(v[0]) for k, v in droops.items()}, "max")[1] * 1e3,
+        "standby_droop_mv": modelfit.worst({k: abs(v) for k, v in droops.items()}, "max")[1] * 1e3,
         "trim_droop_mv": standby["worst_change"] * 1e3,
         "leak_na": leak * 1e9,
         "trim_max_share": long_results["trim_max_s"] / long_results["trim_range_s"],
