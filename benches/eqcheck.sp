@@ -65,13 +65,13 @@ Vpre      preset  0  pwl(0 {vdd*preset_on} {tpre} {vdd*preset_on} {tpre+tedge} 0
 Xclk  clk_div p0 en phi1 phi2 phi3 vdd vss eq_clockgen
 
 Xdvvc1 p4 p1 p0 p5 phi1 phi2 phi3 ieq ichg mean q_r1 q_f1 vdd vss dvvc
-Xavg1  q_r1 q_f1 mean phi2 preset ieq trim_r1 trim_f1 vdd vss averager
+Xavg1  q_r1 q_f1 mean phi2 en preset ieq trim_r1 trim_f1 vdd vss averager
 Xdvvc2 p5 p2 p1 p6 phi1 phi2 phi3 ieq ichg mean q_r2 q_f2 vdd vss dvvc
-Xavg2  q_r2 q_f2 mean phi2 preset ieq trim_r2 trim_f2 vdd vss averager
+Xavg2  q_r2 q_f2 mean phi2 en preset ieq trim_r2 trim_f2 vdd vss averager
 Xdvvc3 p6 p3 p2 p7 phi1 phi2 phi3 ieq ichg mean q_r3 q_f3 vdd vss dvvc
-Xavg3  q_r3 q_f3 mean phi2 preset ieq trim_r3 trim_f3 vdd vss averager
+Xavg3  q_r3 q_f3 mean phi2 en preset ieq trim_r3 trim_f3 vdd vss averager
 Xdvvc4 p7 p4 p3 p0 phi1 phi2 phi3 ieq ichg mean q_r4 q_f4 vdd vss dvvc
-Xavg4  q_r4 q_f4 mean phi2 preset ieq trim_r4 trim_f4 vdd vss averager
+Xavg4  q_r4 q_f4 mean phi2 en preset ieq trim_r4 trim_f4 vdd vss averager
 
 * shared wiring
 Cw_ichg   ichg  vss {0.6f*wire_scale}
@@ -82,6 +82,11 @@ Cw_phi3   phi3  vss {0.6f*wire_scale}
 
 .ic v(trim_r1)={vdd/2+cmstep+dstep} v(trim_f1)={vdd/2+cmstep-dstep} v(trim_r2)={vdd/2+cmstep} v(trim_f2)={vdd/2+cmstep}
 .ic v(trim_r3)={vdd/2+cmstep} v(trim_f3)={vdd/2+cmstep} v(trim_r4)={vdd/2+cmstep} v(trim_f4)={vdd/2+cmstep}
+* the averagers' outputs start at their trims, so that the first update
+* shares no charge with them
+.ic v(xavg1.out_r)={vdd/2+cmstep+dstep} v(xavg1.out_f)={vdd/2+cmstep-dstep}
+.ic v(xavg2.out_r)={vdd/2+cmstep} v(xavg2.out_f)={vdd/2+cmstep} v(xavg3.out_r)={vdd/2+cmstep} v(xavg3.out_f)={vdd/2+cmstep}
+.ic v(xavg4.out_r)={vdd/2+cmstep} v(xavg4.out_f)={vdd/2+cmstep}
 * the mid-range dividers start charged, because uic would start them at zero
 .ic v(xavg1.half)={vdd/2} v(xavg2.half)={vdd/2} v(xavg3.half)={vdd/2} v(xavg4.half)={vdd/2}
 

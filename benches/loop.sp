@@ -68,12 +68,17 @@ Cw_clk_div clk_div vss {0.15f*wire_scale}
 
 * ---------------- start ----------------
 * vctrl starts off its lock point, so the line begins with a phase error.
-* The trims and the averagers' mid-range nodes start at the preset level, so
-* the preset switches share no charge and release the trims at vdd/2.
+* The trims, the averagers' mid-range nodes and their held outputs start at
+* the preset level, so the preset switches share no charge and release the
+* trims at vdd/2.
 .ic v(xdll.vctrl)={vctrl_start}
 .ic v(xdll.trim_r1)={vdd/2} v(xdll.trim_f1)={vdd/2} v(xdll.trim_r2)={vdd/2} v(xdll.trim_f2)={vdd/2}
 .ic v(xdll.trim_r3)={vdd/2} v(xdll.trim_f3)={vdd/2} v(xdll.trim_r4)={vdd/2} v(xdll.trim_f4)={vdd/2}
 .ic v(xdll.xavg1.half)={vdd/2} v(xdll.xavg2.half)={vdd/2} v(xdll.xavg3.half)={vdd/2} v(xdll.xavg4.half)={vdd/2}
+.ic v(xdll.xavg1.out_r)={vdd/2} v(xdll.xavg1.out_f)={vdd/2}
+.ic v(xdll.xavg2.out_r)={vdd/2} v(xdll.xavg2.out_f)={vdd/2}
+.ic v(xdll.xavg3.out_r)={vdd/2} v(xdll.xavg3.out_f)={vdd/2}
+.ic v(xdll.xavg4.out_r)={vdd/2} v(xdll.xavg4.out_f)={vdd/2}
 * The equaliser's clock generator starts parked (t and u low, no phase
 * active but the reset), because from all-zero nodes it fires one update
 * before its enable and moves trim_r1 about 60 mV off the preset.

@@ -62,10 +62,10 @@ xdvvc1 p4 p1 p0 p5 phi1 phi2 phi3 ieq ichg mean q_r1 q_f1 vdd vss dvvc
 xdvvc2 p5 p2 p1 p6 phi1 phi2 phi3 ieq ichg mean q_r2 q_f2 vdd vss dvvc
 xdvvc3 p6 p3 p2 p7 phi1 phi2 phi3 ieq ichg mean q_r3 q_f3 vdd vss dvvc
 xdvvc4 p7 p4 p3 p0 phi1 phi2 phi3 ieq ichg mean q_r4 q_f4 vdd vss dvvc
-xavg1  q_r1 q_f1 mean phi2 eq_preset ieq trim_r1 trim_f1 vdd vss averager
-xavg2  q_r2 q_f2 mean phi2 eq_preset ieq trim_r2 trim_f2 vdd vss averager
-xavg3  q_r3 q_f3 mean phi2 eq_preset ieq trim_r3 trim_f3 vdd vss averager
-xavg4  q_r4 q_f4 mean phi2 eq_preset ieq trim_r4 trim_f4 vdd vss averager
+xavg1  q_r1 q_f1 mean phi2 eq_en eq_preset ieq trim_r1 trim_f1 vdd vss averager
+xavg2  q_r2 q_f2 mean phi2 eq_en eq_preset ieq trim_r2 trim_f2 vdd vss averager
+xavg3  q_r3 q_f3 mean phi2 eq_en eq_preset ieq trim_r3 trim_f3 vdd vss averager
+xavg4  q_r4 q_f4 mean phi2 eq_en eq_preset ieq trim_r4 trim_f4 vdd vss averager
 
 * ---------------- wire load ----------------
 Cw_ref_p   ref_p   vss {0.15f*wire_scale}
@@ -103,6 +103,11 @@ Cw_trim_f4 trim_f4 vss {0.15f*wire_scale}
 .ic v(xeqclk.t)=0 v(xeqclk.tb)={vdd} v(xeqclk.u)=0 v(xeqclk.ub)={vdd} v(xeqclk.winb)={vdd}
 .ic v(phi1)=0 v(phi2)=0 v(phi3)={vdd} v(mean)={mean_start}
 .ic v(xavg1.half)={vdd/2} v(xavg2.half)={vdd/2} v(xavg3.half)={vdd/2} v(xavg4.half)={vdd/2}
+* the averagers' outputs are held at mid-range with the equaliser off
+.ic v(xavg1.out_r)={vdd/2} v(xavg1.out_f)={vdd/2}
+.ic v(xavg2.out_r)={vdd/2} v(xavg2.out_f)={vdd/2}
+.ic v(xavg3.out_r)={vdd/2} v(xavg3.out_f)={vdd/2}
+.ic v(xavg4.out_r)={vdd/2} v(xavg4.out_f)={vdd/2}
 
 * ---------------- analysis ----------------
 .include standby_analysis.sp

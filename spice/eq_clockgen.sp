@@ -29,6 +29,10 @@ Nu2_n     u2    tb      vss vss nmos_lvt nfin=1 l=20n
 Nu3_p     u3    clk_div vdd vdd pmos_lvt nfin=1 l=20n
 Nub_p     ub    u2      u3  vdd pmos_lvt nfin=1 l=20n
 Nub_n     ub    u2      vss vss nmos_lvt nfin=1 l=20n
+* Keeper: ub is left floating high through the clk_div high half, and at
+* 125 C the off pull-down (gate u2 near 0.2 V) emptied it within 0.4 ns and
+* cut the window to one period. Long and weak, so Nub_n still overrides it.
+Nub_k     ub    u       vdd vdd pmos_lvt nfin=1 l=60n
 Nu_p      u     ub      vdd vdd pmos_lvt nfin=1 l=60n
 Nu_n      u     ub      vss vss nmos_lvt nfin=1 l=60n
 

@@ -85,10 +85,10 @@ xdvvc1 p4 p1 p0 p5 phi1 phi2 phi3 ieq eq_ichg eq_mean q_r1 q_f1 vdd vss dvvc
 xdvvc2 p5 p2 p1 p6 phi1 phi2 phi3 ieq eq_ichg eq_mean q_r2 q_f2 vdd vss dvvc
 xdvvc3 p6 p3 p2 p7 phi1 phi2 phi3 ieq eq_ichg eq_mean q_r3 q_f3 vdd vss dvvc
 xdvvc4 p7 p4 p3 p0 phi1 phi2 phi3 ieq eq_ichg eq_mean q_r4 q_f4 vdd vss dvvc
-xavg1  q_r1 q_f1 eq_mean phi2 eq_preset ieq trim_r1 trim_f1 vdd vss averager
-xavg2  q_r2 q_f2 eq_mean phi2 eq_preset ieq trim_r2 trim_f2 vdd vss averager
-xavg3  q_r3 q_f3 eq_mean phi2 eq_preset ieq trim_r3 trim_f3 vdd vss averager
-xavg4  q_r4 q_f4 eq_mean phi2 eq_preset ieq trim_r4 trim_f4 vdd vss averager
+xavg1  q_r1 q_f1 eq_mean phi2 eq_en eq_preset ieq trim_r1 trim_f1 vdd vss averager
+xavg2  q_r2 q_f2 eq_mean phi2 eq_en eq_preset ieq trim_r2 trim_f2 vdd vss averager
+xavg3  q_r3 q_f3 eq_mean phi2 eq_en eq_preset ieq trim_r3 trim_f3 vdd vss averager
+xavg4  q_r4 q_f4 eq_mean phi2 eq_en eq_preset ieq trim_r4 trim_f4 vdd vss averager
 
 * ---------------- wire load ----------------
 Cw_ref_p   ref_p   vss {0.15f*wire_scale}
