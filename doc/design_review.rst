@@ -136,7 +136,8 @@ The findings and their coverage are listed in the following table.
        logic case), and the model's relock case after 10 us of standby
        (row relock), with the trims' droop and pull fitted from transistor
        runs of the standby deck and relock ended only with every interval
-       within 3 ps. Row relock misses at ss (DR-27).
+       within 3 ps. Row relock is met at every corner since the fix of
+       DR-27.
    * - R2-3
      - A 28 mV comparator offset on vctrl_window rejects lock points that
        the range and overlap rows accept.
@@ -201,9 +202,16 @@ coverage are listed in the following table, in the same form as section
        charge-balance averager with a mean-bus servo, reached a loop gain
        of 0.40 and a settling of 48 cycles at tt, but its common mode
        dipped at every update and rang at ff, so the closed loop lost
-       lock at every corner (doc/notes/equaliser-gain-spread.md).
-     - Rows eq_long_interval and eq_short_interval (eq_short_interval is
-       missed at ss and stands on the pending list).
+       lock at every corner (doc/notes/equaliser-gain-spread.md). The
+       keeper of DR-23 restored the full window at ss, which raised the
+       update there from 0.118 to 0.285 mV per ps of interval error
+       (eqcheck at revision 77ab833). The loop gain at a trim slope of
+       0.24 ps/mV is now 0.35 at tt, 0.068 at ss and 0.98 at ff, a spread
+       of 14:1, and the equaliser settles in about 344 cycles at ss.
+     - Rows eq_long_interval and eq_short_interval, met at every corner
+       at revision 77ab833 (eq_short_interval -1.08 mV at ss). The
+       spread and the 60-cycle settling stand on the pending list under
+       equaliser_rework.
    * - DR-13
      - Stopping the line during phi1 left dvvc1 integrating the bus
        current, and every later update moved the trims by up to 100 mV.
@@ -274,9 +282,13 @@ coverage are listed in the following table, in the same form as section
      - A phi1 edge can meet a dvvc latch closing at some frequency inside
        1.6 to 2.4 GHz at ss.
      - low
-     - Not fixed in the IP. The rework bounded the delay at 13.6 to
-       29.8 ps open loop.
-     - Not yet covered (equaliser_rework on the pending list).
+     - The IP's delay from P0 rising to a phi1 edge is 20.0 to 27.7 ps
+       at tt, 26.6 to 38.1 ps at ss and 15.7 to 21.1 ps at ff, and 15.7
+       to 37.9 ps at the crossings (eqcheck, revision 77ab833), inside
+       10 to 42 ps. The sweep over 1.6 to 2.4 GHz is not built.
+     - Rows eq_phi1_lag_short (at least 10 ps) and eq_phi1_lag_long (at
+       most 42 ps) of eqcheck at every corner; the sweep stands under
+       equaliser_rework on the pending list.
    * - DR-21
      - The loop run's spacing without mismatch was 2.25 ps at tt and
        4.17 ps at ss.
@@ -295,9 +307,12 @@ coverage are listed in the following table, in the same form as section
      - ub in eq_clockgen's latch drooped at 125 C and halved the
        equaliser's window at ss.
      - high
-     - Not fixed in the IP. Keepers on tb and ub held the window at 2.006
-       to 2.011 periods in the rework.
-     - Not yet covered (equaliser_rework on the pending list).
+     - A weak keeper on ub (gate u) holds the latch through the clk_div
+       high half. The window is 2.015, 2.023 and 2.011 periods at tt, ss
+       and ff, and 2.011 to 2.023 at the four crossings (revision
+       77ab833).
+     - Rows eq_window_short (at least 1.95 periods) and eq_window_long
+       (at most 2.05) of eqcheck at every corner.
    * - DR-24
      - The lock rule accepted P4 pinned 20 ps late, and the ss figures
        were taken on a drifting loop.
@@ -329,23 +344,26 @@ coverage are listed in the following table, in the same form as section
      - Over 10 us of standby the two trims of each averager pull together
        through the mirrors' floating return and rise towards 0.6 V at
        125 C (473 mV at ss), so relock with every interval within 3 ps
-       takes 1407 cycles at ss.
+       took 1399 cycles at ss (sign-off run of 8c57b3d).
      - high
-     - Not fixed. The trims need isolating in standby (the sinks held off
-       outside phi2, or a switch on each trim capacitor) and more
-       equaliser gain at ss.
+     - Each transconductor reaches its trim through a transmission gate
+       on phi2, and with eq_en low its output is held at mid-range, so
+       the off gate sits well below threshold. Over 10 us at ss a trim
+       moves by under 1 mV near mid-range and 8 to 14 mV at the range
+       ends, and the two trims of an averager no longer pull together.
      - Row relock of the model bench, fed by the standby deck's transistor
-       runs. It is missed at ss and stands on the pending list.
+       runs: 86 cycles at every corner at revision 77ab833
+       (doc/notes/model-standby-trim-droop.md).
 
 1.3  Findings at the corner crossings
 =====================================
 
 The shortest bench of each block was run at the four crossings of
 doc/crossings.md (tune, pump and clocks at revision 4e1e26d, eqcheck at
-revision 432971d). The eqcheck findings at the 125 C crossings (a phi1
-window of one period, the trims' common-mode rest) belong to the
-equaliser rework of DR-12 and DR-23. The other findings are listed in the
-following table.
+revisions 432971d and 77ab833). The phi1 window of one period at the
+125 C crossings is mended under DR-23. The trims' common-mode rest at
+ss_0p665v_m40c (+12.3 mV at 77ab833) belongs to the equaliser rework of
+DR-12. The other findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1

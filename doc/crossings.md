@@ -22,7 +22,7 @@ The four benches and the rows held on them are given in the next table. Rows tha
 | tune | vcdl_stage, phase_buffer, sampler_load | range_low, range_high, band_overlap, kv_spread |
 | pump | bias, charge_pump, pfd, loop_filter, vctrl_window | pump_match, pump_qnet, pump_window_flags, detector_small_offset |
 | clocks | ckin_buf, div4, phase_monitor | clkdiv_standby, clock_runts, monitor_flags, clkdiv_period, clkdiv_duty, first_pair |
-| eqcheck | dvvc, averager, eq_clockgen | eq_long_interval, eq_short_interval, eq_common_mode |
+| eqcheck | dvvc, averager, eq_clockgen | eq_long_interval, eq_short_interval, eq_common_mode, and from revision 77ab833 eq_window_short and eq_window_long |
 
 The pump rows at -40 C (pump_match_ss_cold, pump_qnet_ss_cold) make signoff run the pump bench a second time at each crossing with the temperature at -40 C. The runner leaves those rows out of the summary, and the extra run costs about 150 CPU s a crossing. At most two simulators run at once, each single-threaded. eqcheck runs its two decks side by side, so it runs alone. The target exits non-zero when a run fails to simulate. A missed row is a recorded result and does not fail the target. Every run's output is kept in build/crossings/CROSSING/BENCH, with a summary in build/crossings/summary.md.
 
@@ -63,18 +63,28 @@ The CPU time of each run, children included, is given in the next table in secon
 | pump | 176 | 136 | 126 | 311 |
 | clocks | 79 | 68 | 68 | 69 |
 
-The equaliser check was run again at the four crossings at revision 432971d (`python3 benches/crossings.py --bench eqcheck`), on the equaliser blocks that are still in the IP, and gave the same figures as at revision 93463cf. eq_long_interval was 7.03, -0.07 (missed), 1.50 and 11.73 mV, eq_short_interval -2.36, -4.68, -0.20 (missed) and -8.50 mV, and eq_common_mode 15.9 (missed), -20.0 (missed), 3.1 and -3.1 mV, in the column order of the tables above. The window lasted 1.02 periods at both 125 C crossings against 2.02 at the two cold ones. The four runs took 203, 227, 217 and 232 CPU s.
+The equaliser check was run again at the four crossings at revision 432971d (`python3 benches/crossings.py --bench eqcheck`) on the equaliser of that time. eq_long_interval was 7.03, -0.07 (missed), 1.50 and 11.73 mV, eq_short_interval -2.36, -4.68, -0.20 (missed) and -8.50 mV, and eq_common_mode 15.9 (missed), -20.0 (missed), 3.1 and -3.1 mV, in the column order of the tables above. The window lasted 1.02 periods at both 125 C crossings against 2.02 at the two cold ones.
+
+It was run once more at revision 77ab833, after the keeper on ub in eq_clockgen and the averager's output switches. The figures are given in the next table. The four runs took 234, 215, 238 and 258 CPU s and 10.4 minutes of wall time.
+
+| Row | Limit | Unit | ss_0p665v_m40c | ff_0p665v_125c | ss_0p665v_125c_rc085 | ff_0p735v_m40c_rc115 |
+|---|---|---|---|---|---|---|
+| eq_long_interval | at least 1 | mV | 6.558 | 5.509 | 2.869 | 11.809 |
+| eq_short_interval | at most -1 | mV | -2.692 | -7.311 | -2.352 | -8.994 |
+| eq_common_mode | -10 to 10 | mV | 12.325 (missed) | -9.113 | -0.225 | -4.608 |
+| eq_window_short | at least 1.95 | periods | 2.018 | 2.015 | 2.023 | 2.011 |
+| eq_window_long | at most 2.05 | periods | 2.018 | 2.015 | 2.023 | 2.011 |
 
 ## 4 Findings
 
-Each finding below has a note in doc/notes with the figures, the waveform reading and the cause. None of the blocks was changed for them.
+Each finding below has a note in doc/notes with the figures, the waveform reading and the cause. Only the window was mended (eq_clockgen); the other blocks were not changed for them.
 
 | Crossing | Bench | Revision | Finding | Note |
 |---|---|---|---|---|
 | ss_0p665v_m40c | tune | 4e1e26d | The line's gain rises from 3.0 /V at vlo to 6.8 /V at vhi, a spread of 2.45, because the starvers work in weak inversion at -40 C | vcdl_stage-crossing-ss-cold.md |
 | ff_0p665v_125c | pump | 4e1e26d | A steady net charge of -0.123 fC a cycle with matched 25.7 ps pulses, from the break of the steering switches | charge_pump-crossing-ff-hot.md |
-| ff_0p665v_125c, ss_0p665v_125c_rc085 | eqcheck | 432971d | phi1 lasts one reference period instead of two, because the latch node ub droops at 125 C | eq_clockgen-crossing-hot-window.md |
-| ss_0p665v_m40c, ff_0p665v_125c | eqcheck | 432971d | The mean trim rests at +15.9 mV and -20.0 mV from vdd/2 | averager-crossing-common-mode.md |
+| ff_0p665v_125c, ss_0p665v_125c_rc085 | eqcheck | 432971d | phi1 lasts one reference period instead of two, because the latch node ub droops at 125 C; mended at 77ab833 by a keeper | eq_clockgen-crossing-hot-window.md |
+| ss_0p665v_m40c, ff_0p665v_125c | eqcheck | 432971d, 77ab833 | The mean trim rests at +15.9 mV and -20.0 mV from vdd/2 (+12.3 and -9.1 mV at 77ab833) | averager-crossing-common-mode.md |
 
 The pump bench found no operating point at ss_0p665v_m40c at revision 93463cf. Newton's iteration from 0 V ran into nan at about one vctrl value in ten at that crossing, so the bench now starts every operating point from a nodeset on the three bias nodes, taken from its own first run (charge_pump-crossing-ss-cold.md). The pump figures at the three locked corners did not move. The crossing now simulates and meets every pump row, and it is kept as the rows pump_match_ss_cold and pump_qnet_ss_cold, which run the pump bench at ss_0p665v_125c with the temperature set to -40 C.
 

@@ -4,7 +4,7 @@
 
 RXDLL is the receive clock generator of a four-lane forwarded-clock receiver at 8 Gb/s per lane. The forwarded clock (ckp, ckn) enters ckin_buf, which drives a delay line of four differential current-starved stages (vcdl_stage). The main loop (pfd, charge_pump and the 2.35 pF capacitor of loop_filter) sets the line to half a period by aligning the fourth stage's buffered output P4 with the buffered complementary reference ref_fb. The true and complementary outputs of the four stages give eight phases, P0 to P7, each driven to four lane samplers by its own phase_buffer. Every phase and ref_fb carries the same gate load.
 
-A second loop equalises the eight intervals between adjacent phases. Each dvvc converts the two intervals that end at its stage's outputs into charge from a shared 40 uA source, during a window of two reference periods. The eight copy capacitors are shared on a mean bus, which then holds the charge of T/8. Each averager compares its stage's two interval charges with the mean bus and moves the stage's trims (trim_r for the edge family of a rising ckp, trim_f for the other), and a slow common-mode path pulls the mean trim to vdd/2. The equaliser updates once every eight reference periods, clocked by eq_clockgen from clk_div and retimed on P0. The review of the first loop found that this equaliser starts each interval on the complementary phase's falling edge, has little DC gain at ss and a window that halves at 125 C (doc/design_review.rst, DR-10 to DR-13 and DR-23). Those repairs are not in the IP yet, and section 3 states what this costs in spacing.
+A second loop equalises the eight intervals between adjacent phases. Each dvvc converts the two intervals that end at its stage's outputs into charge from a shared 40 uA source, during a window of two reference periods. The eight copy capacitors are shared on a mean bus, which then holds the charge of T/8. Each averager compares its stage's two interval charges with the mean bus and moves the stage's trims (trim_r for the edge family of a rising ckp, trim_f for the other), and a slow common-mode path pulls the mean trim to vdd/2. The equaliser updates once every eight reference periods, clocked by eq_clockgen from clk_div and retimed on P0. The review of the first loop found that this equaliser starts each interval on the complementary phase's falling edge, has little DC gain at ss and a window that halves at 125 C (doc/design_review.rst, DR-10 to DR-13 and DR-23). The window is mended by a keeper in eq_clockgen, and the averagers reach the trims only during phi2, so the trims hold in standby. The other repairs are not in the IP yet, and section 3 states what this costs in spacing.
 
 Eight switched-capacitor load bands (band code 0 fastest) cover process and temperature, and vctrl covers the range within a band. vctrl_window flags vctrl below vlo or above vhi, the ends of the usable window. div4 divides the reference by four for the logic and never stops. phase_monitor samples P1 to P4 at the reference edge for band search, lock detection and harmonic-lock detection. bias mirrors the 20 uA input to the pump (icp) and the equaliser (ieq).
 
@@ -163,7 +163,7 @@ Control fields cross into the clk_div domain through synchronisers and status re
 
 ## 5 Standby
 
-Standby keeps vctrl on the filter capacitor and the trims on theirs. The longest standby after which relock from standby is stated is 10 us. The model bench measures the pump's leakage into vctrl with en low at each corner, and the trims' droop and the pull between the two trims of each averager in transistor runs of the standby deck (benches/standby.sp). It then runs relock after 10 us of standby at 1.6, 2.0 and 2.4 GHz, counted until the loop is locked and every interval is within 3 ps (row relock). At 125 C the trims rise by up to 473 mV over the 10 us and the two trims of a stage pull together, so relock misses its 200 cycles at ss (figures in section 3.3, note doc/notes/model-standby-trim-droop.md).
+Standby keeps vctrl on the filter capacitor and the trims on theirs. The longest standby after which relock from standby is stated is 10 us. The model bench measures the pump's leakage into vctrl with en low at each corner, and the trims' droop and the pull between the two trims of each averager in transistor runs of the standby deck (benches/standby.sp). It then runs relock after 10 us of standby at 1.6, 2.0 and 2.4 GHz, counted until the loop is locked and every interval is within 3 ps (row relock). The averagers' output switches hold each trim within about 1 mV near mid-range and within 8 to 14 mV at the ends of its range over 10 us at ss and 125 C, and the two trims of a stage no longer pull together (figures in section 3.3, note doc/notes/model-standby-trim-droop.md).
 
 ## 6 Not yet built
 

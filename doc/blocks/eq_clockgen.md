@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The equaliser runs a cycle of two clk_div periods, eight reference periods. Two state bits mark the four half periods of the cycle in Gray code. t is a single-phase flop clocked on the rising edge of clk_div, and it toggles while en is high. u is a single-phase latch that follows t while clk_div is low, so u is t delayed by half a clk_div period. The states are given in the next table.
+The equaliser runs a cycle of two clk_div periods, eight reference periods. Two state bits mark the four half periods of the cycle in Gray code. t is a single-phase flop clocked on the rising edge of clk_div, and it toggles while en is high. u is a single-phase latch that follows t while clk_div is low, so u is t delayed by half a clk_div period. A weak keeper holds its node ub high through the clk_div high half; without it ub drooped at 125 C and cut phi1 to one reference period at ss (doc/notes/eq_clockgen-crossing-hot-window.md). The states are given in the next table.
 
 | Half period | t | u | Output |
 |---|---|---|---|
@@ -31,14 +31,14 @@ The port order is given in the next table. It is unchanged from the first cut.
 
 ## 3 Timing
 
-The figures below were read from the check at tt_0p70v_25c at 2 GHz (`signoff sim signoff/rxdll.toml eqcheck --corner tt_0p70v_25c`).
+The figures below were read from the check at tt_0p70v_25c at 2 GHz (`signoff sim signoff/rxdll.toml eqcheck --corner tt_0p70v_25c`, revision 77ab833). phi1 lasted 2.023 periods at ss and 2.011 at ff, and its edges came 26.6 to 38.1 ps after p0 at ss and 15.7 to 21.1 ps at ff (rows eq_window_short, eq_window_long, eq_phi1_lag_short and eq_phi1_lag_long).
 
 | Quantity | Value |
 |---|---|
 | phi1 edges after p0 rising | 20 ps and 28 ps |
 | phi1 length | 2.015 reference periods |
-| phi2 falling to phi3 rising, at vdd/2 | 11.7 ps |
+| phi2 falling to phi3 rising, at vdd/2 | 10.6 ps |
 
 The two phi1 edges leave the retiming flop with different delays, so phi1 is 8 ps longer than two reference periods. The dvvc latches sample it at fixed phases, so this does not reach the interval charges. The phi1 edges must fall between two dvvc latch closures, which are T/8 apart. A slower corner moves both edges later by the flop delay, and at 2.4 GHz the slot is 52 ps long.
 
-The block has 42 transistors. Its flop and latch are dynamic, so a deck that contains it must start with `uic`. The first clk_div period after start-up can give a short phi2, so preset must be high until the first window has completed.
+The block has 43 transistors. Its flop is dynamic and its latch holds only its high state statically, so a deck that contains it must start with `uic`. The first clk_div period after start-up can give a short phi2, so preset must be high until the first window has completed.

@@ -30,3 +30,7 @@ The tail device and its half-width sink copy work with only 70 to 200 mV across 
 ## 3 Likely cause
 
 The rest point is where the mirrored trim-side current of each common-mode pair equals the 2.5 uA sink copy on the mean bus. The tail and the sink both run near the edge of saturation at unequal drain voltages, so their ratio moves with process and temperature, and because the pair's gm is low a small ratio error becomes a large offset in the trims. The readings above do not yet show which device sets the offset at each crossing, so a DC sweep of one averager's common-mode path at ss_0p665v_m40c and ff_0p665v_125c is the next step. A likely fix puts the tail and the sink at matched, larger drain voltages, for example with a cascode or a mean bus held above 0.2 V. The block was not changed here. At ff hot the common-mode drift is also what cancels the long-interval update (see eq_clockgen-crossing-hot-window.md).
+
+## 4 After the window keeper and the output switches
+
+The crossings were run again at revision 77ab833 (doc/crossings.md). cm_rest_mv was +12.3 mV at ss_0p665v_m40c (still missed), -9.1 mV at ff_0p665v_125c (met, 0.9 mV inside), -0.2 mV at ss_0p665v_125c_rc085 and -4.6 mV at ff_0p735v_m40c_rc115. The common-mode pull was not changed, so the ss cold miss stays on the pending list under corner_crossings.

@@ -22,3 +22,7 @@ The same 5 ns deck was run once more with the passives of the locked slow corner
 ## 3 Likely cause
 
 The u latch is dynamic on ub through the clk_div high half. At 125 C the off NMOS pull-down (Nub_n, gate u2 near 0.15 V to 0.2 V) leaks enough to discharge ub within the half period, which is the hazard found on this latch in the first loop. With a one-period window each interval capacitor integrates half the charge, so the differential update falls by about half, which weakens the update at ss where it was already small and, at ff, lets the common-mode drift of the trims (see averager-crossing-common-mode.md) cancel the long-interval move. ub needs a keeper or a clocked static pull-up while clk_div is high. The block was not changed here, and the sign-off figures at ss_0p665v_125c should be read with this in mind.
+
+## 4 Fix
+
+A weak keeper (pmos, gate u, 1 fin, l=60n) now holds ub high through the clk_div high half, and the pull-down Nub_n still overrides it when u2 rises. At revision 77ab833 eqcheck at the locked corners gave a phi1 window of 2.015 periods at tt, 2.023 at ss and 2.011 at ff. At ss the update grew from 0.118 mV an update per ps (sign-off run of 8c57b3d) to 0.285, and eq_long_interval and eq_short_interval were met there (+1.51 and -1.08 mV). Own rows eq_window_short (at least 1.95 periods) and eq_window_long (at most 2.05) now hold the window at every corner. The crossings were rerun with eqcheck at this revision (doc/crossings.md).

@@ -6,8 +6,8 @@ In the sign-off run (`signoff run signoff/rxdll.toml`, bench eqcheck, schematic)
 
 ## 2 Cause
 
-The dvvc's gain was 1.06 mV/ps at ss, 2.85 at tt and 3.89 at ff. The charging source and the pmos steering pairs of the dvvc run from a 0.665 V supply at 125 C with little headroom, so the charge per picosecond falls. The common-mode path, whose gain changes less, then dominates the small differential update and leaves the sum of the eight moves at +4.7 mV.
+The dvvc's gain was 1.06 mV/ps at ss, 2.85 at tt and 3.89 at ff. Half of that loss came from the window: the latch node ub in eq_clockgen drooped at 125 C and cut phi1 to one reference period at ss, where tt and ff integrate over two (eq_clockgen-crossing-hot-window.md). The common-mode path, whose gain changes less, then dominated the small differential update and left the sum of the eight moves at +4.7 mV.
 
 ## 3 Fix
 
-Not fixed yet. This is the first recorded attempt at the row eq_short_interval at ss. The dvvc's charging path needs headroom at the slow corner (a shorter steering stack or an nmos sink path), and its gain should be made flat over corners, which also serves the jitter row at ff.
+Three reworks of the dvvc and averager met the row open loop but not in the closed loop (equaliser-closed-loop.md). The fix that holds is smaller: a keeper on ub keeps the window two periods long at 125 C, and the averager's outputs reach the trims only during phi2. At revision 77ab833 eqcheck gave a dvvc gain of 1.83 mV/ps at ss, and the trims moved by -1.08 and +1.51 mV an update there (-5.69 and +7.20 at tt, -13.81 and +19.83 at ff), so the row is met at every corner. The margin at ss is 8 %.
