@@ -38,3 +38,7 @@ The loop run at tt (`signoff sim signoff/rxdll.toml loop --corner tt_0p70v_25c`,
 ## 5 Not fixed
 
 The differential part of that design met its rows at tt, but its common mode did not. The IP keeps the equaliser of the first loop, which holds the lock row at every corner. Two things were left open. The dip at each phi2 came from the trim output steering (about 2.5 mV in a single averager) and from the q outputs and the share, and it needs the two steering paths balanced to well under 1 mV. The common-mode path on cm rang at tt and ss, was unstable at ff and integrated through line stops. It should act only during phi2 with a proportional part that does not vanish between updates. The loop run cost twice the CPU of the earlier deck, because the averagers carried 83 transistors each with their mirrors running at all times. This was attempt 3 of 3 at the equaliser's gain spread.
+
+## 6 After the window keeper
+
+Half of the spread came from eq_clockgen, whose window was one period at ss and two at tt and ff. With the keeper on ub (eq_clockgen-crossing-hot-window.md) and the averager's output switches in the IP, eqcheck at revision 77ab833 gave updates of 1.47, 0.285 and 4.10 mV per ps and loop gains of 0.35, 0.068 and 0.98 at 0.24 ps/mV at tt, ss and ff, a spread of 14:1 (from 32:1). The averager's Gm and output conductance still carry the rest, and the 60-cycle settling is not met at ss (about 344 cycles) or at ff, where a gain near 1 rings.
