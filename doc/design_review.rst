@@ -232,7 +232,7 @@ coverage are listed in the following table, in the same form as section
        the filter capacitor is 2.35 pF, set between the model's slowest
        case at ss (at most 2.4 pF) and the ff loop run (at least 2.31 pF).
        A pump current that tracks the line's gain is not built, so the
-       margin is 1.7 % at the low end.
+       margin at the low end was 1.7 % in the sign-off run of 8c57b3d and 3.9 % in that of dbca193.
      - Row bandwidth of the loop run and rows model_bandwidth_low and
        model_bandwidth_high of the model bench at every corner, and row
        model_agreement, which compares the loop run's held decay with the

@@ -32,7 +32,7 @@ is SystemVerilog in rtl/, and a real-number model of the analog part runs around
 
 ## 2 Results
 
-The figures below come from the sign-off run of revision 8c57b3d (`.ci/run` on a clean clone,
+The figures below come from the sign-off run of revision dbca193 (`.ci/run` on a clean clone,
 which calls `make test` and so `signoff run signoff/rxdll.toml`). Loop, block and power
 figures come from the schematic (no layout exists). Lock times, relock cycles and the model's
 bandwidths come from the real-number model fitted to the schematic's block runs at each
@@ -42,24 +42,26 @@ The main figures are given in the next table.
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---:|---:|---:|---|
 | Closed loop on transistors locked | yes | yes | yes | lock |
-| Static phase error at the detector (ps) | 0.165 | 0.158 | 0.202 | +/- 8 (at ss) |
-| Deterministic jitter, worst phase (ps) | 0.599 | 0.692 | 0.931 | 1.5 |
-| Loop bandwidth at 2 GHz (MHz) | 37.52 | 27.26 | 46.23 | 20 to 50 |
-| Model against transistors on the same phase step (%) | 3.32 | 7.3 | 5.56 | 20 |
-| Worst adjacent spacing error, no mismatch (ps) | 2.177 | 3.724 | 1.734 | 1.0 (own row, missed) |
+| Static phase error at the detector (ps) | 0.253 | 0.442 | 0.21 | +/- 8 (at ss) |
+| Deterministic jitter, worst phase (ps) | 0.503 | 0.627 | 0.828 | 1.5 |
+| Loop bandwidth at 2 GHz (MHz) | 36.56 | 24.11 | 46.59 | 20 to 50 |
+| Model against transistors on the same phase step (%) | 2.52 | 4.81 | 4.74 | 20 |
+| Worst adjacent spacing error, no mismatch (ps) | 2.153 | 3.314 | 1.835 | 1.0 (own row, missed) |
 | Power with phase buffers and sampler loads (mW) | 0.84 | | | 35 (at tt) |
 | Cold lock with band search, worst (us, model) | 0.409 | 0.337 | 0.542 | 1 |
-| Relock after 10 us of standby (cycles, model) | 135 | 1399 | 86 | 200 (missed at ss) |
-| Loop bandwidth over 1.6 to 2.4 GHz and bands (MHz, model) | 27.3 to 33.2 | 20.3 to 23.7 | 34.6 to 45.2 | 20 to 50 |
+| Relock after 10 us of standby (cycles, model) | 86 | 86 | 86 | 200 |
+| Loop bandwidth over 1.6 to 2.4 GHz and bands (MHz, model) | 27.4 to 33.4 | 20.8 to 24.2 | 34.4 to 45.2 | 20 to 50 |
 | Random jitter, 1 MHz to 1 GHz (ps rms, estimate) | 0.57 | 0.69 | 0.42 | 3 |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0 |
 
 Every range and band-overlap row holds at every corner, also with every wire load doubled. The
-rows missed are the loop's spacing without mismatch and eq_short_interval at ss, because the
-equaliser in the IP still senses the wrong edges and has little gain at ss, and relock at ss,
-because the trims droop by up to 473 mV over 10 us of standby at 125 C. Three attempts at a
-reworked equaliser failed to hold lock in the closed loop, so none is in the IP
-(doc/notes/equaliser-closed-loop.md, doc/notes/equaliser-gain-spread.md). The mismatch and
+row missed is the loop's spacing without mismatch, because the equaliser in the IP still senses
+the wrong edges and its loop gain at ss is 0.068 an update. Three attempts at a reworked
+equaliser failed to hold lock in the closed loop, so none is in the IP
+(doc/notes/equaliser-closed-loop.md, doc/notes/equaliser-gain-spread.md). Two smaller repairs
+are in it: a keeper that keeps the equaliser's window two periods long at 125 C, and switches
+that isolate the trims between updates and in standby, so the equaliser rows and relock hold at
+every corner. The mismatch and
 equaliser benches and the OpenROAD flow are not built. Each of these stands in signoff/pending
 with its reason, and doc/datasheet.md gives every row at every corner.
 
@@ -99,11 +101,12 @@ of a run is its verdict, and only SIGNOFF PASS is signed off. Rows and parts not
 yet built are listed, each with its reason, in signoff/pending, which `make test` prints after
 every run.
 
-The sign-off run of revision 8c57b3d took 38 minutes of wall time on 8 cores for the whole
-`.ci/run`, and its benches and fault reruns about 183 CPU minutes against the budget of 220
-(doc/cpu_budget.md). Its verdict was SIGNOFF OPEN: the spec check was open, with every failure
-on signoff/pending, and both planted faults were caught (the pump mirror fault took the model's
-lowest bandwidth to 15.6, 13.0 and 17.9 MHz, and the band-search fault failed the logic bench).
+The sign-off run of revision dbca193 took 37.5 minutes of wall time on 8 cores for the whole
+`.ci/run`, and its benches and fault reruns about 196 CPU minutes against the budget of 220
+(doc/cpu_budget.md). Its verdict was SIGNOFF OPEN: the spec check was open (43 of 50 items
+passed), with every failure on signoff/pending, and both planted faults were caught (the pump
+mirror fault took the model's lowest bandwidth to 15.8, 13.1 and 17.9 MHz, and the band-search
+fault failed the logic bench with 8 failures).
 
 ## 5 Documents
 

@@ -45,7 +45,7 @@ The analog top level (spice/rxdll.sp, subcircuit rxdll) takes its controls from 
 
 ### 3.1 Specification rows
 
-Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision 8c57b3d reported it (`make test` on a clean clone, which calls `signoff run signoff/rxdll.toml`). Figures of the loop, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. Every row marked missed or not measured stands in signoff/pending with its reason.
+Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision dbca193 reported it (`make test` on a clean clone, which calls `signoff run signoff/rxdll.toml`). Figures of the loop, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. Every row marked missed or not measured stands in signoff/pending with its reason.
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Status |
 |---|---|---:|---:|---:|---|
@@ -61,16 +61,16 @@ Every row of the specification and of the project's own configuration is given i
 | spacing_error_stretch | at most 1.5 ps | not measured | not measured | not measured | stretch, not measured |
 | equaliser_residual | at most 1 ps | not measured | not measured | not measured | missed (pending) |
 | equaliser_residual_wire2x | at most 1 ps | not measured | not measured | not measured | missed (pending) |
-| static_phase_error | at least -8, at most 8 ps |  | 0.158 |  | met |
-| deterministic_jitter | at most 1.5 ps | 0.599 | 0.692 | 0.931 | met |
-| bandwidth | at least 20, at most 50 MHz | 37.52 | 27.26 | 46.23 | met |
+| static_phase_error | at least -8, at most 8 ps |  | 0.442 |  | met |
+| deterministic_jitter | at most 1.5 ps | 0.503 | 0.627 | 0.828 | met |
+| bandwidth | at least 20, at most 50 MHz | 36.56 | 24.11 | 46.59 | met |
 | power | at most 35 mW | 0.84 |  |  | met |
-| model_agreement | at most 20 % | 3.32 | 7.3 | 5.56 | met |
+| model_agreement | at most 20 % | 2.52 | 4.81 | 4.74 | met |
 | cold_lock | at most 1 us | 0.409 | 0.3365 | 0.5415 | met |
-| relock | at most 200 cycles | 135 | 1399 | 86 | missed (pending) |
-| random_jitter | at most 3 ps | 0.56804 | 0.69487 | 0.41698 | met |
-| model_bandwidth_low | at least 20 MHz | 27.261 | 20.346 | 34.631 | met |
-| model_bandwidth_high | at most 50 MHz | 33.162 | 23.712 | 45.24 | met |
+| relock | at most 200 cycles | 86 | 86 | 86 | met |
+| random_jitter | at most 3 ps | 0.56809 | 0.69512 | 0.41699 | met |
+| model_bandwidth_low | at least 20 MHz | 27.377 | 20.775 | 34.427 | met |
+| model_bandwidth_high | at most 50 MHz | 33.415 | 24.231 | 45.215 | met |
 | logic_bench | at most 0 | 0 |  |  | met |
 | logic_reset | at most 0 | 0 |  |  | met |
 | logic_setup_slack | at least 0 ns | not measured |  |  | missed (pending) |
@@ -90,11 +90,15 @@ Every row of the specification and of the project's own configuration is given i
 | clkdiv_duty | at least 45, at most 55 % | 49.54 | 49.23 | 49.69 | met |
 | first_pair | at least 1 | 1 | 1 | 1 | met |
 | first_correction | at most 0 | 0 | 0 | 0 | met |
-| loop_spacing | at most 1 ps | 2.177 | 3.724 | 1.734 | missed (pending) |
-| loop_vctrl_drift | at least -1, at most 1 mV | -0.119 | -0.449 | -0.076 | met |
-| eq_long_interval | at least 1 mV | 7.5552 | 1.1777 | 18.4092 | met |
-| eq_short_interval | at most -1 mV | -5.1669 | 0.2211 | -13.6497 | missed (pending) |
-| eq_common_mode | at least -10, at most 10 mV | 1.595 | 4.240 | 0.659 | met |
+| loop_spacing | at most 1 ps | 2.153 | 3.314 | 1.835 | missed (pending) |
+| loop_vctrl_drift | at least -1, at most 1 mV | 0.13 | 0.192 | -0.061 | met |
+| eq_long_interval | at least 1 mV | 7.2040 | 1.5102 | 19.8296 | met |
+| eq_short_interval | at most -1 mV | -5.6943 | -1.0819 | -13.8103 | met |
+| eq_common_mode | at least -10, at most 10 mV | -0.923 | -0.169 | -0.648 | met |
+| eq_window_short | at least 1.95 periods | 2.0153 | 2.0227 | 2.0107 | met |
+| eq_window_long | at most 2.05 periods | 2.0153 | 2.0227 | 2.0107 | met |
+| eq_phi1_lag_short | at least 10 ps | 20.03 | 26.55 | 15.71 | met |
+| eq_phi1_lag_long | at most 42 ps | 27.70 | 37.88 | 21.09 | met |
 | model_start | at most 0 | 0 | 0 | 0 | met |
 
 ### 3.2 Closed loop at each corner
@@ -104,20 +108,20 @@ The loop bench runs the whole transistor deck at 2 GHz from a preset band and a 
 | Figure | Unit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---:|---:|---:|
 | Locked (1 = yes) |  | 1 | 1 | 1 |
-| Start error at the detector | ps | 42.05 | 40.37 | 40.06 |
-| Static phase error at the detector | ps | 0.165 | 0.158 | 0.202 |
-| Deterministic jitter, worst phase | ps | 0.599 | 0.692 | 0.931 |
-| Loop bandwidth | MHz | 37.52 | 27.26 | 46.23 |
-| Phase-error decay per reference cycle |  | 0.8889 | 0.918 | 0.865 |
-| Worst adjacent spacing error, no mismatch | ps | 2.177 | 3.724 | 1.734 |
-| vctrl drift over the window | mV | -0.119 | -0.449 | -0.076 |
-| Insertion delay from ckp, less k T/8 | ps | 38.74 | 54.57 | 29.02 |
+| Start error at the detector | ps | 42.12 | 40.48 | 40.15 |
+| Static phase error at the detector | ps | 0.253 | 0.442 | 0.21 |
+| Deterministic jitter, worst phase | ps | 0.503 | 0.627 | 0.828 |
+| Loop bandwidth | MHz | 36.56 | 24.11 | 46.59 |
+| Phase-error decay per reference cycle |  | 0.8916 | 0.9271 | 0.8641 |
+| Worst adjacent spacing error, no mismatch | ps | 2.153 | 3.314 | 1.835 |
+| vctrl drift over the window | mV | 0.13 | 0.192 | -0.061 |
+| Insertion delay from ckp, less k T/8 | ps | 38.82 | 54.66 | 29.08 |
 | Power from vdd | mW | 0.84 | 0.693 | 1.04 |
 | Model bandwidth on the same release | MHz | 36.28 | 25.27 | 48.8 |
-| Model against transistors, largest difference | % | 3.32 | 7.3 | 5.56 |
+| Model against transistors, largest difference | % | 2.52 | 4.81 | 4.74 |
 | Reference cycles measured |  | 95 | 95 | 79 |
-| Transistors in the deck |  | 973 | 973 | 973 |
-| CPU time of the run | s | 1618.2 | 1260.8 | 1671.0 |
+| Transistors in the deck |  | 1006 | 1006 | 1006 |
+| CPU time of the run | s | 1621.5 | 1376.4 | 1712.3 |
 
 The insertion delay is the common delay from the rising ckp crossing to the phases, less k T/8, so P(k) arrives at k T/8 plus the figure above, and the lanes must centre their data on that. The bandwidth is the -3 dB frequency of the sampled first-order loop whose decay a cycle is fitted on cycle-to-cycle steps of the detector error. The loop at 1.6 and 2.4 GHz at tt is recorded in doc/notes/loop-range.md (`make loop-range`, outside CI).
 
@@ -128,15 +132,15 @@ The model bench's figures at each corner, from the same run, are given in the ne
 | Figure | Unit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---:|---:|---:|
 | Cold lock with band search, worst case | us | 0.409 | 0.3365 | 0.5415 |
-| Relock after 10 us of standby, worst | cycles | 135 | 1399 | 86 |
-| Lowest loop bandwidth | MHz | 27.261 | 20.346 | 34.631 |
-| Highest loop bandwidth | MHz | 33.162 | 23.712 | 45.24 |
-| Random jitter, 1 MHz to 1 GHz (estimate) | ps rms | 0.56804 | 0.69487 | 0.41698 |
+| Relock after 10 us of standby, worst | cycles | 86 | 86 | 86 |
+| Lowest loop bandwidth | MHz | 27.377 | 20.775 | 34.427 |
+| Highest loop bandwidth | MHz | 33.415 | 24.231 | 45.215 |
+| Random jitter, 1 MHz to 1 GHz (estimate) | ps rms | 0.56809 | 0.69512 | 0.41699 |
 | Releases with a wrong first correction |  | 0 | 0 | 0 |
 | vctrl droop over 10 us of standby | mV | 0.070611 | 1.1848 | 0.15834 |
-| Largest trim droop over 10 us of standby (schematic) | mV | 120.59 | 473.44 | 2.8452 |
+| Largest trim droop over 10 us of standby (schematic) | mV | 1.4467 | 14.211 | 2.195 |
 | Largest leakage into vctrl, en low | nA | -0.016604 | -0.32037 | -0.031624 |
-| CPU time of the run | s | 403.11 | 389.09 | 461.92 |
+| CPU time of the run | s | 546.73 | 504.31 | 632.45 |
 
 doc/phase_noise_tt.png shows the estimated phase noise of P4 by source at tt (`make phasenoise`).
 
