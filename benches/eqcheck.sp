@@ -43,19 +43,68 @@ Vs5  s5  0  pulse(0 {vdd} {5*tref/8}        {tedge} {tedge} {tref/2-tedge}      
 Vs6  s6  0  pulse(0 {vdd} {6*tref/8}        {tedge} {tedge} {tref/2-tedge+skew} {tref})
 Vs7  s7  0  pulse(0 {vdd} {7*tref/8}        {tedge} {tedge} {tref/2-tedge}      {tref})
 
-Xb0  s0  p0  vdd vss bench_buffer
-Xb1  s1  p1  vdd vss bench_buffer
-Xb2  s2  p2  vdd vss bench_buffer
-Xb3  s3  p3  vdd vss bench_buffer
-Xb4  s4  p4  vdd vss bench_buffer
-Xb5  s5  p5  vdd vss bench_buffer
-Xb6  s6  p6  vdd vss bench_buffer
-Xb7  s7  p7  vdd vss bench_buffer
+* The bench buffers stand in for the stage outputs, and each phase is driven
+* by the IP's phase buffer into the IP's loads: the gate load of the detector,
+* the monitor and the padding (2 fins on P0, 6 on the others, which with the
+* dvvc and eq_clockgen inputs make the 16 fins of every phase in the IP) and
+* the lane load of the loop bench.
+Xb0  s0  t0  vdd vss bench_buffer
+Xb1  s1  t1  vdd vss bench_buffer
+Xb2  s2  t2  vdd vss bench_buffer
+Xb3  s3  t3  vdd vss bench_buffer
+Xb4  s4  t4  vdd vss bench_buffer
+Xb5  s5  t5  vdd vss bench_buffer
+Xb6  s6  t6  vdd vss bench_buffer
+Xb7  s7  t7  vdd vss bench_buffer
+Xpb0 t0  p0  vdd vss phase_buffer
+Xpb1 t1  p1  vdd vss phase_buffer
+Xpb2 t2  p2  vdd vss phase_buffer
+Xpb3 t3  p3  vdd vss phase_buffer
+Xpb4 t4  p4  vdd vss phase_buffer
+Xpb5 t5  p5  vdd vss phase_buffer
+Xpb6 t6  p6  vdd vss phase_buffer
+Xpb7 t7  p7  vdd vss phase_buffer
+
+.subckt gate_pad in vdd vss
+Np  out  in  vdd vdd pmos_lvt nfin=3 l=20n
+Nn  out  in  vss vss nmos_lvt nfin=3 l=20n
+Cw  out  vss {0.15f*wire_scale}
+.ends gate_pad
+Npad0_p   pad0 p0 vdd vdd pmos_lvt nfin=1 l=20n
+Npad0_n   pad0 p0 vss vss nmos_lvt nfin=1 l=20n
+Xg1  p1  vdd vss gate_pad
+Xg2  p2  vdd vss gate_pad
+Xg3  p3  vdd vss gate_pad
+Xg4  p4  vdd vss gate_pad
+Xg5  p5  vdd vss gate_pad
+Xg6  p6  vdd vss gate_pad
+Xg7  p7  vdd vss gate_pad
+
+.subckt lane_load p vdd vss
+C1   p    vss {5f*wire_scale*cap_spread}
+R1   p    far {100*wire_scale*res_spread}
+C2   far  vss {5f*wire_scale*cap_spread}
+Xs1  far vdd vss sampler_load
+Xs2  far vdd vss sampler_load
+Xs3  far vdd vss sampler_load
+Xs4  far vdd vss sampler_load
+.ends lane_load
+Xl0 p0 vdd vss lane_load
+Xl1 p1 vdd vss lane_load
+Xl2 p2 vdd vss lane_load
+Xl3 p3 vdd vss lane_load
+Xl4 p4 vdd vss lane_load
+Xl5 p5 vdd vss lane_load
+Xl6 p6 vdd vss lane_load
+Xl7 p7 vdd vss lane_load
+Cw_pad0   pad0 vss {0.15f*wire_scale}
 
 * ------------------------------------------------------------
 * Clocks and controls
 * ------------------------------------------------------------
-Vdiv      clk_div 0  pulse(0 {vdd} 1.03n {tedge} {tedge} {tdiv/2-tedge} {tdiv})
+* clk_div from a real driver, as div4's output stage would give it
+Vdiv      div_src 0  pulse(0 {vdd} 1.03n {tedge} {tedge} {tdiv/2-tedge} {tdiv})
+Xbdiv     div_src clk_div vdd vss bench_buffer
 Ven       en      0  {vdd}
 Vpre      preset  0  pwl(0 {vdd*preset_on} {tpre} {vdd*preset_on} {tpre+tedge} 0)
 
@@ -79,6 +128,7 @@ Cw_mean   mean  vss {0.6f*wire_scale}
 Cw_phi1   phi1  vss {0.6f*wire_scale}
 Cw_phi2   phi2  vss {0.6f*wire_scale}
 Cw_phi3   phi3  vss {0.6f*wire_scale}
+Cw_clk_div clk_div vss {0.15f*wire_scale}
 
 .ic v(trim_r1)={vdd/2+cmstep+dstep} v(trim_f1)={vdd/2+cmstep-dstep} v(trim_r2)={vdd/2+cmstep} v(trim_f2)={vdd/2+cmstep}
 .ic v(trim_r3)={vdd/2+cmstep} v(trim_f3)={vdd/2+cmstep} v(trim_r4)={vdd/2+cmstep} v(trim_f4)={vdd/2+cmstep}
