@@ -205,13 +205,15 @@ coverage are listed in the following table, in the same form as section
        lock at every corner (doc/notes/equaliser-gain-spread.md). The
        keeper of DR-23 restored the full window at ss, which raised the
        update there from 0.118 to 0.285 mV per ps of interval error
-       (eqcheck at revision 77ab833). The loop gain at a trim slope of
-       0.24 ps/mV is now 0.35 at tt, 0.068 at ss and 0.98 at ff, a spread
-       of 14:1, and the equaliser settles in about 344 cycles at ss.
-     - Rows eq_long_interval and eq_short_interval, met at every corner
-       at revision 77ab833 (eq_short_interval -1.08 mV at ss). The
-       spread and the 60-cycle settling stand on the pending list under
-       equaliser_rework.
+       (eqcheck at revision 77ab833). With the IP's phase edges of DR-18
+       (revision 8234fc7) the loop gain at a trim slope of 0.24 ps/mV is
+       0.28 at tt, 0.051 at ss and 0.87 at ff, a spread of 17:1, and the
+       equaliser settles in about 464 cycles at ss.
+     - Rows eq_long_interval and eq_short_interval. eq_short_interval was
+       met at every corner at revision 77ab833 with ideal bench phases
+       (-1.08 mV at ss) and is missed at ss with the IP's phases
+       (-0.85 mV), so it stands on the pending list. The spread and the
+       60-cycle settling stand there under equaliser_rework.
    * - DR-13
      - Stopping the line during phi1 left dvvc1 integrating the bus
        current, and every later update moved the trims by up to 100 mV.
@@ -269,9 +271,14 @@ coverage are listed in the following table, in the same form as section
      - eqcheck's clk_div was an ideal pulse and its phases had no lane
        load.
      - medium
-     - Not fixed in the IP's bench. The rework's eqcheck drove every
-       clock through a real source and loaded the phases as the loop does.
-     - Not yet covered (equaliser_rework on the pending list).
+     - eqcheck drives each phase through the IP's phase buffer into the
+       IP's gate load (16 fins a phase with the dvvc and eq_clockgen
+       inputs) and the loop bench's lane load, and clk_div through a
+       two-inverter driver. With these edges the update at ss fell from
+       0.285 to 0.213 mV per ps and eq_short_interval is missed there
+       again (-0.85 mV, revision 8234fc7).
+     - Every eqcheck row at every corner, and the model's equaliser
+       parameters, which the model bench fits from the same deck.
    * - DR-19
      - The detector's reset overlap was checked only at +/-20 ps.
      - low

@@ -55,13 +55,13 @@ The main figures are given in the next table.
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0 |
 
 Every range and band-overlap row holds at every corner, also with every wire load doubled. The
-row missed is the loop's spacing without mismatch, because the equaliser in the IP still senses
-the wrong edges and its loop gain at ss is 0.068 an update. Three attempts at a reworked
+rows missed are the loop's spacing without mismatch and eq_short_interval at ss, because the
+equaliser in the IP still senses the wrong edges and its loop gain at ss is about 0.05 an update. Three attempts at a reworked
 equaliser failed to hold lock in the closed loop, so none is in the IP
 (doc/notes/equaliser-closed-loop.md, doc/notes/equaliser-gain-spread.md). Two smaller repairs
 are in it: a keeper that keeps the equaliser's window two periods long at 125 C, and switches
-that isolate the trims between updates and in standby, so the equaliser rows and relock hold at
-every corner. The mismatch and
+that isolate the trims between updates and in standby, so relock holds at every corner. The
+mismatch and
 equaliser benches and the OpenROAD flow are not built. Each of these stands in signoff/pending
 with its reason, and doc/datasheet.md gives every row at every corner.
 

@@ -25,4 +25,4 @@ The u latch is dynamic on ub through the clk_div high half. At 125 C the off NMO
 
 ## 4 Fix
 
-A weak keeper (pmos, gate u, 1 fin, l=60n) now holds ub high through the clk_div high half, and the pull-down Nub_n still overrides it when u2 rises. At revision 77ab833 eqcheck at the locked corners gave a phi1 window of 2.015 periods at tt, 2.023 at ss and 2.011 at ff. At ss the update grew from 0.118 mV an update per ps (sign-off run of 8c57b3d) to 0.285, and eq_long_interval and eq_short_interval were met there (+1.51 and -1.08 mV). Own rows eq_window_short (at least 1.95 periods) and eq_window_long (at most 2.05) now hold the window at every corner. The crossings were rerun with eqcheck at this revision (doc/crossings.md).
+A weak keeper (pmos, gate u, 1 fin, l=60n) now holds ub high through the clk_div high half, and the pull-down Nub_n still overrides it when u2 rises. At revision 77ab833 eqcheck at the locked corners gave a phi1 window of 2.015 periods at tt, 2.023 at ss and 2.011 at ff. At ss the update grew from 0.118 mV an update per ps (sign-off run of 8c57b3d) to 0.285, and eq_long_interval and eq_short_interval were met there (+1.51 and -1.08 mV) with the bench's ideal phases; with the IP's phase buffers and loads (revision 8234fc7) they were +1.15 and -0.85 mV (equaliser-slow-corner.md). Own rows eq_window_short (at least 1.95 periods) and eq_window_long (at most 2.05) now hold the window at every corner. The crossings were rerun with eqcheck at this revision (doc/crossings.md).

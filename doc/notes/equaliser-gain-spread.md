@@ -41,4 +41,4 @@ The differential part of that design met its rows at tt, but its common mode did
 
 ## 6 After the window keeper
 
-Half of the spread came from eq_clockgen, whose window was one period at ss and two at tt and ff. With the keeper on ub (eq_clockgen-crossing-hot-window.md) and the averager's output switches in the IP, eqcheck at revision 77ab833 gave updates of 1.47, 0.285 and 4.10 mV per ps and loop gains of 0.35, 0.068 and 0.98 at 0.24 ps/mV at tt, ss and ff, a spread of 14:1 (from 32:1). The averager's Gm and output conductance still carry the rest, and the 60-cycle settling is not met at ss (about 344 cycles). At ff the duty mode, which has twice the gain (DR-26), sits near 2 an update and alternates in sign.
+Half of the spread came from eq_clockgen, whose window was one period at ss and two at tt and ff. With the keeper on ub (eq_clockgen-crossing-hot-window.md) and the averager's output switches in the IP, eqcheck at revision 77ab833 gave updates of 1.47, 0.285 and 4.10 mV per ps and loop gains of 0.35, 0.068 and 0.98 at 0.24 ps/mV at tt, ss and ff, a spread of 14:1 (from 32:1). The averager's Gm and output conductance still carry the rest, and the 60-cycle settling is not met at ss (about 344 cycles). At ff the duty mode, which has twice the gain (DR-26), sits near 2 an update and alternates in sign. With the IP's phase buffers and loads in the bench (DR-18, revision 8234fc7) the loop gains were 0.28, 0.051 and 0.87, a spread of 17:1.

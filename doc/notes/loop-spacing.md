@@ -10,4 +10,4 @@ Without mismatch the intervals differ only through systematic skew: the true and
 
 ## 3 Fix
 
-Not fixed in the main loop's blocks, because the cure is the equaliser's rework. With the keeper on ub (the full window at ss) and the averager's output switches, the loop runs at revision 77ab833 gave 2.153 ps at tt, 3.314 ps at ss and 1.835 ps at ff (95, 95 and 79 cycles). The equaliser's update at ss is now 2.4 times larger, but its loop gain there is 0.068 an update and it sees only four updates in the measuring window, so the ss figure is still mostly the untrimmed skew. The row stays pending with its best figure until the reworked dvvc, averager and eq_clockgen are in the loop deck. The loop run releases the equaliser 16 to 32 cycles after the main loop and reads the last 32 cycles, which hold four equaliser updates. An equaliser that settles within 60 cycles needs no longer run.
+Not fixed in the main loop's blocks, because the cure is the equaliser's rework. With the keeper on ub (the full window at ss) and the averager's output switches, the loop runs at revision 77ab833 gave 2.153 ps at tt, 3.314 ps at ss and 1.835 ps at ff (95, 95 and 79 cycles). The equaliser's update at ss is now 2.4 times larger, but its loop gain there is 0.068 an update in eqcheck with ideal phases and 0.051 with the IP's (revision 8234fc7) and it sees only four updates in the measuring window, so the ss figure is still mostly the untrimmed skew. The row stays pending with its best figure until the reworked dvvc, averager and eq_clockgen are in the loop deck. The loop run releases the equaliser 16 to 32 cycles after the main loop and reads the last 32 cycles, which hold four equaliser updates. An equaliser that settles within 60 cycles needs no longer run.
