@@ -140,8 +140,10 @@ Cw_clk_div clk_div vss {0.15f*wire_scale}
 * the mid-range dividers start charged, because uic would start them at zero
 .ic v(xavg1.half)={vdd/2} v(xavg2.half)={vdd/2} v(xavg3.half)={vdd/2} v(xavg4.half)={vdd/2}
 
+* A 2 ps step cap: with 4 ps the start from uic failed at ff_0p735v_m40c_rc115
+* (time step too small on ieq at 96 ps) once the phases drove the IP's loads.
 .options method=trap
-.tran 1p {tstop} 0 4p uic
+.tran 1p {tstop} 0 2p uic
 
 .control
 set wr_singlescale

@@ -246,8 +246,8 @@ coverage are listed in the following table, in the same form as section
      - The loop centring of DR-14, with the equaliser held during the
        decay.
      - Row deterministic_jitter of the loop run at every corner, and the
-       loop at 1.6 and 2.4 GHz at tt (make loop-range, outside CI, 1.114
-       and 0.610 ps at revision 432971d).
+       loop at 1.6 and 2.4 GHz at tt (make loop-range, outside CI, 0.896
+       and 0.602 ps at revision 34ff1b0).
    * - DR-16
      - The tune bench's stage 4 drove one buffer input where the IP's
        drives three, ref_fb carried less gate load than P4, and P0 more

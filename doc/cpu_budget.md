@@ -25,7 +25,7 @@ Each bench runs once per corner and per combination of its rows' 'at' values. Th
 
 The total is 196 CPU minutes, 24 under the budget of 220. The loop bench's figures include its model comparison, about 50 to 100 CPU s a corner for the block runs and the model. The loop's limit of 50 minutes is 1.75 times its longest run in this sign-off run (ff, 1712 s). The tune bench integrates with gear, because trap stalled its time step at ff. The pump bench, whose deck did not change, took 104, 84 and 104 s in the sign-off run of revision 8c57b3d against 160, 146 and 183 s here, so a bench's CPU time moves by up to about 50 % from one whole run to the next; the cause was not examined. The model bench took 451, 393 and 506 s at revision 77ab833 when the three corners ran side by side with the loop and start benches (`signoff sim`), against 547, 504 and 632 s here. The wall time of the whole `.ci/run` on 8 cores is given in the README.
 
-The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1692 and 1535 CPU s at revision 432971d.
+The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1414 and 1261 CPU s at revision 34ff1b0.
 
 ## 3 Loop run length
 
