@@ -367,10 +367,10 @@ coverage are listed in the following table, in the same form as section
 
 The shortest bench of each block was run at the four crossings of
 doc/crossings.md (tune, pump and clocks at revision 4e1e26d, eqcheck at
-revisions 432971d and 77ab833). The phi1 window of one period at the
-125 C crossings is mended under DR-23. The trims' common-mode rest at
-ss_0p665v_m40c (+12.3 mV at 77ab833) belongs to the equaliser rework of
-DR-12. The other findings are listed in the following table.
+revisions 432971d, 77ab833, 97ae8aa and 607036a). The phi1 window of one
+period at the 125 C crossings is mended under DR-23. The trims'
+common-mode rest at ss_0p665v_m40c and ff_0p665v_125c (+12.4 and
+-10.03 mV at 97ae8aa) belongs to the equaliser rework of DR-12. The other findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -65,15 +65,19 @@ The CPU time of each run, children included, is given in the next table in secon
 
 The equaliser check was run again at the four crossings at revision 432971d (`python3 benches/crossings.py --bench eqcheck`) on the equaliser of that time. eq_long_interval was 7.03, -0.07 (missed), 1.50 and 11.73 mV, eq_short_interval -2.36, -4.68, -0.20 (missed) and -8.50 mV, and eq_common_mode 15.9 (missed), -20.0 (missed), 3.1 and -3.1 mV, in the column order of the tables above. The window lasted 1.02 periods at both 125 C crossings against 2.02 at the two cold ones.
 
-It was run once more at revision 77ab833, after the keeper on ub in eq_clockgen and the averager's output switches. The figures are given in the next table. The four runs took 234, 215, 238 and 258 CPU s and 10.4 minutes of wall time.
+It was run once more at revision 77ab833, after the keeper on ub in eq_clockgen and the averager's output switches, and again with the bench's phases driven by the IP's phase buffers into the IP's loads (DR-18): at revision 97ae8aa at three crossings, and at revision 607036a at ff_0p735v_m40c_rc115, where the deck of 97ae8aa stopped at its start from uic (time step too small on ieq at 96 ps) and a 2 ps step cap was added. The figures are given in the next table, the earlier ones in brackets.
 
 | Row | Limit | Unit | ss_0p665v_m40c | ff_0p665v_125c | ss_0p665v_125c_rc085 | ff_0p735v_m40c_rc115 |
 |---|---|---|---|---|---|---|
-| eq_long_interval | at least 1 | mV | 6.558 | 5.509 | 2.869 | 11.809 |
-| eq_short_interval | at most -1 | mV | -2.692 | -7.311 | -2.352 | -8.994 |
-| eq_common_mode | -10 to 10 | mV | 12.325 (missed) | -9.113 | -0.225 | -4.608 |
-| eq_window_short | at least 1.95 | periods | 2.018 | 2.015 | 2.023 | 2.011 |
-| eq_window_long | at most 2.05 | periods | 2.018 | 2.015 | 2.023 | 2.011 |
+| eq_long_interval | at least 1 | mV | 5.119 (6.558) | 4.693 (5.509) | 2.173 (2.869) | 9.386 (11.809) |
+| eq_short_interval | at most -1 | mV | -2.075 (-2.692) | -7.030 (-7.311) | -2.054 (-2.352) | -8.642 (-8.994) |
+| eq_common_mode | -10 to 10 | mV | 12.376 (missed; 12.325, missed) | -10.03 (missed; -9.113) | 0.750 (-0.225) | -3.666 (-4.608) |
+| eq_window_short | at least 1.95 | periods | 2.014 (2.018) | 2.012 (2.015) | 2.019 (2.023) | 2.008 (2.011) |
+| eq_window_long | at most 2.05 | periods | 2.014 (2.018) | 2.012 (2.015) | 2.019 (2.023) | 2.008 (2.011) |
+| eq_phi1_lag_short | at least 10 | ps | 29.29 | 22.87 | 31.53 | 18.95 |
+| eq_phi1_lag_long | at most 42 | ps | 36.24 | 29.03 | 41.03 | 22.79 |
+
+The runs of 77ab833 took 234, 215, 238 and 258 CPU s, those of 97ae8aa 294, 276 and 238 CPU s, and the run of 607036a 457 CPU s. The phi1 lag rows were added after the run of 77ab833.
 
 ## 4 Findings
 
@@ -84,7 +88,7 @@ Each finding below has a note in doc/notes with the figures, the waveform readin
 | ss_0p665v_m40c | tune | 4e1e26d | The line's gain rises from 3.0 /V at vlo to 6.8 /V at vhi, a spread of 2.45, because the starvers work in weak inversion at -40 C | vcdl_stage-crossing-ss-cold.md |
 | ff_0p665v_125c | pump | 4e1e26d | A steady net charge of -0.123 fC a cycle with matched 25.7 ps pulses, from the break of the steering switches | charge_pump-crossing-ff-hot.md |
 | ff_0p665v_125c, ss_0p665v_125c_rc085 | eqcheck | 432971d | phi1 lasts one reference period instead of two, because the latch node ub droops at 125 C; mended at 77ab833 by a keeper | eq_clockgen-crossing-hot-window.md |
-| ss_0p665v_m40c, ff_0p665v_125c | eqcheck | 432971d, 77ab833 | The mean trim rests at +15.9 mV and -20.0 mV from vdd/2 (+12.3 and -9.1 mV at 77ab833) | averager-crossing-common-mode.md |
+| ss_0p665v_m40c, ff_0p665v_125c | eqcheck | 432971d, 77ab833, 97ae8aa | The mean trim rests at +15.9 mV and -20.0 mV from vdd/2 (+12.3 and -9.1 mV at 77ab833, +12.4 and -10.03 mV at 97ae8aa) | averager-crossing-common-mode.md |
 
 The pump bench found no operating point at ss_0p665v_m40c at revision 93463cf. Newton's iteration from 0 V ran into nan at about one vctrl value in ten at that crossing, so the bench now starts every operating point from a nodeset on the three bias nodes, taken from its own first run (charge_pump-crossing-ss-cold.md). The pump figures at the three locked corners did not move. The crossing now simulates and meets every pump row, and it is kept as the rows pump_match_ss_cold and pump_qnet_ss_cold, which run the pump bench at ss_0p665v_125c with the temperature set to -40 C.
 

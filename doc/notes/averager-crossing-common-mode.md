@@ -33,4 +33,4 @@ The rest point is where the mirrored trim-side current of each common-mode pair 
 
 ## 4 After the window keeper and the output switches
 
-The crossings were run again at revision 77ab833 (doc/crossings.md). cm_rest_mv was +12.3 mV at ss_0p665v_m40c (still missed), -9.1 mV at ff_0p665v_125c (met, 0.9 mV inside), -0.2 mV at ss_0p665v_125c_rc085 and -4.6 mV at ff_0p735v_m40c_rc115. The common-mode pull was not changed, so the ss cold miss stays on the pending list under corner_crossings.
+The crossings were run again at revision 77ab833 (doc/crossings.md). cm_rest_mv was +12.3 mV at ss_0p665v_m40c (still missed), -9.1 mV at ff_0p665v_125c (met, 0.9 mV inside), -0.2 mV at ss_0p665v_125c_rc085 and -4.6 mV at ff_0p735v_m40c_rc115. With the bench's phases driven by the IP's phase buffers into the IP's loads (revision 97ae8aa) it was +12.4 mV at ss_0p665v_m40c and -10.03 mV at ff_0p665v_125c, so both crossings miss again. The common-mode pull was not changed, and both misses stay on the pending list under corner_crossings.
