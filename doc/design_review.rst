@@ -234,7 +234,7 @@ coverage are listed in the following table, in the same form as section
        the filter capacitor is 2.35 pF, set between the model's slowest
        case at ss (at most 2.4 pF) and the ff loop run (at least 2.31 pF).
        A pump current that tracks the line's gain is not built, so the
-       margin at the low end was 1.7 % in the sign-off run of 8c57b3d and 3.9 % in that of dbca193.
+       margin at the low end was 1.7 % in the sign-off run of 8c57b3d and 3.1 % in that of 607036a.
      - Row bandwidth of the loop run and rows model_bandwidth_low and
        model_bandwidth_high of the model bench at every corner, and row
        model_agreement, which compares the loop run's held decay with the
@@ -289,10 +289,11 @@ coverage are listed in the following table, in the same form as section
      - A phi1 edge can meet a dvvc latch closing at some frequency inside
        1.6 to 2.4 GHz at ss.
      - low
-     - The IP's delay from P0 rising to a phi1 edge is 20.0 to 27.7 ps
-       at tt, 26.6 to 38.1 ps at ss and 15.7 to 21.1 ps at ff, and 15.7
-       to 37.9 ps at the crossings (eqcheck, revision 77ab833), inside
-       10 to 42 ps. The sweep over 1.6 to 2.4 GHz is not built.
+     - The IP's delay from P0 rising to a phi1 edge is 24.1 to 30.1 ps
+       at tt, 32.8 to 41.9 ps at ss and 18.2 to 22.4 ps at ff (sign-off
+       run of 607036a, with the IP's phase loads), and 18.9 to 41.0 ps
+       at the crossings, inside 10 to 42 ps but only 0.13 ps inside at
+       ss. The sweep over 1.6 to 2.4 GHz is not built.
      - Rows eq_phi1_lag_short (at least 10 ps) and eq_phi1_lag_long (at
        most 42 ps) of eqcheck at every corner; the sweep stands under
        equaliser_rework on the pending list.

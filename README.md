@@ -32,7 +32,7 @@ is SystemVerilog in rtl/, and a real-number model of the analog part runs around
 
 ## 2 Results
 
-The figures below come from the sign-off run of revision dbca193 (`.ci/run` on a clean clone,
+The figures below come from the sign-off run of revision 607036a (`.ci/run` on a clean clone,
 which calls `make test` and so `signoff run signoff/rxdll.toml`). Loop, block and power
 figures come from the schematic (no layout exists). Lock times, relock cycles and the model's
 bandwidths come from the real-number model fitted to the schematic's block runs at each
@@ -50,7 +50,7 @@ The main figures are given in the next table.
 | Power with phase buffers and sampler loads (mW) | 0.84 | | | 35 (at tt) |
 | Cold lock with band search, worst (us, model) | 0.409 | 0.337 | 0.542 | 1 |
 | Relock after 10 us of standby (cycles, model) | 86 | 86 | 86 | 200 |
-| Loop bandwidth over 1.6 to 2.4 GHz and bands (MHz, model) | 27.4 to 33.4 | 20.8 to 24.2 | 34.4 to 45.2 | 20 to 50 |
+| Loop bandwidth over 1.6 to 2.4 GHz and bands (MHz, model) | 27.4 to 33.5 | 20.6 to 24.1 | 34.4 to 45.2 | 20 to 50 |
 | Random jitter, 1 MHz to 1 GHz (ps rms, estimate) | 0.57 | 0.69 | 0.42 | 3 |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0 |
 
@@ -101,11 +101,11 @@ of a run is its verdict, and only SIGNOFF PASS is signed off. Rows and parts not
 yet built are listed, each with its reason, in signoff/pending, which `make test` prints after
 every run.
 
-The sign-off run of revision dbca193 took 37.5 minutes of wall time on 8 cores for the whole
-`.ci/run`, and its benches and fault reruns about 196 CPU minutes against the budget of 220
-(doc/cpu_budget.md). Its verdict was SIGNOFF OPEN: the spec check was open (43 of 50 items
+The sign-off run of revision 607036a took 34.5 minutes of wall time on 8 cores for the whole
+`.ci/run`, and its benches and fault reruns about 180 CPU minutes against the budget of 220
+(doc/cpu_budget.md). Its verdict was SIGNOFF OPEN: the spec check was open (42 of 50 items
 passed), with every failure on signoff/pending, and both planted faults were caught (the pump
-mirror fault took the model's lowest bandwidth to 15.8, 13.1 and 17.9 MHz, and the band-search
+mirror fault took the model's lowest bandwidth to 15.7, 13.1 and 17.9 MHz, and the band-search
 fault failed the logic bench with 8 failures).
 
 ## 5 Documents

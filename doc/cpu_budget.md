@@ -6,30 +6,30 @@ The whole sign-off run, faults included, is held at 220 CPU minutes, which is ab
 
 ## 2 Runs
 
-Each bench runs once per corner and per combination of its rows' 'at' values. The runs of one whole sign-off run are given in the next table. "Measured" figures are the cpu_s that each bench printed in the sign-off run of revision dbca193 (`make test` on a clean clone, 8 cores, schematic). The fault reruns print the same figure and are given from the same run.
+Each bench runs once per corner and per combination of its rows' 'at' values. The runs of one whole sign-off run are given in the next table. "Measured" figures are the cpu_s that each bench printed in the sign-off run of revision 607036a (`make test` on a clean clone, 8 cores, schematic). The fault reruns print the same figure and are given from the same run.
 
 | Bench | Corners | 'at' values, seeds | Runs | CPU a run (s) | Source | CPU (min) |
 |---|---|---|---:|---|---|---:|
-| tune | tt, ss, ff | wire_scale 1 and 2 | 6 | 217, 170, 237 at 1x and 182, 172, 315 at 2x | measured | 21.6 |
-| pump | tt, ss, ff |  | 3 | 160, 146, 183 | measured | 8.1 |
-| pump at -40 C | ss | temp -40 | 1 | 199 | measured | 3.3 |
-| clocks | tt, ss, ff |  | 3 | 55, 80, 50 | measured | 3.1 |
-| eqcheck | tt, ss, ff |  | 3 | 251, 264, 264 | measured | 13.0 |
-| start | tt, ss, ff |  | 3 | 415, 346, 501 | measured | 21.0 |
-| loop | tt, ss, ff |  | 3 | 1622, 1376, 1712 | measured | 78.5 |
-| model | tt, ss, ff |  | 3 | 547, 504, 632 | measured | 28.1 |
-| logic | tt |  | 1 | 19 | measured | 0.3 |
-| fault pump_mirror (model bench) | tt, ss, ff |  | 3 | 368, 334, 440 | measured | 19.0 |
-| fault logic_band_search (logic bench) | tt |  | 1 | 17 | measured | 0.3 |
-| Total | | | 30 | | | 196.3 |
+| tune | tt, ss, ff | wire_scale 1 and 2 | 6 | 169, 139, 249 at 1x and 153, 152, 219 at 2x | measured | 18.0 |
+| pump | tt, ss, ff |  | 3 | 94, 75, 97 | measured | 4.4 |
+| pump at -40 C | ss | temp -40 | 1 | 140 | measured | 2.3 |
+| clocks | tt, ss, ff |  | 3 | 50, 54, 52 | measured | 2.6 |
+| eqcheck | tt, ss, ff |  | 3 | 495, 438, 475 | measured | 23.5 |
+| start | tt, ss, ff |  | 3 | 374, 328, 462 | measured | 19.4 |
+| loop | tt, ss, ff |  | 3 | 1373, 1157, 1500 | measured | 67.2 |
+| model | tt, ss, ff |  | 3 | 443, 392, 484 | measured | 22.0 |
+| logic | tt |  | 1 | 14 | measured | 0.2 |
+| fault pump_mirror (model bench) | tt, ss, ff |  | 3 | 386, 378, 454 | measured | 20.3 |
+| fault logic_band_search (logic bench) | tt |  | 1 | 19 | measured | 0.3 |
+| Total | | | 30 | | | 180.2 |
 
-The total is 196 CPU minutes, 24 under the budget of 220. The loop bench's figures include its model comparison, about 50 to 100 CPU s a corner for the block runs and the model. The loop's limit of 50 minutes is 1.75 times its longest run in this sign-off run (ff, 1712 s). The tune bench integrates with gear, because trap stalled its time step at ff. The pump bench, whose deck did not change, took 104, 84 and 104 s in the sign-off run of revision 8c57b3d against 160, 146 and 183 s here, so a bench's CPU time moves by up to about 50 % from one whole run to the next; the cause was not examined. The model bench took 451, 393 and 506 s at revision 77ab833 when the three corners ran side by side with the loop and start benches (`signoff sim`), against 547, 504 and 632 s here. The wall time of the whole `.ci/run` on 8 cores is given in the README.
+The total is 180 CPU minutes, 40 under the budget of 220. The loop bench's figures include its model comparison, about 45 to 80 CPU s a corner for the block runs and the model. The loop's limit of 50 minutes is 2.0 times its longest run in this sign-off run (ff, 1500 s). The tune bench integrates with gear, because trap stalled its time step at ff. eqcheck grew from about 250 to about 470 CPU s a run when its phases were given the IP's phase buffers and loads (DR-18) and its step was capped at 2 ps. A bench's CPU time moves from one whole run to the next: in the run of revision dbca193 the unchanged pump bench took 160, 146 and 183 s and the whole table 196 minutes; the cause was not examined. The wall time of the whole `.ci/run` on 8 cores is given in the README.
 
 The make target loop-range (the loop at 1.6 and 2.4 GHz, tt) runs outside CI and took 1414 and 1261 CPU s at revision 34ff1b0.
 
 ## 3 Loop run length
 
-The loop deck holds 1006 transistors since the averagers' output switches (973 before) and cost 9.9 to 14.3 CPU seconds a reference cycle in the sign-off run of revision f97895b, with 973. In the run of revision dbca193 its whole bench took 1376 to 1712 CPU s a corner. Its length is set per corner from the main loop's settling once the loop was centred: 8 cycles before the release, the equaliser held for the decay (32 cycles at tt and ss, 16 at ff), then the equaliser's first updates and a 32-cycle measuring window that holds four equaliser updates. ss settles slowest (decay 0.93 a cycle) and runs 104 cycles, tt 104, and ff, which settles fastest and costs most a cycle, 88 (the bench reports 95, 95 and 79 cycles after the release).
+The loop deck holds 1006 transistors since the averagers' output switches (973 before) and cost 9.9 to 14.3 CPU seconds a reference cycle in the sign-off run of revision f97895b, with 973. In the run of revision 607036a its whole bench took 1157 to 1500 CPU s a corner. Its length is set per corner from the main loop's settling once the loop was centred: 8 cycles before the release, the equaliser held for the decay (32 cycles at tt and ss, 16 at ff), then the equaliser's first updates and a 32-cycle measuring window that holds four equaliser updates. ss settles slowest (decay 0.93 a cycle) and runs 104 cycles, tt 104, and ff, which settles fastest and costs most a cycle, 88 (the bench reports 95, 95 and 79 cycles after the release).
 
 The start bench runs the loop deck once for 7.25 cycles with the loop held off and saves every node voltage. Each of its eight releases starts from that state, with the clock in the same phase, and runs 0.75 to 1.6 cycles before the release and 3 after it, instead of repeating the 8-cycle start-up for every release.
 

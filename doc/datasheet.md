@@ -45,7 +45,7 @@ The analog top level (spice/rxdll.sp, subcircuit rxdll) takes its controls from 
 
 ### 3.1 Specification rows
 
-Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision dbca193 reported it (`make test` on a clean clone, which calls `signoff run signoff/rxdll.toml`). Figures of the loop, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. Every row marked missed or not measured stands in signoff/pending with its reason.
+Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision 607036a reported it (`make test` on a clean clone, which calls `signoff run signoff/rxdll.toml`). Figures of the loop, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. Every row marked missed or not measured stands in signoff/pending with its reason.
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Status |
 |---|---|---:|---:|---:|---|
@@ -68,9 +68,9 @@ Every row of the specification and of the project's own configuration is given i
 | model_agreement | at most 20 % | 2.52 | 4.81 | 4.74 | met |
 | cold_lock | at most 1 us | 0.409 | 0.3365 | 0.5415 | met |
 | relock | at most 200 cycles | 86 | 86 | 86 | met |
-| random_jitter | at most 3 ps | 0.56809 | 0.69512 | 0.41699 | met |
-| model_bandwidth_low | at least 20 MHz | 27.377 | 20.775 | 34.427 | met |
-| model_bandwidth_high | at most 50 MHz | 33.415 | 24.231 | 45.215 | met |
+| random_jitter | at most 3 ps | 0.56815 | 0.69503 | 0.41697 | met |
+| model_bandwidth_low | at least 20 MHz | 27.41 | 20.628 | 34.396 | met |
+| model_bandwidth_high | at most 50 MHz | 33.511 | 24.056 | 45.191 | met |
 | logic_bench | at most 0 | 0 |  |  | met |
 | logic_reset | at most 0 | 0 |  |  | met |
 | logic_setup_slack | at least 0 ns | not measured |  |  | missed (pending) |
@@ -92,13 +92,13 @@ Every row of the specification and of the project's own configuration is given i
 | first_correction | at most 0 | 0 | 0 | 0 | met |
 | loop_spacing | at most 1 ps | 2.153 | 3.314 | 1.835 | missed (pending) |
 | loop_vctrl_drift | at least -1, at most 1 mV | 0.13 | 0.192 | -0.061 | met |
-| eq_long_interval | at least 1 mV | 7.2040 | 1.5102 | 19.8296 | met |
-| eq_short_interval | at most -1 mV | -5.6943 | -1.0819 | -13.8103 | met |
-| eq_common_mode | at least -10, at most 10 mV | -0.923 | -0.169 | -0.648 | met |
-| eq_window_short | at least 1.95 periods | 2.0153 | 2.0227 | 2.0107 | met |
-| eq_window_long | at most 2.05 periods | 2.0153 | 2.0227 | 2.0107 | met |
-| eq_phi1_lag_short | at least 10 ps | 20.03 | 26.55 | 15.71 | met |
-| eq_phi1_lag_long | at most 42 ps | 27.70 | 37.88 | 21.09 | met |
+| eq_long_interval | at least 1 mV | 5.6240 | 1.1529 | 17.0166 | met |
+| eq_short_interval | at most -1 mV | -5.5796 | -0.8546 | -14.6210 | missed (pending) |
+| eq_common_mode | at least -10, at most 10 mV | -1.282 | 1.710 | 0.358 | met |
+| eq_window_short | at least 1.95 periods | 2.0119 | 2.0182 | 2.0083 | met |
+| eq_window_long | at most 2.05 periods | 2.0119 | 2.0182 | 2.0083 | met |
+| eq_phi1_lag_short | at least 10 ps | 24.10 | 32.79 | 18.20 | met |
+| eq_phi1_lag_long | at most 42 ps | 30.07 | 41.87 | 22.37 | met |
 | model_start | at most 0 | 0 | 0 | 0 | met |
 
 ### 3.2 Closed loop at each corner
@@ -121,7 +121,7 @@ The loop bench runs the whole transistor deck at 2 GHz from a preset band and a 
 | Model against transistors, largest difference | % | 2.52 | 4.81 | 4.74 |
 | Reference cycles measured |  | 95 | 95 | 79 |
 | Transistors in the deck |  | 1006 | 1006 | 1006 |
-| CPU time of the run | s | 1621.5 | 1376.4 | 1712.3 |
+| CPU time of the run | s | 1372.9 | 1157.2 | 1500.3 |
 
 The insertion delay is the common delay from the rising ckp crossing to the phases, less k T/8, so P(k) arrives at k T/8 plus the figure above, and the lanes must centre their data on that. The bandwidth is the -3 dB frequency of the sampled first-order loop whose decay a cycle is fitted on cycle-to-cycle steps of the detector error. The loop at 1.6 and 2.4 GHz at tt is recorded in doc/notes/loop-range.md (`make loop-range`, outside CI).
 
@@ -133,14 +133,14 @@ The model bench's figures at each corner, from the same run, are given in the ne
 |---|---|---:|---:|---:|
 | Cold lock with band search, worst case | us | 0.409 | 0.3365 | 0.5415 |
 | Relock after 10 us of standby, worst | cycles | 86 | 86 | 86 |
-| Lowest loop bandwidth | MHz | 27.377 | 20.775 | 34.427 |
-| Highest loop bandwidth | MHz | 33.415 | 24.231 | 45.215 |
-| Random jitter, 1 MHz to 1 GHz (estimate) | ps rms | 0.56809 | 0.69512 | 0.41699 |
+| Lowest loop bandwidth | MHz | 27.41 | 20.628 | 34.396 |
+| Highest loop bandwidth | MHz | 33.511 | 24.056 | 45.191 |
+| Random jitter, 1 MHz to 1 GHz (estimate) | ps rms | 0.56815 | 0.69503 | 0.41697 |
 | Releases with a wrong first correction |  | 0 | 0 | 0 |
 | vctrl droop over 10 us of standby | mV | 0.070611 | 1.1848 | 0.15834 |
 | Largest trim droop over 10 us of standby (schematic) | mV | 1.4467 | 14.211 | 2.195 |
 | Largest leakage into vctrl, en low | nA | -0.016604 | -0.32037 | -0.031624 |
-| CPU time of the run | s | 546.73 | 504.31 | 632.45 |
+| CPU time of the run | s | 443.02 | 392.28 | 483.6 |
 
 doc/phase_noise_tt.png shows the estimated phase noise of P4 by source at tt (`make phasenoise`).
 

@@ -29,40 +29,40 @@ The port order is given in the next table. eq_en was added after phi2 with the o
 
 ## 3 Results
 
-The figures below come from the schematic at tt_0p70v_25c (`signoff sim signoff/rxdll.toml eqcheck --corner tt_0p70v_25c`, revision 77ab833). The check runs open loop at 2 GHz. In the first run the interval that ends at P2 is 5 ps long and the next one 5 ps short, and the trims start at vdd/2 under preset. In the second run the intervals are equal, every trim starts 40 mV above vdd/2, and trim_r1 and trim_f1 start a further 20 mV above and below. Slopes are fitted over the updates after preset.
+The figures below come from the schematic at tt_0p70v_25c (eqcheck in the sign-off run of revision 607036a). The check runs open loop at 2 GHz, with each phase driven by the IP's phase buffer into the IP's gate and lane loads. In the first run the interval that ends at P2 is 5 ps long and the next one 5 ps short, and the trims start at vdd/2 under preset. In the second run the intervals are equal, every trim starts 40 mV above vdd/2, and trim_r1 and trim_f1 start a further 20 mV above and below. Slopes are fitted over the updates after preset.
 
 The results are given in the next table. The common movement is the sum of the eight slopes divided by eight.
 
 | Quantity | Value |
 |---|---|
-| trim_r2, ends the long interval | +7.20 mV/update |
-| trim_r3, ends the short interval | -5.69 mV/update |
-| sum of the eight trims | -1.08 mV/update |
-| worst untouched trim, common movement removed | 0.86 mV/update |
-| common-mode gain | 0.39 per update |
-| common-mode rest point | -0.9 mV from vdd/2 |
-| largest step of an untouched trim near rest, equal intervals | 1.48 mV |
-| differential leak | 5.4 % of the trim difference per update |
+| trim_r2, ends the long interval | +5.62 mV/update |
+| trim_r3, ends the short interval | -5.58 mV/update |
+| sum of the eight trims | -2.11 mV/update |
+| worst untouched trim, common movement removed | 0.52 mV/update |
+| common-mode gain | 0.44 per update |
+| common-mode rest point | -1.3 mV from vdd/2 |
+| largest step of an untouched trim near rest, equal intervals | 1.45 mV |
+| differential leak | 8.2 % of the trim difference per update |
 | transistors | 33 |
 
-The update gain is 1.47 mV per ps of interval error per update, after the common movement is removed. With the trim sensitivity S, the loop gain per update is that figure times S, and one update takes eight reference cycles. The settling estimate to 5 % of an initial error is given in the next table.
+The update gain is 1.18 mV per ps of interval error per update, after the common movement is removed. With the trim sensitivity S, the loop gain per update is that figure times S, and one update takes eight reference cycles. The settling estimate to 5 % of an initial error is given in the next table.
 
 | S (ps/mV) | Gain per update | Cycles to 5 % |
 |---|---|---|
-| 0.14 | 0.21 | 112 |
-| 0.185 | 0.27 | 80 |
-| 0.24 | 0.35 | 56 |
+| 0.14 | 0.16 | 136 |
+| 0.185 | 0.22 | 104 |
+| 0.24 | 0.28 | 80 |
 
-The same check at ss_0p665v_125c gave 0.285 mV per ps (loop gain 0.068 at 0.24 ps/mV, about 344 cycles), and at ff_0p735v_m40c 4.10 mV per ps (0.98, 8 cycles).
+The same check gave 0.214 mV per ps at ss_0p665v_125c (loop gain 0.051 at 0.24 ps/mV, about 456 cycles) and 3.56 mV per ps at ff_0p735v_m40c (0.85, 16 cycles). At ff the common-mode gain is 1.04 an update, so the mean trim overshoots its rest point at every update and settles with alternating sign.
 
-Near rest each update moves a trim by at most 1.5 mV, which shifts an edge by 0.27 ps at 0.185 ps/mV.
+Near rest each update moves a trim by at most 1.45 mV, which shifts an edge by 0.27 ps at 0.185 ps/mV.
 
 ## 4 Limits
 
 The gain scales with the phi2 length, which is two reference periods, so it is about 20 % lower at 2.4 GHz and 25 % higher at 1.6 GHz than at 2 GHz.
 
-The transconductor output is the drain of a pmos whose source sits only about 0.15 V above the trim, so its output conductance is high. During each update the trims are pulled towards each other by 5.4 % of their difference at tt, 10.6 % at ss and 3.3 % at ff. In closed loop this leaves an interval error of about that share of the trim difference divided by the update gain, for example 1.1 ps at tt and 11 ps at ss for a 30 mV difference between two trims. A cascode or a mirrored pmos output would reduce it at the cost of two to four devices for each trim.
+The transconductor output is the drain of a pmos whose source sits only about 0.15 V above the trim, so its output conductance is high. During each update the trims are pulled towards each other by 8.2 % of their difference at tt, 13.2 % at ss and 8.0 % at ff. In closed loop this leaves an interval error of about that share of the trim difference divided by the update gain, for example 2.1 ps at tt and 18 ps at ss for a 30 mV difference between two trims. A cascode or a mirrored pmos output would reduce it at the cost of two to four devices for each trim.
 
-The common-mode loop settles faster than the differential one (0.42 against 0.27 an update). It moves every trim alike and does not disturb the spacing, but the main loop sees it as a change of line delay.
+The common-mode loop settles faster than the differential one (0.44 against 0.22 an update at tt). It moves every trim alike and does not disturb the spacing, but the main loop sees it as a change of line delay.
 
 The mismatch of the transconductors is not cancelled. An offset of V (in mV) between the two inputs leaves an interval error of V / 2.45 ps.

@@ -33,13 +33,12 @@ Indices are modulo 8. start_r and start_f are complements, so each latch takes i
 
 ## 3 Results
 
-The figures below come from the schematic at tt_0p70v_25c (`signoff sim signoff/rxdll.toml eqcheck --corner tt_0p70v_25c`). The phases are ideal pulses at 2 GHz with 20 ps edges through two-inverter buffers.
+The figures below come from eqcheck in the sign-off run of revision 607036a (schematic). The check runs open loop at 2 GHz. Each phase is driven by the IP's phase buffer into the IP's gate load and the loop bench's lane load, and clk_div by a two-inverter driver (DR-18). The conversion gain is the difference of the held charges of the long and the short interval over their 10 ps difference.
 
-| Quantity | Value |
-|---|---|
-| held voltage at T/8, two pulses | 0.18 V |
-| conversion gain (q per ps of interval error) | 2.45 mV/ps |
-| worst untouched interval, apparent error | 0.62 ps (interval 4) |
-| transistors | 35 |
+| Quantity | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---:|---:|---:|
+| conversion gain (q per ps of interval error) | 2.77 mV/ps | 1.82 mV/ps | 3.86 mV/ps |
+| worst untouched trim move, common movement removed | 0.52 mV/update | 0.14 mV/update | 1.33 mV/update |
+| the same as an apparent interval error | 0.44 ps | 0.67 ps | 0.37 ps |
 
-The two intervals that start on an edge of p0 (0 and 4) read 0.53 ps and 0.62 ps short, and every other untouched interval is within 0.3 ps. p0 also clocks the retiming flop in eq_clockgen, which loads the check's p0 buffer. In the top level the phase buffers drive heavier loads, so the extra flop load should matter less, but this has not been run there.
+The block has 35 transistors. The apparent error is the untouched move divided by the update gain (1.18, 0.214 and 3.56 mV per ps). The first cut's check at tt, with ideal bench phases, read the two intervals that start on an edge of p0 (0 and 4) 0.53 and 0.62 ps short and every other untouched interval within 0.3 ps (its revision was not recorded); the bench now prints only the worst untouched move.

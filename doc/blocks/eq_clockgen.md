@@ -31,14 +31,14 @@ The port order is given in the next table. It is unchanged from the first cut.
 
 ## 3 Timing
 
-The figures below were read from the check at tt_0p70v_25c at 2 GHz (`signoff sim signoff/rxdll.toml eqcheck --corner tt_0p70v_25c`, revision 77ab833). phi1 lasted 2.023 periods at ss and 2.011 at ff, and its edges came 26.6 to 38.1 ps after p0 at ss and 15.7 to 21.1 ps at ff (rows eq_window_short, eq_window_long, eq_phi1_lag_short and eq_phi1_lag_long).
+The figures below were read from the check at tt_0p70v_25c at 2 GHz (eqcheck in the sign-off run of revision 607036a, with the phases driven by the IP's phase buffers into the IP's loads). phi1 lasted 2.018 periods at ss and 2.008 at ff, and its edges came 32.8 to 41.9 ps after p0 at ss and 18.2 to 22.4 ps at ff (rows eq_window_short, eq_window_long, eq_phi1_lag_short and eq_phi1_lag_long).
 
 | Quantity | Value |
 |---|---|
-| phi1 edges after p0 rising | 20 ps and 28 ps |
-| phi1 length | 2.015 reference periods |
-| phi2 falling to phi3 rising, at vdd/2 | 10.6 ps |
+| phi1 edges after p0 rising | 24 ps and 30 ps |
+| phi1 length | 2.012 reference periods |
+| phi2 falling to phi3 rising, at vdd/2 | 10.5 ps |
 
-The two phi1 edges leave the retiming flop with different delays, so phi1 is 8 ps longer than two reference periods. The dvvc latches sample it at fixed phases, so this does not reach the interval charges. The phi1 edges must fall between two dvvc latch closures, which are T/8 apart. A slower corner moves both edges later by the flop delay, and at 2.4 GHz the slot is 52 ps long.
+The two phi1 edges leave the retiming flop with different delays, so phi1 is 6 ps longer than two reference periods. The dvvc latches sample it at fixed phases, so this does not reach the interval charges. The phi1 edges must fall between two dvvc latch closures, which are T/8 apart. A slower corner moves both edges later by the flop delay, and at 2.4 GHz the slot is 52 ps long. At ss the latest edge is only 0.13 ps inside the 42 ps of row eq_phi1_lag_long.
 
 The block has 43 transistors. Its flop is dynamic and its latch holds only its high state statically, so a deck that contains it must start with `uic`. The first clk_div period after start-up can give a short phi2, so preset must be high until the first window has completed.

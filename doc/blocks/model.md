@@ -65,33 +65,33 @@ doc/phase_noise_tt.png shows the phase noise of P4 by source at tt, at 2.0 GHz, 
 
 ## 5 Results
 
-The figures in the next table come from the sign-off run of revision dbca193 (`make test` on a clean clone, 2.35 pF filter). Lock times, cycle counts and bandwidths come from the model, block figures and trim_droop_mv from the schematic, and rj_ps is the estimate of section 4.
+The figures in the next table come from the sign-off run of revision 607036a (`make test` on a clean clone, 2.35 pF filter). Lock times, cycle counts and bandwidths come from the model, block figures and trim_droop_mv from the schematic, and rj_ps is the estimate of section 4.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
 | cold_lock_us, worst case | 0.409 | 0.3365 | 0.5415 |
 | relock_cycles, worst case | 86 | 86 | 86 |
-| bw_low_mhz | 27.38 | 20.78 | 34.43 |
-| bw_high_mhz | 33.42 | 24.23 | 45.22 |
+| bw_low_mhz | 27.41 | 20.63 | 34.40 |
+| bw_high_mhz | 33.51 | 24.06 | 45.19 |
 | rj_ps, estimate | 0.57 | 0.70 | 0.42 |
 | standby_droop_mv over 10 us | 0.07 | 1.18 | 0.16 |
 | trim_droop_mv over 10 us | 1.4 | 14.2 | 2.2 |
 | leak_na, into vctrl | -0.017 | -0.320 | -0.032 |
-| trim_max_share, long case | 0.029 | 0.032 | 0.023 |
+| trim_max_share, long case | 0.017 | 0.029 | 0.022 |
 | wrong_start | 0 | 0 | 0 |
 | bands_used | 5 | 3 | 4 |
 | icp_up_ua, icp_dn_ua at vmid | 191.4, 191.9 | 177.7, 177.6 | 200.0, 200.7 |
-| eq_gain | 0.302 | 0.054 | 0.886 |
+| eq_gain | 0.255 | 0.044 | 0.771 |
 | preset_tau_ns | 6.39 | 8.50 | 4.46 |
 | cap_pf | 2.35 | 2.70 | 2.00 |
 | inwin_window_ps, early_offset_ps | 10.0, -2.0 | 14.0, -2.0 | 5.9, -2.0 |
-| cpu_s of the bench | 547 | 504 | 632 |
+| cpu_s of the bench | 443 | 392 | 484 |
 
-Every case ran without an assertion failure at every corner. The cold starts with every trim at either end locked as fast as those from mid-range (the trim preset settles with 12.6 ns at tt, 16.4 ns at ss and 9.0 ns at ff, well inside the band search), so cold_lock_us is unchanged by them. relock takes 86 cycles at every corner, set by acquisition and lock qualification, since the averagers' output switches hold the trims in standby (doc/notes/model-standby-trim-droop.md). bw_low_mhz is 3.9 % above its limit at ss, with the 2.35 pF filter chosen in doc/notes/model-bandwidth-slow-corner.md. At ss only one band locks each frequency inside the window, so the window-edge steps repeat the search's band there. The tune sweep takes about half of it, and the three standby runs took 34 to 37 s in the run of revision 8c57b3d.
+Every case ran without an assertion failure at every corner. The cold starts with every trim at either end locked as fast as those from mid-range (the trim preset settles with 12.6 ns at tt, 16.4 ns at ss and 9.0 ns at ff, well inside the band search), so cold_lock_us is unchanged by them. relock takes 86 cycles at every corner, set by acquisition and lock qualification, since the averagers' output switches hold the trims in standby (doc/notes/model-standby-trim-droop.md). bw_low_mhz is 3.1 % above its limit at ss, with the 2.35 pF filter chosen in doc/notes/model-bandwidth-slow-corner.md. At ss only one band locks each frequency inside the window, so the window-edge steps repeat the search's band there. The tune sweep takes about half of it, and the three standby runs took 34 to 37 s in the run of revision 8c57b3d.
 
 ## 6 Fault
 
-tests/faults/pump_mirror.patch removes two of the four devices of the bias block's icp mirror, which halves the pump current. In the sign-off run of revision dbca193 the patched copy gave bw_low_mhz of 15.8 at tt, 13.1 at ss and 17.9 at ff, so model_bandwidth_low (at least 20 MHz) fails at every corner and the fault is caught.
+tests/faults/pump_mirror.patch removes two of the four devices of the bias block's icp mirror, which halves the pump current. In the sign-off run of revision 607036a the patched copy gave bw_low_mhz of 15.7 at tt, 13.1 at ss and 17.9 at ff, so model_bandwidth_low (at least 20 MHz) fails at every corner and the fault is caught.
 
 ## 7 Comparison with the transistor loop
 
@@ -107,7 +107,7 @@ The equaliser, the phase monitor and the divider are left out, because the loop 
 
 The model's step case is run with the preset band and vctrl, the step set to zero, no settling cycles and the equaliser held (+hold_eq=1), so it starts from the same state as the transistor deck at its release. Its first phase error is the model's own start error. Both responses are normalised as (e - e_final)/(e_0 - e_final), where e_final is the mean of the last 32 cycles of the transistor run and of the last 16 of the 100 model cycles. They are compared over the cycles that the transistor run holds the equaliser (31 at tt and ss, 15 at ff). The model's bandwidth comes from the same cycles with the same estimator as the transistor figure (measure.step_decay_ratio). agreement_pct is the larger of the bandwidths' difference in percent of the transistor bandwidth and the largest difference of the two normalised responses in percent of the step. The log of the bench holds both responses as a table, and loop_agreement.csv holds them in the run's folder.
 
-The figures in the next table come from the loop bench in the sign-off run of revision dbca193 (schematic, 2.35 pF filter). Bandwidths and start errors are given for the transistor run and the model.
+The figures in the next table come from the loop bench in the sign-off run of revision 607036a (schematic, 2.35 pF filter). Bandwidths and start errors are given for the transistor run and the model.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
@@ -118,8 +118,8 @@ The figures in the next table come from the loop bench in the sign-off run of re
 | bandwidth difference (%) | 0.78 | 4.81 | 4.74 |
 | largest response difference (% of the step) | 2.52 | 4.03 | 0.72 |
 | agreement_pct | 2.52 | 4.81 | 4.74 |
-| CPU of the block runs and the model (s) | 80.2 | 65.1 | 90.5 |
+| CPU of the block runs and the model (s) | 48.5 | 46.9 | 75.5 |
 
 The specification's limit of 20 % is met at every corner. The largest response difference falls on the first cycle at tt and ss, where the transistor error drops 2.5 and 4.0 % of the step further than the model's and the two then decay side by side (read from the tables in the bench's log; this run's responses were not plotted). The tune deck's line is slower than the IP's at the same vctrl, so the model starts 2.1 to 3.9 ps further from lock. At ff the responses agree within 0.72 %, and the 4.7 % between the bandwidths comes from the ratio of successive steps over only 15 held cycles, on which the pump's kicks scatter the transistor figure.
 
-The transistor bandwidth at ss fell from 27.26 MHz at revision 8c57b3d to 24.11 MHz here, with the same main loop and the same model figure (25.27 MHz). The only change in the deck was the averagers' output switches and the window keeper, and the equaliser is held in its preset during the decay, so the cause was not found; the agreement improved from 7.30 to 4.81 %.
+The transistor bandwidth at ss fell from 27.26 MHz at revision 8c57b3d to 24.11 MHz at revisions dbca193 and 607036a, with the same main loop and the same model figure (25.27 MHz). The only change in the deck was the averagers' output switches and the window keeper, and the equaliser is held in its preset during the decay, so the cause was not found; the agreement improved from 7.30 to 4.81 %.
