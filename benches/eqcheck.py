@@ -32,6 +32,12 @@ TREF = 500e-12
 SAVED = ["v(p0)", "v(phi1)", "v(phi2)", "v(phi3)"] + [f"v({name})" for name in TRIMS] + ["v(q_r2)", "v(q_r3)"]
 
 
+def transistor_count(env):
+    """Devices under the deck's top-level instances, through the deck's own
+    subcircuits (bench buffers, gate pads, lane loads) and the cells."""
+    return sr.deck_transistors(DECK.read_text(), [env["netlist"]])
+
+
 def main():
     env = sr.corner()
     vdd = env["vdd"]
@@ -137,10 +143,7 @@ def main():
         print(f"loop_gain_at_{tag} = {gain:.4f}")
         print(f"settle_cycles_at_{tag} = {cycles}")
 
-    instances = [line for line in DECK.read_text().splitlines()
-                 if line[:1] in ("X", "N") and not line.startswith(("Nb1", "Nb2"))]
-    count = sr.count_transistors([env["netlist"], DECK], instances)
-    print(f"transistors = {count}")
+    print(f"transistors = {transistor_count(env)}")
     print(f"cpu_s = {(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime):.1f}")
 
 

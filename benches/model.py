@@ -250,8 +250,7 @@ def measure_equaliser(env):
     cycles = modelfit.update_cycles(rises, eqcheck.TREF)
     if per_ps <= 0:
         raise sr.SimulationError(f"the equaliser moves the long interval's trim the wrong way ({per_ps:.3f} mV/ps)")
-    count = sr.count_transistors([env["netlist"], eqcheck.DECK],
-                                 [l for l in eqcheck.DECK.read_text().splitlines() if l[:1] in ("X", "N")])
+    count = eqcheck.transistor_count(env)
     return {"per_ps": per_ps, "offset_ps": offset_ps, "cm_gain": cm_gain, "cycles": cycles}, cpu, count
 
 
