@@ -35,7 +35,7 @@ SAVED = ["v(p0)", "v(phi1)", "v(phi2)", "v(phi3)"] + [f"v({name})" for name in T
 def transistor_count(env):
     """Devices under the deck's top-level instances, through the deck's own
     subcircuits (bench buffers, gate pads, lane loads) and the cells."""
-    return sr.deck_transistors(DECK.read_text(), [env["netlist"]])
+    return sr.deck_transistors(DECK.read_text(), [env["netlist"], sr.LANE_LOAD])
 
 
 def main():
@@ -60,7 +60,7 @@ def main():
                     raise sr.SimulationError(f"deck has no .param {key}")
             source = work / f"{name}.in.sp"
             source.write_text(text)
-            sr.run(sr.compose(source, env["header"], env["netlist"]), work, name)
+            sr.run(sr.compose(source, env["header"], env["netlist"], includes=[sr.LANE_LOAD]), work, name)
             results[name] = sr.read_wrdata(work / f"{name}.dat", SAVED)
         except Exception as error:            # reported after both finish
             errors.append(f"{name}: {error}")

@@ -80,15 +80,7 @@ Xg5  p5  vdd vss gate_pad
 Xg6  p6  vdd vss gate_pad
 Xg7  p7  vdd vss gate_pad
 
-.subckt lane_load p vdd vss
-C1   p    vss {5f*wire_scale*cap_spread}
-R1   p    far {100*wire_scale*res_spread}
-C2   far  vss {5f*wire_scale*cap_spread}
-Xs1  far vdd vss sampler_load
-Xs2  far vdd vss sampler_load
-Xs3  far vdd vss sampler_load
-Xs4  far vdd vss sampler_load
-.ends lane_load
+* lane_load comes from benches/lane_load.sp, which the bench includes.
 Xl0 p0 vdd vss lane_load
 Xl1 p1 vdd vss lane_load
 Xl2 p2 vdd vss lane_load

@@ -71,7 +71,7 @@ def main():
 
     # transistors
     deck = spicerun.compose(Path(__file__).with_suffix(".sp"), corner["header"], corner["netlist"],
-                            includes=["spice/rxdll.sp"], params=params)
+                            includes=["spice/rxdll.sp", spicerun.LANE_LOAD], params=params)
     spicerun.run(deck, corner["dir"], "loop")
     data = spicerun.read_wrdata(corner["dir"] / "loop.dat", SIGNALS)
     figures, trace = evaluate(data, corner["vdd"], period, equaliser)
@@ -111,7 +111,7 @@ def deck_params(process, period, enable, stop, steps=200, equaliser=None, lead=N
 
 
 def transistors(deck, corner):
-    return spicerun.deck_transistors(deck, [corner["netlist"], spicerun.ROOT / "spice/rxdll.sp"])
+    return spicerun.deck_transistors(deck, [corner["netlist"], spicerun.ROOT / "spice/rxdll.sp", spicerun.LANE_LOAD])
 
 
 # ---------------- model of the release ----------------

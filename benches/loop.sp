@@ -47,15 +47,7 @@ xdll ckp ckn ibias_pin p0 p1 p2 p3 p4 p5 p6 p7 clk_div
 + early inwin harm below above vdd vss rxdll
 
 * ---------------- phase distribution and lane samplers ----------------
-.subckt lane_load p vdd vss
-C1   p    vss {5f*wire_scale*cap_spread}
-R1   p    far {100*wire_scale*res_spread}
-C2   far  vss {5f*wire_scale*cap_spread}
-xs1  far vdd vss sampler_load
-xs2  far vdd vss sampler_load
-xs3  far vdd vss sampler_load
-xs4  far vdd vss sampler_load
-.ends lane_load
+* lane_load comes from benches/lane_load.sp, which the bench includes.
 xl0 p0 vdd vss lane_load
 xl1 p1 vdd vss lane_load
 xl2 p2 vdd vss lane_load

@@ -232,7 +232,7 @@ def measure_equaliser(env):
     workdir.mkdir(parents=True, exist_ok=True)
     source = workdir / "eq_model.in.sp"
     source.write_text(text)
-    _, cpu = sr.run(sr.compose(source, env["header"], env["netlist"]), workdir, "eq_model")
+    _, cpu = sr.run(sr.compose(source, env["header"], env["netlist"], includes=[sr.LANE_LOAD]), workdir, "eq_model")
     data = sr.read_wrdata(workdir / "eq_model.dat", eqcheck.SAVED)
 
     vdd, time = env["vdd"], data["time"]

@@ -11,6 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 END_MARK = "RXDLL_END"
+LANE_LOAD = ROOT / "benches/lane_load.sp"   # one lane's load on a phase, for the loop and equaliser decks
 
 
 class SimulationError(RuntimeError):
