@@ -34,16 +34,16 @@ Ctrim_f   trim_f  vss    {100f*cap_spread}
 * 8 to 14 mV at the range ends, where the open transconductors had moved it
 * by up to 0.47 V and pulled the two trims together (model bench's standby
 * deck). Both devices of a gate, because a trim spans 0.1 to 0.6 V.
-Ninv_p    phi2b   phi2   vdd    vdd pmos_lvt nfin=1 l=20n
+Ninv_p    phi2b   phi2   vdd    vdd pmos_lvt nfin=1 l=20n  $ minimum, drives only the two switch pmos
 Ninv_n    phi2b   phi2   vss    vss nmos_lvt nfin=1 l=20n
 Nsw_rn    trim_r  phi2   out_r  vss nmos_lvt nfin=2 l=20n  $ 3 or 4 fins gave the same update within 4 % at ss
-Nsw_rp    trim_r  phi2b  out_r  vdd pmos_lvt nfin=2 l=20n
+Nsw_rp    trim_r  phi2b  out_r  vdd pmos_lvt nfin=2 l=20n  $ as the nmos, so their gate charges cancel in part
 Nsw_fn    trim_f  phi2   out_f  vss nmos_lvt nfin=2 l=20n
 Nsw_fp    trim_f  phi2b  out_f  vdd pmos_lvt nfin=2 l=20n
 * With the equaliser off the outputs are held at mid-range, so that the
 * switches see their far side at half whatever the open transconductors do.
 * With it on they float between updates.
-Ncl_r     out_r   eq_en  half   vdd pmos_lvt nfin=1 l=20n
+Ncl_r     out_r   eq_en  half   vdd pmos_lvt nfin=1 l=20n  $ minimum, carries only off currents
 Ncl_f     out_f   eq_en  half   vdd pmos_lvt nfin=1 l=20n
 
 * ---------------- rising-edge transconductor ----------------
