@@ -213,6 +213,40 @@ def _count_cards(subckts, cards):
     return sum(_count_card(words, devices) for words in cards)
 
 
+# ---------------- device paths ----------------
+
+def deck_device_paths(deck_text, files):
+    """Every transistor instance under a deck's top level, as (ngspice path,
+    multiplier). Paths are lower case and joined by dots, n.xdll.xs1.nps_p1,
+    as alter reaches them."""
+    body = deck_text.split("\n", 1)[1] if "\n" in deck_text else ""
+    subckts, top = _subcircuits(_read(files) + [body])
+    found = []
+
+    def walk(cards, prefix):
+        for words in cards:
+            first = words[0][0].lower()
+            if first == "n":
+                found.append(("n." + ".".join(prefix + [words[0].lower()]), _multiplier(words)))
+            elif first == "x":
+                ports = [w for w in words[1:] if "=" not in w]
+                name = ports[-1].lower()
+                if name not in subckts:
+                    raise SimulationError(f"subcircuit {name} not found")
+                walk(subckts[name]["cards"], prefix + [words[0].lower()])
+
+    walk(top, [])
+    return found
+
+
+def _multiplier(words):
+    values = dict(w.lower().split("=", 1) for w in words if "=" in w)
+    text = values.get("m", "1")
+    if not re.fullmatch(r"\d+", text) or int(text) < 1:
+        raise SimulationError(f"multiplier {text!r} on {words[0]} is not a whole number")
+    return int(text)
+
+
 # ---------------- gate load ----------------
 
 def gate_area(files, subckt, node):

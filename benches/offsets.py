@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------
+# offsets.py  Threshold offsets drawn per device from seed and path
+# ------------------------------------------------------------------
+import hashlib
+import re
+
+import numpy as np
+
+import spicerun
+
+SIGMA_V = 0.020   # threshold offset sigma of one transistor instance
+
+
+def draw(seed, path, multiplier=1, sigma=SIGMA_V):
+    """Offset in volts of one device, the same in every deck of one seed.
+
+    A device written m=N stands for N instances, so it gets sigma/sqrt(N).
+    """
+    if multiplier < 1:
+        raise ValueError(f"multiplier {multiplier} on {path}")
+    key = hashlib.sha256(f"{int(seed)}/{path.lower()}".encode()).digest()
+    normal = np.random.Generator(np.random.PCG64(int.from_bytes(key[:16], "little"))).standard_normal()
+    return sigma / np.sqrt(multiplier) * float(normal)
+
+
+def table(seed, devices, select=None):
+    """Offsets by path for (path, multiplier) pairs, optionally only the
+    paths that the pattern select matches."""
+    pattern = re.compile(select) if select else None
+    return {path: draw(seed, path, multiplier) for path, multiplier in devices
+            if pattern is None or pattern.search(path)}
+
+
+def alter_lines(offsets):
+    return [f"alter @{path}[delvtrand]={value:.6e}" for path, value in sorted(offsets.items())]
+
+
+def apply(deck_text, offsets):
+    """Insert the alter lines before the first run of the deck's control block."""
+    lines = deck_text.split("\n")
+    inside = False
+    for index, line in enumerate(lines):
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif inside and word == "run":
+            return "\n".join(lines[:index] + alter_lines(offsets) + lines[index:])
+    raise spicerun.SimulationError("no run line in a .control block to put the offsets before")

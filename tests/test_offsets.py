@@ -1,0 +1,94 @@
+# ------------------------------------------------------------------
+# test_offsets.py  Tests of the per-device threshold offsets
+# ------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import offsets  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# ---------------- device paths ----------------
+
+def test_deck_device_paths_hierarchy():
+    deck = (CASES / "nested_deck.sp").read_text()
+    found = dict(spicerun.deck_device_paths(deck, [CASES / "nested.sp"]))
+    assert found == {
+        "n.xo.x2.x1.np": 1, "n.xo.x2.x1.nn": 1, "n.xo.x2.nsw": 1, "n.xo.nload": 1,
+        "n.xl.x1.np": 1, "n.xl.x1.nn": 1, "n.xl.x2.np": 1, "n.xl.x2.nn": 1,
+        "n.ntop": 1,
+    }
+    # the same instances that the transistor count finds
+    assert len(found) == spicerun.deck_transistors(deck, [CASES / "nested.sp"])
+
+
+def test_deck_device_paths_multiplier():
+    deck = "title\nNa d g 0 0 nmos_lvt nfin=2 l=20n m=4\nNb d g 0 0 nmos_lvt nfin=2 l=20n\n"
+    assert spicerun.deck_device_paths(deck, []) == [("n.na", 4), ("n.nb", 1)]
+
+
+def test_deck_device_paths_bad_multiplier():
+    for text in ("m=0", "m=2.5", "m={count}"):
+        with pytest.raises(SimulationError):
+            spicerun.deck_device_paths(f"title\nNa d g 0 0 nmos_lvt nfin=1 l=20n {text}\n", [])
+
+
+def test_deck_device_paths_unknown_cell():
+    with pytest.raises(SimulationError):
+        spicerun.deck_device_paths("title\nX1 a b vdd 0 nand\n", [CASES / "cells.sp"])
+
+
+# ---------------- draws ----------------
+
+def test_draw_repeats_for_seed_and_path():
+    one = offsets.draw(101, "n.xdll.xs1.nps_p1")
+    assert offsets.draw(101, "N.XDLL.XS1.NPS_P1") == one
+    assert offsets.draw(102, "n.xdll.xs1.nps_p1") != one
+    assert offsets.draw(101, "n.xdll.xs2.nps_p1") != one
+
+
+def test_draw_sigma_and_multiplier():
+    paths = [f"n.x{k}.nn" for k in range(4000)]
+    values = np.array([offsets.draw(7, p) for p in paths])
+    assert abs(values.std() / 0.020 - 1) < 0.05
+    assert abs(values.mean()) < 0.002
+    # m=4 is the same draw scaled by one half, m=16 by one quarter
+    assert offsets.draw(7, paths[0], 4) == pytest.approx(values[0] / 2, rel=1e-12)
+    assert offsets.draw(7, paths[0], 16) == pytest.approx(values[0] / 4, rel=1e-12)
+    with pytest.raises(ValueError):
+        offsets.draw(7, paths[0], 0)
+
+
+def test_table_select():
+    devices = [("n.xdll.xs1.nps_p1", 1), ("n.xdll.xpb1.np1", 1), ("n.xl0.xs1.ntail", 4)]
+    assert set(offsets.table(5, devices)) == {p for p, _ in devices}
+    assert set(offsets.table(5, devices, r"\.xs\d\.")) == {"n.xdll.xs1.nps_p1", "n.xl0.xs1.ntail"}
+    assert offsets.table(5, devices)["n.xl0.xs1.ntail"] == offsets.draw(5, "n.xl0.xs1.ntail", 4)
+
+
+# ---------------- deck ----------------
+
+DECK = "t\nV1 a 0 1\n.tran 1p 1n\n.control\nset wr_vecnames\nrun\nwrdata x v(a)\n.endc\n.end\n"
+
+
+def test_apply_before_run():
+    text = offsets.apply(DECK, {"n.x1.nb": -0.01, "n.x1.na": 0.0125})
+    lines = text.split("\n")
+    run = lines.index("run")
+    assert lines[run - 2:run] == ["alter @n.x1.na[delvtrand]=1.250000e-02",
+                                  "alter @n.x1.nb[delvtrand]=-1.000000e-02"]
+    assert lines.index("set wr_vecnames") < run - 2
+
+
+def test_apply_needs_run():
+    with pytest.raises(SimulationError):
+        offsets.apply(DECK.replace("run\n", ""), {"n.na": 0.01})
+    with pytest.raises(SimulationError):
+        offsets.apply("t\nrun\n.control\n.endc\n", {"n.na": 0.01})
