@@ -23,12 +23,25 @@ def draw(seed, path, multiplier=1, sigma=SIGMA_V):
     return sigma / np.sqrt(multiplier) * float(normal)
 
 
-def table(seed, devices, select=None):
-    """Offsets by path for (path, multiplier) pairs, optionally only the
-    paths that the pattern select matches."""
+def table(seed, devices, select=None, rename=None):
+    """Offsets by deck path for (path, multiplier) pairs.
+
+    select, a pattern, keeps only the paths that it matches in the IP's
+    naming. rename maps a deck's path prefix to the prefix that the same
+    device has in the closed-loop deck (n.xline. to n.xdll.xline.), so a
+    device draws the same offset in every deck of one seed.
+    """
     pattern = re.compile(select) if select else None
-    return {path: draw(seed, path, multiplier) for path, multiplier in devices
-            if pattern is None or pattern.search(path)}
+    found = {}
+    for path, multiplier in devices:
+        name = path.lower()
+        for deck_prefix, ip_prefix in (rename or {}).items():
+            if name.startswith(deck_prefix):
+                name = ip_prefix + name[len(deck_prefix):]
+                break
+        if pattern is None or pattern.search(name):
+            found[path] = draw(seed, name, multiplier)
+    return found
 
 
 def alter_lines(offsets):

@@ -218,7 +218,7 @@ def _count_cards(subckts, cards):
 def deck_device_paths(deck_text, files):
     """Every transistor instance under a deck's top level, as (ngspice path,
     multiplier). Paths are lower case and joined by dots, n.xdll.xs1.nps_p1,
-    as alter reaches them."""
+    as alter reaches them. A top-level device keeps its own name."""
     body = deck_text.split("\n", 1)[1] if "\n" in deck_text else ""
     subckts, top = _subcircuits(_read(files) + [body])
     found = []
@@ -227,7 +227,8 @@ def deck_device_paths(deck_text, files):
         for words in cards:
             first = words[0][0].lower()
             if first == "n":
-                found.append(("n." + ".".join(prefix + [words[0].lower()]), _multiplier(words)))
+                name = words[0].lower()
+                found.append((f"n.{'.'.join(prefix)}.{name}" if prefix else name, _multiplier(words)))
             elif first == "x":
                 ports = [w for w in words[1:] if "=" not in w]
                 name = ports[-1].lower()

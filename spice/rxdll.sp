@@ -1,13 +1,16 @@
 * ------------------------------------------------------------------
 * rxdll.sp  Receive clock generator, analog top level
 * ------------------------------------------------------------------
-.subckt rxdll ckp ckn ibias p0 p1 p2 p3 p4 p5 p6 p7 clk_div
-+ en en_line en_loop preset band0 band1 band2 eq_en eq_preset
-+ early inwin harm below above vdd vss
+* ================================================================
+* rxdll_line  Clock input, delay line, phase buffers and reference replica
+* ================================================================
+* The mismatch bench runs this part alone with vctrl and the trims held, so
+* it is a subcircuit of its own. Phase and ref_fb loads come from outside.
+.subckt rxdll_line ckp ckn en_line ref_div p0 p1 p2 p3 p4 p5 p6 p7 ref_fb vctrl
++ trim_r1 trim_f1 trim_r2 trim_f2 trim_r3 trim_f3 trim_r4 trim_f4 band0 band1 band2 vdd vss
 
-* ---------------- clock input and divider ----------------
+* ---------------- clock input ----------------
 xin   ckp ckn en_line ref_p ref_n ref_pd ref_div vdd vss ckin_buf
-xdiv  ref_div clk_div vdd vss div4
 
 * ---------------- delay line ----------------
 xs1   ref_p ref_n s1p s1n vctrl trim_r1 trim_f1 band0 band1 band2 vdd vss vcdl_stage
@@ -47,6 +50,40 @@ xsr1  ref_far vdd vss sampler_load
 xsr2  ref_far vdd vss sampler_load
 xsr3  ref_far vdd vss sampler_load
 xsr4  ref_far vdd vss sampler_load
+
+* ---------------- wire load ----------------
+Cw_ref_p   ref_p   vss {0.15f*wire_scale}
+Cw_ref_n   ref_n   vss {0.15f*wire_scale}
+Cw_ref_pd  ref_pd  vss {0.15f*wire_scale}
+Cw_ref_dummy ref_dummy vss {0.15f*wire_scale}
+Cw_dm4p1   dm4p1   vss {0.15f*wire_scale}
+Cw_dm4p2   dm4p2   vss {0.15f*wire_scale}
+Cw_dm4n1   dm4n1   vss {0.15f*wire_scale}
+Cw_dm4n2   dm4n2   vss {0.15f*wire_scale}
+Cw_s1p     s1p     vss {0.15f*wire_scale}
+Cw_s1n     s1n     vss {0.15f*wire_scale}
+Cw_s2p     s2p     vss {0.15f*wire_scale}
+Cw_s2n     s2n     vss {0.15f*wire_scale}
+Cw_s3p     s3p     vss {0.15f*wire_scale}
+Cw_s3n     s3n     vss {0.15f*wire_scale}
+Cw_s4p     s4p     vss {0.15f*wire_scale}
+Cw_s4n     s4n     vss {0.15f*wire_scale}
+Cw_ref_far   ref_far   vss {0.15f*wire_scale}
+.ends rxdll_line
+
+* ================================================================
+* rxdll  Analog top level
+* ================================================================
+.subckt rxdll ckp ckn ibias p0 p1 p2 p3 p4 p5 p6 p7 clk_div
++ en en_line en_loop preset band0 band1 band2 eq_en eq_preset
++ early inwin harm below above vdd vss
+
+* ---------------- clock input, line and phase buffers ----------------
+xline ckp ckn en_line ref_div p0 p1 p2 p3 p4 p5 p6 p7 ref_fb vctrl
++ trim_r1 trim_f1 trim_r2 trim_f2 trim_r3 trim_f3 trim_r4 trim_f4 band0 band1 band2 vdd vss rxdll_line
+
+* ---------------- divider ----------------
+xdiv  ref_div clk_div vdd vss div4
 
 * ---------------- phase load padding ----------------
 * Each inverter pads its phase to P4's gate load (16 fins at l=20n from the
@@ -91,23 +128,7 @@ xavg3  q_r3 q_f3 eq_mean phi2 eq_en eq_preset ieq trim_r3 trim_f3 vdd vss averag
 xavg4  q_r4 q_f4 eq_mean phi2 eq_en eq_preset ieq trim_r4 trim_f4 vdd vss averager
 
 * ---------------- wire load ----------------
-Cw_ref_p   ref_p   vss {0.15f*wire_scale}
-Cw_ref_n   ref_n   vss {0.15f*wire_scale}
-Cw_ref_pd  ref_pd  vss {0.15f*wire_scale}
-Cw_ref_dummy ref_dummy vss {0.15f*wire_scale}
-Cw_dm4p1   dm4p1   vss {0.15f*wire_scale}
-Cw_dm4p2   dm4p2   vss {0.15f*wire_scale}
-Cw_dm4n1   dm4n1   vss {0.15f*wire_scale}
-Cw_dm4n2   dm4n2   vss {0.15f*wire_scale}
 Cw_ref_div ref_div vss {0.15f*wire_scale}
-Cw_s1p     s1p     vss {0.15f*wire_scale}
-Cw_s1n     s1n     vss {0.15f*wire_scale}
-Cw_s2p     s2p     vss {0.15f*wire_scale}
-Cw_s2n     s2n     vss {0.15f*wire_scale}
-Cw_s3p     s3p     vss {0.15f*wire_scale}
-Cw_s3n     s3n     vss {0.15f*wire_scale}
-Cw_s4p     s4p     vss {0.15f*wire_scale}
-Cw_s4n     s4n     vss {0.15f*wire_scale}
 Cw_up      up      vss {0.15f*wire_scale}
 Cw_dn      dn      vss {0.15f*wire_scale}
 Cw_icp     icp     vss {0.15f*wire_scale}
@@ -117,7 +138,6 @@ Cw_vmid    vmid    vss {0.15f*wire_scale}
 Cw_vhi     vhi     vss {0.15f*wire_scale}
 Cw_vctrl     vctrl     vss {0.15f*wire_scale}
 Cw_ref_fb    ref_fb    vss {0.15f*wire_scale}
-Cw_ref_far   ref_far   vss {0.15f*wire_scale}
 Cw_clk_div   clk_div   vss {0.15f*wire_scale}
 Cw_phi1      phi1      vss {0.15f*wire_scale}
 Cw_phi2      phi2      vss {0.15f*wire_scale}

@@ -23,7 +23,7 @@ def test_deck_device_paths_hierarchy():
     assert found == {
         "n.xo.x2.x1.np": 1, "n.xo.x2.x1.nn": 1, "n.xo.x2.nsw": 1, "n.xo.nload": 1,
         "n.xl.x1.np": 1, "n.xl.x1.nn": 1, "n.xl.x2.np": 1, "n.xl.x2.nn": 1,
-        "n.ntop": 1,
+        "ntop": 1,
     }
     # the same instances that the transistor count finds
     assert len(found) == spicerun.deck_transistors(deck, [CASES / "nested.sp"])
@@ -31,7 +31,7 @@ def test_deck_device_paths_hierarchy():
 
 def test_deck_device_paths_multiplier():
     deck = "title\nNa d g 0 0 nmos_lvt nfin=2 l=20n m=4\nNb d g 0 0 nmos_lvt nfin=2 l=20n\n"
-    assert spicerun.deck_device_paths(deck, []) == [("n.na", 4), ("n.nb", 1)]
+    assert spicerun.deck_device_paths(deck, []) == [("na", 4), ("nb", 1)]
 
 
 def test_deck_device_paths_bad_multiplier():
@@ -92,3 +92,14 @@ def test_apply_needs_run():
         offsets.apply(DECK.replace("run\n", ""), {"n.na": 0.01})
     with pytest.raises(SimulationError):
         offsets.apply("t\nrun\n.control\n.endc\n", {"n.na": 0.01})
+
+
+def test_table_rename_draws_as_in_the_loop():
+    devices = [("n.xline.xs1.nps_p1", 1), ("n.xl0.xs1.ntail", 4)]
+    found = offsets.table(9, devices, rename={"n.xline.": "n.xdll.xline."})
+    assert found["n.xline.xs1.nps_p1"] == offsets.draw(9, "n.xdll.xline.xs1.nps_p1")
+    assert found["n.xline.xs1.nps_p1"] != offsets.draw(9, "n.xline.xs1.nps_p1")
+    assert found["n.xl0.xs1.ntail"] == offsets.draw(9, "n.xl0.xs1.ntail", 4)
+    # select reads the loop deck's naming
+    chosen = offsets.table(9, devices, select=r"^n\.xdll\.", rename={"n.xline.": "n.xdll.xline."})
+    assert set(chosen) == {"n.xline.xs1.nps_p1"}
