@@ -13,6 +13,8 @@ import model
 import modelfit
 import spicerun
 
+DECK = Path(__file__).with_suffix(".sp")
+
 # ---------------- preset per corner and reference ----------------
 # Band code and starting vctrl. The start lies below the lock point, so the
 # line begins slow and P4 late by about 40 ps. The 1.6 and 2.4 GHz runs are
@@ -70,7 +72,7 @@ def main():
     model_cpu = spent(before)
 
     # transistors
-    deck = spicerun.compose(Path(__file__).with_suffix(".sp"), corner["header"], corner["netlist"],
+    deck = spicerun.compose(DECK, corner["header"], corner["netlist"],
                             includes=["spice/rxdll.sp", spicerun.LANE_LOAD], params=params)
     spicerun.run(deck, corner["dir"], "loop")
     data = spicerun.read_wrdata(corner["dir"] / "loop.dat", SIGNALS)
@@ -208,24 +210,39 @@ def evaluate(data, vdd, period, equaliser):
     The decay that sets the bandwidth is read before the equaliser's release
     at time equaliser, and every other figure over the last WINDOW cycles.
     """
-    time = data["time"]
-    half = vdd / 2
-
-    # detector phase error, one value a reference cycle
-    ref_edges, errors = measure.detector_errors(time, data["v(xdll.ref_fb)"], data["v(p4)"], half, period)
-    last = measure.window(errors, WINDOW)
-    vctrl = np.interp(ref_edges, time, data["v(xdll.vctrl)"])
-    drift = measure.drift(measure.window(vctrl, WINDOW))
+    ref_edges, errors, vctrl, figures, _ = lock_window(data, vdd, period, WINDOW)
 
     # main loop's own decay, equaliser held
     held = errors[ref_edges < equaliser]
     decay = measure.step_decay_ratio(held, DECAY_STEP_FLOOR)
     bandwidth = measure.bandwidth_3db(decay, 1.0 / period)
 
+    figures.update({
+        "start_error_ps": round(errors[0] * 1e12, 2),
+        "bw_mhz": round(bandwidth / 1e6, 2),
+        "decay_per_cycle": round(decay, 4),
+        "cycles_run": len(errors),
+    })
+    return figures, np.column_stack([ref_edges, errors, vctrl])
+
+
+def lock_window(data, vdd, period, count):
+    """Reference edges, detector errors, vctrl at each edge, the lock rule's
+    verdict with the window's figures, and the intervals of each cycle of the
+    last count cycles."""
+    time = data["time"]
+    half = vdd / 2
+
+    # detector phase error, one value a reference cycle
+    ref_edges, errors = measure.detector_errors(time, data["v(xdll.ref_fb)"], data["v(p4)"], half, period)
+    last = measure.window(errors, count)
+    vctrl = np.interp(ref_edges, time, data["v(xdll.vctrl)"])
+    drift = measure.drift(measure.window(vctrl, count))
+
     # phases against the forwarded clock
     ck_edges = measure.crossings(time, data["v(ckp)"], half, "rise")
     phase_edges = [measure.crossings(time, data[f"v(p{k})"], half, "rise") for k in range(8)]
-    start = ck_edges[-WINDOW - 1]
+    start = ck_edges[-count - 1]
     recent = [edges[edges >= start] for edges in phase_edges]
     intervals = measure.phase_intervals(recent, period)
     spacing = measure.mean_spacing_error(intervals, period)
@@ -235,14 +252,14 @@ def evaluate(data, vdd, period, equaliser):
     power = measure.average_power(time, data["i(vdd_ip)"], vdd, start, time[-1], convention="ngspice")
 
     # monitor and window flags half a cycle after each reference edge
-    reads = measure.window(ref_edges, WINDOW) + period / 2
+    reads = measure.window(ref_edges, count) + period / 2
     reads = reads[reads < time[-1]]
     flags = measure.flags_held(time, [data["v(inwin)"]], reads, vdd, high=True) and \
         measure.flags_held(time, [data[f"v({name})"] for name in ("harm", "below", "above")],
                            reads, vdd, high=False)
 
     checks = {
-        "settled": measure.settled(last, WINDOW, LOCK_PP, LOCK_MEAN),
+        "settled": measure.settled(last, count, LOCK_PP, LOCK_MEAN),
         "intervals": worst_interval < period / 32,
         "flags": flags,
         "drift": abs(drift) < LOCK_DRIFT,
@@ -253,18 +270,14 @@ def evaluate(data, vdd, period, equaliser):
 
     figures = {
         "locked": int(all(checks.values())),
-        "start_error_ps": round(errors[0] * 1e12, 2),
         "spe_ps": round(last.mean() * 1e12, 3),
         "dj_ps": round(jitter * 1e12, 3),
         "spacing_ps": round(spacing * 1e12, 3),
         "vctrl_drift_mv": round(drift * 1e3, 3),
         "power_mw": round(power * 1e3, 3),
-        "bw_mhz": round(bandwidth / 1e6, 2),
-        "decay_per_cycle": round(decay, 4),
         "insertion_ps": round(insertion * 1e12, 2),
-        "cycles_run": len(errors),
     }
-    return figures, np.column_stack([ref_edges, errors, vctrl])
+    return ref_edges, errors, vctrl, figures, intervals
 
 
 if __name__ == "__main__":
