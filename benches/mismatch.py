@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------
+# mismatch.py  Closed loop with 20 mV sigma threshold mismatch
+# ------------------------------------------------------------------
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import detector
+import line
+import loop
+import offsets
+import spicerun
+
+# ---------------- lock point search on the line deck ----------------
+# Secant steps on the held line, from the loop's preset vctrl and a second
+# point SEARCH_STEP above it. The closed loop then starts at the last estimate.
+SEARCH_STEP   = 0.035
+SEARCH_RUNS   = 3
+SEARCH_CYCLES = 2
+
+# ---------------- confirming run, in reference cycles ----------------
+# The equaliser stays held, so the trims sit at mid-range and the window
+# reads the untrimmed spacing.
+F_REF         = 2.0e9
+ENABLE_CYCLES = 2
+SETTLE_CYCLES = 6
+WINDOW        = 8
+STEPS         = 200
+
+
+def main():
+    env = spicerun.corner()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    if not env["seed"]:
+        raise spicerun.SimulationError("no mismatch seed (SIGNOFF_MISMATCH_SEED)")
+    seed = int(env["seed"])
+    period = 1 / F_REF
+    process = env["process"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # static offset of detector and pump
+    preset = loop.preset_at(process, period)
+    predicted, _ = detector.static_offset(env, seed, preset["vctrl_start"] + SEARCH_STEP, period)
+
+    # vctrl where the mismatched line puts P4 that far from ref_fb
+    lock, line_errors = search_lock(env, seed, preset, period, predicted)
+
+    # closed loop from that state
+    figures, intervals, deck = confirm(env, seed, preset["band"], lock, period)
+    figures.update({
+        "untrimmed_rms_ps": round(interval_rms(intervals, period) * 1e12, 3),
+        "spe_predicted_ps": round(predicted * 1e12, 3),
+        "line_error_ps": round(line_errors[-1] * 1e12, 3),
+        "vctrl_start_v": round(lock, 5),
+        "transistors": loop.transistors(deck, env),
+        "cpu_s": round(spent(before), 1),
+    })
+    figures["untrimmed_ps"] = figures.pop("spacing_ps")
+    for name in ("locked", "spe_ps", "untrimmed_ps", "untrimmed_rms_ps", "spe_predicted_ps",
+                 "line_error_ps", "vctrl_start_v", "vctrl_drift_mv", "dj_ps", "transistors", "cpu_s"):
+        print(f"{name} = {figures[name]}")
+
+
+def spent(before):
+    now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (now.ru_utime - before.ru_utime) + (now.ru_stime - before.ru_stime)
+
+
+# ---------------- lock point ----------------
+
+def search_lock(env, seed, preset, period, target):
+    """Secant search for the vctrl at which the line's mean detector error
+    equals target, SEARCH_RUNS runs of the line deck. Returns the last
+    estimate and the mean error of each run."""
+    volts, errors = [], []
+    estimate = preset["vctrl_start"]
+    for run in range(SEARCH_RUNS):
+        result, _ = line.simulate(env, preset["band"], estimate, period, SEARCH_CYCLES, seed=seed,
+                                  name=f"line{run}")
+        volts.append(estimate)
+        errors.append(float(np.mean(result["errors"])))
+        estimate = preset["vctrl_start"] + SEARCH_STEP if run == 0 else \
+            secant(volts[-2:], errors[-2:], target)
+    return estimate, errors
+
+
+def secant(volts, errors, target):
+    """vctrl where the line through two (vctrl, error) points reaches target."""
+    (v0, v1), (e0, e1) = volts, errors
+    if e1 == e0:
+        raise ValueError(f"the detector error does not move between {v0:.4f} and {v1:.4f} V")
+    return v1 + (target - e1) * (v1 - v0) / (e1 - e0)
+
+
+# ---------------- confirming run ----------------
+
+def confirm(env, seed, band, vctrl, period):
+    cycles = ENABLE_CYCLES + SETTLE_CYCLES + WINDOW + 1
+    stop = cycles * period
+    params = loop.deck_params(env["process"], period, ENABLE_CYCLES * period, stop, steps=STEPS,
+                              equaliser=stop + period)
+    params["vctrl_start"] = f"{vctrl:.6f}"
+    params["band0"], params["band1"], params["band2"] = band & 1, (band >> 1) & 1, (band >> 2) & 1
+    deck = spicerun.compose(loop.DECK, env["header"], env["netlist"],
+                            includes=["spice/rxdll.sp", spicerun.LANE_LOAD], params=params)
+    files = [env["netlist"], spicerun.ROOT / "spice/rxdll.sp", spicerun.LANE_LOAD]
+    text = offsets.apply(deck, offsets.table(seed, spicerun.deck_device_paths(deck, files)))
+    spicerun.run(text, env["dir"], "mismatch")
+    data = spicerun.read_wrdata(Path(env["dir"]) / "loop.dat", loop.SIGNALS)
+    _, _, _, figures, intervals = loop.lock_window(data, env["vdd"], period, WINDOW)
+    return figures, intervals, deck
+
+
+def interval_rms(intervals, period):
+    """RMS over the eight phases of the mean interval error against T/8,
+    an estimate of the interval error sigma of one part."""
+    errors = line.interval_errors(intervals, period)
+    return float(np.sqrt(np.mean(errors ** 2)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, ValueError) as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        sys.exit(1)

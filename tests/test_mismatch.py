@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------
+# test_mismatch.py  Tests of the mismatch bench's arithmetic
+# ------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import mismatch  # noqa: E402
+
+T = 0.5e-9
+
+
+# ---------------- lock point ----------------
+
+def test_secant_known_line():
+    # error falls 1.2 ps a mV: 40 ps at 0.312 V, -2 ps at 0.347 V
+    volts, errors = [0.312, 0.347], [40e-12, -2e-12]
+    assert mismatch.secant(volts, errors, 0.0) == pytest.approx(0.312 + 40 / 1.2e3, rel=1e-9)
+    # a target of +3 ps lies on the slow side of zero
+    assert mismatch.secant(volts, errors, 3e-12) == pytest.approx(0.312 + 37 / 1.2e3, rel=1e-9)
+    # the order of the two points does not matter
+    assert mismatch.secant(volts[::-1], errors[::-1], 0.0) == pytest.approx(0.312 + 40 / 1.2e3, rel=1e-9)
+
+
+def test_secant_flat_fails():
+    with pytest.raises(ValueError):
+        mismatch.secant([0.30, 0.33], [5e-12, 5e-12], 0.0)
+
+
+# ---------------- interval spread ----------------
+
+def test_interval_rms_known():
+    errors = np.array([3, -3, 1, -1, 2, -2, 0, 0]) * 1e-12
+    intervals = np.tile(T / 8 + errors, (4, 1))
+    assert mismatch.interval_rms(intervals, T) == pytest.approx(np.sqrt(28 / 8) * 1e-12, rel=1e-9)
+    # doubling every error doubles the figure
+    doubled = np.tile(T / 8 + 2 * errors, (4, 1))
+    assert mismatch.interval_rms(doubled, T) == pytest.approx(2 * np.sqrt(28 / 8) * 1e-12, rel=1e-9)
+
+
+def test_interval_rms_uses_the_mean_of_each_phase():
+    # a cycle-to-cycle alternation of 2 ps averages out
+    base = np.full((2, 8), T / 8)
+    base[0, 0] += 2e-12
+    base[1, 0] -= 2e-12
+    assert mismatch.interval_rms(base, T) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_interval_rms_bad_shape():
+    with pytest.raises(ValueError):
+        mismatch.interval_rms(np.full((3, 7), T / 8), T)
