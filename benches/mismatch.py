@@ -33,9 +33,7 @@ STEPS         = 200
 def main():
     env = spicerun.corner()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    if not env["seed"]:
-        raise spicerun.SimulationError("no mismatch seed (SIGNOFF_MISMATCH_SEED)")
-    seed = int(env["seed"])
+    seed = seed_number(env["seed"])
     period = 1 / F_REF
     process = env["process"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -61,6 +59,17 @@ def main():
     for name in ("locked", "spe_ps", "untrimmed_ps", "untrimmed_rms_ps", "spe_predicted_ps",
                  "line_error_ps", "vctrl_start_v", "vctrl_drift_mv", "dj_ps", "transistors", "cpu_s"):
         print(f"{name} = {figures[name]}")
+
+
+def seed_number(text):
+    """The seed as a whole number; the command line's --at passes 101 as 101.0."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"mismatch seed {text!r} is not a number") from None
+    if not value.is_integer():
+        raise ValueError(f"mismatch seed {text!r} is not a whole number")
+    return int(value)
 
 
 def spent(before):

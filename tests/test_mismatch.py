@@ -52,3 +52,13 @@ def test_interval_rms_uses_the_mean_of_each_phase():
 def test_interval_rms_bad_shape():
     with pytest.raises(ValueError):
         mismatch.interval_rms(np.full((3, 7), T / 8), T)
+
+
+# ---------------- seed ----------------
+
+def test_seed_number():
+    assert mismatch.seed_number("101") == 101
+    assert mismatch.seed_number("101.0") == 101
+    for text in ("", "101.5", "abc", None):
+        with pytest.raises(ValueError):
+            mismatch.seed_number(text)
