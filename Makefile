@@ -54,3 +54,12 @@ phasenoise:
 .PHONY: crossings
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# ---------------- mismatch sweeps, outside CI ----------------
+# m=N devices against their expanded instances on the same draw, line deck,
+# seeds 101 to 105 at each corner; about 4 CPU minutes a corner at tt.
+.PHONY: mismatch-expand
+mismatch-expand:
+	for corner in tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c; do \
+	    signoff sim sweeps/rxdll_mismatch.toml mismatch_expand --corner $$corner --out build/mismatch-expand || exit 1; \
+	done

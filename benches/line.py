@@ -24,10 +24,11 @@ def transistors(env):
     return spicerun.deck_transistors(DECK.read_text(), files)
 
 
-def simulate(env, band, vctrl, period, cycles, seed=None, select=None, name="line"):
+def simulate(env, band, vctrl, period, cycles, seed=None, select=None, name="line", table=offsets.table):
     """Intervals (cycles x 8) and detector errors (P4 - ref_fb) of the line
     held at vctrl, with the threshold offsets of seed on the devices that
     select matches (all of them when select is None, none when seed is None).
+    table draws them, offsets.table unless given.
     """
     params = {
         "tper": f"{period:.6e}", "tlead": f"{period / 2:.6e}", "steps": STEPS,
@@ -41,7 +42,7 @@ def simulate(env, band, vctrl, period, cycles, seed=None, select=None, name="lin
     if seed is not None:
         files = [env["netlist"]] + [spicerun.ROOT / inc for inc in INCLUDES]
         devices = spicerun.deck_device_paths(text, files)
-        text = offsets.apply(text, offsets.table(seed, devices, select, RENAME))
+        text = offsets.apply(text, table(seed, devices, select, RENAME))
     _, cpu = spicerun.run(text, env["dir"], name)
 
     signals = ["v(ckp)", "v(ref_fb)"] + [f"v(p{k})" for k in range(8)]

@@ -31,8 +31,25 @@ def table(seed, devices, select=None, rename=None):
     device has in the closed-loop deck (n.xline. to n.xdll.xline.), so a
     device draws the same offset in every deck of one seed.
     """
-    pattern = re.compile(select) if select else None
+    return {path: draw(seed, name, multiplier)
+            for path, name, multiplier in _chosen(devices, select, rename)}
+
+
+def expanded_mean_table(seed, devices, select=None, rename=None):
+    """Offsets for a deck written with m=N that stand for the same deck
+    expanded by expand(): an m=N device gets the mean of the offsets that
+    its N expanded instances draw, so both decks hold the same draw."""
     found = {}
+    for path, name, multiplier in _chosen(devices, select, rename):
+        if multiplier == 1:
+            found[path] = draw(seed, name)
+        else:
+            found[path] = float(np.mean([draw(seed, f"{name}_e{k}") for k in range(1, multiplier + 1)]))
+    return found
+
+
+def _chosen(devices, select, rename):
+    pattern = re.compile(select) if select else None
     for path, multiplier in devices:
         name = path.lower()
         for deck_prefix, ip_prefix in (rename or {}).items():
@@ -40,8 +57,29 @@ def table(seed, devices, select=None, rename=None):
                 name = ip_prefix + name[len(deck_prefix):]
                 break
         if pattern is None or pattern.search(name):
-            found[path] = draw(seed, name, multiplier)
-    return found
+            yield path, name, multiplier
+
+
+def expand(text):
+    """Netlist text with every transistor card written m=N (N > 1) replaced by
+    N cards of one instance each, named NAME_e1 to NAME_eN."""
+    out = []
+    for raw in text.split("\n"):
+        card, _, comment = raw.partition(" $")
+        words = card.split()
+        multipliers = [w for w in words if w.lower().startswith("m=")]
+        if not words or words[0][0].lower() != "n" or not multipliers:
+            if raw.lstrip().startswith("+") and any(w.lower().startswith("m=") for w in words):
+                raise spicerun.SimulationError(f"a multiplier on a continuation line: {raw.strip()}")
+            out.append(raw)
+            continue
+        count = multipliers[0].split("=", 1)[1]
+        if not count.isdigit() or int(count) < 1:
+            raise spicerun.SimulationError(f"multiplier {count!r} on {words[0]} is not a whole number")
+        rest = [w for w in words[1:] if not w.lower().startswith("m=")]
+        for k in range(1, int(count) + 1):
+            out.append(" ".join([f"{words[0]}_e{k}"] + rest))
+    return "\n".join(out)
 
 
 def alter_lines(offsets):

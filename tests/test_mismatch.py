@@ -62,3 +62,21 @@ def test_seed_number():
     for text in ("", "101.5", "abc", None):
         with pytest.raises(ValueError):
             mismatch.seed_number(text)
+
+
+# ---------------- m=N against expanded ----------------
+
+def test_expand_compare():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import mismatch_expand
+    compact = np.array([2, -2, 1, -1, 0, 0, 3, -3]) * 1e-12
+    expanded = compact * 1.1
+    found = mismatch_expand.compare(compact, expanded)
+    assert found["compact_rms"] == pytest.approx(np.sqrt(28 / 8) * 1e-12)
+    assert found["expanded_rms"] == pytest.approx(1.1 * np.sqrt(28 / 8) * 1e-12)
+    assert found["difference_rms"] == pytest.approx(0.1 * np.sqrt(28 / 8) * 1e-12)
+    assert found["difference_max"] == pytest.approx(0.3e-12)
+    with pytest.raises(ValueError):
+        mismatch_expand.compare(compact[:7], expanded[:7])
+    with pytest.raises(ValueError):
+        mismatch_expand.compare(compact, np.full(8, np.nan))

@@ -103,3 +103,38 @@ def test_table_rename_draws_as_in_the_loop():
     # select reads the loop deck's naming
     chosen = offsets.table(9, devices, select=r"^n\.xdll\.", rename={"n.xline.": "n.xdll.xline."})
     assert set(chosen) == {"n.xline.xs1.nps_p1"}
+
+
+# ---------------- expanded multipliers ----------------
+
+CELL = """.subckt st a y vdd vss
+Nps y a vdd vdd pmos_lvt nfin=1 l=40n m=4 $ starvers
+Nn  y a vss vss nmos_lvt nfin=2 l=20n
+.ends st
+"""
+
+
+def test_expand_writes_single_instances():
+    lines = offsets.expand(CELL).split("\n")
+    assert lines[1:5] == [f"Nps_e{k} y a vdd vdd pmos_lvt nfin=1 l=40n" for k in range(1, 5)]
+    assert lines[5] == "Nn  y a vss vss nmos_lvt nfin=2 l=20n"
+    deck = "t\nX1 a y vdd 0 st\n" + offsets.expand(CELL)
+    assert len(spicerun.deck_device_paths(deck, [])) == 5
+
+
+def test_expand_bad_multiplier():
+    with pytest.raises(SimulationError):
+        offsets.expand("Na d g 0 0 nmos_lvt nfin=1 l=20n m=x\n")
+    with pytest.raises(SimulationError):
+        offsets.expand("Na d g 0 0 nmos_lvt nfin=1\n+ l=20n m=2\n")
+
+
+def test_expanded_mean_is_the_same_draw():
+    compact = [("n.x1.nps", 4), ("n.x1.nn", 1)]
+    expanded = [(f"n.x1.nps_e{k}", 1) for k in range(1, 5)] + [("n.x1.nn", 1)]
+    full = offsets.table(3, expanded)
+    mean = offsets.expanded_mean_table(3, compact)
+    assert mean["n.x1.nps"] == pytest.approx(np.mean([full[f"n.x1.nps_e{k}"] for k in range(1, 5)]), rel=1e-12)
+    assert mean["n.x1.nn"] == full["n.x1.nn"]
+    # and not the first-order draw of the compact deck
+    assert mean["n.x1.nps"] != offsets.table(3, compact)["n.x1.nps"]
