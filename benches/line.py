@@ -66,3 +66,8 @@ def interval_errors(intervals, period):
     if intervals.ndim != 2 or intervals.shape[1] != 8 or intervals.shape[0] < 1:
         raise ValueError(f"intervals must be cycles x 8, got shape {intervals.shape}")
     return intervals.mean(axis=0) - period / 8
+
+
+def worst_error(intervals, period):
+    """Largest |mean interval - T/8| over the eight intervals."""
+    return float(np.abs(interval_errors(intervals, period)).max())

@@ -14,18 +14,23 @@ import offsets
 import spicerun
 
 # ---------------- lock point search on the line deck ----------------
-# Secant steps on the held line, from the loop's preset vctrl and a second
-# point SEARCH_STEP above it. The closed loop then starts at the last estimate.
+# The first run sits SEARCH_STEP above the loop's preset vctrl, near the
+# nominal lock point. The second is placed with a typical gain of the line,
+# which only chooses the probe, and secant steps follow. The closed loop
+# then starts at the last estimate.
 SEARCH_STEP   = 0.035
+PROBE_GAIN    = 0.8e9       # V/s of detector error, about 0.8 mV a ps
+PROBE_LIMIT   = 0.060
 SEARCH_RUNS   = 3
 SEARCH_CYCLES = 2
 
 # ---------------- confirming run, in reference cycles ----------------
-# The equaliser stays held, so the trims sit at mid-range and the window
-# reads the untrimmed spacing.
+# The equaliser stays held. The bias settles before the line and detector
+# are enabled, and the held trims move by up to 40 mV over the first cycles
+# after the line starts, so the lock rule reads only the last WINDOW cycles.
 F_REF         = 2.0e9
-ENABLE_CYCLES = 2
-SETTLE_CYCLES = 6
+ENABLE_CYCLES = 6
+SETTLE_CYCLES = 8
 WINDOW        = 8
 STEPS         = 200
 
@@ -38,27 +43,30 @@ def main():
     process = env["process"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # static offset of detector and pump
+    # static phase error: the skew at which the pump's net charge is zero
     preset = loop.preset_at(process, period)
-    predicted, _ = detector.static_offset(env, seed, preset["vctrl_start"] + SEARCH_STEP, period)
+    spe, _ = detector.static_offset(env, seed, preset["vctrl_start"] + SEARCH_STEP, period)
 
-    # vctrl where the mismatched line puts P4 that far from ref_fb
-    lock, line_errors = search_lock(env, seed, preset, period, predicted)
+    # untrimmed intervals on the line held where P4 sits that far from ref_fb
+    lock, searched = search_lock(env, seed, preset, period, spe)
+    intervals = searched[-1]["intervals"]
 
-    # closed loop from that state
-    figures, intervals, deck = confirm(env, seed, preset["band"], lock, period)
-    figures.update({
+    # closed loop from that state, for the lock rule
+    figures, _, deck = confirm(env, seed, preset["band"], lock, period)
+    figures = {
+        "locked": figures["locked"],
+        "spe_ps": round(spe * 1e12, 3),
+        "untrimmed_ps": round(line.worst_error(intervals, period) * 1e12, 3),
         "untrimmed_rms_ps": round(interval_rms(intervals, period) * 1e12, 3),
-        "spe_predicted_ps": round(predicted * 1e12, 3),
-        "line_error_ps": round(line_errors[-1] * 1e12, 3),
+        "loop_spe_ps": figures["spe_ps"],
+        "line_error_ps": round((float(np.mean(searched[-1]["errors"])) - spe) * 1e12, 3),
         "vctrl_start_v": round(lock, 5),
+        "vctrl_drift_mv": figures["vctrl_drift_mv"],
         "transistors": loop.transistors(deck, env),
         "cpu_s": round(spent(before), 1),
-    })
-    figures["untrimmed_ps"] = figures.pop("spacing_ps")
-    for name in ("locked", "spe_ps", "untrimmed_ps", "untrimmed_rms_ps", "spe_predicted_ps",
-                 "line_error_ps", "vctrl_start_v", "vctrl_drift_mv", "dj_ps", "transistors", "cpu_s"):
-        print(f"{name} = {figures[name]}")
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 def seed_number(text):
@@ -82,17 +90,27 @@ def spent(before):
 def search_lock(env, seed, preset, period, target):
     """Secant search for the vctrl at which the line's mean detector error
     equals target, SEARCH_RUNS runs of the line deck. Returns the last
-    estimate and the mean error of each run."""
-    volts, errors = [], []
-    estimate = preset["vctrl_start"]
+    estimate and the results of every run."""
+    volts, errors, results = [], [], []
+    estimate = preset["vctrl_start"] + SEARCH_STEP
     for run in range(SEARCH_RUNS):
         result, _ = line.simulate(env, preset["band"], estimate, period, SEARCH_CYCLES, seed=seed,
                                   name=f"line{run}")
         volts.append(estimate)
         errors.append(float(np.mean(result["errors"])))
-        estimate = preset["vctrl_start"] + SEARCH_STEP if run == 0 else \
+        results.append(result)
+        estimate = probe(estimate, errors[0], target) if run == 0 else \
             secant(volts[-2:], errors[-2:], target)
-    return estimate, errors
+    return estimate, results
+
+
+def probe(vctrl, error, target):
+    """Second search point: a late P4 (error above target) wants a faster
+    line, so a higher vctrl, by a typical gain and within PROBE_LIMIT."""
+    step = float(np.clip((error - target) * PROBE_GAIN, -PROBE_LIMIT, PROBE_LIMIT))
+    if abs(step) < 0.002:
+        step = 0.002
+    return vctrl + step
 
 
 def secant(volts, errors, target):

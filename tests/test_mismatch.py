@@ -80,3 +80,22 @@ def test_expand_compare():
         mismatch_expand.compare(compact[:7], expanded[:7])
     with pytest.raises(ValueError):
         mismatch_expand.compare(compact, np.full(8, np.nan))
+
+
+def test_worst_error_picks_either_sign():
+    import line
+    errors = np.array([1, -4, 2, 0, 0, 0, 0, 1]) * 1e-12
+    assert line.worst_error(np.tile(T / 8 + errors, (3, 1)), T) == pytest.approx(4e-12)
+    assert line.worst_error(np.tile(T / 8 - errors, (3, 1)), T) == pytest.approx(4e-12)
+    errors[5] = 5e-12
+    assert line.worst_error(np.tile(T / 8 + errors, (3, 1)), T) == pytest.approx(5e-12)
+
+
+def test_probe_direction_and_limit():
+    # P4 12.5 ps late against the target wants 10 mV more
+    assert mismatch.probe(0.35, 15e-12, 2.5e-12) == pytest.approx(0.36)
+    assert mismatch.probe(0.35, -7.5e-12, 2.5e-12) == pytest.approx(0.342)
+    assert mismatch.probe(0.35, 500e-12, 0.0) == pytest.approx(0.35 + mismatch.PROBE_LIMIT)
+    assert mismatch.probe(0.35, -500e-12, 0.0) == pytest.approx(0.35 - mismatch.PROBE_LIMIT)
+    # never the same point twice
+    assert mismatch.probe(0.35, 1e-15, 0.0) == pytest.approx(0.352)
