@@ -63,10 +63,7 @@ Xb7    s3_n  p7    vdd 0 phase_buffer
 Cnear  ck   vss {5f*wire_scale*cap_spread}
 Rwire  ck   far {100*wire_scale*res_spread}
 Cfar   far  vss {5f*wire_scale*cap_spread}
-Xs1    far  vdd vss sampler_load
-Xs2    far  vdd vss sampler_load
-Xs3    far  vdd vss sampler_load
-Xs4    far  vdd vss sampler_load
+Xs     far  vdd vss sampler_load
 .ends tune_tap
 
 Xtref  pref  vdd 0 tune_tap

@@ -43,10 +43,7 @@ xpbd  ref_pd ref_dummy vdd vss phase_buffer
 Cwr1  ref_fb  vss {5f*wire_scale*cap_spread}
 Rwr   ref_fb  ref_far {100*wire_scale*res_spread}
 Cwr2  ref_far vss {5f*wire_scale*cap_spread}
-xsr1  ref_far vdd vss sampler_load
-xsr2  ref_far vdd vss sampler_load
-xsr3  ref_far vdd vss sampler_load
-xsr4  ref_far vdd vss sampler_load
+xsr   ref_far vdd vss sampler_load
 
 * ---------------- phase load padding ----------------
 * Each inverter pads its phase to P4's gate load (16 fins at l=20n from the
