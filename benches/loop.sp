@@ -79,6 +79,9 @@ Cw_clk_div clk_div vss {0.15f*wire_scale}
 * The latches in ckin_buf and div4 have no DC solution, so the run starts
 * from zero with uic. chgtol keeps trap from stalling at the pump's edges.
 .option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-17
+* KLU took 15 % off 20 cycles of this deck against the default solver. It
+* breaks .noise, so it must stay out of the noise decks.
+.options klu
 .tran {tper/steps} {tstop} {tstart} {tper/steps} uic
 
 .control
