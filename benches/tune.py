@@ -120,6 +120,27 @@ def transistor_count(env):
     return sr.deck_transistors(DECK.read_text(), [env["netlist"]])
 
 
+def trim_run_wanted(env):
+    return env["wire_scale"] == 1.0
+
+
+def trim_run(env, band, vlock):
+    """Trim slope, range ends and P4 rise at the 2 GHz lock point, first stage
+    alone, read on the whole line."""
+    vdd = env["vdd"]
+    trims = [0.5 * vdd, TRIM_LOW * vdd, 0.5 * vdd - TRIM_STEP, 0.5 * vdd + TRIM_STEP, TRIM_HIGH * vdd]
+    settings = [dict(band=band, vctrl=vlock, trim_r=t) for t in trims]
+    segments, data, cpu = simulate(env, settings, "tune_trim")
+    trim = measure.trim_figures(4 * stage_delays(data, segments, vdd), TRIM_STEP * 1e3)
+    figures = {
+        "trim_ps_per_mv": trim["slope"],
+        "trim_slow_ps": trim["slow"],
+        "trim_fast_ps": trim["fast"],
+        "p4_rise_ps": rise_time_ps(data, segments, vdd),
+    }
+    return figures, cpu
+
+
 def main():
     env = sr.corner()
     vdd = env["vdd"]
@@ -158,31 +179,29 @@ def main():
                 raise
             print(f"tune: {error} ({f} GHz)", file=sys.stderr)
 
-    # trim run at the 2 GHz lock point, first stage alone, read on the whole line
-    band, vlock = presets[2.0]
-    trims = [0.5 * vdd, TRIM_LOW * vdd, 0.5 * vdd - TRIM_STEP, 0.5 * vdd + TRIM_STEP, TRIM_HIGH * vdd]
-    settings = [dict(band=band, vctrl=vlock, trim_r=t) for t in trims]
-    tsegments, tdata, tcpu = simulate(env, settings, "tune_trim")
-    trim = measure.trim_figures(4 * stage_delays(tdata, tsegments, vdd), TRIM_STEP * 1e3)
-    rise = rise_time_ps(tdata, tsegments, vdd)
-
     figures = {
         "f_low_ghz": f_low.min(),
         "f_high_ghz": f_high.max(),
         "overlap_pct": measure.least_overlap_pct(f_low, f_high),
         **gains,
         "kv_spread": kv.max() / kv.min(),
-        "trim_ps_per_mv": trim["slope"],
-        "trim_slow_ps": trim["slow"],
-        "trim_fast_ps": trim["fast"],
-        "p4_rise_ps": rise,
     }
+
+    # No row reads the trim run with doubled wire, so it is made at 1x alone
+    # and its figures are left out at 2x.
+    if trim_run_wanted(env):
+        trim, tcpu = trim_run(env, *presets[2.0])
+        figures.update(trim)
+        cpu += tcpu
+    else:
+        print(f"tune: no trim run at wire_scale {env['wire_scale']:g}", file=sys.stderr)
+
     for f, (b, v) in presets.items():
         tag = f"{f:.1f}".replace(".", "g")
         figures[f"preset_band_{tag}"] = b
         figures[f"preset_vctrl_{tag}_v"] = v
     figures["transistors"] = transistor_count(env)
-    figures["cpu_s"] = cpu + tcpu
+    figures["cpu_s"] = cpu
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
