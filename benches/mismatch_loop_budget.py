@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# mismatch_loop_budget.py  Main loop's offsets under mismatch by group
+# ------------------------------------------------------------------
+import argparse
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import detector
+import measure
+import offsets
+import spicerun
+
+PDK_MODELS = Path("/opt/pdk/asap7/models/ngspice")
+OUT = spicerun.ROOT / "build/mismatch_loop_budget"
+CELLS = ["pfd", "charge_pump", "bias", "phase_buffer", "sampler_load", "loop_filter",
+         "vctrl_window", "phase_monitor"]
+
+# name: model file, vdd, temp, passive spread
+CORNERS = {
+    "tt_0p70v_25c":   ("7nm_TT.pm", 0.700,   25, 1.00),
+    "ss_0p665v_125c": ("7nm_SS.pm", 0.665,  125, 1.15),
+    "ff_0p735v_m40c": ("7nm_FF.pm", 0.735,  -40, 0.85),
+}
+SEEDS   = tuple(range(1, 11))
+PERIOD  = 500e-12
+WORKERS = 2
+VMID    = 0.47    # vctrl held at vmid, a fraction of vdd
+
+# ---------------- device groups, in the IP's naming ----------------
+PUMP = r"^n\.xdll\.xcp\."
+GROUPS = {
+    "replica":         PUMP + r"n[pn]_r(sr|sw|sk)\w*$",
+    "servo":           PUMP + r"n[pn]_(st|sa|sb|sla|slb|slc|sld)\w*$",
+    "sources, sinks":  PUMP + r"n[pn]_(sr|sk)\d*$",
+    "steering":        PUMP + r"n[pn]_(u|d)[a-z]$|" + PUMP + r"n[pn]_sw\w*$",
+    "dump buffer":     PUMP + r"n[pn]_b\w*$",
+    "detector":        r"^n\.xdll\.xpfd\.",
+    "bias mirrors":    r"^n\.xdll\.xbias\.|" + PUMP + r"n[pn]_(rf|cy|dd)\d+$",
+}
+
+WINDOW_DECK  = Path(__file__).with_name("window_offset.sp")
+MONITOR_DECK = Path(__file__).with_name("monitor_offset.sp")
+WINDOW_RENAME  = {"n.xwin.": "n.xdll.xwin."}
+MONITOR_RENAME = {"n.xmon.": "n.xdll.xmon."}
+WINDOW_SPAN = 0.08
+WINDOW_STEP = 0.2e-3
+MONITOR_OFFSETS = tuple(np.arange(-35, 36, 2) * 1e-12)
+MONITOR_FIRST = 0.6e-9
+EDGE = 20e-12
+
+
+# ---------------- corners ----------------
+
+def corner_env(name):
+    model, vdd, temp, spread = CORNERS[name]
+    workdir = OUT / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text(f"* {name}\n.include {PDK_MODELS / model}\n.option seed=1\n.temp {temp}\n"
+                      f".param vdd={vdd}\n.param cap_spread={spread}\n.param res_spread={spread}\n"
+                      f".param wire_scale=1.0\n")
+    netlist = workdir / "cells.spice"
+    netlist.write_text("\n".join((spicerun.ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
+    return {"corner": name, "header": str(header), "netlist": str(netlist), "dir": workdir,
+            "vdd": vdd, "temp": temp}
+
+
+def _with_offsets(deck, env, seed, select, rename, includes=()):
+    if seed is None:
+        return deck
+    files = [env["netlist"]] + [spicerun.ROOT / inc for inc in includes]
+    devices = spicerun.deck_device_paths(deck, files)
+    return offsets.apply(deck, offsets.table(seed, devices, select, rename))
+
+
+# ---------------- window comparators ----------------
+
+def trip_point(sweep, volts, vdd, edge):
+    """The one swept value at which a comparator output crosses vdd/2 in the given direction."""
+    found = measure.crossings(sweep, volts, vdd / 2, edge)
+    if found.size != 1:
+        raise ValueError(f"{found.size} {edge} crossings where one was expected")
+    return float(found[0])
+
+
+def window_offsets(env, seed, name):
+    """Trip point of below against vlo and of above against vhi, in volts."""
+    vdd = env["vdd"]
+    vmid = VMID * vdd
+    params = {"vmid": f"{vmid:.6f}", "vstart": f"{vmid - 0.0714 * vdd - WINDOW_SPAN:.6f}",
+              "vstop": f"{vmid + 0.0714 * vdd + WINDOW_SPAN:.6f}", "vstep": f"{WINDOW_STEP:.6e}"}
+    deck = spicerun.compose(WINDOW_DECK, env["header"], env["netlist"], params=params)
+    deck = deck.replace("window_offset.dat", f"{name}.dat")
+    deck = _with_offsets(deck, env, seed, r"^n\.xdll\.xwin\.", WINDOW_RENAME)
+    workdir = Path(env["dir"]) / name
+    _, cpu = spicerun.run(deck, workdir, name)
+    data = spicerun.read_wrdata(workdir / f"{name}.dat", ["v(below)", "v(above)", "v(vlo)", "v(vhi)"])
+    sweep = data["time"]
+    below = trip_point(sweep, data["v(below)"], vdd, "fall") - float(np.mean(data["v(vlo)"]))
+    above = trip_point(sweep, data["v(above)"], vdd, "rise") - float(np.mean(data["v(vhi)"]))
+    return (below, above), cpu
+
+
+# ---------------- monitor samplers ----------------
+
+def monitor_stimulus(vdd):
+    def source(name, node, rises):
+        points = [(0.0, 0.0)]
+        for rise in rises:
+            points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                       (rise + PERIOD / 2 - EDGE / 2, vdd), (rise + PERIOD / 2 + EDGE / 2, 0.0)]
+        body = " ".join(f"{t * 1e12:.4f}p {v:.6g}" for t, v in points)
+        return f"{name} {node} 0 pwl({body})"
+
+    refs = [MONITOR_FIRST + (k + 2) * PERIOD for k in range(len(MONITOR_OFFSETS))]
+    lead = [MONITOR_FIRST + k * PERIOD for k in range(2)]
+    lines = [source("vref_src", "ref_src", lead + refs),
+             source("vp4_src", "p4_src", lead + [r + o for r, o in zip(refs, MONITOR_OFFSETS)])]
+    for k in (1, 2, 3):
+        lines.append(source(f"vp{k}_src", f"p{k}_src", [r - (4 - k) * PERIOD / 8 for r in lead + refs]))
+    return "\n".join(lines) + "\n", refs[-1] + PERIOD
+
+
+def flag_thresholds(offsets_s, early, inwin):
+    """Early threshold and the inwin edges, each halfway between the two
+    offsets around it. early must fall once and inwin rise once and fall
+    once as p4 moves later."""
+    offsets_s = measure._increasing("offsets", offsets_s, 3)
+    early = measure._series("early", early, offsets_s.size)
+    inwin = measure._series("inwin", inwin, offsets_s.size)
+    if early.size != offsets_s.size or inwin.size != offsets_s.size:
+        raise ValueError("one reading a p4 offset is needed")
+
+    def steps(flags, direction):
+        return np.flatnonzero(np.diff(flags) == direction)
+
+    falls, rises, ends = steps(early, -1), steps(inwin, 1), steps(inwin, -1)
+    if falls.size != 1 or steps(early, 1).size or rises.size != 1 or ends.size != 1 or ends[0] < rises[0]:
+        raise ValueError(f"early read {early.astype(int).tolist()}, inwin {inwin.astype(int).tolist()}")
+    middle = (offsets_s[:-1] + offsets_s[1:]) / 2
+    return float(middle[falls[0]]), float(middle[rises[0]]), float(middle[ends[0]])
+
+
+def monitor_thresholds(env, seed, name):
+    """(early threshold, inwin low edge, inwin high edge) in seconds of p4 offset."""
+    vdd = env["vdd"]
+    workdir = Path(env["dir"]) / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    text, stop = monitor_stimulus(vdd)
+    stimulus_file = workdir / f"{name}_stimulus.sp"
+    stimulus_file.write_text(text)
+    includes = [spicerun.LANE_LOAD, stimulus_file]
+    params = {"tstop": f"{stop:.6e}", "tmax": "2e-12"}
+    deck = spicerun.compose(MONITOR_DECK, env["header"], env["netlist"], includes=includes, params=params)
+    deck = deck.replace("monitor_offset.dat", f"{name}.dat")
+    deck = _with_offsets(deck, env, seed, r"^n\.xdll\.xmon\.", MONITOR_RENAME, includes)
+    _, cpu = spicerun.run(deck, workdir, name)
+    data = spicerun.read_wrdata(workdir / f"{name}.dat", ["v(ref)", "v(early)", "v(inwin)", "v(harm)"])
+    ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")[2:]
+    if ref.size != len(MONITOR_OFFSETS):
+        raise ValueError(f"{ref.size} reference edges for {len(MONITOR_OFFSETS)} offsets")
+    reads = {flag: [measure.logic_level(data["time"], data[f"v({flag})"], r + PERIOD / 2, vdd) for r in ref]
+             for flag in ("early", "inwin", "harm")}
+    if any(reads["harm"]):
+        raise ValueError("harm read high on the correct pattern")
+    return flag_thresholds(MONITOR_OFFSETS, reads["early"], reads["inwin"]), cpu
+
+
+# ---------------- statistics ----------------
+
+def sigma(values):
+    """Sample standard deviation over seeds."""
+    values = measure._series("values", values, 2)
+    return float(np.std(values, ddof=1))
+
+
+def lock_margin(window_low, window_high, systematic, spread, sampler):
+    """Least margin of the lock window over the static phase error's
+    systematic part, three sigma of its spread and three sigma of the
+    samplers' edge offset, all in seconds."""
+    for name, value in (("window_low", window_low), ("window_high", window_high)):
+        measure._number(name, value)
+    if not window_low < 0 < window_high:
+        raise ValueError(f"the lock window [{window_low}, {window_high}] does not hold zero")
+    need = 3 * measure._number("spread", spread) + 3 * measure._number("sampler", sampler)
+    systematic = measure._number("systematic", systematic)
+    return min(window_high - systematic, systematic - window_low) - need
+
+
+# ---------------- plan ----------------
+
+def jobs(corner, parts):
+    env = corner_env(corner)
+    vctrl = VMID * env["vdd"]
+    plan = []
+    if "detector" in parts:
+        plan.append((corner, "spe", "nominal", None,
+                     lambda: detector.static_offset(env, None, vctrl, PERIOD, name="spe_nominal")))
+        for group, pattern in [("all", None)] + list(GROUPS.items()):
+            tag = group.replace(", ", "_").replace(" ", "_")
+            for seed in SEEDS:
+                plan.append((corner, "spe", group, seed,
+                             lambda s=seed, p=pattern, t=tag: detector.static_offset(
+                                 env, s, vctrl, PERIOD, select=p, name=f"spe_{t}_{s}")))
+    if "window" in parts:
+        for seed in (None,) + SEEDS:
+            plan.append((corner, "window", "all", seed,
+                         lambda s=seed: window_offsets(env, s, f"window_{s}")))
+    if "monitor" in parts:
+        for seed in (None,) + SEEDS:
+            plan.append((corner, "monitor", "all", seed,
+                         lambda s=seed: monitor_thresholds(env, s, f"monitor_{s}")))
+    return plan
+
+
+def revision():
+    try:
+        text = subprocess.run(["git", "-C", str(spicerun.ROOT), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(spicerun.ROOT), "status", "--porcelain", "spice"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return text + ("+" if dirty else "")
+
+
+def summarise(results, corners):
+    rows = []
+    for corner in corners:
+        def values(kind, group):
+            return [v for (c, k, g, s), v in results.items() if c == corner and k == kind and g == group
+                    and s is not None]
+
+        nominal = results.get((corner, "spe", "nominal", None))
+        if nominal is not None:
+            rows.append((corner, "spe_nominal_ps", nominal * 1e12))
+            for group in ["all"] + list(GROUPS):
+                found = values("spe", group)
+                if found:
+                    rows.append((corner, f"spe_sigma_ps[{group}]", sigma(found) * 1e12))
+                    rows.append((corner, f"spe_worst_ps[{group}]", max(found, key=abs) * 1e12))
+        window = values("window", "all")
+        if window:
+            below, above = np.array(window).T
+            rows += [(corner, "below_sigma_mv", sigma(below) * 1e3),
+                     (corner, "above_sigma_mv", sigma(above) * 1e3),
+                     (corner, "pair_sigma_mv", sigma(above - below) * 1e3)]
+            nominal_window = results.get((corner, "window", "all", None))
+            if nominal_window is not None:
+                rows += [(corner, "below_nominal_mv", nominal_window[0] * 1e3),
+                         (corner, "above_nominal_mv", nominal_window[1] * 1e3)]
+        monitor = values("monitor", "all")
+        if monitor:
+            early, low, high = np.array(monitor).T
+            rows += [(corner, "early_sigma_ps", sigma(early) * 1e12),
+                     (corner, "inwin_low_sigma_ps", sigma(low) * 1e12),
+                     (corner, "inwin_high_sigma_ps", sigma(high) * 1e12)]
+            nominal_monitor = results.get((corner, "monitor", "all", None))
+            if nominal_monitor is not None:
+                rows += [(corner, "early_nominal_ps", nominal_monitor[0] * 1e12),
+                         (corner, "inwin_low_nominal_ps", nominal_monitor[1] * 1e12),
+                         (corner, "inwin_high_nominal_ps", nominal_monitor[2] * 1e12)]
+                if nominal is not None and values("spe", "all"):
+                    edge = max(sigma(low), sigma(high))
+                    margin = lock_margin(nominal_monitor[1], nominal_monitor[2], nominal,
+                                         sigma(values("spe", "all")), edge)
+                    rows.append((corner, "lock_window_margin_ps", margin * 1e12))
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--part", action="append", choices=["detector", "window", "monitor"])
+    parser.add_argument("--out", default=str(OUT / "budget.txt"))
+    args = parser.parse_args()
+    corners = args.corner or list(CORNERS)
+    parts = args.part or ["detector", "window", "monitor"]
+
+    rev = revision()
+    plan = [job for corner in corners for job in jobs(corner, parts)]
+    results, cpu = {}, 0.0
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [(key[:4], pool.submit(key[4])) for key in plan]
+        for key, future in futures:
+            value, spent = future.result()
+            results[key] = value
+            cpu += spent
+            print(f"{key[0]} {key[1]} {key[2]} seed {key[3]}: {value}", file=sys.stderr)
+
+    lines = [f"# revision {rev}, schematic, seeds {SEEDS[0]} to {SEEDS[-1]}, vctrl at vmid, "
+             f"{PERIOD * 1e12:.0f} ps"]
+    for corner, name, value in summarise(results, corners):
+        lines.append(f"{corner} {name} = {value:.3f}")
+    lines.append(f"cpu_s = {cpu:.0f}")
+    text = "\n".join(lines) + "\n"
+    print(text, end="")
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, ValueError) as error:
+        print(f"mismatch budget failed: {error}", file=sys.stderr)
+        sys.exit(1)

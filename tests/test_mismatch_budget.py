@@ -1,0 +1,107 @@
+# ------------------------------------------------------------------
+# test_mismatch_budget.py  Tests of the main loop's mismatch budget
+# ------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import mismatch_loop_budget as budget  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ---------------- comparator trip points ----------------
+
+def test_trip_point_known_answer():
+    sweep = np.linspace(0.2, 0.4, 201)
+    below = np.where(sweep < 0.2537, 0.7, 0.0)
+    above = np.where(sweep < 0.3712, 0.0, 0.7)
+    assert budget.trip_point(sweep, below, 0.7, "fall") == pytest.approx(0.2537, abs=1e-3)
+    assert budget.trip_point(sweep, above, 0.7, "rise") == pytest.approx(0.3712, abs=1e-3)
+
+
+def test_trip_point_wrong_polarity_or_none_fails():
+    sweep = np.linspace(0.2, 0.4, 201)
+    below = np.where(sweep < 0.25, 0.7, 0.0)
+    with pytest.raises(ValueError):
+        budget.trip_point(sweep, below, 0.7, "rise")
+    with pytest.raises(ValueError):
+        budget.trip_point(sweep, np.zeros_like(sweep), 0.7, "fall")
+    chatter = np.where((sweep < 0.25) | ((sweep > 0.3) & (sweep < 0.35)), 0.7, 0.0)
+    with pytest.raises(ValueError):
+        budget.trip_point(sweep, chatter, 0.7, "fall")
+
+
+# ---------------- monitor thresholds ----------------
+
+def test_flag_thresholds_known_answer():
+    offsets = np.arange(-9, 10, 2) * 1e-12          # -9 ... +9 ps
+    early = (offsets < 0.5e-12).astype(int)          # falls between -1 and +1
+    inwin = ((offsets > -6e-12) & (offsets < 4e-12)).astype(int)   # -5 ... +3
+    found = budget.flag_thresholds(offsets, early, inwin)
+    assert found == pytest.approx((0.0, -6e-12, 4e-12), abs=1e-15)
+
+
+def test_flag_thresholds_rejects_swapped_or_broken_readings():
+    offsets = np.arange(-9, 10, 2) * 1e-12
+    early = (offsets < 0).astype(int)
+    inwin = ((offsets > -6e-12) & (offsets < 4e-12)).astype(int)
+    with pytest.raises(ValueError):
+        budget.flag_thresholds(offsets, 1 - early, inwin)             # early rising
+    with pytest.raises(ValueError):
+        budget.flag_thresholds(offsets, early, 1 - inwin)             # inwin outside
+    with pytest.raises(ValueError):
+        budget.flag_thresholds(offsets, early, np.zeros_like(inwin))  # never in the window
+    with pytest.raises(ValueError):
+        budget.flag_thresholds(offsets, early[:-1], inwin)
+    with pytest.raises(ValueError):
+        budget.flag_thresholds(offsets[::-1], early, inwin)
+
+
+# ---------------- statistics ----------------
+
+def test_sigma_is_the_sample_deviation():
+    assert budget.sigma([1.0, 3.0]) == pytest.approx(np.sqrt(2.0))
+    assert budget.sigma([2.0, 4.0, 6.0, 8.0]) == pytest.approx(2 * budget.sigma([1.0, 2.0, 3.0, 4.0]))
+    with pytest.raises(ValueError):
+        budget.sigma([1.0])
+    with pytest.raises(ValueError):
+        budget.sigma([1.0, np.nan])
+
+
+def test_lock_margin_takes_the_nearer_edge():
+    ps = 1e-12
+    # window -15 to +13, systematic +2, 3 x (2 + 1) = 9 of spread
+    assert budget.lock_margin(-15 * ps, 13 * ps, 2 * ps, 2 * ps, 1 * ps) == pytest.approx(2 * ps)
+    assert budget.lock_margin(-13 * ps, 15 * ps, -2 * ps, 2 * ps, 1 * ps) == pytest.approx(2 * ps)
+    assert budget.lock_margin(-13 * ps, 15 * ps, 2 * ps, 2 * ps, 1 * ps) == pytest.approx(4 * ps)
+    assert budget.lock_margin(-10 * ps, 10 * ps, 0.0, 4 * ps, 0.0) == pytest.approx(-2 * ps)
+
+
+def test_lock_margin_rejects_a_window_without_zero():
+    with pytest.raises(ValueError):
+        budget.lock_margin(2e-12, 10e-12, 0.0, 1e-12, 1e-12)
+    with pytest.raises(ValueError):
+        budget.lock_margin(10e-12, -10e-12, 0.0, 1e-12, 1e-12)
+
+
+# ---------------- device groups ----------------
+
+def ip_paths(cell, instance):
+    paths = []
+    for line in (ROOT / "spice" / f"{cell}.sp").read_text().splitlines():
+        if re.match(r"^N\w+\s", line):
+            paths.append(f"n.xdll.{instance}.{line.split()[0].lower()}")
+    return paths
+
+
+def test_groups_cover_the_blocks_once():
+    paths = ip_paths("charge_pump", "xcp") + ip_paths("pfd", "xpfd") + ip_paths("bias", "xbias")
+    assert len(paths) > 50
+    for path in paths:
+        hits = [name for name, pattern in budget.GROUPS.items() if re.search(pattern, path)]
+        assert len(hits) == 1, f"{path} in {hits}"
