@@ -23,6 +23,7 @@ STEPS          = 250
 FIRST_SKEWS    = (-3e-12, 3e-12)
 SPAN           = 1.5e-12
 PASSES         = 4
+REACH          = 0.3    # of a period, past which the detector's pairing of edges breaks
 
 
 def transistors(env):
@@ -158,6 +159,8 @@ def static_offset(env, seed, vctrl, period, select=None, name="detector"):
         skews += found[0]
         currents += found[1]
         estimate = estimate_skew(found[0], found[1])
+        if abs(estimate) > REACH * period:
+            raise ValueError(f"no lock point within {REACH} of a period (estimate {estimate:.3e} s)")
         try:
             if attempt > 0:
                 return zero_skew(skews, currents), cpu_total

@@ -42,7 +42,7 @@ GROUPS = {
     "steering":        PUMP + r"n[pn]_(u|d)[a-z]$|" + PUMP + r"n[pn]_sw\w*$",
     "dump buffer":     PUMP + r"n[pn]_b\w*$",
     "detector":        r"^n\.xdll\.xpfd\.",
-    "bias mirrors":    r"^n\.xdll\.xbias\.|" + PUMP + r"n[pn]_(rf|cy|dd)\d+$",
+    "bias mirrors":    r"^n\.xdll\.xbias\.|" + PUMP + r"n[pn]_(rf|cy|dd)\d+$|" + PUMP + r"n[pn]_(rf|cy|rd)$",
 }
 
 WINDOW_DECK  = Path(__file__).with_name("window_offset.sp")
@@ -54,11 +54,12 @@ WINDOW_STEP = 0.2e-3
 MONITOR_OFFSETS = tuple(np.arange(-35, 36, 2) * 1e-12)
 MONITOR_FIRST = 0.6e-9
 EDGE = 20e-12
+FAILED = "failed"
 
 
 # ---------------- corners ----------------
 
-def corner_env(name):
+def corner_env(name, spice=spicerun.ROOT / "spice"):
     model, vdd, temp, spread = CORNERS[name]
     workdir = OUT / name
     workdir.mkdir(parents=True, exist_ok=True)
@@ -67,7 +68,7 @@ def corner_env(name):
                       f".param vdd={vdd}\n.param cap_spread={spread}\n.param res_spread={spread}\n"
                       f".param wire_scale=1.0\n")
     netlist = workdir / "cells.spice"
-    netlist.write_text("\n".join((spicerun.ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
+    netlist.write_text("\n".join((Path(spice) / f"{cell}.sp").read_text() for cell in CELLS))
     return {"corner": name, "header": str(header), "netlist": str(netlist), "dir": workdir,
             "vdd": vdd, "temp": temp}
 
@@ -196,8 +197,8 @@ def lock_margin(window_low, window_high, systematic, spread, sampler):
 
 # ---------------- plan ----------------
 
-def jobs(corner, parts):
-    env = corner_env(corner)
+def jobs(corner, parts, spice):
+    env = corner_env(corner, spice)
     vctrl = VMID * env["vdd"]
     plan = []
     if "detector" in parts:
@@ -220,7 +221,19 @@ def jobs(corner, parts):
     return plan
 
 
-def revision():
+def attempt(job):
+    """A job's value and CPU seconds. A seed whose run finds no lock point or
+    no clean threshold gives FAILED, which the table counts beside the sigma."""
+    try:
+        return job()
+    except (spicerun.SimulationError, ValueError) as error:
+        print(f"failed: {error}", file=sys.stderr)
+        return FAILED, 0.0
+
+
+def revision(commit=None):
+    if commit:
+        return commit
     try:
         text = subprocess.run(["git", "-C", str(spicerun.ROOT), "rev-parse", "--short", "HEAD"],
                               capture_output=True, text=True, check=True).stdout.strip()
@@ -232,42 +245,55 @@ def revision():
 
 
 def summarise(results, corners):
+    broken = [key for key, value in results.items() if key[3] is None and value is FAILED]
+    if broken:
+        raise ValueError(f"runs without mismatch failed: {broken}")
     rows = []
     for corner in corners:
         def values(kind, group):
             return [v for (c, k, g, s), v in results.items() if c == corner and k == kind and g == group
-                    and s is not None]
+                    and s is not None and v is not FAILED]
+
+        def failures(kind, group):
+            return sum(1 for (c, k, g, s), v in results.items() if c == corner and k == kind and g == group
+                       and v is FAILED)
 
         nominal = results.get((corner, "spe", "nominal", None))
         if nominal is not None:
             rows.append((corner, "spe_nominal_ps", nominal * 1e12))
             for group in ["all"] + list(GROUPS):
                 found = values("spe", group)
-                if found:
+                if failures("spe", group):
+                    rows.append((corner, f"spe_failed_seeds[{group}]", failures("spe", group)))
+                if len(found) > 1:
                     rows.append((corner, f"spe_sigma_ps[{group}]", sigma(found) * 1e12))
                     rows.append((corner, f"spe_worst_ps[{group}]", max(found, key=abs) * 1e12))
         window = values("window", "all")
-        if window:
+        if failures("window", "all"):
+            rows.append((corner, "window_failed_seeds", failures("window", "all")))
+        if len(window) > 1:
             below, above = np.array(window).T
             rows += [(corner, "below_sigma_mv", sigma(below) * 1e3),
                      (corner, "above_sigma_mv", sigma(above) * 1e3),
                      (corner, "pair_sigma_mv", sigma(above - below) * 1e3)]
             nominal_window = results.get((corner, "window", "all", None))
-            if nominal_window is not None:
+            if nominal_window not in (None, FAILED):
                 rows += [(corner, "below_nominal_mv", nominal_window[0] * 1e3),
                          (corner, "above_nominal_mv", nominal_window[1] * 1e3)]
         monitor = values("monitor", "all")
-        if monitor:
+        if failures("monitor", "all"):
+            rows.append((corner, "monitor_failed_seeds", failures("monitor", "all")))
+        if len(monitor) > 1:
             early, low, high = np.array(monitor).T
             rows += [(corner, "early_sigma_ps", sigma(early) * 1e12),
                      (corner, "inwin_low_sigma_ps", sigma(low) * 1e12),
                      (corner, "inwin_high_sigma_ps", sigma(high) * 1e12)]
             nominal_monitor = results.get((corner, "monitor", "all", None))
-            if nominal_monitor is not None:
+            if nominal_monitor not in (None, FAILED):
                 rows += [(corner, "early_nominal_ps", nominal_monitor[0] * 1e12),
                          (corner, "inwin_low_nominal_ps", nominal_monitor[1] * 1e12),
                          (corner, "inwin_high_nominal_ps", nominal_monitor[2] * 1e12)]
-                if nominal is not None and values("spe", "all"):
+                if nominal is not None and len(values("spe", "all")) > 1 and not failures("spe", "all"):
                     edge = max(sigma(low), sigma(high))
                     margin = lock_margin(nominal_monitor[1], nominal_monitor[2], nominal,
                                          sigma(values("spe", "all")), edge)
@@ -280,15 +306,18 @@ def main():
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
     parser.add_argument("--part", action="append", choices=["detector", "window", "monitor"])
     parser.add_argument("--out", default=str(OUT / "budget.txt"))
+    parser.add_argument("--spice", default=str(spicerun.ROOT / "spice"),
+                        help="cells to measure, spice/ unless an older revision is exported")
+    parser.add_argument("--revision", help="the revision that --spice was exported from")
     args = parser.parse_args()
     corners = args.corner or list(CORNERS)
     parts = args.part or ["detector", "window", "monitor"]
 
-    rev = revision()
-    plan = [job for corner in corners for job in jobs(corner, parts)]
+    rev = revision(args.revision)
+    plan = [job for corner in corners for job in jobs(corner, parts, args.spice)]
     results, cpu = {}, 0.0
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(key[:4], pool.submit(key[4])) for key in plan]
+        futures = [(key[:4], pool.submit(attempt, key[4])) for key in plan]
         for key, future in futures:
             value, spent = future.result()
             results[key] = value
