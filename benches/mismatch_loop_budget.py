@@ -309,6 +309,7 @@ def main():
     parser.add_argument("--spice", default=str(spicerun.ROOT / "spice"),
                         help="cells to measure, spice/ unless an older revision is exported")
     parser.add_argument("--revision", help="the revision that --spice was exported from")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     args = parser.parse_args()
     corners = args.corner or list(CORNERS)
     parts = args.part or ["detector", "window", "monitor"]
@@ -316,7 +317,7 @@ def main():
     rev = revision(args.revision)
     plan = [job for corner in corners for job in jobs(corner, parts, args.spice)]
     results, cpu = {}, 0.0
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
         futures = [(key[:4], pool.submit(attempt, key[4])) for key in plan]
         for key, future in futures:
             value, spent = future.result()
