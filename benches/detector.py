@@ -151,22 +151,22 @@ def static_offset(env, seed, vctrl, period, select=None, name="detector"):
     and bias that select matches in the IP's naming (all three blocks when
     select is None, none when seed is None).
     """
-    skews, currents, cpu_total = [], [], 0.0
+    cpu_total = 0.0
     plan = list(FIRST_SKEWS)
     for attempt in range(PASSES):
         found, cpu = _run(env, seed, vctrl, period, plan, select, f"{name}_{attempt}")
         cpu_total += cpu
-        skews += found[0]
-        currents += found[1]
-        estimate = estimate_skew(found[0], found[1])
+        estimate = estimate_skew(*found)
         if abs(estimate) > REACH * period:
             raise ValueError(f"no lock point within {REACH} of a period (estimate {estimate:.3e} s)")
-        try:
-            if attempt > 0:
-                return zero_skew(skews, currents), cpu_total
-        except ValueError:
-            if attempt == PASSES - 1:
-                raise
+        # The first pass only aims the second, whose narrow pair sits across the kink
+        # where the up and dn slopes meet. A pass that misses the zero is widened.
+        if attempt > 0:
+            try:
+                return zero_skew(*found), cpu_total
+            except ValueError:
+                if attempt == PASSES - 1:
+                    raise
         width = SPAN * 2 ** attempt
         plan = [estimate - width, estimate + width]
     raise ValueError(f"no zero crossing in {PASSES} passes")
