@@ -251,7 +251,7 @@ def _multiplier(words):
 # ---------------- gate load ----------------
 
 def gate_area(files, subckt, node):
-    """Sum of nfin times l (nm) over every transistor gate on node, through every subcircuit level."""
+    """Sum of nfin times l (nm) times m over every transistor gate on node, through every subcircuit level."""
     subckts, _ = _subcircuits(_read(files))
 
     def area(name, net):
@@ -264,7 +264,7 @@ def gate_area(files, subckt, node):
                 if len(words) < 6:
                     raise SimulationError(f"short transistor card {' '.join(words)}")
                 if words[2].lower() == net:
-                    total += _fins(words) * _length_nm(words)
+                    total += _fins(words) * _length_nm(words) * _multiplier(words)
             elif first == "x":
                 ports = [w.lower() for w in words[1:] if "=" not in w]
                 inner = subckts.get(ports[-1], {}).get("ports")

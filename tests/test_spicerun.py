@@ -159,6 +159,13 @@ def test_gate_area_through_levels():
     assert spicerun.gate_area(cells, "top", "vss") == 0.0
 
 
+def test_gate_area_counts_multiplier(tmp_path):
+    cell = tmp_path / "m.sp"
+    cell.write_text(".subckt st a y vdd vss\nNp y a vdd vdd pmos_lvt nfin=1 l=40n m=4\n"
+                    "Nn y a vss vss nmos_lvt nfin=2 l=20n\n.ends st\n")
+    assert spicerun.gate_area([cell], "st", "a") == 4 * 40.0 + 40.0
+
+
 def test_gate_area_nested():
     cells = [CASES / "nested.sp"]
     # a reaches inv's two gates and the switch inside inner, and outer's load
