@@ -32,7 +32,7 @@ F_REF         = 2.0e9
 ENABLE_CYCLES = 6
 SETTLE_CYCLES = 8
 WINDOW        = 8
-STEPS         = 200
+STEPS         = 100
 
 
 def main():
@@ -45,14 +45,18 @@ def main():
 
     # static phase error: the skew at which the pump's net charge is zero
     preset = loop.preset_at(process, period)
-    spe, _ = detector.static_offset(env, seed, preset["vctrl_start"] + SEARCH_STEP, period)
+    spe, detector_cpu = detector.static_offset(env, seed, preset["vctrl_start"] + SEARCH_STEP, period)
+    line_start = spent(before)
 
     # untrimmed intervals on the line held where P4 sits that far from ref_fb
     lock, searched = search_lock(env, seed, preset, period, spe)
     intervals = searched[-1]["intervals"]
 
     # closed loop from that state, for the lock rule
+    loop_start = spent(before)
     figures, _, deck = confirm(env, seed, preset["band"], lock, period)
+    print(f"mismatch: CPU s detector {detector_cpu:.1f}, line {loop_start - line_start:.1f}, "
+          f"closed loop {spent(before) - loop_start:.1f}", file=sys.stderr)
     figures = {
         "locked": figures["locked"],
         "spe_ps": round(spe * 1e12, 3),

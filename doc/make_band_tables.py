@@ -10,7 +10,8 @@ CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
 WIRE_SUFFIX = "_wire_scale_2.0"
 TARGETS = ("1g6", "2g0", "2g4")
 
-# figure, label, limit, digits
+# figure, label, limit, digits; the trim run is made at single wire load
+# alone, so its figures have no doubled-wire column
 WIRE_ROWS = (
     ("f_low_ghz",          "f_low_ghz (GHz)",         "at most 1.6", 3),
     ("f_high_ghz",         "f_high_ghz (GHz)",        "at least 2.4", 3),
@@ -18,10 +19,6 @@ WIRE_ROWS = (
     ("kv_spread",          "kv_spread",               "", 3),
     ("preset_band_2g0",    "band at 2.0 GHz",         "", 0),
     ("preset_vctrl_2g0_v", "vctrl at 2.0 GHz (V)",    "", 3),
-    ("trim_ps_per_mv",     "trim_ps_per_mv (ps/mV)",  "", 3),
-    ("trim_slow_ps",       "trim_slow_ps (ps)",       "", 1),
-    ("trim_fast_ps",       "trim_fast_ps (ps)",       "", 1),
-    ("p4_rise_ps",         "p4_rise_ps (ps)",         "", 1),
 )
 
 
