@@ -15,7 +15,7 @@ RENAME = {"n.xline.": "n.xdll.xline."}   # the line's devices draw as in the loo
 
 # ---------------- run plan, in reference cycles ----------------
 ENABLE_CYCLES = 1
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1
 STEPS         = 200
 
 

@@ -29,8 +29,8 @@ SEARCH_CYCLES = 2
 # are enabled, and the held trims move by up to 40 mV over the first cycles
 # after the line starts, so the lock rule reads only the last WINDOW cycles.
 F_REF         = 2.0e9
-ENABLE_CYCLES = 6
-SETTLE_CYCLES = 8
+ENABLE_CYCLES = 4
+SETTLE_CYCLES = 6
 WINDOW        = 8
 STEPS         = 100
 
