@@ -210,7 +210,7 @@ def evaluate(data, vdd, period, equaliser):
     The decay that sets the bandwidth is read before the equaliser's release
     at time equaliser, and every other figure over the last WINDOW cycles.
     """
-    ref_edges, errors, vctrl, figures, _ = lock_window(data, vdd, period, WINDOW)
+    ref_edges, errors, vctrl, figures, _, _ = lock_window(data, vdd, period, WINDOW)
 
     # main loop's own decay, equaliser held
     held = errors[ref_edges < equaliser]
@@ -228,8 +228,8 @@ def evaluate(data, vdd, period, equaliser):
 
 def lock_window(data, vdd, period, count):
     """Reference edges, detector errors, vctrl at each edge, the lock rule's
-    verdict with the window's figures, and the intervals of each cycle of the
-    last count cycles."""
+    verdict with the window's figures, the intervals of each cycle of the
+    last count cycles, and the verdict of each check of the rule."""
     time = data["time"]
     half = vdd / 2
 
@@ -277,7 +277,7 @@ def lock_window(data, vdd, period, count):
         "power_mw": round(power * 1e3, 3),
         "insertion_ps": round(insertion * 1e12, 2),
     }
-    return ref_edges, errors, vctrl, figures, intervals
+    return ref_edges, errors, vctrl, figures, intervals, checks
 
 
 if __name__ == "__main__":

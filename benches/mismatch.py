@@ -10,6 +10,7 @@ import numpy as np
 import detector
 import line
 import loop
+import mismatch_budget
 import offsets
 import spicerun
 
@@ -25,14 +26,15 @@ SEARCH_RUNS   = 3
 SEARCH_CYCLES = 2
 
 # ---------------- confirming run, in reference cycles ----------------
-# The equaliser stays held. The bias settles before the line and detector
-# are enabled, and the held trims move by up to 40 mV over the first cycles
-# after the line starts, so the lock rule reads only the last WINDOW cycles.
+# The equaliser stays held. rxdll_ctrl declares lock after 16 reference
+# cycles with inwin asserted and harm, below and above low, so the window
+# holds 16 cycles after two of start-up. The held trims recover from the
+# line's start over about 15 cycles, so vctrl still moves in the window.
 F_REF         = 2.0e9
-ENABLE_CYCLES = 4
-SETTLE_CYCLES = 6
-WINDOW        = 8
-STEPS         = 100
+ENABLE_CYCLES = 2
+SETTLE_CYCLES = 2
+WINDOW        = 16
+STEPS         = 200
 
 
 def main():
@@ -48,20 +50,24 @@ def main():
     spe, detector_cpu = detector.static_offset(env, seed, preset["vctrl_start"] + SEARCH_STEP, period)
     line_start = spent(before)
 
-    # untrimmed intervals on the line held where P4 sits that far from ref_fb
+    # untrimmed intervals on the line held where P4 sits that far from ref_fb,
+    # and the nominal line's own at its lock, which the equaliser removes
     lock, searched = search_lock(env, seed, preset, period, spe)
     intervals = searched[-1]["intervals"]
+    own = nominal_errors(env, preset, period)
 
     # closed loop from that state, for the lock rule
     loop_start = spent(before)
-    figures, _, deck = confirm(env, seed, preset["band"], lock, period)
+    figures, checks, deck = confirm(env, seed, preset["band"], lock, period)
     print(f"mismatch: CPU s detector {detector_cpu:.1f}, line {loop_start - line_start:.1f}, "
           f"closed loop {spent(before) - loop_start:.1f}", file=sys.stderr)
     figures = {
-        "locked": figures["locked"],
+        "locked": int(checks["flags"]),
+        "settled": figures["locked"],
         "spe_ps": round(spe * 1e12, 3),
         "untrimmed_ps": round(line.worst_error(intervals, period) * 1e12, 3),
         "untrimmed_rms_ps": round(interval_rms(intervals, period) * 1e12, 3),
+        "untrimmed_sigma_ps": round(mismatch_sigma(intervals, own, period) * 1e12, 3),
         "loop_spe_ps": figures["spe_ps"],
         "line_error_ps": round((float(np.mean(searched[-1]["errors"])) - spe) * 1e12, 3),
         "vctrl_start_v": round(lock, 5),
@@ -108,6 +114,30 @@ def search_lock(env, seed, preset, period, target):
     return estimate, results
 
 
+def nominal_errors(env, preset, period):
+    """Interval errors of the line without mismatch at zero detector error,
+    from two runs and a linear step between them."""
+    runs = []
+    estimate = preset["vctrl_start"] + SEARCH_STEP
+    for run in range(2):
+        result, _ = line.simulate(env, preset["band"], estimate, period, SEARCH_CYCLES, name=f"nominal{run}")
+        error = float(np.mean(result["errors"]))
+        runs.append((estimate, error, line.interval_errors(result["intervals"], period)))
+        estimate = probe(estimate, error, 0.0)
+    _, errors = mismatch_budget.relock(*runs)
+    return errors
+
+
+def mismatch_sigma(intervals, nominal, period):
+    """RMS over the eight phases of the interval errors less the nominal
+    line's own, the part that mismatch adds."""
+    nominal = np.asarray(nominal, dtype=float)
+    if nominal.shape != (8,) or not np.all(np.isfinite(nominal)):
+        raise ValueError(f"nominal interval errors must be eight numbers, got {nominal}")
+    errors = line.interval_errors(intervals, period) - nominal
+    return float(np.sqrt(np.mean(errors ** 2)))
+
+
 def probe(vctrl, error, target):
     """Second search point: a late P4 (error above target) wants a faster
     line, so a higher vctrl, by a typical gain and within PROBE_LIMIT."""
@@ -140,8 +170,8 @@ def confirm(env, seed, band, vctrl, period):
     text = offsets.apply(deck, offsets.table(seed, spicerun.deck_device_paths(deck, files)))
     spicerun.run(text, env["dir"], "mismatch")
     data = spicerun.read_wrdata(Path(env["dir"]) / "loop.dat", loop.SIGNALS)
-    _, _, _, figures, intervals = loop.lock_window(data, env["vdd"], period, WINDOW)
-    return figures, intervals, deck
+    _, _, _, figures, _, checks = loop.lock_window(data, env["vdd"], period, WINDOW)
+    return figures, checks, deck
 
 
 def interval_rms(intervals, period):

@@ -99,3 +99,14 @@ def test_probe_direction_and_limit():
     assert mismatch.probe(0.35, -500e-12, 0.0) == pytest.approx(0.35 - mismatch.PROBE_LIMIT)
     # never the same point twice
     assert mismatch.probe(0.35, 1e-15, 0.0) == pytest.approx(0.352)
+
+
+def test_mismatch_sigma_leaves_out_the_nominal_error():
+    nominal = np.array([4, -4, 2, -2, 0, 0, 1, -1]) * 1e-12
+    added = np.array([1, -1, 2, -2, 3, -3, 0, 0]) * 1e-12
+    intervals = np.tile(T / 8 + nominal + added, (2, 1))
+    assert mismatch.mismatch_sigma(intervals, nominal, T) == pytest.approx(np.sqrt(28 / 8) * 1e-12)
+    # a nominal error of the wrong sign doubles what is left, not cancels it
+    assert mismatch.mismatch_sigma(intervals, -nominal, T) > 2 * np.sqrt(28 / 8) * 1e-12
+    with pytest.raises(ValueError):
+        mismatch.mismatch_sigma(intervals, nominal[:7], T)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_mismatch_budget.py  Tests of the main loop's mismatch budget
+# test_loop_budget.py  Tests of the main loop's mismatch budget
 # ------------------------------------------------------------------
 import re
 import sys

@@ -1,0 +1,29 @@
+# RXDLL mismatch bench
+
+## 1 Method
+
+Every transistor instance of the IP, its lane loads and the bench's clock drivers carries a threshold offset (delvtrand) of 20 mV sigma. The offset of a device is drawn from the run's seed and the device's hierarchical path in the closed-loop deck (benches/offsets.py), so each small deck of one seed gives a device the offset that it has in the closed loop. A device written m=N stands for N instances and gets 20 mV/sqrt(N). The offsets are set by alter lines in each deck's control block before the run.
+
+The bench (benches/mismatch.py, a command bench with every block in its cell list) runs three decks for each seed, all from the schematic:
+
+1. The detector deck (benches/detector.sp) holds the IP's pfd, charge_pump and bias with vctrl on a source, drives ref_fb and P4 through bench phase buffers at set skews, and finds the skew at which the pump's net charge a cycle is zero. That skew is the loop's static phase error at the detector (spe_ps).
+2. The line deck (benches/line.sp) holds rxdll_line, the clock input, the four stages, the phase buffers and the reference replica, with the IP's phase loads, the trims on vdd/2 and vctrl on a source. Three runs (a point near the nominal lock, a probe placed with a typical line gain, then a secant step) find the vctrl at which P4 sits spe_ps from ref_fb. The eight intervals of the last run are the untrimmed intervals (untrimmed_ps, the worst, and untrimmed_rms_ps, the RMS of the eight), because the trims sit at mid-range as with the equaliser held.
+3. The closed loop (benches/loop.sp, the whole IP) starts at that vctrl with the equaliser held. The bias settles for four reference cycles with the line and the detector off. Both are then enabled, and after six more cycles the loop bench's lock rule is applied to the last eight: peak-to-peak detector error under 2 ps and its mean within 8 ps, every interval within T/32, inwin high and harm, below and above low at every reference edge, and a vctrl drift under 1 mV (locked). The closed loop's own mean error is printed beside the detector deck's figure (loop_spe_ps).
+
+The bench runs seeds 101 to 105 at every corner. The equaliser's settling under mismatch is not run, because the present equaliser needs several hundred reference cycles at ss and its repair is still open (equaliser_rework on the pending list), so spacing_ps, the suppression ratio and the largest trim excursion are not printed yet and the rows on spacing_ps stand on the pending list.
+
+## 2 Rows
+
+The rows on the bench's figures are given in the next table. Each is judged at every corner for each of the five seeds.
+
+| Row | Figure | Limit |
+|---|---|---|
+| spacing_error | spacing_ps | at most 3 ps (not printed yet) |
+| spacing_error_stretch | spacing_ps | at most 1.5 ps, stretch (not printed yet) |
+| mismatch_untrimmed_sigma | untrimmed_rms_ps | at most 3 ps |
+| mismatch_static_phase_error | spe_ps | within +/- 8 ps |
+| mismatch_lock | locked | 1 |
+
+## 3 Outside CI
+
+`make mismatch-expand` checks the m=N rule on the same draw: every m=N device of the line deck is written out as N instances, each with its own offset, and the m=N deck gives each such device the mean of those N offsets. The two decks are compared seed by seed on the untrimmed intervals (seeds 101 to 105 at each corner).
