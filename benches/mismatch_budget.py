@@ -16,14 +16,15 @@ import line  # noqa: E402
 import loop  # noqa: E402
 import spicerun  # noqa: E402
 
-PERIOD = 500e-12
-CYCLES = 2
+# ---------------- run plan ----------------
+PERIOD = 500e-12     # 2 GHz, the loop bench's reference
+CYCLES = 2           # measured cycles a run, after the line deck's settling
 SEEDS  = (1, 2, 3)
 
 # ---------------- device groups ----------------
 # Patterns on the loop deck's paths. Every device of rxdll_line must fall in
 # exactly one group, so a renamed device can't drop out of the table.
-LINE = r"^n\.xdll\.xline\."
+LINE  = r"^n\.xdll\.xline\."
 STAGE = LINE + r"xs\d\."
 GROUPS = {
     "replica":   STAGE + r"nr",
@@ -202,7 +203,7 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def budget(env, jobs, only=None):
+def budget(env, jobs, only=None, seeds=SEEDS):
     band = loop.PRESET[(env["process"], 2.0)]["band"]
     start = loop.PRESET[(env["process"], 2.0)]["vctrl_start"]
     before = children_cpu()
@@ -224,7 +225,7 @@ def budget(env, jobs, only=None):
         if unknown:
             raise ValueError(f"unknown group {', '.join(sorted(unknown))}")
         selects = {name: pattern for name, pattern in selects.items() if name in only}
-    tasks = [(group, seed) for group in selects for seed in SEEDS]
+    tasks = [(group, seed) for group in selects for seed in seeds]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {task: pool.submit(mismatched, env, band, nominal, slope, task[1], task[0], selects[task[0]])
                    for task in tasks}
@@ -232,15 +233,17 @@ def budget(env, jobs, only=None):
 
     rows = []
     for group in selects:
-        locked = [results[(group, seed)] for seed in SEEDS]
+        locked = [results[(group, seed)] for seed in seeds]
         deviations = np.array([errors - nominal[2] for _, errors in locked])
         shifts = [vlock - nominal[0] for vlock, _ in locked]
         rows.append({"group": group, "sigma_ps": interval_sigma(deviations) * 1e12,
                      "vctrl_shift_mv": float(np.sqrt(np.mean(np.square(shifts)))) * 1e3})
     summary = {"band": band, "vctrl_lock_v": nominal[0], "detector_slope_ps_per_mv": slope * 1e9,
-               "systematic_ps": interval_sigma([nominal[2]]) * 1e12,
-               "groups_rss_ps": root_sum_square([r["sigma_ps"] for r in rows if r["group"] != ALL] or [0.0]),
-               "cpu_s": children_cpu() - before}
+               "systematic_ps": interval_sigma([nominal[2]]) * 1e12}
+    groups = [row["sigma_ps"] for row in rows if row["group"] != ALL]
+    if groups:
+        summary["groups_rss_ps"] = root_sum_square(groups)
+    summary["cpu_s"] = children_cpu() - before
     return rows, summary
 
 
@@ -253,6 +256,7 @@ def main():
     parser.add_argument("--out", default="build/mismatch_budget")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--groups", help="comma-separated groups to run instead of all of them")
+    parser.add_argument("--seeds", help="comma-separated seeds instead of 1,2,3")
     args = parser.parse_args()
 
     out = Path(args.out)
@@ -262,7 +266,8 @@ def main():
             raise ValueError(f"--corner takes NAME=DIR, got {item!r}")
         name, source = item.split("=", 1)
         env = corner_env(name, source, out)
-        rows, summary = budget(env, args.jobs, args.groups.split(",") if args.groups else None)
+        seeds = tuple(int(seed) for seed in args.seeds.split(",")) if args.seeds else SEEDS
+        rows, summary = budget(env, args.jobs, args.groups.split(",") if args.groups else None, seeds)
 
         print(f"---------------- {name} ----------------")
         for key, value in summary.items():
