@@ -28,11 +28,11 @@ SEARCH_CYCLES = 2
 # ---------------- confirming run, in reference cycles ----------------
 # The equaliser stays held. rxdll_ctrl declares lock after 16 reference
 # cycles with inwin asserted and harm, below and above low, so the window
-# holds 16 cycles after two of start-up. The held trims recover from the
+# holds 16 cycles after three of start-up. The held trims recover from the
 # line's start over about 15 cycles, so vctrl still moves in the window.
 F_REF         = 2.0e9
 ENABLE_CYCLES = 2
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1
 WINDOW        = 16
 STEPS         = 200
 
