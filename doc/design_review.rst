@@ -407,3 +407,103 @@ common-mode rest at ss_0p665v_m40c and ff_0p665v_125c (+12.4 and
      - Not fixed. It needs a higher window or a larger floor share, which
        moves the tune rows at every locked corner.
      - make crossings, outside CI; corner_crossings on the pending list.
+
+1.4  Findings of the mismatch review
+====================================
+
+The second review read the logic, the model, the benches and the netlists
+after the corners were closed, reran the sign-off, and ran short decks of
+its own with a 20 mV sigma threshold offset on every transistor. Its
+findings continue the numbering at DR-31. Those that belong to the line,
+the main loop and the mismatch bench are listed in the following table.
+The equaliser's findings (DR-33 to DR-36, DR-42 and DR-43) join DR-10 to
+DR-13 and DR-26 under equaliser_rework on the pending list, and the
+logic's and the model's (DR-37, DR-38) are not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-31
+     - The line was five times more sensitive to mismatch than the plan's
+       budget: 13.6 ps sigma of untrimmed interval error from the stage's
+       devices at tt, with the replica path, the starvers and the
+       switching devices each near 4 to 5 ps.
+     - high
+     - Not in the IP. A line rebuilt from one-fin instances written m=N,
+       with a full-copy replica mirrored 1:1 and three times the stage
+       current, met the budget (2.64, 2.08 and 2.72 ps sigma at tt, ss
+       and ff, line alone), but the closed loop with it missed bandwidth
+       and model_agreement at tt, so it stays on branch line as the first
+       attempt (doc/notes/vcdl_stage-loop-bandwidth.md).
+     - Row mismatch_untrimmed_sigma of the mismatch bench at every corner,
+       missed and on the pending list; `make mismatch-budget` (outside
+       CI) and doc/mismatch_budget.md.
+   * - DR-32
+     - Under mismatch the closed loop sat 25.7 ps off at tt, out of the
+       monitor's lock window, because the pump's up and down currents
+       rest on single-instance replica and servo devices.
+     - high
+     - Not in the IP. A pump and detector of repeated single-fin
+       instances gave 1.31, 1.68 and 1.16 ps sigma of static phase error
+       over ten seeds, but the pump bench missed pump_qnet_ss_cold with
+       them, so they stay on branch pump as the first attempt
+       (doc/notes/charge_pump-qnet-ss-cold.md).
+     - The detector deck's static phase error in the mismatch bench (row
+       mismatch_static_phase_error) and the lock by rxdll_ctrl's rule on
+       every seed (row mismatch_lock), both missed and on the pending
+       list; `make mismatch-loop-budget` and doc/mismatch_budget_loop.md.
+   * - DR-39
+     - Each window comparator had about 11.7 mV sigma at ss against 26 mV
+       of vctrl between bands 0 and 1, and the model and the loop were
+       never run at ss_0p665v_m40c.
+     - medium
+     - Each comparator input is 128 one-fin instances and each load 64
+       long ones. The pair is 5.93, 6.02 and 5.88 mV sigma at tt, ss and
+       ff over ten seeds, and without mismatch the trip points lie up to
+       6.9 mV inside the window at ss. The range on the window narrowed
+       by three sigma and the runs at ss_0p665v_m40c are not done.
+     - doc/mismatch_budget_loop.md, section 3; window_offset_range and
+       corner_crossings on the pending list.
+   * - DR-40
+     - The sign-off run took 213 CPU minutes with the mismatch, equaliser
+       and flow benches missing.
+     - high
+     - One sampler_load stands for a lane's four samplers (m=4), the loop
+       deck solves with KLU, the doubled-wire tune runs make no trim run,
+       and the pump fault is caught by a slow-corner row of its own
+       (model_bandwidth_low_ss), so it reruns one model run.
+     - doc/cpu_budget.md and the cpu_s of every bench.
+   * - DR-41
+     - A closed-loop mismatch run long enough to settle costs 18 to 27
+       CPU minutes a seed, so five seeds at three corners would pass the
+       budget.
+     - high
+     - The static phase error comes from the detector deck, the lock
+       point and the untrimmed intervals from the line deck, and the
+       closed loop runs 20 reference cycles from that state.
+     - The mismatch bench's cpu_s and doc/cpu_budget.md.
+   * - DR-44
+     - With 5.3 ps systematic and 4 ps sigma of static phase error, a
+       part at +1.7 sigma leaves a 12 ps lock window at ss.
+     - medium
+     - Not in the IP. With the rebuilt pump of branch pump the lock window
+       holds the systematic error and three sigma of the static error and
+       of the samplers' offset with 2.83, 2.85 and 1.40 ps to spare at
+       tt, ss and ff (doc/mismatch_budget_loop.md, section 4).
+     - Row mismatch_lock on every seed, missed and on the pending list.
+   * - DR-45
+     - One seed with m=N devices and one with them expanded are different
+       draws, so comparing them cannot find the error of the first-order
+       rule.
+     - medium
+     - An m=N device gets the mean of the offsets that its N expanded
+       instances draw (offsets.expanded_mean_table), and the expanded
+       deck draws those instances' own.
+     - `make mismatch-expand` (outside CI), written and not run, because
+       the line in the IP has no m=N device that sets an edge.
