@@ -88,6 +88,9 @@ next table run outside CI, and their results are recorded in the document named.
 | crossings | tune, pump, clocks and eqcheck at the four corner crossings | doc/crossings.md |
 | loop-range | the loop at 1.6 and 2.4 GHz at tt | doc/notes/loop-range.md |
 | phasenoise | the model bench at tt, then the phase-noise plot | doc/phase_noise_tt.png |
+| mismatch-budget | the line alone under mismatch, one device group at a time, three corners | doc/mismatch_budget.md |
+| mismatch-loop-budget | the detector deck, the window comparators and the monitor's samplers under mismatch | doc/mismatch_budget_loop.md |
+| mismatch-expand | m=N devices against their expanded instances on the same draw, line deck | not run yet |
 
 `.ci/run` installs make and Icarus when they are missing and the Python packages of
 requirements.txt, and calls `make test`.
@@ -119,5 +122,8 @@ The project's documents are listed in the next table.
 | doc/bands.md | lock range per band and the wire-load sensitivity of the range rows |
 | doc/cpu_budget.md | CPU time of every bench, corner and fault rerun of the sign-off run |
 | doc/crossings.md | the shortest benches at the corner crossings |
+| doc/mismatch.md | the mismatch bench's method, rows and results |
+| doc/mismatch_budget.md | the line's interval error under mismatch by device group |
+| doc/mismatch_budget_loop.md | the static phase error, window comparators and lock window under mismatch |
 | doc/blocks/ | one description a block, rxdll_ctrl and the model bench |
 | doc/notes/ | design failures, each with its cause and fix |
