@@ -5,7 +5,7 @@ CONFIG  := signoff/rxdll.toml
 CORNER  ?= tt_0p70v_25c
 PYTHON  ?= python3
 
-.PHONY: test unit signoff loop tune pump clocks eqcheck start plots pending loop-range
+.PHONY: test unit signoff loop tune pump clocks eqcheck start plots pending loop-range mismatch-budget
 
 # ---------------- CI entry ----------------
 test: synth unit signoff
@@ -35,6 +35,19 @@ loop tune pump clocks eqcheck start:
 # About 25 CPU minutes a frequency at tt; figures go into doc/notes/loop-range.md.
 loop-range:
 	signoff sim $(CONFIG) loop --corner tt_0p70v_25c --at f_ref_ghz=1.6,2.4 --out build/signoff/loop-range
+
+# ---------------- line mismatch budget, outside CI ----------------
+# Interval error by device group at the three corners, line alone and
+# re-locked, three seeds a group. About 30 CPU minutes a corner; the table
+# goes to build/mismatch_budget/mismatch_budget.csv and doc/mismatch_budget.md.
+BUDGET_CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+
+mismatch-budget:
+	for corner in $(BUDGET_CORNERS); do \
+		signoff sim $(CONFIG) clocks --corner $$corner --out build/signoff/budget-$$corner || exit 1; \
+	done
+	$(PYTHON) benches/mismatch_budget.py --jobs 3 --out build/mismatch_budget \
+		$(foreach corner,$(BUDGET_CORNERS),--corner $(corner)=build/signoff/budget-$(corner)/spec/clocks/$(corner))
 
 # ---------------- plots ----------------
 plots:
