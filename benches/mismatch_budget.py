@@ -202,7 +202,7 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def budget(env, jobs):
+def budget(env, jobs, only=None):
     band = loop.PRESET[(env["process"], 2.0)]["band"]
     start = loop.PRESET[(env["process"], 2.0)]["vctrl_start"]
     before = children_cpu()
@@ -219,6 +219,11 @@ def budget(env, jobs):
     assign_groups(paths, GROUPS, LINE)
 
     selects = dict(GROUPS, **{ALL: LINE})
+    if only:
+        unknown = set(only) - set(selects)
+        if unknown:
+            raise ValueError(f"unknown group {', '.join(sorted(unknown))}")
+        selects = {name: pattern for name, pattern in selects.items() if name in only}
     tasks = [(group, seed) for group in selects for seed in SEEDS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {task: pool.submit(mismatched, env, band, nominal, slope, task[1], task[0], selects[task[0]])
@@ -232,8 +237,9 @@ def budget(env, jobs):
         shifts = [vlock - nominal[0] for vlock, _ in locked]
         rows.append({"group": group, "sigma_ps": interval_sigma(deviations) * 1e12,
                      "vctrl_shift_mv": float(np.sqrt(np.mean(np.square(shifts)))) * 1e3})
-    summary = {"band": band, "vctrl_lock_v": nominal[0], "systematic_ps": interval_sigma([nominal[2]]) * 1e12,
-               "groups_rss_ps": root_sum_square([r["sigma_ps"] for r in rows if r["group"] != ALL]),
+    summary = {"band": band, "vctrl_lock_v": nominal[0], "detector_slope_ps_per_mv": slope * 1e9,
+               "systematic_ps": interval_sigma([nominal[2]]) * 1e12,
+               "groups_rss_ps": root_sum_square([r["sigma_ps"] for r in rows if r["group"] != ALL] or [0.0]),
                "cpu_s": children_cpu() - before}
     return rows, summary
 
@@ -246,6 +252,7 @@ def main():
                         help="corner name and the signoff run directory holding header.spice and cells.spice")
     parser.add_argument("--out", default="build/mismatch_budget")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--groups", help="comma-separated groups to run instead of all of them")
     args = parser.parse_args()
 
     out = Path(args.out)
@@ -255,7 +262,7 @@ def main():
             raise ValueError(f"--corner takes NAME=DIR, got {item!r}")
         name, source = item.split("=", 1)
         env = corner_env(name, source, out)
-        rows, summary = budget(env, args.jobs)
+        rows, summary = budget(env, args.jobs, args.groups.split(",") if args.groups else None)
 
         print(f"---------------- {name} ----------------")
         for key, value in summary.items():
