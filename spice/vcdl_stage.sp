@@ -4,26 +4,27 @@
 .subckt vcdl_stage in_p in_n out_p out_n vctrl trim_r trim_f band0 band1 band2 vdd vss
 
 * Every device that sets an edge is written as m one-fin instances, because
-* the threshold offset belongs to each instance whatever its size. Fins on
-* up_p, dn_p, up_n and dn_n are held to about four per fF of output load,
-* because their charge, shared with the output as a switch opens, makes
-* the delay depend on the input edge rate (stage 1 is driven faster).
+* the threshold offset belongs to each instance whatever its size. The stage
+* carries three times the current and load of the first design, so that the
+* many fins on up_p, dn_p, up_n and dn_n stay small against the output. Their
+* charge, shared with the output as a switch opens, makes the delay depend on
+* the input edge rate, and stage 1 is driven faster than the others.
 
 * ================= out_p driver =================
 * switches, 24 instances so that their offset averages over the input edge
 Npi_p   up_p    in_n     out_p   vdd  pmos_lvt nfin=1 l=20n   m=24
 Nni_p   out_p   in_n     dn_p    vss  nmos_lvt nfin=1 l=20n   m=24
 
-* pull-up starvers, mirrored 1:1 from pbias_r at gm/I near 5.5 /V
+* pull-up starvers, mirrored 1:1 from pbias_r (about 0.19 V at tt, gm/I near 7 /V)
 Nps_p   up_p    pbias_r  vdd     vdd  pmos_lvt nfin=1 l=200n  m=48
 
 * pull-down bank: starvers on vctrl, floor and trim_f
-* The floor and trim carry about 60 % of the current at vmid. Their fixed
-* share holds the stage gain near 4 /V over the window, where the starvers
-* alone fall from about 25 to 12 /V.
-Nns_p   dn_p    vctrl    vss     vss  nmos_lvt nfin=1 l=120n  m=48
+* The floor and trim currents do not follow vctrl. Their share holds the
+* stage gain near 4 /V over the window, where the starvers alone fall from
+* about 25 to 12 /V.
+Nns_p   dn_p    vctrl    vss     vss  nmos_lvt nfin=1 l=120n  m=48   $ an offset here is a vctrl error, so many long instances
 Nnx_p   dn_p    vdd      vss     vss  nmos_lvt nfin=1 l=200n  m=8
-Ntf_p   dn_p    trim_f   vss     vss  nmos_lvt nfin=1 l=60n   m=12   $ short, to keep the trim net's gate load near 2 fF
+Ntf_p   dn_p    trim_f   vss     vss  nmos_lvt nfin=1 l=60n   m=12   $ short, to keep the trim net's gate load near 3 fF
 
 * ================= out_n driver =================
 Npi_n   up_n    in_p     out_n   vdd  pmos_lvt nfin=1 l=20n   m=24
@@ -36,8 +37,8 @@ Ntr_n   dn_n    trim_r   vss     vss  nmos_lvt nfin=1 l=60n   m=12
 * ================= pull-up bias replicas =================
 * Each replica is a copy of a pull-down bank into a pmos diode of the
 * starvers' own size, so the rising edge follows vctrl and the trims as the
-* falling edge does. A full copy costs static current, and a 2:1 mirror
-* would double the diode's share of the offset.
+* falling edge does. A full copy costs static current (about 0.28 mA a
+* stage at tt), and a 2:1 mirror would double the diode's share of the offset.
 * trim_r reaches out_p rising through pbias_r, trim_f reaches out_n rising through pbias_f.
 Nrd_r   pbias_r pbias_r  vdd     vdd  pmos_lvt nfin=1 l=200n  m=48
 Nrn_r   pbias_r vctrl    vss     vss  nmos_lvt nfin=1 l=120n  m=48
