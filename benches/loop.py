@@ -18,11 +18,11 @@ import spicerun
 # line begins slow and P4 late by about 40 ps. The 1.6 and 2.4 GHz runs are
 # a make target at tt alone.
 PRESET = {
-    ("tt", 2.0): {"band": 2, "vctrl_start": 0.281},
-    ("ss", 2.0): {"band": 1, "vctrl_start": 0.299},
+    ("tt", 2.0): {"band": 2, "vctrl_start": 0.279},
+    ("ss", 2.0): {"band": 1, "vctrl_start": 0.289},
     ("ff", 2.0): {"band": 6, "vctrl_start": 0.320},
-    ("tt", 1.6): {"band": 4, "vctrl_start": 0.316},
-    ("tt", 2.4): {"band": 1, "vctrl_start": 0.264},
+    ("tt", 1.6): {"band": 4, "vctrl_start": 0.311},
+    ("tt", 2.4): {"band": 1, "vctrl_start": 0.266},
 }
 
 # ---------------- run plan, in reference cycles ----------------

@@ -5,7 +5,7 @@
 
 * input stage, the only load on the delay stage
 * Its threshold offset moves the phase by the offset over the stage's slow
-* edge, so it is eight one-fin instances a side. Its gate load equals one
+* edge, so it is 24 one-fin instances a side. Its gate load equals one
 * stage input (the switches), which the reference and dummy loads rely on.
 Np1  mid  in   vdd  vdd  pmos_lvt nfin=1 l=20n  m=24
 Nn1  mid  in   vss  vss  nmos_lvt nfin=1 l=20n  m=24
