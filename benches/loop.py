@@ -20,7 +20,7 @@ import spicerun
 PRESET = {
     ("tt", 2.0): {"band": 2, "vctrl_start": 0.279},
     ("ss", 2.0): {"band": 1, "vctrl_start": 0.289},
-    ("ff", 2.0): {"band": 6, "vctrl_start": 0.320},
+    ("ff", 2.0): {"band": 6, "vctrl_start": 0.321},
     ("tt", 1.6): {"band": 4, "vctrl_start": 0.311},
     ("tt", 2.4): {"band": 1, "vctrl_start": 0.266},
 }
