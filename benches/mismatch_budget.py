@@ -16,14 +16,15 @@ import line  # noqa: E402
 import loop  # noqa: E402
 import spicerun  # noqa: E402
 
-PERIOD = 500e-12
-CYCLES = 2
+# ---------------- run plan ----------------
+PERIOD = 500e-12     # 2 GHz, the loop bench's reference
+CYCLES = 2           # measured cycles a run, after the line deck's settling
 SEEDS  = (1, 2, 3)
 
 # ---------------- device groups ----------------
 # Patterns on the loop deck's paths. Every device of rxdll_line must fall in
 # exactly one group, so a renamed device can't drop out of the table.
-LINE = r"^n\.xdll\.xline\."
+LINE  = r"^n\.xdll\.xline\."
 STAGE = LINE + r"xs\d\."
 GROUPS = {
     "replica":   STAGE + r"nr",

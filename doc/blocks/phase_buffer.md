@@ -18,7 +18,7 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The tune bench loads each of its nine buffers as in the top level and reads the 20 to 80 % rise at the far end of the P4 wire in the last period of the trim run. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER --at wire_scale=W`, on the devices of revision ff0e540.
+The tune bench loads each of its nine buffers as in the top level and reads the 20 to 80 % rise at the far end of the P4 wire in the last period of the trim run. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER --at wire_scale=W`, at revision 43e01ac.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|

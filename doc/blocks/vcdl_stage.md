@@ -39,7 +39,7 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The tune bench runs four stages with their phase buffers, distribution wires and sampler loads, with vctrl swept over the window (vlo to vhi) in every band and both trims at vdd/2. The stage delay is a quarter of the delay from the replica reference to P4 rising. The gain is K = -d ln(delay) / d vctrl at vlo and vhi in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER --at wire_scale=W`, on the devices of revision ff0e540.
+The tune bench runs four stages with their phase buffers, distribution wires and sampler loads, with vctrl swept over the window (vlo to vhi) in every band and both trims at vdd/2. The stage delay is a quarter of the delay from the replica reference to P4 rising. The gain is K = -d ln(delay) / d vctrl at vlo and vhi in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER --at wire_scale=W`, at revision 43e01ac.
 
 | Figure | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x |
 |---|---:|---:|---:|---:|---:|---:|
@@ -56,4 +56,4 @@ The tune bench runs four stages with their phase buffers, distribution wires and
 
 Every tune row is met at every corner and wire load. K lies between 3.28 and 4.95 /V over the corners, a spread of 1.51:1 against 1.27:1 in the first design, because the long vctrl devices are steeper at -40 C. kv_spread at ff is 1.405 with every wire load doubled, close to the limit of 1.45. At ss the 2 GHz lock point lies 33 mV above vmid (0.313 V) in band 1 and, with every wire load doubled, 35 mV below it in band 0 (doc/notes/vcdl_stage-band-overlap-ss.md).
 
-The interval error under mismatch is given in RXDLL line mismatch budget, section 3. The trim reach on the slow side at ss (8.9 ps) is short of four sigma of the nominal interval error at that corner. The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.
+The untrimmed interval error under mismatch is 2.1 to 2.7 ps sigma over the corners (RXDLL line mismatch budget, section 3). The trim reach on the slow side at ss (8.9 ps) covers four sigma of it at that corner (8.3 ps) but not, in addition, stage 1's share of the nominal error (doc/notes/vcdl_stage-drain-fins.md) and of the static offset (doc/notes/vcdl_stage-trim-reach-ss.md). The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.

@@ -1,0 +1,69 @@
+# RXDLL line mismatch budget
+
+## 1 Method
+
+The budget gives the untrimmed interval error of the clock input, delay line and phase buffers (subcircuit rxdll_line) under the threshold offset of 20 mV sigma that every transistor instance carries, whatever its size. A device written m=N stands for N instances and gets 20 mV/sqrt(N). The limit is an interval error of at most 3 ps sigma at every corner, with all devices of rxdll_line mismatched at once.
+
+The line runs alone (benches/line.sp) at 2 GHz in the band that the loop bench presets, with vctrl and every trim held, every phase and ref_fb loaded as in the IP and three reference cycles of settling before two measured ones. Offsets are drawn per device from the seed and the device's path in the loop deck, so every deck of one seed shares them. In the IP the main loop moves vctrl until P4 meets ref_fb, so each mismatched line is re-locked before its intervals are read: a first run at the nominal line's lock point, a second where the nominal slope of the detector error puts zero, and the eight intervals interpolated linearly between the two to zero detector error. The figure of a group is the rms over three seeds (1, 2 and 3) and eight intervals of these re-locked intervals less the nominal line's own at its lock. The nominal line's own error against T/8 is given separately.
+
+The device groups are given in the next table, by device name in the stage and by instance in rxdll_line. Every device of rxdll_line falls in exactly one group, and the script fails when one does not.
+
+| Group | Devices |
+|---|---|
+| stage replica path | Nrd, Nrn, Nrx, Nrt of every vcdl_stage |
+| starvers | Nps, Nns |
+| switches | Npi, Nni |
+| keepers | Nkp, Nkn |
+| floor | Nnx |
+| trims | Ntf, Ntr |
+| band switches | Nb0, Nb1, Nb2 |
+| phase buffers | xpb0 to xpb7 |
+| stage-4 dummy buffers | xdm4 instances |
+| reference replica buffer | xpbr (and xpbd before the rebuild) |
+| ckin_buf | xin |
+| lane loads | the bench's lane loads on P0 to P7 and the four reference samplers (xsr) |
+
+## 2 Results
+
+The interval error sigma (ps) of each group and of all devices at once is given in the next table, before and after the rebuild, all from the schematic. The root-sum-square of the groups is a second estimate of the all-device figure, because with three seeds the cross terms between groups do not average out. The groups add: the per-seed sums of the groups' interval errors follow the all-device run within 0.5 ps after the rebuild and within 4 ps before it. The last row is the nominal line without mismatch, against T/8.
+
+| Group | before tt | before ss | before ff | after tt | after ss | after ff |
+|---|---:|---:|---:|---:|---:|---:|
+| stage replica path (Nrd, Nrn, Nrx, Nrt) | 6.38 | 5.26 | 7.33 | 1.68 | 1.12 | 1.74 |
+| starvers (Nps, Nns) | 7.46 | 6.24 | 8.68 | 1.27 | 1.11 | 1.38 |
+| switches (Npi, Nni) | 3.63 | 3.83 | 3.17 | 0.72 | 0.82 | 0.71 |
+| keepers (Nkp, Nkn) | 1.25 | 1.25 | 1.35 | 0.82 | 0.73 | 0.72 |
+| floor (Nnx) | 0.43 | 0.46 | 0.38 | 0.31 | 0.26 | 0.19 |
+| trims (Ntf, Ntr) | 1.33 | 1.22 | 1.53 | 0.74 | 0.60 | 0.72 |
+| band switches (Nb0 to Nb2) | 0.03 | 0.06 | 0.02 | 0.02 | 0.02 | 0.02 |
+| phase buffers (xpb0 to xpb7) | 3.23 | 3.74 | 2.87 | 0.66 | 0.81 | 0.57 |
+| stage-4 dummy buffers | 0.11 | 0.12 | 0.08 | 0.09 | 0.10 | 0.06 |
+| reference replica buffer | 0.12 | 0.20 | 0.10 | 0.05 | 0.07 | 0.03 |
+| ckin_buf | 0.49 | 0.70 | 0.35 | 0.30 | 0.48 | 0.22 |
+| lane loads and reference samplers | 0.03 | 0.02 | 0.02 | 0.02 | 0.02 | 0.03 |
+| root-sum-square of the groups | 11.13 | 9.96 | 12.32 | 2.61 | 2.24 | 2.62 |
+| all devices of rxdll_line | 7.66 | 6.83 | 8.70 | 2.64 | 2.08 | 2.72 |
+| nominal line, no mismatch | 1.29 | 2.15 | 0.64 | 4.55 | 4.24 | 4.21 |
+
+The before columns ran the design of revision eb50866 with benches/mismatch_budget.py of revision 061d7af (the tt column with the same arithmetic, before the script's CPU figure was corrected). The after columns ran revision ff0e540 (tt) and c6e4475 (ss and ff), whose devices are the same. Each column is one run of `python3 benches/mismatch_budget.py --jobs 2 --out DIR --corner CORNER=RUN`, where RUN is the folder of `signoff sim signoff/rxdll.toml clocks --corner CORNER`, which supplies the corner's header and the kit's cells. `make mismatch-budget` runs the three corners in turn. A corner costs about 80 line runs, 18 to 30 CPU minutes.
+
+## 3 Shares and target
+
+The untrimmed interval error after the rebuild is 2.64, 2.08 and 2.72 ps sigma at tt, ss and ff with every device mismatched at once (2.61, 2.24 and 2.62 ps as the root-sum-square of the groups), so the limit of 3 ps is met at every corner. Before the rebuild it was 6.8 to 8.7 ps (10.0 to 12.3 ps from the groups). Each group's share of the variance after the rebuild (its sigma squared over the sum of the groups' squares) is given in the next table, with the device change that took it there.
+
+| Group | tt (%) | ss (%) | ff (%) | Change |
+|---|---:|---:|---:|---|
+| stage replica path | 41 | 25 | 44 | full-copy replica of 48, 8 and 12 instances into a 48-instance diode, mirrored 1:1 (was two-instance devices mirrored 2:1) |
+| starvers | 24 | 25 | 28 | 48 long one-fin instances a side on vctrl and on the pull-up (was four) |
+| switches | 8 | 13 | 7 | 24 one-fin instances (was one six-fin device) |
+| keepers | 10 | 10 | 8 | 5 instances at 200 nm (was one at 100 nm) |
+| trims | 8 | 7 | 7 | 12 instances (was four) |
+| phase buffers | 6 | 13 | 5 | input 24+24 one-fin instances and output split into one-fin instances (was 3+3 fins, single devices) |
+| ckin_buf | 1 | 5 | 1 | every reference edge device split into one-fin instances |
+| floor, band switches, dummies, reference buffer, lane loads | 1 | 1 | 1 | split into one-fin instances |
+
+The replica path and the starvers still carry two thirds of the variance. A device on vctrl adds the stage gain (about 4 /V) times its offset to its edge's delay in relative terms, so only its instance count reduces it, and the gate load that the line puts on vctrl (about 0.15 pF, estimated from the gate area) grows as the square of that count at a fixed current and fin count an instance. The stage's three-fold current, which keeps the many internal fins small against the output load, raises the replicas' static current to about 0.28 mA a stage at tt.
+
+## 4 Limits
+
+Three seeds give 24 intervals a group, so a group's sigma is uncertain by roughly 15 % and the all-device figure by more. The equivalence of m=N with N instances is first order, and it understates the current's spread by about 7 % at gm/I of 25 /V and more in deep weak inversion. The line runs with every trim at vdd/2, at 2 GHz only, with the estimated wire load (wire_scale 1). The nominal error after the rebuild is larger than before (doc/notes/vcdl_stage-drain-fins.md). It is systematic and falls to the equaliser and stage 1's trims, not to this budget.
