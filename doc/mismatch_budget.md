@@ -62,7 +62,7 @@ The untrimmed interval error after the rebuild is 2.64, 2.08 and 2.72 ps sigma a
 | ckin_buf | 1 | 5 | 1 | every reference edge device split into one-fin instances |
 | floor, band switches, dummies, reference buffer, lane loads | 1 | 1 | 1 | split into one-fin instances |
 
-The replica path and the starvers still carry two thirds of the variance. A device on vctrl adds the stage gain (about 4 /V) times its offset to its edge's delay in relative terms, so only its instance count reduces it, and the gate load that the line puts on vctrl (about 0.15 pF, estimated from the gate area) grows as the square of that count at a fixed current and fin count an instance. The stage's three-fold current, which keeps the many internal fins small against the output load, raises the replicas' static current to about 0.28 mA a stage at tt.
+The replica path and the starvers still carry two thirds of the variance. A device on vctrl adds the stage gain (about 4 /V) times its offset to its edge's delay in relative terms, so only its instance count reduces it, and the gate load that the line puts on vctrl (0.11 pF at tt, 5 % of the filter capacitor) grows as the square of that count at a fixed current and fin count an instance. The stage's three-fold current, which keeps the many internal fins small against the output load, raises the replicas' static current to about 0.28 mA a stage at tt.
 
 ## 4 Limits
 

@@ -20,7 +20,7 @@ The stage is built to a mismatch budget. The threshold offset of 20 mV sigma bel
 
 Many fins on the internal nodes up and dn share their charge with the output as a switch opens, which makes the delay depend on the input edge rate (doc/notes/vcdl_stage-drain-fins.md). The stage therefore carries three times the current and load of the first design: each output has a fixed 2.5 fF and band capacitors of 4.2, 8.4 and 16.8 fF, switched to vss. A band bit high adds its capacitor, so band code 0 is the fastest. The floor and trim currents do not follow vctrl, and their share holds K near 4 /V over the window, where the starvers alone fall from about 25 to 12 /V. Weak cross-coupled keepers hold the outputs complementary. The stage has 30 transistor lines and 664 instances.
 
-The replicas draw about 0.28 mA a stage at tt, which the first design's half-size replicas did not. The gate load that the line puts on vctrl is about 0.15 pF (192 fins at 120 nm a stage), against about 8 fF in the first design. Each trim net carries 24 fins at 60 nm, about 3 fF beside the averager's 100 fF.
+The replicas draw about 0.28 mA a stage at tt, which the first design's half-size replicas did not. The stage loads vctrl with 28.6 fF (small-signal, tt, 0.32 V), so the line adds about 0.11 pF to the 2.35 pF filter capacitor, against 7 fF in the first design. Each trim net carries 2.3 fF of gate (0.45 fF before) beside the averager's 100 fF.
 
 A band switch that closes pulls its floating capacitor node to vss, which disturbs the next edge by up to 5 ps at ss. In the loop the band code changes only before lock, and the tune bench skips one period after every band change.
 

@@ -19,7 +19,7 @@ the first design, and the reach on the slow side at ss is 8.9 ps against 16.4.
 
 The slope is the trim current's share of the stage current times its gm/I, and the stage
 current grew threefold. The trim share was held down to keep the stage gain near 4 /V and the
-trim nets' gate load near 3 fF beside the averager's 100 fF, so the equaliser's update gain
+trim nets' gate load near 2 fF beside the averager's 100 fF, so the equaliser's update gain
 does not move. At ss the trims at vdd/2 sit deeper in weak inversion than the floor at vdd, so
 their share falls further.
 
