@@ -203,7 +203,7 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def budget(env, jobs, only=None):
+def budget(env, jobs, only=None, seeds=SEEDS):
     band = loop.PRESET[(env["process"], 2.0)]["band"]
     start = loop.PRESET[(env["process"], 2.0)]["vctrl_start"]
     before = children_cpu()
@@ -225,7 +225,7 @@ def budget(env, jobs, only=None):
         if unknown:
             raise ValueError(f"unknown group {', '.join(sorted(unknown))}")
         selects = {name: pattern for name, pattern in selects.items() if name in only}
-    tasks = [(group, seed) for group in selects for seed in SEEDS]
+    tasks = [(group, seed) for group in selects for seed in seeds]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {task: pool.submit(mismatched, env, band, nominal, slope, task[1], task[0], selects[task[0]])
                    for task in tasks}
@@ -233,7 +233,7 @@ def budget(env, jobs, only=None):
 
     rows = []
     for group in selects:
-        locked = [results[(group, seed)] for seed in SEEDS]
+        locked = [results[(group, seed)] for seed in seeds]
         deviations = np.array([errors - nominal[2] for _, errors in locked])
         shifts = [vlock - nominal[0] for vlock, _ in locked]
         rows.append({"group": group, "sigma_ps": interval_sigma(deviations) * 1e12,
@@ -254,6 +254,7 @@ def main():
     parser.add_argument("--out", default="build/mismatch_budget")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--groups", help="comma-separated groups to run instead of all of them")
+    parser.add_argument("--seeds", help="comma-separated seeds instead of 1,2,3")
     args = parser.parse_args()
 
     out = Path(args.out)
@@ -263,7 +264,8 @@ def main():
             raise ValueError(f"--corner takes NAME=DIR, got {item!r}")
         name, source = item.split("=", 1)
         env = corner_env(name, source, out)
-        rows, summary = budget(env, args.jobs, args.groups.split(",") if args.groups else None)
+        seeds = tuple(int(seed) for seed in args.seeds.split(",")) if args.seeds else SEEDS
+        rows, summary = budget(env, args.jobs, args.groups.split(",") if args.groups else None, seeds)
 
         print(f"---------------- {name} ----------------")
         for key, value in summary.items():
