@@ -239,9 +239,11 @@ def budget(env, jobs, only=None, seeds=SEEDS):
         rows.append({"group": group, "sigma_ps": interval_sigma(deviations) * 1e12,
                      "vctrl_shift_mv": float(np.sqrt(np.mean(np.square(shifts)))) * 1e3})
     summary = {"band": band, "vctrl_lock_v": nominal[0], "detector_slope_ps_per_mv": slope * 1e9,
-               "systematic_ps": interval_sigma([nominal[2]]) * 1e12,
-               "groups_rss_ps": root_sum_square([r["sigma_ps"] for r in rows if r["group"] != ALL] or [0.0]),
-               "cpu_s": children_cpu() - before}
+               "systematic_ps": interval_sigma([nominal[2]]) * 1e12}
+    groups = [row["sigma_ps"] for row in rows if row["group"] != ALL]
+    if groups:
+        summary["groups_rss_ps"] = root_sum_square(groups)
+    summary["cpu_s"] = children_cpu() - before
     return rows, summary
 
 
