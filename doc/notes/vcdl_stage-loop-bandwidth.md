@@ -1,0 +1,37 @@
+# vcdl_stage: main loop bandwidth with the rebuilt line
+
+## 1 Observation
+
+The loop bench at tt on revision 073b83c (`signoff sim signoff/rxdll.toml loop --corner
+tt_0p70v_25c`, schematic) locked with a static phase error of 0.54 ps, 1.23 ps of
+deterministic jitter and 1.64 mW, but missed three rows, as given in the next table against
+the sign-off run of revision 607036a.
+
+| Figure | Limit | 607036a | 073b83c |
+|---|---|---:|---:|
+| bandwidth (MHz) | 20 to 50 | 36.56 | 19.16 |
+| model_agreement (%) | at most 20 | 2.52 | 53.93 |
+| loop_spacing (ps) | at most 1 | 2.15 | 3.81 |
+| loop_vctrl_drift (mV) | -1 to 1 | 0.13 | 0.97 |
+
+## 2 Cause
+
+The 2 GHz lock point at tt moved from band 3 at 0.345 V to band 2 at 0.317 V, where the stage
+gain is lower, and the line adds 0.11 pF to vctrl. The slope of the detector error near lock
+fell from 1.32 to 1.07 ps/mV (line deck), which lowers the loop gain by about a quarter. vctrl
+approaches lock by about 0.925 a cycle (25 MHz), and the model on the same line gives 29.5 MHz.
+The bench's figure is the median ratio of successive steps above 0.3 ps, and with the slower
+decay it takes in more of the tail, where the steps are small beside the jitter, so it reads
+0.942 a cycle. loop_spacing follows the nominal interval error of 4.5 ps
+(doc/notes/vcdl_stage-drain-fins.md), which the equaliser only partly removes in the window:
+trim_r1 moved 47 mV within 30 ns of the equaliser's release.
+
+## 3 Fix needed
+
+A higher gain at the lock point restores the loop gain. With six floor instances instead of
+eight (tune bench at tt, wire_scale 1, run outside signoff on revision 8985e6a with that one
+change), K rose to 4.36 to 5.13 /V, the 2 GHz lock point to band 2 at 0.339 V and kv_spread
+was 1.18. The line's untrimmed interval error with every device mismatched was 2.77 ps at tt
+(seeds 1 to 3), against 2.64 ps with eight. The offset of a device on vctrl acts as K times its
+offset, so ff, where the error is largest, must be checked before the change is made, with
+the other corners' tune rows and the loop at every corner. This is not done.
