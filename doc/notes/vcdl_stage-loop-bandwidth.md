@@ -31,7 +31,10 @@ trim_r1 moved 47 mV within 30 ns of the equaliser's release.
 A higher gain at the lock point restores the loop gain. With six floor instances instead of
 eight (tune bench at tt, wire_scale 1, run outside signoff on revision 8985e6a with that one
 change), K rose to 4.36 to 5.13 /V, the 2 GHz lock point to band 2 at 0.339 V and kv_spread
-was 1.18. The line's untrimmed interval error with every device mismatched was 2.77 ps at tt
-(seeds 1 to 3), against 2.64 ps with eight. The offset of a device on vctrl acts as K times its
-offset, so ff, where the error is largest, must be checked before the change is made, with
-the other corners' tune rows and the loop at every corner. This is not done.
+was 1.18. At ff it gave K of 4.52 to 5.65 /V and kv_spread 1.25, with the 2 GHz lock in band 5
+at 0.352 V. The line's untrimmed interval error with every device mismatched (seeds 1 to 3,
+re-locked as in RXDLL line mismatch budget) was 2.77 ps at tt and 3.07 ps at ff, against 2.64
+and 2.72 ps with eight. The offset of a device on vctrl acts as K times its offset, so the
+higher gain takes ff past the limit of 3 ps, and more vctrl instances would have to come
+with it, at a gate load on vctrl that grows as the square of their count. The change was not
+made.
