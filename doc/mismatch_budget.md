@@ -2,7 +2,7 @@
 
 ## 1 Method
 
-The budget gives the untrimmed interval error of the clock input, delay line and phase buffers (subcircuit rxdll_line) under the threshold offset of 20 mV sigma that every transistor instance carries, whatever its size. A device written m=N stands for N instances and gets 20 mV/sqrt(N). The limit is an interval error of at most 3 ps sigma at every corner, with all devices of rxdll_line mismatched at once.
+The budget gives the untrimmed interval error of the clock input, delay line and phase buffers (subcircuit rxdll_line) under the threshold offset of 20 mV sigma that every transistor instance carries, whatever its size. A device written m=N stands for N instances and gets 20 mV/sqrt(N). The line is built to an untrimmed interval error of at most 3 ps sigma at every corner with all devices of rxdll_line mismatched at once (RXDLL architecture, section 3), so that the equaliser's fivefold suppression leaves room for the specification's 3 ps worst spacing error.
 
 The line runs alone (benches/line.sp) at 2 GHz in the band that the loop bench presets, with vctrl and every trim held, every phase and ref_fb loaded as in the IP and three reference cycles of settling before two measured ones. Offsets are drawn per device from the seed and the device's path in the loop deck, so every deck of one seed shares them. In the IP the main loop moves vctrl until P4 meets ref_fb, so each mismatched line is re-locked before its intervals are read: a first run at the nominal line's lock point, a second where the nominal slope of the detector error puts zero, and the eight intervals interpolated linearly between the two to zero detector error. The figure of a group is the rms over three seeds (1, 2 and 3) and eight intervals of these re-locked intervals less the nominal line's own at its lock. The nominal line's own error against T/8 is given separately.
 
@@ -49,7 +49,7 @@ The before columns ran the design of revision eb50866 with benches/mismatch_budg
 
 ## 3 Shares and target
 
-The untrimmed interval error after the rebuild is 2.64, 2.08 and 2.72 ps sigma at tt, ss and ff with every device mismatched at once (2.61, 2.24 and 2.62 ps as the root-sum-square of the groups), so the limit of 3 ps is met at every corner. Before the rebuild it was 6.8 to 8.7 ps (10.0 to 12.3 ps from the groups). Each group's share of the variance after the rebuild (its sigma squared over the sum of the groups' squares) is given in the next table, with the device change that took it there.
+The untrimmed interval error after the rebuild is 2.64, 2.08 and 2.72 ps sigma at tt, ss and ff with every device mismatched at once (2.61, 2.24 and 2.62 ps as the root-sum-square of the groups), so the budget of 3 ps is met at every corner. Before the rebuild it was 6.8 to 8.7 ps (10.0 to 12.3 ps from the groups). Each group's share of the variance after the rebuild (its sigma squared over the sum of the groups' squares) is given in the next table, with the device change that took it there.
 
 | Group | tt (%) | ss (%) | ff (%) | Change |
 |---|---:|---:|---:|---|
