@@ -2,17 +2,22 @@
 
 ## 1 Observation
 
-The loop bench at tt on revision 073b83c (`signoff sim signoff/rxdll.toml loop --corner
-tt_0p70v_25c`, schematic) locked with a static phase error of 0.54 ps, 1.23 ps of
-deterministic jitter and 1.64 mW, but missed three rows, as given in the next table against
-the sign-off run of revision 607036a.
+The loop bench with the rebuilt line (`signoff sim signoff/rxdll.toml loop --corner CORNER`,
+schematic, revision 073b83c at tt and 8985e6a at ss and ff, whose devices are the same) locked
+at every corner with a static phase error of 0.48 to 0.57 ps and 0.53 to 1.23 ps of
+deterministic jitter, but missed rows that the first line met, as given in the next table
+against the sign-off run of revision 607036a.
 
-| Figure | Limit | 607036a | 073b83c |
-|---|---|---:|---:|
-| bandwidth (MHz) | 20 to 50 | 36.56 | 19.16 |
-| model_agreement (%) | at most 20 | 2.52 | 53.93 |
-| loop_spacing (ps) | at most 1 | 2.15 | 3.81 |
-| loop_vctrl_drift (mV) | -1 to 1 | 0.13 | 0.97 |
+| Figure | Limit | tt 607036a | tt rebuilt | ss 607036a | ss rebuilt | ff 607036a | ff rebuilt |
+|---|---|---:|---:|---:|---:|---:|---:|
+| bandwidth (MHz) | 20 to 50 | 36.56 | 19.16 | 24.11 | 21.08 | 46.59 | 40.96 |
+| model_agreement (%) | at most 20 | 2.52 | 53.93 | 4.81 | 18.02 | 4.74 | 18.56 |
+| loop_spacing (ps) | at most 1 | 2.15 | 3.81 | 3.31 | 8.71 | 1.84 | 1.04 |
+| loop_vctrl_drift (mV) | -1 to 1 | 0.13 | 0.97 | 0.19 | 0.30 | -0.06 | 0.93 |
+| power (mW) | at most 35 | | 1.64 | | 1.30 | | 2.61 |
+
+bandwidth and model_agreement are missed at tt, and loop_spacing, already missed at every
+corner, is worse at tt and ss.
 
 ## 2 Cause
 
@@ -22,9 +27,10 @@ fell from 1.32 to 1.07 ps/mV (line deck), which lowers the loop gain by about a 
 approaches lock by about 0.925 a cycle (25 MHz), and the model on the same line gives 29.5 MHz.
 The bench's figure is the median ratio of successive steps above 0.3 ps, and with the slower
 decay it takes in more of the tail, where the steps are small beside the jitter, so it reads
-0.942 a cycle. loop_spacing follows the nominal interval error of 4.5 ps
-(doc/notes/vcdl_stage-drain-fins.md), which the equaliser only partly removes in the window:
-trim_r1 moved 47 mV within 30 ns of the equaliser's release.
+0.942 a cycle. loop_spacing follows the nominal interval error of 4.2 to 4.5 ps
+(doc/notes/vcdl_stage-drain-fins.md), which the equaliser only partly removes in the window,
+least at ss, where its gain is lowest: at tt trim_r1 moved 47 mV within 30 ns of the
+equaliser's release.
 
 ## 3 Fix needed
 
