@@ -54,6 +54,6 @@ The tune bench runs four stages with their phase buffers, distribution wires and
 | trim_slow_ps | 14.0 | 13.3 | 8.9 | 13.7 | 13.1 | 15.4 |
 | trim_fast_ps | 24.7 | 22.7 | 15.6 | 22.6 | 22.2 | 24.3 |
 
-Every tune row is met at every corner and wire load. K lies between 3.28 and 4.95 /V over the corners, a spread of 1.51:1 against 1.27:1 in the first design, because the long vctrl devices are steeper at -40 C. kv_spread at ff is 1.405 with every wire load doubled, close to the limit of 1.45. At ss the 2 GHz lock point lies 33 mV above vmid (0.313 V) in band 1 and, with every wire load doubled, 35 mV below it in band 0 (doc/notes/vcdl_stage-band-overlap-ss.md).
+Every tune row is met at every corner and wire load. The closed loop with this line locks at every corner, but its bandwidth at tt (19.2 MHz) and its model agreement at tt miss their rows, because the gain at the new lock point is lower (doc/notes/vcdl_stage-loop-bandwidth.md). K lies between 3.28 and 4.95 /V over the corners, a spread of 1.51:1 against 1.27:1 in the first design, because the long vctrl devices are steeper at -40 C. kv_spread at ff is 1.405 with every wire load doubled, close to the limit of 1.45. At ss the 2 GHz lock point lies 33 mV above vmid (0.313 V) in band 1 and, with every wire load doubled, 35 mV below it in band 0 (doc/notes/vcdl_stage-band-overlap-ss.md).
 
 The untrimmed interval error under mismatch is 2.1 to 2.7 ps sigma over the corners (RXDLL line mismatch budget, section 3). The trim reach on the slow side at ss (8.9 ps) covers four sigma of it at that corner (8.3 ps) but not, in addition, stage 1's share of the nominal error (doc/notes/vcdl_stage-drain-fins.md) and of the static offset (doc/notes/vcdl_stage-trim-reach-ss.md). The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.
