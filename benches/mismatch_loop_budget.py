@@ -3,7 +3,9 @@
 # mismatch_loop_budget.py  Main loop's offsets under mismatch by group
 # ------------------------------------------------------------------
 import argparse
+import ast
 import math
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -197,14 +199,14 @@ def lock_margin(window_low, window_high, systematic, spread, sampler):
 
 # ---------------- plan ----------------
 
-def jobs(corner, parts, spice):
+def jobs(corner, parts, spice, groups):
     env = corner_env(corner, spice)
     vctrl = VMID * env["vdd"]
     plan = []
     if "detector" in parts:
         plan.append((corner, "spe", "nominal", None,
                      lambda: detector.static_offset(env, None, vctrl, PERIOD, name="spe_nominal")))
-        for group, pattern in [("all", None)] + list(GROUPS.items()):
+        for group, pattern in [("all", None)] + [(g, GROUPS[g]) for g in groups]:
             tag = group.replace(", ", "_").replace(" ", "_")
             for seed in SEEDS:
                 plan.append((corner, "spe", group, seed,
@@ -229,6 +231,24 @@ def attempt(job):
     except (spicerun.SimulationError, ValueError) as error:
         print(f"failed: {error}", file=sys.stderr)
         return FAILED, 0.0
+
+
+def read_log(text):
+    """Job values from the lines that a run prints for each job."""
+    results = {}
+    pattern = re.compile(r"^(\S+) (spe|window|monitor) (.+) seed (\S+): (.+)$")
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        corner, kind, group, seed, value = match.groups()
+        if corner not in CORNERS:
+            raise ValueError(f"unknown corner in {line!r}")
+        value = FAILED if value == FAILED else ast.literal_eval(value)
+        results[(corner, kind, group, None if seed == "None" else int(seed))] = value
+    if not results:
+        raise ValueError("no job lines in the log")
+    return results
 
 
 def revision(commit=None):
@@ -310,12 +330,31 @@ def main():
                         help="cells to measure, spice/ unless an older revision is exported")
     parser.add_argument("--revision", help="the revision that --spice was exported from")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    parser.add_argument("--groups", default=";".join(GROUPS),
+                        help="device groups of the detector runs besides all, separated by semicolons")
+    parser.add_argument("--summarise", nargs="+", metavar="LOG",
+                        help="print the table from the job lines of earlier runs' logs, running nothing")
     args = parser.parse_args()
     corners = args.corner or list(CORNERS)
     parts = args.part or ["detector", "window", "monitor"]
+    groups = [g for g in args.groups.split(";") if g]
+    unknown = [g for g in groups if g not in GROUPS]
+    if unknown:
+        raise ValueError(f"unknown groups {unknown}")
+    if args.summarise:
+        results = {}
+        for log in args.summarise:
+            results.update(read_log(Path(log).read_text()))
+        found = [c for c in CORNERS if any(key[0] == c for key in results)]
+        lines = [f"# revision {revision(args.revision)}, schematic, from {' '.join(args.summarise)}"]
+        lines += [f"{corner} {name} = {value:.3f}" for corner, name, value in summarise(results, found)]
+        print("\n".join(lines))
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text("\n".join(lines) + "\n")
+        return
 
     rev = revision(args.revision)
-    plan = [job for corner in corners for job in jobs(corner, parts, args.spice)]
+    plan = [job for corner in corners for job in jobs(corner, parts, args.spice, groups)]
     results, cpu = {}, 0.0
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         futures = [(key[:4], pool.submit(attempt, key[4])) for key in plan]
