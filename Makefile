@@ -36,6 +36,13 @@ loop tune pump clocks eqcheck start:
 loop-range:
 	signoff sim $(CONFIG) loop --corner tt_0p70v_25c --at f_ref_ghz=1.6,2.4 --out build/signoff/loop-range
 
+# ---------------- main loop mismatch budget, outside CI ----------------
+# About 45 CPU minutes over the three corners; the table goes into
+# doc/mismatch_budget_loop.md.
+.PHONY: mismatch-loop-budget
+mismatch-loop-budget:
+	$(PYTHON) benches/mismatch_loop_budget.py --out build/mismatch_loop_budget/budget.txt
+
 # ---------------- plots ----------------
 plots:
 	$(PYTHON) benches/plot_tune.py build/signoff/rxdll.sim.tune/spec/tune/$(CORNER)/tune_data.csv doc/tune_tt.png

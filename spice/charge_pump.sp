@@ -76,8 +76,8 @@ Nn_rsk   rep_n  vbn    vss    vss  nmos_lvt nfin=1 l=160n m=160
 * ---------------- servo amplifier ----------------
 * Drives vbp until the replica node equals vctrl, so up and dn match there. An NMOS and
 * a PMOS pair drive vbp in parallel, because vctrl spans 0.2 to 0.45 V and a single pair
-* starves its tail at one end. Inputs and loads are long single-fin instances, so the
-* offset between rep and vctrl stays near 5 mV sigma.
+* starves its tail at one end. Inputs and loads are four single-fin instances each, the
+* old size, which halves each device's offset.
 Nn_st    sv_t   vbn    vss    vss  nmos_lvt nfin=1 l=160n m=16
 Nn_sa    sv_a   rep    sv_t   vss  nmos_lvt nfin=1 l=80n  m=4
 Nn_sb    vbp    vctrl  sv_t   vss  nmos_lvt nfin=1 l=80n  m=4
