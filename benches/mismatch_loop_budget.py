@@ -244,7 +244,10 @@ def read_log(text):
         corner, kind, group, seed, value = match.groups()
         if corner not in CORNERS:
             raise ValueError(f"unknown corner in {line!r}")
-        value = FAILED if value == FAILED else ast.literal_eval(value)
+        try:
+            value = FAILED if value == FAILED else ast.literal_eval(value)
+        except (ValueError, SyntaxError):
+            raise ValueError(f"garbled value in {line!r}") from None
         results[(corner, kind, group, None if seed == "None" else int(seed))] = value
     if not results:
         raise ValueError("no job lines in the log")

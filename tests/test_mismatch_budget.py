@@ -105,3 +105,43 @@ def test_groups_cover_the_blocks_once():
     for path in paths:
         hits = [name for name, pattern in budget.GROUPS.items() if re.search(pattern, path)]
         assert len(hits) == 1, f"{path} in {hits}"
+
+
+# ---------------- job lines ----------------
+
+def test_read_log_values_and_failures():
+    text = ("tt_0p70v_25c spe nominal seed None: 7.3e-14\n"
+            "tt_0p70v_25c spe sources, sinks seed 3: -2.5e-12\n"
+            "failed: no lock point within 0.3 of a period\n"
+            "tt_0p70v_25c spe all seed 9: failed\n"
+            "ss_0p665v_125c window all seed 2: (0.001, -0.002)\n"
+            "ss_0p665v_125c monitor all seed None: (0.0, -1.4e-11, 1.4e-11)\n")
+    found = budget.read_log(text)
+    assert found[("tt_0p70v_25c", "spe", "nominal", None)] == pytest.approx(7.3e-14)
+    assert found[("tt_0p70v_25c", "spe", "sources, sinks", 3)] == pytest.approx(-2.5e-12)
+    assert found[("tt_0p70v_25c", "spe", "all", 9)] is budget.FAILED
+    assert found[("ss_0p665v_125c", "window", "all", 2)] == pytest.approx((0.001, -0.002))
+    assert found[("ss_0p665v_125c", "monitor", "all", None)][1] == pytest.approx(-1.4e-11)
+
+
+def test_read_log_rejects_empty_or_garbled():
+    with pytest.raises(ValueError):
+        budget.read_log("nothing here\n")
+    with pytest.raises(ValueError):
+        budget.read_log("xx_corner spe all seed 1: 1e-12\n")
+    with pytest.raises(ValueError, match="garbled"):
+        budget.read_log("tt_0p70v_25c spe all seed 1: 1e-12)(\n")
+
+
+def test_summary_counts_failed_seeds_and_refuses_a_failed_nominal():
+    results = {("tt_0p70v_25c", "spe", "nominal", None): 0.1e-12}
+    for seed, value in enumerate([1e-12, -1e-12, 3e-12], start=1):
+        results[("tt_0p70v_25c", "spe", "all", seed)] = value
+    results[("tt_0p70v_25c", "spe", "all", 4)] = budget.FAILED
+    rows = {name: value for _, name, value in budget.summarise(results, ["tt_0p70v_25c"])}
+    assert rows["spe_failed_seeds[all]"] == 1
+    assert rows["spe_sigma_ps[all]"] == pytest.approx(2.0)
+    assert rows["spe_worst_ps[all]"] == pytest.approx(3.0)
+    results[("tt_0p70v_25c", "spe", "nominal", None)] = budget.FAILED
+    with pytest.raises(ValueError):
+        budget.summarise(results, ["tt_0p70v_25c"])
