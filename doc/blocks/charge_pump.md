@@ -2,11 +2,11 @@
 
 ## 1 Design
 
-The pump steers a 200 uA source and a 200 uA sink either into vctrl or into a dump node. The 20 uA drawn from ibias by the bias block is turned round in a pmos mirror and sets the sink bias vbn, and the sinks (four instances of 20 fins, l=40n) copy it ten times. The sources (four instances of 36 fins, l=40n) are biased by a servo. Sources and sinks are built from four instances to halve their offset. The pmos switches have 48 fins to keep the sources near saturation at ss, where only 0.19 V remains above vhi.
+The pump steers a source and a sink of about 190 uA (tt) either into vctrl or into a dump node. The 20 uA drawn from ibias by the bias block is turned round in a pmos mirror and copied four times into the sink diode, which sets the sink bias vbn. The sinks (160 single-fin instances at l=160n) copy the diode (64 of the same instance) 2.5 times. The sources (288 single-fin instances at l=160n) are biased by a servo. Every device whose offset reaches the up-down match is written as repeated single-fin instances (m=N), which the mismatch model treats as N instances of 20 mV each. The sources and sinks run at half the width over length of the first design's l=40n devices, so each instance carries more current at a lower gm/I and its offset moves the current less. The pmos switches have 48 fins to keep the sources near saturation at ss.
 
-A replica of one quarter (one source and one sink instance with always-on switches) sits at the replica node rep. The servo amplifier drives vbp until rep equals vctrl, so up and dn currents match wherever vctrl lies. A unity-gain follower holds the dump node at vctrl, so a source or sink sees the same drain voltage in both states. Over the corners the window of vctrl spans 0.265 to 0.398 V, and an nmos pair alone runs in weak inversion at the bottom of that range. The servo and the follower therefore each have an nmos and a pmos input pair in parallel on the same output. The servo and follower draw 140 uA besides the pump current. The capacitors on vbp (0.5 pF) and on dump (1 pF) are split equally between vdd and vss, so a supply step from zero leaves both near mid-rail and the sources are not switched off at start-up.
+A full-size replica (one source and one sink of the same instance counts, with always-on switches of the same size) sits at the replica node rep. The servo amplifier drives vbp until rep equals vctrl, so up and dn currents match wherever vctrl lies. A unity-gain follower holds the dump node at vctrl, so a source or sink sees the same drain voltage in both states. Over the corners the window of vctrl spans 0.265 to 0.398 V, and an nmos pair alone runs in weak inversion at the bottom of that range. The servo and the follower therefore each have an nmos and a pmos input pair in parallel on the same output. The replica draws the pump current again, and the servo, follower and reference mirror draw about 240 uA besides. The capacitors on vbp (0.5 pF) and on dump (1 pF) are split equally between vdd and vss, so a supply step from zero leaves both near mid-rail and the sources are not switched off at start-up.
 
-Each steering pair is driven from nand(up, en) or nand(dn, en) through one inverter on one phase and an always-on pass gate of matched delay on the other. The last stages are skewed so that each pair makes before it breaks. The pull-down of the dn output driver (Nn_dg, 3 fins) trims the net switching charge by about 0.15 fC a fin. Any change to the switch sizes needs this trim repeated. The block contains 72 transistors.
+Each steering pair is driven from nand(up, en) or nand(dn, en) through one inverter on one phase and an always-on pass gate of matched delay on the other. The last stages are skewed so that each pair makes before it breaks. The pull-up of the dn output driver (Np_dg, 7 instances) trims the net switching charge. Any change to the switch sizes needs this trim repeated. The block contains 57 transistor lines.
 
 en low steers both currents into the dump node and parks the pump. The bias block's own en is a power-down and must rise well before the pump is enabled, because the servo has no current without it.
 
@@ -28,13 +28,15 @@ The pump bench drives the pump from the bias block and the detector, and reads i
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
-| icp_up_ua at vlo, vmid, vhi | 187.9, 191.4, 193.7 | 171.8, 177.7, 181.4 | 196.9, 200.0, 202.2 |
-| icp_dn_ua at vlo, vmid, vhi | 188.3, 191.9, 194.2 | 171.3, 177.6, 181.2 | 197.5, 200.7, 202.9 |
-| match_pct, worst of the three | 0.261 | 0.261 | 0.381 |
-| qnet_fc, aligned | -0.023 | -0.058 | -0.051 |
-| settle_ns, en low | 3.33 | 5.42 | 2.46 |
-| drift_mv, en low, 20 ns | 0.14 | 0.14 | 0.19 |
+| icp_up_ua at vlo, vmid, vhi | 184.4, 187.9, 190.4 | 166.6, 172.8, 176.5 | 194.1, 197.3, 199.8 |
+| icp_dn_ua at vlo, vmid, vhi | 185.2, 188.7, 190.9 | 166.8, 173.2, 176.8 | 195.1, 198.3, 200.5 |
+| match_pct, worst of the three | 0.430 | 0.222 | 0.564 |
+| qnet_fc, aligned | 0.013 | -0.050 | -0.024 |
+| settle_ns, en low | 0.80 | 1.41 | 1.13 |
+| drift_mv, en low, 20 ns | 1.05 | 0.89 | 1.43 |
 
-The match is within the 1 % of the static phase error budget and the net charge within 0.1 fC a cycle at every corner. The pump current falls by 11 % from ff to ss at vmid and rises by 3 % to 6 % from vlo to vhi.
+The match is within the 1 % of the static phase error budget and the net charge within 0.1 fC a cycle at these corners. At ss with temp -40 the match is 0.50 % and the net charge +0.165 fC, over the 0.1 fC of the row pump_qnet_ss_cold (see the note "Charge pump: net switching charge at ss and -40 C out of limits"). The pump current is 2 to 3 % below the first design's at ss and 1 to 2 % below at tt and ff, falls by 12 % from ff to ss at vmid and rises by 3 % to 6 % from vlo to vhi. vctrl drifts by about 1 mV during the 20 ns start-up with en low, against 0.14 to 0.19 mV before.
+
+Under 20 mV sigma on every transistor instance of the pump, detector and bias, the static phase error has a sigma of 1.31 ps at tt, 1.68 ps at ss and 1.16 ps at ff over ten seeds, against 41 ps, 45 ps and 15 ps for the first design. The figures by device group are in doc/mismatch_budget_loop.md.
 
 The leakage into vctrl with en low is not measured at a held vctrl by the sign-off run. Development runs recorded in the note "Charge pump: leakage into vctrl with en low" gave 1.0 nA at vmid and 3.1 nA at vhi at ss, which sets the droop of the capacitor in standby. The recovery of the servo after the bias block has been disabled was not measured.

@@ -4,7 +4,7 @@
 
 Two continuous-time comparators compare vctrl with vlo and vhi from the loop filter's divider. Each is a differential pair with nmos inputs and a pmos mirror load, followed by two inverters that square the output. The tails (nfin 2, l=40n) copy a diode fed through 100 kohm from vdd, which carries about 4 uA.
 
-Each input is eight instances of one fin and each load four instances of one fin at l=160n. The repeated instances average the threshold offset, and the long loads keep their share of it low. The offset estimated from the operating point is about 12 mV sigma at every corner, and the systematic trip points lie within 1 mV of vlo and vhi. The block contains 59 transistors.
+Each input is 128 single-fin instances at l=40n and each load side 64 single-fin instances at l=320n, written m=N. The repeated instances average the threshold offset, and the long loads keep their share of it below the inputs' share. The offsets measured over ten seeds are given in doc/mismatch_budget_loop.md. The block contains 19 transistor lines.
 
 The outputs are asynchronous to every clock, so the logic must read them through synchronisers.
 
@@ -30,4 +30,4 @@ The pump bench holds vctrl on a source at 10 mV below vlo, at vmid and at 10 mV 
 | vmid | 0 | 0 |
 | vhi + 10 mV | 0 | 1 |
 
-The 10 mV step is less than one sigma of the estimated offset, so these readings show the polarity of the flags and that each trips within 10 mV of its level without mismatch. The exact trip points, the offset, the response time and the supply current were not measured by the sign-off run. The offset estimate and the systematic trip points come from the operating points of development runs recorded in the note "Window comparator: offset of the first cut".
+The 10 mV step is about twice the measured offset sigma of one comparator, so these readings show the polarity of the flags and that each trips within 10 mV of its level without mismatch. The trip points over ten seeds, from a DC sweep of vctrl, are given in doc/mismatch_budget_loop.md, section 3. The pair's sigma is 5.93 mV at tt, 6.02 mV at ss and 5.88 mV at ff, and without mismatch the trip points lie up to 3.9 mV inside vlo and 6.9 mV inside vhi at ss (see the note "Window comparator: trip points inside the window"). The response time and the supply current were not measured.
