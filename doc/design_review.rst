@@ -505,5 +505,8 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
      - An m=N device gets the mean of the offsets that its N expanded
        instances draw (offsets.expanded_mean_table), and the expanded
        deck draws those instances' own.
-     - `make mismatch-expand` (outside CI), written and not run, because
-       the line in the IP has no m=N device that sets an edge.
+     - `make mismatch-expand` (outside CI), run at tt on the rebuilt line
+       of revision 63a6d77, since the line in the IP has no m=N device
+       that sets an edge: the seed-to-seed part agrees within 0.3 ps
+       sigma, and the m=N deck is 3.5 ps slower over the line in every
+       seed (doc/mismatch.md, section 3). ss and ff were not run.
