@@ -478,7 +478,8 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
        deck solves with KLU, the doubled-wire tune runs make no trim run,
        and the pump fault is caught by a slow-corner row of its own
        (model_bandwidth_low_ss), so it reruns one model run.
-     - doc/cpu_budget.md and the cpu_s of every bench.
+     - doc/cpu_budget.md and the cpu_s of every bench: 158 CPU minutes
+       with the mismatch bench in the sign-off run of revision bf8e591.
    * - DR-41
      - A closed-loop mismatch run long enough to settle costs 18 to 27
        CPU minutes a seed, so five seeds at three corners would pass the
@@ -487,7 +488,8 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
      - The static phase error comes from the detector deck, the lock
        point and the untrimmed intervals from the line deck, and the
        closed loop runs 20 reference cycles from that state.
-     - The mismatch bench's cpu_s and doc/cpu_budget.md.
+     - The mismatch bench's cpu_s: 186 to 301 CPU s a seed, 56.5 CPU
+       minutes for the fifteen runs (doc/cpu_budget.md).
    * - DR-44
      - With 5.3 ps systematic and 4 ps sigma of static phase error, a
        part at +1.7 sigma leaves a 12 ps lock window at ss.

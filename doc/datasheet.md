@@ -45,61 +45,65 @@ The analog top level (spice/rxdll.sp, subcircuit rxdll) takes its controls from 
 
 ### 3.1 Specification rows
 
-Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision 607036a reported it (`make test` on a clean clone, which calls `signoff run signoff/rxdll.toml`). Figures of the loop, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. Every row marked missed or not measured stands in signoff/pending with its reason.
+Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision bf8e591 reported it (`.ci/run` on a clean clone, which calls `make test` and so `signoff run signoff/rxdll.toml`). Figures of the loop, mismatch, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. A row with 'at' values (the doubled wire load, the seeds of the mismatch bench) shows its worst value at each corner. Every row marked missed or not measured stands in signoff/pending with its reason.
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Status |
 |---|---|---:|---:|---:|---|
 | lock_tt | at least 1 | 1 |  |  | met |
 | lock | at least 1 | 1 | 1 | 1 | met |
-| range_low | at most 1.6 GHz | 0.886106 | 0.606395 | 1.43967 | met |
-| range_high | at least 2.4 GHz | 4.35939 | 2.98853 | 6.58492 | met |
-| band_overlap | at least 10 % | 50.5811 | 31.3836 | 62.674 | met |
-| range_low_wire2x | at most 1.6 GHz | 0.872185 | 0.595209 | 1.4236 | met |
-| range_high_wire2x | at least 2.4 GHz | 3.88682 | 2.66344 | 5.89547 | met |
-| band_overlap_wire2x | at least 10 % | 59.1715 | 42.557 | 68.5796 | met |
+| range_low | at most 1.6 GHz | 0.886119 | 0.606394 | 1.43957 | met |
+| range_high | at least 2.4 GHz | 4.35909 | 2.98876 | 6.58178 | met |
+| band_overlap | at least 10 % | 50.58 | 31.3915 | 62.6822 | met |
+| range_low_wire2x | at most 1.6 GHz | 0.872247 | 0.595232 | 1.42366 | met |
+| range_high_wire2x | at least 2.4 GHz | 3.88678 | 2.66277 | 5.89638 | met |
+| band_overlap_wire2x | at least 10 % | 59.1624 | 42.5598 | 68.6284 | met |
 | spacing_error | at most 3 ps | not measured | not measured | not measured | missed (pending) |
 | spacing_error_stretch | at most 1.5 ps | not measured | not measured | not measured | stretch, not measured |
 | equaliser_residual | at most 1 ps | not measured | not measured | not measured | missed (pending) |
 | equaliser_residual_wire2x | at most 1 ps | not measured | not measured | not measured | missed (pending) |
-| static_phase_error | at least -8, at most 8 ps |  | 0.442 |  | met |
-| deterministic_jitter | at most 1.5 ps | 0.503 | 0.627 | 0.828 | met |
-| bandwidth | at least 20, at most 50 MHz | 36.56 | 24.11 | 46.59 | met |
-| power | at most 35 mW | 0.84 |  |  | met |
-| model_agreement | at most 20 % | 2.52 | 4.81 | 4.74 | met |
+| static_phase_error | at least -8, at most 8 ps |  | 0.441 |  | met |
+| deterministic_jitter | at most 1.5 ps | 0.529 | 0.624 | 0.756 | met |
+| bandwidth | at least 20, at most 50 MHz | 38.65 | 24.98 | 44.64 | met |
+| power | at most 35 mW | 0.842 |  |  | met |
+| model_agreement | at most 20 % | 6.05 | 3.98 | 8.78 | met |
 | cold_lock | at most 1 us | 0.409 | 0.3365 | 0.5415 | met |
 | relock | at most 200 cycles | 86 | 86 | 86 | met |
-| random_jitter | at most 3 ps | 0.56815 | 0.69503 | 0.41697 | met |
-| model_bandwidth_low | at least 20 MHz | 27.41 | 20.628 | 34.396 | met |
-| model_bandwidth_high | at most 50 MHz | 33.511 | 24.056 | 45.191 | met |
+| random_jitter | at most 3 ps | 0.57223 | 0.7062 | 0.42569 | met |
+| model_bandwidth_low | at least 20 MHz | 27.342 | 20.593 | 34.286 | met |
+| model_bandwidth_high | at most 50 MHz | 33.452 | 24.003 | 45.021 | met |
 | logic_bench | at most 0 | 0 |  |  | met |
 | logic_reset | at most 0 | 0 |  |  | met |
 | logic_setup_slack | at least 0 ns | not measured |  |  | missed (pending) |
 | logic_hold_slack | at least 0 ns | not measured |  |  | missed (pending) |
 | logic_route | at most 0 | not measured |  |  | missed (pending) |
-| kv_spread | at most 1.45 | 1.06542 | 1.21135 | 1.09071 | met |
+| kv_spread | at most 1.45 | 1.06258 | 1.20648 | 1.08947 | met |
 | pump_match | at most 1 % | 0.2611 | 0.2607 | 0.381 | met |
 | pump_qnet | at least -0.1, at most 0.1 fC | -0.02323 | -0.05759 | -0.05055 | met |
 | pump_window_flags | at most 0 | 0 | 0 | 0 | met |
 | detector_small_offset | at least 0.8, at most 1.25 | 1.075 | 1.054 | 1.072 | met |
-| pump_match_ss_cold | at most 1 % |  | 0.3348 |  | met |
-| pump_qnet_ss_cold | at least -0.1, at most 0.1 fC |  | 0.09155 |  | met |
+| pump_match_ss_cold | at most 1 % |  | 0.3356 |  | met |
+| pump_qnet_ss_cold | at least -0.1, at most 0.1 fC |  | 0.09157 |  | met |
 | clkdiv_standby | at least 1 | 1 | 1 | 1 | met |
 | clock_runts | at most 0 | 0 | 0 | 0 | met |
 | monitor_flags | at most 0 | 0 | 0 | 0 | met |
-| clkdiv_period | at least 1995, at most 2005 ps | 2000.00 | 2000.00 | 2000.01 | met |
+| clkdiv_period | at least 1995, at most 2005 ps | 2000 | 2000 | 2000.01 | met |
 | clkdiv_duty | at least 45, at most 55 % | 49.54 | 49.23 | 49.69 | met |
 | first_pair | at least 1 | 1 | 1 | 1 | met |
 | first_correction | at most 0 | 0 | 0 | 0 | met |
-| loop_spacing | at most 1 ps | 2.153 | 3.314 | 1.835 | missed (pending) |
-| loop_vctrl_drift | at least -1, at most 1 mV | 0.13 | 0.192 | -0.061 | met |
-| eq_long_interval | at least 1 mV | 5.6240 | 1.1529 | 17.0166 | met |
-| eq_short_interval | at most -1 mV | -5.5796 | -0.8546 | -14.6210 | missed (pending) |
-| eq_common_mode | at least -10, at most 10 mV | -1.282 | 1.710 | 0.358 | met |
+| loop_spacing | at most 1 ps | 2.15 | 3.312 | 1.837 | missed (pending) |
+| loop_vctrl_drift | at least -1, at most 1 mV | 0.116 | 0.188 | -0.064 | met |
+| mismatch_untrimmed_sigma | at most 3 ps | 24.687 | 20.44 | 33.067 | missed (pending) |
+| mismatch_static_phase_error | at least -8, at most 8 ps | -31.366 | -17.621 | -60.47 | missed (pending) |
+| mismatch_lock | at least 1 | 0 | 0 | 0 | missed (pending) |
+| eq_long_interval | at least 1 mV | 5.624 | 1.1529 | 17.0166 | met |
+| eq_short_interval | at most -1 mV | -5.5796 | -0.8546 | -14.621 | missed (pending) |
+| eq_common_mode | at least -10, at most 10 mV | -1.282 | 1.71 | 0.358 | met |
 | eq_window_short | at least 1.95 periods | 2.0119 | 2.0182 | 2.0083 | met |
 | eq_window_long | at most 2.05 periods | 2.0119 | 2.0182 | 2.0083 | met |
-| eq_phi1_lag_short | at least 10 ps | 24.10 | 32.79 | 18.20 | met |
+| eq_phi1_lag_short | at least 10 ps | 24.1 | 32.79 | 18.2 | met |
 | eq_phi1_lag_long | at most 42 ps | 30.07 | 41.87 | 22.37 | met |
 | model_start | at most 0 | 0 | 0 | 0 | met |
+| model_bandwidth_low_ss | at least 20 MHz |  | 20.593 |  | met |
 
 ### 3.2 Closed loop at each corner
 
@@ -108,20 +112,20 @@ The loop bench runs the whole transistor deck at 2 GHz from a preset band and a 
 | Figure | Unit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---:|---:|---:|
 | Locked (1 = yes) |  | 1 | 1 | 1 |
-| Start error at the detector | ps | 42.12 | 40.48 | 40.15 |
-| Static phase error at the detector | ps | 0.253 | 0.442 | 0.21 |
-| Deterministic jitter, worst phase | ps | 0.503 | 0.627 | 0.828 |
-| Loop bandwidth | MHz | 36.56 | 24.11 | 46.59 |
-| Phase-error decay per reference cycle |  | 0.8916 | 0.9271 | 0.8641 |
-| Worst adjacent spacing error, no mismatch | ps | 2.153 | 3.314 | 1.835 |
-| vctrl drift over the window | mV | 0.13 | 0.192 | -0.061 |
-| Insertion delay from ckp, less k T/8 | ps | 38.82 | 54.66 | 29.08 |
-| Power from vdd | mW | 0.84 | 0.693 | 1.04 |
-| Model bandwidth on the same release | MHz | 36.28 | 25.27 | 48.8 |
-| Model against transistors, largest difference | % | 2.52 | 4.81 | 4.74 |
+| Start error at the detector | ps | 40.96 | 39.61 | 38.82 |
+| Static phase error at the detector | ps | 0.262 | 0.441 | 0.212 |
+| Deterministic jitter, worst phase | ps | 0.529 | 0.624 | 0.756 |
+| Loop bandwidth | MHz | 38.65 | 24.98 | 44.64 |
+| Phase-error decay per reference cycle |  | 0.8858 | 0.9246 | 0.8694 |
+| Worst adjacent spacing error, no mismatch | ps | 2.15 | 3.312 | 1.837 |
+| vctrl drift over the window | mV | 0.116 | 0.188 | -0.064 |
+| Insertion delay from ckp, less k T/8 | ps | 38.83 | 54.66 | 29.07 |
+| Power from vdd | mW | 0.842 | 0.695 | 1.043 |
+| Model bandwidth on the same release | MHz | 36.31 | 25.27 | 48.56 |
+| Model against transistors, largest difference | % | 6.05 | 3.98 | 8.78 |
 | Reference cycles measured |  | 95 | 95 | 79 |
-| Transistors in the deck |  | 1006 | 1006 | 1006 |
-| CPU time of the run | s | 1372.9 | 1157.2 | 1500.3 |
+| Transistors in the deck |  | 912 | 912 | 912 |
+| CPU time of the run | s | 846.1 | 638.7 | 864.2 |
 
 The insertion delay is the common delay from the rising ckp crossing to the phases, less k T/8, so P(k) arrives at k T/8 plus the figure above, and the lanes must centre their data on that. The bandwidth is the -3 dB frequency of the sampled first-order loop whose decay a cycle is fitted on cycle-to-cycle steps of the detector error. The loop at 1.6 and 2.4 GHz at tt is recorded in doc/notes/loop-range.md (`make loop-range`, outside CI).
 
@@ -133,20 +137,34 @@ The model bench's figures at each corner, from the same run, are given in the ne
 |---|---|---:|---:|---:|
 | Cold lock with band search, worst case | us | 0.409 | 0.3365 | 0.5415 |
 | Relock after 10 us of standby, worst | cycles | 86 | 86 | 86 |
-| Lowest loop bandwidth | MHz | 27.41 | 20.628 | 34.396 |
-| Highest loop bandwidth | MHz | 33.511 | 24.056 | 45.191 |
-| Random jitter, 1 MHz to 1 GHz (estimate) | ps rms | 0.56815 | 0.69503 | 0.41697 |
+| Lowest loop bandwidth | MHz | 27.342 | 20.593 | 34.286 |
+| Highest loop bandwidth | MHz | 33.452 | 24.003 | 45.021 |
+| Random jitter, 1 MHz to 1 GHz (estimate) | ps rms | 0.57223 | 0.7062 | 0.42569 |
 | Releases with a wrong first correction |  | 0 | 0 | 0 |
-| vctrl droop over 10 us of standby | mV | 0.070611 | 1.1848 | 0.15834 |
+| vctrl droop over 10 us of standby | mV | 0.11816 | 1.1777 | 0.15028 |
 | Largest trim droop over 10 us of standby (schematic) | mV | 1.4467 | 14.211 | 2.195 |
-| Largest leakage into vctrl, en low | nA | -0.016604 | -0.32037 | -0.031624 |
-| CPU time of the run | s | 443.02 | 392.28 | 483.6 |
+| Largest leakage into vctrl, en low | nA | -0.027853 | -0.31911 | -0.030127 |
+| CPU time of the run | s | 297.1 | 259.7 | 322.27 |
 
 doc/phase_noise_tt.png shows the estimated phase noise of P4 by source at tt (`make phasenoise`).
 
 ### 3.4 Lock range and wire load
 
 Each band's range at each corner, and the movement of every range margin with every wire load doubled, are given in doc/bands.md.
+
+### 3.5 Mismatch
+
+The mismatch bench gives every transistor instance a 20 mV sigma threshold offset drawn from the seed and the device's path, and runs seeds 101 to 105 at every corner (doc/mismatch.md). Its figures from the same run are given in the next table, each the worst of the five seeds, all from the schematic. The untrimmed sigma is the RMS over the eight intervals of the error that mismatch adds to the nominal line, with every trim at mid-range as with the equaliser held. The static phase error is the skew at which the pump's net charge a cycle is zero in the detector deck. Lock is rxdll_ctrl's own rule (inwin asserted with harm, below and above low at 16 reference edges) in a closed-loop run of 20 cycles started at the mismatched lock point.
+
+| Figure | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---:|---:|---:|
+| Untrimmed interval sigma, worst seed | 3 ps | 24.69 | 20.44 | 33.07 |
+| Untrimmed interval sigma, best seed | 3 ps | 7.47 | 6.60 | 8.24 |
+| Worst untrimmed interval error | | 56.59 | 49.40 | 69.89 |
+| Static phase error, worst seed | +/- 8 ps | -31.37 | -17.62 | -60.47 |
+| Seeds holding lock by rxdll_ctrl's rule | 5 of 5 | 3 | 4 | 0 |
+
+These rows are missed with the line, pump and detector of the first design, which the IP still carries. A line rebuilt from repeated instances met 2.64, 2.08 and 2.72 ps sigma alone (doc/mismatch_budget.md), and a pump and detector rebuilt the same way 1.31, 1.68 and 1.16 ps sigma of static phase error (doc/mismatch_budget_loop.md), but each broke a nominal row that the first design meets, so neither is in the IP. The window comparators were rebuilt and are in the IP, with a pair offset of 5.9 to 6.0 mV sigma. The equalised spacing under mismatch (row spacing_error) is not measured yet.
 
 ## 4 Register map
 
@@ -171,4 +189,4 @@ Standby keeps vctrl on the filter capacitor and the trims on theirs. The longest
 
 ## 6 Not yet built
 
-The mismatch and equaliser benches, the doubled-wire re-run of the equaliser, the OpenROAD flow of rxdll_ctrl, the second circuit fault and the layout fault are not built. Their rows are listed in signoff/pending with every row that is missed, each with its reason.
+The equaliser bench, the equalised spacing of the mismatch bench, the doubled-wire re-run of the equaliser, the OpenROAD flow of rxdll_ctrl, the second circuit fault and the layout fault are not built, and the mismatch bench's 50-seed sweep is not written. Their rows are listed in signoff/pending with every row that is missed, each with its reason.

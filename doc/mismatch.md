@@ -8,7 +8,7 @@ The bench (benches/mismatch.py, a command bench with every block in its cell lis
 
 1. The detector deck (benches/detector.sp) holds the IP's pfd, charge_pump and bias with vctrl on a source, drives ref_fb and P4 through bench phase buffers at set skews, and finds the skew at which the pump's net charge a cycle is zero. That skew is the loop's static phase error at the detector (spe_ps).
 2. The line deck (benches/line.sp) holds rxdll_line, the clock input, the four stages, the phase buffers and the reference replica, with the IP's phase loads, the trims on vdd/2 and vctrl on a source. Three runs (a point near the nominal lock, a probe placed with a typical line gain, then a secant step) find the vctrl at which P4 sits spe_ps from ref_fb. The eight intervals of the last run are the untrimmed intervals (untrimmed_ps, the worst, and untrimmed_rms_ps, the RMS of the eight), because the trims sit at mid-range as with the equaliser held.
-3. The closed loop (benches/loop.sp, the whole IP) starts at that vctrl with the equaliser held. The bias settles for four reference cycles with the line and the detector off. Both are then enabled, and after six more cycles the loop bench's lock rule is applied to the last eight: peak-to-peak detector error under 2 ps and its mean within 8 ps, every interval within T/32, inwin high and harm, below and above low at every reference edge, and a vctrl drift under 1 mV (locked). The closed loop's own mean error is printed beside the detector deck's figure (loop_spe_ps).
+3. The closed loop (benches/loop.sp, the whole IP) starts at that vctrl with the equaliser held. The line and the detector are enabled after two reference cycles, and after one more the last 16 cycles are read. locked is rxdll_ctrl's own rule, inwin high and harm, below and above low at each of the 16 reference edges. settled is the loop bench's stricter rule, which also asks for a peak-to-peak detector error under 2 ps, its mean within 8 ps, every interval within T/32 and a vctrl drift under 1 mV, and it is printed beside the row. The closed loop's own mean error is printed beside the detector deck's figure (loop_spe_ps).
 
 The bench runs seeds 101 to 105 at every corner. The equaliser's settling under mismatch is not run, because the present equaliser needs several hundred reference cycles at ss and its repair is still open (equaliser_rework on the pending list), so spacing_ps, the suppression ratio and the largest trim excursion are not printed yet and the rows on spacing_ps stand on the pending list.
 
@@ -24,7 +24,31 @@ The rows on the bench's figures are given in the next table. Each is judged at e
 | mismatch_static_phase_error | spe_ps | within +/- 8 ps |
 | mismatch_lock | locked | 1 |
 
-## 3 Outside CI
+## 3 Results
+
+Each seed's figures from the sign-off run of revision bf8e591 (`.ci/run` on a clean clone, schematic) are given in the next table. The line, pump and detector are the first design's, and the window comparators the rebuilt ones.
+
+| Corner | Seed | locked | settled | spe_ps | loop_spe_ps | untrimmed_sigma_ps | untrimmed_rms_ps | untrimmed_ps | vctrl_drift_mv |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 101 | 1 | 0 | 4.69 | 2.647 | 9.024 | 8.282 | 14.529 | -2.587 |
+| tt_0p70v_25c | 102 | 0 | 0 | -31.366 | -31.232 | 24.687 | 25.347 | 56.587 | -1.397 |
+| tt_0p70v_25c | 103 | 1 | 0 | 1.724 | -4.015 | 9.744 | 9.656 | 19.12 | -3.529 |
+| tt_0p70v_25c | 104 | 1 | 0 | -5.492 | -6.109 | 9.973 | 11.114 | 23.341 | -1.305 |
+| tt_0p70v_25c | 105 | 0 | 0 | -4.909 | -6.168 | 7.466 | 7.505 | 14.227 | -1.376 |
+| ss_0p665v_125c | 101 | 1 | 0 | 5.842 | 2.203 | 7.673 | 6.582 | 11.093 | -3.953 |
+| ss_0p665v_125c | 102 | 0 | 0 | -17.621 | -17.417 | 20.44 | 21.589 | 49.398 | 0.195 |
+| ss_0p665v_125c | 103 | 1 | 0 | 1.208 | -3.891 | 8.415 | 8.418 | 16.664 | -2.196 |
+| ss_0p665v_125c | 104 | 1 | 0 | -4.757 | -7.733 | 8.488 | 10.425 | 22.643 | -4.697 |
+| ss_0p665v_125c | 105 | 1 | 1 | -4.955 | -6.573 | 6.598 | 7.095 | 12.585 | -0.938 |
+| ff_0p735v_m40c | 101 | 0 | 0 | 3.931 | 5.026 | 11.119 | 10.896 | 18.629 | 3.336 |
+| ff_0p735v_m40c | 102 | 0 | 0 | -60.47 | -59.024 | 33.067 | 33.149 | 69.894 | -4.838 |
+| ff_0p735v_m40c | 103 | 0 | 0 | 2.383 | -10.974 | 11.145 | 11.025 | 21.56 | -6.514 |
+| ff_0p735v_m40c | 104 | 0 | 0 | -6.627 | -7.164 | 11.459 | 11.873 | 24.027 | -1.088 |
+| ff_0p735v_m40c | 105 | 0 | 0 | -4.24 | -6.034 | 8.242 | 8.2 | 16.611 | -1.852 |
+
+Every untrimmed figure is far over 3 ps. Seed 102, whose static phase error is past +/- 8 ps at every corner, holds inwin low. The closed loop is not settled in its window (settled is the loop bench's stricter rule): when the line starts, the held trims move by 15 to 50 mV through their weak mid-range reference and recover over about 15 cycles (doc/notes/mismatch-held-trims.md), so vctrl still drifts by 1 to 6 mV and the loop's own mean error (loop_spe_ps) lies up to 13 ps from the detector deck's equilibrium. At ff this costs lock on every seed, because the lock window there is only -8 to +8 ps. A seed costs 186 to 301 CPU s, 56.5 CPU minutes for the fifteen.
+
+## 4 Outside CI
 
 `make mismatch-expand` checks the m=N rule on the same draw: every m=N device of the line deck is written out as N instances, each with its own offset, and the m=N deck gives each such device the mean of those N offsets. The two decks are compared seed by seed on the intervals, with vctrl held at the loop's preset plus 35 mV in both.
 

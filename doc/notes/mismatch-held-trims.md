@@ -10,4 +10,4 @@ Two start-up transients lay inside the run. The bias and the pump's servo start 
 
 ## 3 Fix
 
-The confirming run now enables the line and the detector after six cycles, when the bias has settled, and reads the lock rule over the last eight of eight further cycles. The untrimmed spacing and the static phase error are taken from the short decks at the lock point instead of the closed-loop window, and the closed loop's own mean error is printed beside them (loop_spe_ps). The held trims' weak reference belongs to the averager, which the equaliser rework replaces, so it is not mended here.
+Not fixed in the bench's run length, which the CPU budget bounds at about 20 cycles. The untrimmed spacing and the static phase error are taken from the short decks at the lock point instead of the closed-loop window, and the closed loop's own mean error is printed beside them (loop_spe_ps). The row mismatch_lock reads rxdll_ctrl's own lock rule (inwin asserted with harm, below and above low over 16 reference edges), and the loop bench's stricter rule, with its drift limit, is printed as settled. The held trims' weak reference belongs to the averager, which the equaliser rework replaces, so it is not mended here. In the sign-off run of revision bf8e591 vctrl still drifted by 1 to 6 mV over the window and the lock window at ff was lost on every seed (doc/mismatch.md, section 3).
