@@ -48,7 +48,7 @@ def main():
     # static phase error: the skew at which the pump's net charge is zero
     preset = loop.preset_at(process, period)
     spe, detector_cpu = detector.static_offset(env, seed, preset["vctrl_start"] + SEARCH_STEP, period)
-    line_start = spent(before)
+    line_start = loop.spent(before)
 
     # untrimmed intervals on the line held where P4 sits that far from ref_fb,
     # and the nominal line's own at its lock, which the equaliser removes
@@ -57,10 +57,10 @@ def main():
     own = nominal_errors(env, preset, period)
 
     # closed loop from that state, for the lock rule
-    loop_start = spent(before)
+    loop_start = loop.spent(before)
     figures, checks, deck = confirm(env, seed, preset["band"], lock, period)
     print(f"mismatch: CPU s detector {detector_cpu:.1f}, line {loop_start - line_start:.1f}, "
-          f"closed loop {spent(before) - loop_start:.1f}", file=sys.stderr)
+          f"closed loop {loop.spent(before) - loop_start:.1f}", file=sys.stderr)
     figures = {
         "locked": int(checks["flags"]),
         "settled": figures["locked"],
@@ -73,7 +73,7 @@ def main():
         "vctrl_start_v": round(lock, 5),
         "vctrl_drift_mv": figures["vctrl_drift_mv"],
         "transistors": loop.transistors(deck, env),
-        "cpu_s": round(spent(before), 1),
+        "cpu_s": round(loop.spent(before), 1),
     }
     for name, value in figures.items():
         print(f"{name} = {value}")
@@ -88,11 +88,6 @@ def seed_number(text):
     if not value.is_integer():
         raise ValueError(f"mismatch seed {text!r} is not a whole number")
     return int(value)
-
-
-def spent(before):
-    now = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (now.ru_utime - before.ru_utime) + (now.ru_stime - before.ru_stime)
 
 
 # ---------------- lock point ----------------
@@ -150,9 +145,7 @@ def probe(vctrl, error, target):
 def secant(volts, errors, target):
     """vctrl where the line through two (vctrl, error) points reaches target."""
     (v0, v1), (e0, e1) = volts, errors
-    if e1 == e0:
-        raise ValueError(f"the detector error does not move between {v0:.4f} and {v1:.4f} V")
-    return v1 + (target - e1) * (v1 - v0) / (e1 - e0)
+    return mismatch_budget.secant_step((v0, e0 - target), (v1, e1 - target))
 
 
 # ---------------- confirming run ----------------
