@@ -75,6 +75,18 @@ phasenoise:
 crossings:
 	$(PYTHON) benches/crossings.py
 
+# ---------------- mismatch bench over 50 seeds, outside CI ----------------
+# Seeds 101 to 150 at each corner, about 3.5 to 5 CPU minutes a seed, so
+# about 600 CPU minutes in all; signoff's spec/table.md and values.csv of
+# each corner's folder hold the figures of every seed.
+MISMATCH_SEEDS := $(shell seq -s, 101 150)
+
+.PHONY: mismatch-seeds
+mismatch-seeds:
+	for corner in tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c; do \
+	    signoff sim $(CONFIG) mismatch --corner $$corner --at mismatch_seed=$(MISMATCH_SEEDS) --out build/mismatch-seeds/$$corner || exit 1; \
+	done
+
 # ---------------- mismatch sweeps, outside CI ----------------
 # m=N devices against their expanded instances on the same draw, line deck,
 # seeds 101 to 105 at each corner; about 4 CPU minutes a corner at tt.
