@@ -86,6 +86,7 @@ mismatch-seeds:
 	for corner in tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c; do \
 	    signoff sim $(CONFIG) mismatch --corner $$corner --at mismatch_seed=$(MISMATCH_SEEDS) --out build/mismatch-seeds/$$corner || exit 1; \
 	done
+	$(PYTHON) benches/mismatch_seeds.py build/mismatch-seeds
 
 # ---------------- mismatch sweeps, outside CI ----------------
 # m=N devices against their expanded instances on the same draw, line deck,

@@ -110,3 +110,39 @@ def test_mismatch_sigma_leaves_out_the_nominal_error():
     assert mismatch.mismatch_sigma(intervals, -nominal, T) > 2 * np.sqrt(28 / 8) * 1e-12
     with pytest.raises(ValueError):
         mismatch.mismatch_sigma(intervals, nominal[:7], T)
+
+
+# ---------------- spread over seeds ----------------
+
+def test_seed_summary_known():
+    import mismatch_seeds
+    found = mismatch_seeds.read_values(Path(__file__).parent / "cases/seeds/values.csv", "tt_0p70v_25c")
+    assert found == {101: {"sigma": 3.0, "spe": 2.0, "locked": 1.0},
+                     102: {"sigma": 4.0, "spe": -10.0, "locked": 0.0}}
+    figures = mismatch_seeds.summary(found)
+    assert figures["untrimmed_sigma_ps"] == pytest.approx(np.sqrt(12.5))
+    assert figures["untrimmed_worst_seed_ps"] == 4.0
+    assert figures["spe_mean_ps"] == pytest.approx(-4.0)
+    assert figures["spe_sigma_ps"] == pytest.approx(np.std([2.0, -10.0], ddof=1))
+    # the worst error keeps its sign, in either order of the seeds
+    assert figures["spe_worst_ps"] == -10.0
+    swapped = {101: found[102], 102: found[101]}
+    assert mismatch_seeds.summary(swapped)["spe_worst_ps"] == -10.0
+    assert figures["spe_outside_8ps"] == 1
+    assert figures["locked_seeds"] == 1
+
+
+def test_seed_summary_bad_input(tmp_path):
+    import mismatch_seeds
+    with pytest.raises(ValueError):
+        mismatch_seeds.read_values(tmp_path / "absent.csv", "tt_0p70v_25c")
+    short = tmp_path / "short.csv"
+    short.write_text("row,where,value,unit,netlist\nmismatch_lock,tt_0p70v_25c mismatch_seed=101,1,,schematic\n")
+    with pytest.raises(ValueError):
+        mismatch_seeds.read_values(short, "tt_0p70v_25c")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit,netlist\nmismatch_lock,tt_0p70v_25c mismatch_seed=101,x,,schematic\n")
+    with pytest.raises(ValueError):
+        mismatch_seeds.read_values(garbled, "tt_0p70v_25c")
+    with pytest.raises(ValueError):
+        mismatch_seeds.summary({101: {"sigma": 1.0, "spe": 0.0, "locked": 1.0}})
