@@ -62,11 +62,11 @@ def summary(by_seed):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: mismatch_seeds.py RUN_FOLDER (for example build/mismatch-seeds)")
+    if len(sys.argv) < 2:
+        sys.exit("usage: mismatch_seeds.py RUN_FOLDER [CORNER ...] (for example build/mismatch-seeds)")
     folder = Path(sys.argv[1])
     names = None
-    for corner in CORNERS:
+    for corner in sys.argv[2:] or CORNERS:
         figures = summary(read_values(folder / corner / "spec" / "values.csv", corner))
         if names is None:
             names = list(figures)
