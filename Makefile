@@ -78,15 +78,19 @@ crossings:
 # ---------------- mismatch bench over 50 seeds, outside CI ----------------
 # Seeds 101 to 150 at each corner, about 3.5 to 5 CPU minutes a seed, so
 # about 600 CPU minutes in all; signoff's spec/table.md and values.csv of
-# each corner's folder hold the figures of every seed.
+# each corner's folder, and each seed's command.log, hold its figures.
 MISMATCH_SEEDS := $(shell seq -s, 101 150)
 
 .PHONY: mismatch-seeds
+# A seed whose run fails (no lock point for the detector) is a result, so
+# every corner runs and the target fails at the end.
 mismatch-seeds:
+	status=0; \
 	for corner in tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c; do \
-	    signoff sim $(CONFIG) mismatch --corner $$corner --at mismatch_seed=$(MISMATCH_SEEDS) --out build/mismatch-seeds/$$corner || exit 1; \
-	done
-	$(PYTHON) benches/mismatch_seeds.py build/mismatch-seeds
+	    signoff sim $(CONFIG) mismatch --corner $$corner --at mismatch_seed=$(MISMATCH_SEEDS) --out build/mismatch-seeds/$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/mismatch_seeds.py build/mismatch-seeds || status=1; \
+	exit $$status
 
 # ---------------- mismatch sweeps, outside CI ----------------
 # m=N devices against their expanded instances on the same draw, line deck,

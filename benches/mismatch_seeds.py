@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------
 # mismatch_seeds.py  Spread of the mismatch rows over many seeds
 # ------------------------------------------------------------------
-import csv
 import re
 import sys
 from pathlib import Path
@@ -10,34 +9,39 @@ from pathlib import Path
 import numpy as np
 
 CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
-ROWS = {"mismatch_untrimmed_sigma": "sigma", "mismatch_static_phase_error": "spe",
-        "mismatch_lock": "locked"}
+FIGURES = {"untrimmed_sigma_ps": "sigma", "spe_ps": "spe", "locked": "locked"}
 
 
-def read_values(path, corner):
-    """Figures of the three mismatch rows by seed, from a signoff values.csv."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"no values file {path}")
-    found = {}
-    with path.open(newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row.get("row") not in ROWS:
-                continue
-            match = re.fullmatch(rf"{re.escape(corner)} mismatch_seed=(\d+)(?:\.0)?", row.get("where", ""))
-            if not match:
-                raise ValueError(f"{path}: unexpected place {row.get('where')!r} for {row['row']}")
-            try:
-                value = float(row["value"])
-            except (TypeError, ValueError):
-                raise ValueError(f"{path}: {row['row']} has no number ({row.get('value')!r})") from None
-            found.setdefault(int(match.group(1)), {})[ROWS[row["row"]]] = value
-    if not found:
-        raise ValueError(f"{path} holds no mismatch row at {corner}")
-    short = [seed for seed, figures in found.items() if len(figures) != len(ROWS)]
-    if short:
-        raise ValueError(f"{path}: seeds {short} lack a figure")
-    return found
+def read_runs(folder, corner):
+    """Figures of each seed from its command.log under a signoff sim folder,
+    and the seeds whose run ended without them, with the run's last line."""
+    folder = Path(folder)
+    logs = sorted(folder.glob(f"{corner}_mismatch_seed_*/command.log"))
+    if not logs:
+        raise ValueError(f"no seed of {corner} under {folder}")
+    found, failed = {}, {}
+    for log in logs:
+        match = re.fullmatch(rf"{re.escape(corner)}_mismatch_seed_(\d+)(?:\.0)?", log.parent.name)
+        if not match:
+            raise ValueError(f"unexpected run folder {log.parent.name}")
+        seed = int(match.group(1))
+        text = log.read_text()
+        figures = {}
+        for name, key in FIGURES.items():
+            hit = re.search(rf"^{name} = (\S+)$", text, re.M)
+            if hit:
+                try:
+                    figures[key] = float(hit.group(1))
+                except ValueError:
+                    raise ValueError(f"{log}: {name} is not a number ({hit.group(1)!r})") from None
+        if len(figures) == len(FIGURES):
+            found[seed] = figures
+        elif not figures:
+            lines = [line for line in text.splitlines() if line.strip()]
+            failed[seed] = lines[-1] if lines else "empty log"
+        else:
+            raise ValueError(f"{log} holds only {sorted(figures)}")
+    return found, failed
 
 
 def summary(by_seed):
@@ -67,13 +71,17 @@ def main():
     folder = Path(sys.argv[1])
     names = None
     for corner in sys.argv[2:] or CORNERS:
-        figures = summary(read_values(folder / corner / "spec" / "values.csv", corner))
+        found, failed = read_runs(folder / corner / "spec" / "mismatch", corner)
+        figures = summary(found)
+        figures["failed_seeds"] = len(failed)
         if names is None:
             names = list(figures)
             print("| Corner | " + " | ".join(names) + " |")
             print("|---|" + "---:|" * len(names))
         print(f"| {corner} | " + " | ".join(f"{figures[n]:.3g}" if isinstance(figures[n], float)
                                              else str(figures[n]) for n in names) + " |")
+        for seed, reason in sorted(failed.items()):
+            print(f"{corner} seed {seed}: {reason}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -114,11 +114,22 @@ def test_mismatch_sigma_leaves_out_the_nominal_error():
 
 # ---------------- spread over seeds ----------------
 
-def test_seed_summary_known():
+def _seed_log(folder, corner, seed, text):
+    run = folder / f"{corner}_mismatch_seed_{seed}.0"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(text)
+
+
+def test_seed_summary_known(tmp_path):
     import mismatch_seeds
-    found = mismatch_seeds.read_values(Path(__file__).parent / "cases/seeds/values.csv", "tt_0p70v_25c")
+    corner = "tt_0p70v_25c"
+    _seed_log(tmp_path, corner, 101, "locked = 1\nsettled = 0\nspe_ps = 2.0\nuntrimmed_sigma_ps = 3.0\n")
+    _seed_log(tmp_path, corner, 102, "locked = 0\nspe_ps = -10.0\nuntrimmed_sigma_ps = 4.0\ncpu_s = 200\n")
+    _seed_log(tmp_path, corner, 103, "mismatch: no lock point within 0.3 of a period\n")
+    found, failed = mismatch_seeds.read_runs(tmp_path, corner)
     assert found == {101: {"sigma": 3.0, "spe": 2.0, "locked": 1.0},
                      102: {"sigma": 4.0, "spe": -10.0, "locked": 0.0}}
+    assert failed == {103: "mismatch: no lock point within 0.3 of a period"}
     figures = mismatch_seeds.summary(found)
     assert figures["untrimmed_sigma_ps"] == pytest.approx(np.sqrt(12.5))
     assert figures["untrimmed_worst_seed_ps"] == 4.0
@@ -134,15 +145,15 @@ def test_seed_summary_known():
 
 def test_seed_summary_bad_input(tmp_path):
     import mismatch_seeds
+    corner = "tt_0p70v_25c"
     with pytest.raises(ValueError):
-        mismatch_seeds.read_values(tmp_path / "absent.csv", "tt_0p70v_25c")
-    short = tmp_path / "short.csv"
-    short.write_text("row,where,value,unit,netlist\nmismatch_lock,tt_0p70v_25c mismatch_seed=101,1,,schematic\n")
+        mismatch_seeds.read_runs(tmp_path, corner)
+    _seed_log(tmp_path, corner, 101, "locked = 1\nspe_ps = 2.0\n")
     with pytest.raises(ValueError):
-        mismatch_seeds.read_values(short, "tt_0p70v_25c")
-    garbled = tmp_path / "garbled.csv"
-    garbled.write_text("row,where,value,unit,netlist\nmismatch_lock,tt_0p70v_25c mismatch_seed=101,x,,schematic\n")
+        mismatch_seeds.read_runs(tmp_path, corner)
+    other = tmp_path / "garbled"
+    _seed_log(other, corner, 101, "locked = 1\nspe_ps = x\nuntrimmed_sigma_ps = 3.0\n")
     with pytest.raises(ValueError):
-        mismatch_seeds.read_values(garbled, "tt_0p70v_25c")
+        mismatch_seeds.read_runs(other, corner)
     with pytest.raises(ValueError):
         mismatch_seeds.summary({101: {"sigma": 1.0, "spe": 0.0, "locked": 1.0}})
