@@ -189,4 +189,4 @@ Standby keeps vctrl on the filter capacitor and the trims on theirs. The longest
 
 ## 6 Not yet built
 
-The equaliser bench, the equalised spacing of the mismatch bench, the doubled-wire re-run of the equaliser, the OpenROAD flow of rxdll_ctrl, the second circuit fault and the layout fault are not built, and the mismatch bench's 50-seed sweep (make mismatch-seeds) is written but has not been run. Their rows are listed in signoff/pending with every row that is missed, each with its reason.
+The equaliser bench, the equalised spacing of the mismatch bench, the doubled-wire re-run of the equaliser, the OpenROAD flow of rxdll_ctrl, the second circuit fault and the layout fault are not built, and the mismatch bench's 50-seed sweep (make mismatch-seeds) has run at tt and ss but not at ff. Their rows are listed in signoff/pending with every row that is missed, each with its reason.

@@ -60,3 +60,14 @@ The line in the IP has no m=N device that sets an edge, so the check was run on 
 | spread (sigma over seeds) | 0.16 | 0.19 | 0.23 | 0.27 | 0.29 | 0.09 | 0.09 | 0.17 |
 
 The difference is almost the same for every seed. With the mean offset on one device the line runs about 3.5 ps slower over four stages (P4 against ref_fb), because N instances each with its own offset carry more current on average than one device with their mean offset, whose current is exponential in the offset in weak inversion. That delay is common to the part, and the main loop takes it out with vctrl, which the fixed vctrl of this check does not do, so it shows as the two short intervals at the wrap. What mismatch adds from seed to seed agrees within 0.3 ps sigma, so the first-order rule holds for the random part at tt. ss and ff were not run.
+
+## 5 Seeds 101 to 150
+
+`make mismatch-seeds` runs the bench over seeds 101 to 150 at every corner and summarises each corner with benches/mismatch_seeds.py. It ran at tt_0p70v_25c and ss_0p665v_125c on revision 2e380cb, whose circuits are those of the sign-off run of bf8e591 (schematic). ff_0p735v_m40c was not run. The summary is given in the next table. The untrimmed sigma is pooled over the seeds (the RMS of their untrimmed_sigma_ps), and the static phase error's mean and sigma are taken over the seeds.
+
+| Corner | Seeds with figures | Untrimmed sigma (ps) | Worst seed (ps) | spe mean (ps) | spe sigma (ps) | Worst spe (ps) | Seeds past +/- 8 ps | Seeds locked | Seeds failed |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 47 | 15.1 | 29.8 | -3.2 | 23.9 | 56.7 | 28 | 20 | 3 |
+| ss_0p665v_125c | 48 | 12.7 | 30.9 | 1.25 | 18.0 | 71.1 | 24 | 29 | 2 |
+
+A failed seed ended without figures. For seeds 114 and 115 at tt the detector deck found no skew within 0.3 of a period at which the pump's net charge is zero, so such a part has no lock point. For seed 110 at both corners the mean pump current did not rise monotonically over the probed skews, which the detector deck refuses. For seed 115 at ss the line deck's search left the line without a complete cycle of eight phases. The first design's untrimmed sigma over fifty seeds (15.1 and 12.7 ps) and static phase error sigma (23.9 and 18.0 ps) confirm the review's figures (DR-31 and DR-32) on the project's own bench.
