@@ -63,7 +63,7 @@ The difference is almost the same for every seed. With the mean offset on one de
 
 ## 5 Seeds 101 to 150
 
-`make mismatch-seeds` runs the bench over seeds 101 to 150 at every corner and summarises each corner with benches/mismatch_seeds.py. It ran at tt_0p70v_25c and ss_0p665v_125c on revision 2e380cb, whose circuits are those of the sign-off run of bf8e591 (schematic). ff_0p735v_m40c was not run. The summary is given in the next table. The untrimmed sigma is pooled over the seeds (the RMS of their untrimmed_sigma_ps), and the static phase error's mean and sigma are taken over the seeds.
+`make mismatch-seeds` runs the bench over seeds 101 to 150 at every corner and summarises each corner with benches/mismatch_seeds.py. It ran at tt_0p70v_25c on revision 532a5c2 and at ss_0p665v_125c on revision 43ca8b3, whose circuits and mismatch bench are those of the sign-off run of bf8e591 apart from a refactor of the bench that gave the same figures (schematic). The ss corner was started by hand with the same signoff sim command, because the target then stopped at the first corner with a failed seed. ff_0p735v_m40c was not run. The summary is given in the next table. The untrimmed sigma is pooled over the seeds (the RMS of their untrimmed_sigma_ps), and the static phase error's mean and sigma are taken over the seeds.
 
 | Corner | Seeds with figures | Untrimmed sigma (ps) | Worst seed (ps) | spe mean (ps) | spe sigma (ps) | Worst spe (ps) | Seeds past +/- 8 ps | Seeds locked | Seeds failed |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
