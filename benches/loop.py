@@ -14,6 +14,7 @@ import modelfit
 import spicerun
 
 DECK = Path(__file__).with_suffix(".sp")
+INCLUDES = ["spice/rxdll.sp", spicerun.LANE_LOAD]   # the IP and the lane loads that the deck instantiates
 
 # ---------------- preset per corner and reference ----------------
 # Band code and starting vctrl. The start lies below the lock point, so the
@@ -73,7 +74,7 @@ def main():
 
     # transistors
     deck = spicerun.compose(DECK, corner["header"], corner["netlist"],
-                            includes=["spice/rxdll.sp", spicerun.LANE_LOAD], params=params)
+                            includes=INCLUDES, params=params)
     spicerun.run(deck, corner["dir"], "loop")
     data = spicerun.read_wrdata(corner["dir"] / "loop.dat", SIGNALS)
     figures, trace = evaluate(data, corner["vdd"], period, equaliser)
@@ -113,7 +114,12 @@ def deck_params(process, period, enable, stop, steps=200, equaliser=None, lead=N
 
 
 def transistors(deck, corner):
-    return spicerun.deck_transistors(deck, [corner["netlist"], spicerun.ROOT / "spice/rxdll.sp", spicerun.LANE_LOAD])
+    return spicerun.deck_transistors(deck, deck_files(corner))
+
+
+def deck_files(corner):
+    """The netlist files that a composed loop deck reads."""
+    return [corner["netlist"]] + [spicerun.ROOT / inc for inc in INCLUDES]
 
 
 # ---------------- model of the release ----------------

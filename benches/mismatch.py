@@ -158,9 +158,8 @@ def confirm(env, seed, band, vctrl, period):
     params["vctrl_start"] = f"{vctrl:.6f}"
     params["band0"], params["band1"], params["band2"] = band & 1, (band >> 1) & 1, (band >> 2) & 1
     deck = spicerun.compose(loop.DECK, env["header"], env["netlist"],
-                            includes=["spice/rxdll.sp", spicerun.LANE_LOAD], params=params)
-    files = [env["netlist"], spicerun.ROOT / "spice/rxdll.sp", spicerun.LANE_LOAD]
-    text = offsets.apply(deck, offsets.table(seed, spicerun.deck_device_paths(deck, files)))
+                            includes=loop.INCLUDES, params=params)
+    text = offsets.apply(deck, offsets.table(seed, spicerun.deck_device_paths(deck, loop.deck_files(env))))
     spicerun.run(text, env["dir"], "mismatch")
     data = spicerun.read_wrdata(Path(env["dir"]) / "loop.dat", loop.SIGNALS)
     _, _, _, figures, _, checks = loop.lock_window(data, env["vdd"], period, WINDOW)
@@ -170,8 +169,7 @@ def confirm(env, seed, band, vctrl, period):
 def interval_rms(intervals, period):
     """RMS over the eight phases of the mean interval error against T/8,
     an estimate of the interval error sigma of one part."""
-    errors = line.interval_errors(intervals, period)
-    return float(np.sqrt(np.mean(errors ** 2)))
+    return mismatch_sigma(intervals, np.zeros(8), period)
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ def main():
     params = loop.deck_params(corner["process"], period, never, saved, steps=STEPS, equaliser=never,
                               start=saved - 2 * period / STEPS)
     deck = spicerun.compose(deck_file, corner["header"], corner["netlist"],
-                            includes=["spice/rxdll.sp", spicerun.LANE_LOAD], params=params)
+                            includes=loop.INCLUDES, params=params)
     _, cpu_total = spicerun.run(save_state_deck(deck), corner["dir"] / "settle", "settle")
     state = spicerun.read_state(corner["dir"] / "settle" / "state.raw")
 
@@ -48,7 +48,7 @@ def main():
         params = loop.deck_params(corner["process"], period, release, release + CYCLES_AFTER * period,
                                   steps=STEPS, equaliser=never, lead=lead)
         deck = spicerun.compose(deck_file, corner["header"], corner["netlist"],
-                                includes=["spice/rxdll.sp", spicerun.LANE_LOAD], params=params)
+                                includes=loop.INCLUDES, params=params)
         workdir = corner["dir"] / f"release{index}"
         _, cpu = spicerun.run(start_from(deck, state), workdir, "start")
         cpu_total += cpu
