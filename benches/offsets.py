@@ -65,20 +65,15 @@ def expand(text):
     N cards of one instance each, named NAME_e1 to NAME_eN."""
     out = []
     for raw in text.split("\n"):
-        card, _, comment = raw.partition(" $")
-        words = card.split()
-        multipliers = [w for w in words if w.lower().startswith("m=")]
-        if not words or words[0][0].lower() != "n" or not multipliers:
-            if raw.lstrip().startswith("+") and any(w.lower().startswith("m=") for w in words):
-                raise spicerun.SimulationError(f"a multiplier on a continuation line: {raw.strip()}")
+        words = raw.partition(" $")[0].split()
+        if words and words[0].startswith("+") and any(w.lower().startswith("m=") for w in words):
+            raise spicerun.SimulationError(f"a multiplier on a continuation line: {raw.strip()}")
+        count = spicerun._multiplier(words) if words and words[0][0].lower() == "n" else 1
+        if count == 1:
             out.append(raw)
             continue
-        count = multipliers[0].split("=", 1)[1]
-        if not count.isdigit() or int(count) < 1:
-            raise spicerun.SimulationError(f"multiplier {count!r} on {words[0]} is not a whole number")
         rest = [w for w in words[1:] if not w.lower().startswith("m=")]
-        for k in range(1, int(count) + 1):
-            out.append(" ".join([f"{words[0]}_e{k}"] + rest))
+        out += [" ".join([f"{words[0]}_e{k}"] + rest) for k in range(1, count + 1)]
     return "\n".join(out)
 
 

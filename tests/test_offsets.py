@@ -118,6 +118,8 @@ def test_expand_writes_single_instances():
     lines = offsets.expand(CELL).split("\n")
     assert lines[1:5] == [f"Nps_e{k} y a vdd vdd pmos_lvt nfin=1 l=40n" for k in range(1, 5)]
     assert lines[5] == "Nn  y a vss vss nmos_lvt nfin=2 l=20n"
+    # a device written m=1 keeps its name, as expanded_mean_table draws it
+    assert offsets.expand("Na d g 0 0 nmos_lvt nfin=1 l=20n m=1") == "Na d g 0 0 nmos_lvt nfin=1 l=20n m=1"
     deck = "t\nX1 a y vdd 0 st\n" + offsets.expand(CELL)
     assert len(spicerun.deck_device_paths(deck, [])) == 5
 
