@@ -18,6 +18,7 @@ import detector
 import measure
 import offsets
 import spicerun
+import window
 
 PDK_MODELS = Path("/opt/pdk/asap7/models/ngspice")
 OUT = spicerun.ROOT / "build/mismatch_loop_budget"
@@ -47,12 +48,8 @@ GROUPS = {
     "bias mirrors":    r"^n\.xdll\.xbias\.|" + PUMP + r"n[pn]_(rf|cy|dd)\d+$|" + PUMP + r"n[pn]_(rf|cy|rd)$",
 }
 
-WINDOW_DECK  = Path(__file__).with_name("window_offset.sp")
 MONITOR_DECK = Path(__file__).with_name("monitor_offset.sp")
-WINDOW_RENAME  = {"n.xwin.": "n.xdll.xwin."}
 MONITOR_RENAME = {"n.xmon.": "n.xdll.xmon."}
-WINDOW_SPAN = 0.08
-WINDOW_STEP = 0.2e-3
 MONITOR_OFFSETS = tuple(np.arange(-35, 36, 2) * 1e-12)
 MONITOR_FIRST = 0.6e-9
 EDGE = 20e-12
@@ -85,30 +82,13 @@ def _with_offsets(deck, env, seed, select, rename, includes=()):
 
 # ---------------- window comparators ----------------
 
-def trip_point(sweep, volts, vdd, edge):
-    """The one swept value at which a comparator output crosses vdd/2 in the given direction."""
-    found = measure.crossings(sweep, volts, vdd / 2, edge)
-    if found.size != 1:
-        raise ValueError(f"{found.size} {edge} crossings where one was expected")
-    return float(found[0])
+trip_point = window.trip_point
 
 
 def window_offsets(env, seed, name):
     """Trip point of below against vlo and of above against vhi, in volts."""
-    vdd = env["vdd"]
-    vmid = VMID * vdd
-    params = {"vmid": f"{vmid:.6f}", "vstart": f"{vmid - 0.0714 * vdd - WINDOW_SPAN:.6f}",
-              "vstop": f"{vmid + 0.0714 * vdd + WINDOW_SPAN:.6f}", "vstep": f"{WINDOW_STEP:.6e}"}
-    deck = spicerun.compose(WINDOW_DECK, env["header"], env["netlist"], params=params)
-    deck = deck.replace("window_offset.dat", f"{name}.dat")
-    deck = _with_offsets(deck, env, seed, r"^n\.xdll\.xwin\.", WINDOW_RENAME)
-    workdir = Path(env["dir"]) / name
-    _, cpu = spicerun.run(deck, workdir, name)
-    data = spicerun.read_wrdata(workdir / f"{name}.dat", ["v(below)", "v(above)", "v(vlo)", "v(vhi)"])
-    sweep = data["time"]
-    below = trip_point(sweep, data["v(below)"], vdd, "fall") - float(np.mean(data["v(vlo)"]))
-    above = trip_point(sweep, data["v(above)"], vdd, "rise") - float(np.mean(data["v(vhi)"]))
-    return (below, above), cpu
+    trips, cpu = window.comparator_trips(env, seed, name)
+    return (trips["below"], trips["above"]), cpu
 
 
 # ---------------- monitor samplers ----------------

@@ -12,24 +12,27 @@ Nn_cb    cb_n   cb_n   vss    vss  nmos_lvt nfin=1 l=40n
 * device that sees the input difference is many single-fin instances, 128 on
 * each input and 64 on each load side. The loads are l=320n to keep their
 * share of the offset below the inputs' share.
-Nn_lt    lo_t   cb_n   vss    vss  nmos_lvt nfin=2 l=40n
+Nn_lt    lo_t   cb_n   vss    vss  nmos_lvt nfin=1 l=40n  m=2   $ two units of the reference, one for each side
 Nn_la    lo_a   vlo    lo_t   vss  nmos_lvt nfin=1 l=40n  m=128
 Nn_lb    lo_o   vctrl  lo_t   vss  nmos_lvt nfin=1 l=40n  m=128
 Np_ll    lo_a   lo_a   vdd    vdd  pmos_lvt nfin=1 l=320n m=64
 Np_lm    lo_o   lo_a   vdd    vdd  pmos_lvt nfin=1 l=320n m=64
-Np_li1   lo_i   lo_o   vdd    vdd  pmos_lvt nfin=1 l=20n
-Nn_li1   lo_i   lo_o   vss    vss  nmos_lvt nfin=1 l=20n
+* The second stage is a copy of a load side into a copy of half the tail, so
+* it balances with lo_o at lo_a's level. An inverter here tripped 0.1 V away
+* from it, which put below 2 to 4 mV inside vlo.
+Np_li1   lo_i   lo_o   vdd    vdd  pmos_lvt nfin=1 l=320n m=64
+Nn_li1   lo_i   cb_n   vss    vss  nmos_lvt nfin=1 l=40n
 Np_li2   below  lo_i   vdd    vdd  pmos_lvt nfin=2 l=20n
 Nn_li2   below  lo_i   vss    vss  nmos_lvt nfin=1 l=20n
 
 * ---------------- above: vctrl against vhi ----------------
-Nn_ht    hi_t   cb_n   vss    vss  nmos_lvt nfin=2 l=40n
+Nn_ht    hi_t   cb_n   vss    vss  nmos_lvt nfin=1 l=40n  m=2
 Nn_ha    hi_a   vctrl  hi_t   vss  nmos_lvt nfin=1 l=40n  m=128
 Nn_hb    hi_o   vhi    hi_t   vss  nmos_lvt nfin=1 l=40n  m=128
 Np_hl    hi_a   hi_a   vdd    vdd  pmos_lvt nfin=1 l=320n m=64
 Np_hm    hi_o   hi_a   vdd    vdd  pmos_lvt nfin=1 l=320n m=64
-Np_hi1   hi_i   hi_o   vdd    vdd  pmos_lvt nfin=1 l=20n
-Nn_hi1   hi_i   hi_o   vss    vss  nmos_lvt nfin=1 l=20n
+Np_hi1   hi_i   hi_o   vdd    vdd  pmos_lvt nfin=1 l=320n m=64
+Nn_hi1   hi_i   cb_n   vss    vss  nmos_lvt nfin=1 l=40n
 Np_hi2   above  hi_i   vdd    vdd  pmos_lvt nfin=2 l=20n
 Nn_hi2   above  hi_i   vss    vss  nmos_lvt nfin=1 l=20n
 
