@@ -56,7 +56,9 @@ Nieq4    vdd    ieq    vss    vss  nmos_lvt nfin=7 l=40n
 Cw_ieq   ieq    vss    {0.15f*wire_scale}
 
 * ---------------- analysis ----------------
-.nodeset v(ibias)={guess_ibias} v(icp)={guess_icp} v(xcp.vbn)={guess_vbn}
+* The comparators' second stages have no guess of their own, and without one
+* the operating point at ss and -40 C was not found.
+.nodeset v(ibias)={guess_ibias} v(icp)={guess_icp} v(xcp.vbn)={guess_vbn} v(xwin.lo_o)={vdd/2} v(xwin.lo_i)={vdd/2} v(xwin.hi_o)={vdd/2} v(xwin.hi_i)={vdd/2}
 
 * The default charge tolerance stalled the time step at detector edges. A tighter
 * reltol cured that too, but it broke the operating point at ff and -40 C.
