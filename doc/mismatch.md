@@ -63,11 +63,12 @@ The difference is almost the same for every seed. With the mean offset on one de
 
 ## 5 Seeds 101 to 150
 
-`make mismatch-seeds` runs the bench over seeds 101 to 150 at every corner and summarises each corner with benches/mismatch_seeds.py. It ran at tt_0p70v_25c on revision 532a5c2 and at ss_0p665v_125c on revision 43ca8b3, whose circuits and mismatch bench are those of the sign-off run of bf8e591 apart from a refactor of the bench that gave the same figures (schematic). The ss corner was started by hand with the same signoff sim command, because the target then stopped at the first corner with a failed seed. ff_0p735v_m40c was not run. The summary is given in the next table. The untrimmed sigma is pooled over the seeds (the RMS of their untrimmed_sigma_ps), and the static phase error's mean and sigma are taken over the seeds.
+`make mismatch-seeds` runs the bench over seeds 101 to 150 at every corner and summarises each corner with benches/mismatch_seeds.py. It ran at tt_0p70v_25c on revision 532a5c2 and at ss_0p665v_125c on revision 43ca8b3, and at ff_0p735v_m40c on revision 6368ef7, whose circuits and mismatch bench are those of the sign-off run of bf8e591 apart from refactors of the bench that gave the same figures (seed 101 at ff repeats the sign-off run's figures exactly, schematic). The ss and ff corners were started by hand with the target's signoff sim command (ff with `-j 2`), because the target then stopped at the first corner with a failed seed. The summary is given in the next table. The untrimmed sigma is pooled over the seeds (the RMS of their untrimmed_sigma_ps), and the static phase error's mean and sigma are taken over the seeds.
 
 | Corner | Seeds with figures | Untrimmed sigma (ps) | Worst seed (ps) | spe mean (ps) | spe sigma (ps) | Worst spe (ps) | Seeds past +/- 8 ps | Seeds locked | Seeds failed |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | tt_0p70v_25c | 47 | 15.1 | 29.8 | -3.2 | 23.9 | 56.7 | 28 | 20 | 3 |
 | ss_0p665v_125c | 48 | 12.7 | 30.9 | 1.25 | 18.0 | 71.1 | 24 | 29 | 2 |
+| ff_0p735v_m40c | 39 | 17.9 | 38.9 | -10.9 | 33.1 | -99.5 | 23 | 12 | 11 |
 
-A failed seed ended without figures. For seeds 114 and 115 at tt the detector deck found no skew within 0.3 of a period at which the pump's net charge is zero, so such a part has no lock point. For seed 110 at both corners the mean pump current did not rise monotonically over the probed skews, which the detector deck refuses. For seed 115 at ss the line deck's search left the line without a complete cycle of eight phases. The first design's untrimmed sigma over fifty seeds (15.1 and 12.7 ps) and static phase error sigma (23.9 and 18.0 ps) confirm the review's figures (DR-31 and DR-32) on the project's own bench.
+A failed seed ended without figures. For seeds 114 and 115 at tt the detector deck found no skew within 0.3 of a period at which the pump's net charge is zero, so such a part has no lock point. For seed 110 at both corners the mean pump current did not rise monotonically over the probed skews, which the detector deck refuses. For seed 115 at ss the line deck's search left the line without a complete cycle of eight phases. At ff eleven seeds failed: 114 and 115 had no lock point, 110 and 121 had a mean pump current that did not rise with the skew, 143 had no zero of the current between the two skews that should bracket it, 108, 133 and 141 left the line without a complete cycle of eight phases, and for 124, 126 and 144 ngspice found no operating point of the detector deck. The last three are failures of the bench's deck, not verdicts on the part. The first design's untrimmed sigma over fifty seeds (15.1, 12.7 and 17.9 ps) and static phase error sigma (23.9, 18.0 and 33.1 ps) confirm the review's figures (DR-31 and DR-32) on the project's own bench.
