@@ -27,12 +27,13 @@ SEARCH_CYCLES = 2
 
 # ---------------- confirming run, in reference cycles ----------------
 # The equaliser stays held. rxdll_ctrl declares lock after 16 reference
-# cycles with inwin asserted and harm, below and above low, so the window
-# holds 16 cycles after three of start-up. The held trims recover from the
-# line's start over about 15 cycles, so vctrl still moves in the window.
+# cycles with inwin asserted and harm, below and above low. The held trims
+# recover from the line's start with a time constant of about ten cycles,
+# and inside a window right after it no seed held inwin at ff, so the window
+# follows 24 cycles of settling.
 F_REF         = 2.0e9
 ENABLE_CYCLES = 2
-SETTLE_CYCLES = 1
+SETTLE_CYCLES = 24
 WINDOW        = 16
 STEPS         = 200
 

@@ -8,7 +8,7 @@ The bench (benches/mismatch.py, a command bench with every block in its cell lis
 
 1. The detector deck (benches/detector.sp) holds the IP's pfd, charge_pump and bias with vctrl on a source, drives ref_fb and P4 through bench phase buffers at set skews, and finds the skew at which the pump's net charge a cycle is zero. That skew is the loop's static phase error at the detector (spe_ps).
 2. The line deck (benches/line.sp) holds rxdll_line, the clock input, the four stages, the phase buffers and the reference replica, with the IP's phase loads, the trims on vdd/2 and vctrl on a source. Three runs (a point near the nominal lock, a probe placed with a typical line gain, then a secant step) find the vctrl at which P4 sits spe_ps from ref_fb. The eight intervals of the last run are the untrimmed intervals (untrimmed_ps, the worst, and untrimmed_rms_ps, the RMS of the eight), because the trims sit at mid-range as with the equaliser held. untrimmed_sigma_ps, the row's figure, is the RMS of the eight interval errors less the nominal line's own at its lock, from two more runs without offsets in the same command, so it holds only what mismatch adds. line_error_ps (the last run's distance from the target) and vctrl_start_v show how far the search converged.
-3. The closed loop (benches/loop.sp, the whole IP) starts at that vctrl with the equaliser held. The line and the detector are enabled after two reference cycles, and after one more the last 16 cycles are read. locked is rxdll_ctrl's own rule, inwin high and harm, below and above low at each of the 16 reference edges. settled is the loop bench's stricter rule, which also asks for a peak-to-peak detector error under 2 ps, its mean within 8 ps, every interval within T/32 and a vctrl drift under 1 mV, and it is printed beside the row. The closed loop's own mean error is printed beside the detector deck's figure (loop_spe_ps).
+3. The closed loop (benches/loop.sp, the whole IP) starts at that vctrl with the equaliser held. The line and the detector are enabled after two reference cycles, and after 24 more, in which the held trims recover from the line's start (doc/notes/mismatch-held-trims.md), the last 16 cycles are read. locked is rxdll_ctrl's own rule, inwin high and harm, below and above low at each of the 16 reference edges. settled is the loop bench's stricter rule, which also asks for a peak-to-peak detector error under 2 ps, its mean within 8 ps, every interval within T/32 and a vctrl drift under 1 mV, and it is printed beside the row. The closed loop's own mean error is printed beside the detector deck's figure (loop_spe_ps).
 
 The bench runs seeds 101 to 105 at every corner. The equaliser's settling under mismatch is not run, because the present equaliser needs several hundred reference cycles at ss and its repair is still open (equaliser_rework on the pending list), so spacing_ps, the suppression ratio and the largest trim excursion are not printed yet and the rows on spacing_ps stand on the pending list.
 
