@@ -38,7 +38,7 @@ GROUPS = {
     "dummies":   LINE + r"xdm4",
     "reference": LINE + r"xpb[rd]\.",
     "ckin_buf":  LINE + r"xin\.",
-    "lane":      r"^n\.xl\d\.|" + LINE + r"xsr\d\.",
+    "lane":      r"^n\.xl\d\.|" + LINE + r"xsr\d*\.",
 }
 ALL = "all"
 

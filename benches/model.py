@@ -67,6 +67,7 @@ STANDBY_FIRST = 10e-9        # bias and internal nodes settle from zero
 STANDBY_EDGE = 20e-12
 STANDBY_PRESET_TIME = 80e-9
 STANDBY_STEP = 0.2e-9
+STANDBY_START_STEP = 10e-12  # first step from zero under uic
 STANDBY_LONG_STEP = 20e-9
 STANDBY_MEAN = 0.18          # mean bus during updates, where standby leaves it
 STANDBY_CLOSED = 0.1
@@ -301,9 +302,11 @@ def standby_analysis(mode, env):
         stop, step = STANDBY_FIRST + STANDBY, STANDBY_LONG_STEP
     lines = [preset] + [f".ic v({name})={level:.6f}" for name, level in starts.items()]
     saved = " ".join(f"v({name})" for name in eqcheck.TRIMS) + " v(mean)"
-    # gear, because trap rings on the floating nodes over long steps
+    # gear, because trap rings on the floating nodes over long steps. The
+    # first step is short, because the line's start from zero under uic
+    # failed at ff with a 0.2 ns step.
     lines += [".options method=gear chgtol=1e-17",
-              f".tran {STANDBY_STEP:.4e} {stop:.5e} 0 {step:.4e} uic",
+              f".tran {STANDBY_START_STEP:.4e} {stop:.5e} 0 {step:.4e} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
               f"wrdata standby_{mode}.dat {saved}", "echo RXDLL_END", ".endc"]
     return "\n".join(lines) + "\n"
