@@ -108,14 +108,14 @@ def test_assign_groups_present_names():
              "n.xdll.xline.xs1.ntf_p1", "n.xdll.xline.xs1.ntr_n4", "n.xdll.xline.xs1.nb2_n",
              "n.xdll.xline.xpb3.np1", "n.xdll.xline.xdm4p1.nn2", "n.xdll.xline.xpbr.np1",
              "n.xdll.xline.xpbd.nn1", "n.xdll.xline.xin.nckp_up", "n.xl0.xs1.ntail",
-             "n.xdll.xline.xsr2.npre", "n.xg0.np"]
+             "n.xdll.xline.xsr2.npre", "n.xdll.xline.xsr.ntail", "n.xg0.np"]
     found = mb.assign_groups(paths, mb.GROUPS, mb.LINE)
     assert found["replica"] == ["n.xdll.xline.xs1.nrd_r1"]
     assert found["starvers"] == ["n.xdll.xline.xs2.nps_p1", "n.xdll.xline.xs4.nns_n3"]
     assert found["trims"] == ["n.xdll.xline.xs1.ntf_p1", "n.xdll.xline.xs1.ntr_n4"]
     assert found["buffers"] == ["n.xdll.xline.xpb3.np1"]
     assert found["reference"] == ["n.xdll.xline.xpbr.np1", "n.xdll.xline.xpbd.nn1"]
-    assert found["lane"] == ["n.xl0.xs1.ntail", "n.xdll.xline.xsr2.npre"]
+    assert found["lane"] == ["n.xl0.xs1.ntail", "n.xdll.xline.xsr2.npre", "n.xdll.xline.xsr.ntail"]
     # the bench's own gate pads stay out of every group
     assert all("n.xg0.np" not in members for members in found.values())
 
