@@ -104,6 +104,10 @@ def search_lock(env, seed, preset, period, target):
         volts.append(estimate)
         errors.append(float(np.mean(result["errors"])))
         results.append(result)
+        # two runs a few uV apart can read the same error once the search has
+        # landed, which leaves no slope, so the last run stands
+        if run > 0 and errors[-1] == errors[-2]:
+            break
         estimate = probe(estimate, errors[0], target) if run == 0 else \
             secant(volts[-2:], errors[-2:], target)
     return estimate, results
@@ -151,9 +155,24 @@ def secant(volts, errors, target):
 # ---------------- confirming run ----------------
 
 def confirm(env, seed, band, vctrl, period):
+    # Some seeds at ff stop on a too-small time step a cycle after the line's
+    # enable, so such a run is repeated once with half the step.
+    try:
+        deck = confirm_run(env, seed, band, vctrl, period, STEPS)
+    except spicerun.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"mismatch: confirming run repeated with {2 * STEPS} steps a period", file=sys.stderr)
+        deck = confirm_run(env, seed, band, vctrl, period, 2 * STEPS)
+    data = spicerun.read_wrdata(Path(env["dir"]) / "loop.dat", loop.SIGNALS)
+    _, _, _, figures, _, checks = loop.lock_window(data, env["vdd"], period, WINDOW)
+    return figures, checks, deck
+
+
+def confirm_run(env, seed, band, vctrl, period, steps):
     cycles = ENABLE_CYCLES + SETTLE_CYCLES + WINDOW + 1
     stop = cycles * period
-    params = loop.deck_params(env["process"], period, ENABLE_CYCLES * period, stop, steps=STEPS,
+    params = loop.deck_params(env["process"], period, ENABLE_CYCLES * period, stop, steps=steps,
                               equaliser=stop + period)
     params["vctrl_start"] = f"{vctrl:.6f}"
     params["band0"], params["band1"], params["band2"] = band & 1, (band >> 1) & 1, (band >> 2) & 1
@@ -161,9 +180,7 @@ def confirm(env, seed, band, vctrl, period):
                             includes=loop.INCLUDES, params=params)
     text = offsets.apply(deck, offsets.table(seed, spicerun.deck_device_paths(deck, loop.deck_files(env))))
     spicerun.run(text, env["dir"], "mismatch")
-    data = spicerun.read_wrdata(Path(env["dir"]) / "loop.dat", loop.SIGNALS)
-    _, _, _, figures, _, checks = loop.lock_window(data, env["vdd"], period, WINDOW)
-    return figures, checks, deck
+    return deck
 
 
 def interval_rms(intervals, period):

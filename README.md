@@ -20,7 +20,7 @@ is SystemVerilog in rtl/, and a real-number model of the analog part runs around
                +--ref_div--> div4 --> clk_div          pfd <-- P4 (phase_buffer of stage 4)
                                 |                        | up/dn
                                 v                        v
-                      eq_clockgen (on P0)        charge_pump --> vctrl (loop_filter, 2.35 pF)
+                      eq_clockgen (on P0)        charge_pump --> vctrl (loop_filter, 2.1 pF)
                                 | phi1..3                            |
                P0..P7 --> dvvc x4 --> averager x4 --> trims      vctrl_window --> below/above
                P1..P4, ref_fb --> phase_monitor --> early, inwin, harm

@@ -2,11 +2,7 @@
 
 ## 1 Observation
 
-The loop bench with the rebuilt line (`signoff sim signoff/rxdll.toml loop --corner CORNER`,
-schematic, revision 073b83c at tt and 8985e6a at ss and ff, whose devices are the same) locked
-at every corner with a static phase error of 0.48 to 0.57 ps and 0.53 to 1.23 ps of
-deterministic jitter, but missed rows that the first line met, as given in the next table
-against the sign-off run of revision 607036a.
+The loop bench with the rebuilt line (`signoff sim signoff/rxdll.toml loop --corner CORNER`, schematic, revision 073b83c at tt and 8985e6a at ss and ff, whose devices are the same, 2.35 pF filter) locked at every corner with a static phase error of 0.48 to 0.57 ps and 0.53 to 1.23 ps of deterministic jitter, but missed rows that the first line met, as given in the next table against the sign-off run of revision 607036a.
 
 | Figure | Limit | tt 607036a | tt rebuilt | ss 607036a | ss rebuilt | ff 607036a | ff rebuilt |
 |---|---|---:|---:|---:|---:|---:|---:|
@@ -16,33 +12,33 @@ against the sign-off run of revision 607036a.
 | loop_vctrl_drift (mV) | -1 to 1 | 0.13 | 0.97 | 0.19 | 0.30 | -0.06 | 0.93 |
 | power (mW) | at most 35 | | 1.64 | | 1.30 | | 2.61 |
 
-bandwidth and model_agreement are missed at tt, and loop_spacing, already missed at every
-corner, is worse at tt and ss.
+The second attempt put the same line on the benches of revision 6368ef7 with a 2.1 pF filter (doc/notes/model-bandwidth-rebuilt-line.md). With the tt preset still in band 2, the loop bench at revision 15772ce gave 22.41 MHz at tt against 31.19 MHz from the model on the same release, so model_agreement was 39.19 % and still missed.
 
 ## 2 Cause
 
-The 2 GHz lock point at tt moved from band 3 at 0.345 V to band 2 at 0.317 V, where the stage
-gain is lower, and the line adds 0.11 pF to vctrl. The slope of the detector error near lock
-fell from 1.32 to 1.07 ps/mV (line deck), which lowers the loop gain by about a quarter. vctrl
-approaches lock by about 0.925 a cycle (25 MHz), and the model on the same line gives 29.5 MHz.
-The bench's figure is the median ratio of successive steps above 0.3 ps, and with the slower
-decay it takes in more of the tail, where the steps are small beside the jitter, so it reads
-0.942 a cycle. loop_spacing follows the nominal interval error of 4.2 to 4.5 ps
-(doc/notes/vcdl_stage-drain-fins.md), which the equaliser only partly removes in the window,
-least at ss, where its gain is lowest: at tt trim_r1 moved 47 mV within 30 ns of the
-equaliser's release.
+The loop bench preset band 2 at tt, the band whose lock point the tune bench puts nearest vmid. Its 2 GHz lock lies at 0.317 V on the line deck, so the start 37 ps early puts vctrl at 0.279 V, at vlo, where the gain of every band is lowest (K of 3.4 to 3.5 /V over the lower third of the window at tt, against 4.3 over the upper third). The first steps of the decay then shrink by 0.93 to 0.95 a cycle and the later ones by about 0.91. The bench's figure is the median ratio of successive steps above 0.3 ps, so the slow start carries it (0.932 a cycle, 22.4 MHz), while the model, whose table comes from the tune deck, starts at the same point but with the tune deck's slope and decays by 0.906.
 
-## 3 Fix needed
+The band search of rxdll_ctrl stops at the fastest band that reads late at vmid, which is band 3 at tt (the model's cold lock at 2 GHz ends in band 3 at 0.361 V). The first line locked in band 3 on both rules, so the bench's preset had always been the band that the IP locks in. With the rebuilt line the two rules part at tt, and the bench ran a band and a start that the IP does not use.
 
-A higher gain at the lock point restores the loop gain. With six floor instances instead of
-eight (tune bench at tt, wire_scale 1, run outside signoff on revision 8985e6a with that one
-change), K rose to 4.36 to 5.13 /V, the 2 GHz lock point to band 2 at 0.339 V and kv_spread
-was 1.18. At ff it gave K of 4.52 to 5.65 /V and kv_spread 1.25, with the 2 GHz lock in band 5
-at 0.352 V. The line's untrimmed interval error with every device mismatched (seeds 1 to 3,
-re-locked as in RXDLL line mismatch budget) was 2.77 ps at tt and 3.07 ps at ff, against 2.64
-and 2.72 ps with eight. The offset of a device on vctrl acts as K times its offset, so the
-higher gain takes ff past the limit of 3 ps, and more vctrl instances would have to come
-with it, at a gate load on vctrl that grows as the square of their count. The change was not
-made.
+## 3 Fix
 
-For that reason the rebuilt line did not go into the IP. It stays on branch line at revision 63a6d77, and the IP keeps the first line until the gain and the vctrl instance count are set together.
+The loop bench presets band 3 at tt (benches/loop.py), where the line deck locks at 0.355 V, and starts at 0.320 V, 41 ps early. The whole start then lies in the upper two thirds of the window. The mismatch bench and the line's mismatch budget take the same preset. ss (band 1) and ff (band 6) already preset the band that the search picks.
+
+## 4 Runs
+
+The loop bench at revision dd4c1de gave the figures in the next table, with the sign-off run of revision bf8e591 of the first line beside them.
+
+| Figure | Limit | tt bf8e591 | tt | ss bf8e591 | ss | ff bf8e591 | ff |
+|---|---|---:|---:|---:|---:|---:|---:|
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| static phase error (ps) | -8 to 8 | 0.262 | 0.468 | 0.441 | 0.386 | 0.212 | 0.540 |
+| deterministic jitter (ps) | at most 1.5 | 0.529 | 1.271 | 0.624 | 0.574 | 0.756 | 0.655 |
+| bandwidth (MHz) | 20 to 50 | 38.65 | 36.47 | 24.98 | 27.16 | 44.64 | 49.37 |
+| model bandwidth, same release (MHz) | | 36.31 | 37.61 | 25.27 | 26.17 | 48.56 | 52.81 |
+| model_agreement (%) | at most 20 | 6.05 | 8.75 | 3.98 | 14.55 | 8.78 | 6.98 |
+| loop_vctrl_drift (mV) | -1 to 1 | 0.116 | 0.603 | 0.188 | 0.119 | -0.064 | 0.953 |
+| loop_spacing (ps) | at most 1 | 2.15 | 4.25 | 3.312 | 8.63 | 1.837 | 1.055 |
+| power (mW) | at most 35 | 0.842 | 1.825 | | 1.304 | | 2.607 |
+| CPU (s) | | 846.1 | 180.6 | 638.7 | 115.8 | 864.2 | 177.5 |
+
+Every loop row that the first line meets is met. The margins are thin at ff, where the bandwidth is 1.3 % under 50 MHz and the vctrl drift 5 % under 1 mV. The drift at tt and ff is a steady rise of vctrl of about 0.03 mV a cycle that starts after the equaliser's release and is absent at ss, where the equaliser is slowest. It is taken to be the loop following the line while the equaliser works off the rebuilt line's nominal interval error of 3.8 to 4.1 ps rms (doc/notes/vcdl_stage-drain-fins.md), and it was not traced further. The deterministic jitter at tt is 1.27 ps against 0.53 ps with the first line. loop_spacing stays missed and on signoff/pending, and it is worse than with the first line at tt and ss for the same reason as the drift.
