@@ -164,7 +164,7 @@ The mismatch bench gives every transistor instance a 20 mV sigma threshold offse
 | Static phase error, worst seed | +/- 8 ps | -31.37 | -17.62 | -60.47 |
 | Seeds holding lock by rxdll_ctrl's rule | 5 of 5 | 3 | 4 | 0 |
 
-These rows are missed with the line, pump and detector of the first design, which the IP still carries. A line rebuilt from repeated instances met 2.64, 2.08 and 2.72 ps sigma alone (doc/mismatch_budget.md), and a pump and detector rebuilt the same way 1.31, 1.68 and 1.16 ps sigma of static phase error (doc/mismatch_budget_loop.md), but each broke a nominal row that the first design meets, so neither is in the IP. The window comparators were rebuilt and are in the IP, with a pair offset of 5.9 to 6.0 mV sigma. The equalised spacing under mismatch (row spacing_error) is not measured yet.
+These rows are missed with the line, pump and detector of the first design, from which the figures above come. The line rebuilt from repeated instances is in the IP from revision dd4c1de, with a 2.1 pF loop filter. It meets 2.31, 2.04 and 2.71 ps sigma alone, and the mismatch bench with it gives 2.06 to 26.78 ps over seeds 101 to 105 (doc/mismatch_budget.md, section 5). A pump and detector rebuilt the same way gave 1.31, 1.68 and 1.16 ps sigma of static phase error (doc/mismatch_budget_loop.md), but broke pump_qnet_ss_cold, so they are not in the IP. The window comparators were rebuilt and are in the IP, with a pair offset of 5.9 to 6.0 mV sigma. The equalised spacing under mismatch (row spacing_error) is not measured yet.
 
 ## 4 Register map
 
