@@ -1,4 +1,4 @@
-# Mismatch bench: confirming run stops at ff on two seeds
+# Mismatch bench: runs that stopped at ff on two seeds
 
 ## 1 Observation
 
@@ -10,4 +10,6 @@ The run starts from zero under uic with the offsets of the seed on every device,
 
 ## 3 Fix
 
-A confirming run that stops on a too-small time step is repeated once with 400 steps a period (benches/mismatch.py), and the bench says so on its error stream. Every other run keeps the deck and step of the loop bench, so their figures do not move. With it the two seeds at ff gave the figures in doc/mismatch_budget.md, section 5.
+A confirming run that stops on a too-small time step is repeated once with 400 steps a period (benches/mismatch.py), and the bench says so on its error stream. Every other run keeps the deck and step of the loop bench, so their figures do not move. With it seed 102 at ff ran to its end.
+
+Seed 103 then stopped earlier, in the lock search on the line deck, with "equal detector errors, no slope": its second and third runs lay 0.4 uV apart and read the same error of -5e-16 s, because the search had already landed. The search now keeps its last run when two runs read the same error (revision 13593bc), and seed 103 at ff ran. The figures of both seeds are in doc/mismatch_budget.md, section 5.
