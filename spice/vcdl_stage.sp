@@ -22,7 +22,7 @@ Nps_p   up_p    pbias_r  vdd     vdd  pmos_lvt nfin=1 l=200n  m=48
 * The floor and trim currents do not follow vctrl. Their share holds the
 * stage gain at 3.3 to 4.9 /V over the window and the corners, where the
 * starvers alone fall from about 25 to 12 /V. Six floor instances raised the
-* gain by about a sixth and took the line's untrimmed error at ff to 3.07 ps.
+* gain by a fifth to a quarter and took the untrimmed error at ff to 3.07 ps.
 Nns_p   dn_p    vctrl    vss     vss  nmos_lvt nfin=1 l=120n  m=48   $ an offset here is a vctrl error, so many long instances
 Nnx_p   dn_p    vdd      vss     vss  nmos_lvt nfin=1 l=200n  m=8    $ gm/I near 2.5 /V at vdd, so few instances do
 Ntf_p   dn_p    trim_f   vss     vss  nmos_lvt nfin=1 l=60n   m=12   $ short, to keep the trim net's gate load near 2 fF

@@ -41,4 +41,4 @@ The loop bench at revision dd4c1de gave the figures in the next table, with the 
 | power (mW) | at most 35 | 0.842 | 1.825 | | 1.304 | | 2.607 |
 | CPU (s) | | 846.1 | 180.6 | 638.7 | 115.8 | 864.2 | 177.5 |
 
-Every loop row that the first line meets is met. The margins are thin at ff, where the bandwidth is 1.3 % under 50 MHz and the vctrl drift 5 % under 1 mV. The drift at tt and ff is a steady rise of vctrl of about 0.03 mV a cycle that starts after the equaliser's release and is absent at ss, where the equaliser is slowest. It is taken to be the loop following the line while the equaliser works off the rebuilt line's nominal interval error of 3.8 to 4.1 ps rms (doc/notes/vcdl_stage-drain-fins.md), and it was not traced further. The deterministic jitter at tt is 1.27 ps against 0.53 ps with the first line. loop_spacing stays missed and on signoff/pending, and it is worse than with the first line at tt and ss for the same reason as the drift.
+The runs of revision d32b8dd repeated every figure to the digit (CPU 191.8, 148.5 and 195.3 s). Every loop row that the first line meets is met. The margins are thin at ff, where the bandwidth is 1.3 % under 50 MHz and the vctrl drift 5 % under 1 mV. The drift at tt and ff is a steady rise of vctrl of about 0.03 mV a cycle that starts after the equaliser's release and is absent at ss, where the equaliser is slowest. It is taken to be the loop following the line while the equaliser works off the rebuilt line's nominal interval error of 3.8 to 4.1 ps rms (doc/notes/vcdl_stage-drain-fins.md), and it was not traced further. The deterministic jitter at tt is 1.27 ps against 0.53 ps with the first line. loop_spacing stays missed and on signoff/pending, and it is worse than with the first line at tt and ss for the same reason as the drift.
