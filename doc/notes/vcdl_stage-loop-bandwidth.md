@@ -18,7 +18,7 @@ The second attempt put the same line on the benches of revision 6368ef7 with a 2
 
 The loop bench preset band 2 at tt, the band whose lock point the tune bench puts nearest vmid. Its 2 GHz lock lies at 0.317 V on the line deck, so the start 37 ps early puts vctrl at 0.279 V, at vlo, where the gain of every band is lowest (K of 3.4 to 3.5 /V over the lower third of the window at tt, against 4.3 over the upper third). The first steps of the decay then shrink by 0.93 to 0.95 a cycle and the later ones by about 0.91. The bench's figure is the median ratio of successive steps above 0.3 ps, so the slow start carries it (0.932 a cycle, 22.4 MHz), while the model, whose table comes from the tune deck, starts at the same point but with the tune deck's slope and decays by 0.906.
 
-The band search of rxdll_ctrl stops at the fastest band that reads late at vmid, which is band 3 at tt (the model's cold lock at 2 GHz ends in band 3 at 0.361 V). The first line locked in band 3 on both rules, so the bench's preset had always been the band that the IP locks in. With the rebuilt line the two rules part at tt, and the bench ran a band and a start that the IP does not use.
+The band search of rxdll_ctrl stops at the fastest band that reads late at vmid, which is band 3 at tt (the model's cold lock at 2 GHz ends in band 3 at 0.361 V). The first line locked in band 3 at tt on both rules, so its preset was the band that the IP locks in. With the rebuilt line the two rules part at tt, and the bench ran a band and a start that the IP does not use.
 
 ## 3 Fix
 
