@@ -98,5 +98,5 @@ mismatch-seeds:
 .PHONY: mismatch-expand
 mismatch-expand:
 	for corner in tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c; do \
-	    signoff sim sweeps/rxdll_mismatch.toml mismatch_expand --corner $$corner --out build/mismatch-expand || exit 1; \
+	    signoff sim sweeps/rxdll_mismatch.toml mismatch_expand --corner $$corner --out build/mismatch-expand/$$corner || exit 1; \
 	done

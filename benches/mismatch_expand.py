@@ -34,6 +34,17 @@ def compare(compact, expanded):
             "difference_max": float(np.abs(compact - expanded).max())}
 
 
+def seed_spread(differences):
+    """Mean over seeds of each interval's difference (m=N less expanded) and
+    its sample sigma from seed to seed, from a seeds x 8 array."""
+    differences = np.asarray(differences, dtype=float)
+    if differences.ndim != 2 or differences.shape[1] != 8 or differences.shape[0] < 2:
+        raise ValueError(f"need two or more seeds of eight differences, got shape {differences.shape}")
+    if not np.all(np.isfinite(differences)):
+        raise ValueError("differences hold non-finite values")
+    return differences.mean(axis=0), differences.std(axis=0, ddof=1)
+
+
 def main():
     env = spicerun.corner()
     env["dir"].mkdir(parents=True, exist_ok=True)
@@ -45,13 +56,15 @@ def main():
     wide["netlist"] = env["dir"] / "cells_expanded.spice"
     wide["netlist"].write_text(offsets.expand(Path(env["netlist"]).read_text()))
 
-    rows = []
+    rows, differences = [], []
     for seed in SEEDS:
         short, _ = line.simulate(env, preset["band"], vctrl, PERIOD, CYCLES, seed=seed,
                                  name=f"compact{seed}", table=offsets.expanded_mean_table)
         full, _ = line.simulate(wide, preset["band"], vctrl, PERIOD, CYCLES, seed=seed, name=f"expanded{seed}")
-        figures = compare(line.interval_errors(short["intervals"], PERIOD),
-                          line.interval_errors(full["intervals"], PERIOD))
+        compact = line.interval_errors(short["intervals"], PERIOD)
+        expanded = line.interval_errors(full["intervals"], PERIOD)
+        figures = compare(compact, expanded)
+        differences.append(compact - expanded)
         rows.append({"seed": seed, **{k: round(v * 1e12, 3) for k, v in figures.items()}})
         print(", ".join(f"{k} {v}" for k, v in rows[-1].items()))
 
@@ -59,6 +72,13 @@ def main():
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
+
+    mean, sigma = seed_spread(differences)
+    for k in range(8):
+        print(f"difference_mean_p{k}_ps = {mean[k] * 1e12:.4g}")
+        print(f"difference_sigma_p{k}_ps = {sigma[k] * 1e12:.4g}")
+    print(f"systematic_max_ps = {np.abs(mean).max() * 1e12:.4g}")
+    print(f"random_sigma_max_ps = {sigma.max() * 1e12:.4g}")
 
 
 if __name__ == "__main__":

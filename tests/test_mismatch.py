@@ -82,6 +82,23 @@ def test_expand_compare():
         mismatch_expand.compare(compact, np.full(8, np.nan))
 
 
+def test_expand_seed_spread():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import mismatch_expand
+    base = np.array([-2, 1, 1, 1, -2, 1, 0, 0]) * 1e-12
+    seeds = np.array([base + 0.1e-12, base - 0.1e-12, base + 0.3e-12, base - 0.3e-12])
+    mean, sigma = mismatch_expand.seed_spread(seeds)
+    assert mean == pytest.approx(base, abs=1e-18)
+    assert sigma == pytest.approx(np.full(8, np.sqrt(0.2 / 3) * 1e-12))
+    with pytest.raises(ValueError):
+        mismatch_expand.seed_spread(seeds[:1])
+    with pytest.raises(ValueError):
+        mismatch_expand.seed_spread(seeds[:, :7])
+    seeds[2, 3] = np.nan
+    with pytest.raises(ValueError):
+        mismatch_expand.seed_spread(seeds)
+
+
 def test_worst_error_picks_either_sign():
     import line
     errors = np.array([1, -4, 2, 0, 0, 0, 0, 1]) * 1e-12
