@@ -52,14 +52,18 @@ Every untrimmed figure is far over 3 ps. Seed 102, whose static phase error is p
 
 `make mismatch-expand` checks the m=N rule on the same draw: every m=N device of the line deck is written out as N instances, each with its own offset, and the m=N deck gives each such device the mean of those N offsets. The two decks are compared seed by seed on the intervals, with vctrl held at the loop's preset plus 35 mV in both.
 
-The line in the IP has no m=N device that sets an edge, so the check was run on the rebuilt line of revision 63a6d77 (the first attempt at the line's budget, not in the IP), at tt_0p70v_25c for seeds 101 to 105 (`signoff sim sweeps/rxdll_mismatch.toml mismatch_expand --corner tt_0p70v_25c`, schematic). The mean difference of each interval over the five seeds and its spread from seed to seed are given in the next table in ps (m=N deck less expanded deck).
+The rebuilt line is written m=N throughout, and `make mismatch-expand` ran on it at every corner for seeds 101 to 105 (revision c0584d5, schematic; the bench prints the figures below and writes each seed's figures to mismatch_expand.csv). The mean difference of each interval over the five seeds and its spread from seed to seed are given in the next table in ps (m=N deck less expanded deck).
 
-| Interval | P0-P1 | P1-P2 | P2-P3 | P3-P4 | P4-P5 | P5-P6 | P6-P7 | P7-P0 |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| mean difference | -2.62 | 0.92 | 0.86 | 1.07 | -2.79 | 0.76 | 0.87 | 0.92 |
-| spread (sigma over seeds) | 0.16 | 0.19 | 0.23 | 0.27 | 0.29 | 0.09 | 0.09 | 0.17 |
+| Corner | Figure | P0-P1 | P1-P2 | P2-P3 | P3-P4 | P4-P5 | P5-P6 | P6-P7 | P7-P0 |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | mean difference | -1.73 | 0.67 | 0.54 | 0.76 | -1.95 | 0.54 | 0.58 | 0.62 |
+| tt_0p70v_25c | spread (sigma over seeds) | 0.14 | 0.16 | 0.17 | 0.24 | 0.23 | 0.09 | 0.12 | 0.14 |
+| ss_0p665v_125c | mean difference | -1.41 | 0.62 | 0.39 | 0.64 | -1.59 | 0.44 | 0.46 | 0.48 |
+| ss_0p665v_125c | spread (sigma over seeds) | 0.16 | 0.14 | 0.15 | 0.22 | 0.27 | 0.08 | 0.10 | 0.15 |
+| ff_0p735v_m40c | mean difference | -2.29 | 0.80 | 0.72 | 0.97 | -2.45 | 0.68 | 0.73 | 0.85 |
+| ff_0p735v_m40c | spread (sigma over seeds) | 0.16 | 0.17 | 0.23 | 0.30 | 0.24 | 0.08 | 0.14 | 0.14 |
 
-The difference is almost the same for every seed. With the mean offset on one device the line runs about 3.5 ps slower over four stages (P4 against ref_fb), because N instances each with its own offset carry more current on average than one device with their mean offset, whose current is exponential in the offset in weak inversion. That delay is common to the part, and the main loop takes it out with vctrl, which the fixed vctrl of this check does not do, so it shows as the two short intervals at the wrap. What mismatch adds from seed to seed agrees within 0.3 ps sigma, so the first-order rule holds for the random part at tt. ss and ff were not run.
+The difference is almost the same for every seed. With the mean offset on one device the line runs slower over four stages (P4 against ref_fb), because N instances each with its own offset carry more current on average than one device with their mean offset, whose current is exponential in the offset in weak inversion. That delay is common to the part, and the main loop takes it out with vctrl, which the fixed vctrl of this check does not do, so it shows as the two short intervals at the wrap. What mismatch adds from seed to seed agrees within 0.3 ps sigma at every corner, so the first-order rule holds for the random part. The first check, on the same line at revision 63a6d77 before the 2.1 pF filter and the one-dummy bench decks, gave the same picture at tt (-2.62 and -2.79 ps on the two short intervals, at most 0.29 ps spread).
 
 ## 5 Seeds 101 to 150
 
