@@ -73,9 +73,11 @@ Nn_rd    vbn    vbn    vss    vss  nmos_lvt nfin=1 l=160n m=64
 * many single-fin instances at l=160n, half the old width over length.
 * The higher overdrive lowers gm/I, so an instance's offset moves its current
 * less. A quarter of the old width over length starved the sinks at ss, and
-* l=320n stalled the operating point at ss.
-Np_sr    src_p  vbp    vdd    vdd  pmos_lvt nfin=1 l=160n m=288
-Nn_sk    snk_n  vbn    vss    vss  nmos_lvt nfin=1 l=160n m=160
+* l=320n stalled the operating point at ss. 295 and 164 instances, not 288
+* and 160, hold the first design's pump current at ss, on which the slow
+* corner's loop bandwidth depends.
+Np_sr    src_p  vbp    vdd    vdd  pmos_lvt nfin=1 l=160n m=295
+Nn_sk    snk_n  vbn    vss    vss  nmos_lvt nfin=1 l=160n m=164
 
 * ---------------- steering switches ----------------
 * The NMOS switches sit in series with the sinks and act as their cascodes.
@@ -87,10 +89,10 @@ Nn_swdd  dump   dn_gn  snk_n  vss  nmos_lvt nfin=1 l=20n m=16
 * ---------------- replica, full size ----------------
 * A full copy of the source, sink and switches, not a quarter, so its offset
 * counts no more than the pump's own. It draws the pump current again.
-Np_rsr   rep_p  vbp    vdd    vdd  pmos_lvt nfin=1 l=160n m=288
+Np_rsr   rep_p  vbp    vdd    vdd  pmos_lvt nfin=1 l=160n m=295
 Np_rsw   rep    vss    rep_p  vdd  pmos_lvt nfin=1 l=20n  m=48
 Nn_rsw   rep    vdd    rep_n  vss  nmos_lvt nfin=1 l=20n  m=16
-Nn_rsk   rep_n  vbn    vss    vss  nmos_lvt nfin=1 l=160n m=160
+Nn_rsk   rep_n  vbn    vss    vss  nmos_lvt nfin=1 l=160n m=164
 
 * ---------------- servo amplifier ----------------
 * Drives vbp until the replica node equals vctrl, so up and dn match there. An NMOS and
