@@ -13,8 +13,8 @@ Nn_ua    up_a   up     up_m   vss  nmos_lvt nfin=1 l=20n m=4
 Nn_ub    up_m   en     vss    vss  nmos_lvt nfin=1 l=20n m=4
 Np_ui    up_b   up_a   vdd    vdd  pmos_lvt nfin=1 l=20n m=4
 Nn_ui    up_b   up_a   vss    vss  nmos_lvt nfin=1 l=20n m=3
-* Always-on pass gate of the other phase. At m=2 its delay matches the
-* inverter's within about 2 ps, and m=3 leads by 4 ps and spreads the net charge.
+* Always-on pass gate of the other phase. At m=2 it leads the inverter by
+* 1 to 2.7 ps, and at m=3 the larger lead spread the net charge by 0.12 fC.
 Np_ut    up_c   vss    up_a   vdd  pmos_lvt nfin=1 l=20n m=2
 Nn_ut    up_c   vdd    up_a   vss  nmos_lvt nfin=1 l=20n m=2
 

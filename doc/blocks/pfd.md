@@ -4,7 +4,7 @@
 
 The detector has two identical dynamic halves, one clocked by ref and one by fb, and a shared reset gate. In each half a node (xu or xd) is precharged high while its clock is low and rst is low, and the next rising clock edge pulls the second node (yu or yd) low, so up or dn rises through an output inverter. The output stays high until reset, which makes the detector tri-state between edges. rst is a single complex gate, not(en and (yu or yd)), so it rises when up and dn are both high and discharges both precharged nodes. The reset overlap is set by the gate delays of this loop, and no delay element is added.
 
-Every device in the halves and the reset gate has 2 fins. The output inverters (3 pmos and 2 nmos fins) drive the 4-fin nand inputs of the charge pump. The two halves are identical, because any difference in their delay becomes static phase error. The block contains 22 transistors.
+Every device is written as single-fin instances, because the detector's own offset is static phase error with no gain in between. The devices inside the halves and the reset gate are four instances each (twice the first design's fins), and the output inverters (3 pmos and 2 nmos instances) drive the 4-fin nand inputs of the charge pump. The clocked inputs are two single-fin lines each, so ref and fb each carry 4 fins of gate as every phase does. The two halves are identical, because any difference in their delay becomes static phase error. A 1 Gohm resistor holds each of the three stack nodes that float while the detector is idle (rs_p, up_m, dn_m), because the kit's models have no junction leakage and the operating point at ss and -40 C found no solution without them. The block contains 26 transistor lines.
 
 en low holds rst high, so up and dn are low and both halves are cleared. en must rise before the first ref edge that is meant to count. If it rises together with that edge the edge is lost, and the first fb edge gives a long dn pulse.
 
@@ -27,13 +27,13 @@ The pump bench drives ref and fb from ideal 2 GHz pulses with 20 ps edges throug
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---:|---:|---:|
-| overlap_ps, up and dn both high, aligned | 25.67 | 34.83 | 19.85 |
-| iavg_late_ua, fb 20 ps late | 7.942 | 7.353 | 8.253 |
-| iavg_early_ua, fb 20 ps early | -7.959 | -7.408 | -8.396 |
-| iavg_late_small_ua, fb 2 ps late | 0.8083 | 0.6628 | 0.8187 |
-| iavg_early_small_ua, fb 2 ps early | -0.9019 | -0.8989 | -0.9936 |
-| gain_ratio_2ps (row detector_small_offset, 0.8 to 1.25) | 1.075 | 1.054 | 1.072 |
+| overlap_ps, up and dn both high, aligned | 20.22 | 27.04 | 15.85 |
+| iavg_late_ua, fb 20 ps late | 8.342 | 7.763 | 8.599 |
+| iavg_early_ua, fb 20 ps early | -8.071 | -7.664 | -8.523 |
+| iavg_late_small_ua, fb 2 ps late | 0.9914 | 0.7989 | 0.9788 |
+| iavg_early_small_ua, fb 2 ps early | -0.9030 | -0.9712 | -1.014 |
+| gain_ratio_2ps (row detector_small_offset, 0.8 to 1.25) | 1.131 | 1.129 | 1.128 |
 
-The late and early currents at 20 ps agree within 0.2 % at tt, 0.8 % at ss and 1.7 % at ff. Both are 3 to 4 % above the held pump current of the same corner times 20/500. The gain at 2 ps is 5 to 8 % above the gain across 20 ps on both sides, so the detector has no dead zone, and the reset overlap (20 to 35 ps) needs no added delay. The overlap at ss is well under the 80 ps assumed in the static phase error budget (RXDLL architecture, section 3).
+The late and early currents at 20 ps agree within 3.4 % at tt, 1.3 % at ss and 0.9 % at ff. The gain at 2 ps is 13 % above the gain across 20 ps, so the detector has no dead zone, and the reset overlap (16 to 27 ps, against 20 to 35 ps with 2-fin devices) needs no added delay.
 
-The hold cases of the pump bench show that one ref edge or one fb edge alone leaves up or dn high for 3 ns. The offset of the detector alone and its behaviour with inputs of different frequency were not measured.
+The detector's share of the static phase error under 20 mV sigma on its own devices is 0.83 ps sigma at tt over ten seeds, against 2.12 ps with 2-fin devices (doc/mismatch_budget_loop.md, section 2). The hold cases of the pump bench show that one ref edge or one fb edge alone leaves up or dn high for 3 ns. Its behaviour with inputs of different frequency was not measured.
