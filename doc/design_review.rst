@@ -449,10 +449,11 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
        monitor's lock window, because the pump's up and down currents
        rest on single-instance replica and servo devices.
      - high
-     - Not in the IP. A pump and detector of repeated single-fin
-       instances gave 1.31, 1.68 and 1.16 ps sigma of static phase error
-       over ten seeds, but the pump bench missed pump_qnet_ss_cold with
-       them, so they stay on branch pump as the first attempt
+     - A pump and detector of repeated single-fin instances, with a
+       steering drive of equal last stages on all four switch gates, give
+       1.22, 1.57 and 1.15 ps sigma of static phase error over ten seeds
+       at tt, ss and ff, and the pump bench meets pump_qnet_ss_cold with
+       them (+0.024 fC). The first attempt missed that row
        (doc/notes/charge_pump-qnet-ss-cold.md).
      - The detector deck's static phase error in the mismatch bench (row
        mismatch_static_phase_error) and the lock by rxdll_ctrl's rule on
@@ -494,10 +495,10 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
      - With 5.3 ps systematic and 4 ps sigma of static phase error, a
        part at +1.7 sigma leaves a 12 ps lock window at ss.
      - medium
-     - Not in the IP. With the rebuilt pump of branch pump the lock window
-       holds the systematic error and three sigma of the static error and
-       of the samplers' offset with 2.83, 2.85 and 1.40 ps to spare at
-       tt, ss and ff (doc/mismatch_budget_loop.md, section 4).
+     - With the rebuilt pump the lock window holds the systematic error
+       and three sigma of the static error and of the samplers' offset
+       with 3.03, 3.11 and 1.28 ps to spare at tt, ss and ff
+       (doc/mismatch_budget_loop.md, section 4, run D).
      - Row mismatch_lock on every seed, missed and on the pending list.
    * - DR-45
      - One seed with m=N devices and one with them expanded are different

@@ -164,7 +164,7 @@ The mismatch bench gives every transistor instance a 20 mV sigma threshold offse
 | Static phase error, worst seed | +/- 8 ps | -31.37 | -17.62 | -60.47 |
 | Seeds holding lock by rxdll_ctrl's rule | 5 of 5 | 3 | 4 | 0 |
 
-These rows are missed with the line, pump and detector of the first design, which the IP still carries. A line rebuilt from repeated instances met 2.64, 2.08 and 2.72 ps sigma alone (doc/mismatch_budget.md), and a pump and detector rebuilt the same way 1.31, 1.68 and 1.16 ps sigma of static phase error (doc/mismatch_budget_loop.md), but each broke a nominal row that the first design meets, so neither is in the IP. The window comparators were rebuilt and are in the IP, with a pair offset of 5.9 to 6.0 mV sigma. The equalised spacing under mismatch (row spacing_error) is not measured yet.
+These rows were missed in that run with the line, pump and detector of the first design. The pump and detector have since been rebuilt from repeated instances, and the detector deck over ten seeds puts their static phase error at 1.22, 1.57 and 1.15 ps sigma at tt, ss and ff (doc/mismatch_budget_loop.md, run D). A line rebuilt the same way met 2.64, 2.08 and 2.72 ps sigma alone (doc/mismatch_budget.md), but it broke a nominal row that the first line meets, so the IP still carries the first line. The window comparators were rebuilt and are in the IP, with a pair offset of 5.9 to 6.0 mV sigma. The equalised spacing under mismatch (row spacing_error) is not measured yet.
 
 ## 4 Register map
 

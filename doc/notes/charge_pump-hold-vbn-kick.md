@@ -12,4 +12,4 @@ In a hold case the other current flows into the dump node, which the follower ca
 
 The reference mirror copies the 20 uA from icp four times into the sink diode (Np_cy m=32, Nn_rd m=64), so vbn has four times the conductance. The match at ss became 0.22 %. The servo and dump buffer tails keep their currents through the same instance counts. The extra 60 uA is about 0.04 mW at tt.
 
-The rebuilt pump and detector of this note are on branch pump (revision 5e8f834) and not in the IP, because the pump bench missed pump_qnet_ss_cold with them (doc/notes/charge_pump-qnet-ss-cold.md).
+The rebuilt pump and detector of this note are in the IP since revision 95fb401, with a new steering drive that holds pump_qnet_ss_cold (doc/notes/charge_pump-qnet-ss-cold.md).

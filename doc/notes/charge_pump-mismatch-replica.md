@@ -10,8 +10,8 @@ The servo matches the pump's up and dn currents to a replica, so the match is th
 
 ## 3 Fix
 
-Sources, sinks and replica are single-fin instances at l=160n, written m=N, at half the old width over length, so each instance carries more current at a higher overdrive and a lower gm/I. The replica is now a full copy of the pump (288 source and 160 sink instances against 288 and 160), so its offset counts no more than the pump's own. The servo and dump buffer inputs and the steering drive are the old sizes split into single-fin instances. The replica now draws the pump current again, about 0.13 mW at tt.
+Sources, sinks and replica are single-fin instances at l=160n, written m=N, at half the old width over length, so each instance carries more current at a higher overdrive and a lower gm/I. The replica is now a full copy of the pump (288 source and 160 sink instances against 288 and 160, since raised to 295 and 164 on both), so its offset counts no more than the pump's own. The servo and dump buffer inputs and the steering drive are the old sizes split into single-fin instances. The replica now draws the pump current again, about 0.13 mW at tt.
 
 A quarter of the old width over length (l=160n, 144 and 80 instances in the pump) starved the sinks at ss_0p665v_125c, where the pump current fell to 150 to 164 uA. The same density at l=320n with twice the count stalled the operating point of the pump bench's flags deck at ss (dynamic gmin stepping, true gmin stepping and source stepping all failed).
 
-The rebuilt pump and detector of this note are on branch pump (revision 5e8f834) and not in the IP, because the pump bench missed pump_qnet_ss_cold with them (doc/notes/charge_pump-qnet-ss-cold.md).
+The rebuilt pump and detector of this note are in the IP since revision 95fb401, with a new steering drive that holds pump_qnet_ss_cold (doc/notes/charge_pump-qnet-ss-cold.md).

@@ -12,4 +12,4 @@ While the detector is idle, three internal nodes sit between two off devices: rs
 
 A 1 Gohm resistor from each of the three nodes to vss stands in for the missing junction leakage. It passes 0.7 nA at most, which moves a dynamic node by nothing measurable within a period. A resistor from rs_p to vdd instead still failed. With the three resistors every deck of the pump bench converged at ss and -40 C.
 
-The rebuilt pump and detector of this note are on branch pump (revision 5e8f834) and not in the IP, because the pump bench missed pump_qnet_ss_cold with them (doc/notes/charge_pump-qnet-ss-cold.md).
+The rebuilt pump and detector of this note are in the IP since revision 95fb401, with a new steering drive that holds pump_qnet_ss_cold (doc/notes/charge_pump-qnet-ss-cold.md).
