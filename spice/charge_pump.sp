@@ -41,9 +41,9 @@ Nn_di    dn_b   dn_a   vss    vss  nmos_lvt nfin=1 l=20n m=3
 Np_dt    dn_c   vss    dn_a   vdd  pmos_lvt nfin=1 l=20n m=2
 Nn_dt    dn_c   vdd    dn_a   vss  nmos_lvt nfin=1 l=20n m=2
 
-* Here the middle stage falls fast and rises slowly. It is smaller than the
-* up side's, which sets the net switching charge (3/3 gives +0.06 fC, and a
-* single pmos fin leaves the dn pulse short by 0.3 fC).
+* Here the middle stage falls fast and rises slowly. Its size sets the net
+* switching charge: 3/3 gave up to +0.06 fC, and one pmos instance cut the
+* dn pulse short and gave +0.3 fC.
 Np_de    dn_e   dn_b   vdd    vdd  pmos_lvt nfin=1 l=20n m=2
 Nn_de    dn_e   dn_b   vss    vss  nmos_lvt nfin=1 l=20n m=3
 Np_df    dn_f   dn_c   vdd    vdd  pmos_lvt nfin=1 l=20n m=2

@@ -11,3 +11,5 @@ The dn dump switch was driven straight from nand(dn, en) and the dn output switc
 ## 3 Fix
 
 Both phases of each steering pair are now taken from the nand through one inverter and one always-on pass gate of matched delay. The last stage of each phase is skewed: the PMOS pair's drivers fall fast and rise slowly, the NMOS pair's drivers rise fast and fall slowly, so each pair makes before it breaks in both directions. The pull-down of the dn output driver (Nn_dg) trims the residue, about 0.15 fC a fin. With the 48-fin PMOS switches it has four fins, and the net charge is 0.03 fC a cycle at tt. The gain check then reads 8.06 uA and -7.62 uA against 8.0 uA expected. Any change to the switch sizes needs this trim repeated.
+
+The skewed last stages of this fix were replaced in revision 95fb401 by equal last stages behind a skewed middle stage, because their slow edges made the net charge move with temperature (doc/notes/charge_pump-qnet-ss-cold.md).
