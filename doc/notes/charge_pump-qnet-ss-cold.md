@@ -12,17 +12,17 @@ Each pair was made to make before it breaks by slow turn-off edges, a 2-fin pull
 
 ## 3 Fix
 
-The four switch gates now have the same last stage (8 pmos and 6 nmos instances), so the two gates of a pair have edges of the same shape and the current crosses over where a rising and a falling edge cross. The width of the current pulse then holds the sum of a rising and a falling delay on both pairs alike. A skewed middle stage before the last stage delays only the turn-off edges, so each pair still makes before it breaks but the edges that reach the switches are not slowed. The pass gate of the second phase has 2 instances instead of 3, which leaves its phase 1 to 2.7 ps ahead of the inverter's, and with 3 instances the lead was larger and spread the net charge by 0.12 fC.
+The four switch gates now have the same last stage (8 pmos and 6 nmos instances), so the two gates of a pair have edges of the same shape and the current crosses over where a rising and a falling edge cross. The width of each current pulse then depends on one rising and one falling delay of the drive in both pairs alike. A skewed middle stage before the last stage delays only the turn-off edges, so each pair still makes before it breaks but the edges that reach the switches are not slowed. The pass gate of the second phase has 2 instances instead of 3, which leaves its phase 1 to 2.7 ps ahead of the inverter's, and with 3 instances the lead was larger and spread the net charge by 0.12 fC.
 
-The steps on the way are given in the next table as the net charge in fC from the development deck, which reads the same figure as the bench (+0.165 fC for the starting point at ss cold).
+The steps on the way are given in the next table as the net charge in fC from the development deck, which reads the same figure as the bench (+0.165 fC for the starting point at ss cold). Stage sizes are instances, pmos over nmos for the last stages and fast side over slow side for the middle stages, with the sources and sinks still at 288 and 160.
 
 | Drive | ss, -40 C | ss | tt | ff |
 |---|---:|---:|---:|---:|
 | skewed last stages (revision 5e8f834) | +0.165 | -0.050 | +0.013 | -0.023 |
 | equal last stages 6/4, no middle stage | +0.305 | +0.335 | +0.330 | +0.304 |
-| middle stage 5/3 on both sides, pass gate 3 | -0.085 | -0.066 | -0.026 | +0.035 |
-| middle stage 5/3 on both sides, pass gate 2 | +0.070 | +0.078 | +0.082 | +0.080 |
-| up side 5/3, dn side 3/2, pass gate 2 (IP) | +0.024 | +0.023 | +0.028 | +0.030 |
+| last stages 8/6, middle stage 5/3 on both sides, pass gate 3 | -0.085 | -0.066 | -0.026 | +0.035 |
+| last stages 8/6, middle stage 5/3 on both sides, pass gate 2 | +0.070 | +0.078 | +0.082 | +0.080 |
+| last stages 8/6, middle stage 5/3 up and 3/2 dn, pass gate 2 (IP) | +0.024 | +0.023 | +0.028 | +0.030 |
 
 Equal last stages alone took the spread down to 0.03 fC but left a level of +0.32 fC, because both pairs broke at the crossing and src_p rose from 0.40 V to 0.59 V at each edge. The middle stage removed most of the break (src_p peaks at 0.52 V at ss cold). With the final drive the up and dn parts are 3.67 and 3.65 fC a cycle at ss cold and 4.37 and 4.35 fC at ss hot, so the two parts now follow each other over temperature. The dn side's middle stage sets the level with little effect on the spread (3/3 gave +0.02 to +0.06 fC and 4/3 +0.04 to +0.05 fC). A single pmos instance there leaves the dn pulse short and gave +0.23 to +0.34 fC, so it must keep at least 2. nmos switches of 48 fins, for equal loads on both last stages, spread the charge by 0.15 fC, and a three times larger last stage on the up side alone overloaded the up nand and cut the up charge by more than half.
 
