@@ -55,8 +55,9 @@ Nn_dd    dn_gn  dn_f   vss    vss  nmos_lvt nfin=1 l=20n m=6
 
 * up_m and dn_m float while en is low, and the operating point at ss and
 * -40 C found no solution without a path for the missing junction leakage.
-Rk_up_m  up_m   vss    {1g*res_spread}
-Rk_dn_m  dn_m   vss    {1g*res_spread}
+* 1 Gohm, as in the detector, still failed at ff, 0.665 V and -40 C.
+Rk_up_m  up_m   vss    {100meg*res_spread}
+Rk_dn_m  dn_m   vss    {100meg*res_spread}
 
 * ---------------- reference mirror ----------------
 * icp sinks 20 uA from ibias, which is copied four times into the sink diode,
