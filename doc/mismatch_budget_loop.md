@@ -78,4 +78,4 @@ The comparator deck sweeps vctrl from 80 mV below vlo to 80 mV above vhi in 0.2 
 
 ## 6 Status in the IP
 
-The rebuilt window comparators, charge pump and detector are in the IP. The first rebuild of the pump (revision 5e8f834) was held back because its net switching charge spread 0.215 fC between ss hot and ss cold and missed pump_qnet_ss_cold (+0.165 fC). The steering drive of run D steers both pairs at edges of the same shape and gives +0.019 to +0.030 fC at every corner and at ss and -40 C (doc/notes/charge_pump-qnet-ss-cold.md), with the static phase error sigma of run D.
+The rebuilt window comparators, charge pump and detector are in the IP. The first rebuild of the pump (revision 5e8f834) was held back because its net switching charge spread 0.215 fC between ss hot and ss cold and missed pump_qnet_ss_cold (+0.165 fC). The steering drive of run D steers both pairs at edges of the same shape and gives +0.018 to +0.031 fC at every corner and at ss and -40 C (doc/notes/charge_pump-qnet-ss-cold.md), with the static phase error sigma of run D.

@@ -23,16 +23,16 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The pump bench drives ref and fb from ideal 2 GHz pulses with 20 ps edges through two inverters each, and the detector drives the charge pump with vctrl held at vmid. Each case runs 12 periods and is read over the last 8. The gain ratio is the smaller of the two one-sided slopes of the mean pump current at fb 2 ps late and 2 ps early (each against the aligned case) over the slope across 20 ps late to 20 ps early, so a dead zone on either side reads near 0. The figures in the next table come from the schematic at revision 6882330, `signoff sim signoff/rxdll.toml pump` at each corner and with `--at temp=-40` at ss.
+The pump bench drives ref and fb from ideal 2 GHz pulses with 20 ps edges through two inverters each, and the detector drives the charge pump with vctrl held at vmid. Each case runs 12 periods and is read over the last 8. The gain ratio is the smaller of the two one-sided slopes of the mean pump current at fb 2 ps late and 2 ps early (each against the aligned case) over the slope across 20 ps late to 20 ps early, so a dead zone on either side reads near 0. The figures in the next table come from the schematic at revision ff2a8ea, `signoff sim signoff/rxdll.toml pump` at each corner and with `--at temp=-40` at ss.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ss, -40 C | ff_0p735v_m40c |
 |---|---:|---:|---:|---:|
 | overlap_ps, up and dn both high, aligned | 20.25 | 27.05 | 22.95 | 15.88 |
-| iavg_late_ua, fb 20 ps late | 8.145 | 7.516 | 7.422 | 8.551 |
-| iavg_early_ua, fb 20 ps early | -8.030 | -7.469 | -7.318 | -8.431 |
-| iavg_late_small_ua, fb 2 ps late | 1.000 | 0.8779 | 0.8379 | 1.061 |
-| iavg_early_small_ua, fb 2 ps early | -0.8402 | -0.7859 | -0.7196 | -0.8847 |
-| gain_ratio_2ps (row detector_small_offset, 0.8 to 1.25) | 1.105 | 1.098 | 1.041 | 1.114 |
+| iavg_late_ua, fb 20 ps late | 8.146 | 7.515 | 7.422 | 8.550 |
+| iavg_early_ua, fb 20 ps early | -8.030 | -7.469 | -7.318 | -8.432 |
+| iavg_late_small_ua, fb 2 ps late | 0.9999 | 0.8780 | 0.8378 | 1.059 |
+| iavg_early_small_ua, fb 2 ps early | -0.8392 | -0.7864 | -0.7197 | -0.8848 |
+| gain_ratio_2ps (row detector_small_offset, 0.8 to 1.25) | 1.104 | 1.099 | 1.041 | 1.114 |
 
 The late and early currents at 20 ps agree within 1.4 % at tt and ff, 0.6 % at ss and 1.4 % at ss and -40 C. The gain at 2 ps is 4 to 11 % above the gain across 20 ps, so the detector has no dead zone, and the reset overlap (16 to 27 ps, against 20 to 35 ps with 2-fin devices) needs no added delay. The small-offset currents include the aligned case's own +0.05 uA (the pump's net charge of about +0.025 fC a cycle), and the gain ratio takes each slope against it.
 

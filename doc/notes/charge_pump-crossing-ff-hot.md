@@ -35,4 +35,4 @@ The mend needs the two breaks to track, for example slow edges on both switches 
 
 ## 5 Status
 
-The steering drive of revision 95fb401 gives every switch gate the same last stage and sets the make-before-break in a middle stage, so both breaks are set by edges of the same shape (doc/notes/charge_pump-qnet-ss-cold.md). With it the net charge is +0.066 fC at ff_0p665v_125c (`signoff sim crossings/rxdll_crossings.toml pump --corner ff_0p665v_125c --at wire_scale=1.0 -j 1`, circuit of revision 6882330, schematic) and +0.024 fC at ss_0p665v_m40c (the pump bench at ss_0p665v_125c with temp -40), inside the row's range. The same run repeated the crossing at temp -40 for the ss-cold rows, and that case (ff, 0.665 V, -40 C, not a corner of the crossing set) found no operating point in its hold_up_hi deck.
+The steering drive of revision 95fb401 gives every switch gate the same last stage and sets the make-before-break in a middle stage, so both breaks are set by edges of the same shape (doc/notes/charge_pump-qnet-ss-cold.md). With it the net charge is +0.066 fC at ff_0p665v_125c (`signoff sim crossings/rxdll_crossings.toml pump --corner ff_0p665v_125c --at wire_scale=1.0 -j 1`, revision ff2a8ea, schematic) and +0.024 fC at ss_0p665v_m40c (the pump bench at ss_0p665v_125c with temp -40), inside the row's range. The same run repeats the crossing at temp -40 for the ss-cold rows, which gives +0.039 fC and a match of 0.62 %.

@@ -26,4 +26,4 @@ The steps on the way are given in the next table as the net charge in fC from th
 
 Equal last stages alone took the spread down to 0.03 fC but left a level of +0.32 fC, because both pairs broke at the crossing and src_p rose from 0.40 V to 0.59 V at each edge. The middle stage removed most of the break (src_p peaks at 0.52 V at ss cold). With the final drive the up and dn parts are 3.67 and 3.65 fC a cycle at ss cold and 4.37 and 4.35 fC at ss hot, so the two parts now follow each other over temperature. The dn side's middle stage sets the level with little effect on the spread (3/3 gave +0.02 to +0.06 fC and 4/3 +0.04 to +0.05 fC). A single pmos instance there leaves the dn pulse short and gave +0.23 to +0.34 fC, so it must keep at least 2. nmos switches of 48 fins, for equal loads on both last stages, spread the charge by 0.15 fC, and a three times larger last stage on the up side alone overloaded the up nand and cut the up charge by more than half.
 
-With the fix and the sources and sinks raised from 288 and 160 to 295 and 164 instances, the pump bench reads +0.024 fC at ss with temp -40 (row pump_qnet_ss_cold), +0.019 fC at ss, +0.027 fC at tt and +0.030 fC at ff (`signoff sim signoff/rxdll.toml pump`, schematic, revision 6882330). The figures at each corner are in doc/blocks/charge_pump.md.
+With the fix and the sources and sinks raised from 288 and 160 to 295 and 164 instances, the pump bench reads +0.024 fC at ss with temp -40 (row pump_qnet_ss_cold), +0.018 fC at ss, +0.027 fC at tt and +0.031 fC at ff (`signoff sim signoff/rxdll.toml pump`, schematic, revision ff2a8ea). The figures at each corner are in doc/blocks/charge_pump.md.
