@@ -10,4 +10,4 @@ While en is low at the operating point, the node between the two nmos devices of
 
 ## 3 Fix
 
-A resistor from up_m and from dn_m to vss stands in for the missing leakage. At 1 Gohm, the value used in the detector, every deck of the pump bench converged at ss and -40 C, but the crossing ff_0p665v_125c run at temp -40 then found no operating point in its hold_up_hi deck, and removing the resistors, tying them to vdd or changing them to 100 Mohm or 10 Gohm each made both cases converge. The resistors are 100 Mohm to vss, which passes at most 7 nA while en is low and nothing measurable while the nand's lower device is on. The pump bench then converged in every deck at every corner and at ss and -40 C, and its figures moved by at most 0.004 points of match and 0.0002 fC of net charge.
+A resistor from up_m and from dn_m to vss stands in for the missing leakage. At 1 Gohm, the value used in the detector, every deck of the pump bench converged at ss and -40 C, but the crossing ff_0p665v_125c run at temp -40 then found no operating point in its hold_up_hi deck, Removing them brought the crossing back, and tying them to vdd or changing them to 100 Mohm or 10 Gohm each made both cases converge. The resistors are 100 Mohm to vss, which passes at most 7 nA while en is low and nothing measurable while the nand's lower device is on. The pump bench then converged in every deck at every corner and at ss and -40 C, and its figures moved by at most 0.004 points of match and 0.0002 fC of net charge.
