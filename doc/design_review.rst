@@ -497,7 +497,7 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
      - medium
      - With the rebuilt pump the lock window holds the systematic error
        and three sigma of the static error and of the samplers' offset
-       with 3.03, 3.11 and 1.28 ps to spare at tt, ss and ff
+       with 3.04, 3.13 and 1.28 ps to spare at tt, ss and ff
        (doc/mismatch_budget_loop.md, section 4, run D).
      - Row mismatch_lock on every seed, missed and on the pending list.
    * - DR-45

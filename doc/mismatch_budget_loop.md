@@ -2,15 +2,15 @@
 
 ## 1 Results
 
-The main loop's static phase error under mismatch comes from the detector, the charge pump and the bias, which were rebuilt from repeated single-fin instances (see doc/blocks/charge_pump.md and doc/blocks/pfd.md). With 20 mV sigma on every transistor instance its spread over ten seeds is given in the next table, beside the window comparators' offset and the lock window's margin. The first design is revision 5288dbc, the first rebuild 07adae1 (runs B and C) and the rebuild with the new steering drive and 2.5 % larger sources and sinks 00a2ea9 (run D), all on the schematic (section 5).
+The main loop's static phase error under mismatch comes from the detector, the charge pump and the bias, which were rebuilt from repeated single-fin instances (see doc/blocks/charge_pump.md and doc/blocks/pfd.md). With 20 mV sigma on every transistor instance its spread over ten seeds is given in the next table, beside the window comparators' offset and the lock window's margin. The first design is revision 5288dbc, the first rebuild 07adae1 (runs B and C) and the rebuild with the new steering drive and 2.5 % larger sources and sinks 25a6dfa (run D), all on the schematic (section 5).
 
 | Figure | Target | tt, A | tt, C | tt, D | ss, A | ss, B | ss, D | ff, A | ff, B | ff, D |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | static phase error sigma (ps) | at most 2 | 41.2 (1 seed without lock) | 1.31 | 1.22 | 44.7 | 1.68 | 1.57 | 15.1 (4 seeds without lock) | 1.16 | 1.15 |
-| worst of ten seeds (ps) | | -103.6 | -3.32 | -2.90 | 120.3 | -3.15 | 2.94 | 37.5 | -2.95 | -3.10 |
-| static phase error, no mismatch (ps) | | 0.073 | -0.132 | -0.218 | 0.243 | 0.140 | -0.209 | 0.181 | 0.032 | -0.177 |
+| worst of ten seeds (ps) | | -103.6 | -3.32 | -2.89 | 120.3 | -3.15 | 2.94 | 37.5 | -2.95 | -3.10 |
+| static phase error, no mismatch (ps) | | 0.073 | -0.132 | -0.215 | 0.243 | 0.140 | -0.200 | 0.181 | 0.032 | -0.177 |
 | comparator pair sigma (mV) | at most 6 | 23.6 | 5.93 | | 23.1 | 6.02 | | 24.2 | 5.88 | |
-| lock window margin (ps) | at least 0 | | 2.83 | 3.03 | | 2.85 | 3.11 | | 1.40 | 1.28 |
+| lock window margin (ps) | at least 0 | | 2.83 | 3.04 | | 2.85 | 3.13 | | 1.40 | 1.28 |
 
 The static phase error is met at every corner in runs B to D. Run D measured the detector part alone, because the comparators and the monitor did not change, and its lock window margin takes the monitor's figures of runs B and C. The comparator pair is 0.02 mV over its target at ss, which ten seeds cannot resolve. The lock window holds the budget of section 4 at every corner with the first design's monitor, which was not changed.
 
@@ -55,9 +55,9 @@ inwin must hold the systematic static phase error, three sigma of its mismatch p
 | early threshold, no mismatch | 0 | 0 | 0 | 0 | 0 | 0 |
 | sampler edge sigma, the larger edge | 1.03 | 1.03 | 1.99 | 1.99 | 1.03 | 1.03 |
 | early threshold sigma | 1.26 | 1.26 | 1.84 | 1.84 | 0.94 | 0.94 |
-| systematic static phase error | -0.132 | -0.218 | 0.14 | -0.209 | 0.03 | -0.177 |
+| systematic static phase error | -0.132 | -0.215 | 0.14 | -0.200 | 0.03 | -0.177 |
 | static phase error sigma | 1.31 | 1.22 | 1.68 | 1.57 | 1.16 | 1.15 |
-| margin | 2.83 | 3.03 | 2.85 | 3.11 | 1.40 | 1.28 |
+| margin | 2.83 | 3.04 | 2.85 | 3.13 | 1.40 | 1.28 |
 
 The thresholds are read on a 2 ps grid, so each edge carries up to 1 ps of reading error and the sigmas include about 0.6 ps of it. The loop's own figure also carries the reference replica buffer against P4's buffer, which belongs to the line and is not in this table. The margin at ff is 1.3 to 1.4 ps, so a line share above about 1.1 ps sigma there, added to the static phase error's sigma in quadrature, needs a wider window.
 
@@ -70,7 +70,7 @@ The runs are given in the next table. Each measures seeds 1 to 10, with vctrl he
 | A | 5288dbc | `python3 benches/mismatch_loop_budget.py --spice DIR --revision 5288dbc --workers 1` at tt and ss, and with `--corner ff_0p735v_m40c --groups ""` at ff, DIR holding the cells of 5288dbc; the table from `--summarise` of both logs |
 | B | 07adae1 | `python3 benches/mismatch_loop_budget.py --workers 2 --groups "" --corner ss_0p665v_125c --corner ff_0p735v_m40c` |
 | C | 4d7acce | `python3 benches/mismatch_loop_budget.py --workers 2 --corner tt_0p70v_25c` (the cells of 07adae1 with comments changed) |
-| D | 00a2ea9 | `python3 benches/mismatch_loop_budget.py --workers 2 --groups "" --corner CORNER --part detector` at each corner |
+| D | 25a6dfa | `python3 benches/mismatch_loop_budget.py --workers 2 --groups "" --corner CORNER --part detector` at each corner |
 
 The static phase error comes from benches/detector.py, which runs the IP's pfd, charge_pump and bias with vctrl on a source and ref and fb driven through bench phase buffers into a lane's load and 12 fins of pad, as ref_fb and P4 are loaded in the IP. The drivers draw no offset. Each pass runs one segment of four cycles at each of two skews (one settling cycle, three measured), reads the skew at the detector's pins and the mean pump current over the measured cycles, and the second pass brackets the zero found by the first. The returned skew is positive when fb (P4) is late at equilibrium. Offsets are drawn per device from the seed and the device's path in the loop deck (n.xdll.xcp. and so on), so each seed gives the same draw as in the closed loop. A seed whose pump has no zero within 0.3 of a period is counted as without lock and left out of the sigma.
 

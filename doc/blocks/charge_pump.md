@@ -39,6 +39,6 @@ The pump bench drives the pump from the bias block and the detector, and reads i
 
 The match is within the 1 % of the static phase error budget and the net charge within 0.1 fC a cycle at every corner and at ss with temp -40 (rows pump_match_ss_cold and pump_qnet_ss_cold). The net charge spans only 0.013 fC over the four cases, because both steering pairs cross over at edges of the same shape (see the note "Charge pump: net switching charge at ss and -40 C out of limits"). The pump current at vmid is within 0.7 % of the first design's at tt and ss and 1.0 to 1.2 % above it at ff. It falls by 13 % from ff to ss at vmid and rises by 3 % to 6 % from vlo to vhi. vctrl drifts by 0.5 to 1.4 mV during the 20 ns start-up with en low, against 0.14 to 0.19 mV with the first design.
 
-Under 20 mV sigma on every transistor instance of the pump, detector and bias, the static phase error has a sigma of 1.22 ps at tt, 1.57 ps at ss and 1.15 ps at ff over ten seeds (run D, revision 00a2ea9), against 41 ps, 45 ps and 15 ps for the first design. The figures by device group are in doc/mismatch_budget_loop.md.
+Under 20 mV sigma on every transistor instance of the pump, detector and bias, the static phase error has a sigma of 1.22 ps at tt, 1.57 ps at ss and 1.15 ps at ff over ten seeds (run D, revision 25a6dfa), against 41 ps, 45 ps and 15 ps for the first design. The figures by device group are in doc/mismatch_budget_loop.md.
 
 The leakage into vctrl with en low is not measured at a held vctrl by the sign-off run. Development runs recorded in the note "Charge pump: leakage into vctrl with en low" gave 1.0 nA at vmid and 3.1 nA at vhi at ss, which sets the droop of the capacitor in standby. The recovery of the servo after the bias block has been disabled was not measured.
