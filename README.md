@@ -20,7 +20,7 @@ is SystemVerilog in rtl/, and a real-number model of the analog part runs around
                +--ref_div--> div4 --> clk_div          pfd <-- P4 (phase_buffer of stage 4)
                                 |                        | up/dn
                                 v                        v
-                      eq_clockgen (on P0)        charge_pump --> vctrl (loop_filter, 2.1 pF)
+                      eq_clockgen (on P0)        charge_pump --> vctrl (loop_filter, 2.35 pF)
                                 | phi1..3                            |
                P0..P7 --> dvvc x4 --> averager x4 --> trims      vctrl_window --> below/above
                P1..P4, ref_fb --> phase_monitor --> early, inwin, harm
@@ -64,12 +64,12 @@ update. Three attempts at a reworked equaliser failed to hold lock in the closed
 is in the IP (doc/notes/equaliser-closed-loop.md, doc/notes/equaliser-gain-spread.md).
 
 Under a 20 mV sigma threshold offset on every transistor (the mismatch bench, doc/mismatch.md)
-the first design's line, pump and detector miss every mismatch row. The line rebuilt from
-repeated instances is in the IP with a 2.1 pF loop filter and meets its budget of 3 ps sigma
-alone (doc/mismatch_budget.md). A pump and detector rebuilt the same way held the static phase
-error to 1.3 to 1.7 ps sigma (doc/mismatch_budget_loop.md), but broke pump_qnet_ss_cold, so
-they are not in the IP, and the mismatch rows stay missed. The rebuilt window comparators are
-in it. The equalised spacing under mismatch, the equaliser
+the first design's line, pump and detector miss every mismatch row. A line rebuilt from
+repeated instances met its budget of 3 ps sigma alone (doc/mismatch_budget.md), and a pump and
+detector rebuilt the same way held the static phase error to 1.3 to 1.7 ps sigma
+(doc/mismatch_budget_loop.md), but each broke a row that the first design meets (the loop's
+bandwidth and model agreement at tt, and pump_qnet_ss_cold), so neither is in the IP. The
+rebuilt window comparators are in it. The equalised spacing under mismatch, the equaliser
 bench and the OpenROAD flow are not built. Each missed or missing row stands in signoff/pending
 with its reason, and doc/datasheet.md gives every row at every corner.
 

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-RXDLL is the receive clock generator of a four-lane forwarded-clock receiver at 8 Gb/s per lane. The forwarded clock (ckp, ckn) enters ckin_buf, which drives a delay line of four differential current-starved stages (vcdl_stage). The main loop (pfd, charge_pump and the 2.1 pF capacitor of loop_filter) sets the line to half a period by aligning the fourth stage's buffered output P4 with the buffered complementary reference ref_fb. The true and complementary outputs of the four stages give eight phases, P0 to P7, each driven to four lane samplers by its own phase_buffer. Every phase and ref_fb carries the same gate load.
+RXDLL is the receive clock generator of a four-lane forwarded-clock receiver at 8 Gb/s per lane. The forwarded clock (ckp, ckn) enters ckin_buf, which drives a delay line of four differential current-starved stages (vcdl_stage). The main loop (pfd, charge_pump and the 2.35 pF capacitor of loop_filter) sets the line to half a period by aligning the fourth stage's buffered output P4 with the buffered complementary reference ref_fb. The true and complementary outputs of the four stages give eight phases, P0 to P7, each driven to four lane samplers by its own phase_buffer. Every phase and ref_fb carries the same gate load.
 
 A second loop equalises the eight intervals between adjacent phases. Each dvvc converts the two intervals that end at its stage's outputs into charge from a shared 40 uA source, during a window of two reference periods. The eight copy capacitors are shared on a mean bus, which then holds the charge of T/8. Each averager compares its stage's two interval charges with the mean bus and moves the stage's trims (trim_r for the edge family of a rising ckp, trim_f for the other), and a slow common-mode path pulls the mean trim to vdd/2. The equaliser updates once every eight reference periods, clocked by eq_clockgen from clk_div and retimed on P0. The review of the first loop found that this equaliser starts each interval on the complementary phase's falling edge, has little DC gain at ss and a window that halves at 125 C (doc/design_review.rst, DR-10 to DR-13 and DR-23). The window is mended by a keeper in eq_clockgen, and the averagers reach the trims only during phi2, so the trims hold in standby. The other repairs are not in the IP yet, and section 3 states what this costs in spacing.
 

@@ -70,7 +70,7 @@ Three seeds give 24 intervals a group, so a group's sigma is uncertain by roughl
 
 ## 5 Status in the IP
 
-The rebuilt line is in the IP from revision dd4c1de, with the loop filter at 2.1 pF and the loop bench's tt preset in band 3. With it every loop, start, clocks, eqcheck, tune, pump and model row that the first line meets is met at every corner (doc/notes/vcdl_stage-loop-bandwidth.md, doc/notes/model-bandwidth-rebuilt-line.md). The first attempt (revision 63a6d77) was not taken into the IP, because with the 2.35 pF filter and band 2 at tt the loop bench missed its bandwidth (19.16 MHz) and model agreement (53.9 %) at tt.
+The rebuilt line was in the IP from revision dd4c1de to c0584d5, with the loop filter at 2.1 pF and the loop bench's tt preset in band 3, and was taken out at revision b13bbce. With it every loop, start, clocks, eqcheck, tune, pump and model row that the first line meets is met at every corner (doc/notes/vcdl_stage-loop-bandwidth.md, doc/notes/model-bandwidth-rebuilt-line.md). The first attempt (revision 63a6d77) was not taken into the IP, because with the 2.35 pF filter and band 2 at tt the loop bench missed its bandwidth (19.16 MHz) and model agreement (53.9 %) at tt.
 
 The mismatch bench with the rebuilt line (`signoff sim signoff/rxdll.toml mismatch --corner CORNER --at mismatch_seed=SEEDS -j 1`, revision dd4c1de for seeds 101 to 105 at tt and ss and seeds 101, 104 and 105 at ff, revision 13593bc for seeds 102 and 103 at ff, schematic) gave the figures in the next table. untrimmed_sigma_ps is the rms over the eight intervals of one part, held where P4 sits the detector's static offset away from ref_fb, so a seed with a large static offset (102) also shifts every interval.
 
@@ -83,3 +83,5 @@ The mismatch bench with the rebuilt line (`signoff sim signoff/rxdll.toml mismat
 | 105 | 2.171 | -4.979 | 0 | 2.276 | -4.989 | 0 | 2.085 | -4.312 | 0 |
 
 With the first line (sign-off run of bf8e591) the worst untrimmed figure was 24.69, 20.44 and 33.07 ps at tt, ss and ff, all on seed 102. The rows mismatch_untrimmed_sigma, mismatch_static_phase_error and mismatch_lock stay missed and on signoff/pending. Seed 102's static phase error comes from the pump and detector (doc/mismatch_budget_loop.md), and seeds 103 and 104 exceed 3 ps on one part where the line budget's three seeds give 2.0 to 2.7 ps sigma, which was not traced further. At ff, seeds 102 and 103 needed the repeated confirming run of doc/notes/mismatch-ff-timestep.md.
+
+With the rebuilt pump as well, the loop bench missed model_agreement at ff (23.67 %), and the rebuilt line's agreement at ff was found to sit at the row's limit on its own (doc/notes/vcdl_stage-loop-bandwidth.md, section 5). The rebuilt pump meets every row with the first line, so the IP carries the first line and the rebuilt pump. This is the second attempt at the line's budget.

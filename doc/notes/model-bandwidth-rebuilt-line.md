@@ -19,3 +19,5 @@ The pump current is fixed (178 uA at ss, 191 uA at tt, 200 uA at ff) and the fil
 ## 3 Fix
 
 The filter capacitor is 2.1 pF (spice/loop_filter.sp). With it the model bench at revision 15772ce gave 20.32 to 24.45 MHz at ss and 32.00 to 49.06 MHz at ff, and at revision dd4c1de 25.39 to 33.70 MHz at tt. The lowest ss case is 1.6 % above 20 MHz and the highest ff case 1.9 % below 50 MHz. The ff loop bench at 2 GHz reads 49.4 MHz (doc/notes/vcdl_stage-loop-bandwidth.md, section 4). A pump current that tracks the line's gain over temperature would widen both margins, and it is not built.
+
+The 2.1 pF filter went out of the IP with the rebuilt line at revision b13bbce, and the filter is 2.35 pF again (doc/notes/vcdl_stage-loop-bandwidth.md, section 5).

@@ -31,4 +31,4 @@ deck, with ckin_buf and the reference buffer, band 1 locks at 0.331 V, 18 mV abo
 smaller than the band span at ss, for example a first band capacitor smaller than the binary
 weight, would centre it without losing overlap.
 
-The rebuilt line of this note is in the IP from revision dd4c1de. The figures above came from a tune deck with two stage-4 dummies a side. With one, as in the IP (revision 15772ce on), the least overlap at ss is 15.4 % (19.2 % with every wire load doubled) and the 2 GHz point nearest vmid at ss is band 1 at 0.336 V.
+The rebuilt line of this note was in the IP from revision dd4c1de and was taken out at revision b13bbce (doc/notes/vcdl_stage-loop-bandwidth.md, section 5). The figures above came from a tune deck with two stage-4 dummies a side. With one, as in the IP (revision 15772ce on), the least overlap at ss is 15.4 % (19.2 % with every wire load doubled) and the 2 GHz point nearest vmid at ss is band 1 at 0.336 V.

@@ -27,4 +27,4 @@ error at tt fell to 4.5 ps rms, with the first interval (P0 to P1) short by 8.5 
 fifth by 6.8 ps. That is still above the first design's 1.3 ps and stays open. It is a
 systematic error that stage 1's trims absorb, at the cost of part of their reach.
 
-The rebuilt line of this note is in the IP from revision dd4c1de. With the loop bench's tt preset in band 3 the line deck's nominal error at the lock point is 3.79, 3.81 and 4.14 ps rms at tt, ss and ff (doc/mismatch_budget.md), and the open error shows in loop_spacing and in the vctrl drift after the equaliser's release (doc/notes/vcdl_stage-loop-bandwidth.md).
+The rebuilt line of this note was in the IP from revision dd4c1de and was taken out at revision b13bbce (doc/notes/vcdl_stage-loop-bandwidth.md, section 5). With the loop bench's tt preset in band 3 the line deck's nominal error at the lock point is 3.79, 3.81 and 4.14 ps rms at tt, ss and ff (doc/mismatch_budget.md), and the open error shows in loop_spacing and in the vctrl drift after the equaliser's release (doc/notes/vcdl_stage-loop-bandwidth.md).

@@ -42,3 +42,11 @@ The loop bench at revision dd4c1de gave the figures in the next table, with the 
 | CPU (s) | | 846.1 | 180.6 | 638.7 | 115.8 | 864.2 | 177.5 |
 
 The runs of revision d32b8dd repeated every figure to the digit (CPU 191.8, 148.5 and 195.3 s). Every loop row that the first line meets is met. The margins are thin at ff, where the bandwidth is 1.3 % under 50 MHz and the vctrl drift 5 % under 1 mV. The drift at tt and ff is a steady rise of vctrl of about 0.03 mV a cycle that starts after the equaliser's release and is absent at ss, where the equaliser is slowest. It is taken to be the loop following the line while the equaliser works off the rebuilt line's nominal interval error of 3.8 to 4.1 ps rms (doc/notes/vcdl_stage-drain-fins.md), and it was not traced further. The deterministic jitter at tt is 1.27 ps against 0.53 ps with the first line. loop_spacing stays missed and on signoff/pending, and it is worse than with the first line at tt and ss for the same reason as the drift.
+
+## 5 With the rebuilt pump, and status
+
+The rebuilt line and the rebuilt pump of revision ff2a8ea were run together on a trial merge (`signoff sim signoff/rxdll.toml loop --corner CORNER -j 1` and the model bench at ss and ff, schematic). Every loop row was met at tt and ss, but at ff the loop bench read 43.08 MHz against 53.28 MHz from the model, so model_agreement was 23.67 % and missed. The model bench put model_bandwidth_high at 49.49 MHz at ff and model_bandwidth_low at 20.19 MHz at ss.
+
+The cycle-by-cycle step responses of the two ff runs (line alone and line with the new pump) are nearly the same. Over cycles 1 to 14 the transistor steps shrink by about 0.87 a cycle in both (the geometric mean of the step ratios), which is about 44 MHz, while the model's shrink by about 0.85 (52 to 53 MHz). The ratios of successive transistor steps alternate by about 0.1 from cycle to cycle, so the median that the bench takes moves by about 0.015 between runs. With the line alone the median fell at 0.857 (49.37 MHz, 6.98 %), and with the new pump at 0.874 (43.08 MHz, 23.67 %). The rebuilt line's agreement at ff therefore sits at the row's limit, and its cause is the model's ff gain, not the pump. The gain of the rebuilt line is more curved at ff (kv_spread 1.40 against 1.09 for the first line), and the model takes it from the tune deck's four points a band.
+
+Because the rebuilt pump meets every row with the first line (loop bench at ff 47.27 MHz and 3.56 % with it) and the rebuilt line does not with the rebuilt pump, the first line went back into the IP at revision b13bbce and the rebuilt pump stays. The rebuilt line's cells are those of revision c0584d5. The next step is a model tuning table dense enough to give the local gain within a few percent at the lock point, or a line whose gain is flatter at ff, before the rebuilt line returns.

@@ -30,4 +30,4 @@ equaliser's gain is kept there. At ss the slow-side reach covers four sigma of t
 interval error (4 x 2.08 ps), but not, in addition, stage 1's share of the static offset and of
 the nominal error in doc/notes/vcdl_stage-drain-fins.md. That stays open.
 
-The rebuilt line of this note is in the IP from revision dd4c1de. The tune deck there loads stage 4 with one buffer input a side, as the IP does, and gives 0.135 ps/mV and a slow-side reach of 10.2 ps at ss (0.217 ps/mV and 15.2 ps at tt).
+The rebuilt line of this note was in the IP from revision dd4c1de and was taken out at revision b13bbce (doc/notes/vcdl_stage-loop-bandwidth.md, section 5). The tune deck there loads stage 4 with one buffer input a side, as the IP does, and gives 0.135 ps/mV and a slow-side reach of 10.2 ps at ss (0.217 ps/mV and 15.2 ps at tt).
