@@ -438,9 +438,15 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
      - Not in the IP. A line rebuilt from one-fin instances written m=N,
        with a full-copy replica mirrored 1:1 and three times the stage
        current, met the budget (2.64, 2.08 and 2.72 ps sigma at tt, ss
-       and ff, line alone), but the closed loop with it missed bandwidth
-       and model_agreement at tt, so it stays on branch line as the first
-       attempt (doc/notes/vcdl_stage-loop-bandwidth.md).
+       and ff, line alone). The first attempt missed bandwidth and
+       model_agreement at tt. The second, with a 2.1 pF filter and the
+       tt preset in the band that the search picks, met every loop row
+       alone (2.31, 2.04 and 2.71 ps sigma), but its model agreement at
+       ff sits at the limit and missed with the rebuilt pump (23.67 %),
+       so the IP keeps the first line (revision c0584d5 holds the
+       rebuilt one, doc/notes/vcdl_stage-loop-bandwidth.md). The m=N
+       rule was checked on it at every corner on the same draw
+       (doc/mismatch.md, section 4).
      - Row mismatch_untrimmed_sigma of the mismatch bench at every corner,
        missed and on the pending list; `make mismatch-budget` (outside
        CI) and doc/mismatch_budget.md.
@@ -508,8 +514,9 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
      - An m=N device gets the mean of the offsets that its N expanded
        instances draw (offsets.expanded_mean_table), and the expanded
        deck draws those instances' own.
-     - `make mismatch-expand` (outside CI), run at tt on the rebuilt line
-       of revision 63a6d77, since the line in the IP has no m=N device
-       that sets an edge: the seed-to-seed part agrees within 0.3 ps
-       sigma, and the m=N deck is 3.5 ps slower over the line in every
-       seed (doc/mismatch.md, section 3). ss and ff were not run.
+     - `make mismatch-expand` (outside CI), run at every corner on the
+       rebuilt line of revision c0584d5, since the line in the IP has no
+       m=N device that sets an edge: the seed-to-seed part agrees within
+       0.3 ps sigma at every corner, and the m=N deck is slower over the
+       line by the same amount in every seed, up to 2.45 ps on one
+       interval at ff (doc/mismatch.md, section 4).
