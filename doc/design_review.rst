@@ -462,20 +462,26 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
        them (+0.024 fC). The first attempt missed that row
        (doc/notes/charge_pump-qnet-ss-cold.md).
      - The detector deck's static phase error in the mismatch bench (row
-       mismatch_static_phase_error) and the lock by rxdll_ctrl's rule on
-       every seed (row mismatch_lock), both missed and on the pending
-       list; `make mismatch-loop-budget` and doc/mismatch_budget_loop.md.
+       mismatch_static_phase_error, -2.0 to +4.3 ps over seeds 101 to
+       105) and the lock by rxdll_ctrl's rule on every seed (row
+       mismatch_lock), both met at every corner in the sign-off run of
+       revision 65f26cb; `make mismatch-loop-budget` and
+       doc/mismatch_budget_loop.md.
    * - DR-39
      - Each window comparator had about 11.7 mV sigma at ss against 26 mV
        of vctrl between bands 0 and 1, and the model and the loop were
        never run at ss_0p665v_m40c.
      - medium
      - Each comparator input is 128 one-fin instances and each load 64
-       long ones. The pair is 5.93, 6.02 and 5.88 mV sigma at tt, ss and
-       ff over ten seeds, and without mismatch the trip points lie up to
-       6.9 mV inside the window at ss. The range on the window narrowed
-       by three sigma and the runs at ss_0p665v_m40c are not done.
-     - doc/mismatch_budget_loop.md, section 3; window_offset_range and
+       long ones, and a second stage that copies a load side makes each
+       trip within 0.12 mV of its divider level. The pair is 4.3 to 4.4
+       mV sigma over seeds 1 to 20, and the bands keep 11.7 % of overlap
+       at ss inside the window narrowed by the trips and three sigma of
+       each comparator (doc/notes/vctrl_window-trip-inside.md). The loop
+       and model benches at ss_0p665v_m40c ran and failed without
+       figures, so that crossing stays open.
+     - The window bench's rows window_pair_sigma, window_range_low,
+       window_range_high and window_band_overlap at every corner;
        corner_crossings on the pending list.
    * - DR-40
      - The sign-off run took 213 CPU minutes with the mismatch, equaliser
@@ -494,9 +500,12 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
      - high
      - The static phase error comes from the detector deck, the lock
        point and the untrimmed intervals from the line deck, and the
-       closed loop runs 20 reference cycles from that state.
-     - The mismatch bench's cpu_s: 186 to 301 CPU s a seed, 56.5 CPU
-       minutes for the fifteen runs (doc/cpu_budget.md).
+       closed loop runs 43 reference cycles from that state, 24 of them
+       settling before the 16-cycle lock window.
+     - The mismatch bench's cpu_s in the sign-off run of revision
+       65f26cb: 82 to 126 CPU s a seed, 25.1 CPU minutes for the fifteen
+       runs, on a machine about four times faster than that of the run of
+       bf8e591 (doc/cpu_budget.md).
    * - DR-44
      - With 5.3 ps systematic and 4 ps sigma of static phase error, a
        part at +1.7 sigma leaves a 12 ps lock window at ss.
@@ -505,7 +514,8 @@ logic's and the model's (DR-37, DR-38) are not yet covered.
        and three sigma of the static error and of the samplers' offset
        with 3.04, 3.13 and 1.28 ps to spare at tt, ss and ff
        (doc/mismatch_budget_loop.md, section 4, run D).
-     - Row mismatch_lock on every seed, missed and on the pending list.
+     - Row mismatch_lock on every seed, met at every corner in the
+       sign-off run of revision 65f26cb (15 of 15 seeds).
    * - DR-45
      - One seed with m=N devices and one with them expanded are different
        draws, so comparing them cannot find the error of the first-order

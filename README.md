@@ -32,7 +32,7 @@ is SystemVerilog in rtl/, and a real-number model of the analog part runs around
 
 ## 2 Results
 
-The figures below come from the sign-off run of revision bf8e591 (`.ci/run` on a clean clone,
+The figures below come from the sign-off run of revision 65f26cb (`.ci/run` on a clean clone,
 which calls `make test` and so `signoff run signoff/rxdll.toml`). Loop, mismatch, block and
 power figures come from the schematic (no layout exists). Lock times, relock cycles and the
 model's bandwidths come from the real-number model fitted to the schematic's block runs at each
@@ -42,36 +42,40 @@ The main figures are given in the next table.
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---:|---:|---:|---|
 | Closed loop on transistors locked | yes | yes | yes | lock |
-| Static phase error at the detector (ps) | 0.262 | 0.441 | 0.212 | +/- 8 (at ss) |
-| Deterministic jitter, worst phase (ps) | 0.529 | 0.624 | 0.756 | 1.5 |
-| Loop bandwidth at 2 GHz (MHz) | 38.65 | 24.98 | 44.64 | 20 to 50 |
-| Model against transistors on the same phase step (%) | 6.05 | 3.98 | 8.78 | 20 |
-| Worst adjacent spacing error, no mismatch (ps) | 2.15 | 3.312 | 1.837 | 1.0 (own row, missed) |
-| Power with phase buffers and sampler loads (mW) | 0.842 | | | 35 (at tt) |
+| Static phase error at the detector (ps) | -0.037 | -0.007 | -0.121 | +/- 8 (at ss) |
+| Deterministic jitter, worst phase (ps) | 0.525 | 0.573 | 0.859 | 1.5 |
+| Loop bandwidth at 2 GHz (MHz) | 38.11 | 25.52 | 47.97 | 20 to 50 |
+| Model against transistors on the same phase step (%) | 3.91 | 3.87 | 1.98 | 20 |
+| Worst adjacent spacing error, no mismatch (ps) | 2.201 | 3.566 | 1.852 | 1.0 (own row, missed) |
+| Power with phase buffers and sampler loads (mW) | 0.996 | | | 35 (at tt) |
 | Cold lock with band search, worst (us, model) | 0.409 | 0.337 | 0.542 | 1 |
 | Relock after 10 us of standby (cycles, model) | 86 | 86 | 86 | 200 |
-| Loop bandwidth over 1.6 to 2.4 GHz and bands (MHz, model) | 27.3 to 33.5 | 20.6 to 24.0 | 34.3 to 45.0 | 20 to 50 |
+| Loop bandwidth over 1.6 to 2.4 GHz and bands (MHz, model) | 27.4 to 33.5 | 20.4 to 23.8 | 34.6 to 45.4 | 20 to 50 |
 | Random jitter, 1 MHz to 1 GHz (ps rms, estimate) | 0.57 | 0.71 | 0.43 | 3 |
-| Untrimmed interval sigma under mismatch, worst of seeds 101 to 105 (ps) | 24.69 | 20.44 | 33.07 | 3 (own row, missed) |
-| Static phase error under mismatch, worst seed (ps) | -31.37 | -17.62 | -60.47 | +/- 8 (own row, missed) |
-| Seeds holding lock by rxdll_ctrl's rule under mismatch | 3 of 5 | 4 of 5 | 0 of 5 | 5 of 5 (own row, missed) |
+| Untrimmed interval sigma under mismatch, worst of seeds 101 to 105 (ps) | 17.93 | 17.15 | 18.95 | 3 (own row, missed) |
+| Static phase error under mismatch, worst seed (ps) | 3.02 | 4.29 | 2.33 | +/- 8 (own row) |
+| Seeds holding lock by rxdll_ctrl's rule under mismatch | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 (own row) |
+| Least band overlap inside the window narrowed by the comparators' offset (%) | 37.7 | 11.7 | 53.7 | 10 (own row) |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0 |
 
-Every range and band-overlap row holds at every corner, also with every wire load doubled. The
-rows missed without mismatch are the loop's spacing and eq_short_interval at ss, because the
-equaliser in the IP still senses the wrong edges and its loop gain at ss is about 0.05 an
-update. Three attempts at a reworked equaliser failed to hold lock in the closed loop, so none
-is in the IP (doc/notes/equaliser-closed-loop.md, doc/notes/equaliser-gain-spread.md).
+In that run the start bench stopped on a too-small time step at tt, and it met its row there
+on revision 5bc1abb, which repeats such a release with half the step. Every range and
+band-overlap row holds at every corner, also with every wire load doubled. The rows missed
+without mismatch are the loop's spacing and eq_short_interval at ss, because the equaliser in
+the IP still senses the wrong edges and its loop gain at ss is about 0.05 an update. Three
+attempts at a reworked equaliser failed to hold lock in the closed loop, so none is in the IP
+(doc/notes/equaliser-closed-loop.md, doc/notes/equaliser-gain-spread.md).
 
 Under a 20 mV sigma threshold offset on every transistor (the mismatch bench, doc/mismatch.md)
-the first design's line, pump and detector miss every mismatch row. A line rebuilt from
-repeated instances met its budget of 3 ps sigma alone (doc/mismatch_budget.md), and a pump and
-detector rebuilt the same way held the static phase error to 1.3 to 1.7 ps sigma
-(doc/mismatch_budget_loop.md), but each broke a row that the first design meets (the loop's
-bandwidth and model agreement at tt, and pump_qnet_ss_cold), so neither is in the IP. The
-rebuilt window comparators are in it. The equalised spacing under mismatch, the equaliser
-bench and the OpenROAD flow are not built. Each missed or missing row stands in signoff/pending
-with its reason, and doc/datasheet.md gives every row at every corner.
+the pump and detector, rebuilt from repeated single-fin instances, hold the static phase error
+to 1.2 to 1.6 ps sigma (doc/mismatch_budget_loop.md), and every seed holds lock at every
+corner. The line is still the first design's, whose untrimmed interval error misses its row.
+A line rebuilt from repeated instances met its budget of 3 ps sigma alone in two attempts
+(doc/mismatch_budget.md), but the model's bandwidth at ff lay 20 % from the transistor loop's
+with it, so it is not in the IP (doc/notes/vcdl_stage-loop-bandwidth.md). The equalised
+spacing under mismatch, the equaliser bench and the OpenROAD flow are not built. Each missed
+or missing row stands in signoff/pending with its reason, and doc/datasheet.md gives every row
+at every corner.
 
 ## 3 Set-up
 

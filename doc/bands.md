@@ -1,8 +1,8 @@
 # RXDLL lock range and wire-load sensitivity
 
-The delay line locks when each stage takes T/8, so a band covers reference frequencies from 1/(8 d) at vlo to 1/(8 d) at vhi, where d is the stage delay. The tune bench drives the four-stage line through phase buffers, loads every phase with its distribution wire and a lane's four samplers (one sampler_load) and stage 4 with two further buffer inputs on each output, as the IP of that revision did, and reads d as a quarter of the delay from the replica reference (pref) to P4 rising. vctrl is swept over four points from vlo to vhi in each of the eight bands, with every trim at vdd/2.
+The delay line locks when each stage takes T/8, so a band covers reference frequencies from 1/(8 d) at vlo to 1/(8 d) at vhi, where d is the stage delay. The tune bench drives the four-stage line through phase buffers, loads every phase with its distribution wire and a lane's four samplers (one sampler_load) and stage 4 with two further buffer inputs on each output, as the IP does, and reads d as a quarter of the delay from the replica reference (pref) to P4 rising. vctrl is swept over four points from vlo to vhi in each of the eight bands, with every trim at vdd/2.
 
-Every figure below comes from the schematic (no layout exists), in the tune runs of the sign-off run of revision bf8e591 (`.ci/run` on a clean clone), at the corner named with each table. The tables were made by doc/make_band_tables.py from that run's folder (`python3 doc/make_band_tables.py build/signoff/rxdll`), which reads tune_data.csv and command.log of each corner. In section 1, f at vlo and f at vhi are the two end points of each band's sweep at wire_scale 1.
+Every figure below comes from the schematic (no layout exists), in the tune runs of the sign-off run of revision 65f26cb (`.ci/run` on a clean clone), at the corner named with each table. The tables were made by doc/make_band_tables.py from that run's folder (`python3 doc/make_band_tables.py build/signoff/rxdll`), which reads tune_data.csv and command.log of each corner. In section 1, f at vlo and f at vhi are the two end points of each band's sweep at wire_scale 1.
 
 ## 1 Lock range per band
 

@@ -20,33 +20,35 @@ The rows on the bench's figures are given in the next table. Each is judged at e
 |---|---|---|
 | spacing_error | spacing_ps | at most 3 ps (not printed yet) |
 | spacing_error_stretch | spacing_ps | at most 1.5 ps, stretch (not printed yet) |
-| mismatch_untrimmed_sigma | untrimmed_rms_ps | at most 3 ps |
+| mismatch_untrimmed_sigma | untrimmed_sigma_ps | at most 3 ps |
 | mismatch_static_phase_error | spe_ps | within +/- 8 ps |
 | mismatch_lock | locked | 1 |
 
 ## 3 Results
 
-Each seed's figures from the sign-off run of revision bf8e591 (`.ci/run` on a clean clone, schematic) are given in the next table. The line, pump and detector are the first design's, and the window comparators the rebuilt ones.
+Each seed's figures from the sign-off run of revision 65f26cb (`.ci/run` on a clean clone, schematic) are given in the next table. The line is the first design's, and the pump, detector and window comparators the rebuilt ones.
 
 | Corner | Seed | locked | settled | spe_ps | loop_spe_ps | untrimmed_sigma_ps | untrimmed_rms_ps | untrimmed_ps | vctrl_drift_mv |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 101 | 1 | 0 | 4.69 | 2.647 | 9.024 | 8.282 | 14.529 | -2.587 |
-| tt_0p70v_25c | 102 | 0 | 0 | -31.366 | -31.232 | 24.687 | 25.347 | 56.587 | -1.397 |
-| tt_0p70v_25c | 103 | 1 | 0 | 1.724 | -4.015 | 9.744 | 9.656 | 19.12 | -3.529 |
-| tt_0p70v_25c | 104 | 1 | 0 | -5.492 | -6.109 | 9.973 | 11.114 | 23.341 | -1.305 |
-| tt_0p70v_25c | 105 | 0 | 0 | -4.909 | -6.168 | 7.466 | 7.505 | 14.227 | -1.376 |
-| ss_0p665v_125c | 101 | 1 | 0 | 5.842 | 2.203 | 7.673 | 6.582 | 11.093 | -3.953 |
-| ss_0p665v_125c | 102 | 0 | 0 | -17.621 | -17.417 | 20.44 | 21.589 | 49.398 | 0.195 |
-| ss_0p665v_125c | 103 | 1 | 0 | 1.208 | -3.891 | 8.415 | 8.418 | 16.664 | -2.196 |
-| ss_0p665v_125c | 104 | 1 | 0 | -4.757 | -7.733 | 8.488 | 10.425 | 22.643 | -4.697 |
-| ss_0p665v_125c | 105 | 1 | 1 | -4.955 | -6.573 | 6.598 | 7.095 | 12.585 | -0.938 |
-| ff_0p735v_m40c | 101 | 0 | 0 | 3.931 | 5.026 | 11.119 | 10.896 | 18.629 | 3.336 |
-| ff_0p735v_m40c | 102 | 0 | 0 | -60.47 | -59.024 | 33.067 | 33.149 | 69.894 | -4.838 |
-| ff_0p735v_m40c | 103 | 0 | 0 | 2.383 | -10.974 | 11.145 | 11.025 | 21.56 | -6.514 |
-| ff_0p735v_m40c | 104 | 0 | 0 | -6.627 | -7.164 | 11.459 | 11.873 | 24.027 | -1.088 |
-| ff_0p735v_m40c | 105 | 0 | 0 | -4.24 | -6.034 | 8.242 | 8.2 | 16.611 | -1.852 |
+| tt_0p70v_25c | 101 | 1 | 1 | 3.019 | 3.3 | 8.596 | 7.904 | 13.886 | 0.371 |
+| tt_0p70v_25c | 102 | 1 | 0 | -1.708 | -1.586 | 17.928 | 18.356 | 41.328 | 0.004 |
+| tt_0p70v_25c | 103 | 1 | 0 | 1.281 | 1.731 | 9.727 | 9.657 | 19.149 | 0.159 |
+| tt_0p70v_25c | 104 | 1 | 0 | 0.918 | 1.038 | 8.816 | 9.895 | 22.551 | 0.103 |
+| tt_0p70v_25c | 105 | 1 | 1 | -1.186 | -0.873 | 7.739 | 7.592 | 15.056 | 0.017 |
+| ss_0p665v_125c | 101 | 1 | 1 | 4.289 | 4.533 | 7.393 | 6.452 | 11.292 | 0.199 |
+| ss_0p665v_125c | 102 | 1 | 0 | -1.999 | -2.1 | 17.153 | 18.021 | 41.076 | -0.32 |
+| ss_0p665v_125c | 103 | 1 | 0 | 1.512 | 1.794 | 8.432 | 8.408 | 16.625 | -0.154 |
+| ss_0p665v_125c | 104 | 1 | 0 | 1.966 | 2.533 | 7.605 | 9.296 | 21.722 | 0.706 |
+| ss_0p665v_125c | 105 | 1 | 1 | -1.977 | -1.73 | 6.678 | 6.869 | 13.438 | -0.216 |
+| ff_0p735v_m40c | 101 | 1 | 0 | 2.329 | 1.245 | 10.591 | 10.366 | 17.958 | -1.666 |
+| ff_0p735v_m40c | 102 | 1 | 0 | -1.688 | -1.525 | 18.949 | 18.971 | 41.962 | 0.118 |
+| ff_0p735v_m40c | 103 | 1 | 0 | 1.048 | 1.172 | 11.127 | 11.015 | 21.691 | -0.05 |
+| ff_0p735v_m40c | 104 | 1 | 0 | 0.384 | 0.522 | 10.015 | 10.466 | 23.177 | 0.134 |
+| ff_0p735v_m40c | 105 | 1 | 0 | -0.755 | -0.512 | 8.538 | 8.472 | 16.114 | 0.124 |
 
-Every untrimmed figure is far over 3 ps. Seed 102, whose static phase error is past +/- 8 ps at every corner, holds inwin low. The closed loop is not settled in its window (settled is the loop bench's stricter rule): when the line starts, the held trims move by 15 to 50 mV through their weak mid-range reference and recover over about 15 cycles (doc/notes/mismatch-held-trims.md), so vctrl still drifts by 1 to 6 mV and the loop's own mean error (loop_spe_ps) lies up to 13 ps from the detector deck's equilibrium. At ff this costs lock on every seed, because the lock window there is only -8 to +8 ps. A seed costs 186 to 301 CPU s, 56.5 CPU minutes for the fifteen.
+Every seed holds lock by rxdll_ctrl's rule at every corner, and every static phase error lies within +/- 4.3 ps, so mismatch_lock and mismatch_static_phase_error are met. The closed loop's own mean error (loop_spe_ps) follows the detector deck's static phase error within 1.1 ps on every seed, against up to 13 ps in the sign-off run of revision bf8e591, because the confirming run now settles for 24 cycles before its window (doc/notes/mismatch-held-trims.md). Four seeds also pass the loop bench's stricter rule (settled). The untrimmed interval error of the first line is 6.7 to 19.0 ps rms, far over 3 ps, and seed 102 is the worst at every corner although its static phase error is now only -1.7 to -2.0 ps. A seed costs 82 to 126 CPU s on the machine of that run, 25.2 CPU minutes for the fifteen.
+
+The sign-off run of revision bf8e591, with the first pump and detector and one cycle of settling, locked 3, 4 and 0 seeds at tt, ss and ff, with static phase errors down to -60.5 ps (seed 102 at ff).
 
 ## 4 Outside CI
 

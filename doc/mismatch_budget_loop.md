@@ -45,6 +45,8 @@ The trip point of below against vlo and of above against vhi was read from a DC 
 
 Without mismatch the rebuilt comparators trip 3.9 mV inside vlo and 6.9 mV inside vhi at ss, against 1.1 mV and 0.5 mV before, so the window that the bands must cover is about 11 mV narrower there (4.4 mV at tt, 3.0 mV at ff).
 
+The first stage's output then drove an inverter, which switches about 0.1 V from the mirror's diode level, and the stage's gain turned that into the inward trips. A second stage that copies a load side into one reference unit now balances at the diode level (doc/notes/vctrl_window-trip-inside.md). In the window bench of the sign-off run of revision 65f26cb (benches/window.py, seeds 1 to 20, schematic) below trips 0.11 mV above vlo and above 0.07 to 0.08 mV below vhi at every corner, with 4.02 to 4.06 mV sigma for below, 2.40 to 2.54 mV for above and 4.34 to 4.41 mV for the pair (ten of these seeds gave 5.93 mV for the pair at tt before the change). The bench also runs the bands at the window narrowed by the trips and three sigma of each comparator, 19.5 to 20.0 mV in all, and the least band overlap there is 37.7, 11.7 and 53.7 % at tt, ss and ff (datasheet, section 3.6).
+
 ## 4 Lock window
 
 inwin must hold the systematic static phase error, three sigma of its mismatch part and three sigma of the samplers' own edge offset. The margin is the nearer window edge less that sum, and its terms are given in the next table in ps. The samplers' offsets come from the monitor alone with offsets on its own devices.
