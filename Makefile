@@ -76,8 +76,8 @@ crossings:
 	$(PYTHON) benches/crossings.py
 
 # ---------------- mismatch bench over 50 seeds, outside CI ----------------
-# Seeds 101 to 150 at each corner, about 3.5 to 5 CPU minutes a seed, so
-# about 600 CPU minutes in all; signoff's spec/table.md and values.csv of
+# Seeds 101 to 150 at each corner, 1.0 to 1.9 CPU minutes a seed in the
+# run of revision 5bc1abb, about 205 CPU minutes in all; signoff's spec/table.md and values.csv of
 # each corner's folder, and each seed's command.log, hold its figures.
 MISMATCH_SEEDS := $(shell seq -s, 101 150)
 

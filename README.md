@@ -102,8 +102,8 @@ next table run outside CI, and their results are recorded in the document named.
 | phasenoise | the model bench at tt, then the phase-noise plot | doc/phase_noise_tt.png |
 | mismatch-budget | the line alone under mismatch, one device group at a time, three corners | doc/mismatch_budget.md |
 | mismatch-loop-budget | the detector deck, the window comparators and the monitor's samplers under mismatch | doc/mismatch_budget_loop.md |
-| mismatch-seeds | the mismatch bench over seeds 101 to 150 at every corner | doc/mismatch.md, section 5 (the first design, every corner) |
-| mismatch-expand | m=N devices against their expanded instances on the same draw, line deck | doc/mismatch.md, section 3 (tt alone) |
+| mismatch-seeds | the mismatch bench over seeds 101 to 150 at every corner | doc/mismatch.md, section 5 (the present design and the first design, every corner) |
+| mismatch-expand | m=N devices against their expanded instances on the same draw, line deck | doc/mismatch.md, section 4 (the rebuilt line, every corner) |
 
 `.ci/run` installs make and Icarus when they are missing and the Python packages of
 requirements.txt, and calls `make test`.

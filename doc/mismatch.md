@@ -69,7 +69,17 @@ The difference is almost the same for every seed. With the mean offset on one de
 
 ## 5 Seeds 101 to 150
 
-`make mismatch-seeds` runs the bench over seeds 101 to 150 at every corner and summarises each corner with benches/mismatch_seeds.py. It ran at tt_0p70v_25c on revision 532a5c2 and at ss_0p665v_125c on revision 43ca8b3, and at ff_0p735v_m40c on revision 6368ef7, whose circuits and mismatch bench are those of the sign-off run of bf8e591 apart from refactors of the bench that gave the same figures (seed 101 at ff repeats the sign-off run's figures exactly, schematic). The ss and ff corners were started by hand with the target's signoff sim command (ff with `-j 2`), because the target then stopped at the first corner with a failed seed. The summary is given in the next table. The untrimmed sigma is pooled over the seeds (the RMS of their untrimmed_sigma_ps), and the static phase error's mean and sigma are taken over the seeds.
+The IP's present design (the first line with the rebuilt pump, detector and window comparators, and the confirming run with 24 cycles of settling) ran over seeds 101 to 150 at every corner on revision 5bc1abb (`signoff sim signoff/rxdll.toml mismatch -j 6 --corner CORNER --at mismatch_seed=101,...,150`, the command of `make mismatch-seeds` with six cores, schematic, summarised by `python3 benches/mismatch_seeds.py build/mismatch-seeds`). Its summary is given in the next table, with the same columns as the table of the first design below.
+
+| Corner | Seeds with figures | Untrimmed sigma (ps) | Worst seed (ps) | spe mean (ps) | spe sigma (ps) | Worst spe (ps) | Seeds past +/- 8 ps | Seeds locked | Seeds failed |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 50 | 11.2 | 24.7 | -0.129 | 1.57 | -4.61 | 0 | 50 | 0 |
+| ss_0p665v_125c | 50 | 10.2 | 23.4 | -0.191 | 2.27 | -6.08 | 0 | 50 | 0 |
+| ff_0p735v_m40c | 49 | 12.4 | 25.4 | -0.084 | 1.29 | -3.80 | 0 | 49 | 1 |
+
+Every seed with figures holds lock by rxdll_ctrl's rule and keeps its static phase error within +/- 6.1 ps. The static phase error's sigma is 1.57, 2.27 and 1.29 ps, so at ss it lies above the 2 ps of the main loop's mismatch budget, where the detector deck over seeds 1 to 10 gave 1.57 ps (doc/mismatch_budget_loop.md, run D). The untrimmed sigma of 10.2 to 12.4 ps belongs to the first line. Seed 137 at ff ended without figures, because the waveform of one of its decks held a time point that was not later than the one before it, which the bench's reader refuses.
+
+The first design (line, pump and detector) ran as follows. `make mismatch-seeds` runs the bench over seeds 101 to 150 at every corner and summarises each corner with benches/mismatch_seeds.py. It ran at tt_0p70v_25c on revision 532a5c2 and at ss_0p665v_125c on revision 43ca8b3, and at ff_0p735v_m40c on revision 6368ef7, whose circuits and mismatch bench are those of the sign-off run of bf8e591 apart from refactors of the bench that gave the same figures (seed 101 at ff repeats the sign-off run's figures exactly, schematic). The ss and ff corners were started by hand with the target's signoff sim command (ff with `-j 2`), because the target then stopped at the first corner with a failed seed. The summary is given in the next table. The untrimmed sigma is pooled over the seeds (the RMS of their untrimmed_sigma_ps), and the static phase error's mean and sigma are taken over the seeds.
 
 | Corner | Seeds with figures | Untrimmed sigma (ps) | Worst seed (ps) | spe mean (ps) | spe sigma (ps) | Worst spe (ps) | Seeds past +/- 8 ps | Seeds locked | Seeds failed |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
