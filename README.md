@@ -59,7 +59,7 @@ The main figures are given in the next table.
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0 |
 
 In that run the start bench stopped on a too-small time step at tt, and it met its row there
-on revision 5bc1abb, which repeats such a release with half the step. Every range and
+in the run of revision f0dedb8, which repeats such a release with half the step. Every range and
 band-overlap row holds at every corner, also with every wire load doubled. The rows missed
 without mismatch are the loop's spacing and eq_short_interval at ss, because the equaliser in
 the IP still senses the wrong edges and its loop gain at ss is about 0.05 an update. Three
@@ -117,12 +117,15 @@ of a run is its verdict, and only SIGNOFF PASS is signed off. Rows and parts not
 yet built are listed, each with its reason, in signoff/pending, which `make test` prints after
 every run.
 
-The sign-off run of revision bf8e591 took 26.5 minutes of wall time on 8 cores for the whole
-`.ci/run`, and its benches and fault reruns 158 CPU minutes against the budget of 220
-(doc/cpu_budget.md). Its verdict was SIGNOFF OPEN: the spec check was open (43 of 54 items
-passed), with every failure on signoff/pending, and both planted faults were caught (the pump
-mirror fault took the model's lowest bandwidth at ss to 13.06 MHz, and the band-search fault
-failed the logic bench).
+The sign-off run of revision f0dedb8 (`.ci/run` on a clean clone, 8 cores) took 6 minutes of
+wall time, and its benches and fault reruns 34 CPU minutes against the budget of 220. Its
+verdict was SIGNOFF OPEN: the spec check was open (49 of 58 items passed), with every failure
+on signoff/pending, and both planted faults were caught (the pump mirror fault took the model's
+lowest bandwidth at ss to 13.07 MHz, and the band-search fault failed the logic bench). Every
+row's figure equals that of the run of revision 65f26cb where that run gave one, from which doc/cpu_budget.md is
+priced (54 CPU minutes, with other jobs on the machine). That machine ran the benches about four
+times faster than the one of the run of bf8e591 (158 CPU minutes in 26.5 minutes), so the same
+run would take about 215 CPU minutes there.
 
 ## 5 Documents
 

@@ -6,7 +6,7 @@ The whole sign-off run, faults included, is held at 220 CPU minutes, which is ab
 
 ## 2 Runs
 
-Each bench runs once per corner and per combination of its rows' 'at' values. The runs of one whole sign-off run are given in the next table, with the cpu_s that each bench printed in the sign-off run of revision 65f26cb (`.ci/run` on a clean clone, 8 cores, schematic). In that run the start bench stopped at tt on a too-small time step, so its tt figure is the run of `signoff sim signoff/rxdll.toml start --corner tt_0p70v_25c` on revision 5bc1abb, in which every release was repeated with half the step. The fault reruns print the same figure and are given from the same run.
+Each bench runs once per corner and per combination of its rows' 'at' values. The runs of one whole sign-off run are given in the next table, with the cpu_s that each bench printed in the sign-off run of revision 65f26cb (`.ci/run` on a clean clone, 8 cores, schematic). In that run the start bench stopped at tt on a too-small time step, so its tt figure is the run of `signoff sim signoff/rxdll.toml start --corner tt_0p70v_25c` on revision 5bc1abb, in which every release was repeated with half the step. The sign-off run of revision f0dedb8, alone on the machine, gave the same figures in 34 CPU minutes and 6 minutes of wall time, so CPU times here include the load of other jobs. The fault reruns print the same figure and are given from the same run.
 
 | Bench | Corners | 'at' values, seeds | Runs | CPU a run (s) | CPU (min) |
 |---|---|---|---:|---|---:|

@@ -45,7 +45,7 @@ The analog top level (spice/rxdll.sp, subcircuit rxdll) takes its controls from 
 
 ### 3.1 Specification rows
 
-Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision 65f26cb reported it (`.ci/run` on a clean clone, which calls `make test` and so `signoff run signoff/rxdll.toml`). In that run the start bench stopped on a too-small time step at tt, so first_correction at tt comes from `signoff sim signoff/rxdll.toml start --corner tt_0p70v_25c` on revision 5bc1abb, which repeats such a release with half the step. Figures of the loop, mismatch, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. A row with 'at' values (the doubled wire load, the seeds of the mismatch bench) shows its worst value at each corner. Every row marked missed or not measured stands in signoff/pending with its reason.
+Every row of the specification and of the project's own configuration is given in the next table, as the sign-off run of revision 65f26cb reported it (`.ci/run` on a clean clone, which calls `make test` and so `signoff run signoff/rxdll.toml`). In that run the start bench stopped on a too-small time step at tt, so first_correction at tt comes from the sign-off run of revision f0dedb8, which repeats such a release with half the step and gave the same figure as the run of 65f26cb for every other row. Figures of the loop, mismatch, tune, pump, clocks, start and eqcheck benches come from the schematic, because no layout exists. Lock times, cycle counts and bandwidths of the model bench come from the real-number model fitted to the schematic's block runs at the same corner, and the random jitter is an estimate from simulated sensitivities and device noise. Met or missed is signoff's verdict. A row with 'at' values (the doubled wire load, the seeds of the mismatch bench) shows its worst value at each corner. Every row marked missed or not measured stands in signoff/pending with its reason.
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Status |
 |---|---|---:|---:|---:|---|
