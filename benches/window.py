@@ -35,7 +35,7 @@ def trip_point(sweep, volts, vdd, edge):
     return float(found[0])
 
 
-def comparator_trips(env, seed, name, netlist_files=None):
+def comparator_trips(env, seed, name):
     """vlo and vhi from the divider, and the trip offsets of below against
     vlo and of above against vhi (positive is a trip above the level), in
     volts, for one seed or none."""
@@ -46,7 +46,7 @@ def comparator_trips(env, seed, name, netlist_files=None):
     deck = sr.compose(DECK, env["header"], env["netlist"], params=params)
     deck = deck.replace("window_offset.dat", f"{name}.dat")
     if seed is not None:
-        devices = sr.deck_device_paths(deck, netlist_files or [env["netlist"]])
+        devices = sr.deck_device_paths(deck, [env["netlist"]])
         deck = offsets.apply(deck, offsets.table(seed, devices, SELECT, RENAME))
     workdir = Path(env["dir"]) / name
     _, cpu = sr.run(deck, workdir, name)
