@@ -158,13 +158,8 @@ def secant(volts, errors, target):
 def confirm(env, seed, band, vctrl, period):
     # Some seeds at ff stop on a too-small time step a cycle after the line's
     # enable, so such a run is repeated once with half the step.
-    try:
-        deck = confirm_run(env, seed, band, vctrl, period, STEPS)
-    except spicerun.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"mismatch: confirming run repeated with {2 * STEPS} steps a period", file=sys.stderr)
-        deck = confirm_run(env, seed, band, vctrl, period, 2 * STEPS)
+    deck = spicerun.with_finer_step(lambda steps: confirm_run(env, seed, band, vctrl, period, steps),
+                                    STEPS, "mismatch: confirming run")
     data = spicerun.read_wrdata(Path(env["dir"]) / "loop.dat", loop.SIGNALS)
     _, _, _, figures, _, checks = loop.lock_window(data, env["vdd"], period, WINDOW)
     return figures, checks, deck

@@ -82,9 +82,6 @@ def _with_offsets(deck, env, seed, select, rename, includes=()):
 
 # ---------------- window comparators ----------------
 
-trip_point = window.trip_point
-
-
 def window_offsets(env, seed, name):
     """Trip point of below against vlo and of above against vhi, in volts."""
     trips, cpu = window.comparator_trips(env, seed, name)

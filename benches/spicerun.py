@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -72,6 +73,18 @@ def run(deck_text, workdir, name):
     check_log(proc.stdout, proc.returncode, log_file)
     return proc.stdout, cpu
 
+
+
+def with_finer_step(attempt, steps, label):
+    """attempt(steps), repeated once as attempt(2 * steps) when the first run
+    stops on a too-small time step; any other failure is raised."""
+    try:
+        return attempt(steps)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    print(f"{label} repeated with {2 * steps} steps a period", file=sys.stderr)
+    return attempt(2 * steps)
 
 def check_log(text, returncode, where="log"):
     bad = [l for l in text.splitlines()

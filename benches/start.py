@@ -50,18 +50,15 @@ def main():
         # At tt every release from the saved state stopped on a too-small
         # time step within 40 ps of its start (revision 65f26cb), so such a
         # run is repeated once with half the step.
-        for steps in (STEPS, 2 * STEPS):
+        def attempt(steps):
             params = loop.deck_params(corner["process"], period, release, release + CYCLES_AFTER * period,
                                       steps=steps, equaliser=never, lead=lead)
             deck = spicerun.compose(deck_file, corner["header"], corner["netlist"],
                                     includes=loop.INCLUDES, params=params)
-            try:
-                _, cpu = spicerun.run(start_from(deck, state), workdir, "start")
-                break
-            except spicerun.SimulationError as error:
-                if steps != STEPS or "timestep too small" not in str(error).lower():
-                    raise
-                print(f"start: release {index} repeated with {2 * STEPS} steps a period", file=sys.stderr)
+            _, cpu = spicerun.run(start_from(deck, state), workdir, "start")
+            return deck, cpu
+
+        deck, cpu = spicerun.with_finer_step(attempt, STEPS, f"start: release {index}")
         cpu_total += cpu
         data = spicerun.read_wrdata(workdir / "loop.dat", SIGNALS)
         time, half = data["time"], corner["vdd"] / 2

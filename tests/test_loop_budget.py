@@ -14,28 +14,6 @@ import mismatch_loop_budget as budget  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
-# ---------------- comparator trip points ----------------
-
-def test_trip_point_known_answer():
-    sweep = np.linspace(0.2, 0.4, 201)
-    below = np.where(sweep < 0.2537, 0.7, 0.0)
-    above = np.where(sweep < 0.3712, 0.0, 0.7)
-    assert budget.trip_point(sweep, below, 0.7, "fall") == pytest.approx(0.2537, abs=1e-3)
-    assert budget.trip_point(sweep, above, 0.7, "rise") == pytest.approx(0.3712, abs=1e-3)
-
-
-def test_trip_point_wrong_polarity_or_none_fails():
-    sweep = np.linspace(0.2, 0.4, 201)
-    below = np.where(sweep < 0.25, 0.7, 0.0)
-    with pytest.raises(ValueError):
-        budget.trip_point(sweep, below, 0.7, "rise")
-    with pytest.raises(ValueError):
-        budget.trip_point(sweep, np.zeros_like(sweep), 0.7, "fall")
-    chatter = np.where((sweep < 0.25) | ((sweep > 0.3) & (sweep < 0.35)), 0.7, 0.0)
-    with pytest.raises(ValueError):
-        budget.trip_point(sweep, chatter, 0.7, "fall")
-
-
 # ---------------- monitor thresholds ----------------
 
 def test_flag_thresholds_known_answer():

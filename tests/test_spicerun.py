@@ -214,3 +214,37 @@ def test_read_state_bad_files(tmp_path):
     headless.write_text(text.split("Values:")[1])
     with pytest.raises(SimulationError):
         spicerun.read_state(headless)
+
+
+# ---------------- finer step on a stalled run ----------------
+
+def test_with_finer_step_repeats_once_on_a_stalled_step(capsys):
+    calls = []
+
+    def attempt(steps):
+        calls.append(steps)
+        if steps == 100:
+            raise SimulationError("doAnalyses: TRAN:  Timestep too small; time = 3.5e-11")
+        return steps
+
+    assert spicerun.with_finer_step(attempt, 100, "bench: run") == 200
+    assert calls == [100, 200]
+    assert "bench: run repeated with 200 steps a period" in capsys.readouterr().err
+
+
+def test_with_finer_step_raises_other_failures_and_a_second_stall():
+    def other(steps):
+        raise SimulationError("ngspice failed: no such vector")
+
+    with pytest.raises(SimulationError, match="no such vector"):
+        spicerun.with_finer_step(other, 100, "bench: run")
+
+    def always(steps):
+        raise SimulationError(f"Timestep too small at {steps} steps")
+
+    with pytest.raises(SimulationError, match="200 steps"):
+        spicerun.with_finer_step(always, 100, "bench: run")
+
+
+def test_with_finer_step_passes_a_clean_run_through():
+    assert spicerun.with_finer_step(lambda steps: ("deck", steps), 100, "bench: run") == ("deck", 100)
