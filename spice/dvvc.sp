@@ -10,7 +10,7 @@
 * Each channel's charge sits on Cq between plate a and plate b.
 *   integrate (phi1): b held at vref, a takes the shared charging current
 *     over the channel's window for two reference periods;
-*   slot (h2r high, one period a channel): a gives the shared slot current
+*   slot (one period a channel, after the transfer): a gives the shared slot current
 *     for p4's high half, the same for every channel;
 *   transfer (sx, sg): every a on the shared island xbus, every b on its own
 *     integrator's virtual ground g, so each trim moves by its charge less
@@ -18,7 +18,7 @@
 *   after the transfer a floats and b returns to vref, so that plate a
 *     carries the integrator's offset into the next transfer, where it
 *     cancels (the residual is the plates' parasitic times the offset).
-.subckt dvvc start_r stop_r start_f stop_f phi1 sx sg sr srb h2r ja_r jb_r ja_f jb_f
+.subckt dvvc start_r stop_r start_f stop_f phi1 sx sg sgb sr sl_r sl_f
 + ieq ichg xbus slot vref g_r g_f vdd vss
 
 * ---------------- charging current ----------------
@@ -45,17 +45,15 @@ Nstart_r4 m_r    start_r mid_r  vss nmos_lvt nfin=3 l=20n
 * a neighbour integrates or rests.
 Ncg_r1    head_r vss     m_r    vdd pmos_lvt nfin=3 l=20n
 Ncg_r2    head_r vss     m_r    vdd pmos_lvt nfin=3 l=20n
-Ncg_r3    head_r vss     m_r    vdd pmos_lvt nfin=3 l=20n
-Ncg_r4    head_r vss     m_r    vdd pmos_lvt nfin=3 l=20n
 
 * Enable latch, open only while start_r is low, when this window carries no
 * current, so a phi1 edge never splits a window.
 Nlat_rn   en_r   start_f phi1   vss nmos_lvt nfin=1 l=20n
 Nlat_rp   en_r   start_r phi1   vdd pmos_lvt nfin=1 l=20n
-Nwin_r    head_r en_r    a_r    vss nmos_lvt nfin=4 l=20n  $ carries 40 uA with plate a near 0.2 V
+Nwin_r    head_r en_r    a_r    vss nmos_lvt nfin=2 l=20n  $ small, since head shares its charge with plate a when it opens
 Nenb_rp   enb_r  en_r    vdd    vdd pmos_lvt nfin=1 l=20n
 Nenb_rn   enb_r  en_r    vss    vss nmos_lvt nfin=1 l=20n
-Ndump_r   head_r enb_r   vss    vss nmos_lvt nfin=4 l=20n  $ takes the whole current while the channel rests
+Ndump_r   head_r enb_r   vss    vss nmos_lvt nfin=2 l=20n  $ takes the whole current while the channel rests
 
 * ---------------- f channel window ----------------
 Nstop_f1  mid_f  stop_f  ichg   vdd pmos_lvt nfin=2 l=20n
@@ -71,15 +69,13 @@ Nstart_f4 m_f    start_f mid_f  vss nmos_lvt nfin=3 l=20n
 * a neighbour integrates or rests.
 Ncg_f1    head_f vss     m_f    vdd pmos_lvt nfin=3 l=20n
 Ncg_f2    head_f vss     m_f    vdd pmos_lvt nfin=3 l=20n
-Ncg_f3    head_f vss     m_f    vdd pmos_lvt nfin=3 l=20n
-Ncg_f4    head_f vss     m_f    vdd pmos_lvt nfin=3 l=20n
 
 Nlat_fn   en_f   start_r phi1   vss nmos_lvt nfin=1 l=20n
 Nlat_fp   en_f   start_f phi1   vdd pmos_lvt nfin=1 l=20n
-Nwin_f    head_f en_f    a_f    vss nmos_lvt nfin=4 l=20n
+Nwin_f    head_f en_f    a_f    vss nmos_lvt nfin=2 l=20n
 Nenb_fp   enb_f  en_f    vdd    vdd pmos_lvt nfin=1 l=20n
 Nenb_fn   enb_f  en_f    vss    vss nmos_lvt nfin=1 l=20n
-Ndump_f   head_f enb_f   vss    vss nmos_lvt nfin=4 l=20n  $ takes the whole current while the channel rests
+Ndump_f   head_f enb_f   vss    vss nmos_lvt nfin=2 l=20n  $ takes the whole current while the channel rests
 
 * ---------------- interval capacitors and their switches ----------------
 * 200 fF keeps plate a within about 65 mV over four periods at 1.6 GHz in
@@ -89,22 +85,18 @@ Cq_r      a_r    b_r     {200f*cap_spread}
 Cq_f      a_f    b_f     {200f*cap_spread}
 Nsx_r     a_r    sx      xbus   vss nmos_lvt nfin=2 l=20n  $ onto the island
 Nsx_f     a_f    sx      xbus   vss nmos_lvt nfin=2 l=20n
-Nsg_r     b_r    sg      g_r    vss nmos_lvt nfin=1 l=20n  $ onto the integrator, minimum for injection
-Nsg_f     b_f    sg      g_f    vss nmos_lvt nfin=1 l=20n
-Nsr_rn    b_r    sr      vref   vss nmos_lvt nfin=8 l=20n  $ holds b while a integrates and carries
-Nsr_rp    b_r    srb     vref   vdd pmos_lvt nfin=8 l=20n  $ the charging current, so both halves
-Nsr_fn    b_f    sr      vref   vss nmos_lvt nfin=8 l=20n
-Nsr_fp    b_f    srb     vref   vdd pmos_lvt nfin=8 l=20n
+Nsg_r     b_r    sg      g_r    vss nmos_lvt nfin=4 l=20n  $ onto the integrator; with g at 0.15 V it settles 200 fF in a few 100 ps
+Nsgd_r    g_r    sgb     g_r    vss nmos_lvt nfin=2 l=20n  $ half-size dummy, takes back the switch's charge on g
+Nsr_r     b_r    sr      vref   vss nmos_lvt nfin=8 l=20n  $ holds b at 0.15 V and carries the charging current
+Nsg_f     b_f    sg      g_f    vss nmos_lvt nfin=4 l=20n  $ onto the integrator; with g at 0.15 V it settles 200 fF in a few 100 ps
+Nsgd_f    g_f    sgb     g_f    vss nmos_lvt nfin=2 l=20n  $ half-size dummy, takes back the switch's charge on g
+Nsr_f     b_f    sr      vref   vss nmos_lvt nfin=8 l=20n  $ holds b at 0.15 V and carries the charging current
 
 * ---------------- slot ----------------
 * p4's high half of one period of the shared slot current a channel,
-* chosen by h2r and two adjacent bits of the Johnson counter.
-Nsl_r1    a_r    h2r     sl_r1  vss nmos_lvt nfin=4 l=20n
-Nsl_r2    sl_r1  ja_r    sl_r2  vss nmos_lvt nfin=4 l=20n
-Nsl_r3    sl_r2  jb_r    slot   vss nmos_lvt nfin=4 l=20n
-Nsl_f1    a_f    h2r     sl_f1  vss nmos_lvt nfin=4 l=20n
-Nsl_f2    sl_f1  ja_f    sl_f2  vss nmos_lvt nfin=4 l=20n
-Nsl_f3    sl_f2  jb_f    slot   vss nmos_lvt nfin=4 l=20n
+* through its own select.
+Nsl_r     a_r    sl_r    slot   vss nmos_lvt nfin=8 l=20n
+Nsl_f     a_f    sl_f    slot   vss nmos_lvt nfin=8 l=20n
 
 * ---------------- wire load ----------------
 Cw_pbias  pbias  vss {0.15f*wire_scale}
@@ -115,8 +107,6 @@ Cw_en_r   en_r   vss {0.15f*wire_scale}
 Cw_enb_r  enb_r  vss {0.15f*wire_scale}
 Cw_a_r    a_r    vss {0.15f*wire_scale}
 Cw_b_r    b_r    vss {0.15f*wire_scale}
-Cw_sl_r1  sl_r1  vss {0.15f*wire_scale}
-Cw_sl_r2  sl_r2  vss {0.15f*wire_scale}
 Cw_mid_f  mid_f  vss {0.15f*wire_scale}
 Cw_head_f head_f vss {0.15f*wire_scale}
 Cw_m_f    m_f    vss {0.15f*wire_scale}
@@ -124,6 +114,4 @@ Cw_en_f   en_f   vss {0.15f*wire_scale}
 Cw_enb_f  enb_f  vss {0.15f*wire_scale}
 Cw_a_f    a_f    vss {0.15f*wire_scale}
 Cw_b_f    b_f    vss {0.15f*wire_scale}
-Cw_sl_f1  sl_f1  vss {0.15f*wire_scale}
-Cw_sl_f2  sl_f2  vss {0.15f*wire_scale}
 .ends dvvc

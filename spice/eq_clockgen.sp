@@ -30,7 +30,21 @@ Cw_z  z   vss {0.15f*wire_scale}
 Cw_zn zn  vss {0.15f*wire_scale}
 .ends eq_tspc
 
-.subckt eq_clockgen clk_div wclk jclk en gear phi1 sx sg sr srb h2r q1 q2 q3 q4 n1 n2 n3 n4 vdd vss
+.subckt eq_and a b c y vdd vss
+Npa   x   a   vdd vdd pmos_lvt nfin=1 l=20n
+Npb   x   b   vdd vdd pmos_lvt nfin=1 l=20n
+Npc   x   c   vdd vdd pmos_lvt nfin=1 l=20n
+Nna   x   a   xn  vss nmos_lvt nfin=1 l=20n
+Nnb   xn  b   xm  vss nmos_lvt nfin=1 l=20n
+Nnc   xm  c   vss vss nmos_lvt nfin=1 l=20n
+Nyp   y   x   vdd vdd pmos_lvt nfin=2 l=20n
+Nyn   y   x   vss vss nmos_lvt nfin=2 l=20n
+Cw_x  x   vss {0.15f*wire_scale}
+Cw_xn xn  vss {0.15f*wire_scale}
+Cw_xm xm  vss {0.15f*wire_scale}
+.ends eq_and
+
+.subckt eq_clockgen clk_div wclk jclk en gear phi1 sx sg sgb sr h2r sl_r1 sl_r2 sl_r3 sl_r4 sl_f1 sl_f2 sl_f3 sl_f4 vdd vss
 
 * ---------------- state t, toggles on clk_div rising ----------------
 * The flop holds tb and loads tb & en inverted, so t toggles while en is
@@ -114,8 +128,8 @@ Nsr_pa    srp   sx      vdd vdd pmos_lvt nfin=4 l=20n   $ NOR of sx and d2
 Nsr_pb    sr    d2      srp vdd pmos_lvt nfin=4 l=20n
 Nsr_na    sr    sx      vss vss nmos_lvt nfin=2 l=20n
 Nsr_nb    sr    d2      vss vss nmos_lvt nfin=2 l=20n
-Nsrb_p    srb   sr      vdd vdd pmos_lvt nfin=2 l=20n
-Nsrb_n    srb   sr      vss vss nmos_lvt nfin=2 l=20n
+Nsgb_p    sgb   sg      vdd vdd pmos_lvt nfin=2 l=20n
+Nsgb_n    sgb   sg      vss vss nmos_lvt nfin=2 l=20n
 
 * ---------------- frame half ----------------
 * h2 toggles as u falls, at the end of the transfer. The half with h2 high
@@ -139,8 +153,7 @@ xj1   jclk z4  z1  q1  vdd vss eq_tspc
 xj2   jclk q1  z2  q2  vdd vss eq_tspc
 xj3   jclk q2  z3  q3  vdd vss eq_tspc
 xj4   jclk q3  z4  q4  vdd vss eq_tspc
-* The slot switches read static complements: z is dynamic and drifts while
-* jclk is low.
+* Static complements, since z is dynamic and drifts while jclk is low.
 Nn1_p     n1    q1      vdd vdd pmos_lvt nfin=1 l=20n
 Nn1_n     n1    q1      vss vss nmos_lvt nfin=1 l=20n
 Nn2_p     n2    q2      vdd vdd pmos_lvt nfin=1 l=20n
@@ -149,6 +162,22 @@ Nn3_p     n3    q3      vdd vdd pmos_lvt nfin=1 l=20n
 Nn3_n     n3    q3      vss vss nmos_lvt nfin=1 l=20n
 Nn4_p     n4    q4      vdd vdd pmos_lvt nfin=1 l=20n
 Nn4_n     n4    q4      vss vss nmos_lvt nfin=1 l=20n
+
+* ---------------- slot selects ----------------
+* One select a channel, each state read from two adjacent bits and h2r, so
+* that every channel's slot passes one switch with its gate at vdd. A
+* series stack left the slot current short of headroom, and the current
+* then differed with each channel's gate drive. h2r is in every select
+* because the shared slot node, left on a plate while the integration runs,
+* moved charge from one channel to the next.
+xsl_r1    n1 n4 h2r sl_r1 vdd vss eq_and
+xsl_r2    q1 n2 h2r sl_r2 vdd vss eq_and
+xsl_r3    q2 n3 h2r sl_r3 vdd vss eq_and
+xsl_r4    q3 n4 h2r sl_r4 vdd vss eq_and
+xsl_f1    q1 q4 h2r sl_f1 vdd vss eq_and
+xsl_f2    n1 q2 h2r sl_f2 vdd vss eq_and
+xsl_f3    n2 q3 h2r sl_f3 vdd vss eq_and
+xsl_f4    n3 q4 h2r sl_f4 vdd vss eq_and
 
 * ---------------- wire load ----------------
 Cw_t1     t1    vss {0.15f*wire_scale}
@@ -167,6 +196,10 @@ Cw_u      u     vss {0.15f*wire_scale}
 Cw_w1     w1    vss {0.15f*wire_scale}
 Cw_w1g    w1g   vss {0.15f*wire_scale}
 Cw_us     us    vss {0.15f*wire_scale}
+Cw_n1     n1    vss {0.15f*wire_scale}
+Cw_n2     n2    vss {0.15f*wire_scale}
+Cw_n3     n3    vss {0.15f*wire_scale}
+Cw_n4     n4    vss {0.15f*wire_scale}
 Cw_w2     w2    vss {0.15f*wire_scale}
 Cw_w3     w3    vss {0.15f*wire_scale}
 Cw_w4     w4    vss {0.15f*wire_scale}
