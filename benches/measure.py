@@ -842,6 +842,80 @@ def settle_cycles(gain, residual, cycles_per_update):
     return math.ceil(math.log(residual) / math.log(decay)) * cycles_per_update
 
 
+# ---------------- equaliser frames ----------------
+
+def frame_update(times, values, start):
+    """Mean change per frame of values held one a frame, fitted over the samples after start."""
+    times = _increasing("times", times)
+    values = _series("values", values)
+    if values.size != times.size:
+        raise ValueError(f"{times.size} sample times but {values.size} values")
+    start = _number("start", start)
+    later = values[times > start]
+    if later.size < 3:
+        raise ValueError(f"{later.size} samples after {start}, need three")
+    spacing = np.diff(times[times > start])
+    if np.ptp(spacing) > 0.05 * spacing.mean():
+        raise ValueError("the samples after start are not one a frame")
+    return least_squares_slope(later)
+
+
+def less_mean(values):
+    """Each value less the mean of them all."""
+    values = _series("values", values, 2)
+    return values - values.mean()
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = _series("values", values)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def edge_gain(late_long, late_short, early_long, early_short, skew):
+    """Update per unit of interval error from one edge moved late and early by skew.
+
+    Each case lengthens one interval and shortens its neighbour by skew, so
+    the two trims move apart by twice the gain times skew.
+    """
+    moves = [_number(name, value) for name, value in (("late_long", late_long), ("late_short", late_short),
+                                                      ("early_long", early_long), ("early_short", early_short))]
+    skew = _number("skew", skew, positive=True)
+    return (moves[0] - moves[1] + moves[2] - moves[3]) / (4 * skew)
+
+
+def per_gain(value, gain):
+    """value referred to the input through a gain that must be positive."""
+    value = _number("value", value)
+    gain = _number("gain", gain)
+    if gain <= 0:
+        raise ValueError(f"gain {gain} is not positive, so nothing refers to the input")
+    return value / gain
+
+
+def trim_slope(first, second, raised, lowered, step):
+    """Interval lost per unit of trim, from two runs with the trims of two
+    intervals stepped in opposite directions.
+
+    first holds the intervals with interval raised's trim up by step and
+    interval lowered's trim down by step, second the same with the steps
+    swapped. A higher trim speeds its edge, so the slope is positive when
+    the interval shrinks as its trim rises.
+    """
+    first = _series("first", first, PHASES)
+    second = _series("second", second, PHASES)
+    if first.size != PHASES or second.size != PHASES:
+        raise ValueError(f"need {PHASES} intervals a run, got {first.size} and {second.size}")
+    step = _number("step", step, positive=True)
+    for name, index in (("raised", raised), ("lowered", lowered)):
+        if isinstance(index, bool) or not isinstance(index, (int, np.integer)) or not 0 <= index < PHASES:
+            raise ValueError(f"{name} must be an interval index, got {index!r}")
+    if raised == lowered:
+        raise ValueError("raised and lowered must be different intervals")
+    lost = (second[raised] - first[raised]) + (first[lowered] - second[lowered])
+    return float(lost / (4 * step))
+
+
 # ---------------- clock phases ----------------
 
 def pulse_edges(time, volts, level, start):

@@ -232,3 +232,101 @@ def test_lag_after_skip_early():
     np.testing.assert_array_equal(lags, [3, 2])
     with pytest.raises(ValueError):
         measure.lag_after([-1.0, -2.0], [0.0, 10.0], skip_early=True)
+
+
+# ---------------- equaliser frames ----------------
+
+FRAME = 8 * NS
+
+
+def test_frame_update_skips_start():
+    # the two kicked samples before 20 ns would pull the slope far from -1.5
+    times = 7 * NS + FRAME * np.arange(8)
+    values = np.concatenate([[40.0, 12.0], 2.0 - 1.5 * np.arange(6)])
+    assert measure.frame_update(times, values, 20 * NS) == pytest.approx(-1.5, rel=1e-12)
+    assert measure.frame_update(times, -values, 20 * NS) == pytest.approx(1.5, rel=1e-12)
+    assert measure.frame_update(times, values, 0.0) < -4
+
+
+@pytest.mark.parametrize("times, values, start", [
+    (7 * NS + FRAME * np.arange(4), np.arange(4.0), 20 * NS),
+    (7 * NS + FRAME * np.arange(5), np.arange(4.0), 0.0),
+    (np.array([1, 2, 3, 5, 6]) * FRAME, np.arange(5.0), 0.0),
+    (7 * NS + FRAME * np.arange(5), [0, 1, np.nan, 3, 4], 0.0),
+    (7 * NS + FRAME * np.arange(5)[::-1], np.arange(5.0), 0.0),
+    (None, np.arange(5.0), 0.0),
+])
+def test_frame_update_bad_input(times, values, start):
+    with pytest.raises(ValueError):
+        measure.frame_update(times, values, start)
+
+
+def test_less_mean():
+    np.testing.assert_allclose(measure.less_mean([1.0, 2.0, 6.0]), [-2, -1, 3], atol=1e-15)
+    for bad in ([1.0], None, [1.0, np.inf]):
+        with pytest.raises(ValueError):
+            measure.less_mean(bad)
+
+
+def test_worst_signed_both_orders():
+    assert measure.worst_signed([0.3, -0.8, 0.5]) == -0.8
+    assert measure.worst_signed([0.5, -0.8, 0.3][::-1]) == -0.8
+    assert measure.worst_signed([0.9, -0.2]) == 0.9
+    assert measure.worst_signed([-0.2, 0.9]) == 0.9
+    for bad in ([], None, [np.nan, 1.0]):
+        with pytest.raises(ValueError):
+            measure.worst_signed(bad)
+
+
+def test_edge_gain():
+    # 0.6 mV/ps over a 5 ps skew: the trims part by 3 mV each way
+    assert measure.edge_gain(3.0, -3.0, 3.0, -3.0, 5.0) == pytest.approx(0.6)
+    assert measure.edge_gain(4.0, -2.0, 2.0, -4.0, 5.0) == pytest.approx(0.6)
+    assert measure.edge_gain(-3.0, 3.0, -3.0, 3.0, 5.0) == pytest.approx(-0.6)
+    assert measure.edge_gain(3.0, -3.0, 3.0, -3.0, 2.5) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("args", [
+    (3.0, -3.0, 3.0, -3.0, 0.0), (3.0, -3.0, 3.0, -3.0, -5.0), (np.nan, -3.0, 3.0, -3.0, 5.0),
+    (None, -3.0, 3.0, -3.0, 5.0), ("x", -3.0, 3.0, -3.0, 5.0),
+])
+def test_edge_gain_bad_input(args):
+    with pytest.raises(ValueError):
+        measure.edge_gain(*args)
+
+
+def test_per_gain():
+    assert measure.per_gain(1.2, 0.6) == pytest.approx(2.0)
+    assert measure.per_gain(-1.2, 0.6) == pytest.approx(-2.0)
+    for value, gain in ((1.2, 0.0), (1.2, -0.6), (np.nan, 0.6), (1.2, None)):
+        with pytest.raises(ValueError):
+            measure.per_gain(value, gain)
+
+
+def test_trim_slope_known():
+    # 0.2 ps/mV: a 10 mV step takes 2 ps from an interval and gives it back when lowered
+    base = np.full(8, 62.5)
+    first, second = base.copy(), base.copy()
+    first[0] -= 2.0
+    second[0] += 2.0
+    first[6] += 2.0
+    second[6] -= 2.0
+    first[1] += 2.0        # the next interval takes what the stepped edge gives up
+    assert measure.trim_slope(first, second, 0, 6, 10.0) == pytest.approx(0.2)
+    assert measure.trim_slope(second, first, 0, 6, 10.0) == pytest.approx(-0.2)
+    assert measure.trim_slope(first, second, 0, 6, 5.0) == pytest.approx(0.4)
+    # unequal sides average
+    first[6] = 62.5 + 1.0
+    second[6] = 62.5 - 1.0
+    assert measure.trim_slope(first, second, 0, 6, 10.0) == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("first, second, raised, lowered, step", [
+    (np.zeros(7), np.zeros(8), 0, 6, 10.0), (np.zeros(8), np.zeros(9), 0, 6, 10.0),
+    (np.zeros(8), np.zeros(8), 0, 0, 10.0), (np.zeros(8), np.zeros(8), 0, 8, 10.0),
+    (np.zeros(8), np.zeros(8), 0, 6, 0.0), (np.zeros(8), np.full(8, np.nan), 0, 6, 10.0),
+    (None, np.zeros(8), 0, 6, 10.0), (np.zeros(8), np.zeros(8), 1.0, 6, 10.0),
+])
+def test_trim_slope_bad_input(first, second, raised, lowered, step):
+    with pytest.raises(ValueError):
+        measure.trim_slope(first, second, raised, lowered, step)
