@@ -897,3 +897,79 @@ def lag_after(edges, reference, skip_early=False):
     elif np.any(index < 0):
         raise ValueError("an edge comes before every reference edge")
     return edges - reference[index]
+
+
+# ---------------- equaliser settling ----------------
+
+def phase_cycle_spans(edge_lists, period):
+    """P0 edge that opens and the next P0 edge that closes each complete
+    cycle, shape cycles x 2, in the rows of phase_intervals."""
+    return _phase_cycles(edge_lists, period)[:, [0, PHASES]]
+
+
+def cycle_worst_errors(intervals, period):
+    """Largest |interval - period/8| of each cycle of a cycles x 8 array."""
+    spacing_error(intervals, period)
+    intervals = np.asarray(intervals, dtype=float)
+    return np.max(np.abs(intervals - period / PHASES), axis=1)
+
+
+def cycles_inside(spans, start, stop):
+    """Mask of the cycles that open at or after start and close at or before stop."""
+    spans = np.asarray(spans, dtype=float)
+    if spans.ndim != 2 or spans.shape[1] != 2 or spans.shape[0] < 1:
+        raise ValueError(f"spans must be cycles x 2, got shape {spans.shape}")
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    return (spans[:, 0] >= start) & (spans[:, 1] <= stop)
+
+
+def worst_mean_error(intervals, period, mask, minimum):
+    """mean_spacing_error over the cycles that mask selects, at least minimum of them."""
+    mask = np.asarray(mask, dtype=bool)
+    minimum = _count("minimum", minimum)
+    if mask.ndim != 1 or mask.size != np.shape(intervals)[0]:
+        raise ValueError(f"mask of {mask.size} items for {np.shape(intervals)[0]} cycles")
+    if np.count_nonzero(mask) < minimum:
+        raise ValueError(f"{np.count_nonzero(mask)} cycles selected, need {minimum}")
+    return mean_spacing_error(np.asarray(intervals, dtype=float)[mask], period)
+
+
+def cycles_to_settle(spans, worst, release, bound, period):
+    """Reference periods from release to the close of the last cycle after
+    it whose worst error exceeds bound, rounded up, or 0 when none does.
+
+    None means the record's last cycle still exceeds bound, so the error
+    has not settled inside the record.
+    """
+    spans = np.asarray(spans, dtype=float)
+    worst = _series("worst", worst)
+    if spans.ndim != 2 or spans.shape != (worst.size, 2):
+        raise ValueError(f"spans of shape {spans.shape} for {worst.size} cycles")
+    release = _number("release", release)
+    bound = _number("bound", bound, positive=True)
+    period = _number("period", period, positive=True)
+    after = spans[:, 0] >= release
+    if not after.any():
+        raise ValueError("no cycle opens after the release")
+    outside = after & (worst > bound)
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return 0
+    close = spans[np.flatnonzero(outside)[-1], 1]
+    return int(math.ceil((close - release) / period - 1e-9))
+
+
+def follows_pulse(event, rises, falls, window):
+    """True when event comes at most window after a pulse's fall, with no
+    rise between that fall and the event."""
+    event = _number("event", event)
+    window = _number("window", window, positive=True)
+    falls = _series("falls", falls)
+    rises = np.asarray(rises, dtype=float)
+    earlier = falls[falls <= event]
+    if earlier.size == 0:
+        return False
+    last = earlier[-1]
+    return bool(event - last <= window and not np.any((rises > last) & (rises <= event)))
