@@ -1,21 +1,20 @@
 # ------------------------------------------------------------------
-# equaliser.py  Equaliser settling from mid-range trims, vctrl held
+# equaliser.py  Equaliser settling from preset trims, vctrl held
 # ------------------------------------------------------------------
-import math
 import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-import loop
-import measure
-import mismatch
-import spicerun
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import mismatch  # noqa: E402
+import spicerun  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
 INCLUDES = ["spice/rxdll.sp", spicerun.LANE_LOAD]
-TRIMS = [f"trim_{edge}{stage}" for stage in range(1, 5) for edge in ("r", "f")]
 
 # ---------------- stimulus ----------------
 F_REF      = 2.0e9
@@ -23,30 +22,40 @@ DUTY       = 0.505
 OFFSET_CAP = "1f"
 STEPS      = 200
 
-# ---------------- lock point search ----------------
-# Two runs with the trims held in preset: the first at the mismatch bench's
-# first point above the loop's preset vctrl, the second placed by its probe
-# gain, and the lock point on the secant through them. The preset trims
-# settle over about ten cycles after the enable, so the detector error is
-# read over the last cycles of each run. The first run also gives the
-# transfer times, which follow clk_div alone.
-ENABLE_CYCLES = 1
-SEARCH_CYCLES = 18
-SEARCH_READ   = 4
+# ---------------- run plan, in reference cycles ----------------
+# The line is enabled after one cycle and has settled two cycles later. The
+# preset is released at the end of the first slots after RELEASE_CYCLES,
+# which leaves two transfers under preset to clear the start from uic. The
+# deck's chain of four flip-flops drops the gear four transfers later, and
+# the bench checks that count against GEAR_FRAMES. Every frame is 16 cycles
+# and carries one update.
+ENABLE_CYCLES    = 1
+SETTLE_CYCLES    = 2
+RELEASE_CYCLES   = 21
+FRAME_CYCLES     = 16
+GEAR_FRAMES      = 4
+TRACK_FRAMES     = 4
+RESIDUAL_FRAMES  = 2
+UNTRIMMED_CYCLES = 4
 
-# ---------------- run plan ----------------
-# The preset and the gear end half a cycle after a transfer, so every
-# update integrates whole windows in one gear.
-FRAME_CYCLES    = 16
-PRESET_CYCLES   = 16
-RELEASE_LAG     = 0.5
-GEAR_FRAMES     = 6
-TRACK_FRAMES    = 4
-RESIDUAL_FRAMES = 2
-UNTRIMMED_MIN   = 4
-SETTLE_MARGIN   = 0.3e-12
+# ---------------- settling bound ----------------
+SETTLE_FACTOR = 2.0
+SETTLE_FLOOR  = 0.3e-12
 
-SIGNALS = ["v(ref_fb)", "v(xeq.sx)"] + [f"v(p{k})" for k in range(8)] + [f"v({name})" for name in TRIMS]
+# ---------------- lock point ----------------
+# Runs with the trims held, from the loop's preset band and the search step
+# of the mismatch bench. The first run also reads the duty that reaches
+# ckp, and every later run corrects the source by its error.
+SEARCH_RUNS      = 4
+SEARCH_CYCLES    = 2
+SEARCH_TOLERANCE = 0.5e-12
+DUTY_TOLERANCE   = 0.0005
+
+SIGNALS = (["v(ckp)", "v(ref_fb)"] + [f"v(p{k})" for k in range(8)]
+           + [f"v(trim_{edge}{stage})" for stage in range(1, 5) for edge in "rf"]
+           + ["v(eq_preset)", "v(eq_gear)", "v(xeq.sx)", "v(xeq.sr)", "v(xeq.phi1)", "v(xeq.h2r)",
+              "v(xeq.xbus)", "v(clk_div)"])
+TRIMS = [name for name in SIGNALS if name.startswith("v(trim_")]
 
 
 def main():
@@ -56,21 +65,20 @@ def main():
     preset = loop.preset_at(env["process"], period)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # lock point and frame timing, trims held
-    lock, transfers = search_lock(env, preset, period)
-    plan = run_plan(transfers, period)
+    vctrl, duty, searched = search_lock(env, preset["band"], preset["vctrl_start"] + mismatch.SEARCH_STEP,
+                                        period)
+    search_cpu = loop.spent(before)
 
-    # calibration gear, then tracking
-    deck = compose(env, preset["band"], lock, period, plan["stop"], plan["release"], plan["gear"])
-    spicerun.run(deck, env["dir"], "equaliser")
+    release = RELEASE_CYCLES * period
+    stop = release + (GEAR_FRAMES + TRACK_FRAMES + 1) * FRAME_CYCLES * period
+    deck = simulate(env, preset["band"], vctrl, duty, period, stop, release, "equaliser")
     data = spicerun.read_wrdata(env["dir"] / "equaliser.dat", SIGNALS)
-    figures, trace, trims = evaluate(data, env["vdd"], period, plan)
-    np.savetxt(env["dir"] / "equaliser_cycles.csv", trace, delimiter=",",
-               header="p0_s,worst_s," + ",".join(f"error{k}_s" for k in range(8)))
-    np.savetxt(env["dir"] / "equaliser_trims.csv", trims, delimiter=",",
-               header="transfer_s," + ",".join(f"{name}_v" for name in TRIMS))
+    figures, trace = evaluate(data, env["vdd"], period)
+    write_trace(env["dir"] / "equaliser_trace.csv", trace)
 
-    figures["vctrl_v"] = round(lock, 5)
+    print(f"equaliser: lock search {searched} runs, vctrl {vctrl:.5f} V, source duty {duty:.5f}, "
+          f"{search_cpu:.1f} CPU s", file=sys.stderr)
+    figures["vctrl_v"] = round(vctrl, 5)
     figures["transistors"] = spicerun.deck_transistors(deck, deck_files(env))
     figures["cpu_s"] = round(loop.spent(before), 1)
     for name, value in figures.items():
@@ -81,141 +89,153 @@ def deck_files(env):
     return [env["netlist"]] + [spicerun.ROOT / inc for inc in INCLUDES]
 
 
-def refpad_fins(env):
-    """Fins of each type that give ref_fb the equaliser's gate load on P4."""
-    area = spicerun.gate_area(deck_files(env), "rxdll_eq", "p4")
-    fins = area / 20 / 2
-    if fins < 1 or not float(fins).is_integer():
-        raise spicerun.SimulationError(f"the equaliser's gate load on p4 is {area} fin nm, "
-                                       "not a whole number of fin pairs at 20 nm")
-    return int(fins)
+# ---------------- runs ----------------
 
-
-def compose(env, band, vctrl, period, stop, release, gear):
+def simulate(env, band, vctrl, duty, period, stop, release, name):
     params = {
-        "tper": f"{period:.6e}", "tlead": f"{period / 2:.6e}", "tstart": "0", "steps": STEPS,
+        "tper": f"{period:.6e}", "tlead": f"{period / 2:.6e}", "steps": STEPS,
         "tstop": f"{stop:.6e}", "tenable": f"{ENABLE_CYCLES * period:.6e}",
-        "trelease": f"{release:.6e}", "tgear": f"{gear:.6e}",
-        "vctrl": f"{vctrl:.6f}", "duty": DUTY, "offset_cap": OFFSET_CAP, "refpad_fins": refpad_fins(env),
+        "trelease": f"{release:.6e}",
+        "vctrl": f"{vctrl:.6f}", "duty": f"{duty:.6f}", "offset_cap": OFFSET_CAP,
         "band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
     }
-    return spicerun.compose(DECK, env["header"], env["netlist"], includes=INCLUDES, params=params)
+    deck = spicerun.compose(DECK, env["header"], env["netlist"], includes=INCLUDES, params=params)
+    spicerun.run(deck.replace("equaliser.dat", f"{name}.dat"), env["dir"], name)
+    return deck
 
 
-# ---------------- lock point ----------------
-
-def search_lock(env, preset, period):
-    """vctrl at which P4 meets ref_fb with the trims held in preset, and the
-    transfer ends of the first search run."""
-    stop = SEARCH_CYCLES * period
-    volts, errors, transfers = [], [], None
-    estimate = preset["vctrl_start"] + mismatch.SEARCH_STEP
-    for run in range(2):
+def search_lock(env, band, start, period):
+    """vctrl at which P4 rises with ref_fb, trims held at preset, and the
+    source duty that puts DUTY on ckp. Returns both and the runs made."""
+    stop = (ENABLE_CYCLES + SETTLE_CYCLES + SEARCH_CYCLES + 1) * period
+    settled = (ENABLE_CYCLES + SETTLE_CYCLES) * period
+    duty, volts, errors = DUTY, [], []
+    estimate = start
+    for run in range(SEARCH_RUNS):
         name = f"search{run}"
-        deck = compose(env, preset["band"], estimate, period, stop, 2 * stop, 2 * stop)
-        spicerun.run(deck.replace("equaliser.dat", f"{name}.dat"), env["dir"], name)
-        data = spicerun.read_wrdata(env["dir"] / f"{name}.dat", SIGNALS)
+        simulate(env, band, estimate, duty, period, stop, 2 * stop, name)
+        data = spicerun.read_wrdata(env["dir"] / f"{name}.dat", ["v(ckp)", "v(ref_fb)", "v(p4)"])
+        error, measured = lock_error(data, env["vdd"], period, settled)
         volts.append(estimate)
-        errors.append(read_error(data, env["vdd"], period, stop))
-        if transfers is None:
-            _, transfers = measure.pulse_edges(data["time"], data["v(xeq.sx)"], env["vdd"] / 2, 0.0)
-        print(f"equaliser: search run {run} at {estimate:.5f} V, P4 - ref_fb {errors[-1] * 1e12:.3f} ps",
-              file=sys.stderr)
-        if run == 0:
-            estimate = mismatch.probe(estimate, errors[0], 0.0)
-    if errors[0] == errors[1]:
-        raise spicerun.SimulationError("the two search runs read the same detector error")
-    return mismatch.secant(volts, errors, 0.0), transfers
+        errors.append(error)
+        print(f"equaliser: search run {run} at {estimate:.5f} V, P4 error {error * 1e12:+.3f} ps, "
+              f"ckp duty {measured * 100:.3f} %", file=sys.stderr)
+        if run == 0 and abs(measured - DUTY) > DUTY_TOLERANCE:
+            duty += DUTY - measured
+        elif abs(error) < SEARCH_TOLERANCE:
+            return estimate, duty, run + 1
+        estimate = mismatch.probe(estimate, error, 0.0) if run == 0 else \
+            mismatch.secant(volts[-2:], errors[-2:], 0.0)
+    raise spicerun.SimulationError(f"no lock point within {SEARCH_TOLERANCE * 1e12:.1f} ps "
+                                   f"after {SEARCH_RUNS} runs, last error {errors[-1] * 1e12:+.2f} ps")
 
 
-def read_error(data, vdd, period, stop):
-    """Mean detector error (P4 - ref_fb) over the last SEARCH_READ cycles before stop."""
-    edges, errors = measure.detector_errors(data["time"], data["v(ref_fb)"], data["v(p4)"], vdd / 2, period)
-    recent = errors[edges > stop - (SEARCH_READ + 1) * period]
-    if recent.size < SEARCH_READ:
-        raise spicerun.SimulationError(f"{recent.size} detector edges in the last cycles, need {SEARCH_READ}")
-    return float(recent[-SEARCH_READ:].mean())
-
-
-def run_plan(transfers, period):
-    """Release, gear end and stop, each RELEASE_LAG after a transfer ends.
-    Transfers repeat every frame from the first one of the search run."""
-    if len(transfers) == 0:
-        raise spicerun.SimulationError("the search run holds no transfer")
-    frame = FRAME_CYCLES * period
-    first = float(transfers[0])
-    skip = max(0, math.ceil((PRESET_CYCLES * period - first) / frame))
-    release = first + skip * frame + RELEASE_LAG * period
-    gear = release + GEAR_FRAMES * frame
-    return {"release": release, "gear": gear, "stop": gear + TRACK_FRAMES * frame, "frame": frame}
+def lock_error(data, vdd, period, start, stop=None):
+    """Mean P4 - ref_fb and the high share of ckp over the cycles from start
+    to stop (the record's end when None)."""
+    time, half = data["time"], vdd / 2
+    stop = time[-1] if stop is None else stop
+    edges, errors = measure.detector_errors(time, data["v(ref_fb)"], data["v(p4)"], half, period)
+    errors = errors[(edges >= start) & (edges < stop)]
+    if errors.size == 0:
+        raise ValueError(f"no detector edge between {start:.4g} and {stop:.4g} s")
+    rises = measure.crossings(time, data["v(ckp)"], half, "rise")
+    falls = measure.crossings(time, data["v(ckp)"], half, "fall")
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size < 3:
+        raise ValueError(f"ckp rises {rises.size} times between {start:.4g} and {stop:.4g} s")
+    _, duty = measure.period_and_duty(rises[:-1], falls[(falls > rises[0]) & (falls < rises[-1])])
+    return float(errors.mean()), duty / 100
 
 
 # ---------------- figures ----------------
 
-def evaluate(data, vdd, period, plan):
-    """Figures, the per-cycle trace and the trims at each transfer."""
+def evaluate(data, vdd, period):
+    """Figures of the settling run and its per-cycle trace."""
     time, half = data["time"], vdd / 2
-    release, frame, stop = plan["release"], plan["frame"], plan["stop"]
-
-    # transfers must bracket the planned changes as in the search run
-    rises, falls = measure.pulse_edges(time, data["v(xeq.sx)"], half, 0.0)
-    window = (RELEASE_LAG + 0.25) * period
-    for label, event in (("release", release), ("gear end", plan["gear"])):
-        if not measure.follows_pulse(event, rises, falls, window):
-            raise spicerun.SimulationError(f"the {label} at {event * 1e9:.3f} ns does not follow a transfer")
-    updates = rises[rises > release]
+    release = transition(time, data["v(eq_preset)"], half, "fall", "eq_preset")
+    gear = transition(time, data["v(eq_gear)"], half, "fall", "eq_gear")
+    transfers = measure.crossings(time, data["v(xeq.sx)"], half, "rise")
+    gear_updates = int(np.count_nonzero((transfers > release) & (transfers < gear)))
+    if gear_updates != GEAR_FRAMES:
+        raise ValueError(f"{gear_updates} transfers in the gear, the plan has {GEAR_FRAMES}")
+    first_update = transfers[transfers > release]
+    if first_update.size == 0:
+        raise ValueError("no transfer after the preset's release")
 
     # intervals at the phase-buffer outputs, one row a reference cycle
     edges = [measure.crossings(time, data[f"v(p{k})"], half, "rise") for k in range(8)]
-    recent = [times[times > (ENABLE_CYCLES + 2) * period] for times in edges]
-    intervals = measure.phase_intervals(recent, period)
-    spans = measure.phase_cycle_spans(recent, period)
-    worst = measure.cycle_worst_errors(intervals, period)
+    settled = (ENABLE_CYCLES + SETTLE_CYCLES) * period
+    starts, intervals = measure.cycle_intervals([e[e >= settled] for e in edges], period)
+    worst = measure.worst_interval_errors(intervals, period)
+    if starts[-1] < time[-1] - 3 * period:
+        raise ValueError(f"the last complete cycle starts at {starts[-1]:.4g} s, "
+                         f"long before the record ends at {time[-1]:.4g} s")
 
-    # before the first update, and over the last frames
-    first_update = updates[0] if updates.size else stop
-    untrimmed = measure.worst_mean_error(intervals, period, measure.cycles_inside(spans, release, first_update),
-                                         UNTRIMMED_MIN)
-    last = measure.cycles_inside(spans, stop - RESIDUAL_FRAMES * frame, stop)
-    residual = measure.worst_mean_error(intervals, period, last, RESIDUAL_FRAMES * FRAME_CYCLES - 2)
+    # untrimmed, residual and settling
+    untrimmed = measure.mean_before(starts, worst, release, period, UNTRIMMED_CYCLES)
+    count = RESIDUAL_FRAMES * FRAME_CYCLES
+    residual = float(measure.window(worst, count).mean())
+    tracking = int(np.count_nonzero(transfers > gear))
+    if starts[-count] < gear:
+        raise ValueError("the residual window reaches back into the gear")
+    bound = SETTLE_FACTOR * residual + SETTLE_FLOOR
+    settle = settling(starts, worst, release, bound, untrimmed)
 
-    # An error that ends above the bound, or that starts below it and so
-    # never came down, shows no settling. The run then reports one cycle
-    # more than it ran, which no limit inside the run can pass.
-    bound = 2 * residual + SETTLE_MARGIN
-    recorded = spans[:, 1] <= stop
-    settle = measure.cycles_to_settle(spans[recorded], worst[recorded], release, bound, period) \
-        if bound < untrimmed else None
-    if settle is None:
-        print(f"equaliser: no settling from {untrimmed * 1e12:.3f} ps into {bound * 1e12:.3f} ps",
-              file=sys.stderr)
-        settle = math.ceil((stop - release) / period - 1e-9) + 1
+    # trims over the run, P4 against ref_fb and the duty while the trims are held
+    trims = np.column_stack([np.interp(starts, time, data[name]) for name in TRIMS])
+    final_trims = trims[-count:].mean(axis=0)
+    held, duty = lock_error(data, vdd, period, settled, release)
 
-    # detector error held before the release
-    ref_edges, errors = measure.detector_errors(time, data["v(ref_fb)"], data["v(p4)"], half, period)
-    held = errors[(ref_edges > release - (SEARCH_READ + 1) * period) & (ref_edges < release)]
-    if held.size < SEARCH_READ:
-        raise spicerun.SimulationError(f"{held.size} detector edges before the release, need {SEARCH_READ}")
-
-    # trims just before each transfer after the release, and at the end
-    reads = np.append(updates[updates < stop] - period / 4, time[-1])
-    trims = np.column_stack([reads] + [measure.sample_at(time, data[f"v({name})"], reads) for name in TRIMS])
-    final = trims[-1, 1:]
-
+    final = (intervals[-count:].mean(axis=0) - period / 8) * 1e12
+    print("equaliser: final interval errors (ps) " + " ".join(f"{value:+.3f}" for value in final),
+          file=sys.stderr)
     figures = {
         "residual_ps": round(residual * 1e12, 3),
         "settle_cycles": settle,
-        "untrimmed_ps": round(untrimmed * 1e12, 3),
         "settle_bound_ps": round(bound * 1e12, 3),
-        "worst_last_ps": round(float(worst[last].max()) * 1e12, 3),
-        "updates": int(np.count_nonzero(updates < stop)),
-        "lock_error_ps": round(float(held[-SEARCH_READ:].mean()) * 1e12, 3),
-        "trim_spread_mv": round(float(np.ptp(final)) * 1e3, 2),
-        "trim_mean_mv": round(float(final.mean() - vdd / 2) * 1e3, 2),
-        "cycles_run": int(worst.size),
+        "untrimmed_ps": round(untrimmed * 1e12, 3),
+        "first_update_cycles": round((first_update[0] - release) / period, 2),
+        "gear_updates": gear_updates,
+        "tracking_updates": tracking,
+        "cycles_run": int(np.count_nonzero(starts >= release)),
+        "trim_spread_mv": round(float(final_trims.max() - final_trims.min()) * 1e3, 2),
+        "trim_mean_mv": round(float(final_trims.mean() - vdd / 2) * 1e3, 2),
+        "lock_error_ps": round(held * 1e12, 3),
+        "ckp_duty_pct": round(duty * 100, 3),
     }
-    trace = np.column_stack([spans[:, 0], worst, intervals - period / 8])
-    return figures, trace, trims
+    if settle is None:
+        del figures["settle_cycles"]
+    trace = np.column_stack([starts, (intervals - period / 8), worst, trims])
+    return figures, trace
+
+
+def settling(starts, worst, release, bound, untrimmed):
+    """Cycles to settle, or None with the reason on stderr when the run shows
+    no settling, so that the settling row finds no figure and fails."""
+    if untrimmed <= bound:
+        print(f"equaliser: no settling figure, the untrimmed error {untrimmed * 1e12:.3f} ps "
+              f"already lies within the bound of {bound * 1e12:.3f} ps", file=sys.stderr)
+        return None
+    try:
+        return measure.cycles_to_settle(starts, worst, release, bound)
+    except ValueError as error:
+        print(f"equaliser: no settling figure, {error}", file=sys.stderr)
+        return None
+
+
+def transition(time, volts, level, edge, name):
+    """The one edge of a control that changes once."""
+    found = measure.crossings(time, volts, level, edge)
+    if found.size != 1:
+        raise ValueError(f"{name} has {found.size} {edge} edges, expected one")
+    return float(found[0])
+
+
+def write_trace(path, trace):
+    header = ("cycle_start_s," + ",".join(f"error{k}_s" for k in range(8)) + ",worst_s,"
+              + ",".join(name[2:-1] + "_v" for name in TRIMS))
+    np.savetxt(path, trace, delimiter=",", header=header)
 
 
 if __name__ == "__main__":

@@ -521,8 +521,8 @@ def phase_intervals(edge_lists, period):
     return np.diff(_phase_cycles(edge_lists, period), axis=1)
 
 
-def spacing_error(intervals, period):
-    """Worst |interval - period/8| over every cycle and phase."""
+def _interval_errors(intervals, period):
+    # errors against period/8 of a cycles x 8 array of intervals
     if intervals is None:
         raise ValueError("intervals are missing")
     try:
@@ -534,7 +534,12 @@ def spacing_error(intervals, period):
     if not np.all(np.isfinite(intervals)):
         raise ValueError("intervals hold non-finite values")
     period = _number("period", period, positive=True)
-    return float(np.max(np.abs(intervals - period / PHASES)))
+    return intervals - period / PHASES
+
+
+def spacing_error(intervals, period):
+    """Worst |interval - period/8| over every cycle and phase."""
+    return float(np.max(np.abs(_interval_errors(intervals, period))))
 
 
 def phase_jitter(edge_lists, ref_times, period):
@@ -901,75 +906,52 @@ def lag_after(edges, reference, skip_early=False):
 
 # ---------------- equaliser settling ----------------
 
-def phase_cycle_spans(edge_lists, period):
-    """P0 edge that opens and the next P0 edge that closes each complete
-    cycle, shape cycles x 2, in the rows of phase_intervals."""
-    return _phase_cycles(edge_lists, period)[:, [0, PHASES]]
+def cycle_intervals(edge_lists, period):
+    """P0 rising edge and the eight intervals of every complete cycle, P7 to the next P0 last."""
+    cycles = _phase_cycles(edge_lists, period)
+    return cycles[:, 0], np.diff(cycles, axis=1)
 
 
-def cycle_worst_errors(intervals, period):
-    """Largest |interval - period/8| of each cycle of a cycles x 8 array."""
-    spacing_error(intervals, period)
-    intervals = np.asarray(intervals, dtype=float)
-    return np.max(np.abs(intervals - period / PHASES), axis=1)
+def worst_interval_errors(intervals, period):
+    """Worst |interval - period/8| of each cycle, from a cycles x 8 array."""
+    return np.abs(_interval_errors(intervals, period)).max(axis=1)
 
 
-def cycles_inside(spans, start, stop):
-    """Mask of the cycles that open at or after start and close at or before stop."""
-    spans = np.asarray(spans, dtype=float)
-    if spans.ndim != 2 or spans.shape[1] != 2 or spans.shape[0] < 1:
-        raise ValueError(f"spans must be cycles x 2, got shape {spans.shape}")
-    start = _number("start", start)
+def mean_before(starts, values, stop, period, count):
+    """Mean of the values of the last count cycles that end by stop, a cycle
+    lasting one period."""
+    starts = _increasing("starts", starts)
+    values = _series("values", values)
+    if values.size != starts.size:
+        raise ValueError(f"{starts.size} cycle starts but {values.size} values")
     stop = _number("stop", stop)
-    return (spans[:, 0] >= start) & (spans[:, 1] <= stop)
+    period = _number("period", period, positive=True)
+    count = _count("count", count)
+    ended = np.flatnonzero(starts + period <= stop)
+    if ended.size < count:
+        raise ValueError(f"{ended.size} cycles end by {stop}, needs {count}")
+    return float(values[ended[-count:]].mean())
 
 
-def worst_mean_error(intervals, period, mask, minimum):
-    """mean_spacing_error over the cycles that mask selects, at least minimum of them."""
-    mask = np.asarray(mask, dtype=bool)
-    minimum = _count("minimum", minimum)
-    if mask.ndim != 1 or mask.size != np.shape(intervals)[0]:
-        raise ValueError(f"mask of {mask.size} items for {np.shape(intervals)[0]} cycles")
-    if np.count_nonzero(mask) < minimum:
-        raise ValueError(f"{np.count_nonzero(mask)} cycles selected, need {minimum}")
-    return mean_spacing_error(np.asarray(intervals, dtype=float)[mask], period)
+def cycles_to_settle(starts, worst, release, bound):
+    """Cycles from the first that starts at or after release until the first
+    from which every later worst error stays within bound.
 
-
-def cycles_to_settle(spans, worst, release, bound, period):
-    """Reference periods from release to the close of the last cycle after
-    it whose worst error exceeds bound, rounded up, or 0 when none does.
-
-    None means the record's last cycle still exceeds bound, so the error
-    has not settled inside the record.
+    A record whose last cycle is still outside the bound has not settled and
+    raises.
     """
-    spans = np.asarray(spans, dtype=float)
+    starts = _increasing("starts", starts)
     worst = _series("worst", worst)
-    if spans.ndim != 2 or spans.shape != (worst.size, 2):
-        raise ValueError(f"spans of shape {spans.shape} for {worst.size} cycles")
+    if worst.size != starts.size:
+        raise ValueError(f"{starts.size} cycle starts but {worst.size} worst errors")
     release = _number("release", release)
     bound = _number("bound", bound, positive=True)
-    period = _number("period", period, positive=True)
-    after = spans[:, 0] >= release
-    if not after.any():
-        raise ValueError("no cycle opens after the release")
-    outside = after & (worst > bound)
-    if outside[-1]:
-        return None
-    if not outside.any():
+    after = np.flatnonzero(starts >= release)
+    if after.size == 0:
+        raise ValueError(f"no cycle starts after the release at {release}")
+    outside = np.flatnonzero(worst[after] > bound)
+    if outside.size == 0:
         return 0
-    close = spans[np.flatnonzero(outside)[-1], 1]
-    return int(math.ceil((close - release) / period - 1e-9))
-
-
-def follows_pulse(event, rises, falls, window):
-    """True when event comes at most window after a pulse's fall, with no
-    rise between that fall and the event."""
-    event = _number("event", event)
-    window = _number("window", window, positive=True)
-    falls = _series("falls", falls)
-    rises = np.asarray(rises, dtype=float)
-    earlier = falls[falls <= event]
-    if earlier.size == 0:
-        return False
-    last = earlier[-1]
-    return bool(event - last <= window and not np.any((rises > last) & (rises <= event)))
+    if outside[-1] == after.size - 1:
+        raise ValueError(f"the last cycle is still {worst[-1]:.4g} against a bound of {bound:.4g}")
+    return int(outside[-1] + 1)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_equaliser.py  Known-answer tests of the equaliser bench figures
+# test_equaliser.py  Known-answer tests of the equaliser bench's figures
 # ------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -10,214 +10,240 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import equaliser  # noqa: E402
 import measure  # noqa: E402
-import spicerun  # noqa: E402
 
-T = 500e-12
+T = 0.5e-9
 PS = 1e-12
-EDGE = 10 * PS
-VDD = 0.7
+RAMP = 10 * PS
 
 
-# ---------------- synthetic phases ----------------
-
-def phase_rises(shifts):
-    """Rising edges of P0..P7 over cycles, shifts (cycles x 8) moving each edge off k T/8."""
-    cycles = shifts.shape[0]
-    return [np.array([n * T + k * T / 8 + 100 * PS + shifts[n, k] for n in range(cycles)])
-            for k in range(8)]
-
-
-def pulses(starts, width, stop):
-    """0 to VDD pulses of the given width with 10 ps edges, rising through VDD/2 at each start."""
-    corners, levels = [0.0], [0.0]
-    for start in starts:
-        corners += [start - EDGE / 2, start + EDGE / 2, start + width - EDGE / 2, start + width + EDGE / 2]
-        levels += [0, VDD, VDD, 0]
-    return np.array(corners + [stop]), np.array(levels + [0])
+def square(rises, width, stop, low=0.0, high=0.7):
+    """Pulses of the given width from each rise, 10 ps ramps, on a fine grid."""
+    corners, levels = [0.0], [low]
+    for rise in rises:
+        corners += [rise, rise + RAMP, rise + width, rise + width + RAMP]
+        levels += [low, high, high, low]
+    corners.append(stop)
+    levels.append(low)
+    time = np.unique(np.concatenate([corners, np.linspace(0, stop, 20001)]))
+    return time, np.interp(time, corners, levels)
 
 
-def record(shifts, transfers=(), late=0.0):
-    """Phases, sx pulses two periods long and ref_fb leading P4 by late, on
-    one time grid as read_wrdata gives them, with the trims at VDD/2."""
-    stop = (shifts.shape[0] + 1) * T
-    rises = phase_rises(shifts)
-    waves = {f"v(p{k})": pulses(rises[k], T / 2, stop) for k in range(8)}
-    waves["v(xeq.sx)"] = pulses(transfers, 2 * T - 60 * PS, stop)
-    waves["v(ref_fb)"] = pulses(rises[4] - late, T / 2, stop)
-    grid = np.unique(np.concatenate([corners for corners, _ in waves.values()] +
-                                    [np.linspace(0, stop, 20 * shifts.shape[0])]))
-    data = {name: np.interp(grid, corners, levels) for name, (corners, levels) in waves.items()}
-    for name in equaliser.TRIMS:
-        data[f"v({name})"] = np.full(grid.size, VDD / 2)
-    data["time"] = grid
-    return data
+def step(edge, stop, falling=True, high=0.7):
+    time = np.unique(np.concatenate([[0, edge, edge + RAMP, stop], np.linspace(0, stop, 2001)]))
+    start, end = (high, 0.0) if falling else (0.0, high)
+    return time, np.interp(time, [0, edge, edge + RAMP, stop], [start, start, end, end])
 
 
-# ---------------- cycle spans and worst errors ----------------
-
-def test_spans_and_worst_errors_known():
-    shifts = np.zeros((4, 8))
-    shifts[:, 2] = [3 * PS, -2 * PS, 0.5 * PS, 0]
-    edges = phase_rises(shifts)
-    spans = measure.phase_cycle_spans(edges, T)
-    intervals = measure.phase_intervals(edges, T)
-    np.testing.assert_allclose(spans[:, 0], np.arange(3) * T + 100 * PS, atol=1e-18)
-    np.testing.assert_allclose(spans[:, 1] - spans[:, 0], T, atol=1e-18)
-    np.testing.assert_allclose(intervals[:, 1] - T / 8, [3 * PS, -2 * PS, 0.5 * PS], atol=1e-18)
-    np.testing.assert_allclose(measure.cycle_worst_errors(intervals, T), [3 * PS, 2 * PS, 0.5 * PS], atol=1e-18)
+def phase_edges(cycles, offsets):
+    """Rising edges of P0..P7 over cycles, P(k) late by offsets[n][k] in cycle n."""
+    offsets = np.broadcast_to(np.asarray(offsets, dtype=float), (cycles, 8))
+    return [np.array([n * T + k * T / 8 + offsets[n][k] for n in range(cycles)]) for k in range(8)]
 
 
-@pytest.mark.parametrize("first, second", [(4, -6), (-6, 4), (6, -4), (-4, 6)])
-def test_worst_error_either_sign_and_order(first, second):
-    intervals = np.full((1, 8), T / 8)
-    intervals[0, 1] += first * PS
-    intervals[0, 6] += second * PS
-    assert measure.cycle_worst_errors(intervals, T)[0] == pytest.approx(6 * PS, abs=1e-18)
+# ---------------- intervals ----------------
+
+def test_cycle_intervals_known():
+    # P2 rises 3 ps late in every cycle: P1 to P2 long by 3 ps, P2 to P3 short
+    offsets = np.zeros(8)
+    offsets[2] = 3 * PS
+    starts, intervals = measure.cycle_intervals(phase_edges(6, offsets), T)
+    assert starts.size == 5
+    np.testing.assert_allclose(starts, np.arange(5) * T, atol=1e-18)
+    expected = np.full(8, T / 8)
+    expected[1] += 3 * PS
+    expected[2] -= 3 * PS
+    np.testing.assert_allclose(intervals, np.tile(expected, (5, 1)), atol=1e-18)
 
 
-@pytest.mark.parametrize("intervals", [None, np.ones((3, 7)), np.ones(8), np.full((2, 8), np.nan), [["a"] * 8]])
-def test_worst_errors_bad_input(intervals):
+def test_cycle_intervals_out_of_order_fails():
+    # P3 before P2 in every cycle leaves no complete cycle
+    offsets = np.zeros(8)
+    offsets[2] = 70 * PS
     with pytest.raises(ValueError):
-        measure.cycle_worst_errors(intervals, T)
+        measure.cycle_intervals(phase_edges(6, offsets), T)
+    with pytest.raises(ValueError):
+        measure.cycle_intervals(phase_edges(6, np.zeros(8))[:7], T)
 
 
-# ---------------- selected cycles ----------------
+@pytest.mark.parametrize("first, second", [(5, -7), (-7, 5)])
+def test_worst_interval_errors_picks_magnitude(first, second):
+    errors = np.zeros((2, 8))
+    errors[0, 1], errors[0, 4] = first * PS, second * PS
+    errors[1, 6] = 2 * PS
+    worst = measure.worst_interval_errors(T / 8 + errors, T)
+    np.testing.assert_allclose(worst, [7 * PS, 2 * PS], rtol=1e-9)
 
-def test_cycles_inside_and_mean_error():
-    spans = np.array([[0, 1], [1, 2], [2, 3], [3, 4]]) * T
-    mask = measure.cycles_inside(spans, 1 * T, 3 * T)
-    assert mask.tolist() == [False, True, True, False]
-    intervals = np.full((4, 8), T / 8)
-    intervals[:, 3] += np.array([9, 1, 3, 9]) * PS
-    intervals[:, 7] -= np.array([9, 1, 3, 9]) * PS
-    assert measure.worst_mean_error(intervals, T, mask, 2) == pytest.approx(2 * PS, abs=1e-18)
+
+@pytest.mark.parametrize("intervals", [None, np.zeros((3, 7)), [[np.nan] * 8], [["a"] * 8], np.zeros(8)])
+def test_worst_interval_errors_bad_input(intervals):
     with pytest.raises(ValueError):
-        measure.worst_mean_error(intervals, T, mask, 3)
+        measure.worst_interval_errors(intervals, T)
+
+
+# ---------------- window means ----------------
+
+def test_mean_before_last_cycles():
+    starts = np.arange(10) * T
+    values = np.arange(10.0)
+    # cycles 2, 3 and 4 are the last three to end by 5 T
+    assert measure.mean_before(starts, values, 5 * T, T, 3) == pytest.approx(3.0)
+    # a stop a little earlier leaves cycle 4 out
+    assert measure.mean_before(starts, values, 4.9 * T, T, 3) == pytest.approx(2.0)
+    assert measure.mean_before(starts, values[::-1], 5 * T, T, 1) == pytest.approx(5.0)
+
+
+def test_mean_before_fails():
+    starts = np.arange(10) * T
     with pytest.raises(ValueError):
-        measure.worst_mean_error(intervals, T, mask[:3], 1)
+        measure.mean_before(starts, np.arange(10.0), 2 * T, T, 3)
     with pytest.raises(ValueError):
-        measure.cycles_inside(spans[:, :1], 0, T)
+        measure.mean_before(starts, np.arange(9.0), 10 * T, T, 1)
+    with pytest.raises(ValueError):
+        measure.mean_before(starts, [np.nan] * 10, 10 * T, T, 1)
+    with pytest.raises(ValueError):
+        measure.mean_before(starts[::-1], np.arange(10.0), 10 * T, T, 1)
 
 
 # ---------------- settling ----------------
 
-def settle_case(worst_ps, release):
-    spans = np.column_stack([np.arange(len(worst_ps)), np.arange(1, len(worst_ps) + 1)]) * T
-    return measure.cycles_to_settle(spans, np.array(worst_ps) * PS, release, 1 * PS, T)
+def test_cycles_to_settle_counts_from_release():
+    starts = np.arange(12) * T
+    worst = np.array([9, 9, 9, 8, 6, 4, 1, 1, 1, 1, 1, 1]) * PS
+    # outside 2 ps up to cycle 5, release at cycle 2
+    assert measure.cycles_to_settle(starts, worst, 2 * T, 2 * PS) == 4
+    assert measure.cycles_to_settle(starts, worst, 2.5 * T, 2 * PS) == 3
+    # a wider bound is met earlier
+    assert measure.cycles_to_settle(starts, worst, 2 * T, 4.5 * PS) == 3
+    assert measure.cycles_to_settle(starts, worst, 2 * T, 10 * PS) == 0
 
 
-def test_settle_counts_from_release_to_last_excursion():
-    # the last cycle above 1 ps closes at 6 T, 4.6 periods after the release
-    assert settle_case([9, 9, 5, 0.5, 2, 3, 0.8, 0.2, 0.9], 1.4 * T) == 5
-    assert settle_case([9, 9, 5, 0.5, 2, 3, 0.8, 0.2, 0.9], 0.4 * T) == 6
+def test_cycles_to_settle_late_excursion():
+    starts = np.arange(12) * T
+    late = np.array([9, 1, 1, 1, 1, 1, 1, 3, 1, 1, 1, 1]) * PS
+    early = np.array([3, 1, 1, 1, 1, 1, 1, 9, 1, 1, 1, 1]) * PS
+    assert measure.cycles_to_settle(starts, late, 0, 2 * PS) == 8
+    assert measure.cycles_to_settle(starts, early, 0, 2 * PS) == 8
+    assert measure.cycles_to_settle(starts, early, 0, 5 * PS) == 8
+    assert measure.cycles_to_settle(starts, late, 0, 5 * PS) == 1
 
 
-def test_settle_ignores_cycles_before_release_and_is_zero_when_inside():
-    assert settle_case([9, 9, 0.5, 0.4, 0.3], 2 * T) == 0
-
-
-def test_settle_none_when_the_record_ends_outside():
-    assert settle_case([9, 0.5, 0.4, 0.3, 1.2], 0) is None
-
-
-@pytest.mark.parametrize("worst, release", [([9, np.nan, 0.5], 0), ([9, 0.5], 5 * T), ([], 0)])
-def test_settle_bad_input(worst, release):
+def test_cycles_to_settle_unsettled_or_bad():
+    starts = np.arange(6) * T
     with pytest.raises(ValueError):
-        settle_case(worst, release)
-
-
-def test_follows_pulse():
-    rises, falls = np.array([1.0, 5.0]), np.array([2.0, 6.0])
-    assert measure.follows_pulse(2.3, rises, falls, 0.5)
-    assert not measure.follows_pulse(2.6, rises, falls, 0.5)
-    assert not measure.follows_pulse(1.5, rises, falls, 0.5)
-    assert not measure.follows_pulse(0.5, rises, falls, 0.5)
-    assert not measure.follows_pulse(5.2, np.array([1.0, 5.0, 5.1]), np.array([2.0, 5.05, 6.0]), 0.5)
+        measure.cycles_to_settle(starts, np.array([1, 1, 1, 1, 1, 3]) * PS, 0, 2 * PS)
     with pytest.raises(ValueError):
-        measure.follows_pulse(2.3, rises, [], 0.5)
-
-
-# ---------------- run plan and lock reading ----------------
-
-def test_run_plan_after_a_transfer():
-    plan = equaliser.run_plan(np.array([5.07e-9, 13.07e-9]), T)
-    frame = equaliser.FRAME_CYCLES * T
-    assert plan["release"] == pytest.approx(13.07e-9 + equaliser.RELEASE_LAG * T, abs=1e-18)
-    assert plan["gear"] - plan["release"] == pytest.approx(equaliser.GEAR_FRAMES * frame, abs=1e-18)
-    assert plan["stop"] - plan["gear"] == pytest.approx(equaliser.TRACK_FRAMES * frame, abs=1e-18)
-    with pytest.raises(spicerun.SimulationError):
-        equaliser.run_plan(np.array([]), T)
-
-
-@pytest.mark.parametrize("late", [3 * PS, -2 * PS])
-def test_read_error_sign(late):
-    data = record(np.zeros((12, 8)), late=late)
-    assert equaliser.read_error(data, VDD, T, 12 * T) == pytest.approx(late, abs=1e-15)
-
-
-def test_read_error_too_few_edges():
-    data = record(np.zeros((12, 8)))
-    with pytest.raises(spicerun.SimulationError):
-        equaliser.read_error(data, VDD, T, 40 * T)
-
-
-# ---------------- whole evaluation ----------------
-
-def decaying_case(release_cycle=6.25, decay=0.5, kick=None):
-    """Transfers every frame from 4.1 T, P2 rising 6 ps late until the
-    second one, then decay times as late every cycle; kick, a (cycle, late)
-    pair, sets one cycle apart."""
-    frame = equaliser.FRAME_CYCLES * T
-    release = release_cycle * T
-    gear = release + equaliser.GEAR_FRAMES * frame
-    stop = gear + equaliser.TRACK_FRAMES * frame
-    cycles = int(stop / T) + 3
-    shifts = np.zeros((cycles, 8))
-    shifts[:, 2] = 6 * PS * np.minimum(1.0, decay ** (np.arange(cycles) - 19.0))
-    if kick:
-        shifts[kick[0], 2] = kick[1]
-    transfers = np.arange(4 * T + 50 * PS, cycles * T, frame)
-    plan = {"release": release, "gear": gear, "stop": stop, "frame": frame}
-    return record(shifts, transfers=transfers), plan
-
-
-def test_evaluate_known_figures():
-    data, plan = decaying_case()
-    figures, trace, trims = equaliser.evaluate(data, VDD, T, plan)
-    assert figures["untrimmed_ps"] == pytest.approx(6.0, abs=1e-3)
-    assert figures["residual_ps"] == pytest.approx(0.0, abs=1e-3)
-    # cycle 23 is the last above 0.3 ps (6 ps halved four times) and closes
-    # at 24.2 T, 17.95 periods after the release
-    assert figures["settle_cycles"] == 18
-    assert figures["updates"] == 10
-    assert figures["lock_error_ps"] == pytest.approx(0.0, abs=1e-3)
-    assert trace.shape[1] == 10
-    assert trims.shape == (11, 1 + len(equaliser.TRIMS))
-
-
-def test_evaluate_no_settling_when_held():
-    data, plan = decaying_case(decay=1.0)
-    figures, _, _ = equaliser.evaluate(data, VDD, T, plan)
-    assert figures["settle_cycles"] == 161
-    assert figures["residual_ps"] == pytest.approx(6.0, abs=1e-3)
-
-
-def test_evaluate_no_settling_when_the_last_cycle_is_out():
-    # cycle 165 is the last to close before the stop
-    data, plan = decaying_case(kick=(165, 3 * PS))
-    figures, _, _ = equaliser.evaluate(data, VDD, T, plan)
-    assert figures["settle_cycles"] == 161
-    assert figures["worst_last_ps"] == pytest.approx(3.0, abs=1e-3)
-
-
-def test_evaluate_fails_when_the_release_does_not_follow_a_transfer():
-    data, plan = decaying_case(release_cycle=10.0)
-    with pytest.raises(spicerun.SimulationError):
-        equaliser.evaluate(data, VDD, T, plan)
-
-
-def test_evaluate_garbled_phase():
-    data, plan = decaying_case()
-    data["v(p3)"] = np.zeros_like(data["v(p3)"])
+        measure.cycles_to_settle(starts, np.ones(6) * PS, 6 * T, 2 * PS)
     with pytest.raises(ValueError):
-        equaliser.evaluate(data, VDD, T, plan)
+        measure.cycles_to_settle(starts, np.ones(5) * PS, 0, 2 * PS)
+    with pytest.raises(ValueError):
+        measure.cycles_to_settle(starts, np.ones(6) * PS, 0, 0)
+
+
+# ---------------- bench figures ----------------
+
+def bench_record(decay, release_cycle=6.3, gear_cycle=12.3, stop_cycles=30):
+    """Waveforms of a settling run: P2 late by 6 ps shrinking by decay a
+    cycle from the release, preset and gear steps, a transfer every 2 cycles."""
+    stop = stop_cycles * T
+    lags = np.array([6 * PS * decay ** max(0, n - int(np.ceil(release_cycle))) for n in range(stop_cycles)])
+    offsets = np.zeros((stop_cycles, 8))
+    offsets[:, 2] = lags
+    data = {}
+    grids = []
+    for k, edges in enumerate(phase_edges(stop_cycles, offsets)):
+        grids.append(square(edges, T / 2, stop))
+    time = np.unique(np.concatenate([grid[0] for grid in grids]))
+    for k, (grid, volts) in enumerate(grids):
+        data[f"v(p{k})"] = np.interp(time, grid, volts)
+    # ckp high 50.5 % of the period, ref_fb 2 ps ahead of P4
+    grid, volts = square(np.arange(stop_cycles) * T + 0.1 * PS, 0.505 * T, stop)
+    data["v(ckp)"] = np.interp(time, grid, volts)
+    grid, volts = square(np.arange(stop_cycles) * T + T / 2 - 2 * PS, T / 2, stop)
+    data["v(ref_fb)"] = np.interp(time, grid, volts)
+    for name, edge in (("v(eq_preset)", release_cycle), ("v(eq_gear)", gear_cycle)):
+        grid, volts = step(edge * T, stop)
+        data[name] = np.interp(time, grid, volts)
+    grid, volts = square(np.arange(1, stop_cycles - 1, 2) * T + 0.2 * T, 0.3 * T, stop)
+    data["v(xeq.sx)"] = np.interp(time, grid, volts)
+    for name in equaliser.TRIMS:
+        data[name] = np.full(time.size, 0.35)
+    data["time"] = time
+    return data
+
+
+@pytest.fixture
+def short_plan(monkeypatch):
+    monkeypatch.setattr(equaliser, "GEAR_FRAMES", 3)
+    monkeypatch.setattr(equaliser, "FRAME_CYCLES", 2)
+    monkeypatch.setattr(equaliser, "RESIDUAL_FRAMES", 2)
+    monkeypatch.setattr(equaliser, "UNTRIMMED_CYCLES", 2)
+
+
+def test_evaluate_known_record(short_plan):
+    figures, trace = equaliser.evaluate(bench_record(0.5), 0.7, T)
+    assert figures["untrimmed_ps"] == pytest.approx(6.0, abs=0.01)
+    assert figures["residual_ps"] < 0.01
+    # bound 0.3 ps: 6 ps halves to 0.1875 ps in five cycles after the first
+    # cycle past the release at 6.3
+    assert figures["settle_cycles"] == 5
+    assert figures["gear_updates"] == 3
+    assert figures["lock_error_ps"] == pytest.approx(2.0, abs=0.01)
+    assert figures["ckp_duty_pct"] == pytest.approx(50.5, abs=0.01)
+    assert trace.shape[1] == 1 + 8 + 1 + 8
+
+
+def test_evaluate_slower_decay_settles_later(short_plan):
+    fast, _ = equaliser.evaluate(bench_record(0.5), 0.7, T)
+    slow, _ = equaliser.evaluate(bench_record(0.75), 0.7, T)
+    assert slow["settle_cycles"] > fast["settle_cycles"]
+    assert slow["residual_ps"] > fast["residual_ps"]
+
+
+def test_evaluate_no_settling_leaves_figure_out(short_plan):
+    figures, _ = equaliser.evaluate(bench_record(1.0), 0.7, T)
+    assert "settle_cycles" not in figures
+    assert figures["residual_ps"] == pytest.approx(6.0, abs=0.01)
+    assert figures["untrimmed_ps"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_evaluate_wrong_gear_count_fails(short_plan, monkeypatch):
+    monkeypatch.setattr(equaliser, "GEAR_FRAMES", 4)
+    with pytest.raises(ValueError):
+        equaliser.evaluate(bench_record(0.5), 0.7, T)
+
+
+def test_evaluate_missing_release_fails(short_plan):
+    data = bench_record(0.5)
+    data["v(eq_preset)"] = np.full(data["time"].size, 0.7)
+    with pytest.raises(ValueError):
+        equaliser.evaluate(data, 0.7, T)
+
+
+def test_evaluate_lost_phase_fails(short_plan):
+    data = bench_record(0.5)
+    data["v(p5)"] = np.where(data["time"] > 20 * T, 0.0, data["v(p5)"])
+    with pytest.raises(ValueError):
+        equaliser.evaluate(data, 0.7, T)
+
+
+@pytest.mark.parametrize("lead", [2, -3])
+def test_lock_error_sign_and_duty(lead):
+    stop = 8 * T
+    grid, volts = square(np.arange(8) * T + T / 2, T / 2, stop)
+    time = grid
+    p4 = volts
+    grid, volts = square(np.arange(8) * T + T / 2 - lead * PS, T / 2, stop)
+    ref_fb = np.interp(time, grid, volts)
+    grid, volts = square(np.arange(8) * T + 0.1 * PS, 0.45 * T, stop)
+    ckp = np.interp(time, grid, volts)
+    data = {"time": time, "v(p4)": p4, "v(ref_fb)": ref_fb, "v(ckp)": ckp}
+    error, duty = equaliser.lock_error(data, 0.7, T, 2 * T)
+    assert error == pytest.approx(lead * PS, abs=0.01 * PS)
+    assert duty == pytest.approx(0.45, abs=1e-4)
+
+
+def test_lock_error_no_edges_fails():
+    time = np.linspace(0, 4 * T, 401)
+    flat = np.zeros(time.size)
+    with pytest.raises(ValueError):
+        equaliser.lock_error({"time": time, "v(p4)": flat, "v(ref_fb)": flat, "v(ckp)": flat}, 0.7, T, 0)
