@@ -521,8 +521,8 @@ def phase_intervals(edge_lists, period):
     return np.diff(_phase_cycles(edge_lists, period), axis=1)
 
 
-def spacing_error(intervals, period):
-    """Worst |interval - period/8| over every cycle and phase."""
+def _interval_errors(intervals, period):
+    # errors against period/8 of a cycles x 8 array of intervals
     if intervals is None:
         raise ValueError("intervals are missing")
     try:
@@ -534,7 +534,12 @@ def spacing_error(intervals, period):
     if not np.all(np.isfinite(intervals)):
         raise ValueError("intervals hold non-finite values")
     period = _number("period", period, positive=True)
-    return float(np.max(np.abs(intervals - period / PHASES)))
+    return intervals - period / PHASES
+
+
+def spacing_error(intervals, period):
+    """Worst |interval - period/8| over every cycle and phase."""
+    return float(np.max(np.abs(_interval_errors(intervals, period))))
 
 
 def phase_jitter(edge_lists, ref_times, period):
@@ -971,3 +976,56 @@ def lag_after(edges, reference, skip_early=False):
     elif np.any(index < 0):
         raise ValueError("an edge comes before every reference edge")
     return edges - reference[index]
+
+
+# ---------------- equaliser settling ----------------
+
+def cycle_intervals(edge_lists, period):
+    """P0 rising edge and the eight intervals of every complete cycle, P7 to the next P0 last."""
+    cycles = _phase_cycles(edge_lists, period)
+    return cycles[:, 0], np.diff(cycles, axis=1)
+
+
+def worst_interval_errors(intervals, period):
+    """Worst |interval - period/8| of each cycle, from a cycles x 8 array."""
+    return np.abs(_interval_errors(intervals, period)).max(axis=1)
+
+
+def mean_before(starts, values, stop, period, count):
+    """Mean of the values of the last count cycles that end by stop, a cycle
+    lasting one period."""
+    starts = _increasing("starts", starts)
+    values = _series("values", values)
+    if values.size != starts.size:
+        raise ValueError(f"{starts.size} cycle starts but {values.size} values")
+    stop = _number("stop", stop)
+    period = _number("period", period, positive=True)
+    count = _count("count", count)
+    ended = np.flatnonzero(starts + period <= stop)
+    if ended.size < count:
+        raise ValueError(f"{ended.size} cycles end by {stop}, needs {count}")
+    return float(values[ended[-count:]].mean())
+
+
+def cycles_to_settle(starts, worst, release, bound):
+    """Cycles from the first that starts at or after release until the first
+    from which every later worst error stays within bound.
+
+    A record whose last cycle is still outside the bound has not settled and
+    raises.
+    """
+    starts = _increasing("starts", starts)
+    worst = _series("worst", worst)
+    if worst.size != starts.size:
+        raise ValueError(f"{starts.size} cycle starts but {worst.size} worst errors")
+    release = _number("release", release)
+    bound = _number("bound", bound, positive=True)
+    after = np.flatnonzero(starts >= release)
+    if after.size == 0:
+        raise ValueError(f"no cycle starts after the release at {release}")
+    outside = np.flatnonzero(worst[after] > bound)
+    if outside.size == 0:
+        return 0
+    if outside[-1] == after.size - 1:
+        raise ValueError(f"the last cycle is still {worst[-1]:.4g} against a bound of {bound:.4g}")
+    return int(outside[-1] + 1)
