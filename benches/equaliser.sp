@@ -130,13 +130,13 @@ Cw_trim_f4 trim_f4 vss {0.15f*wire_scale}
 * preset shares no charge at the start.
 .ic v(trim_r1)={vdd/2} v(trim_f1)={vdd/2} v(trim_r2)={vdd/2} v(trim_f2)={vdd/2}
 .ic v(trim_r3)={vdd/2} v(trim_f3)={vdd/2} v(trim_r4)={vdd/2} v(trim_f4)={vdd/2}
-.ic v(xeq.g_r1)={vdd/2} v(xeq.g_f1)={vdd/2} v(xeq.g_r2)={vdd/2} v(xeq.g_f2)={vdd/2}
-.ic v(xeq.g_r3)={vdd/2} v(xeq.g_f3)={vdd/2} v(xeq.g_r4)={vdd/2} v(xeq.g_f4)={vdd/2}
-.ic v(xeq.vref)={vdd/2} v(xeq.vrefb)={vdd/2} v(xeq.vrefa)=0.2 v(xeq.xbus)=0.2
+.ic v(xeq.g_r1)=0.15 v(xeq.g_f1)=0.15 v(xeq.g_r2)=0.15 v(xeq.g_f2)=0.15
+.ic v(xeq.g_r3)=0.15 v(xeq.g_f3)=0.15 v(xeq.g_r4)=0.15 v(xeq.g_f4)=0.15
+.ic v(xeq.vref)=0.15 v(xeq.vrefb)=0.15 v(xeq.vmid)={vdd/2} v(xeq.vrefa)=0.2 v(xeq.xbus)=0.2 v(xeq.xsink.ng)=0.25
 .ic v(xeq.xdvvc1.a_r)=0.2 v(xeq.xdvvc1.a_f)=0.2 v(xeq.xdvvc2.a_r)=0.2 v(xeq.xdvvc2.a_f)=0.2
 .ic v(xeq.xdvvc3.a_r)=0.2 v(xeq.xdvvc3.a_f)=0.2 v(xeq.xdvvc4.a_r)=0.2 v(xeq.xdvvc4.a_f)=0.2
-.ic v(xeq.xdvvc1.b_r)={vdd/2} v(xeq.xdvvc1.b_f)={vdd/2} v(xeq.xdvvc2.b_r)={vdd/2} v(xeq.xdvvc2.b_f)={vdd/2}
-.ic v(xeq.xdvvc3.b_r)={vdd/2} v(xeq.xdvvc3.b_f)={vdd/2} v(xeq.xdvvc4.b_r)={vdd/2} v(xeq.xdvvc4.b_f)={vdd/2}
+.ic v(xeq.xdvvc1.b_r)=0.15 v(xeq.xdvvc1.b_f)=0.15 v(xeq.xdvvc2.b_r)=0.15 v(xeq.xdvvc2.b_f)=0.15
+.ic v(xeq.xdvvc3.b_r)=0.15 v(xeq.xdvvc3.b_f)=0.15 v(xeq.xdvvc4.b_r)=0.15 v(xeq.xdvvc4.b_f)=0.15
 
 * The latches in ckin_buf and div4 have no DC solution, so the run starts
 * from zero with uic, with the loop deck's options.
