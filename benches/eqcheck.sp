@@ -1,16 +1,16 @@
-RXDLL equaliser open-loop check
+RXDLL equaliser block check
 * ------------------------------------------------------------------
-* eqcheck.sp  Open-loop equaliser check, P2 rising edge moved by skew
+* eqcheck.sp  Equaliser block check, one interval 5 ps long
 * ------------------------------------------------------------------
-.param tref    = 500p
-.param tdiv    = 2n
-.param skew    = 0
-.param tedge   = 20p
-.param tstop   = 64n
-.param gear    = 0
-.param cmstep  = 0
-.param dstep   = 0
-.param tmax    = 4p
+.param tref   = 500p
+.param tdiv   = 2n
+.param skew   = 5p
+.param tedge  = 20p
+.param tpre   = 4n
+.param tstop  = 26.4n
+.param cmstep = 0
+.param dstep  = 0
+.param preset_on = 1
 
 * ------------------------------------------------------------
 * Supplies and bias
@@ -32,21 +32,22 @@ Cw_mid    mid  vss  {0.15f*wire_scale}
 .ends bench_buffer
 
 * ------------------------------------------------------------
-* Eight phases, P2 rising moved by skew
+* Eight phases, P2 rising (and P6 falling) late by skew
 * ------------------------------------------------------------
-* P2 keeps its falling edge, so only the two intervals that meet at P2
-* rising change.
 Vs0  s0  0  pulse(0 {vdd} {0*tref/8}        {tedge} {tedge} {tref/2-tedge}      {tref})
 Vs1  s1  0  pulse(0 {vdd} {1*tref/8}        {tedge} {tedge} {tref/2-tedge}      {tref})
 Vs2  s2  0  pulse(0 {vdd} {2*tref/8+skew}   {tedge} {tedge} {tref/2-tedge-skew} {tref})
 Vs3  s3  0  pulse(0 {vdd} {3*tref/8}        {tedge} {tedge} {tref/2-tedge}      {tref})
 Vs4  s4  0  pulse(0 {vdd} {4*tref/8}        {tedge} {tedge} {tref/2-tedge}      {tref})
 Vs5  s5  0  pulse(0 {vdd} {5*tref/8}        {tedge} {tedge} {tref/2-tedge}      {tref})
-Vs6  s6  0  pulse(0 {vdd} {6*tref/8}        {tedge} {tedge} {tref/2-tedge}      {tref})
+Vs6  s6  0  pulse(0 {vdd} {6*tref/8}        {tedge} {tedge} {tref/2-tedge+skew} {tref})
 Vs7  s7  0  pulse(0 {vdd} {7*tref/8}        {tedge} {tedge} {tref/2-tedge}      {tref})
 
 * The bench buffers stand in for the stage outputs, and each phase is driven
-* by the IP's phase buffer into a lane load.
+* by the IP's phase buffer into the IP's loads: the gate load of the detector,
+* the monitor and the padding (2 fins on P0, 6 on the others, which with the
+* dvvc and eq_clockgen inputs make the 16 fins of every phase in the IP) and
+* the lane load of the loop bench.
 Xb0  s0  t0  vdd vss bench_buffer
 Xb1  s1  t1  vdd vss bench_buffer
 Xb2  s2  t2  vdd vss bench_buffer
@@ -64,6 +65,21 @@ Xpb5 t5  p5  vdd vss phase_buffer
 Xpb6 t6  p6  vdd vss phase_buffer
 Xpb7 t7  p7  vdd vss phase_buffer
 
+.subckt gate_pad in vdd vss
+Np  out  in  vdd vdd pmos_lvt nfin=3 l=20n
+Nn  out  in  vss vss nmos_lvt nfin=3 l=20n
+Cw  out  vss {0.15f*wire_scale}
+.ends gate_pad
+Npad0_p   pad0 p0 vdd vdd pmos_lvt nfin=1 l=20n
+Npad0_n   pad0 p0 vss vss nmos_lvt nfin=1 l=20n
+Xg1  p1  vdd vss gate_pad
+Xg2  p2  vdd vss gate_pad
+Xg3  p3  vdd vss gate_pad
+Xg4  p4  vdd vss gate_pad
+Xg5  p5  vdd vss gate_pad
+Xg6  p6  vdd vss gate_pad
+Xg7  p7  vdd vss gate_pad
+
 * lane_load comes from benches/lane_load.sp, which the bench includes.
 Xl0 p0 vdd vss lane_load
 Xl1 p1 vdd vss lane_load
@@ -73,14 +89,7 @@ Xl4 p4 vdd vss lane_load
 Xl5 p5 vdd vss lane_load
 Xl6 p6 vdd vss lane_load
 Xl7 p7 vdd vss lane_load
-
-* ------------------------------------------------------------
-* Phase pads
-* ------------------------------------------------------------
-* The equaliser loads its phases unequally (the counter clocks on P2, the
-* slot window on P4), so eqcheck.py pads every lighter phase up to the
-* heaviest from the netlist and places the pad cards here.
-*PADS
+Cw_pad0   pad0 vss {0.15f*wire_scale}
 
 * ------------------------------------------------------------
 * Clocks and controls
@@ -88,57 +97,51 @@ Xl7 p7 vdd vss lane_load
 * clk_div from a real driver, as div4's output stage would give it
 Vdiv      div_src 0  pulse(0 {vdd} 1.03n {tedge} {tedge} {tdiv/2-tedge} {tdiv})
 Xbdiv     div_src clk_div vdd vss bench_buffer
-Ven       eq_en     0  {vdd}
-Vgear     eq_gear   0  {vdd*gear}
-Vpre      eq_preset 0  0
+Ven       en      0  {vdd}
+Vpre      preset  0  pwl(0 {vdd*preset_on} {tpre} {vdd*preset_on} {tpre+tedge} 0)
 
 * ------------------------------------------------------------
 * Equaliser
 * ------------------------------------------------------------
-Xeq p0 p1 p2 p3 p4 p5 p6 p7 clk_div eq_en eq_gear eq_preset ieq
-+ trim_r1 trim_f1 trim_r2 trim_f2 trim_r3 trim_f3 trim_r4 trim_f4 vdd vss rxdll_eq
+Xclk  clk_div p0 en phi1 phi2 phi3 vdd vss eq_clockgen
 
+Xdvvc1 p4 p1 p0 p5 phi1 phi2 phi3 ieq ichg mean q_r1 q_f1 vdd vss dvvc
+Xavg1  q_r1 q_f1 mean phi2 en preset ieq trim_r1 trim_f1 vdd vss averager
+Xdvvc2 p5 p2 p1 p6 phi1 phi2 phi3 ieq ichg mean q_r2 q_f2 vdd vss dvvc
+Xavg2  q_r2 q_f2 mean phi2 en preset ieq trim_r2 trim_f2 vdd vss averager
+Xdvvc3 p6 p3 p2 p7 phi1 phi2 phi3 ieq ichg mean q_r3 q_f3 vdd vss dvvc
+Xavg3  q_r3 q_f3 mean phi2 en preset ieq trim_r3 trim_f3 vdd vss averager
+Xdvvc4 p7 p4 p3 p0 phi1 phi2 phi3 ieq ichg mean q_r4 q_f4 vdd vss dvvc
+Xavg4  q_r4 q_f4 mean phi2 en preset ieq trim_r4 trim_f4 vdd vss averager
+
+* shared wiring
+Cw_ichg   ichg  vss {0.6f*wire_scale}
+Cw_mean   mean  vss {0.6f*wire_scale}
+Cw_phi1   phi1  vss {0.6f*wire_scale}
+Cw_phi2   phi2  vss {0.6f*wire_scale}
+Cw_phi3   phi3  vss {0.6f*wire_scale}
 Cw_clk_div clk_div vss {0.15f*wire_scale}
-Cw_trim_r1 trim_r1 vss {0.15f*wire_scale}
-Cw_trim_f1 trim_f1 vss {0.15f*wire_scale}
-Cw_trim_r2 trim_r2 vss {0.15f*wire_scale}
-Cw_trim_f2 trim_f2 vss {0.15f*wire_scale}
-Cw_trim_r3 trim_r3 vss {0.15f*wire_scale}
-Cw_trim_f3 trim_f3 vss {0.15f*wire_scale}
-Cw_trim_r4 trim_r4 vss {0.15f*wire_scale}
-Cw_trim_f4 trim_f4 vss {0.15f*wire_scale}
 
-* ------------------------------------------------------------
-* Start state
-* ------------------------------------------------------------
-* The preset stays low, because it would pull every trim to its own
-* integrator's input and wipe the stepped start of trim_r1 and trim_f1.
-* The trims and their integrator inputs start together, so no charge is
-* put on Ct at the start.
-.ic v(trim_r1)={vdd/2+cmstep+dstep} v(trim_f1)={vdd/2+cmstep-dstep}
-.ic v(trim_r2)={vdd/2+cmstep} v(trim_f2)={vdd/2+cmstep} v(trim_r3)={vdd/2+cmstep} v(trim_f3)={vdd/2+cmstep}
-.ic v(trim_r4)={vdd/2+cmstep} v(trim_f4)={vdd/2+cmstep}
-.ic v(xeq.g_r1)=0.15 v(xeq.g_f1)=0.15 v(xeq.g_r2)=0.15 v(xeq.g_f2)=0.15
-.ic v(xeq.g_r3)=0.15 v(xeq.g_f3)=0.15 v(xeq.g_r4)=0.15 v(xeq.g_f4)=0.15
-* uic would start the reference dividers and the island at zero. From zero,
-* ieq stopped the start of some seeds on a too-small time step.
-.ic v(xeq.vref)=0.15 v(xeq.vrefb)=0.15 v(xeq.vmid)={vdd/2} v(xeq.vrefa)=0.2 v(xeq.xbus)=0.2 v(xeq.xsink.ng)=0.25 v(ieq)=0.3
-.ic v(xeq.xdvvc1.a_r)=0.2 v(xeq.xdvvc1.a_f)=0.2 v(xeq.xdvvc2.a_r)=0.2 v(xeq.xdvvc2.a_f)=0.2
-.ic v(xeq.xdvvc3.a_r)=0.2 v(xeq.xdvvc3.a_f)=0.2 v(xeq.xdvvc4.a_r)=0.2 v(xeq.xdvvc4.a_f)=0.2
-.ic v(xeq.xdvvc1.b_r)=0.15 v(xeq.xdvvc1.b_f)=0.15 v(xeq.xdvvc2.b_r)=0.15 v(xeq.xdvvc2.b_f)=0.15
-.ic v(xeq.xdvvc3.b_r)=0.15 v(xeq.xdvvc3.b_f)=0.15 v(xeq.xdvvc4.b_r)=0.15 v(xeq.xdvvc4.b_f)=0.15
+.ic v(trim_r1)={vdd/2+cmstep+dstep} v(trim_f1)={vdd/2+cmstep-dstep} v(trim_r2)={vdd/2+cmstep} v(trim_f2)={vdd/2+cmstep}
+.ic v(trim_r3)={vdd/2+cmstep} v(trim_f3)={vdd/2+cmstep} v(trim_r4)={vdd/2+cmstep} v(trim_f4)={vdd/2+cmstep}
+* the averagers' outputs start at their trims, so that the first update
+* shares no charge with them
+.ic v(xavg1.out_r)={vdd/2+cmstep+dstep} v(xavg1.out_f)={vdd/2+cmstep-dstep}
+.ic v(xavg2.out_r)={vdd/2+cmstep} v(xavg2.out_f)={vdd/2+cmstep} v(xavg3.out_r)={vdd/2+cmstep} v(xavg3.out_f)={vdd/2+cmstep}
+.ic v(xavg4.out_r)={vdd/2+cmstep} v(xavg4.out_f)={vdd/2+cmstep}
+* the mid-range dividers start charged, because uic would start them at zero
+.ic v(xavg1.half)={vdd/2} v(xavg2.half)={vdd/2} v(xavg3.half)={vdd/2} v(xavg4.half)={vdd/2}
 
-* With a 4 ps step cap the start from uic failed at ff_0p735v_m40c_rc115 on
-* the first equaliser (time step too small on ieq at 96 ps), so eqcheck.py
-* repeats such a run at 2 ps.
+* A 2 ps step cap: with 4 ps the start from uic failed at ff_0p735v_m40c_rc115
+* (time step too small on ieq at 96 ps) once the phases drove the IP's loads.
 .options method=trap
-.tran 1p {tstop} 0 {tmax} uic
+.tran 1p {tstop} 0 2p uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata eqcheck.dat v(p0) v(xeq.phi1) v(xeq.sx) v(trim_r1) v(trim_f1) v(trim_r2) v(trim_f2) v(trim_r3) v(trim_f3) v(trim_r4) v(trim_f4)
+wrdata eqcheck.dat v(phi1) v(phi2) v(phi3) v(mean) v(q_r2) v(q_r3) v(trim_r1) v(trim_f1) v(trim_r2) v(trim_f2) v(trim_r3) v(trim_f3) v(trim_r4) v(trim_f4)
 echo RXDLL_END
 .endc
 .end

@@ -12,7 +12,6 @@ import spicerun
 DECK = Path(__file__).with_suffix(".sp")
 INCLUDES = ["spice/rxdll.sp", spicerun.LANE_LOAD]
 RENAME = {"n.xline.": "n.xdll.xline."}   # the line's devices draw as in the loop deck
-TRIMS = [f"trim_{edge}{stage}" for stage in range(1, 5) for edge in ("r", "f")]
 
 # ---------------- run plan, in reference cycles ----------------
 ENABLE_CYCLES = 1
@@ -25,26 +24,18 @@ def transistors(env):
     return spicerun.deck_transistors(DECK.read_text(), files)
 
 
-def simulate(env, band, vctrl, period, cycles, seed=None, select=None, name="line", table=offsets.table,
-             trims=None):
+def simulate(env, band, vctrl, period, cycles, seed=None, select=None, name="line", table=offsets.table):
     """Intervals (cycles x 8) and detector errors (P4 - ref_fb) of the line
     held at vctrl, with the threshold offsets of seed on the devices that
     select matches (all of them when select is None, none when seed is None).
-    table draws them, offsets.table unless given. trims holds the trims
-    that leave mid-range, by name (trim_r1), in volts.
+    table draws them, offsets.table unless given.
     """
-    levels = {name: env["vdd"] / 2 for name in TRIMS}
-    unknown = set(trims or {}) - set(levels)
-    if unknown:
-        raise ValueError(f"no trim {', '.join(sorted(unknown))} on the line")
-    levels.update(trims or {})
     params = {
         "tper": f"{period:.6e}", "tlead": f"{period / 2:.6e}", "steps": STEPS,
         "tenable": f"{ENABLE_CYCLES * period:.6e}",
         "tstop": f"{(ENABLE_CYCLES + SETTLE_CYCLES + cycles + 1) * period:.6e}",
         "vctrl": f"{vctrl:.6f}",
         "band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
-        **{name: f"{level:.6f}" for name, level in levels.items()},
     }
     text = spicerun.compose(DECK, env["header"], env["netlist"], includes=INCLUDES, params=params)
     text = text.replace("line.dat", f"{name}.dat")

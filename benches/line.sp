@@ -21,14 +21,7 @@ Cw_ckn  ckn     vss {0.15f*wire_scale}
 
 * ---------------- held controls ----------------
 vctrl   vctrl   0 {vctrl}
-vtrim_r1  trim_r1 0 {trim_r1}
-vtrim_f1  trim_f1 0 {trim_f1}
-vtrim_r2  trim_r2 0 {trim_r2}
-vtrim_f2  trim_f2 0 {trim_f2}
-vtrim_r3  trim_r3 0 {trim_r3}
-vtrim_f3  trim_f3 0 {trim_f3}
-vtrim_r4  trim_r4 0 {trim_r4}
-vtrim_f4  trim_f4 0 {trim_f4}
+vtrim   trim    0 {vdd/2}
 vband0  band0   0 {vdd*band0}
 vband1  band1   0 {vdd*band1}
 vband2  band2   0 {vdd*band2}
@@ -36,7 +29,7 @@ venline en_line 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
 
 * ---------------- line ----------------
 xline ckp ckn en_line ref_div p0 p1 p2 p3 p4 p5 p6 p7 ref_fb vctrl
-+ trim_r1 trim_f1 trim_r2 trim_f2 trim_r3 trim_f3 trim_r4 trim_f4 band0 band1 band2 vdd vss rxdll_line
++ trim trim trim trim trim trim trim trim band0 band1 band2 vdd vss rxdll_line
 
 * ---------------- loads ----------------
 * In the IP every phase and ref_fb carries 16 fins of gate load from the
@@ -80,6 +73,7 @@ Cw_ref_fb ref_fb vss {0.15f*wire_scale}
 Cw_ref_div ref_div vss {0.15f*wire_scale}
 Cw_divpad divpad vss {0.15f*wire_scale}
 Cw_vctrl  vctrl  vss {0.15f*wire_scale}
+Cw_trim   trim   vss {0.15f*wire_scale}
 
 * The latches in ckin_buf have no DC solution, so the run starts from zero.
 .option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-17

@@ -521,8 +521,8 @@ def phase_intervals(edge_lists, period):
     return np.diff(_phase_cycles(edge_lists, period), axis=1)
 
 
-def _interval_errors(intervals, period):
-    # errors against period/8 of a cycles x 8 array of intervals
+def spacing_error(intervals, period):
+    """Worst |interval - period/8| over every cycle and phase."""
     if intervals is None:
         raise ValueError("intervals are missing")
     try:
@@ -534,12 +534,7 @@ def _interval_errors(intervals, period):
     if not np.all(np.isfinite(intervals)):
         raise ValueError("intervals hold non-finite values")
     period = _number("period", period, positive=True)
-    return intervals - period / PHASES
-
-
-def spacing_error(intervals, period):
-    """Worst |interval - period/8| over every cycle and phase."""
-    return float(np.max(np.abs(_interval_errors(intervals, period))))
+    return float(np.max(np.abs(intervals - period / PHASES)))
 
 
 def phase_jitter(edge_lists, ref_times, period):
@@ -847,80 +842,6 @@ def settle_cycles(gain, residual, cycles_per_update):
     return math.ceil(math.log(residual) / math.log(decay)) * cycles_per_update
 
 
-# ---------------- equaliser frames ----------------
-
-def frame_update(times, values, start):
-    """Mean change per frame of values held one a frame, fitted over the samples after start."""
-    times = _increasing("times", times)
-    values = _series("values", values)
-    if values.size != times.size:
-        raise ValueError(f"{times.size} sample times but {values.size} values")
-    start = _number("start", start)
-    later = values[times > start]
-    if later.size < 3:
-        raise ValueError(f"{later.size} samples after {start}, need three")
-    spacing = np.diff(times[times > start])
-    if np.ptp(spacing) > 0.05 * spacing.mean():
-        raise ValueError("the samples after start are not one a frame")
-    return least_squares_slope(later)
-
-
-def less_mean(values):
-    """Each value less the mean of them all."""
-    values = _series("values", values, 2)
-    return values - values.mean()
-
-
-def worst_signed(values):
-    """The value of largest magnitude, with its sign."""
-    values = _series("values", values)
-    return float(values[np.argmax(np.abs(values))])
-
-
-def edge_gain(late_long, late_short, early_long, early_short, skew):
-    """Update per unit of interval error from one edge moved late and early by skew.
-
-    Each case lengthens one interval and shortens its neighbour by skew, so
-    the two trims move apart by twice the gain times skew.
-    """
-    moves = [_number(name, value) for name, value in (("late_long", late_long), ("late_short", late_short),
-                                                      ("early_long", early_long), ("early_short", early_short))]
-    skew = _number("skew", skew, positive=True)
-    return (moves[0] - moves[1] + moves[2] - moves[3]) / (4 * skew)
-
-
-def per_gain(value, gain):
-    """value referred to the input through a gain that must be positive."""
-    value = _number("value", value)
-    gain = _number("gain", gain)
-    if gain <= 0:
-        raise ValueError(f"gain {gain} is not positive, so nothing refers to the input")
-    return value / gain
-
-
-def trim_slope(first, second, raised, lowered, step):
-    """Interval lost per unit of trim, from two runs with the trims of two
-    intervals stepped in opposite directions.
-
-    first holds the intervals with interval raised's trim up by step and
-    interval lowered's trim down by step, second the same with the steps
-    swapped. A higher trim speeds its edge, so the slope is positive when
-    the interval shrinks as its trim rises.
-    """
-    first = _series("first", first, PHASES)
-    second = _series("second", second, PHASES)
-    if first.size != PHASES or second.size != PHASES:
-        raise ValueError(f"need {PHASES} intervals a run, got {first.size} and {second.size}")
-    step = _number("step", step, positive=True)
-    for name, index in (("raised", raised), ("lowered", lowered)):
-        if isinstance(index, bool) or not isinstance(index, (int, np.integer)) or not 0 <= index < PHASES:
-            raise ValueError(f"{name} must be an interval index, got {index!r}")
-    if raised == lowered:
-        raise ValueError("raised and lowered must be different intervals")
-    lost = (second[raised] - first[raised]) + (first[lowered] - second[lowered])
-    return float(lost / (4 * step))
-
-
 # ---------------- clock phases ----------------
 
 def pulse_edges(time, volts, level, start):
@@ -976,56 +897,3 @@ def lag_after(edges, reference, skip_early=False):
     elif np.any(index < 0):
         raise ValueError("an edge comes before every reference edge")
     return edges - reference[index]
-
-
-# ---------------- equaliser settling ----------------
-
-def cycle_intervals(edge_lists, period):
-    """P0 rising edge and the eight intervals of every complete cycle, P7 to the next P0 last."""
-    cycles = _phase_cycles(edge_lists, period)
-    return cycles[:, 0], np.diff(cycles, axis=1)
-
-
-def worst_interval_errors(intervals, period):
-    """Worst |interval - period/8| of each cycle, from a cycles x 8 array."""
-    return np.abs(_interval_errors(intervals, period)).max(axis=1)
-
-
-def mean_before(starts, values, stop, period, count):
-    """Mean of the values of the last count cycles that end by stop, a cycle
-    lasting one period."""
-    starts = _increasing("starts", starts)
-    values = _series("values", values)
-    if values.size != starts.size:
-        raise ValueError(f"{starts.size} cycle starts but {values.size} values")
-    stop = _number("stop", stop)
-    period = _number("period", period, positive=True)
-    count = _count("count", count)
-    ended = np.flatnonzero(starts + period <= stop)
-    if ended.size < count:
-        raise ValueError(f"{ended.size} cycles end by {stop}, needs {count}")
-    return float(values[ended[-count:]].mean())
-
-
-def cycles_to_settle(starts, worst, release, bound):
-    """Cycles from the first that starts at or after release until the first
-    from which every later worst error stays within bound.
-
-    A record whose last cycle is still outside the bound has not settled and
-    raises.
-    """
-    starts = _increasing("starts", starts)
-    worst = _series("worst", worst)
-    if worst.size != starts.size:
-        raise ValueError(f"{starts.size} cycle starts but {worst.size} worst errors")
-    release = _number("release", release)
-    bound = _number("bound", bound, positive=True)
-    after = np.flatnonzero(starts >= release)
-    if after.size == 0:
-        raise ValueError(f"no cycle starts after the release at {release}")
-    outside = np.flatnonzero(worst[after] > bound)
-    if outside.size == 0:
-        return 0
-    if outside[-1] == after.size - 1:
-        raise ValueError(f"the last cycle is still {worst[-1]:.4g} against a bound of {bound:.4g}")
-    return int(outside[-1] + 1)

@@ -418,7 +418,16 @@ findings continue the numbering at DR-31. Those that belong to the line,
 the main loop and the mismatch bench are listed in the following table.
 The equaliser's findings (DR-33 to DR-36, DR-42 and DR-43) join DR-10 to
 DR-13 and DR-26 under equaliser_rework on the pending list, and the
-logic's and the model's (DR-37, DR-38) are not yet covered.
+logic's and the model's (DR-37, DR-38) are not yet covered. A first
+attempt at their fix, the frame equaliser of revision ebb9ea4, times each
+interval between its two rising edges through the same devices in all
+eight channels (DR-34), moves the trims by a charge balance onto
+integrators whose offset plate a carries from one transfer to the next
+(DR-33, DR-35), removes the mean through a shared island so that the
+corrections sum to zero (DR-43) and has a calibration gear (DR-42). It
+met the single-edge rows and the trim pull at tt but missed the gain, the
+offset and the common-mode rows in its reworked eqcheck, and it is not in
+the IP (doc/notes/equaliser-frame-attempt-1.md).
 
 .. list-table::
    :header-rows: 1

@@ -1,87 +1,101 @@
 * ------------------------------------------------------------
-* averager.sp  Trim integrators of one stage and the common-mode pull
+* averager.sp  Zero-sum trim update against the shared mean
 * ------------------------------------------------------------
-* Each trim is the output of an integrator whose feedback capacitor Ct
-* holds it. At each transfer the dvvc's plate b joins the virtual ground g
-* and the interval charge less the mean of the eight moves onto Ct, so the
-* trim moves by that charge over Ct: a charge-balance update, whose gain is
-* the charging current's charge per picosecond over Ct, whatever the
-* transconductor's gm. The transconductor sets only how fast g settles, and
-* its offset is carried on plate a from one transfer to the next, where it
-* cancels. Nothing else conducts onto Ct, so the trims do not pull on each
-* other.
-*
-* g sits at vref, 0.15 V, so that the nmos switches onto it settle 200 fF
-* within the transfer. The transconductor is therefore a pmos pair with a
-* common-source second stage, which gives the trims their 0.1 to 0.6 V.
-.subckt averager g_r g_f sx preset ieq vref vmid xbus trim_r trim_f vdd vss
+.subckt averager q_r q_f mean phi2 eq_en preset ieq trim_r trim_f vdd vss
 
-* ---------------- bias ----------------
-Nbn       pb     ieq    vss    vss nmos_lvt nfin=2 l=40n  $ ieq copy, 5 uA
-Nbp       pb     pb     vdd    vdd pmos_lvt nfin=2 l=40n
+* ---------------- tail bias, on during phi2 ----------------
+* The bias diode only carries current while phi2 is high. Between updates
+* pb rises to within a threshold of vdd and both tails go off.
+Nbias     pg      ieq    vss    vss nmos_lvt nfin=2 l=40n  $ ieq copy, 5 uA
+Nbias_g   pb      phi2   pg     vss nmos_lvt nfin=2 l=20n
+Nbias_d   pb      pb     vdd    vdd pmos_lvt nfin=2 l=40n
+* pb is pulled to vdd as phi2 falls, so the tails are off before phi3
+* empties the interval capacitors.
+Nbias_off pb      phi2   vdd    vdd pmos_lvt nfin=1 l=20n
 
-* ---------------- r integrator ----------------
-Ntail_r   tl_r   pb     vdd    vdd pmos_lvt nfin=16 l=40n  $ 40 uA, for the speed of the transfer against 200 fF
-Nin_r1    d_r    g_r    tl_r   vdd pmos_lvt nfin=4 l=40n  $ g on the diode side, so g to trim inverts
-Nin_r2    d_r    g_r    tl_r   vdd pmos_lvt nfin=4 l=40n
-Nref_r1   o_r    vref   tl_r   vdd pmos_lvt nfin=4 l=40n
-Nref_r2   o_r    vref   tl_r   vdd pmos_lvt nfin=4 l=40n
-Nld_r     d_r    d_r    vss    vss nmos_lvt nfin=2 l=40n
-Nmr_r     o_r    d_r    vss    vss nmos_lvt nfin=2 l=40n
-Ncs_r     trim_r o_r    vss    vss nmos_lvt nfin=4 l=40n  $ second stage, 20 uA
-Cc_r      o_r    z_r    {40f*cap_spread}               $ Miller, with Rz against its right-half-plane zero
-Rz_r      z_r    trim_r {4k*res_spread}
-Nsrc_r    trim_r pb     vdd    vdd pmos_lvt nfin=8 l=40n  $ 20 uA load
-Ct_r      trim_r g_r    {55f*cap_spread}               $ about 0.5 mV a picosecond a frame at 40 uA
-Npre_r    trim_r preset vmid   vss nmos_lvt nfin=1 l=20n  $ preset: trim at vdd/2 with g at vref
-Npg_r     g_r    preset vref   vss nmos_lvt nfin=1 l=20n
+* ---------------- mid-range reference ----------------
+Rtop      vdd     half   {100k*res_spread}
+Rbot      half    vss    {100k*res_spread}
+Chalf     half    vss    {20f*cap_spread}
 
-* ---------------- f integrator ----------------
-Ntail_f   tl_f   pb     vdd    vdd pmos_lvt nfin=16 l=40n
-Nin_f1    d_f    g_f    tl_f   vdd pmos_lvt nfin=4 l=40n
-Nin_f2    d_f    g_f    tl_f   vdd pmos_lvt nfin=4 l=40n
-Nref_f1   o_f    vref   tl_f   vdd pmos_lvt nfin=4 l=40n
-Nref_f2   o_f    vref   tl_f   vdd pmos_lvt nfin=4 l=40n
-Nld_f     d_f    d_f    vss    vss nmos_lvt nfin=2 l=40n
-Nmr_f     o_f    d_f    vss    vss nmos_lvt nfin=2 l=40n
-Ncs_f     trim_f o_f    vss    vss nmos_lvt nfin=4 l=40n
-Cc_f      o_f    z_f    {40f*cap_spread}
-Rz_f      z_f    trim_f {4k*res_spread}
-Nsrc_f    trim_f pb     vdd    vdd pmos_lvt nfin=8 l=40n
-Ct_f      trim_f g_f    {55f*cap_spread}
-Npre_f    trim_f preset vmid   vss nmos_lvt nfin=1 l=20n
-Npg_f     g_f    preset vref   vss nmos_lvt nfin=1 l=20n
+* ---------------- preset ----------------
+Npre_r    trim_r  preset half   vss nmos_lvt nfin=2 l=40n
+Npre_f    trim_f  preset half   vss nmos_lvt nfin=2 l=40n
+
+* ---------------- trim capacitors ----------------
+Ctrim_r   trim_r  vss    {100f*cap_spread}
+Ctrim_f   trim_f  vss    {100f*cap_spread}
+
+* ---------------- output switches ----------------
+* The transconductors reach the trims only while phi2 is high. Outside it a
+* trim sees the switches off with their far side near mid-range, so at 125 C
+* neither the tails' off current nor the sinks' floating foot reaches it.
+* Over a 10 us standby at ss a trim moved by under 1 mV near mid-range and by
+* 8 to 14 mV at the range ends, where the open transconductors had moved it
+* by up to 0.47 V and pulled the two trims together (model bench's standby
+* deck). Both devices of a gate, because a trim spans 0.1 to 0.6 V.
+Ninv_p    phi2b   phi2   vdd    vdd pmos_lvt nfin=1 l=20n  $ minimum, drives only the two switch pmos
+Ninv_n    phi2b   phi2   vss    vss nmos_lvt nfin=1 l=20n
+Nsw_rn    trim_r  phi2   out_r  vss nmos_lvt nfin=2 l=20n  $ 3 or 4 fins gave the same update within 4 % at ss
+Nsw_rp    trim_r  phi2b  out_r  vdd pmos_lvt nfin=2 l=20n  $ as the nmos, so their gate charges cancel in part
+Nsw_fn    trim_f  phi2   out_f  vss nmos_lvt nfin=2 l=20n
+Nsw_fp    trim_f  phi2b  out_f  vdd pmos_lvt nfin=2 l=20n
+* With the equaliser off the outputs are held at mid-range, so that the
+* switches see their far side at half whatever the open transconductors do.
+* With it on they float between updates.
+Ncl_r     out_r   eq_en  half   vdd pmos_lvt nfin=1 l=20n  $ minimum, carries only off currents
+Ncl_f     out_f   eq_en  half   vdd pmos_lvt nfin=1 l=20n
+
+* ---------------- rising-edge transconductor ----------------
+* The mean side sources into the trim and the interval side sinks through
+* the mirror, so a long interval (q_r above the mean) raises the trim.
+* The mirrors return through a phi2 switch. They must stop with phi2,
+* because a mirror left to discharge its own gate pulls every trim down
+* by several millivolts in proportion to its level.
+Ngate_m   foot_m  phi2   vss    vss nmos_lvt nfin=4 l=20n  $ both mirrors, 10 uA
+
+Ntail_r   tail_r  pb     vdd    vdd pmos_lvt nfin=4 l=40n  $ 10 uA
+Nin_r     a_r     q_r    tail_r vdd pmos_lvt nfin=4 l=80n
+Nref_r    out_r   mean   tail_r vdd pmos_lvt nfin=4 l=80n  $ long, output resistance
+Nld_r     a_r     a_r    foot_m vss nmos_lvt nfin=2 l=40n
+Nsnk_r    out_r   a_r    foot_m vss nmos_lvt nfin=2 l=40n
+
+* ---------------- falling-edge transconductor ----------------
+Ntail_f   tail_f  pb     vdd    vdd pmos_lvt nfin=4 l=40n
+Nin_f     a_f     q_f    tail_f vdd pmos_lvt nfin=4 l=80n
+Nref_f    out_f   mean   tail_f vdd pmos_lvt nfin=4 l=80n  $ long, output resistance
+Nld_f     a_f     a_f    foot_m vss nmos_lvt nfin=2 l=40n
+Nsnk_f    out_f   a_f    foot_m vss nmos_lvt nfin=2 l=40n
 
 * ---------------- common-mode pull ----------------
-* No interval changes when every trim moves together, so the mean of the
-* eight is returned to vdd/2 by a proportional pull. During sx this pair
-* puts a current onto the island in proportion to the stage's mean trim
-* above vmid, which lowers all eight trims alike. Its tail runs only
-* during sx, and its output stays on the island, so it adds no step when
-* it starts.
-Ntc       tc     ieq    tcs    vss nmos_lvt nfin=1 l=300n  $ about 0.4 uA, a pull of about 0.1 a frame
-Ntcs      tcs    sx     vss    vss nmos_lvt nfin=1 l=20n
-Nsen_r    ds     trim_r tc     vss nmos_lvt nfin=1 l=40n
-Nsen_f    ds     trim_f tc     vss nmos_lvt nfin=1 l=40n
-Nmid_1    xbus   vmid   tc     vss nmos_lvt nfin=1 l=40n
-Nmid_2    xbus   vmid   tc     vss nmos_lvt nfin=1 l=40n
-Nld_c     ds     ds     vdd    vdd pmos_lvt nfin=1 l=40n
-Nsrc_c    xbus   ds     vdd    vdd pmos_lvt nfin=1 l=40n
-Noff_c    ds     sx     vdd    vdd pmos_lvt nfin=1 l=20n  $ holds the mirror off outside sx, so no subthreshold current reaches the island
+* Lifts the shared mean bus when this stage's trims sit above mid-range,
+* which lowers all eight trims alike. The mean bus sits near 0.18 V, too
+* low for a pair drain, so the mid-range side goes to vdd and a half-tail
+* copy sinks from the bus instead.
+Ntail_c   tail_c  ieq    foot_c vss nmos_lvt nfin=2 l=40n  $ 5 uA
+Nsink_c   mean    ieq    foot_c vss nmos_lvt nfin=1 l=40n  $ half the tail, 2.5 uA
+Ngate_c   foot_c  phi2   vss    vss nmos_lvt nfin=4 l=20n
+* The pair is wide so that tail_c sits close to the bus, and the tail and
+* the sink see similar drain voltages. A narrow pair moved the rest point
+* by 10 to 20 mV.
+Nsen_r    d_c     trim_r tail_c vss nmos_lvt nfin=3 l=40n
+Nsen_f    d_c     trim_f tail_c vss nmos_lvt nfin=3 l=40n
+Nmid      vdd     half   tail_c vss nmos_lvt nfin=6 l=40n
+Nld_c     d_c     d_c    vdd    vdd pmos_lvt nfin=2 l=40n
+Nsrc_c    mean    d_c    vdd    vdd pmos_lvt nfin=2 l=40n
 
 * ---------------- wire load ----------------
-Cw_pb     pb     vss {0.15f*wire_scale}
-Cw_tl_r   tl_r   vss {0.15f*wire_scale}
-Cw_d_r    d_r    vss {0.15f*wire_scale}
-Cw_o_r    o_r    vss {0.15f*wire_scale}
-Cw_g_r    g_r    vss {0.15f*wire_scale}
-Cw_tl_f   tl_f   vss {0.15f*wire_scale}
-Cw_d_f    d_f    vss {0.15f*wire_scale}
-Cw_o_f    o_f    vss {0.15f*wire_scale}
-Cw_g_f    g_f    vss {0.15f*wire_scale}
-Cw_z_r    z_r    vss {0.15f*wire_scale}
-Cw_z_f    z_f    vss {0.15f*wire_scale}
-Cw_tc     tc     vss {0.15f*wire_scale}
-Cw_tcs    tcs    vss {0.15f*wire_scale}
-Cw_ds     ds     vss {0.15f*wire_scale}
+Cw_pg      pg      vss {0.15f*wire_scale}
+Cw_pb      pb      vss {0.15f*wire_scale}
+Cw_tail_r  tail_r  vss {0.15f*wire_scale}
+Cw_a_r     a_r     vss {0.15f*wire_scale}
+Cw_tail_f  tail_f  vss {0.15f*wire_scale}
+Cw_a_f     a_f     vss {0.15f*wire_scale}
+Cw_tail_c  tail_c  vss {0.15f*wire_scale}
+Cw_foot_c  foot_c  vss {0.15f*wire_scale}
+Cw_foot_m  foot_m  vss {0.15f*wire_scale}
+Cw_d_c     d_c     vss {0.15f*wire_scale}
+Cw_out_r   out_r   vss {0.15f*wire_scale}
+Cw_out_f   out_f   vss {0.15f*wire_scale}
+Cw_phi2b   phi2b   vss {0.15f*wire_scale}
 .ends averager

@@ -69,81 +69,6 @@ Cw_ref_far   ref_far   vss {0.15f*wire_scale}
 .ends rxdll_line
 
 * ================================================================
-* rxdll_eq  Phase equaliser: clock generator, eight interval channels,
-* trim integrators and the slot current
-* ================================================================
-* Benches that exercise the equaliser alone instantiate this part, so that
-* they see the IP's wiring.
-.subckt eq_tap in out vdd vss
-Np1  mid  in  vdd vdd pmos_lvt nfin=1 l=20n
-Nn1  mid  in  vss vss nmos_lvt nfin=1 l=20n
-Np2  out  mid vdd vdd pmos_lvt nfin=3 l=20n
-Nn2  out  mid vss vss nmos_lvt nfin=3 l=20n
-Cw   mid  vss {0.15f*wire_scale}
-.ends eq_tap
-
-.subckt rxdll_eq p0 p1 p2 p3 p4 p5 p6 p7 clk_div eq_en eq_gear eq_preset ieq
-+ trim_r1 trim_f1 trim_r2 trim_f2 trim_r3 trim_f3 trim_r4 trim_f4 vdd vss
-* ---------------- phase taps ----------------
-* Every phase drives one tap buffer, so that the slot counter (P2) and the
-* slot window (P4) load their phases no more than the others. phi1 is
-* retimed on P0 itself, whose few extra gates move it by about 0.1 ps.
-xtap0 p0 tp0 vdd vss eq_tap
-xtap1 p1 tp1 vdd vss eq_tap
-xtap2 p2 tp2 vdd vss eq_tap
-xtap3 p3 tp3 vdd vss eq_tap
-xtap4 p4 tp4 vdd vss eq_tap
-xtap5 p5 tp5 vdd vss eq_tap
-xtap6 p6 tp6 vdd vss eq_tap
-xtap7 p7 tp7 vdd vss eq_tap
-xeqclk clk_div p0 tp2 eq_en eq_gear phi1 sx sg sgb sr h2r sl_r1 sl_r2 sl_r3 sl_r4 sl_f1 sl_f2 sl_f3 sl_f4 vdd vss eq_clockgen
-* stage k: r times P(k-1) to P(k), f times P(k+3) to P(k+4)
-xdvvc1 p0 p1 p4 p5 phi1 sx sg sgb sr sl_r1 sl_f1 ieq ichg xbus slot vrefb g_r1 g_f1 vdd vss dvvc
-xdvvc2 p1 p2 p5 p6 phi1 sx sg sgb sr sl_r2 sl_f2 ieq ichg xbus slot vrefb g_r2 g_f2 vdd vss dvvc
-xdvvc3 p2 p3 p6 p7 phi1 sx sg sgb sr sl_r3 sl_f3 ieq ichg xbus slot vrefb g_r3 g_f3 vdd vss dvvc
-xdvvc4 p3 p4 p7 p0 phi1 sx sg sgb sr sl_r4 sl_f4 ieq ichg xbus slot vrefb g_r4 g_f4 vdd vss dvvc
-xavg1  g_r1 g_f1 sx eq_preset ieq vref vmid xbus trim_r1 trim_f1 vdd vss averager
-xavg2  g_r2 g_f2 sx eq_preset ieq vref vmid xbus trim_r2 trim_f2 vdd vss averager
-xavg3  g_r3 g_f3 sx eq_preset ieq vref vmid xbus trim_r3 trim_f3 vdd vss averager
-xavg4  g_r4 g_f4 sx eq_preset ieq vref vmid xbus trim_r4 trim_f4 vdd vss averager
-xsink  xbus slot tp4 h2r sx eq_gear ieq vref vmid vrefa vrefb vdd vss eq_sink
-* ---------------- wire load ----------------
-* shared nets run along all four stages
-Cw_phi1  phi1  vss {0.6f*wire_scale}
-Cw_sx    sx    vss {0.6f*wire_scale}
-Cw_sg    sg    vss {0.6f*wire_scale}
-Cw_sr    sr    vss {0.6f*wire_scale}
-Cw_sgb   sgb   vss {0.6f*wire_scale}
-Cw_h2r   h2r   vss {0.6f*wire_scale}
-Cw_sl_r1 sl_r1 vss {0.3f*wire_scale}
-Cw_sl_r2 sl_r2 vss {0.3f*wire_scale}
-Cw_sl_r3 sl_r3 vss {0.3f*wire_scale}
-Cw_sl_r4 sl_r4 vss {0.3f*wire_scale}
-Cw_sl_f1 sl_f1 vss {0.3f*wire_scale}
-Cw_sl_f2 sl_f2 vss {0.3f*wire_scale}
-Cw_sl_f3 sl_f3 vss {0.3f*wire_scale}
-Cw_sl_f4 sl_f4 vss {0.3f*wire_scale}
-Cw_ichg  ichg  vss {0.6f*wire_scale}
-* Holds the bus within about 15 mV while no window conducts between two,
-* so the charging current stays saturated through the gap.
-Cbus     ichg  vss {20f*cap_spread}
-Cw_xbus  xbus  vss {0.6f*wire_scale}
-Cw_slot  slot  vss {0.6f*wire_scale}
-Cw_vref  vref  vss {0.6f*wire_scale}
-Cw_vmid  vmid  vss {0.6f*wire_scale}
-Cw_vrefa vrefa vss {0.15f*wire_scale}
-Cw_vrefb vrefb vss {0.6f*wire_scale}
-Cw_g_r1  g_r1  vss {0.15f*wire_scale}
-Cw_g_f1  g_f1  vss {0.15f*wire_scale}
-Cw_g_r2  g_r2  vss {0.15f*wire_scale}
-Cw_g_f2  g_f2  vss {0.15f*wire_scale}
-Cw_g_r3  g_r3  vss {0.15f*wire_scale}
-Cw_g_f3  g_f3  vss {0.15f*wire_scale}
-Cw_g_r4  g_r4  vss {0.15f*wire_scale}
-Cw_g_f4  g_f4  vss {0.15f*wire_scale}
-.ends rxdll_eq
-
-* ================================================================
 * rxdll  Analog top level
 * ================================================================
 .subckt rxdll ckp ckn ibias p0 p1 p2 p3 p4 p5 p6 p7 clk_div

@@ -1,0 +1,66 @@
+# Frame equaliser, first attempt
+
+## 1 Design
+
+The frame equaliser replaces the dvvc, averager and eq_clockgen of the IP with a charge-balance update that needs no comparator. It was built and run open loop and on the line with vctrl held, and it is kept at revision ebb9ea4 on main's history, not in the IP (the revert follows it). Its blocks are those of the next table.
+
+| Block | Function |
+|---|---|
+| dvvc | two channels a stage, each timing the interval from P(k) rising to P(k+1) rising onto a 200 fF capacitor Cq, through a pmos gated by P(k+1) on the bus side and an nmos gated by P(k), four instances each, with a common-gate pmos below them |
+| averager | two trim integrators (Ct 55 fF) with their virtual grounds g at 0.15 V, and a common-mode pull onto the island |
+| eq_clockgen | a frame of 16 reference periods: two periods of integration (four in the calibration gear), the transfer, and eight slots chosen by a Johnson counter on P2 |
+| eq_sink | the slot current (P4's high half of one period a channel, through the same devices for all), sampled during the transfer from the island's level, and the references |
+| rxdll_eq | the eight channels wired in rxdll.sp, with one tap buffer on every phase |
+
+At the transfer every plate a joins the island xbus and every plate b joins its own g, so each trim moves by its channel's charge less the mean of the eight, and the eight moves sum to zero. Afterwards plate a floats while plate b returns to vrefb, so plate a carries each integrator's offset into the next transfer, where it cancels. The slot charge only keeps the island from climbing frame by frame; its size does not reach the trims.
+
+## 2 Faults found and mended during the attempt
+
+The open-loop runs of the trial decks (schematic, tt unless stated) found the faults in the next table, each mended before the runs of section 3.
+
+| Fault | Cause | Fix |
+|---|---|---|
+| the charging bus stood at vdd and delivered little charge | the dump, a pmos to vss, could not sink 40 uA from a head near 0.38 V | an nmos dump with its own enable complement |
+| a plate a rose 0.2 V in each window | the hold switch of plate b, one minimum fin at 0.35 V, carried the whole charging current | eight fins, and plate b held at 0.15 V |
+| phi1 spilled into the slots | the frame half gated phi1 after its retiming, which ends up to a period after the raw window | the raw window is gated instead |
+| h2 toggled twice and stuck | the frame flip-flop was clocked by ub, a dynamic node | a static inverter of u |
+| up to four slots a frame went to one channel | the slot stacks read the dynamic z nodes of the counter, which drift while the clock is low | static complements, then one select a channel (AND of two counter bits and h2r) |
+| a slot half lost when it followed the transfer | h2 toggled as the transfer ended, before plate b was held again | slots retimed on P2 into P4's high halves |
+| the windows next to a resting channel read 2 to 3 ps off | the next window's nmos turned on at a threshold set by the neighbour's head, at 0 V when dumping and near 0.2 V when integrating | the common-gate pmos holds the node under the nmos near 0.3 V |
+| the slot charge grew through the sequence by about 15 % | the sink followed the lone island node while it drifted | the sink's gate is sampled during the transfer and held |
+| integration charge grew through the period | vrefb rose under the charging current, and plate a with it | 20 pF on vrefb |
+| the transfer left plate b about 15 mV from g (found by the eqcheck rework) | the switch onto g, one fin at 0.35 V, was too resistive for 200 fF | g at 0.15 V with four-fin nmos switches and a half-size dummy, so the integrators became a pmos pair with a second stage |
+| the integrators rang between transfers | the second stage had no compensation with g lightly loaded | a Miller capacitor with a nulling resistor |
+
+## 3 Figures
+
+eqcheck was reworked for rxdll_eq (cases for one rising edge late and early by 5 ps, the gear, a stepped trim pair, five seeds of 20 mV sigma on the equaliser's devices, and the trim slope from the line deck in the same command). Its figures at revision ebb9ea4 (`signoff sim signoff/rxdll.toml eqcheck --corner CORNER`, schematic) are given in the next table, with the row each one is held to.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | Row |
+|---|---:|---:|---|
+| trim_long_mv, trim_short_mv | 3.016, -2.956 | 0.701, -0.724 | at least 1, at most -1 |
+| early_long_mv, early_short_mv | 3.002, -3.166 | 0.731, -0.721 | at least 1, at most -1 |
+| update_mv_per_ps (tracking, gear) | 0.607, 1.056 | 0.144, 0.255 | |
+| trim_slope_ps_per_mv | 0.232 | 0.200 | |
+| loop_gain_tracking | 0.141 | 0.029 | 0.30 to 0.50 a frame |
+| loop_gain_gear | 0.245 | 0.051 | 0.45 to 0.67 a frame |
+| zero_worst_ps | 2.05 | 2.00 | at most 0.3 |
+| offset_worst_ps | 45.2 | 93.9 | at most 0.75 |
+| cm_update_ps | -6.86 | -17.5 | -0.4 to 0.4 |
+| pull_per_update | 0.0080 | 0.082 | at most 0.01 |
+| cm_rest_mv | -64.9 | -122.7 | -10 to 10 |
+| window_periods | 2.011 | 2.017 | 1.95 to 2.05 |
+| phi1_lag_min_ps, phi1_lag_max_ps | 24.5, 30.0 | 33.4, 41.9 | 10 to 42 |
+
+The equaliser bench was built for rxdll_eq (the line and its phase buffers with vctrl held at the lock point, 1 fF on s2p, 50.5 % input duty, two transfers under preset, four frames in the gear and four in tracking, 954 transistors). At revision ebb9ea4 and tt it gave untrimmed_ps 7.40 and residual_ps 4.64 with no settling, the mean trim 126 mV below vdd/2 and a spread of 69 mV (449 CPU s). On the earlier revision acef1d4, before the fixes of section 2, it gave 5.90 to 5.65 ps at tt, 7.13 to 7.33 ps at ss and 8.39 to 8.24 ps at ff with 1x wire, and settled only at ff with 2x wire (3.28 ps in 23 cycles).
+
+## 4 Causes left
+
+- **Gain at ss.** The integration charge at ss is about 0.63 of tt's and the update 0.24 of it, because the window stack (source, pmos, nmos, common-gate pmos and enable) has too little headroom at 0.665 V and 125 C. The loop gain spreads 4.9:1 between tt and ss against 1.5:1.
+- **Offset.** With mismatch on the equaliser's devices the trims walk by tens of mV a frame, against the fraction of a picosecond that the plates' parasitic capacitance should leave. The device group responsible was not found in this attempt.
+- **Zero point.** With no mismatch and equal intervals the trims still move apart by up to 2 ps equivalent a frame (zero_worst_ps). In the trial decks the integration and slot charges of the eight channels differed by up to about 1 %, and where that comes from was not isolated.
+- **Common mode.** In the trial decks the first transfers kicked the eight trims together by up to 145 mV, and the equaliser bench ended with the mean trim 126 mV below vdd/2. The pull, sized for at most 0.1 a frame, takes hundreds of cycles to return them.
+
+## 5 Next attempt
+
+The next attempt must give the window stack its headroom at ss (fewer devices in series, or the enable moved off the current path), find the device group behind the offset case by running the seeds with offsets on one group at a time, start the trims and plates from the transfer state under preset so that the release kicks nothing, and give the calibration gear its window without the runt that opens it right after each transfer (the gear's window is u low with h2 low, and h2 rises a flip-flop's delay after u falls). The rxdll top level, the loop, start, mismatch and model benches, and rxdll_ctrl's gear were not moved to the frame equaliser in this attempt.
