@@ -36,27 +36,27 @@ The open-loop runs of the trial decks (schematic, tt unless stated) found the fa
 
 eqcheck was reworked for rxdll_eq (cases for one rising edge late and early by 5 ps, the gear, a stepped trim pair, five seeds of 20 mV sigma on the equaliser's devices, and the trim slope from the line deck in the same command). Its figures at revision ebb9ea4 (`signoff sim signoff/rxdll.toml eqcheck --corner CORNER`, schematic) are given in the next table, with the row each one is held to.
 
-| Figure | tt_0p70v_25c | ss_0p665v_125c | Row |
-|---|---:|---:|---|
-| trim_long_mv, trim_short_mv | 3.016, -2.956 | 0.701, -0.724 | at least 1, at most -1 |
-| early_long_mv, early_short_mv | 3.002, -3.166 | 0.731, -0.721 | at least 1, at most -1 |
-| update_mv_per_ps (tracking, gear) | 0.607, 1.056 | 0.144, 0.255 | |
-| trim_slope_ps_per_mv | 0.232 | 0.200 | |
-| loop_gain_tracking | 0.141 | 0.029 | 0.30 to 0.50 a frame |
-| loop_gain_gear | 0.245 | 0.051 | 0.45 to 0.67 a frame |
-| zero_worst_ps | 2.05 | 2.00 | at most 0.3 |
-| offset_worst_ps | 45.2 | 93.9 | at most 0.75 |
-| cm_update_ps | -6.86 | -17.5 | -0.4 to 0.4 |
-| pull_per_update | 0.0080 | 0.082 | at most 0.01 |
-| cm_rest_mv | -64.9 | -122.7 | -10 to 10 |
-| window_periods | 2.011 | 2.017 | 1.95 to 2.05 |
-| phi1_lag_min_ps, phi1_lag_max_ps | 24.5, 30.0 | 33.4, 41.9 | 10 to 42 |
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Row |
+|---|---:|---:|---:|---|
+| trim_long_mv, trim_short_mv | 3.016, -2.956 | 0.701, -0.724 | 6.311, -6.590 | at least 1, at most -1 |
+| early_long_mv, early_short_mv | 3.002, -3.166 | 0.731, -0.721 | 6.016, -6.384 | at least 1, at most -1 |
+| update_mv_per_ps (tracking, gear) | 0.607, 1.056 | 0.144, 0.255 | 1.265, 2.303 | |
+| trim_slope_ps_per_mv | 0.232 | 0.200 | 0.292 | |
+| loop_gain_tracking | 0.141 | 0.029 | 0.369 | 0.30 to 0.50 a frame |
+| loop_gain_gear | 0.245 | 0.051 | 0.672 | 0.45 to 0.67 a frame |
+| zero_worst_ps | 2.05 | 2.00 | 2.78 | at most 0.3 |
+| offset_worst_ps | 45.2 | 93.9 | 23.4 | at most 0.75 |
+| cm_update_ps | -6.86 | -17.5 | -3.09 | -0.4 to 0.4 |
+| pull_per_update | 0.0080 | 0.082 | 0.0015 | at most 0.01 |
+| cm_rest_mv | -64.9 | -122.7 | no fit | -10 to 10 |
+| window_periods | 2.011 | 2.017 | 2.008 | 1.95 to 2.05 |
+| phi1_lag_min_ps, phi1_lag_max_ps | 24.5, 30.0 | 33.4, 41.9 | 18.5, 22.3 | 10 to 42 |
 
 The equaliser bench was built for rxdll_eq (the line and its phase buffers with vctrl held at the lock point, 1 fF on s2p, 50.5 % input duty, two transfers under preset, four frames in the gear and four in tracking, 954 transistors). At revision ebb9ea4 and tt it gave untrimmed_ps 7.40 and residual_ps 4.64 with no settling, the mean trim 126 mV below vdd/2 and a spread of 69 mV (449 CPU s). On the earlier revision acef1d4, before the fixes of section 2, it gave 5.90 to 5.65 ps at tt, 7.13 to 7.33 ps at ss and 8.39 to 8.24 ps at ff with 1x wire, and settled only at ff with 2x wire (3.28 ps in 23 cycles).
 
 ## 4 Causes left
 
-- **Gain at ss.** The integration charge at ss is about 0.63 of tt's and the update 0.24 of it, because the window stack (source, pmos, nmos, common-gate pmos and enable) has too little headroom at 0.665 V and 125 C. The loop gain spreads 4.9:1 between tt and ss against 1.5:1.
+- **Gain.** The update per picosecond spreads 8.8:1 from ss to ff and the loop gain 12.7:1, against 1.5:1. The charging current is the same at every corner, so the update should be too. At tt an integration put about 0.76 of the expected charge on Cq in the trial decks, and the update moved about 0.55 of that charge onto Ct, so charge is lost both in the windows and in the transfer. At ss the window stack (source, pmos, nmos, common-gate pmos and enable) has the least headroom, at 0.665 V and 125 C. Where the charge goes was not isolated.
 - **Offset.** With mismatch on the equaliser's devices the trims walk by tens of mV a frame, against the fraction of a picosecond that the plates' parasitic capacitance should leave. The device group responsible was not found in this attempt.
 - **Zero point.** With no mismatch and equal intervals the trims still move apart by up to 2 ps equivalent a frame (zero_worst_ps). In the trial decks the integration and slot charges of the eight channels differed by up to about 1 %, and where that comes from was not isolated.
 - **Common mode.** In the trial decks the first transfers kicked the eight trims together by up to 145 mV, and the equaliser bench ended with the mean trim 126 mV below vdd/2. The pull, sized for at most 0.1 a frame, takes hundreds of cycles to return them.
