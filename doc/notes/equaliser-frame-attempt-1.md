@@ -56,11 +56,21 @@ The equaliser bench was built for rxdll_eq (the line and its phase buffers with 
 
 ## 4 Causes left
 
-- **Gain.** The update per picosecond spreads 8.8:1 from ss to ff and the loop gain 12.7:1, against 1.5:1. The charging current is the same at every corner, so the update should be too. At tt an integration put about 0.76 of the expected charge on Cq in the trial decks, and the update moved about 0.55 of that charge onto Ct, so charge is lost both in the windows and in the transfer. At ss the window stack (source, pmos, nmos, common-gate pmos and enable) has the least headroom, at 0.665 V and 125 C. Where the charge goes was not isolated.
-- **Offset.** With mismatch on the equaliser's devices the trims walk by tens of mV a frame, against the fraction of a picosecond that the plates' parasitic capacitance should leave. The device group responsible was not found in this attempt.
+- **Gain.** The update per picosecond spreads 8.8:1 from ss to ff and the loop gain 12.7:1, against 1.5:1. The charging current is the same at every corner, so the update should be too. At tt an integration put about 0.76 of the expected charge on Cq in the trial decks, and the update moved about 0.55 of that charge onto Ct. The charging source sits in triode under the window stack (source, pmos, nmos, common-gate pmos and enable, see the offset below), so the stack rather than the bias sets the current, and it has the least headroom at ss, at 0.665 V and 125 C. The transfer also carries most of each frame into the next.
+- **Offset.** With mismatch on the equaliser's devices the trims walk by tens of mV a frame, against the fraction of a picosecond that the plates' parasitic capacitance should leave. Seed 4 at tt was rerun with its offsets kept on one device group at a time (trial decks built with the bench's own offsets.table and offsets.apply, outside the bench, frames 3 to 7). The worst update per frame less the mean of the eight is given in the next table, against 1.6 mV with no offsets and 52.2 mV with all 557 devices drawn.
+
+  | Offsets kept on | worst frame (mV) |
+  |---|---:|
+  | the averagers | 28.8 |
+  | their first-stage pair, nmos mirror, second stage, tail and preset | 19.1, 29.2, 11.0, 18.2 |
+  | their common-mode pull | 1.6 |
+  | the dvvc windows (Nstop, Nstart, Ncg) | 4.1 |
+  | every other dvvc group, the clock generator, the sink and the taps | 1.2 to 2.9 |
+
+  So the integrators' offset is not cancelled, for three reasons seen in the waveforms. First, plate a carries the offset as a level, as designed, but neither current is set by a saturated source: in the r1 window ichg sat at 0.61 to 0.63 V, leaving the charging source 73 to 86 mV, and the slot sink sat near the edge of saturation under three series switches. A +40 mV threshold shift on one mirror device left plate a 35 mV low, and that channel then took 14 % more charge in each integration and gave back 7 % less in each slot, about 0.5 ps a frame for each mV of offset at g. Second, the transfer settles with a time constant of about 1.3 ns against a 0.97 ns sg, so 70 to 80 % of each frame's error is carried into the next. Third, the first transfer after the start moves a trim by about 3.6 times its integrator's offset, which rails some trims, and a railed integrator has no virtual ground.
 - **Zero point.** With no mismatch and equal intervals the trims still move apart by up to 2 ps equivalent a frame (zero_worst_ps). In the trial decks the integration and slot charges of the eight channels differed by up to about 1 %, and where that comes from was not isolated.
 - **Common mode.** In the trial decks the first transfers kicked the eight trims together by up to 145 mV, and the equaliser bench ended with the mean trim 126 mV below vdd/2. The pull, sized for at most 0.1 a frame, takes hundreds of cycles to return them.
 
 ## 5 Next attempt
 
-The next attempt must give the window stack its headroom at ss (fewer devices in series, or the enable moved off the current path), find the device group behind the offset case by running the seeds with offsets on one group at a time, start the trims and plates from the transfer state under preset so that the release kicks nothing, and give the calibration gear its window without the runt that opens it right after each transfer (the gear's window is u low with h2 low, and h2 rises a flip-flop's delay after u falls). The rxdll top level, the loop, start, mismatch and model benches, and rxdll_ctrl's gear were not moved to the frame equaliser in this attempt.
+The next attempt must make both the charging current and the slot current independent of plate a's level over the offset's range (a saturated source with the window and enable devices out of its series path, and the slot window off the sink's stack), finish the transfer within sg (a wider switch onto the island, more first-stage gm or a longer sg), shrink the integrators' offset with repeated instances, start the trims and plates from the transfer state under preset so that the release kicks nothing, and give the calibration gear its window without the runt that opens it right after each transfer (the gear's window is u low with h2 low, and h2 rises a flip-flop's delay after u falls). The rxdll top level, the loop, start, mismatch and model benches, and rxdll_ctrl's gear were not moved to the frame equaliser in this attempt.
