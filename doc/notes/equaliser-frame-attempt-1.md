@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The frame equaliser replaces the dvvc, averager and eq_clockgen of the IP with a charge-balance update that needs no comparator. It was built and run open loop and on the line with vctrl held, and it is kept at revision ebb9ea4 on main's history, not in the IP (the revert follows it). Its blocks are those of the next table.
+The frame equaliser replaces the dvvc, averager and eq_clockgen of the IP with a charge-balance update that needs no comparator. It was built and run open loop and on the line with vctrl held, and it is kept in main's history at revision ebb9ea4, which a revert follows, and at revision 88094bd, which a merge that keeps the IP's tree joins. It is not in the IP. Its blocks are those of the next table.
 
 | Block | Function |
 |---|---|
@@ -53,6 +53,22 @@ eqcheck was reworked for rxdll_eq (cases for one rising edge late and early by 5
 | phi1_lag_min_ps, phi1_lag_max_ps | 24.5, 30.0 | 33.4, 41.9 | 18.5, 22.3 | 10 to 42 |
 
 The equaliser bench was built for rxdll_eq (the line and its phase buffers with vctrl held at the lock point, 1 fF on s2p, 50.5 % input duty, two transfers under preset, four frames in the gear and four in tracking, 954 transistors). At revision ebb9ea4 and tt it gave untrimmed_ps 7.40 and residual_ps 4.64 with no settling, the mean trim 126 mV below vdd/2 and a spread of 69 mV (449 CPU s). On the earlier revision acef1d4, before the fixes of section 2, it gave 5.90 to 5.65 ps at tt, 7.13 to 7.33 ps at ss and 8.39 to 8.24 ps at ff with 1x wire, and settled only at ff with 2x wire (3.28 ps in 23 cycles).
+
+A variant (revision 88094bd) then widened the common-gate pmos to six instances so that the charging source keeps its headroom, switched the slot window at the sink's source instead of in series under plate a, widened the switches onto the island and the integrators, and split the integrators' mirror into four instances. Its eqcheck figures at tt and ss (schematic) are given in the next table.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | Row |
+|---|---:|---:|---|
+| trim_long_mv, trim_short_mv | 4.197, -4.136 | 1.783, -1.805 | at least 1, at most -1 |
+| early_long_mv, early_short_mv | 4.178, -4.437 | 1.768, -1.856 | at least 1, at most -1 |
+| update_mv_per_ps (tracking, gear) | 0.847, 1.435 | 0.361, 0.645 | |
+| loop_gain_tracking, loop_gain_gear | 0.196, 0.333 | 0.072, 0.129 | 0.30 to 0.50, 0.45 to 0.67 |
+| zero_worst_ps | 3.08 | 2.23 | at most 0.3 |
+| offset_worst_ps | 41.4 | 43.5 | at most 0.75 |
+| cm_update_ps | -2.47 | -3.33 | -0.4 to 0.4 |
+| pull_per_update | 0.0049 | 0.023 | at most 0.01 |
+| cm_rest_mv | -35.0 | -17.3 | -10 to 10 |
+
+The update at ss rose 2.5 times and the tt to ss spread fell from 4.2:1 to 2.3:1, and the single-edge rows now hold at ss. The offset case and the zero point did not improve.
 
 ## 4 Causes left
 
