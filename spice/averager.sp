@@ -26,8 +26,14 @@ Nin_r1    d_r    g_r    tl_r   vdd pmos_lvt nfin=4 l=40n  $ g on the diode side,
 Nin_r2    d_r    g_r    tl_r   vdd pmos_lvt nfin=4 l=40n
 Nref_r1   o_r    vref   tl_r   vdd pmos_lvt nfin=4 l=40n
 Nref_r2   o_r    vref   tl_r   vdd pmos_lvt nfin=4 l=40n
-Nld_r     d_r    d_r    vss    vss nmos_lvt nfin=2 l=40n
-Nmr_r     o_r    d_r    vss    vss nmos_lvt nfin=2 l=40n
+Nld_r1    d_r    d_r    vss    vss nmos_lvt nfin=1 l=40n
+Nld_r2    d_r    d_r    vss    vss nmos_lvt nfin=1 l=40n
+Nld_r3    d_r    d_r    vss    vss nmos_lvt nfin=1 l=40n
+Nld_r4    d_r    d_r    vss    vss nmos_lvt nfin=1 l=40n
+Nmr_r1    o_r    d_r    vss    vss nmos_lvt nfin=1 l=40n
+Nmr_r2    o_r    d_r    vss    vss nmos_lvt nfin=1 l=40n
+Nmr_r3    o_r    d_r    vss    vss nmos_lvt nfin=1 l=40n
+Nmr_r4    o_r    d_r    vss    vss nmos_lvt nfin=1 l=40n
 Ncs_r     trim_r o_r    vss    vss nmos_lvt nfin=4 l=40n  $ second stage, 20 uA
 Cc_r      o_r    z_r    {40f*cap_spread}               $ Miller, with Rz against its right-half-plane zero
 Rz_r      z_r    trim_r {4k*res_spread}
@@ -42,8 +48,14 @@ Nin_f1    d_f    g_f    tl_f   vdd pmos_lvt nfin=4 l=40n
 Nin_f2    d_f    g_f    tl_f   vdd pmos_lvt nfin=4 l=40n
 Nref_f1   o_f    vref   tl_f   vdd pmos_lvt nfin=4 l=40n
 Nref_f2   o_f    vref   tl_f   vdd pmos_lvt nfin=4 l=40n
-Nld_f     d_f    d_f    vss    vss nmos_lvt nfin=2 l=40n
-Nmr_f     o_f    d_f    vss    vss nmos_lvt nfin=2 l=40n
+Nld_f1    d_f    d_f    vss    vss nmos_lvt nfin=1 l=40n
+Nld_f2    d_f    d_f    vss    vss nmos_lvt nfin=1 l=40n
+Nld_f3    d_f    d_f    vss    vss nmos_lvt nfin=1 l=40n
+Nld_f4    d_f    d_f    vss    vss nmos_lvt nfin=1 l=40n
+Nmr_f1    o_f    d_f    vss    vss nmos_lvt nfin=1 l=40n
+Nmr_f2    o_f    d_f    vss    vss nmos_lvt nfin=1 l=40n
+Nmr_f3    o_f    d_f    vss    vss nmos_lvt nfin=1 l=40n
+Nmr_f4    o_f    d_f    vss    vss nmos_lvt nfin=1 l=40n
 Ncs_f     trim_f o_f    vss    vss nmos_lvt nfin=4 l=40n
 Cc_f      o_f    z_f    {40f*cap_spread}
 Rz_f      z_f    trim_f {4k*res_spread}

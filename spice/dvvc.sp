@@ -40,11 +40,16 @@ Nstart_r1 m_r    start_r mid_r  vss nmos_lvt nfin=3 l=20n
 Nstart_r2 m_r    start_r mid_r  vss nmos_lvt nfin=3 l=20n
 Nstart_r3 m_r    start_r mid_r  vss nmos_lvt nfin=3 l=20n
 Nstart_r4 m_r    start_r mid_r  vss nmos_lvt nfin=3 l=20n
-* Common-gate pmos, gate at vss: it holds m near 0.3 V whatever plate a and
-* the dump do, so both window edges cross fixed thresholds, the same whether
+* Common-gate pmos, gate at vss, six instances so that m sits near 0.3 V at
+* 40 uA and the source above keeps its headroom. It holds m whatever plate a
+* and the dump do, so both window edges cross fixed thresholds, the same whether
 * a neighbour integrates or rests.
 Ncg_r1    head_r vss     m_r    vdd pmos_lvt nfin=3 l=20n
 Ncg_r2    head_r vss     m_r    vdd pmos_lvt nfin=3 l=20n
+Ncg_r3    head_r vss     m_r    vdd pmos_lvt nfin=3 l=20n
+Ncg_r4    head_r vss     m_r    vdd pmos_lvt nfin=3 l=20n
+Ncg_r5    head_r vss     m_r    vdd pmos_lvt nfin=3 l=20n
+Ncg_r6    head_r vss     m_r    vdd pmos_lvt nfin=3 l=20n
 
 * Enable latch, open only while start_r is low, when this window carries no
 * current, so a phi1 edge never splits a window.
@@ -64,11 +69,16 @@ Nstart_f1 m_f    start_f mid_f  vss nmos_lvt nfin=3 l=20n
 Nstart_f2 m_f    start_f mid_f  vss nmos_lvt nfin=3 l=20n
 Nstart_f3 m_f    start_f mid_f  vss nmos_lvt nfin=3 l=20n
 Nstart_f4 m_f    start_f mid_f  vss nmos_lvt nfin=3 l=20n
-* Common-gate pmos, gate at vss: it holds m near 0.3 V whatever plate a and
-* the dump do, so both window edges cross fixed thresholds, the same whether
+* Common-gate pmos, gate at vss, six instances so that m sits near 0.3 V at
+* 40 uA and the source above keeps its headroom. It holds m whatever plate a
+* and the dump do, so both window edges cross fixed thresholds, the same whether
 * a neighbour integrates or rests.
 Ncg_f1    head_f vss     m_f    vdd pmos_lvt nfin=3 l=20n
 Ncg_f2    head_f vss     m_f    vdd pmos_lvt nfin=3 l=20n
+Ncg_f3    head_f vss     m_f    vdd pmos_lvt nfin=3 l=20n
+Ncg_f4    head_f vss     m_f    vdd pmos_lvt nfin=3 l=20n
+Ncg_f5    head_f vss     m_f    vdd pmos_lvt nfin=3 l=20n
+Ncg_f6    head_f vss     m_f    vdd pmos_lvt nfin=3 l=20n
 
 Nlat_fn   en_f   start_r phi1   vss nmos_lvt nfin=1 l=20n
 Nlat_fp   en_f   start_f phi1   vdd pmos_lvt nfin=1 l=20n
@@ -83,13 +93,13 @@ Ndump_f   head_f enb_f   vss    vss nmos_lvt nfin=2 l=20n  $ takes the whole cur
 * ceiling.
 Cq_r      a_r    b_r     {200f*cap_spread}
 Cq_f      a_f    b_f     {200f*cap_spread}
-Nsx_r     a_r    sx      xbus   vss nmos_lvt nfin=2 l=20n  $ onto the island
-Nsx_f     a_f    sx      xbus   vss nmos_lvt nfin=2 l=20n
-Nsg_r     b_r    sg      g_r    vss nmos_lvt nfin=4 l=20n  $ onto the integrator; with g at 0.15 V it settles 200 fF in a few 100 ps
-Nsgd_r    g_r    sgb     g_r    vss nmos_lvt nfin=2 l=20n  $ half-size dummy, takes back the switch's charge on g
+Nsx_r     a_r    sx      xbus   vss nmos_lvt nfin=6 l=20n  $ onto the island
+Nsx_f     a_f    sx      xbus   vss nmos_lvt nfin=6 l=20n
+Nsg_r     b_r    sg      g_r    vss nmos_lvt nfin=8 l=20n  $ onto the integrator; with g at 0.15 V it settles 200 fF in a few 100 ps
+Nsgd_r    g_r    sgb     g_r    vss nmos_lvt nfin=4 l=20n  $ half-size dummy, takes back the switch's charge on g
 Nsr_r     b_r    sr      vref   vss nmos_lvt nfin=8 l=20n  $ holds b at 0.15 V and carries the charging current
-Nsg_f     b_f    sg      g_f    vss nmos_lvt nfin=4 l=20n  $ onto the integrator; with g at 0.15 V it settles 200 fF in a few 100 ps
-Nsgd_f    g_f    sgb     g_f    vss nmos_lvt nfin=2 l=20n  $ half-size dummy, takes back the switch's charge on g
+Nsg_f     b_f    sg      g_f    vss nmos_lvt nfin=8 l=20n  $ onto the integrator; with g at 0.15 V it settles 200 fF in a few 100 ps
+Nsgd_f    g_f    sgb     g_f    vss nmos_lvt nfin=4 l=20n  $ half-size dummy, takes back the switch's charge on g
 Nsr_f     b_f    sr      vref   vss nmos_lvt nfin=8 l=20n  $ holds b at 0.15 V and carries the charging current
 
 * ---------------- slot ----------------

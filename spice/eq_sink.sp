@@ -46,18 +46,26 @@ Nlx       dx     dx     vss    vss nmos_lvt nfin=6 l=40n
 * is the same half period, through the same devices, whichever channel it
 * is. Eight thirds of ns, 20 uA at balance; sixteen times in the gear, which
 * integrates four periods instead of two.
-Nsw4      slot   p4     sb     vss nmos_lvt nfin=8 l=20n  $ the slot window, shared, so its offset is common
-Nswh      sb     h2r    sk     vss nmos_lvt nfin=8 l=20n
 Nns       ns     ns     vss    vss nmos_lvt nfin=6 l=40n
 * The slot current's gate is sampled during the transfer, while the island
 * is joined, and held through the slots, so that every slot of a frame
-* takes the same current while the lone xbus node drifts.
+* takes the same current while the lone xbus node drifts. The window (p4
+* high and h2r high) switches the sink's source to vss through one wide
+* device, so that under plate a stand only the channel's select and the
+* sink itself.
 Nsmp      ns     sx     ng     vss nmos_lvt nfin=1 l=20n
 Cng       ng     vss    {100f*cap_spread}
-Nsk1      sk     ng     vss    vss nmos_lvt nfin=8 l=40n
-Nsk2      sk     ng     vss    vss nmos_lvt nfin=8 l=40n
-Nskg      sk     ng     gsw    vss nmos_lvt nfin=16 l=40n $ eight more units in the gear
-Ngsw      gsw    gear   vss    vss nmos_lvt nfin=16 l=20n
+Nwa       wn     p4     wm     vss nmos_lvt nfin=1 l=20n
+Nwb       wm     h2r    vss    vss nmos_lvt nfin=1 l=20n
+Nwc       wn     p4     vdd    vdd pmos_lvt nfin=1 l=20n
+Nwd       wn     h2r    vdd    vdd pmos_lvt nfin=1 l=20n
+Nwe       we     wn     vdd    vdd pmos_lvt nfin=3 l=20n  $ we: window, p4 and h2r
+Nwf       we     wn     vss    vss nmos_lvt nfin=3 l=20n
+Nsk1      slot   ng     sks    vss nmos_lvt nfin=8 l=40n
+Nsk2      slot   ng     sks    vss nmos_lvt nfin=8 l=40n
+Nskg      slot   ng     gsw    vss nmos_lvt nfin=16 l=40n $ eight more units in the gear
+Nwin      sks    we     vss    vss nmos_lvt nfin=16 l=20n
+Ngsw      gsw    gear   sks    vss nmos_lvt nfin=16 l=20n
 
 * ---------------- wire load ----------------
 Cw_tl     tl     vss {0.15f*wire_scale}
@@ -67,6 +75,8 @@ Cw_ns     ns     vss {0.15f*wire_scale}
 Cw_ng     ng     vss {0.15f*wire_scale}
 Cw_gsw    gsw    vss {0.15f*wire_scale}
 Cw_slot   slot   vss {0.15f*wire_scale}
-Cw_sb     sb     vss {0.15f*wire_scale}
-Cw_sk     sk     vss {0.15f*wire_scale}
+Cw_wn     wn     vss {0.15f*wire_scale}
+Cw_wm     wm     vss {0.15f*wire_scale}
+Cw_we     we     vss {0.15f*wire_scale}
+Cw_sks    sks    vss {0.15f*wire_scale}
 .ends eq_sink
