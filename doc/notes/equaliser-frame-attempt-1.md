@@ -16,21 +16,22 @@ At the transfer every plate a joins the island xbus and every plate b joins its 
 
 ## 2 Faults found and mended during the attempt
 
-The open-loop runs of the trial decks (schematic, tt unless stated) found the faults in the next table, each mended before the runs of section 3.
+The open-loop runs of trial decks (the equaliser alone on ideal pulse phases through the IP's phase buffers, schematic, tt) showed the faults in the next table. Each fix was applied before the runs of section 3, and the last column says whether a rerun showed the symptom gone.
 
-| Fault | Cause | Fix |
-|---|---|---|
-| the charging bus stood at vdd and delivered little charge | the dump, a pmos to vss, could not sink 40 uA from a head near 0.38 V | an nmos dump with its own enable complement |
-| a plate a rose 0.2 V in each window | the hold switch of plate b, one minimum fin at 0.35 V, carried the whole charging current | eight fins, and plate b held at 0.15 V |
-| phi1 spilled into the slots | the frame half gated phi1 after its retiming, which ends up to a period after the raw window | the raw window is gated instead |
-| h2 toggled twice and stuck | the frame flip-flop was clocked by ub, a dynamic node | a static inverter of u |
-| up to four slots a frame went to one channel | the slot stacks read the dynamic z nodes of the counter, which drift while the clock is low | static complements, then one select a channel (AND of two counter bits and h2r) |
-| a slot half lost when it followed the transfer | h2 toggled as the transfer ended, before plate b was held again | slots retimed on P2 into P4's high halves |
-| the windows next to a resting channel read 2 to 3 ps off | the next window's nmos turned on at a threshold set by the neighbour's head, at 0 V when dumping and near 0.2 V when integrating | the common-gate pmos holds the node under the nmos near 0.3 V |
-| the slot charge grew through the sequence by about 15 % | the sink followed the lone island node while it drifted | the sink's gate is sampled during the transfer and held |
-| integration charge grew through the period | vrefb rose under the charging current, and plate a with it | 20 pF on vrefb |
-| the transfer left plate b about 15 mV from g (found by the eqcheck rework) | the switch onto g, one fin at 0.35 V, was too resistive for 200 fF | g at 0.15 V with four-fin nmos switches and a half-size dummy, so the integrators became a pmos pair with a second stage |
-| the integrators rang between transfers | the second stage had no compensation with g lightly loaded | a Miller capacitor with a nulling resistor |
+| Symptom | Cause | Fix | Rerun |
+|---|---|---|---|
+| the charging bus stood near vdd and delivered little charge | the dump, a pmos to vss, could not sink 40 uA from a head near 0.38 V | an nmos dump with its own enable complement | gone |
+| plate a rose 0.2 V in each window | the hold switch of plate b, one minimum fin at 0.35 V, carried the whole charging current | eight fins, later with plate b held at 0.15 V | 50 to 70 mV left |
+| a sliver of phi1 at the start of the slots | the frame half gated phi1 after its retiming, which ends up to a period after the raw window | the raw window is gated instead | gone |
+| h2 stuck low with glitches | the frame flip-flop was clocked by ub, a dynamic node seen at 0.12 to 0.23 V | a static inverter of u | gone |
+| slot switches read levels of 0.55 to 0.62 V | they read the counter's dynamic z nodes, which drift while the clock is low | static complements | gone |
+| half of one channel's slot lost | the slots started as the transfer ended, before plate b was held again | slots after the transfer, retimed on P2 into P4's high halves | gone |
+| one channel lost about 10 mV between slot and integration | the shared slot node, left on a plate while the others integrated, moved charge between channels | h2r in every channel's select | gone |
+| the slot charge grew by about 15 % through the sequence | the sink followed the lone island node while it drifted | the sink's gate sampled during the transfer and held | slots equal within 0.5 % |
+| integration charge differed by up to 4 % between channels | likely the threshold of each window's nmos, set by its own head, which sits at 0 V while the channel rests and near 0.2 V while it integrates | a common-gate pmos under the nmos | within 1 % |
+| integration charge grew through the period | likely vrefb rising under the charging current, with plate a following it | 20 pF on vrefb, smaller head devices | reduced, not gone |
+| plate b about 15 mV from g when sg fell (seen in the eqcheck rework) | the switch onto g, one fin at 0.35 V, was too resistive for 200 fF | g at 0.15 V with four-fin nmos switches and a half-size dummy, so the integrators became a pmos pair with a second stage | update gain up about 1.4 times at tt |
+| the integrators rang between transfers | the second stage had no compensation with g lightly loaded | a Miller capacitor with a nulling resistor | gone |
 
 ## 3 Figures
 
