@@ -74,7 +74,7 @@ The update at ss rose 2.5 times and the tt to ss spread fell from 4.2:1 to 2.3:1
 ## 4 Causes left
 
 - **Gain.** The update per picosecond spreads 8.8:1 from ss to ff and the loop gain 12.7:1, against 1.5:1. The charging current is the same at every corner, so the update should be too. At tt an integration put about 0.76 of the expected charge on Cq in the trial decks, and the update moved about 0.55 of that charge onto Ct. The charging source sits in triode under the window stack (source, pmos, nmos, common-gate pmos and enable, see the offset below), so the stack rather than the bias sets the current, and it has the least headroom at ss, at 0.665 V and 125 C. The transfer also carries most of each frame into the next.
-- **Offset.** With mismatch on the equaliser's devices the trims walk by tens of mV a frame, against the fraction of a picosecond that the plates' parasitic capacitance should leave. Seed 4 at tt was rerun with its offsets kept on one device group at a time (trial decks built with the bench's own offsets.table and offsets.apply, outside the bench, frames 3 to 7). The worst update per frame less the mean of the eight is given in the next table, against 1.6 mV with no offsets and 52.2 mV with all 557 devices drawn.
+- **Offset.** With mismatch on the equaliser's devices the trims walk by tens of mV a frame, against the fraction of a picosecond that the plates' parasitic capacitance should leave. Seed 4 at tt was rerun on revision ebb9ea4 with its offsets kept on one device group at a time (trial decks built with the bench's own offsets.table and offsets.apply, outside the bench, frames 3 to 7). The worst update per frame less the mean of the eight is given in the next table, against 1.6 mV with no offsets and 52.2 mV with all 557 devices drawn.
 
   | Offsets kept on | worst frame (mV) |
   |---|---:|
@@ -90,4 +90,4 @@ The update at ss rose 2.5 times and the tt to ss spread fell from 4.2:1 to 2.3:1
 
 ## 5 Next attempt
 
-The next attempt must make both the charging current and the slot current independent of plate a's level over the offset's range (a saturated source with the window and enable devices out of its series path, and the slot window off the sink's stack), finish the transfer within sg (a wider switch onto the island, more first-stage gm or a longer sg), shrink the integrators' offset with repeated instances, start the trims and plates from the transfer state under preset so that the release kicks nothing, and give the calibration gear its window without the runt that opens it right after each transfer (the gear's window is u low with h2 low, and h2 rises a flip-flop's delay after u falls). The rxdll top level, the loop, start, mismatch and model benches, and rxdll_ctrl's gear were not moved to the frame equaliser in this attempt.
+The variant of 88094bd took the slot window off the sink's stack and widened the common-gate foot, which raised the gain but left the offset, because a 0.7 V supply leaves too little headroom to make the injected charge independent of a plate level that moves by tens of millivolts. The next attempt must therefore keep the plates at levels that do not depend on the integrators' offset, by cancelling the offset inside each integrator (auto-zero on its own input capacitor) rather than on plate a, or else take the window and enable devices out of the charging source's series path. It must also finish the transfer within sg (a wider switch onto the island, more first-stage gm or a longer sg), start the trims and plates from the transfer state under preset so that the release kicks nothing, and give the calibration gear its window without the runt that opens it right after each transfer (the gear's window is u low with h2 low, and h2 rises a flip-flop's delay after u falls). The rxdll top level, the loop, start, mismatch and model benches, and rxdll_ctrl's gear were not moved to the frame equaliser in this attempt.
