@@ -74,7 +74,6 @@ def run(deck_text, workdir, name):
     return proc.stdout, cpu
 
 
-
 def with_finer_step(attempt, steps, label):
     """attempt(steps), repeated once as attempt(2 * steps) when the first run
     stops on a too-small time step; any other failure is raised."""
@@ -85,6 +84,7 @@ def with_finer_step(attempt, steps, label):
             raise
     print(f"{label} repeated with {2 * steps} steps a period", file=sys.stderr)
     return attempt(2 * steps)
+
 
 def check_log(text, returncode, where="log"):
     bad = [l for l in text.splitlines()
