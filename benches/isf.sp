@@ -30,7 +30,6 @@ ven     en_line 0 {vdd}
 * ref_div drives only its wire here, because the divider does not load the line.
 xin   ckp ckn en_line ref_p ref_n ref_pd ref_div vdd vss ckin_buf
 xpbr  ref_pd ref_fb vdd vss phase_buffer
-xpbd  ref_pd ref_dummy vdd vss phase_buffer
 
 * ---------------- delay line ----------------
 xs1   ref_p ref_n s1p s1n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
@@ -38,9 +37,7 @@ xs2   s1p   s1n   s2p s2n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
 xs3   s2p   s2n   s3p s3n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
 xs4   s3p   s3n   s4p s4n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
 xdm4p1 s4p dm4p1 vdd vss phase_buffer
-xdm4p2 s4p dm4p2 vdd vss phase_buffer
 xdm4n1 s4n dm4n1 vdd vss phase_buffer
-xdm4n2 s4n dm4n2 vdd vss phase_buffer
 
 * ---------------- phase buffers ----------------
 xpb0  s4n p0 vdd vss phase_buffer
@@ -87,11 +84,8 @@ Cw_s3p     s3p     vss {0.15f*wire_scale}
 Cw_s3n     s3n     vss {0.15f*wire_scale}
 Cw_s4p     s4p     vss {0.15f*wire_scale}
 Cw_s4n     s4n     vss {0.15f*wire_scale}
-Cw_ref_dummy ref_dummy vss {0.15f*wire_scale}
 Cw_dm4p1   dm4p1   vss {0.15f*wire_scale}
-Cw_dm4p2   dm4p2   vss {0.15f*wire_scale}
 Cw_dm4n1   dm4n1   vss {0.15f*wire_scale}
-Cw_dm4n2   dm4n2   vss {0.15f*wire_scale}
 
 * ---------------- charge kicks ----------------
 .include isf_kicks.sp

@@ -42,9 +42,7 @@ xs2   s1p   s1n   s2p s2n vctrl trim_r2 trim_f2 band0 band1 band2 vdd vss vcdl_s
 xs3   s2p   s2n   s3p s3n vctrl trim_r3 trim_f3 band0 band1 band2 vdd vss vcdl_stage
 xs4   s3p   s3n   s4p s4n vctrl trim_r4 trim_f4 band0 band1 band2 vdd vss vcdl_stage
 xdm4p1 s4p dm4p1 vdd vss phase_buffer
-xdm4p2 s4p dm4p2 vdd vss phase_buffer
 xdm4n1 s4n dm4n1 vdd vss phase_buffer
-xdm4n2 s4n dm4n2 vdd vss phase_buffer
 
 * ---------------- phase buffers ----------------
 xpb1  s1p p1 vdd vss phase_buffer

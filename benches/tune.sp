@@ -36,15 +36,11 @@ Cw_s4_p  s4_p  0 {0.15f*wire_scale}
 Cw_s4_n  s4_n  0 {0.15f*wire_scale}
 
 * ================= stage 4 dummy load =================
-* two buffer inputs on each output stand in for a next stage, as in the IP
+* one buffer input on each output stands in for a next stage, as in the IP
 Xdm4p1 s4_p  dm4p1 vdd 0 phase_buffer
-Xdm4p2 s4_p  dm4p2 vdd 0 phase_buffer
 Xdm4n1 s4_n  dm4n1 vdd 0 phase_buffer
-Xdm4n2 s4_n  dm4n2 vdd 0 phase_buffer
 Cw_dm4p1 dm4p1 0 {0.15f*wire_scale}
-Cw_dm4p2 dm4p2 0 {0.15f*wire_scale}
 Cw_dm4n1 dm4n1 0 {0.15f*wire_scale}
-Cw_dm4n2 dm4n2 0 {0.15f*wire_scale}
 
 * ================= phase buffers =================
 * pref is a replica of the P4 path on the line input, as the detector sees it

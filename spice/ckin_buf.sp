@@ -5,11 +5,14 @@
 
 * ---------------- input pair ----------------
 
-* input inverters, nfin 3 to keep the pins' load light
-Nckp_up          ckp_inverted  ckp           vdd           vdd  pmos_lvt  nfin=3  l=20n
-Nckp_down        ckp_inverted  ckp           vss           vss  nmos_lvt  nfin=3  l=20n
-Nckn_up          ckn_inverted  ckn           vdd           vdd  pmos_lvt  nfin=3  l=20n
-Nckn_down        ckn_inverted  ckn           vss           vss  nmos_lvt  nfin=3  l=20n
+* Every device on the ref_p, ref_n and ref_pd edges is written as one-fin
+* instances, so that its threshold offset averages over its fins.
+
+* input inverters, three fins to keep the pins' load light
+Nckp_up          ckp_inverted  ckp           vdd           vdd  pmos_lvt  nfin=1  l=20n  m=3
+Nckp_down        ckp_inverted  ckp           vss           vss  nmos_lvt  nfin=1  l=20n  m=3
+Nckn_up          ckn_inverted  ckn           vdd           vdd  pmos_lvt  nfin=1  l=20n  m=3
+Nckn_down        ckn_inverted  ckn           vss           vss  nmos_lvt  nfin=1  l=20n  m=3
 
 * cross-coupled hold, weak so that it only trims the crossing
 Nholdp_up        ckp_inverted  ckn_inverted  vdd           vdd  pmos_lvt  nfin=1  l=20n
@@ -18,10 +21,10 @@ Nholdn_up        ckn_inverted  ckp_inverted  vdd           vdd  pmos_lvt  nfin=1
 Nholdn_down      ckn_inverted  ckp_inverted  vss           vss  nmos_lvt  nfin=1  l=20n
 
 * gate clocks, shared by the output gates, the latches and the divider clock
-Ngate_ck_up      gate_ck       ckp_inverted  vdd           vdd  pmos_lvt  nfin=5  l=20n
-Ngate_ck_down    gate_ck       ckp_inverted  vss           vss  nmos_lvt  nfin=5  l=20n
-Ngate_ckb_up     gate_ckb      ckn_inverted  vdd           vdd  pmos_lvt  nfin=5  l=20n
-Ngate_ckb_down   gate_ckb      ckn_inverted  vss           vss  nmos_lvt  nfin=5  l=20n
+Ngate_ck_up      gate_ck       ckp_inverted  vdd           vdd  pmos_lvt  nfin=1  l=20n  m=5
+Ngate_ck_down    gate_ck       ckp_inverted  vss           vss  nmos_lvt  nfin=1  l=20n  m=5
+Ngate_ckb_up     gate_ckb      ckn_inverted  vdd           vdd  pmos_lvt  nfin=1  l=20n  m=5
+Ngate_ckb_down   gate_ckb      ckn_inverted  vss           vss  nmos_lvt  nfin=1  l=20n  m=5
 
 * divider clock, never gated
 * A kit inverter is used here so that the netlist of this block carries the
@@ -33,8 +36,8 @@ xref_div         vss  vdd  gate_ckb  ref_div  INVx2_ASAP7_75t_L
 * unequal gate clock loads show up as skew between ref_p and ref_pd. It has
 * two fins more per side than those gates, for the kit cell's extracted
 * wiring, which took the skew from 0.86 ps to 0.20 ps at tt.
-Ndummy_up        dummy_out     gate_ck       vdd           vdd  pmos_lvt  nfin=12 l=20n
-Ndummy_down      dummy_out     gate_ck       vss           vss  nmos_lvt  nfin=10 l=20n
+Ndummy_up        dummy_out     gate_ck       vdd           vdd  pmos_lvt  nfin=1  l=20n  m=12
+Ndummy_down      dummy_out     gate_ck       vss           vss  nmos_lvt  nfin=1  l=20n  m=10
 
 * ---------------- enable latches ----------------
 
@@ -73,31 +76,31 @@ Ndet_in_nd       det_in_n      line_enb      vss           vss  nmos_lvt  nfin=1
 * ---------------- output gates ----------------
 
 * ref_p, nand and driver
-* The series nmos pair is nfin 4 so that the falling nand output keeps up
-* with the nfin 4 driver, which is sized for the stage input.
-Nrefp_nand_pa    refp_gate     gate_ck       vdd           vdd  pmos_lvt  nfin=2  l=20n
-Nrefp_nand_pb    refp_gate     line_en       vdd           vdd  pmos_lvt  nfin=2  l=20n
-Nrefp_nand_na    refp_gate     gate_ck       refp_stack    vss  nmos_lvt  nfin=4  l=20n
-Nrefp_nand_nb    refp_stack    line_en       vss           vss  nmos_lvt  nfin=4  l=20n
-Nrefp_up         ref_p         refp_gate     vdd           vdd  pmos_lvt  nfin=4  l=20n
-Nrefp_down       ref_p         refp_gate     vss           vss  nmos_lvt  nfin=4  l=20n
+* The series nmos pair has four fins so that the falling nand output keeps
+* up with the four-fin driver, which is sized for the stage input.
+Nrefp_nand_pa    refp_gate     gate_ck       vdd           vdd  pmos_lvt  nfin=1  l=20n  m=2
+Nrefp_nand_pb    refp_gate     line_en       vdd           vdd  pmos_lvt  nfin=1  l=20n  m=2
+Nrefp_nand_na    refp_gate     gate_ck       refp_stack    vss  nmos_lvt  nfin=1  l=20n  m=4
+Nrefp_nand_nb    refp_stack    line_en       vss           vss  nmos_lvt  nfin=1  l=20n  m=4
+Nrefp_up         ref_p         refp_gate     vdd           vdd  pmos_lvt  nfin=1  l=20n  m=4
+Nrefp_down       ref_p         refp_gate     vss           vss  nmos_lvt  nfin=1  l=20n  m=4
 
 * ref_pd, same gate on the complementary clock
-Nrefpd_nand_pa   refpd_gate    gate_ckb      vdd           vdd  pmos_lvt  nfin=2  l=20n
-Nrefpd_nand_pb   refpd_gate    det_en        vdd           vdd  pmos_lvt  nfin=2  l=20n
-Nrefpd_nand_na   refpd_gate    gate_ckb      refpd_stack   vss  nmos_lvt  nfin=4  l=20n
-Nrefpd_nand_nb   refpd_stack   det_en        vss           vss  nmos_lvt  nfin=4  l=20n
-Nrefpd_up        ref_pd        refpd_gate    vdd           vdd  pmos_lvt  nfin=4  l=20n
-Nrefpd_down      ref_pd        refpd_gate    vss           vss  nmos_lvt  nfin=4  l=20n
+Nrefpd_nand_pa   refpd_gate    gate_ckb      vdd           vdd  pmos_lvt  nfin=1  l=20n  m=2
+Nrefpd_nand_pb   refpd_gate    det_en        vdd           vdd  pmos_lvt  nfin=1  l=20n  m=2
+Nrefpd_nand_na   refpd_gate    gate_ckb      refpd_stack   vss  nmos_lvt  nfin=1  l=20n  m=4
+Nrefpd_nand_nb   refpd_stack   det_en        vss           vss  nmos_lvt  nfin=1  l=20n  m=4
+Nrefpd_up        ref_pd        refpd_gate    vdd           vdd  pmos_lvt  nfin=1  l=20n  m=4
+Nrefpd_down      ref_pd        refpd_gate    vss           vss  nmos_lvt  nfin=1  l=20n  m=4
 
 * ref_n, nor and driver, held high while disabled
-* The series pmos pair is nfin 4 to match the fall of the ref_p nand.
-Nrefn_nor_pa     refn_gate     gate_ckb      refn_stack    vdd  pmos_lvt  nfin=4  l=20n
-Nrefn_nor_pb     refn_stack    line_enb      vdd           vdd  pmos_lvt  nfin=4  l=20n
-Nrefn_nor_na     refn_gate     gate_ckb      vss           vss  nmos_lvt  nfin=2  l=20n
-Nrefn_nor_nb     refn_gate     line_enb      vss           vss  nmos_lvt  nfin=2  l=20n
-Nrefn_up         ref_n         refn_gate     vdd           vdd  pmos_lvt  nfin=4  l=20n
-Nrefn_down       ref_n         refn_gate     vss           vss  nmos_lvt  nfin=4  l=20n
+* The series pmos pair has four fins to match the fall of the ref_p nand.
+Nrefn_nor_pa     refn_gate     gate_ckb      refn_stack    vdd  pmos_lvt  nfin=1  l=20n  m=4
+Nrefn_nor_pb     refn_stack    line_enb      vdd           vdd  pmos_lvt  nfin=1  l=20n  m=4
+Nrefn_nor_na     refn_gate     gate_ckb      vss           vss  nmos_lvt  nfin=1  l=20n  m=2
+Nrefn_nor_nb     refn_gate     line_enb      vss           vss  nmos_lvt  nfin=1  l=20n  m=2
+Nrefn_up         ref_n         refn_gate     vdd           vdd  pmos_lvt  nfin=1  l=20n  m=4
+Nrefn_down       ref_n         refn_gate     vss           vss  nmos_lvt  nfin=1  l=20n  m=4
 
 * ---------------- wire loads ----------------
 

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------
 .subckt loop_filter vctrl preset vlo vmid vhi vdd vss
 
-Cfilt    vctrl  vss    {2.35p*cap_spread}  $ between the ss model case (at most 2.4 pF) and the ff loop (at least 2.31 pF)
+Cfilt    vctrl  vss    {2.1p*cap_spread}   $ between the model's slowest ss case and its fastest ff case
 
 * ---------------- preset switch ----------------
 * l=40n keeps the off leakage low for standby droop

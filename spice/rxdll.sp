@@ -19,12 +19,10 @@ xs3   s2p   s2n   s3p s3n vctrl trim_r3 trim_f3 band0 band1 band2 vdd vss vcdl_s
 xs4   s3p   s3n   s4p s4n vctrl trim_r4 trim_f4 band0 band1 band2 vdd vss vcdl_stage
 
 * ---------------- stage 4 dummy load ----------------
-* Stage 4 drives no next stage, so two buffer inputs on each output stand in
-* for one, to keep its delay equal to the others.
+* Stage 4 drives no next stage. A buffer input has the gate load of a stage
+* input, so one on each output keeps its delay equal to the others.
 xdm4p1 s4p dm4p1 vdd vss phase_buffer
-xdm4p2 s4p dm4p2 vdd vss phase_buffer
 xdm4n1 s4n dm4n1 vdd vss phase_buffer
-xdm4n2 s4n dm4n2 vdd vss phase_buffer
 
 * ---------------- phase buffers ----------------
 xpb1  s1p p1 vdd vss phase_buffer
@@ -39,10 +37,9 @@ xpb0  s4n p0 vdd vss phase_buffer
 * ---------------- reference replica ----------------
 * The detector's reference passes through a phase buffer with a phase's
 * own wire and sampler load, so that P4's buffer delay cancels.
+* Its input has the gate load of the stage input on ref_p, which keeps the
+* two reference delays in ckin_buf equal without padding.
 xpbr  ref_pd ref_fb vdd vss phase_buffer
-* ref_p drives a stage input of twice a buffer's input, so a second buffer
-* input pads ref_pd to the same load and keeps their delays equal.
-xpbd  ref_pd ref_dummy vdd vss phase_buffer
 Cwr1  ref_fb  vss {5f*wire_scale*cap_spread}
 Rwr   ref_fb  ref_far {100*wire_scale*res_spread}
 Cwr2  ref_far vss {5f*wire_scale*cap_spread}
@@ -52,11 +49,8 @@ xsr   ref_far vdd vss sampler_load
 Cw_ref_p   ref_p   vss {0.15f*wire_scale}
 Cw_ref_n   ref_n   vss {0.15f*wire_scale}
 Cw_ref_pd  ref_pd  vss {0.15f*wire_scale}
-Cw_ref_dummy ref_dummy vss {0.15f*wire_scale}
 Cw_dm4p1   dm4p1   vss {0.15f*wire_scale}
-Cw_dm4p2   dm4p2   vss {0.15f*wire_scale}
 Cw_dm4n1   dm4n1   vss {0.15f*wire_scale}
-Cw_dm4n2   dm4n2   vss {0.15f*wire_scale}
 Cw_s1p     s1p     vss {0.15f*wire_scale}
 Cw_s1n     s1n     vss {0.15f*wire_scale}
 Cw_s2p     s2p     vss {0.15f*wire_scale}

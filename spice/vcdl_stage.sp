@@ -3,96 +3,77 @@
 * ------------------------------------------------------------
 .subckt vcdl_stage in_p in_n out_p out_n vctrl trim_r trim_f band0 band1 band2 vdd vss
 
+* Every device that sets an edge is written as m one-fin instances, because
+* the threshold offset belongs to each instance whatever its size. The stage
+* carries three times the current and load of the first design, so that the
+* many fins on up_p, dn_p, up_n and dn_n stay small against the output. Their
+* charge, shared with the output as a switch opens, makes the delay depend on
+* the input edge rate, and stage 1 is driven faster than the others.
+
 * ================= out_p driver =================
-Npi_p   up_p    in_n    out_p   vdd  pmos_lvt nfin=6 l=20n   $ strong, so the starvers set the edge
-Nni_p   out_p   in_n    dn_p    vss  nmos_lvt nfin=6 l=20n
+* switches, 24 instances so that their offset averages over the input edge
+Npi_p   up_p    in_n     out_p   vdd  pmos_lvt nfin=1 l=20n   m=24
+Nni_p   out_p   in_n     dn_p    vss  nmos_lvt nfin=1 l=20n   m=24
 
-* pull-up starvers, four instances for matching, 2:1 from pbias_r
-Nps_p1  up_p    pbias_r vdd     vdd  pmos_lvt nfin=2 l=40n
-Nps_p2  up_p    pbias_r vdd     vdd  pmos_lvt nfin=2 l=40n
-Nps_p3  up_p    pbias_r vdd     vdd  pmos_lvt nfin=2 l=40n
-Nps_p4  up_p    pbias_r vdd     vdd  pmos_lvt nfin=2 l=40n
+* pull-up starvers, mirrored 1:1 from pbias_r (about 0.19 V at tt, gm/I near 7 /V)
+Nps_p   up_p    pbias_r  vdd     vdd  pmos_lvt nfin=1 l=200n  m=48
 
-* pull-down starvers, four instances for matching
-Nns_p1  dn_p    vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-Nns_p2  dn_p    vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-Nns_p3  dn_p    vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-Nns_p4  dn_p    vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-
-* The floor and trim devices carry about 60 % of the current at vmid. Their fixed
-* share holds the stage gain near 4 /V over the window, where the starvers alone
-* fall from about 25 to 12 /V.
-Nnx_p   dn_p    vdd     vss     vss  nmos_lvt nfin=2 l=200n  $ floor, about 20 uA
-
-* trim bank, four instances because an offset here acts as a trim error
-Ntf_p1  dn_p    trim_f  vss     vss  nmos_lvt nfin=1 l=40n
-Ntf_p2  dn_p    trim_f  vss     vss  nmos_lvt nfin=1 l=40n
-Ntf_p3  dn_p    trim_f  vss     vss  nmos_lvt nfin=1 l=40n
-Ntf_p4  dn_p    trim_f  vss     vss  nmos_lvt nfin=1 l=40n
+* pull-down bank: starvers on vctrl, floor and trim_f
+* The floor and trim currents do not follow vctrl. Their share holds the
+* stage gain at 3.3 to 4.9 /V over the window and the corners, where the
+* starvers alone fall from about 25 to 12 /V. Six floor instances raised the
+* gain by a fifth to a quarter and took the untrimmed error at ff to 3.07 ps.
+Nns_p   dn_p    vctrl    vss     vss  nmos_lvt nfin=1 l=120n  m=48   $ an offset here is a vctrl error, so many long instances
+Nnx_p   dn_p    vdd      vss     vss  nmos_lvt nfin=1 l=200n  m=8    $ gm/I near 2.5 /V at vdd, so few instances do
+Ntf_p   dn_p    trim_f   vss     vss  nmos_lvt nfin=1 l=60n   m=12   $ short, to keep the trim net's gate load near 2 fF
 
 * ================= out_n driver =================
-Npi_n   up_n    in_p    out_n   vdd  pmos_lvt nfin=6 l=20n
-Nni_n   out_n   in_p    dn_n    vss  nmos_lvt nfin=6 l=20n
-
-Nps_n1  up_n    pbias_f vdd     vdd  pmos_lvt nfin=2 l=40n
-Nps_n2  up_n    pbias_f vdd     vdd  pmos_lvt nfin=2 l=40n
-Nps_n3  up_n    pbias_f vdd     vdd  pmos_lvt nfin=2 l=40n
-Nps_n4  up_n    pbias_f vdd     vdd  pmos_lvt nfin=2 l=40n
-
-Nns_n1  dn_n    vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-Nns_n2  dn_n    vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-Nns_n3  dn_n    vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-Nns_n4  dn_n    vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-
-Nnx_n   dn_n    vdd     vss     vss  nmos_lvt nfin=2 l=200n
-
-Ntr_n1  dn_n    trim_r  vss     vss  nmos_lvt nfin=1 l=40n
-Ntr_n2  dn_n    trim_r  vss     vss  nmos_lvt nfin=1 l=40n
-Ntr_n3  dn_n    trim_r  vss     vss  nmos_lvt nfin=1 l=40n
-Ntr_n4  dn_n    trim_r  vss     vss  nmos_lvt nfin=1 l=40n
+Npi_n   up_n    in_p     out_n   vdd  pmos_lvt nfin=1 l=20n   m=24
+Nni_n   out_n   in_p     dn_n    vss  nmos_lvt nfin=1 l=20n   m=24
+Nps_n   up_n    pbias_f  vdd     vdd  pmos_lvt nfin=1 l=200n  m=48
+Nns_n   dn_n    vctrl    vss     vss  nmos_lvt nfin=1 l=120n  m=48
+Nnx_n   dn_n    vdd      vss     vss  nmos_lvt nfin=1 l=200n  m=8
+Ntr_n   dn_n    trim_r   vss     vss  nmos_lvt nfin=1 l=60n   m=12
 
 * ================= pull-up bias replicas =================
-* Each replica is half of a pull-down bank, so the 2:1 mirror matches the edges.
+* Each replica is a copy of a pull-down bank into a pmos diode of the
+* starvers' own size, so the rising edge follows vctrl and the trims as the
+* falling edge does. A full copy costs static current (about 0.28 mA a
+* stage at tt), and a 2:1 mirror would double the diode's share of the offset.
 * trim_r reaches out_p rising through pbias_r, trim_f reaches out_n rising through pbias_f.
-Nrd_r1  pbias_r pbias_r vdd     vdd  pmos_lvt nfin=2 l=40n
-Nrd_r2  pbias_r pbias_r vdd     vdd  pmos_lvt nfin=2 l=40n
-Nrn_r1  pbias_r vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-Nrn_r2  pbias_r vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-Nrx_r   pbias_r vdd     vss     vss  nmos_lvt nfin=1 l=200n
-Nrt_r1  pbias_r trim_r  vss     vss  nmos_lvt nfin=1 l=40n
-Nrt_r2  pbias_r trim_r  vss     vss  nmos_lvt nfin=1 l=40n
+Nrd_r   pbias_r pbias_r  vdd     vdd  pmos_lvt nfin=1 l=200n  m=48
+Nrn_r   pbias_r vctrl    vss     vss  nmos_lvt nfin=1 l=120n  m=48
+Nrx_r   pbias_r vdd      vss     vss  nmos_lvt nfin=1 l=200n  m=8
+Nrt_r   pbias_r trim_r   vss     vss  nmos_lvt nfin=1 l=60n   m=12
 
-Nrd_f1  pbias_f pbias_f vdd     vdd  pmos_lvt nfin=2 l=40n
-Nrd_f2  pbias_f pbias_f vdd     vdd  pmos_lvt nfin=2 l=40n
-Nrn_f1  pbias_f vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-Nrn_f2  pbias_f vctrl   vss     vss  nmos_lvt nfin=2 l=40n
-Nrx_f   pbias_f vdd     vss     vss  nmos_lvt nfin=1 l=200n
-Nrt_f1  pbias_f trim_f  vss     vss  nmos_lvt nfin=1 l=40n
-Nrt_f2  pbias_f trim_f  vss     vss  nmos_lvt nfin=1 l=40n
+Nrd_f   pbias_f pbias_f  vdd     vdd  pmos_lvt nfin=1 l=200n  m=48
+Nrn_f   pbias_f vctrl    vss     vss  nmos_lvt nfin=1 l=120n  m=48
+Nrx_f   pbias_f vdd      vss     vss  nmos_lvt nfin=1 l=200n  m=8
+Nrt_f   pbias_f trim_f   vss     vss  nmos_lvt nfin=1 l=60n   m=12
 
 * ================= complementary keepers =================
-Nkp_p   out_p   out_n   vdd     vdd  pmos_lvt nfin=1 l=100n  $ long, to stay below the starved current
-Nkn_p   out_p   out_n   vss     vss  nmos_lvt nfin=1 l=100n
-Nkp_n   out_n   out_p   vdd     vdd  pmos_lvt nfin=1 l=100n
-Nkn_n   out_n   out_p   vss     vss  nmos_lvt nfin=1 l=100n
+Nkp_p   out_p   out_n    vdd     vdd  pmos_lvt nfin=1 l=200n  m=5   $ long, to stay below the starved current
+Nkn_p   out_p   out_n    vss     vss  nmos_lvt nfin=1 l=200n  m=5
+Nkp_n   out_n   out_p    vdd     vdd  pmos_lvt nfin=1 l=200n  m=5
+Nkn_n   out_n   out_p    vss     vss  nmos_lvt nfin=1 l=200n  m=5
 
 * ================= load bands =================
-* band code 0 is the fastest, binary weights of 1.4 fF
-C0_p    out_p   vss     {1.7f*cap_spread}
-Cb0_p   out_p   b0_p    {1.4f*cap_spread}
-Cb1_p   out_p   b1_p    {2.8f*cap_spread}
-Cb2_p   out_p   b2_p    {5.6f*cap_spread}
-Nb0_p   b0_p    band0   vss     vss  nmos_lvt nfin=2 l=20n   $ switch fins scale with the cap
-Nb1_p   b1_p    band1   vss     vss  nmos_lvt nfin=4 l=20n
-Nb2_p   b2_p    band2   vss     vss  nmos_lvt nfin=8 l=20n
+* band code 0 is the fastest, binary weights of 4.2 fF
+C0_p    out_p   vss     {2.5f*cap_spread}
+Cb0_p   out_p   b0_p    {4.2f*cap_spread}
+Cb1_p   out_p   b1_p    {8.4f*cap_spread}
+Cb2_p   out_p   b2_p    {16.8f*cap_spread}
+Nb0_p   b0_p    band0   vss     vss  nmos_lvt nfin=1 l=20n   m=6    $ switch fins scale with the cap
+Nb1_p   b1_p    band1   vss     vss  nmos_lvt nfin=1 l=20n   m=12
+Nb2_p   b2_p    band2   vss     vss  nmos_lvt nfin=1 l=20n   m=24
 
-C0_n    out_n   vss     {1.7f*cap_spread}
-Cb0_n   out_n   b0_n    {1.4f*cap_spread}
-Cb1_n   out_n   b1_n    {2.8f*cap_spread}
-Cb2_n   out_n   b2_n    {5.6f*cap_spread}
-Nb0_n   b0_n    band0   vss     vss  nmos_lvt nfin=2 l=20n
-Nb1_n   b1_n    band1   vss     vss  nmos_lvt nfin=4 l=20n
-Nb2_n   b2_n    band2   vss     vss  nmos_lvt nfin=8 l=20n
+C0_n    out_n   vss     {2.5f*cap_spread}
+Cb0_n   out_n   b0_n    {4.2f*cap_spread}
+Cb1_n   out_n   b1_n    {8.4f*cap_spread}
+Cb2_n   out_n   b2_n    {16.8f*cap_spread}
+Nb0_n   b0_n    band0   vss     vss  nmos_lvt nfin=1 l=20n   m=6
+Nb1_n   b1_n    band1   vss     vss  nmos_lvt nfin=1 l=20n   m=12
+Nb2_n   b2_n    band2   vss     vss  nmos_lvt nfin=1 l=20n   m=24
 
 * ================= wire load =================
 Cw_up_p     up_p     vss  {0.15f*wire_scale}

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The forwarded clock enters two inverters (nfin 3), one for each pin, and a weak cross-coupled pair (nfin 1) between their outputs holds the two sides complementary. Each side then drives one gate clock inverter (nfin 5). The gate clock of the ckp side (gate_ck) and that of the ckn side (gate_ckb) clock both the output gates and the enable latches. The divider clock ref_div is a kit inverter (INVx2_ASAP7_75t_L) on gate_ckb, so it is a rail-to-rail copy of ckp that runs whenever ckp runs and is never gated. An inverter of nfin 12 and 10 on gate_ck stands in for the kit inverter and the ref_n NOR on gate_ckb, so the two gate clocks carry the same load.
+The forwarded clock enters two inverters (three fins), one for each pin, and a weak cross-coupled pair (one fin) between their outputs holds the two sides complementary. Each side then drives one gate clock inverter (five fins). Every device on the ref_p, ref_n and ref_pd edges is written as one-fin instances (m equal to its fins), so that its threshold offset averages over its fins. This leaves the circuit and its nominal figures unchanged. The gate clock of the ckp side (gate_ck) and that of the ckn side (gate_ckb) clock both the output gates and the enable latches. The divider clock ref_div is a kit inverter (INVx2_ASAP7_75t_L) on gate_ckb, so it is a rail-to-rail copy of ckp that runs whenever ckp runs and is never gated. An inverter of 12 and 10 fins on gate_ck stands in for the kit inverter and the ref_n NOR on gate_ckb, so the two gate clocks carry the same load.
 
 Three latches clocked by ckp capture en_line. The capture latch is a static C2MOS latch that is open while ckp is high. The line latch (open while ckp is low) and the detector latch (open while ckp is high) are dynamic C2MOS latches without feedback, which hold their node for half a period. ref_p is gate_ck ANDed with the line latch, and ref_pd is gate_ckb ANDed with the detector latch, through the same NAND and driver. ref_n is gate_ckb through a NOR with the inverted line enable, so it is held high while the line is disabled.
 
@@ -23,11 +23,11 @@ The ports are listed in the next table in subcircuit order.
 
 While en_line is low, ref_p and ref_pd are low and ref_n is high, and ref_div keeps running. The capture latch closes on each falling ckp edge, so en_line is sampled there and the static latch has the low half-period to resolve. The line latch passes the sample while ckp is low, which means ref_p and ref_n start or stop at the next rising ckp edge with whole pulses. The detector latch passes the line enable half a period later, so the first ref_pd edge is the ckn edge that follows the first ref_p edge, and the last ref_pd pulse follows the last ref_p pulse. The first ref_p edge comes 1 to 1.5 periods after en_line rises, depending on the phase of the release.
 
-The delay from the ckp crossing to ref_p rising must equal the delay from the falling crossing to ref_pd rising, because any difference becomes static phase error of the main loop. The two paths use identical gates on equally loaded gate clocks, so the match depends on the output loads. ref_pd moves about 3 ps per fF. The top level loads ref_pd with two phase buffer inputs of 3+3 fins, which equals the 6+6 fins of the first stage input on ref_p, so no padding is needed.
+The delay from the ckp crossing to ref_p rising must equal the delay from the falling crossing to ref_pd rising, because any difference becomes static phase error of the main loop. The two paths use identical gates on equally loaded gate clocks, so the match depends on the output loads. ref_pd moves about 3 ps per fF. The top level loads ref_pd with one phase buffer input of 24+24 fins, which equals the first stage input on ref_p, so no padding is needed.
 
 ## 4 Results
 
-The clocks bench (`python3 benches/clocks.py`) drives the pins from ideal 2 GHz pulses with 20 ps edges through INVx2_ASAP7_75t_L. It loads ref_p and ref_n with a 6+6 fin inverter each and ref_pd with two 3+3 fin inverters. It releases en_line at eight phases spread over one period and disables it at other phases. The results of `signoff sim signoff/rxdll.toml clocks --corner CORNER` are given in the next table.
+The clocks bench (`python3 benches/clocks.py`) drives the pins from ideal 2 GHz pulses with 20 ps edges through INVx2_ASAP7_75t_L. It loads ref_p and ref_n with a 6+6 fin inverter each and ref_pd with two 3+3 fin inverters. It releases en_line at eight phases spread over one period and disables it at other phases. The results of `signoff sim signoff/rxdll.toml clocks --corner CORNER` are given in the next table. They were made on the single-instance devices of the first design, and the run at ff_0p735v_m40c on revision ff0e540 (one-fin instances) gave the same figures to 0.01 ps.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
@@ -42,4 +42,7 @@ A runt is a pulse narrower than 0.4 T, or an excursion that leaves a rail and re
 
 ## 5 Integration
 
-The block contains 52 transistors and one INVx2_ASAP7_75t_L. The line and detector latches are dynamic, so the enable state is only defined while ckp runs at 1.6 GHz or more. Its latches have no DC operating point in ngspice, so every deck that contains it must start the transient with `uic`.
+In the IP, ref_p and ref_n each drive a stage input of 24+24 fins, four times the 6+6 fins that the clocks bench puts on them, so their edges are slower in the IP than on the bench. The interval error that the block adds under mismatch is given in RXDLL line mismatch budget, section 3.
+
+
+The block contains 52 transistor lines (138 instances) and one INVx2_ASAP7_75t_L. The line and detector latches are dynamic, so the enable state is only defined while ckp runs at 1.6 GHz or more. Its latches have no DC operating point in ngspice, so every deck that contains it must start the transient with `uic`.

@@ -2,11 +2,25 @@
 
 ## 1 Design
 
-The stage is a pair of inverters, one for each output, each driven from the opposite input. The switching devices have six fins, so the edge is set by the starved current and not by the switch. Each pull-down is a bank of four starvers (nfin 2, l=40n) on vctrl, repeated to halve their threshold offset. Each pull-up is a bank of four pmos starvers mirrored 2:1 from a replica (pbias_r or pbias_f), which is half a pull-down bank with a diode load, so the rising edge follows vctrl and the trims as the falling edge does.
+The stage is a pair of inverters, one for each output, each driven from the opposite input. Each pull-down is a bank of starvers on vctrl, a floor device with its gate at vdd and a trim device, all in parallel. Each pull-up is a pmos starver mirrored 1:1 from a replica (pbias_r or pbias_f), which is a full copy of a pull-down bank into a pmos diode of the starver's own size, so the rising edge follows vctrl and the trims as the falling edge does. trim_r acts on the transition that follows a rising in_p (out_p rising through pbias_r and out_n falling), and trim_f on the other.
 
-A current that does not follow vctrl flows beside each starver bank. It is made of a floor device (nfin 2, l=200n, gate at vdd, about 20 uA) and the trim bank (four nfin 1 devices, l=40n), and together they carry about 60 % of the current at vmid. The starvers alone would give a stage gain falling from about 25 to 12 /V across the window. The fixed share holds it near 4 /V, and this gain sets the main loop's bandwidth. trim_r acts on the transition that follows a rising in_p (out_p rising through pbias_r and out_n falling), and trim_f on the other.
+The stage is built to a mismatch budget. The threshold offset of 20 mV sigma belongs to each transistor instance whatever its size, so every device that sets an edge is written as m one-fin instances (a device of m instances gets 20 mV/sqrt(m)). Long instances let many of them carry the current of a few short ones. The offset of a device on vctrl acts as a vctrl error on its own edge, worth the stage gain K times the offset, so the starvers and the replica's vctrl devices carry the most instances. The instance counts are given in the next table.
 
-Weak cross-coupled inverters (nfin 1, l=100n) hold the outputs complementary. They are long so that their current stays well below the starved current. Each output carries a fixed 1.7 fF and three band capacitors of 1.4, 2.8 and 5.6 fF, switched to vss by nmos devices of 2, 4 and 8 fins. A band bit high adds its capacitor, so band code 0 is the fastest. The stage contains 54 transistors.
+| Device | Function | Instances | Length (nm) |
+|---|---|---:|---:|
+| Npi, Nni | switches | 24 | 20 |
+| Nps | pull-up starvers | 48 | 200 |
+| Nns | pull-down starvers on vctrl | 48 | 120 |
+| Nnx | floor, gate at vdd | 8 | 200 |
+| Ntf, Ntr | trims | 12 | 60 |
+| Nrd | replica pmos diode | 48 | 200 |
+| Nrn, Nrx, Nrt | replica copy of Nns, Nnx, Ntf | 48, 8, 12 | 120, 200, 60 |
+| Nkp, Nkn | keepers | 5 | 200 |
+| Nb0, Nb1, Nb2 | band switches | 6, 12, 24 | 20 |
+
+Many fins on the internal nodes up and dn share their charge with the output as a switch opens, which makes the delay depend on the input edge rate (doc/notes/vcdl_stage-drain-fins.md). The stage therefore carries three times the current and load of the first design: each output has a fixed 2.5 fF and band capacitors of 4.2, 8.4 and 16.8 fF, switched to vss. A band bit high adds its capacitor, so band code 0 is the fastest. The floor and trim currents do not follow vctrl, and their share holds K near 4 /V over the window, where the starvers alone fall from about 25 to 12 /V. Weak cross-coupled keepers hold the outputs complementary. The stage has 30 transistor lines and 664 instances.
+
+The replicas draw about 0.28 mA a stage at tt, which the first design's half-size replicas did not. The stage loads vctrl with 28.6 fF (small-signal, tt, 0.32 V), so the line adds about 0.11 pF to the 2.1 pF filter capacitor, against 7 fF in the first design. Each trim net carries 2.3 fF of gate (0.45 fF before) beside the averager's 100 fF.
 
 A band switch that closes pulls its floating capacitor node to vss, which disturbs the next edge by up to 5 ps at ss. In the loop the band code changes only before lock, and the tune bench skips one period after every band change.
 
@@ -16,8 +30,8 @@ The ports are listed in the next table in subcircuit order.
 
 | Port | Direction | Description |
 |---|---|---|
-| in_p, in_n | in | differential input, rail to rail |
-| out_p, out_n | out | differential output, to the next stage and two phase buffers |
+| in_p, in_n | in | differential input, rail to rail, 24+24 fins each |
+| out_p, out_n | out | differential output, to the next stage and one phase buffer |
 | vctrl | in | control voltage, higher is faster |
 | trim_r, trim_f | in | trims of the two transitions, higher is faster, mid-range vdd/2 |
 | band0, band1, band2 | in | load band code, a bit high adds load |
@@ -25,20 +39,21 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The tune bench runs four stages with their phase buffers, distribution wires and sampler loads, and stage 4 carries two further buffer inputs on each output as in the IP, with vctrl swept over the window (vlo to vhi) in every band and both trims at vdd/2. The stage delay is a quarter of the delay from the replica reference to P4 rising. The gain is K = -d ln(delay) / d vctrl at vlo and vhi in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. trim_slow_ps is the shift with trim_r at 0.2 vdd and trim_fast_ps with trim_r at 0.8 vdd. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune -j 1 --out build/signoff/tune_all`, at wire_scale 1.
+The tune bench runs four stages with their phase buffers, distribution wires and sampler loads, and one buffer input on each output of stage 4 as in the IP, with vctrl swept over the window (vlo to vhi) in every band and both trims at vdd/2. The stage delay is a quarter of the delay from the replica reference to P4 rising. The gain is K = -d ln(delay) / d vctrl over the lower and upper thirds of the window in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER`, which runs both wire loads, at revision dd4c1de.
 
-| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
-|---|---:|---:|---:|
-| stage delay, band 0 at vhi (ps) | 28.7 | 41.8 | 19.0 |
-| stage delay, band 7 at vlo (ps) | 141.1 | 206.1 | 86.8 |
-| K, least over bands (/V) | 4.11 | 3.50 | 4.09 |
-| K, greatest over bands (/V) | 4.38 | 4.24 | 4.46 |
-| kv_spread | 1.065 | 1.211 | 1.091 |
-| 2 GHz lock point (band, vctrl) | 3, 0.345 V | 1, 0.326 V | 6, 0.342 V |
-| trim_ps_per_mv at vdd/2 | 0.180 | 0.159 | 0.223 |
-| trim_slow_ps | 17.0 | 16.4 | 21.6 |
-| trim_fast_ps | 23.1 | 20.4 | 25.9 |
+| Figure | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x |
+|---|---:|---:|---:|---:|---:|---:|
+| f_low_ghz (at most 1.6) | 0.880 | 0.866 | 0.588 | 0.576 | 1.403 | 1.393 |
+| f_high_ghz (at least 2.4) | 4.205 | 4.031 | 2.950 | 2.818 | 6.002 | 5.789 |
+| overlap_pct (at least 10) | 43.4 | 46.2 | 15.4 | 19.2 | 63.0 | 65.4 |
+| K, least over bands (/V) | 3.39 | 3.37 | 3.31 | 3.37 | 3.53 | 3.49 |
+| K, greatest over bands (/V) | 4.34 | 4.45 | 3.83 | 3.63 | 4.94 | 4.95 |
+| kv_spread (at most 1.45) | 1.280 | 1.319 | 1.157 | 1.077 | 1.400 | 1.419 |
+| 2 GHz point nearest vmid (band, vctrl) | 2, 0.316 V | 2, 0.322 V | 1, 0.336 V | 1, 0.344 V | 6, 0.351 V | 6, 0.353 V |
+| trim_ps_per_mv at vdd/2 | 0.217 | | 0.135 | | 0.184 | |
+| trim_slow_ps | 15.2 | | 10.2 | | 14.0 | |
+| trim_fast_ps | 26.1 | | 17.2 | | 23.2 | |
 
-Over the three corners at both wire loads, K lies between 3.50 and 4.46 /V, a spread of 1.27:1. The band ranges and the figures with every wire load doubled are given in RXDLL lock range and wire-load sensitivity, sections 1 and 2. In the closed loop the decay per cycle implies a larger gain than K at the lock point (doc/notes/loop-fast-corner.md), which the filter capacitor was sized from.
+Every tune row is met at every corner and wire load. kv_spread at ff is 1.419 with every wire load doubled, close to the limit of 1.45, because the long vctrl devices are steeper at -40 C. K lies between 3.31 and 4.95 /V over the corners. At 2 GHz the band search of rxdll_ctrl stops at band 3 at tt (the fastest band that is late at vmid), not at band 2, whose lock point lies nearest vmid, and the loop bench presets band 3, where K is higher over the decay (doc/notes/vcdl_stage-loop-bandwidth.md). With the 2.1 pF filter the closed loop meets every row that the first line met, at 36.5, 27.2 and 49.4 MHz at tt, ss and ff (loop bench, revision dd4c1de). The tune deck carried two stage-4 dummies a side until revision 15772ce, which gave 19.3 % overlap at ss (doc/notes/vcdl_stage-band-overlap-ss.md).
 
-The trim range of one stage is below the +/-25 ps of the spacing budget (RXDLL architecture, section 3) on the slow side at every corner, and on the fast side at tt and ss. The bench does not measure mismatch, supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.
+The untrimmed interval error under mismatch is 2.0 to 2.7 ps sigma over the corners (RXDLL line mismatch budget, section 3). The trim reach on the slow side at ss (10.2 ps) covers four sigma of it at that corner (8.2 ps) but not, in addition, stage 1's share of the nominal error (doc/notes/vcdl_stage-drain-fins.md) and of the static offset (doc/notes/vcdl_stage-trim-reach-ss.md). The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.
