@@ -85,6 +85,7 @@ Nld_c     d_c     d_c    vdd    vdd pmos_lvt nfin=2 l=40n
 Nsrc_c    mean    d_c    vdd    vdd pmos_lvt nfin=2 l=40n
 
 * ---------------- wire load ----------------
+Cw_half    half    vss {0.15f*wire_scale}
 Cw_pg      pg      vss {0.15f*wire_scale}
 Cw_pb      pb      vss {0.15f*wire_scale}
 Cw_tail_r  tail_r  vss {0.15f*wire_scale}

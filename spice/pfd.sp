@@ -6,9 +6,9 @@
 * ---------------- up half, clocked by ref ----------------
 * Every device is single-fin instances, so that its offset falls by sqrt(m).
 * The internal and reset devices are m=4, twice the old fin count, for a
-* further sqrt(2). The clocked inputs are two single-fin lines each, which keeps
-* 4 fins of gate on ref and fb and suits the phase-load check, which counts
-* fins without m.
+* further sqrt(2). The clocked inputs are two single-fin lines each, so ref
+* and fb each carry four fins of gate, the load that the phase padding in
+* rxdll.sp matches.
 * xu precharges while ref is low, yu falls on the rising edge of ref
 Np_up1   up_n1  rst    vdd    vdd  pmos_lvt nfin=1 l=20n m=4
 Np_up2a  xu     ref    up_n1  vdd  pmos_lvt nfin=1 l=20n
