@@ -13,6 +13,7 @@ DECK = Path(__file__).with_suffix(".sp")
 INCLUDES = [spicerun.LANE_LOAD]
 RENAME = {"n.xpfd.": "n.xdll.xpfd.", "n.xcp.": "n.xdll.xcp.", "n.xbias.": "n.xdll.xbias."}
 BLOCKS = r"^n\.xdll\.(xpfd|xcp|xbias)\."   # the bench drivers and pads never draw an offset
+CELLS = ("pfd", "charge_pump", "bias")
 
 # ---------------- run plan ----------------
 EDGE           = 20e-12
@@ -118,9 +119,9 @@ def _run(env, seed, vctrl, period, skews, select, name):
     if seed is not None:
         files = [env["netlist"]] + [spicerun.ROOT / inc for inc in INCLUDES]
         devices = spicerun.deck_device_paths(deck, files)
-        drawn = offsets.table(seed, devices, select or BLOCKS, RENAME)
-        blocks = offsets.table(seed, devices, BLOCKS, RENAME)
-        deck = offsets.apply(deck, {path: value for path, value in drawn.items() if path in blocks})
+        blocks = offsets.table(seed, devices, BLOCKS, RENAME, offsets.cell_devices(deck, files, CELLS))
+        drawn = offsets.table(seed, devices, select, RENAME) if select else blocks
+        deck = offsets.apply(deck, {path: value for path, value in drawn.items() if path in blocks}, devices)
     _, cpu = spicerun.run(deck, workdir, name)
     data = spicerun.read_wrdata(workdir / f"{name}.dat", ["icp", "v(ref)", "v(fb)"])
     return segment_figures(data, env["vdd"], period, len(skews)), cpu

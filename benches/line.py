@@ -42,7 +42,7 @@ def simulate(env, band, vctrl, period, cycles, seed=None, select=None, name="lin
     if seed is not None:
         files = [env["netlist"]] + [spicerun.ROOT / inc for inc in INCLUDES]
         devices = spicerun.deck_device_paths(text, files)
-        text = offsets.apply(text, table(seed, devices, select, RENAME))
+        text = offsets.apply(text, table(seed, devices, select, RENAME), devices)
     _, cpu = spicerun.run(text, env["dir"], name)
 
     signals = ["v(ckp)", "v(ref_fb)"] + [f"v(p{k})" for k in range(8)]

@@ -72,12 +72,13 @@ def corner_env(name, spice=spicerun.ROOT / "spice"):
             "vdd": vdd, "temp": temp}
 
 
-def _with_offsets(deck, env, seed, select, rename, includes=()):
+def _with_offsets(deck, env, seed, select, rename, cells, includes=()):
     if seed is None:
         return deck
     files = [env["netlist"]] + [spicerun.ROOT / inc for inc in includes]
     devices = spicerun.deck_device_paths(deck, files)
-    return offsets.apply(deck, offsets.table(seed, devices, select, rename))
+    group = offsets.cell_devices(deck, files, cells)
+    return offsets.apply(deck, offsets.table(seed, devices, select, rename, group), devices)
 
 
 # ---------------- window comparators ----------------
@@ -140,7 +141,7 @@ def monitor_thresholds(env, seed, name):
     params = {"tstop": f"{stop:.6e}", "tmax": "2e-12"}
     deck = spicerun.compose(MONITOR_DECK, env["header"], env["netlist"], includes=includes, params=params)
     deck = deck.replace("monitor_offset.dat", f"{name}.dat")
-    deck = _with_offsets(deck, env, seed, r"^n\.xdll\.xmon\.", MONITOR_RENAME, includes)
+    deck = _with_offsets(deck, env, seed, r"^n\.xdll\.xmon\.", MONITOR_RENAME, ("phase_monitor",), includes)
     _, cpu = spicerun.run(deck, workdir, name)
     data = spicerun.read_wrdata(workdir / f"{name}.dat", ["v(ref)", "v(early)", "v(inwin)", "v(harm)"])
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")[2:]
@@ -202,9 +203,13 @@ def jobs(corner, parts, spice, groups):
 
 def attempt(job):
     """A job's value and CPU seconds. A seed whose run finds no lock point or
-    no clean threshold gives FAILED, which the table counts beside the sigma."""
+    no clean threshold gives FAILED, which the table counts beside the sigma.
+    A selection that draws no device or misses some stops the whole run,
+    because every seed of it would run without its mismatch."""
     try:
         return job()
+    except offsets.SelectionError:
+        raise
     except (spicerun.SimulationError, ValueError) as error:
         print(f"failed: {error}", file=sys.stderr)
         return FAILED, 0.0

@@ -11,6 +11,10 @@ import spicerun
 SIGMA_V = 0.020   # threshold offset sigma of one transistor instance
 
 
+class SelectionError(spicerun.SimulationError):
+    """A selection of devices that draws none, or fewer than the deck holds."""
+
+
 def draw(seed, path, multiplier=1, sigma=SIGMA_V):
     """Offset in volts of one device, the same in every deck of one seed.
 
@@ -23,41 +27,104 @@ def draw(seed, path, multiplier=1, sigma=SIGMA_V):
     return sigma / np.sqrt(multiplier) * float(normal)
 
 
-def table(seed, devices, select=None, rename=None):
+def table(seed, devices, select=None, rename=None, holds=None):
     """Offsets by deck path for (path, multiplier) pairs.
 
     select, a pattern, keeps only the paths that it matches in the IP's
     naming. rename maps a deck's path prefix to the prefix that the same
     device has in the closed-loop deck (n.xline. to n.xdll.xline.), so a
-    device draws the same offset in every deck of one seed.
+    device draws the same offset in every deck of one seed. holds, the deck
+    paths of the group that select stands for (cell_devices), must all be
+    drawn.
+
+    A renamed instance would otherwise leave the deck without its mismatch,
+    so the table fails when it draws no device, when a rename prefix names
+    no device of the deck, or when it leaves out a device of holds.
     """
-    return {path: draw(seed, name, multiplier)
-            for path, name, multiplier in _chosen(devices, select, rename)}
+    found = {path: draw(seed, name, multiplier)
+             for path, name, multiplier in _chosen(devices, select, rename)}
+    return _holding(found, holds)
 
 
-def expanded_mean_table(seed, devices, select=None, rename=None):
+def expanded_mean_table(seed, devices, select=None, rename=None, holds=None):
     """Offsets for a deck written with m=N that stand for the same deck
     expanded by expand(): an m=N device gets the mean of the offsets that
-    its N expanded instances draw, so both decks hold the same draw."""
+    its N expanded instances draw, so both decks hold the same draw. It
+    fails as table does."""
     found = {}
     for path, name, multiplier in _chosen(devices, select, rename):
         if multiplier == 1:
             found[path] = draw(seed, name)
         else:
             found[path] = float(np.mean([draw(seed, f"{name}_e{k}") for k in range(1, multiplier + 1)]))
-    return found
+    return _holding(found, holds)
 
 
 def _chosen(devices, select, rename):
+    devices = list(devices or [])
+    if not devices:
+        raise SelectionError("the deck holds no device to draw an offset for")
+    rename = rename or {}
+    for deck_prefix in rename:
+        if not any(path.lower().startswith(deck_prefix) for path, _ in devices):
+            raise SelectionError(f"no device of the deck lies under {deck_prefix}, so an instance "
+                                 f"was renamed and its devices would draw no offset")
+
     pattern = re.compile(select) if select else None
+    chosen = []
     for path, multiplier in devices:
         name = path.lower()
-        for deck_prefix, ip_prefix in (rename or {}).items():
+        for deck_prefix, ip_prefix in rename.items():
             if name.startswith(deck_prefix):
                 name = ip_prefix + name[len(deck_prefix):]
                 break
         if pattern is None or pattern.search(name):
-            yield path, name, multiplier
+            chosen.append((path, name, multiplier))
+    if not chosen:
+        raise SelectionError(f"the selection {select!r} draws no device of the deck")
+    return chosen
+
+
+def _holding(found, holds):
+    if holds is None:
+        return found
+    held = set(holds)
+    if not held:
+        raise SelectionError("the deck holds no device of the group")
+    missing = sorted(held - set(found))
+    if missing:
+        raise SelectionError(f"the selection draws {len(held) - len(missing)} of the {len(held)} devices "
+                             f"that the deck holds for its group and leaves out {missing[0]}")
+    return found
+
+
+def cell_devices(deck_text, files, cells):
+    """Deck paths of the transistors inside any instance of the named cells,
+    at any depth. The cells are found by name, so a renamed instance still
+    counts."""
+    cells = {cell.lower() for cell in cells}
+    body = deck_text.split("\n", 1)[1] if "\n" in deck_text else ""
+    subckts, top = spicerun._subcircuits(spicerun._read(files) + [body])
+    unknown = sorted(cells - set(subckts))
+    if unknown:
+        raise SelectionError(f"no subcircuit {', '.join(unknown)} in the deck or its files")
+    found = []
+
+    def walk(cards, prefix, inside):
+        for words in cards:
+            first = words[0][0].lower()
+            if first == "n" and inside:
+                found.append(f"n.{'.'.join(prefix)}.{words[0].lower()}")
+            elif first == "x":
+                name = [w for w in words[1:] if "=" not in w][-1].lower()
+                if name not in subckts:
+                    raise spicerun.SimulationError(f"subcircuit {name} not found")
+                walk(subckts[name]["cards"], prefix + [words[0].lower()], inside or name in cells)
+
+    walk(top, [], False)
+    if not found:
+        raise SelectionError(f"the deck holds no device inside {', '.join(sorted(cells))}")
+    return found
 
 
 def expand(text):
@@ -81,8 +148,19 @@ def alter_lines(offsets):
     return [f"alter @{path}[delvtrand]={value:.6e}" for path, value in sorted(offsets.items())]
 
 
-def apply(deck_text, offsets):
-    """Insert the alter lines before the first run of the deck's control block."""
+def apply(deck_text, offsets, devices=None):
+    """Insert the alter lines before the first run of the deck's control block.
+
+    An empty table fails, because the deck would run without mismatch. Given
+    the deck's (path, multiplier) devices, a path that names none of them
+    fails too.
+    """
+    if not offsets:
+        raise SelectionError("no offset to apply, so the deck would run without mismatch")
+    if devices is not None:
+        missing = sorted(set(offsets) - {path for path, _ in devices})
+        if missing:
+            raise SelectionError(f"{len(missing)} offsets name no device of the deck, {missing[0]} first")
     lines = deck_text.split("\n")
     inside = False
     for index, line in enumerate(lines):

@@ -20,6 +20,7 @@ DECK = Path(__file__).with_name("window_offset.sp")
 SEEDS = tuple(range(1, 21))
 SELECT = r"^n\.xdll\.xwin\."
 RENAME = {"n.xwin.": "n.xdll.xwin."}
+CELLS = ("vctrl_window",)
 SPAN = 0.08          # V swept beyond each nominal edge
 STEP = 0.2e-3        # V
 SIGMAS = 3
@@ -47,7 +48,8 @@ def comparator_trips(env, seed, name):
     deck = deck.replace("window_offset.dat", f"{name}.dat")
     if seed is not None:
         devices = sr.deck_device_paths(deck, [env["netlist"]])
-        deck = offsets.apply(deck, offsets.table(seed, devices, SELECT, RENAME))
+        group = offsets.cell_devices(deck, [env["netlist"]], CELLS)
+        deck = offsets.apply(deck, offsets.table(seed, devices, SELECT, RENAME, group), devices)
     workdir = Path(env["dir"]) / name
     _, cpu = sr.run(deck, workdir, name)
     data = sr.read_wrdata(workdir / f"{name}.dat", ["v(below)", "v(above)", "v(vlo)", "v(vhi)"])

@@ -140,3 +140,84 @@ def test_expanded_mean_is_the_same_draw():
     assert mean["n.x1.nn"] == full["n.x1.nn"]
     # and not the first-order draw of the compact deck
     assert mean["n.x1.nps"] != offsets.table(3, compact)["n.x1.nps"]
+
+
+# ---------------- selections that draw too little ----------------
+
+SELECTION_DECK = (CASES / "offsets_deck.sp").read_text()
+SELECTION_CELLS = [CASES / "offsets_cells.sp"]
+WINDOW = r"^n\.xdll\.xwin\."
+WINDOW_RENAME = {"n.xwin.": "n.xdll.xwin."}
+PAIRS = r"^n\.xp\d\."
+
+
+def selection(deck=SELECTION_DECK):
+    return spicerun.deck_device_paths(deck, SELECTION_CELLS)
+
+
+def test_cell_devices_by_cell_name():
+    assert offsets.cell_devices(SELECTION_DECK, SELECTION_CELLS, ["comp"]) == [
+        "n.xwin.nn_a", "n.xwin.nn_b", "n.xwin.nn_t"]
+    stages = offsets.cell_devices(SELECTION_DECK, SELECTION_CELLS, ["stage"])
+    assert len(stages) == 8 and "n.xp2.x2.nn" in stages
+    # a renamed instance is still found, because the cell is
+    renamed = SELECTION_DECK.replace("xwin ", "xwindow ")
+    assert offsets.cell_devices(renamed, SELECTION_CELLS, ["comp"])[0] == "n.xwindow.nn_a"
+    with pytest.raises(offsets.SelectionError):
+        offsets.cell_devices(SELECTION_DECK, SELECTION_CELLS, ["nocell"])
+    with pytest.raises(offsets.SelectionError):
+        offsets.cell_devices(SELECTION_DECK.replace("xwin vc vref below vdd 0 comp\n", ""),
+                             SELECTION_CELLS, ["comp"])
+
+
+def test_table_draws_the_whole_group():
+    group = offsets.cell_devices(SELECTION_DECK, SELECTION_CELLS, ["comp"])
+    found = offsets.table(4, selection(), WINDOW, WINDOW_RENAME, group)
+    assert sorted(found) == group
+    assert found["n.xwin.nn_t"] == offsets.draw(4, "n.xdll.xwin.nn_t", 2)
+    stages = offsets.cell_devices(SELECTION_DECK, SELECTION_CELLS, ["stage"])
+    assert len(offsets.expanded_mean_table(4, selection(), PAIRS, holds=stages)) == 8
+
+
+def test_table_renamed_instance_fails():
+    renamed = SELECTION_DECK.replace("xwin ", "xwindow ")
+    group = offsets.cell_devices(renamed, SELECTION_CELLS, ["comp"])
+    for table in (offsets.table, offsets.expanded_mean_table):
+        with pytest.raises(offsets.SelectionError):
+            table(4, selection(renamed), WINDOW, WINDOW_RENAME)
+        with pytest.raises(offsets.SelectionError):
+            table(4, selection(renamed), WINDOW, WINDOW_RENAME, group)
+        # without the rename the selection draws nothing either
+        with pytest.raises(offsets.SelectionError):
+            table(4, selection(renamed), WINDOW)
+
+
+def test_table_fewer_than_the_deck_holds_fails():
+    # one pair renamed so that the pattern misses its four devices
+    renamed = SELECTION_DECK.replace("xp2 ", "xpair2 ")
+    stages = offsets.cell_devices(renamed, SELECTION_CELLS, ["stage"])
+    assert len(offsets.table(4, selection(renamed), PAIRS)) == 4
+    for table in (offsets.table, offsets.expanded_mean_table):
+        with pytest.raises(offsets.SelectionError, match="4 of the 8"):
+            table(4, selection(renamed), PAIRS, holds=stages)
+
+
+def test_table_empty_group_fails():
+    for table in (offsets.table, offsets.expanded_mean_table):
+        with pytest.raises(offsets.SelectionError):
+            table(4, selection(), r"^n\.xnone\.")
+        with pytest.raises(offsets.SelectionError):
+            table(4, [])
+        with pytest.raises(offsets.SelectionError):
+            table(4, selection(), PAIRS, holds=[])
+
+
+def test_apply_empty_or_foreign_table_fails():
+    with pytest.raises(offsets.SelectionError):
+        offsets.apply(SELECTION_DECK, {})
+    with pytest.raises(offsets.SelectionError):
+        offsets.apply(SELECTION_DECK, {"n.xwindow.nn_a": 0.01}, selection())
+    text = offsets.apply(SELECTION_DECK, {"n.xwin.nn_a": 0.01}, selection())
+    assert "alter @n.xwin.nn_a[delvtrand]=1.000000e-02" in text
+    # the old form without the deck's devices still works
+    assert offsets.apply(SELECTION_DECK, {"n.xwin.nn_a": 0.01}) == text
