@@ -29,18 +29,22 @@ PRESET = {
 }
 
 # ---------------- run plan, in reference cycles ----------------
-# The equaliser is released after the main loop's decay and the figures are
-# read over the last WINDOW cycles. ff settles fastest and costs most a
-# cycle, so it runs shortest.
+# The equaliser is held for the main loop's decay, long enough at every
+# corner for the fit to see the loop settle onto its static offset. After
+# the release the equaliser makes its first updates and the figures are
+# read over the last WINDOW cycles.
 F_REF          = 2.0e9
 ENABLE_CYCLES  = 8
-EQ_HOLD_CYCLES = {"tt": 32, "ss": 32, "ff": 16}
-CYCLES         = {"tt": 104, "ss": 104, "ff": 88}
+EQ_HOLD_CYCLES = {"tt": 32, "ss": 32, "ff": 32}
+CYCLES         = {"tt": 104, "ss": 104, "ff": 104}
 WINDOW         = 32
+
+# ---------------- decay ----------------
+# Least step of the held response that the decay fit accepts
+DECAY_FLOOR = 0.3e-12
 
 # ---------------- lock rule ----------------
 # Over the window: peak to peak and mean of the detector error, vctrl drift
-DECAY_STEP_FLOOR = 0.3e-12
 LOCK_PP          = 2e-12
 LOCK_MEAN        = 8e-12
 LOCK_DRIFT       = 1e-3
@@ -85,7 +89,9 @@ def main():
     compared = compare(trace, equaliser, modelled, period)
     report(compared, modelled, trace, corner["dir"], model_cpu)
     figures["model_bw_mhz"] = round(compared["model_bw"] / 1e6, 2)
+    figures["model_decay_per_cycle"] = round(compared["model_decay"], 4)
     figures["agreement_pct"] = round(compared["agreement"], 2)
+    figures["vctrl_slope_ratio"] = round(compared["slope_ratio"], 4)
     figures["transistors"] = transistors(deck, corner)
     figures["cpu_s"] = round(spent(before), 1)
     for name, value in figures.items():
@@ -167,25 +173,45 @@ def preset_at(process, period):
 
 
 def compare(trace, equaliser, modelled, period):
-    """Bandwidths and agreement of the transistor and model responses over
-    the cycles in which the loop run holds the equaliser."""
-    edges, errors = trace[:, 0], trace[:, 1]
-    held = errors[edges < equaliser]
-    final = float(measure.window(errors, WINDOW).mean())
-    model_errors = modelled["errors"]
-    model_final = modelfit.settled_value(model_errors, MODEL_SETTLED)
+    """Bandwidths, agreement and vctrl slope of the transistor and model
+    responses over the cycles in which the loop run holds the equaliser.
 
-    bandwidth = measure.bandwidth_3db(measure.step_decay_ratio(held, DECAY_STEP_FLOOR), 1 / period)
-    model_bw = measure.bandwidth_3db(
-        measure.step_decay_ratio(model_errors[:held.size], DECAY_STEP_FLOOR), 1 / period)
+    Both decays are fitted by the same estimator over the same cycles. The
+    slope of vctrl per unit of phase error on the transistor trace is given
+    against the model's Icp/C.
+    """
+    trace = np.asarray(trace, dtype=float)
+    if trace.ndim != 2 or trace.shape[1] != 3:
+        raise ValueError(f"the trace must be cycles x (edge, error, vctrl), got shape {trace.shape}")
+    edges, errors, vctrl = trace[:, 0], trace[:, 1], trace[:, 2]
+    inside = edges < measure._number("equaliser", equaliser)
+    held, held_vctrl = errors[inside], vctrl[inside]
+    final = float(measure.window(errors, WINDOW).mean())
+    model_errors = measure._series("model errors", modelled["errors"], 2)
+    model_final = modelfit.settled_value(model_errors, MODEL_SETTLED)
+    if model_errors.size < held.size:
+        raise ValueError(f"the model ran {model_errors.size} cycles, the transistors held {held.size}")
+
+    # decays and bandwidths
+    decay = measure.step_decay(held, DECAY_FLOOR)
+    model_decay = measure.step_decay(model_errors[:held.size], DECAY_FLOOR)
+    bandwidth = measure.bandwidth_3db(decay, 1 / period)
+    model_bw = measure.bandwidth_3db(model_decay, 1 / period)
     response = modelfit.response_difference_pct(held, model_errors, final, model_final, held.size)
     spread = modelfit.bandwidth_difference_pct(bandwidth, model_bw)
+
+    # vctrl step per unit of error against the model's pump over its filter
+    pump = measure._number("icp", modelled["icp"], positive=True) / \
+        measure._number("cap", modelled["cap"], positive=True)
+    slope = measure.control_slope(held, held_vctrl)
     return {
-        "bw": bandwidth, "model_bw": model_bw, "response": response, "bandwidth": spread,
+        "bw": bandwidth, "model_bw": model_bw, "decay": decay, "model_decay": model_decay,
+        "response": response, "bandwidth": spread,
         "agreement": modelfit.agreement_pct(response, spread),
         "measured": modelfit.normalised_response(held, final),
         "modelled": modelfit.normalised_response(model_errors[:held.size], model_final),
         "final": final, "model_final": model_final,
+        "slope": slope, "pump_slope": pump, "slope_ratio": slope / pump,
     }
 
 
@@ -198,8 +224,11 @@ def report(compared, modelled, trace, workdir, model_cpu):
     print(f"Start error {errors[0] * 1e12:.2f} ps on transistors and {modelled['errors'][0] * 1e12:.2f} ps "
           f"in the model, settled at {compared['final'] * 1e12:.3f} and {compared['model_final'] * 1e12:.3f} ps")
     print(f"Bandwidth {compared['bw'] / 1e6:.2f} MHz on transistors and {compared['model_bw'] / 1e6:.2f} MHz "
-          f"in the model, {compared['bandwidth']:.2f} % apart; responses at most {compared['response']:.2f} % "
-          f"of the step apart; block runs and model took {model_cpu:.1f} CPU s")
+          f"in the model (decay {compared['decay']:.4f} and {compared['model_decay']:.4f} a cycle, fitted over "
+          f"cycles 1 to {len(compared['measured']) - 1}), {compared['bandwidth']:.2f} % apart; responses at most "
+          f"{compared['response']:.2f} % of the step apart; block runs and model took {model_cpu:.1f} CPU s")
+    print(f"vctrl steps {compared['slope'] * 1e-9:.4f} mV/ps of phase error on transistors against "
+          f"Icp/C {compared['pump_slope'] * 1e-9:.4f} mV/ps in the model, ratio {compared['slope_ratio']:.4f}")
     print(f"{'cycle':>5}  {'transistors':>11}  {'model':>7}  {'difference':>10}")
     rows = np.column_stack([compared["measured"], compared["modelled"]])
     for n, (one, other) in enumerate(rows):
@@ -220,7 +249,7 @@ def evaluate(data, vdd, period, equaliser):
 
     # main loop's own decay, equaliser held
     held = errors[ref_edges < equaliser]
-    decay = measure.step_decay_ratio(held, DECAY_STEP_FLOOR)
+    decay = measure.step_decay(held, DECAY_FLOOR)
     bandwidth = measure.bandwidth_3db(decay, 1.0 / period)
 
     figures.update({

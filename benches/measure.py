@@ -596,6 +596,9 @@ def average_power(time, current, vdd, start, stop, *, convention):
 
 
 # ---------------- loop response ----------------
+DECAY_GRID   = np.linspace(0.005, 0.995, 199)
+DECAY_MISFIT = 0.1    # of the fitted step
+
 
 def mean_spacing_error(intervals, period):
     """Worst |mean interval - period/8| over the eight phases, from a cycles x 8 array."""
@@ -622,28 +625,85 @@ def insertion_delay(edge_lists, ref_times, period):
     return float(np.mean(delays))
 
 
-def decay_ratio(errors, floor, minimum=5):
-    """Median of e[n+1] / e[n] over consecutive cycles whose errors both exceed floor, same sign.
+def step_decay(errors, floor, skip=1, minimum=8):
+    """Decay a cycle of a sampled first-order step response, fitted by least squares.
 
-    The median leaves out the few cycles in which another loop (the equaliser's
-    update) moves the phase, which a single exponential fit would absorb.
+    errors[skip:] is fitted as final + step a^n over the whole record, so a
+    static offset drops out and an alternating disturbance averages away. The
+    first cycle is left out by default because it holds the detector's start
+    rather than the loop's decay. The fitted step must exceed floor and the
+    fit must follow the record to a tenth of the step.
     """
     errors = _series("errors", errors, minimum=2)
     floor = _number("floor", floor, positive=True)
-    first, second = errors[:-1], errors[1:]
-    usable = (np.abs(first) > floor) & (np.abs(second) > floor) & (np.sign(first) == np.sign(second))
-    if usable.sum() < minimum:
-        raise ValueError(f"only {int(usable.sum())} cycle pairs above {floor}, need {minimum}")
-    ratio = float(np.median(second[usable] / first[usable]))
-    if not 0 < ratio < 1:
-        raise ValueError(f"error does not decay: median ratio {ratio}")
-    return ratio
+    if isinstance(skip, bool) or not isinstance(skip, (int, np.integer)) or skip < 0:
+        raise ValueError(f"skip must be a whole number of cycles, got {skip!r}")
+    minimum = _count("minimum", minimum)
+    record = errors[skip:]
+    if record.size < minimum:
+        raise ValueError(f"{record.size} cycles after the first {skip}, need {minimum} to fit a decay")
+    cycles = np.arange(record.size)
+
+    def misfit(decay):
+        rows = np.column_stack((np.ones(record.size), decay ** cycles))
+        coefficients, *_ = np.linalg.lstsq(rows, record, rcond=None)
+        residual = record - rows @ coefficients
+        return float(residual @ residual), float(coefficients[1])
+
+    # coarse grid, then a golden-section search between the best point's neighbours
+    scores = [misfit(decay)[0] for decay in DECAY_GRID]
+    best = int(np.argmin(scores))
+    if best in (0, DECAY_GRID.size - 1):
+        raise ValueError(f"error does not decay: the best fit sits at the grid's end, {DECAY_GRID[best]}")
+    low, high = DECAY_GRID[best - 1], DECAY_GRID[best + 1]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if misfit(left)[0] < misfit(right)[0]:
+            high = right
+        else:
+            low = left
+    decay = (low + high) / 2
+
+    squares, step = misfit(decay)
+    if abs(step) < floor:
+        raise ValueError(f"the fitted step {step:.3e} is below the floor {floor:.3e}")
+    if math.sqrt(squares / record.size) > DECAY_MISFIT * abs(step):
+        raise ValueError(f"the record does not follow one decay: rms misfit "
+                         f"{math.sqrt(squares / record.size):.3e} against a step of {step:.3e}")
+    return float(decay)
 
 
-def step_decay_ratio(errors, floor, minimum=5):
-    """decay_ratio of the cycle-to-cycle steps of errors, so a static offset drops out."""
+def control_slope(errors, control, skip=1, minimum=5):
+    """Change of a control voltage over a cycle per unit of that cycle's phase
+    error, fitted by least squares with an intercept for leakage.
+
+    The control is read at each reference edge. A late feedback edge pumps
+    after that read and an early one before it, so a late cycle's step is
+    control[n+1] - control[n] and an early one's control[n] - control[n-1].
+    Only cycles whose error has the sign of errors[skip] are fitted, because
+    a late cycle followed by an early one would share a step.
+    """
     errors = _series("errors", errors, minimum=3)
-    return decay_ratio(np.diff(errors), floor, minimum)
+    control = _series("control", control, minimum=3)
+    if control.size != errors.size:
+        raise ValueError(f"errors has {errors.size} items but control has {control.size}")
+    if isinstance(skip, bool) or not isinstance(skip, (int, np.integer)) or skip < 1:
+        raise ValueError(f"skip must be a whole number of cycles from 1, got {skip!r}")
+    minimum = _count("minimum", minimum)
+    if errors.size < skip + 2 or errors[skip] == 0:
+        raise ValueError("no error to take the sign of")
+
+    late = errors[skip] > 0
+    cycles = np.arange(skip, errors.size - 1 if late else errors.size)
+    cycles = cycles[np.sign(errors[cycles]) == np.sign(errors[skip])]
+    if cycles.size < minimum:
+        raise ValueError(f"{cycles.size} cycles with the first error's sign, need {minimum}")
+    steps = control[cycles + 1] - control[cycles] if late else control[cycles] - control[cycles - 1]
+    if np.ptp(errors[cycles]) <= 0:
+        raise ValueError("the errors do not vary, so no slope can be fitted")
+    slope, _ = np.polyfit(errors[cycles], steps, 1)
+    return float(slope)
 
 
 def bandwidth_3db(a, f_ref):

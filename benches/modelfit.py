@@ -280,12 +280,12 @@ def window_locks(volts, table, fref, low, high):
 # ---------------- loop figures ----------------
 
 def step_bandwidth(errors, fref, floor, settled):
-    """(-3 dB bandwidth, decay a cycle) of a phase-step response, taken about
-    the mean of its last settled cycles."""
+    """(-3 dB bandwidth, decay a cycle) of a phase-step response that has
+    settled over its last settled cycles, its decay fitted over the whole
+    record after the first cycle (measure.step_decay)."""
     errors = measure._series("errors", errors, 2)
-    settled = measure._count("settled", settled)
-    final = settled_value(errors, settled)
-    decay = measure.decay_ratio(errors - final, floor)
+    settled_value(errors, measure._count("settled", settled))
+    decay = measure.step_decay(errors, floor)
     return measure.bandwidth_3db(decay, fref), decay
 
 

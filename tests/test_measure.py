@@ -241,63 +241,107 @@ def test_settled():
         measure.settled(ripple, 41, 1 * PS, 0.5 * PS)
 
 
-# ---------------- decay ratio ----------------
+# ---------------- fitted decay ----------------
 
-def test_decay_ratio_known():
-    errors = 40e-12 * 0.86 ** np.arange(30)
-    assert measure.decay_ratio(errors, 1e-12) == pytest.approx(0.86, rel=1e-9)
-
-
-def test_decay_ratio_ignores_few_kicks():
-    errors = list(40e-12 * 0.9 ** np.arange(25))
-    errors[6] *= 0.7
-    errors[14] *= 0.7
-    assert measure.decay_ratio(errors, 1e-12) == pytest.approx(0.9, rel=1e-9)
+def held_decay(decay, start=35 * PS, offset=0.2 * PS, cycles=32, ripple=0.0):
+    """Held response of a first-order loop with an alternating disturbance."""
+    n = np.arange(cycles)
+    return offset + start * decay ** n + ripple * (-1.0) ** n
 
 
-def test_decay_ratio_negative_start():
-    errors = -30e-12 * 0.8 ** np.arange(20)
-    assert measure.decay_ratio(errors, 1e-12) == pytest.approx(0.8, rel=1e-9)
+def test_step_decay_known_with_offset():
+    assert measure.step_decay(held_decay(0.867), 0.3 * PS) == pytest.approx(0.867, abs=1e-6)
+    assert measure.step_decay(-held_decay(0.867, offset=-3 * PS), 0.3 * PS) == pytest.approx(0.867, abs=1e-6)
 
 
-def test_decay_ratio_not_factor_two():
-    errors = 40e-12 * 0.5 ** np.arange(12)
-    assert measure.decay_ratio(errors, 1e-14) == pytest.approx(0.5, rel=1e-9)
-    assert measure.decay_ratio(errors, 1e-14) != pytest.approx(0.25, rel=0.1)
+def test_step_decay_ripple_in_either_phase():
+    # 60 fs of alternation on a 35 ps step moved a median of step ratios from
+    # 43.6 to 46.3 MHz with the ripple's phase alone
+    true = measure.bandwidth_3db(0.867, 2e9)
+    one = measure.bandwidth_3db(measure.step_decay(held_decay(0.867, ripple=60e-15), 0.3 * PS), 2e9)
+    other = measure.bandwidth_3db(measure.step_decay(held_decay(0.867, ripple=-60e-15), 0.3 * PS), 2e9)
+    assert abs(one - other) < 0.01 * true
+    assert one == pytest.approx(true, rel=0.005)
+    assert other == pytest.approx(true, rel=0.005)
 
 
-def test_decay_ratio_growth_fails():
+def test_step_decay_leaves_out_the_first_cycle():
+    errors = np.concatenate(([60 * PS], held_decay(0.85, cycles=31)))
+    assert measure.step_decay(errors, 0.3 * PS) == pytest.approx(0.85, abs=1e-6)
+    assert measure.step_decay(errors, 0.3 * PS, skip=0) != pytest.approx(0.85, abs=0.01)
+
+
+def test_step_decay_not_factor_two():
+    slow = measure.step_decay(held_decay(0.8), 0.3 * PS)
+    fast = measure.step_decay(held_decay(0.64), 0.3 * PS)
+    assert slow == pytest.approx(0.8, abs=1e-6)
+    assert fast == pytest.approx(0.64, abs=1e-6)
+
+
+def test_step_decay_too_short():
+    assert measure.step_decay(held_decay(0.86, cycles=9), 0.3 * PS) == pytest.approx(0.86, abs=1e-6)
     with pytest.raises(ValueError):
-        measure.decay_ratio(1e-12 * 1.1 ** np.arange(20), 1e-13)
+        measure.step_decay(held_decay(0.86, cycles=8), 0.3 * PS)
 
 
-def test_decay_ratio_below_floor_fails():
+GARBLED = [
+    None, "abc", [], [1.0],
+    held_decay(0.86)[:20].tolist() + [float("nan")] + held_decay(0.86)[21:].tolist(),
+    1e-12 * 1.05 ** np.arange(32),                               # growing
+    np.full(32, 5 * PS),                                         # no step
+    np.tile([5 * PS, -5 * PS], 16),                              # alternating, no decay
+    5 * PS * np.random.default_rng(3).standard_normal(32),       # noise
+    held_decay(0.86, start=0.2 * PS),                            # step below the floor
+]
+
+
+@pytest.mark.parametrize("bad", GARBLED)
+def test_step_decay_garbled_fails(bad):
     with pytest.raises(ValueError):
-        measure.decay_ratio(np.full(20, 0.1e-12), 1e-12)
+        measure.step_decay(bad, 0.3 * PS)
 
 
-@pytest.mark.parametrize("bad", [None, [], [1.0], [1.0, float("nan"), 0.5], "abc"])
-def test_decay_ratio_bad_input(bad):
+# ---------------- control slope ----------------
+
+def pumped(errors, gain, leak=0.0, late=True):
+    """vctrl read at each reference edge, stepped by gain times each cycle's error."""
+    errors = np.asarray(errors)
+    steps = gain * errors + leak
+    if late:
+        return 0.3 + np.concatenate(([0.0], np.cumsum(steps[:-1])))
+    return 0.3 + np.cumsum(steps)
+
+
+def test_control_slope_known():
+    errors = held_decay(0.87, start=27 * PS)
+    gain = 9.5e7     # V/s, 190 uA on 2 pF
+    assert measure.control_slope(errors, pumped(errors, gain, leak=-2e-6)) == pytest.approx(gain, rel=1e-9)
+
+
+def test_control_slope_factor_two_and_sign():
+    errors = held_decay(0.87, start=27 * PS)
+    assert measure.control_slope(errors, pumped(errors, 2 * 9.5e7)) == pytest.approx(2 * 9.5e7, rel=1e-9)
+    assert measure.control_slope(errors, pumped(errors, -9.5e7)) == pytest.approx(-9.5e7, rel=1e-9)
+
+
+def test_control_slope_early_errors_pump_before_the_read():
+    errors = -held_decay(0.87, start=27 * PS)
+    assert measure.control_slope(errors, pumped(errors, 9.5e7, late=False)) == pytest.approx(9.5e7, rel=1e-9)
+    # a late cycle whose charge came before the read pairs with the next step, a decay's worth off
+    misread = measure.control_slope(-errors, pumped(-errors, 9.5e7, late=False))
+    assert misread != pytest.approx(9.5e7, rel=0.05)
+
+
+@pytest.mark.parametrize("errors, control", [
+    (held_decay(0.87), pumped(held_decay(0.87), 9.5e7)[:-1]),
+    (np.full(32, 5 * PS), pumped(np.full(32, 5 * PS), 9.5e7)),
+    (held_decay(0.87, cycles=5), pumped(held_decay(0.87, cycles=5), 9.5e7)),
+    (held_decay(0.87), np.where(np.arange(32) == 7, np.nan, pumped(held_decay(0.87), 9.5e7))),
+    (None, None),
+])
+def test_control_slope_bad_input(errors, control):
     with pytest.raises(ValueError):
-        measure.decay_ratio(bad, 1e-12)
-
-
-def test_step_decay_ratio_ignores_offset():
-    errors = -5e-12 + 40e-12 * 0.9 ** np.arange(40)
-    assert measure.step_decay_ratio(errors, 0.1e-12) == pytest.approx(0.9, rel=1e-9)
-    assert measure.step_decay_ratio(-errors, 0.1e-12) == pytest.approx(0.9, rel=1e-9)
-
-
-def test_step_decay_ratio_not_factor_two():
-    errors = 2e-12 + 40e-12 * 0.8 ** np.arange(30)
-    assert measure.step_decay_ratio(errors, 0.01e-12) == pytest.approx(0.8, rel=1e-9)
-    assert measure.step_decay_ratio(errors, 0.01e-12) != pytest.approx(0.64, rel=0.1)
-
-
-@pytest.mark.parametrize("bad", [None, [1.0, 2.0], np.full(30, 1e-12), 1e-12 * 1.1 ** np.arange(20)])
-def test_step_decay_ratio_bad_input(bad):
-    with pytest.raises(ValueError):
-        measure.step_decay_ratio(bad, 0.1e-12)
+        measure.control_slope(errors, control)
 
 
 # ---------------- mean spacing and insertion delay ----------------

@@ -284,7 +284,29 @@ def test_step_bandwidth_removes_a_static_offset():
     assert negative == pytest.approx(bw, rel=1e-3)
 
 
-@pytest.mark.parametrize("errors", [step_trace(1.02), np.full(100, 5 * PS), step_trace(0.88)[:20], []])
+def test_step_bandwidth_ripple_in_either_phase():
+    ripple = 60e-15 * (-1.0) ** np.arange(100)
+    true = measure.bandwidth_3db(0.85, 2.0e9)
+    one, _ = modelfit.step_bandwidth(step_trace(0.85) + ripple, 2.0e9, PS, 16)
+    other, _ = modelfit.step_bandwidth(step_trace(0.85) - ripple, 2.0e9, PS, 16)
+    assert abs(one - other) < 0.01 * true
+    assert one == pytest.approx(true, rel=0.005)
+    assert other == pytest.approx(true, rel=0.005)
+
+
+def test_step_bandwidth_leaves_out_the_first_cycle():
+    errors = step_trace(0.88)
+    errors[0] = 60 * PS
+    _, decay = modelfit.step_bandwidth(errors, 2.0e9, PS, 16)
+    assert decay == pytest.approx(0.88, abs=1e-6)
+
+
+GARBLED = step_trace(0.88)
+GARBLED[30] = float("nan")
+
+
+@pytest.mark.parametrize("errors", [step_trace(1.02), np.full(100, 5 * PS), step_trace(0.88)[:20], [],
+                                    GARBLED, step_trace(0.99), None])
 def test_step_bandwidth_bad_input(errors):
     with pytest.raises(ValueError):
         modelfit.step_bandwidth(errors, 2.0e9, PS, 16)
