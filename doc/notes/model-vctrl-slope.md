@@ -1,0 +1,17 @@
+# Model: pump current over filter capacitance against the loop's vctrl slope
+
+## 1 Figure
+
+The loop bench fits the change of vctrl over each held cycle against that cycle's phase error by least squares, with an intercept for leakage and the pump's static charge (measure.control_slope). vctrl is read at each reference edge, and the pump's charge for a late feedback edge lands 30 to 60 ps after that edge, so each step holds exactly one cycle's charge. The slope is printed against the model's Icp/C as vctrl_slope_ratio, which the row model_vctrl_slope holds to 0.98 to 1.02.
+
+## 2 What was seen
+
+The run of `signoff sim signoff/rxdll.toml loop --corner ff_0p735v_m40c` at revision ebb8083 (schematic against the model fitted to the same corner's block runs) gave 0.1074 mV/ps on the transistor trace against an Icp/C of 0.1132 mV/ps (203.0 uA on 1.793 pF), a ratio of 0.9491. tt and ss were not run.
+
+## 3 Cause
+
+The model's C is measured on the pump deck, which has no delay line. The line puts about 0.11 pF of gate on vctrl (plan review, DR-47), 6 % of the filter at ff, so the model's Icp/C reads high by about that much.
+
+## 4 Fix
+
+C is to be measured with the line's load on vctrl. That change is not in this revision, and the row stays on signoff/pending until it is.
