@@ -55,6 +55,16 @@ CAP_SKIP = 0.15e-9
 CAP_STOP = 0.65e-9
 CAP_BELOW = 0.03
 
+# ---------------- line load on vctrl ----------------
+LOAD_DECK = Path(__file__).resolve().with_name("vctrl_load.sp")
+LOAD_INCLUDES = ["spice/rxdll.sp", sr.LANE_LOAD]
+LOAD_STEP = 10e-3            # vctrl step, centred on the lock point
+LOAD_EDGE = 20e-12
+LOAD_STEPS = 200             # time steps a reference period
+LOAD_BEFORE = 3              # periods from the start to the measuring period before the step
+LOAD_AFTER = 1               # periods from the step to the measuring period after it
+LOAD_BAND = 3                # without a lock point, the middle band at vmid
+
 # ---------------- equaliser run ----------------
 EQ_STOP = "10.4n"
 EQ_CM_STEP = 0.04
@@ -187,7 +197,7 @@ def measure_leak(env, levels):
     return modelfit.worst_signed(currents), currents, cpu_total
 
 
-def measure_cap(env, levels):
+def measure_filter_cap(env, levels):
     """Filter capacitance from the slope of vctrl, floating, under the held up current."""
     _, vmid, _ = levels
     deck = pump.startup_deck(env["dir"] / "model_cap")
@@ -196,6 +206,94 @@ def measure_cap(env, levels):
     _, wave, cpu = pump.simulate(env, "model_cap", params, pump.first_guess(env["vdd"]), deck)
     start, stop = CAP_EDGE + CAP_SKIP, CAP_EDGE + CAP_STOP
     return modelfit.capacitance(wave["time"], wave["v(vctrl)"], wave["icp"], start, stop), cpu
+
+
+def step_capacitance(time, volts, current, before, after, period):
+    """Capacitance of a periodically switching load from the charge that
+    current delivers across a step of volts: the change of the mean charge
+    over one period, before and after the step, over the change of the mean
+    of volts. The mean current of the period before the step (gate leakage)
+    is taken out of the charge."""
+    time, volts = measure._waveform(time, volts, "volts")
+    _, current = measure._waveform(time, current, "current")
+    period = measure._number("period", period, positive=True)
+    before = measure._number("before", before)
+    after = measure._number("after", after)
+    if before + period > after:
+        raise ValueError("the measuring periods before and after the step overlap")
+    measure._span(time, before, before + period)
+    measure._span(time, after, after + period)
+
+    # trapezoidal, as the integration, so that the step-to-step ringing of
+    # trap on a capacitor fed by a source cancels in the charge
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    leak = measure.mean_over(time, current, before, before + period)
+    charge = charge - leak * (time - time[0])
+
+    change = measure.mean_over(time, volts, after, after + period) - \
+        measure.mean_over(time, volts, before, before + period)
+    if abs(change) < 1e-3:
+        raise ValueError(f"the step moves the node by {change * 1e3:.3f} mV, less than 1 mV")
+    moved = measure.mean_over(time, charge, after, after + period) - \
+        measure.mean_over(time, charge, before, before + period)
+    cap = moved / change
+    if cap <= 0:
+        raise ValueError(f"the load returns charge as the node rises ({moved:.3e} C for {change * 1e3:.2f} mV)")
+    return float(cap)
+
+
+def measure_line_load(env, band, vctrl, period):
+    """Capacitance that the running line and the top level's wire add on
+    vctrl, at one band and vctrl with the forwarded clock at period."""
+    vdd = env["vdd"]
+    before = LOAD_BEFORE * period
+    step = before + period
+    after = step + LOAD_AFTER * period
+    params = {
+        "tper": f"{period:.6e}", "tlead": f"{period / 2:.6e}",
+        "tenable": f"{period:.6e}", "tstep": f"{step:.6e}", "tedge": f"{LOAD_EDGE:.6e}",
+        "tstop": f"{after + period * 1.02:.6e}",
+        "vc_low": f"{vctrl - LOAD_STEP / 2:.6f}", "vc_high": f"{vctrl + LOAD_STEP / 2:.6f}",
+        "band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1,
+    }
+    workdir = env["dir"] / "model_line_load"
+
+    def attempt(steps):
+        text = sr.compose(LOAD_DECK, env["header"], env["netlist"], includes=LOAD_INCLUDES,
+                          params={**params, "steps": steps})
+        return sr.run(text, workdir, "vctrl_load")[1]
+
+    cpu = sr.with_finer_step(attempt, LOAD_STEPS, "model: line load run")
+    wave = sr.read_wrdata(workdir / "vctrl_load.dat", ["v(vctrl)", "i(vsense)", "v(p4)"])
+
+    # the line must run through both measuring periods
+    rises = measure.crossings(wave["time"], wave["v(p4)"], vdd / 2, "rise")
+    for start in (before, after):
+        if np.count_nonzero((rises >= start) & (rises < start + period)) != 1:
+            raise sr.SimulationError(f"P4 does not rise once in the period from {start * 1e9:.3f} ns")
+    cap = step_capacitance(wave["time"], wave["v(vctrl)"], wave["i(vsense)"], before, after, period)
+    return cap, cpu
+
+
+def cap_parts(env, levels, lock=None):
+    """Filter capacitance on the pump deck and the line's load on vctrl at
+    lock (band, vctrl, period). Without lock the line runs at vmid in band
+    LOAD_BAND at 2 GHz."""
+    filter_cap, cpu = measure_filter_cap(env, levels)
+    band, vctrl, period = lock if lock is not None else (LOAD_BAND, levels[1], 1 / TARGETS[1])
+    line_cap, line_cpu = measure_line_load(env, band, vctrl, period)
+    total = filter_cap + line_cap
+    note(f"filter capacitance {total * 1e12:.4f} pF: {filter_cap * 1e12:.4f} pF on the pump deck and "
+         f"{line_cap * 1e12:.4f} pF of line load on vctrl ({100 * line_cap / total:.2f} % of C) in band {band} "
+         f"at {vctrl:.4f} V and {1e-9 / period:.2f} GHz, {line_cpu:.1f} CPU s")
+    return {"total": total, "filter": filter_cap, "line": line_cap, "band": band, "vctrl": vctrl,
+            "cpu": cpu + line_cpu}
+
+
+def measure_cap(env, levels, lock=None):
+    """Capacitance on vctrl that the model takes, the line's load included."""
+    parts = cap_parts(env, levels, lock)
+    return parts["total"], parts["cpu"]
 
 
 def measure_preset(env, levels):
@@ -554,9 +652,17 @@ def main():
     pumped, _ = measure_pump(env, levels[1])
     leak, leaks, _ = measure_leak(env, levels)
     preset_tau, _ = measure_preset(env, levels)
-    cap, _ = measure_cap(env, levels)
+    f_mid = TARGETS[1]
+    band = modelfit.search_band(volts, delays, levels[1], f_mid / (2 * DUTY))
+    vlock = measure.control_at_delay(volts, delays[band], 1 / (8 * f_mid))
+    if vlock is None:
+        raise sr.SimulationError(f"band {band} does not reach {f_mid / 1e9} GHz inside the table")
+    capacitance = cap_parts(env, levels, (band, vlock, 1 / f_mid))
+    cap = capacitance["total"]
     counts["pump"] = sr.count_transistors([env["netlist"]], [l for l in pump.DECK.read_text().splitlines()
                                                             if l[:1].lower() in ("x", "n")])
+    counts["line_load"] = sr.deck_transistors(LOAD_DECK.read_text(),
+                                              [env["netlist"]] + [ROOT / inc for inc in LOAD_INCLUDES])
     note(f"cpu after the pump: {spent():.1f} s")
     equaliser, _, counts["eq"] = measure_equaliser(env)
     note(f"cpu after the equaliser: {spent():.1f} s")
@@ -598,11 +704,6 @@ def main():
     note(f"cpu after the model runs: {spent():.1f} s")
 
     # random jitter at the 2 GHz lock point
-    f_mid = TARGETS[1]
-    band = modelfit.search_band(volts, delays, levels[1], f_mid / (2 * DUTY))
-    vlock = measure.control_at_delay(volts, delays[band], 1 / (8 * f_mid))
-    if vlock is None:
-        raise sr.SimulationError(f"band {band} does not reach {f_mid / 1e9} GHz inside the table")
     decays = {f: bandwidth[f"{f / 1e9:.1f}g"][1] for f in TARGETS}
     rj = jitter.estimate(env, 1 / f_mid, band, vlock, 1 / (8 * f_mid), decays)
     counts["jitter"] = rj["transistors"]
@@ -635,6 +736,7 @@ def main():
         "eq_gain": params["eq_gain"],
         "preset_tau_ns": preset_tau * 1e9,
         "cap_pf": cap * 1e12,
+        "cap_line_pf": capacitance["line"] * 1e12,
         "inwin_window_ps": params["inwin_window"] * 1e12,
         "early_offset_ps": params["early_offset"] * 1e12,
         "transistors": sum(counts.values()),
