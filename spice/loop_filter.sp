@@ -3,12 +3,13 @@
 * ------------------------------------------------------------
 .subckt loop_filter vctrl preset vlo vmid vhi vdd vss
 
-Cfilt    vctrl  vss    {2.1p*cap_spread}   $ between the model's slowest ss case and its fastest ff case
+Cfilt    vctrl  vss    {1.95p*cap_spread}  $ centred between the slowest ss case and the fastest ff case
 
 * ---------------- preset switch ----------------
-* l=40n keeps the off leakage low for standby droop
+* inverter for the gate's pmos side
 Np_pi    preset_n preset vdd  vdd  pmos_lvt nfin=2  l=20n
 Nn_pi    preset_n preset vss  vss  nmos_lvt nfin=1  l=20n
+* l=40n keeps the gate's off leakage low for standby droop
 Np_tg    vctrl  preset_n vmid vdd  pmos_lvt nfin=32 l=40n
 Nn_tg    vctrl  preset   vmid vss  nmos_lvt nfin=16 l=40n
 
