@@ -63,7 +63,7 @@ LOAD_EDGE = 20e-12
 LOAD_STEPS = 200             # time steps a reference period
 LOAD_BEFORE = 3              # periods from the start to the measuring period before the step
 LOAD_AFTER = 1               # periods from the step to the measuring period after it
-LOAD_BAND = 3                # without a lock point, the middle band at vmid
+LOAD_BAND = 0                # without a lock point: the fastest band, which runs at every corner
 
 # ---------------- equaliser run ----------------
 EQ_STOP = "10.4n"
