@@ -3,7 +3,7 @@
 * ------------------------------------------------------------
 .subckt loop_filter vctrl preset vlo vmid vhi vdd vss
 
-Cfilt    vctrl  vss    {2.03p*cap_spread}  $ centred between the slowest ss case and the fastest ff case
+Cfilt    vctrl  vss    {2.05p*cap_spread}  $ centred between the slowest ss model case and the ff loop run
 
 * ---------------- preset switch ----------------
 * inverter for the gate's pmos side
