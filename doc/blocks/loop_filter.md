@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The loop filter is a single 2.35 pF capacitor on vctrl. With the 200 uA pump and the line's gain at the lock point it places the loop's bandwidth over the corners, the frequency range and the bands inside 20 to 50 MHz (doc/notes/model-bandwidth-slow-corner.md). A transmission gate (pmos 32 fins, nmos 16 fins, both l=40n) connects vctrl to vmid while preset is high. The long channel keeps its off leakage low, because vctrl must hold on the capacitor through standby.
+The loop filter is a single 2.05 pF capacitor on vctrl. In the IP the running line adds 0.10 to 0.17 pF of gate load on the same net, and with it and the pump's fixed current the capacitor places the loop's bandwidth over the corners, the frequency range and the bands inside 20 to 50 MHz, with the model's slowest ss case and the transistor loop's ff run at equal ratios inside the two limits (doc/notes/model-capacitance-line-load.md). A transmission gate (pmos 32 fins, nmos 16 fins, both l=40n) connects vctrl to vmid while preset is high. The long channel keeps its off leakage low, because vctrl must hold on the capacitor through standby. A minimum-length inverter (l=20n) drives the gate's pmos side from preset.
 
 A divider of four resistors makes the window levels, which are given in the next table as fractions of vdd. Its ratios do not depend on res_spread.
 
@@ -36,4 +36,4 @@ The pump bench reads the divider levels from the first point of a short transien
 | vhi (V) | 0.3790 | 0.3600 | 0.3979 |
 | drift_mv, vctrl over 20 ns (2.5 pF, revision f97895b) | 0.14 | 0.14 | 0.19 |
 
-The drift contains the start-up of the pump's bias and is not a measure of standby droop. Preset settling is not measured by the sign-off run. Development runs recorded in the note "Loop filter: preset too slow with a 20 uA divider" gave 24 ns at tt and 34 ns at ss for vctrl to come from 0 V to within 1 % of vmid with the earlier 2 pF capacitor. With 2.35 pF the time constant, and so the settling time, is 18 % longer (about 28 ns at tt and 40 ns at ss, scaled from those runs, not simulated). The bandwidth that the capacitor sets is a figure of the loop bench.
+The drift contains the start-up of the pump's bias and is not a measure of standby droop. Preset settling is not measured by the sign-off run. Development runs recorded in the note "Loop filter: preset too slow with a 20 uA divider" gave 24 ns at tt and 34 ns at ss for vctrl to come from 0 V to within 1 % of vmid with the earlier 2 pF capacitor. With 2.05 pF the time constant, and so the settling time, is 2.5 % longer (about 25 ns at tt and 35 ns at ss, scaled from those runs, not simulated). The bandwidth that the capacitor sets is a figure of the loop bench.

@@ -22,11 +22,25 @@ Each parameter is measured at the corner by the run given in the next table. Tim
 | eq_gain, eq_offset, eq_cm, eq_cycles | eqcheck deck, one interval 5 ps long and every trim 40 mV high, 10.4 ns | differential trim move per ps times the trim's ps per mV; the untouched trims' differential move; the common-mode approach; phi2's spacing |
 | inwin_window, early_offset | clocks deck, P4 swept from -24 to +24 ps of ref in 4 ps steps, one offset a cycle | the narrower half of the inwin run; the early threshold |
 | div_delay | the same clocks run | ckp crossing to clk_div rising |
-| cap | pump deck with vctrl floating on the filter and one detector edge holding up, after the bias has settled from zero | mean pump current over vctrl's slope, 0.15 to 0.65 ns after the edge |
+| cap | pump deck with vctrl floating on the filter and one detector edge holding up, after the bias has settled from zero; line deck (benches/vctrl_load.sp) with the line running at 2 GHz in the 2 GHz lock band and vctrl stepped by 10 mV across the lock point | mean pump current over vctrl's slope, 0.15 to 0.65 ns after the edge, plus the line's load on vctrl (section 2.1) |
 | trim_slope | the tune runs of trim_range | line delay per volt of trim_r1 at mid-range |
 | trim_droop_v_I, trim_droop_rate_I | standby deck, the trims floating for 10 us, both trims of each averager from one level (0.2, 0.4, 0.6 and 0.8 vdd) | mean level and mean rate of change of each pair |
 | trim_coupling | standby deck, the two trims of each averager floating from apart (0.2 and 0.8 vdd, 0.4 and 0.6 vdd, both orders) | the rate at which their difference closes beside the drift of the table, the largest of the four |
 | trim_preset_tau | standby deck, the preset closing on trims at 0.2 vdd (averagers 1 and 2) and 0.8 vdd (3 and 4) | the slowest fit of the settling from 60 % to 10 % |
+
+### 2.1 Capacitance on vctrl
+
+The capacitance C that the model takes is the whole net's. The pump deck holds the filter, the pump's output and the window comparators' gates, and the line deck adds the line's own load. In the IP that load is the gates of the starvers and bias replicas (192 fins at l=120n a stage) and the top level's wire on vctrl. It depends on the switching of the starvers' drains and on vctrl, so it is measured with rxdll_line from spice/rxdll.sp running on the forwarded clock, with the IP's phase loads. The line is enabled after one period, vctrl steps from 5 mV below the lock point to 5 mV above it after four, and the run ends two periods later. The load is the change of the mean charge drawn from vctrl over one period before and one period after the step, over the change of vctrl (model.step_capacitance). The charge is integrated with the trapezoidal rule on the simulator's own time points, so the step-to-step ringing of trap on the held source cancels, and the mean current of the period before the step is taken out as leakage. The run fails unless P4 rises exactly once in each of the two periods. It adds 6 to 14 CPU s to the model bench, 4 to 6 % of its CPU.
+
+The load measured in the model bench is given in the next table (`signoff sim signoff/rxdll.toml model --corner CORNER`, revision 6bc2134, 2.05 pF filter, schematic).
+
+| Corner | Band, vctrl at 2 GHz | Pump deck (pF) | Line load (pF) | Line's share of C |
+|---|---|---:|---:|---:|
+| tt_0p70v_25c | 3, 0.3549 V | 2.0576 | 0.1350 | 6.16 % |
+| ss_0p665v_125c | 1, 0.3349 V | 2.3642 | 0.1027 | 4.16 % |
+| ff_0p735v_m40c | 6, 0.3509 V | 1.7509 | 0.1712 | 8.91 % |
+
+The load rises with vctrl by about 0.75 fF/mV at tt and 1.1 fF/mV at ff, and moves by less than 1 % between bands (development runs of model.measure_line_load at revision 3737c2f). Between phases of the period the charge shift of a step varies by about 4 % of its mean at tt, which the loop averages over the line's eight switching events.
 
 ## 3 Cases
 
@@ -102,6 +116,8 @@ The loop bench (benches/loop.py) compares the model with the transistors on the 
 | tune_v_I, tune_d_B_I | tune deck, the preset band B alone, seven vctrl points from 12 mV below the preset vctrl to 60 mV above it in 12 mV steps |
 | icp_up, icp_dn, qnet, pfd_overlap | the model bench's pump runs, with vctrl held at the lock point that this table gives |
 | leak, vlo, vmid, vhi, cap, preset_tau | the model bench's runs |
+
+The loop bench passes no lock point to the capacitance run, so the line's load there is measured at vmid in band 0, the fastest band, in which the line runs at every corner.
 
 The equaliser, the phase monitor and the divider are left out, because the loop run holds the equaliser in its preset during the decay and the model's logic stays in reset. preset_tau is measured although the case overwrites vctrl at the release, because the model reads it while its preset is asserted before then.
 
