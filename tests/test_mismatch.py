@@ -174,3 +174,174 @@ def test_seed_summary_bad_input(tmp_path):
         mismatch_seeds.read_runs(other, corner)
     with pytest.raises(ValueError):
         mismatch_seeds.summary({101: {"sigma": 1.0, "spe": 0.0, "locked": 1.0}})
+
+
+# ---------------- lock qualification ----------------
+
+VDD = 0.7
+OFFSET = 0.3e-9       # first rising clk_div edge
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def _record(at_rise, at_fall=None, divide=4, step=10e-12):
+    """clk_div and the four flags; each flag holds its at_rise level for a
+    reference period either side of every rising edge, and its at_fall level
+    around every falling edge."""
+    at_fall = at_fall or at_rise
+    edges = len(at_rise["inwin"])
+    time = np.arange(0.0, OFFSET + (edges - 1) * divide * T + 3 * T, step)
+    phase = (time - OFFSET) % (divide * T)
+    ramp = 20e-12
+    clock = np.clip(np.minimum(phase, divide * T / 2 + ramp - phase) / ramp, 0, 1) * VDD
+    clock[time < OFFSET] = 0.0
+    half = np.floor((time - OFFSET + T) / (divide * T / 2)).astype(int)
+    index = np.clip(half // 2, 0, edges - 1)
+    rising = half % 2 == 0
+    flags = {}
+    for name in mismatch.FLAGS:
+        level = np.where(rising, np.asarray(at_rise[name])[index], np.asarray(at_fall[name])[index])
+        flags[name] = level * VDD
+    return time, clock, flags
+
+
+def _levels(edges, **faults):
+    levels = {"inwin": np.ones(edges, int), "harm": np.zeros(edges, int),
+              "below": np.zeros(edges, int), "above": np.zeros(edges, int)}
+    for name, samples in faults.items():
+        for sample in samples:
+            levels[name][sample] = 1 - levels[name][sample]
+    return levels
+
+
+def _rising(edges):
+    # clk_div crosses vdd/2 halfway up its 20 ps ramp
+    return OFFSET + 10e-12 + np.arange(edges) * 4 * T
+
+
+def test_qualification_known():
+    time, clock, flags = _record(_levels(18))
+    found = mismatch.qualification(time, clock, flags, VDD, 0.0, T)
+    assert found["judged"] == 16 and found["qualifying"] == 16
+    assert found["locked"] and found["declared"] == 18
+    assert found["window"] == pytest.approx((_rising(16)[0], _rising(16)[-1]), abs=3e-12)
+    # from a later start the same record is too short
+    with pytest.raises(ValueError):
+        mismatch.qualification(time, clock, flags, VDD, OFFSET + 20e-12, T)
+
+
+def test_qualification_reads_rising_edges():
+    # inwin drops around every falling edge only, which the counter never sees
+    time, clock, flags = _record(_levels(18), _levels(18, inwin=range(18)))
+    assert mismatch.qualification(time, clock, flags, VDD, 0.0, T)["locked"]
+    # and the other way round
+    time, clock, flags = _record(_levels(18, inwin=range(18)), _levels(18))
+    found = mismatch.qualification(time, clock, flags, VDD, 0.0, T)
+    assert not found["locked"] and found["qualifying"] == 0
+
+
+def test_qualification_miss_restarts_the_count():
+    time, clock, flags = _record(_levels(21, inwin=[2]))
+    found = mismatch.qualification(time, clock, flags, VDD, 0.0, T)
+    assert found["judged"] == 19 and found["qualifying"] == 18
+    assert found["locked"] and found["declared"] == 21
+    assert found["window"] == pytest.approx((_rising(21)[3], _rising(21)[18]), abs=3e-12)
+    # a miss at the fifth sample leaves 13 of the 18 after it
+    time, clock, flags = _record(_levels(20, inwin=[4]))
+    found = mismatch.qualification(time, clock, flags, VDD, 0.0, T)
+    assert not found["locked"] and found["declared"] is None and found["qualifying"] == 17
+    assert found["window"] == pytest.approx((_rising(20)[0], _rising(20)[15]), abs=3e-12)
+
+
+@pytest.mark.parametrize("name", ["harm", "below", "above"])
+def test_qualification_one_flag_sample_restarts(name):
+    time, clock, flags = _record(_levels(18, **{name: [9]}))
+    found = mismatch.qualification(time, clock, flags, VDD, 0.0, T)
+    assert not found["locked"] and found["qualifying"] == 15
+
+
+def test_qualification_counts_the_synchroniser():
+    # 17 good samples after a miss, but the last two never reach the counter
+    time, clock, flags = _record(_levels(18, inwin=[0]))
+    found = mismatch.qualification(time, clock, flags, VDD, 0.0, T)
+    assert found["judged"] == 16 and not found["locked"]
+    time, clock, flags = _record(_levels(19, inwin=[0]))
+    found = mismatch.qualification(time, clock, flags, VDD, 0.0, T)
+    assert found["locked"] and found["declared"] == 19
+
+
+def test_qualification_too_short():
+    time, clock, flags = _record(_levels(17))
+    with pytest.raises(ValueError):
+        mismatch.qualification(time, clock, flags, VDD, 0.0, T)
+
+
+def test_qualification_clock_at_the_reference_rate_fails():
+    # the reference itself in place of clk_div would give four samples a cycle
+    time, clock, flags = _record(_levels(18), divide=1)
+    with pytest.raises(ValueError):
+        mismatch.qualification(time, clock, flags, VDD, 0.0, T)
+
+
+def test_qualification_bad_inputs():
+    time, clock, flags = _record(_levels(18))
+    missing = {name: flags[name] for name in ("inwin", "below", "above")}
+    with pytest.raises(ValueError):
+        mismatch.qualification(time, clock, missing, VDD, 0.0, T)
+    with pytest.raises(ValueError):
+        mismatch.qualification(time, clock, None, VDD, 0.0, T)
+    with pytest.raises(ValueError):
+        mismatch.qualification(time, None, flags, VDD, 0.0, T)
+    garbled = dict(flags, below=np.where(time > 10e-9, np.nan, flags["below"]))
+    with pytest.raises(ValueError):
+        mismatch.qualification(time, clock, garbled, VDD, 0.0, T)
+    with pytest.raises(ValueError):
+        mismatch.qualification(time, clock, dict(flags, harm=flags["harm"][:-5]), VDD, 0.0, T)
+    with pytest.raises(ValueError):
+        mismatch.qualification(time[::-1], clock, flags, VDD, 0.0, T)
+    with pytest.raises(ValueError):
+        mismatch.qualification(time, clock, flags, "0.7V", 0.0, T)
+
+
+def test_qualification_case_file():
+    # a written record with inwin missing at the sixth sample, as loop.dat holds it
+    import spicerun
+    names = ["v(clk_div)"] + [f"v({name})" for name in mismatch.FLAGS]
+    data = spicerun.read_wrdata(CASES / "mismatch_flags.txt", names)
+    flags = {name: data[f"v({name})"] for name in mismatch.FLAGS}
+    found = mismatch.qualification(data["time"], data["v(clk_div)"], flags, VDD, 0.0, T)
+    assert found == {"judged": 22, "qualifying": 21, "locked": True, "declared": 24,
+                     "window": pytest.approx((_rising(24)[6], _rising(24)[21]), abs=3e-12)}
+
+
+def test_window_error_known():
+    ref_edges = np.arange(-10e-9, 40e-9, T) + 0.05e-9
+    errors = np.full(ref_edges.size, 100e-12)
+    window = (_rising(16)[0], _rising(16)[-1])
+    inside = (ref_edges > window[0] - 4 * T) & (ref_edges <= window[1])
+    assert np.sum(inside) == 64
+    errors[inside] = np.where(np.arange(64) % 2, 1e-12, 3e-12)
+    assert mismatch.window_error(ref_edges, errors, window, T) == pytest.approx(2e-12)
+    assert mismatch.window_error(ref_edges, -errors, window, T) == pytest.approx(-2e-12)
+
+
+def test_window_error_bad_inputs():
+    ref_edges = np.arange(-10e-9, 40e-9, T) + 0.05e-9
+    errors = np.zeros(ref_edges.size)
+    window = (_rising(16)[0], _rising(16)[-1])
+    # a window past the record's end holds too few cycles
+    with pytest.raises(ValueError):
+        mismatch.window_error(ref_edges[:60], errors[:60], window, T)
+    with pytest.raises(ValueError):
+        mismatch.window_error(ref_edges, errors[:-1], window, T)
+    errors[3] = np.nan
+    with pytest.raises(ValueError):
+        mismatch.window_error(ref_edges, errors, window, T)
+
+
+def test_error_rms_known():
+    errors = np.array([4, -4, 2, -2, 0, 0, 1, -1]) * 1e-12
+    assert mismatch.error_rms(errors) == pytest.approx(np.sqrt(42 / 8) * 1e-12)
+    assert mismatch.error_rms(2 * errors) == pytest.approx(2 * np.sqrt(42 / 8) * 1e-12)
+    for bad in (errors[:7], np.full(8, np.nan), None, "abc"):
+        with pytest.raises(ValueError):
+            mismatch.error_rms(bad)
