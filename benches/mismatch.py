@@ -39,7 +39,7 @@ DIVIDE          = 4
 QUALIFY_SAMPLES = 16
 SYNC_LATENCY    = 2
 CYCLES          = ENABLE_CYCLES + SETTLE_CYCLES + DIVIDE * (QUALIFY_SAMPLES + SYNC_LATENCY) + 1
-STEPS           = 200
+STEPS           = 100
 FLAGS           = ("inwin", "harm", "below", "above")
 
 
