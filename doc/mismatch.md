@@ -6,11 +6,23 @@ Every transistor instance of the IP, its lane loads and the bench's clock driver
 
 The bench (benches/mismatch.py, a command bench with every block in its cell list) runs three decks for each seed, all from the schematic:
 
-1. The detector deck (benches/detector.sp) holds the IP's pfd, charge_pump and bias with vctrl on a source, drives ref_fb and P4 through bench phase buffers at set skews, and finds the skew at which the pump's net charge a cycle is zero. That skew is the loop's static phase error at the detector (spe_ps).
-2. The line deck (benches/line.sp) holds rxdll_line, the clock input, the four stages, the phase buffers and the reference replica, with the IP's phase loads, the trims on vdd/2 and vctrl on a source. Three runs (a point near the nominal lock, a probe placed with a typical line gain, then a secant step) find the vctrl at which P4 sits spe_ps from ref_fb. The eight intervals of the last run are the untrimmed intervals (untrimmed_ps, the worst, and untrimmed_rms_ps, the RMS of the eight), because the trims sit at mid-range as with the equaliser held. untrimmed_sigma_ps, the row's figure, is the RMS of the eight interval errors less the nominal line's own at its lock, from two more runs without offsets in the same command, so it holds only what mismatch adds. line_error_ps (the last run's distance from the target) and vctrl_start_v show how far the search converged.
-3. The closed loop (benches/loop.sp, the whole IP) starts at that vctrl with the equaliser held. The line and the detector are enabled after two reference cycles, and after 24 more, in which the held trims recover from the line's start (doc/notes/mismatch-held-trims.md), the last 16 cycles are read. locked is rxdll_ctrl's own rule, inwin high and harm, below and above low at each of the 16 reference edges. settled is the loop bench's stricter rule, which also asks for a peak-to-peak detector error under 2 ps, its mean within 8 ps, every interval within T/32 and a vctrl drift under 1 mV, and it is printed beside the row. The closed loop's own mean error is printed beside the detector deck's figure (loop_spe_ps).
+1. The detector deck (benches/detector.sp) holds the IP's pfd, charge_pump and bias with vctrl on a source, drives ref_fb and P4 through bench phase buffers at set skews, and finds the skew at which the pump's net charge a cycle is zero. That skew (detector_spe_ps) places P4 for the line search.
+2. The line deck (benches/line.sp) holds rxdll_line, the clock input, the four stages, the phase buffers and the reference replica, with the IP's phase loads, the trims on vdd/2 and vctrl on a source. Three runs (a point near the nominal lock, a probe placed with a typical line gain, then a secant step) find the vctrl at which P4 sits detector_spe_ps from ref_fb. The eight intervals of the last run are the untrimmed intervals (untrimmed_ps, the worst, and untrimmed_rms_ps, the RMS of the eight), because the trims sit at mid-range as with the equaliser held. untrimmed_sigma_ps, the row's figure, is the RMS of the eight interval errors less the nominal line's own at its lock, from two more runs without offsets in the same command, so it holds only what mismatch adds. line_error_ps (the last run's distance from the target) and vctrl_start_v show how far the search converged.
+3. The closed loop (benches/loop.sp, the whole IP) starts at that vctrl with the equaliser held, and runs 99 reference cycles at 100 time steps a cycle (section 3.2). The line and the detector are enabled after two cycles, and the held trims recover from the line's start over the next 24 (doc/notes/mismatch-held-trims.md). From there on the run is judged as rxdll_lockdet judges it (section 1.1). The closed loop's mean detector error over the 64 reference cycles that the qualification window covers is the static phase error (spe_ps). settled is the loop bench's stricter rule over the last 64 cycles, which also asks for a peak-to-peak detector error under 2 ps, its mean within 8 ps, every interval within T/32 and a vctrl drift under 1 mV, and it is printed beside the rows.
 
 The bench runs seeds 101 to 105 at every corner. The equaliser's settling under mismatch is not run, because the present equaliser needs several hundred reference cycles at ss and its repair is still open (equaliser_rework on the pending list), so spacing_ps, the suppression ratio and the largest trim excursion are not printed yet and the rows on spacing_ps stand on the pending list.
+
+### 1.1 Lock qualification
+
+rxdll_ctrl samples the flags on clk_div, the reference divided by four, through the two-flop synchroniser u_flag_sync, and rxdll_lockdet qualifies lock after 16 consecutive samples of inwin. The bench reads inwin, harm, below and above at every rising clk_div edge (the vdd/2 crossing of v(clk_div) in loop.dat) after the 26th reference cycle. A sample qualifies with inwin above vdd/2 and the other three below it, and any other sample restarts the count. A sample reaches the counter two clk_div edges after it is taken, so the samples of the last two edges of the record are not judged, and a record with fewer than 16 judged samples fails the bench. The 99 cycles hold 18 or 19 rising clk_div edges after the settling, whatever clk_div's phase. The figures of the qualification are given in the next table.
+
+| Figure | Meaning |
+|---|---|
+| locked | 1 when 16 consecutive judged samples qualify |
+| qualifying_samples | judged samples that qualify, consecutive or not |
+| lock_sample | clk_div edge after the settling at which qualified would rise, 18 at the earliest (not printed without lock) |
+
+The bench is stricter than rxdll_lockdet during acquisition in one respect. There a single below, above or harm sample does not stop the count, and only eight held samples step the band or restart, while the bench restarts its count on any of them. In lock, rxdll_lockdet drops lock on any below or above sample, as the bench does.
 
 ## 2 Rows
 
@@ -21,12 +33,42 @@ The rows on the bench's figures are given in the next table. Each is judged at e
 | spacing_error | spacing_ps | at most 3 ps (not printed yet) |
 | spacing_error_stretch | spacing_ps | at most 1.5 ps, stretch (not printed yet) |
 | mismatch_untrimmed_sigma | untrimmed_sigma_ps | at most 3 ps |
-| mismatch_static_phase_error | spe_ps | within +/- 8 ps |
+| mismatch_static_phase_error | spe_ps (closed loop, qualification window) | within +/- 8 ps |
 | mismatch_lock | locked | 1 |
+| nominal_interval_rms | nominal_rms_ps | at most 1.5 ps |
+
+nominal_rms_ps is the RMS over the eight intervals of the nominal line's own interval error at its lock point, from the two runs without offsets. It does not depend on the seed, but the row carries the seeds of the other mismatch rows, because a row on this bench without them would start a run without a seed.
 
 ## 3 Results
 
-Each seed's figures from the sign-off run of revision 65f26cb (`.ci/run` on a clean clone, schematic) are given in the next table. The line is the first design's, and the pump, detector and window comparators the rebuilt ones.
+### 3.1 Seeds 101 to 105
+
+@@FINAL@@
+
+### 3.2 Time steps of the confirming run
+
+The qualification reads only the monitor's and the window comparators' flags and a mean detector error, so the confirming run was tried at 100 time steps a reference cycle against the 200 of the loop bench. Seed 101 ran both ways at every corner (`signoff sim signoff/rxdll.toml mismatch --corner CORNER --at mismatch_seed=101 --out build/NAME`, 200 steps on revision 78179ef and 100 steps on revision 6c5900d, schematic). The figures of the confirming run and its cost are given in the next table. Points are the accepted time points in loop.dat, and the CPU columns are the bench's own split (closed loop) and its cpu_s (whole seed).
+
+| Corner | Steps | locked | qualifying_samples | lock_sample | spe_ps | vctrl_drift_mv | settled | Points | Closed loop (CPU s) | cpu_s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 200 | 1 | 16 | 18 | 3.156 | 0.562 | 1 | 33747 | 666.2 | 717.9 |
+| tt_0p70v_25c | 100 | 1 | 16 | 18 | 3.153 | 0.535 | 1 | 29938 | 604.1 | 655.7 |
+| ss_0p665v_125c | 200 | 1 | 16 | 18 | 4.442 | 0.888 | 1 | 26906 | 506.9 | 557.7 |
+| ss_0p665v_125c | 100 | 1 | 16 | 18 | 4.461 | 0.877 | 1 | 23756 | 509.2 | 554.6 |
+| ff_0p735v_m40c | 200 | 1 | 16 | 18 | 1.953 | -1.428 | 0 | 39517 | 750.7 | 806.8 |
+| ff_0p735v_m40c | 100 | 1 | 16 | 18 | 1.952 | -1.430 | 0 | 34917 | 757.2 | 813.5 |
+
+Every flag sample is the same both ways (inwin within 10 mV of the rail and harm, below and above within 1 mV of ground at every judged edge), and the static phase error moves by at most 0.02 ps. The run takes 100 steps a cycle. It keeps 11 to 12 % fewer time points, but each point needs more iterations, so the CPU time falls by 9 % at tt and stays within 1 % at ss and ff, which is inside the spread of a shared machine. The detector deck and the line runs are the same both ways (detector_spe_ps 2.985, 4.224 and 2.318 ps at tt, ss and ff).
+
+### 3.3 CPU
+
+The tt loop bench ran once on the same machine and branch (`signoff sim signoff/rxdll.toml loop --corner tt_0p70v_25c --out build/loop-tt`, revision 2074b09, schematic) with cpu_s = 739.8. Against it, seed 101 at 100 steps costs 0.89 at tt, 0.75 at ss and 1.10 at ff, and each seed of the run in section 3.1 is given as such a ratio there. The closed loop takes more than nine tenths of a seed.
+
+The 43-cycle confirming run of the earlier bench was priced on the same deck of seed 101 at tt, cut at 43 cycles with 200 steps and run by hand with ngspice: 273.4 CPU s against 604.1 s for the 99-cycle run at 100 steps, so with the unchanged detector and line runs (51.6 s) a seed costs about 2.0 times as much as before (655.7 s against about 325 s, 0.44 of the tt loop bench). In the sign-off run of revision 65f26cb the benches other than mismatch cost 28.6 CPU minutes, 7.7 times that run's tt loop bench (doc/cpu_budget.md). With the fifteen seeds at 0.75 to 1.10 each, 13.7 times in all, the whole sign-off run comes to about 21.4 times the tt loop bench, inside the 22 allowed with little margin.
+
+### 3.4 Earlier runs
+
+Each seed's figures from the sign-off run of revision 65f26cb (`.ci/run` on a clean clone, schematic) are given in the next table. The line is the first design's, and the pump, detector and window comparators the rebuilt ones. That bench read the flags at the last 16 reference edges of a 43-cycle run, which are four clk_div samples, and its spe_ps was the detector deck's figure, with the closed loop's mean over 16 cycles beside it (loop_spe_ps).
 
 | Corner | Seed | locked | settled | spe_ps | loop_spe_ps | untrimmed_sigma_ps | untrimmed_rms_ps | untrimmed_ps | vctrl_drift_mv |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -46,9 +88,7 @@ Each seed's figures from the sign-off run of revision 65f26cb (`.ci/run` on a cl
 | ff_0p735v_m40c | 104 | 1 | 0 | 0.384 | 0.522 | 10.015 | 10.466 | 23.177 | 0.134 |
 | ff_0p735v_m40c | 105 | 1 | 0 | -0.755 | -0.512 | 8.538 | 8.472 | 16.114 | 0.124 |
 
-Every seed holds lock by rxdll_ctrl's rule at every corner, and every static phase error lies within +/- 4.3 ps, so mismatch_lock and mismatch_static_phase_error are met. The closed loop's own mean error (loop_spe_ps) follows the detector deck's static phase error within 1.1 ps on every seed, against up to 13 ps in the sign-off run of revision bf8e591, because the confirming run now settles for 24 cycles before its window (doc/notes/mismatch-held-trims.md). Four seeds also pass the loop bench's stricter rule (settled). The untrimmed interval error of the first line is 6.7 to 19.0 ps rms, far over 3 ps, and seed 102 is the worst at every corner although its static phase error is now only -1.7 to -2.0 ps. A seed costs 82 to 126 CPU s on the machine of that run, 25.2 CPU minutes for the fifteen.
-
-The sign-off run of revision bf8e591, with the first pump and detector and one cycle of settling, locked 3, 4 and 0 seeds at tt, ss and ff, with static phase errors down to -60.5 ps (seed 102 at ff).
+Every seed passed that check, with static phase errors within +/- 4.3 ps. The check depended on the window's position (doc/notes/mismatch-lock-window.md), so these lock verdicts are not rxdll_ctrl's. The untrimmed interval error of the first line was 6.7 to 19.0 ps rms, and seed 102 was the worst at every corner. The sign-off run of revision bf8e591, with the first pump and detector and one cycle of settling, passed 3, 4 and 0 seeds at tt, ss and ff by the same check, with detector deck static phase errors down to -60.5 ps (seed 102 at ff).
 
 ## 4 Outside CI
 
@@ -77,7 +117,7 @@ The IP's present design (the first line with the rebuilt pump, detector and wind
 | ss_0p665v_125c | 50 | 10.2 | 23.4 | -0.191 | 2.27 | -6.08 | 0 | 50 | 0 |
 | ff_0p735v_m40c | 49 | 12.4 | 25.4 | -0.084 | 1.29 | -3.80 | 0 | 49 | 1 |
 
-Every seed with figures holds lock by rxdll_ctrl's rule and keeps its static phase error within +/- 6.1 ps. The static phase error's sigma is 1.57, 2.27 and 1.29 ps, so at ss it lies above the 2 ps of the main loop's mismatch budget, where the detector deck over seeds 1 to 10 gave 1.57 ps (doc/mismatch_budget_loop.md, run D). The untrimmed sigma of 10.2 to 12.4 ps belongs to the first line. Seed 137 at ff ended without figures, because the waveform of one of its decks held a time point that was not later than the one before it, which the bench's reader refuses.
+Every seed with figures passed the bench's lock check of that revision (the flags at the last 16 reference edges, section 3.4) and kept its static phase error from the detector deck within +/- 6.1 ps. The static phase error's sigma is 1.57, 2.27 and 1.29 ps, so at ss it lies above the 2 ps of the main loop's mismatch budget, where the detector deck over seeds 1 to 10 gave 1.57 ps (doc/mismatch_budget_loop.md, run D). The untrimmed sigma of 10.2 to 12.4 ps belongs to the first line. Seed 137 at ff ended without figures, because the waveform of one of its decks held a time point that was not later than the one before it, which the bench's reader refuses.
 
 The first design (line, pump and detector) ran as follows. `make mismatch-seeds` runs the bench over seeds 101 to 150 at every corner and summarises each corner with benches/mismatch_seeds.py. It ran at tt_0p70v_25c on revision 532a5c2 and at ss_0p665v_125c on revision 43ca8b3, and at ff_0p735v_m40c on revision 6368ef7, whose circuits and mismatch bench are those of the sign-off run of bf8e591 apart from refactors of the bench that gave the same figures (seed 101 at ff repeats the sign-off run's figures exactly, schematic). The ss and ff corners were started by hand with the target's signoff sim command (ff with `-j 2`), because the target then stopped at the first corner with a failed seed. The summary is given in the next table. The untrimmed sigma is pooled over the seeds (the RMS of their untrimmed_sigma_ps), and the static phase error's mean and sigma are taken over the seeds.
 

@@ -10,6 +10,8 @@ Two start-up transients lay inside the run. The bias and the pump's servo start 
 
 ## 3 Fix
 
-The first fix took the untrimmed spacing and the static phase error from the short decks at the lock point instead of the closed-loop window, and printed the closed loop's own mean error beside them (loop_spe_ps). The row mismatch_lock reads rxdll_ctrl's own lock rule (inwin asserted with harm, below and above low over 16 reference edges), and the loop bench's stricter rule, with its drift limit, is printed as settled. With one cycle of settling before the 16-cycle window, vctrl still drifted by 1 to 6 mV over the window in the sign-off run of revision bf8e591 and the lock window at ff was lost on every seed (doc/mismatch.md, section 3).
+The first fix took the untrimmed spacing and the static phase error from the short decks at the lock point instead of the closed-loop window, and printed the closed loop's own mean error beside them (loop_spe_ps). The row mismatch_lock read the flags at 16 reference edges, taken then for rxdll_ctrl's rule, and the loop bench's stricter rule, with its drift limit, is printed as settled. With one cycle of settling before the 16-cycle window, vctrl still drifted by 1 to 6 mV over the window in the sign-off run of revision bf8e591 and the lock window at ff was lost on every seed (doc/mismatch.md, section 3.4).
 
 The confirming run now settles for 24 reference cycles after the line and the detector are enabled, and then reads the 16-cycle window. On the first design at ff_0p735v_m40c (`signoff sim signoff/rxdll.toml mismatch -j 2 --corner ff_0p735v_m40c --at mismatch_seed=101,103,104,105` on revision 6368ef7 with that one change, schematic) every one of those four seeds held lock by rxdll_ctrl's rule, against none with one cycle, and the closed loop's mean error agreed with the detector deck's static phase error within 0.07 ps for seeds 104 and 105. Seed 102 was left out because its static phase error of -60 ps lies outside the lock window whatever the run length. The run costs 101 to 122 CPU s a seed at ff on this machine, against 52 to 62 s with one cycle. The held trims' weak reference belongs to the averager, which the equaliser rework replaces, so it is not mended here.
+
+Those 16 reference edges are only four of the 16 clk_div samples that rxdll_ctrl needs, and the lock check now follows rxdll_lockdet's count over a 99-cycle run (doc/notes/mismatch-lock-window.md).
