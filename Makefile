@@ -76,9 +76,11 @@ crossings:
 	$(PYTHON) benches/crossings.py
 
 # ---------------- mismatch bench over 50 seeds, outside CI ----------------
-# Seeds 101 to 150 at each corner, 1.0 to 1.9 CPU minutes a seed in the
-# run of revision 5bc1abb, about 205 CPU minutes in all; signoff's spec/table.md and values.csv of
-# each corner's folder, and each seed's command.log, hold its figures.
+# Seeds 101 to 150 at each corner; signoff's spec/table.md and values.csv of
+# each corner's folder, and each seed's command.log, hold its figures. The
+# 99-cycle confirming run costs about twice the 43-cycle run of revision
+# 5bc1abb (1.0 to 1.9 CPU minutes a seed there, about 205 CPU minutes in
+# all), 0.75 to 1.10 times the tt loop bench a seed (doc/mismatch.md, 3.3).
 MISMATCH_SEEDS := $(shell seq -s, 101 150)
 
 .PHONY: mismatch-seeds
