@@ -43,7 +43,29 @@ nominal_rms_ps is the RMS over the eight intervals of the nominal line's own int
 
 ### 3.1 Seeds 101 to 105
 
-@@FINAL@@
+The IP of revision 2074b09 (the rebuilt line with the rebuilt pump, detector and window comparators) ran on the bench of revision 6c5900d for seeds 101 to 105 at every corner (`signoff sim signoff/rxdll.toml mismatch -j 1 --corner CORNER --at mismatch_seed=101,102,103,104,105 --out build/final-CORNER`, the three corners at once, schematic). Each seed's figures are given in the next table, with its cpu_s as a ratio to the tt loop bench's (section 3.3). The loop deck holds 801 transistors.
+
+| Corner | Seed | locked | qualifying_samples | lock_sample | settled | spe_ps | detector_spe_ps | untrimmed_sigma_ps | untrimmed_rms_ps | untrimmed_ps | nominal_rms_ps | line_error_ps | vctrl_start_v | vctrl_drift_mv | cpu_s | Ratio to tt loop |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_0p70v_25c | 101 | 1 | 16 | 18 | 1 | 3.153 | 2.985 | 2.226 | 3.806 | 6.672 | 3.768 | -0.008 | 0.35654 | 0.535 | 752.6 | 1.02 |
+| tt_0p70v_25c | 102 | 1 | 16 | 18 | 1 | -1.588 | -1.688 | 2.932 | 3.53 | 6.607 | 3.768 | -0.002 | 0.35843 | 0.129 | 723.1 | 0.98 |
+| tt_0p70v_25c | 103 | 1 | 16 | 18 | 0 | 1.484 | 1.296 | 4.565 | 7.389 | 16.114 | 3.768 | -0.016 | 0.35233 | 0.648 | 728.7 | 0.98 |
+| tt_0p70v_25c | 104 | 1 | 16 | 18 | 1 | 1.008 | 0.904 | 2.49 | 4.378 | 7.775 | 3.768 | -0.014 | 0.35656 | 0.175 | 663.5 | 0.90 |
+| tt_0p70v_25c | 105 | 1 | 16 | 18 | 1 | -1.042 | -1.168 | 1.984 | 4.829 | 9.863 | 3.768 | 0.004 | 0.35542 | 0.113 | 589.9 | 0.80 |
+| ss_0p665v_125c | 101 | 1 | 16 | 18 | 1 | 4.461 | 4.224 | 2.339 | 4.094 | 6.853 | 3.786 | 0.035 | 0.33241 | 0.877 | 555.6 | 0.75 |
+| ss_0p665v_125c | 102 | 1 | 16 | 18 | 0 | -2.198 | -1.987 | 3.002 | 2.972 | 5.953 | 3.786 | 0.152 | 0.33727 | -1.282 | 641.8 | 0.87 |
+| ss_0p665v_125c | 103 | 1 | 16 | 18 | 0 | 1.661 | 1.54 | 4.428 | 7.31 | 15.962 | 3.786 | -0.016 | 0.32774 | 0.583 | 589.5 | 0.80 |
+| ss_0p665v_125c | 104 | 1 | 16 | 18 | 0 | 2.189 | 1.923 | 2.489 | 4.784 | 7.513 | 3.786 | 0.03 | 0.33212 | 1.195 | 536.0 | 0.72 |
+| ss_0p665v_125c | 105 | 1 | 16 | 18 | 1 | -1.995 | -1.924 | 1.66 | 4.153 | 8.106 | 3.786 | 0.054 | 0.33318 | -0.417 | 510.5 | 0.69 |
+| ff_0p735v_m40c | 101 | 1 | 16 | 18 | 0 | 1.952 | 2.318 | 2.148 | 3.938 | 6.986 | 4.118 | -0.01 | 0.35291 | -1.43 | 892.0 | 1.21 |
+| ff_0p735v_m40c | 102 | 1 | 16 | 18 | 1 | -1.512 | -1.673 | 3.227 | 4.707 | 7.609 | 4.118 | 0.006 | 0.35322 | 0.179 | 850.9 | 1.15 |
+| ff_0p735v_m40c | 103 | 1 | 16 | 18 | 0 | 0.907 | 1.055 | 5.294 | 8.363 | 18.479 | 4.118 | -0.023 | 0.3484 | -0.592 | 798.0 | 1.08 |
+| ff_0p735v_m40c | 104 | 1 | 16 | 18 | 1 | 0.511 | 0.354 | 2.664 | 4.676 | 8.388 | 4.118 | 0.007 | 0.35317 | 0.172 | 758.8 | 1.03 |
+| ff_0p735v_m40c | 105 | 1 | 16 | 18 | 1 | -0.55 | -0.722 | 2.48 | 5.832 | 11.895 | 4.118 | 0.008 | 0.35069 | 0.209 | 848.7 | 1.15 |
+
+Every seed qualifies lock at every corner at the first edge that allows it (lock_sample 18). On the waveforms of every seed, inwin stays within 20 mV of the supply and harm, below and above within 1 mV of ground from the settling to the end of the run. The closed loop's static phase error lies within -2.20 to +4.46 ps and follows the detector deck's figure within 0.37 ps, so mismatch_lock and mismatch_static_phase_error are met. At ff the detector error still moves by about 1 ps over the window (1.4 to 2.3 ps for seed 101), and the loop bench's stricter rule (settled) fails on the vctrl drift or on an interval past T/32 for six of the fifteen seeds.
+
+mismatch_untrimmed_sigma is missed by seed 103 at every corner (4.57, 4.43 and 5.29 ps) and by seed 102 at ss and ff (3.002 and 3.227 ps), and met by the others (1.66 to 2.93 ps). nominal_interval_rms is missed at every corner (3.77, 3.79 and 4.12 ps), because the rebuilt line has a nominal interval error of that size without mismatch (doc/notes/vcdl_stage-loop-bandwidth.md, section 4). The figure does not depend on the seed.
 
 ### 3.2 Time steps of the confirming run
 
@@ -64,7 +86,7 @@ Every flag sample is the same both ways (inwin within 10 mV of the rail and harm
 
 The tt loop bench ran once on the same machine and branch (`signoff sim signoff/rxdll.toml loop --corner tt_0p70v_25c --out build/loop-tt`, revision 2074b09, schematic) with cpu_s = 739.8. Against it, seed 101 at 100 steps costs 0.89 at tt, 0.75 at ss and 1.10 at ff, and each seed of the run in section 3.1 is given as such a ratio there. The closed loop takes more than nine tenths of a seed.
 
-The 43-cycle confirming run of the earlier bench was priced on the same deck of seed 101 at tt, cut at 43 cycles with 200 steps and run by hand with ngspice: 273.4 CPU s against 604.1 s for the 99-cycle run at 100 steps, so with the unchanged detector and line runs (51.6 s) a seed costs about 2.0 times as much as before (655.7 s against about 325 s, 0.44 of the tt loop bench). In the sign-off run of revision 65f26cb the benches other than mismatch cost 28.6 CPU minutes, 7.7 times that run's tt loop bench (doc/cpu_budget.md). With the fifteen seeds at 0.75 to 1.10 each, 13.7 times in all, the whole sign-off run comes to about 21.4 times the tt loop bench, inside the 22 allowed with little margin.
+The 43-cycle confirming run of the earlier bench was priced on the same deck of seed 101 at tt, cut at 43 cycles with 200 steps and run by hand with ngspice: 273.4 CPU s against 604.1 s for the 99-cycle run at 100 steps, so with the unchanged detector and line runs (51.6 s) a seed costs about 2.0 times as much as before (655.7 s against about 325 s, 0.44 of the tt loop bench). In the sign-off run of revision 65f26cb the benches other than mismatch cost 28.6 CPU minutes, 7.7 times that run's tt loop bench (doc/cpu_budget.md). The fifteen seeds of section 3.1 cost 0.69 to 1.21 times the tt loop bench each, 14.1 times in all, so the whole sign-off run comes to about 21.8 times the tt loop bench, inside the 22 allowed with little margin. That run shared the machine with other jobs, and seed 101 cost 0 to 13 % less in its runs of section 3.2 (13.7 times in all at those ratios).
 
 ### 3.4 Earlier runs
 

@@ -10,4 +10,4 @@ The bench took the loop bench's window of reference cycles for rxdll_ctrl's rule
 
 ## 3 Fix
 
-The confirming run now lasts 99 reference cycles: two before the enable, 24 of settling, and then at least 18 rising clk_div edges. benches/mismatch.py reads every flag at each rising clk_div edge after the settling, counts consecutive samples of inwin high with harm, below and above low as rxdll_lockdet does, and judges only the samples whose count reaches the counter inside the record. locked is 1 when the count reaches 16. spe_ps is now the closed loop's mean detector error over the 64 reference cycles that those 16 samples cover, and the detector deck's figure is printed as detector_spe_ps because it still places P4 for the line search. With the rebuilt line, seed 101 qualified at the first possible edge (lock_sample 18) at every corner, and the two static phase errors agree within 0.3 ps (doc/mismatch.md, section 3).
+The confirming run now lasts 99 reference cycles: two before the enable, 24 of settling, and then at least 18 rising clk_div edges. benches/mismatch.py reads every flag at each rising clk_div edge after the settling, counts consecutive samples of inwin high with harm, below and above low as rxdll_lockdet does, and judges only the samples whose count reaches the counter inside the record. locked is 1 when the count reaches 16. spe_ps is now the closed loop's mean detector error over the 64 reference cycles that those 16 samples cover, and the detector deck's figure is printed as detector_spe_ps because it still places P4 for the line search. With the rebuilt line, every seed from 101 to 105 qualified at every corner at the first edge that allows it (lock_sample 18), and the closed loop's static phase error followed the detector deck's within 0.37 ps (doc/mismatch.md, section 3.1).
