@@ -76,7 +76,9 @@ Cw_vctrl  vctrl  vss {0.15f*wire_scale}
 Cw_trim   trim   vss {0.15f*wire_scale}
 
 * The latches in ckin_buf have no DC solution, so the run starts from zero.
-.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-17
+* Trap stalled on the pin driver's inner node at ff and at tt with the edge
+* replicas in the line, and gear gave the same intervals within 0.03 ps.
+.option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-17
 .tran {tper/steps} {tstop} 0 {tper/steps} uic
 
 .control

@@ -12,17 +12,37 @@
 * ---------------- clock input ----------------
 xin   ckp ckn en_line ref_p ref_n ref_pd ref_div vdd vss ckin_buf
 
+* ---------------- edge replicas ----------------
+* Part of a stage's delay follows its input edges, their rate and how far
+* the falling input leads the rising one. That lead settles to about 0.6
+* of its error a stage, and a stage driven by ckin_buf starts it near zero,
+* so two replica stages shape stage 1's input. xs6 drives only xs0's input,
+* which keeps its own lead near the line's. s0p feeds the line and s0n the
+* reference replica, so their delay cancels at the detector. Their trims
+* sit at vdd/2 on a divider.
+xs6   ref_p ref_n s6p s6n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
+xs0   s6p   s6n   s0p s0n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
+Rt0_up  vdd    trim0  {10k*res_spread}
+Rt0_dn  trim0  vss    {10k*res_spread}
+Ct0     trim0  vss    {20f*cap_spread}   $ settles within the first two reference cycles
+
 * ---------------- delay line ----------------
-xs1   ref_p ref_n s1p s1n vctrl trim_r1 trim_f1 band0 band1 band2 vdd vss vcdl_stage
+xs1   s0p   s0n   s1p s1n vctrl trim_r1 trim_f1 band0 band1 band2 vdd vss vcdl_stage
 xs2   s1p   s1n   s2p s2n vctrl trim_r2 trim_f2 band0 band1 band2 vdd vss vcdl_stage
 xs3   s2p   s2n   s3p s3n vctrl trim_r3 trim_f3 band0 band1 band2 vdd vss vcdl_stage
 xs4   s3p   s3n   s4p s4n vctrl trim_r4 trim_f4 band0 band1 band2 vdd vss vcdl_stage
 
-* ---------------- stage 4 dummy load ----------------
-* Stage 4 drives no next stage. A buffer input has the gate load of a stage
-* input, so one on each output keeps its delay equal to the others.
-xdm4p1 s4p dm4p1 vdd vss phase_buffer
-xdm4n1 s4n dm4n1 vdd vss phase_buffer
+* ---------------- stage 4 load ----------------
+* A buffer input loads more than a stage input, whose output moves slower
+* than a buffer's middle node, so stage 4 drives a fifth stage as the
+* others do, and that stage a buffer input a side.
+xs5   s4p   s4n   s5p s5n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
+xdm4p1 s5p dm4p1 vdd vss phase_buffer
+xdm4n1 s5n dm4n1 vdd vss phase_buffer
+
+* ---------------- stage 0 dummy load ----------------
+* s0n drives the reference replica, so s0p carries a buffer input in its place.
+xpbd  s0p dm0p vdd vss phase_buffer
 
 * ---------------- phase buffers ----------------
 xpb1  s1p p1 vdd vss phase_buffer
@@ -36,10 +56,11 @@ xpb0  s4n p0 vdd vss phase_buffer
 
 * ---------------- reference replica ----------------
 * The detector's reference passes through a phase buffer with a phase's
-* own wire and sampler load, so that P4's buffer delay cancels.
-* Its input has the gate load of the stage input on ref_p, which keeps the
-* two reference delays in ckin_buf equal without padding.
-xpbr  ref_pd ref_fb vdd vss phase_buffer
+* own wire and sampler load, so that P4's buffer delay cancels. It rises
+* with s0n on the falling edge of the ref_p pulse whose rising edge starts
+* P4's, so the first pair after a release comes from one ckp edge. ref_pd
+* of ckin_buf is left unloaded.
+xpbr  s0n ref_fb vdd vss phase_buffer
 Cwr1  ref_fb  vss {5f*wire_scale*cap_spread}
 Rwr   ref_fb  ref_far {100*wire_scale*res_spread}
 Cwr2  ref_far vss {5f*wire_scale*cap_spread}
@@ -49,6 +70,14 @@ xsr   ref_far vdd vss sampler_load
 Cw_ref_p   ref_p   vss {0.15f*wire_scale}
 Cw_ref_n   ref_n   vss {0.15f*wire_scale}
 Cw_ref_pd  ref_pd  vss {0.15f*wire_scale}
+Cw_s6p     s6p     vss {0.15f*wire_scale}
+Cw_s6n     s6n     vss {0.15f*wire_scale}
+Cw_s0p     s0p     vss {0.15f*wire_scale}
+Cw_s0n     s0n     vss {0.15f*wire_scale}
+Cw_dm0p    dm0p    vss {0.15f*wire_scale}
+Cw_s5p     s5p     vss {0.15f*wire_scale}
+Cw_s5n     s5n     vss {0.15f*wire_scale}
+Cw_trim0   trim0   vss {0.15f*wire_scale}
 Cw_dm4p1   dm4p1   vss {0.15f*wire_scale}
 Cw_dm4n1   dm4n1   vss {0.15f*wire_scale}
 Cw_s1p     s1p     vss {0.15f*wire_scale}
