@@ -25,21 +25,18 @@ Cw_ckn       ckn  vss  {0.15f*wire_scale}
 xckin        ckp ckn en_line ref_p ref_n ref_pd ref_div vdd vss  ckin_buf
 xdiv         ref_div clk_div vdd vss  div4
 
-* stage input on ref_p and ref_n, two phase buffer inputs on ref_pd
-* The three outputs see the same 6+6 fins of gate, as at the top level, so
-* ref_pd needs no padding against ref_p.
-Nstage_p_up     stage_p      ref_p    vdd  vdd  pmos_lvt  nfin=6  l=20n
-Nstage_p_down   stage_p      ref_p    vss  vss  nmos_lvt  nfin=6  l=20n
-Nstage_n_up     stage_n      ref_n    vdd  vdd  pmos_lvt  nfin=6  l=20n
-Nstage_n_down   stage_n      ref_n    vss  vss  nmos_lvt  nfin=6  l=20n
-Nreplica_up     replica_mid  ref_pd   vdd  vdd  pmos_lvt  nfin=3  l=20n
-Nreplica_down   replica_mid  ref_pd   vss  vss  nmos_lvt  nfin=3  l=20n
-Npadding_up     padding_mid  ref_pd   vdd  vdd  pmos_lvt  nfin=3  l=20n
-Npadding_down   padding_mid  ref_pd   vss  vss  nmos_lvt  nfin=3  l=20n
-Cload_stage_p   stage_p      vss  {2f*cap_spread}
-Cload_stage_n   stage_n      vss  {2f*cap_spread}
-Cload_replica   replica_mid  vss  {1f*cap_spread}
-Cload_padding   padding_mid  vss  {1f*cap_spread}
+* first replica stage's input on ref_p and ref_n, a buffer input on ref_pd
+* As in the IP, each output drives 24+24 one-fin gates, and each inverter's
+* output carries about a stage output's band load.
+Nstage_p_up     stage_p      ref_p    vdd  vdd  pmos_lvt  nfin=1  l=20n  m=24
+Nstage_p_down   stage_p      ref_p    vss  vss  nmos_lvt  nfin=1  l=20n  m=24
+Nstage_n_up     stage_n      ref_n    vdd  vdd  pmos_lvt  nfin=1  l=20n  m=24
+Nstage_n_down   stage_n      ref_n    vss  vss  nmos_lvt  nfin=1  l=20n  m=24
+Ndummy_pd_up    dummy_pd     ref_pd   vdd  vdd  pmos_lvt  nfin=1  l=20n  m=24
+Ndummy_pd_down  dummy_pd     ref_pd   vss  vss  nmos_lvt  nfin=1  l=20n  m=24
+Cload_stage_p   stage_p      vss  {10f*cap_spread}
+Cload_stage_n   stage_n      vss  {10f*cap_spread}
+Cload_dummy_pd  dummy_pd     vss  {10f*cap_spread}
 Cw_ref_p        ref_p        vss  {0.15f*wire_scale}
 Cw_ref_n        ref_n        vss  {0.15f*wire_scale}
 Cw_ref_pd       ref_pd       vss  {0.15f*wire_scale}

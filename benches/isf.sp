@@ -29,15 +29,22 @@ ven     en_line 0 {vdd}
 * ---------------- input buffer ----------------
 * ref_div drives only its wire here, because the divider does not load the line.
 xin   ckp ckn en_line ref_p ref_n ref_pd ref_div vdd vss ckin_buf
-xpbr  ref_pd ref_fb vdd vss phase_buffer
+
+* ---------------- edge replicas ----------------
+xs6   ref_p ref_n s6p s6n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
+xs0   s6p   s6n   s0p s0n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
+xdm4p0 s0p    dm0p   vdd vss phase_buffer
+xpbd   ref_pd dmpd   vdd vss phase_buffer
+xpbr   s0n    ref_fb vdd vss phase_buffer
 
 * ---------------- delay line ----------------
-xs1   ref_p ref_n s1p s1n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
+xs1   s0p   s0n   s1p s1n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
 xs2   s1p   s1n   s2p s2n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
 xs3   s2p   s2n   s3p s3n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
 xs4   s3p   s3n   s4p s4n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
-xdm4p1 s4p dm4p1 vdd vss phase_buffer
-xdm4n1 s4n dm4n1 vdd vss phase_buffer
+xs5   s4p   s4n   s5p s5n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
+xdm4p1 s5p dm4p1 vdd vss phase_buffer
+xdm4n1 s5n dm4n1 vdd vss phase_buffer
 
 * ---------------- phase buffers ----------------
 xpb0  s4n p0 vdd vss phase_buffer
@@ -76,6 +83,14 @@ Cw_ref_p   ref_p   vss {0.15f*wire_scale}
 Cw_ref_n   ref_n   vss {0.15f*wire_scale}
 Cw_ref_pd  ref_pd  vss {0.15f*wire_scale}
 Cw_ref_div ref_div vss {0.15f*wire_scale}
+Cw_s6p     s6p     vss {0.15f*wire_scale}
+Cw_s6n     s6n     vss {0.15f*wire_scale}
+Cw_s0p     s0p     vss {0.15f*wire_scale}
+Cw_s0n     s0n     vss {0.15f*wire_scale}
+Cw_dm0p    dm0p    vss {0.15f*wire_scale}
+Cw_dmpd    dmpd    vss {0.15f*wire_scale}
+Cw_s5p     s5p     vss {0.15f*wire_scale}
+Cw_s5n     s5n     vss {0.15f*wire_scale}
 Cw_s1p     s1p     vss {0.15f*wire_scale}
 Cw_s1n     s1n     vss {0.15f*wire_scale}
 Cw_s2p     s2p     vss {0.15f*wire_scale}

@@ -37,12 +37,22 @@ xdrv_n    vss vdd vss  ref_n   INVx2_ASAP7_75t_L
 xdrv_div  vss vdd clk_src clk_div_n INVx2_ASAP7_75t_L
 xdrv_divb vss vdd clk_div_n clk_div INVx2_ASAP7_75t_L
 
-xs1   ref_p ref_n s1p s1n vctrl trim_r1 trim_f1 band0 band1 band2 vdd vss vcdl_stage
+* edge replicas, trims at vdd/2 on the IP's divider
+xs6   ref_p ref_n s6p s6n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
+xs0   s6p   s6n   s0p s0n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
+Rt0_up  vdd    trim0  {10k*res_spread}
+Rt0_dn  trim0  vss    {10k*res_spread}
+Ct0     trim0  vss    {20f*cap_spread}
+xdm4p0 s0p dm0p   vdd vss phase_buffer
+xpbr  s0n ref_fb vdd vss phase_buffer
+
+xs1   s0p   s0n   s1p s1n vctrl trim_r1 trim_f1 band0 band1 band2 vdd vss vcdl_stage
 xs2   s1p   s1n   s2p s2n vctrl trim_r2 trim_f2 band0 band1 band2 vdd vss vcdl_stage
 xs3   s2p   s2n   s3p s3n vctrl trim_r3 trim_f3 band0 band1 band2 vdd vss vcdl_stage
 xs4   s3p   s3n   s4p s4n vctrl trim_r4 trim_f4 band0 band1 band2 vdd vss vcdl_stage
-xdm4p1 s4p dm4p1 vdd vss phase_buffer
-xdm4n1 s4n dm4n1 vdd vss phase_buffer
+xs5   s4p   s4n   s5p s5n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
+xdm4p1 s5p dm4p1 vdd vss phase_buffer
+xdm4n1 s5n dm4n1 vdd vss phase_buffer
 
 * ---------------- phase buffers ----------------
 xpb1  s1p p1 vdd vss phase_buffer
@@ -68,6 +78,13 @@ xavg4  q_r4 q_f4 mean phi2 eq_en eq_preset ieq trim_r4 trim_f4 vdd vss averager
 * ---------------- wire load ----------------
 Cw_ref_p   ref_p   vss {0.15f*wire_scale}
 Cw_ref_n   ref_n   vss {0.15f*wire_scale}
+Cw_s6p     s6p     vss {0.15f*wire_scale}
+Cw_s6n     s6n     vss {0.15f*wire_scale}
+Cw_s0p     s0p     vss {0.15f*wire_scale}
+Cw_s0n     s0n     vss {0.15f*wire_scale}
+Cw_s5p     s5p     vss {0.15f*wire_scale}
+Cw_s5n     s5n     vss {0.15f*wire_scale}
+Cw_trim0   trim0   vss {0.15f*wire_scale}
 Cw_s1p     s1p     vss {0.15f*wire_scale}
 Cw_s1n     s1n     vss {0.15f*wire_scale}
 Cw_s2p     s2p     vss {0.15f*wire_scale}

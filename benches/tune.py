@@ -23,10 +23,10 @@ TRIM_STEP = 0.010            # V either side of mid-range for the slope
 TRIM_LOW, TRIM_HIGH = 0.2, 0.8         # trim range ends / vdd
 TARGETS_GHZ = (1.6, 2.0, 2.4)
 
-# Segment length is sized from the slowest band's line delay, which
-# grows about 1.45 times from tt to ss.
+# Segment length is sized from the slowest band's delay through the two
+# edge replicas and the line, which grows about 1.45 times from tt to ss.
 PROCESS_SCALE = {"ss": 1.45, "tt": 1.0, "ff": 0.8}
-BASE_PS, PER_BAND_PS = 350.0, 60.0
+BASE_PS, PER_BAND_PS = 470.0, 80.0
 EDGE_PS, RAMP_PS = 20.0, 15.0
 
 

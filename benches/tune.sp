@@ -7,6 +7,7 @@ tune: delay line tuning curves over every band
 Vsup   vdd  0  {vdd}
 Vtf    trim_f  0  {vdd/2}
 Vtr    trim_r  0  {vdd/2}
+Vt0    trim0   0  {vdd/2}
 .include tune_stimulus.sp
 
 * ================= clock entry =================
@@ -17,15 +18,26 @@ Cw_ckn ckn  0 {0.15f*wire_scale}
 Xdrv_p ckp  in_p  vdd 0 phase_buffer
 Xdrv_n ckn  in_n  vdd 0 phase_buffer
 
+* ================= edge replicas =================
+* as in the IP, two replica stages shape the first stage's input
+X6  in_p in_n r6_p r6_n vctrl trim0 trim0 band0 band1 band2 vdd 0 vcdl_stage
+X0  r6_p r6_n s0_p s0_n vctrl trim0 trim0 band0 band1 band2 vdd 0 vcdl_stage
+Xdm0n s0_n dm0n vdd 0 phase_buffer
+
 * ================= delay line =================
 * only the first stage takes the swept trim
-X1  in_p in_n s1_p s1_n vctrl trim_r1 trim_f band0 band1 band2 vdd 0 vcdl_stage
+X1  s0_p s0_n s1_p s1_n vctrl trim_r1 trim_f band0 band1 band2 vdd 0 vcdl_stage
 X2  s1_p s1_n s2_p s2_n vctrl trim_r trim_f band0 band1 band2 vdd 0 vcdl_stage
 X3  s2_p s2_n s3_p s3_n vctrl trim_r trim_f band0 band1 band2 vdd 0 vcdl_stage
 X4  s3_p s3_n s4_p s4_n vctrl trim_r trim_f band0 band1 band2 vdd 0 vcdl_stage
 
 Cw_in_p  in_p  0 {0.15f*wire_scale}
 Cw_in_n  in_n  0 {0.15f*wire_scale}
+Cw_r6_p  r6_p  0 {0.15f*wire_scale}
+Cw_r6_n  r6_n  0 {0.15f*wire_scale}
+Cw_s0_p  s0_p  0 {0.15f*wire_scale}
+Cw_s0_n  s0_n  0 {0.15f*wire_scale}
+Cw_dm0n  dm0n  0 {0.15f*wire_scale}
 Cw_s1_p  s1_p  0 {0.15f*wire_scale}
 Cw_s1_n  s1_n  0 {0.15f*wire_scale}
 Cw_s2_p  s2_p  0 {0.15f*wire_scale}
@@ -35,16 +47,19 @@ Cw_s3_n  s3_n  0 {0.15f*wire_scale}
 Cw_s4_p  s4_p  0 {0.15f*wire_scale}
 Cw_s4_n  s4_n  0 {0.15f*wire_scale}
 
-* ================= stage 4 dummy load =================
-* one buffer input on each output stands in for a next stage, as in the IP
-Xdm4p1 s4_p  dm4p1 vdd 0 phase_buffer
-Xdm4n1 s4_n  dm4n1 vdd 0 phase_buffer
+* ================= stage 4 load =================
+* a fifth stage with one buffer input a side, as in the IP
+X5  s4_p s4_n s5_p s5_n vctrl trim0 trim0 band0 band1 band2 vdd 0 vcdl_stage
+Xdm4p1 s5_p  dm4p1 vdd 0 phase_buffer
+Xdm4n1 s5_n  dm4n1 vdd 0 phase_buffer
+Cw_s5_p  s5_p  0 {0.15f*wire_scale}
+Cw_s5_n  s5_n  0 {0.15f*wire_scale}
 Cw_dm4p1 dm4p1 0 {0.15f*wire_scale}
 Cw_dm4n1 dm4n1 0 {0.15f*wire_scale}
 
 * ================= phase buffers =================
 * pref is a replica of the P4 path on the line input, as the detector sees it
-Xbref  in_p  pref  vdd 0 phase_buffer
+Xbref  s0_p  pref  vdd 0 phase_buffer
 Xb0    s4_n  p0    vdd 0 phase_buffer
 Xb1    s1_p  p1    vdd 0 phase_buffer
 Xb2    s2_p  p2    vdd 0 phase_buffer

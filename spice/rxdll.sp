@@ -40,9 +40,12 @@ xs5   s4p   s4n   s5p s5n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
 xdm4p1 s5p dm4p1 vdd vss phase_buffer
 xdm4n1 s5n dm4n1 vdd vss phase_buffer
 
-* ---------------- stage 0 dummy load ----------------
-* s0n drives the reference replica, so s0p carries a buffer input in its place.
-xpbd  s0p dm0p vdd vss phase_buffer
+* ---------------- dummy buffer inputs ----------------
+* s0n drives the reference replica, so s0p carries a buffer input in its
+* place. ref_pd carries one as ref_p carries xs6, which keeps its edges a
+* half period after ref_p's for the enable latches' check on the clocks bench.
+xdm4p0 s0p    dm0p vdd vss phase_buffer
+xpbd   ref_pd dmpd vdd vss phase_buffer
 
 * ---------------- phase buffers ----------------
 xpb1  s1p p1 vdd vss phase_buffer
@@ -58,8 +61,7 @@ xpb0  s4n p0 vdd vss phase_buffer
 * The detector's reference passes through a phase buffer with a phase's
 * own wire and sampler load, so that P4's buffer delay cancels. It rises
 * with s0n on the falling edge of the ref_p pulse whose rising edge starts
-* P4's, so the first pair after a release comes from one ckp edge. ref_pd
-* of ckin_buf is left unloaded.
+* P4's, so the first pair after a release comes from one ckp edge.
 xpbr  s0n ref_fb vdd vss phase_buffer
 Cwr1  ref_fb  vss {5f*wire_scale*cap_spread}
 Rwr   ref_fb  ref_far {100*wire_scale*res_spread}
@@ -75,6 +77,7 @@ Cw_s6n     s6n     vss {0.15f*wire_scale}
 Cw_s0p     s0p     vss {0.15f*wire_scale}
 Cw_s0n     s0n     vss {0.15f*wire_scale}
 Cw_dm0p    dm0p    vss {0.15f*wire_scale}
+Cw_dmpd    dmpd    vss {0.15f*wire_scale}
 Cw_s5p     s5p     vss {0.15f*wire_scale}
 Cw_s5n     s5n     vss {0.15f*wire_scale}
 Cw_trim0   trim0   vss {0.15f*wire_scale}
