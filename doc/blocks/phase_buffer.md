@@ -4,7 +4,7 @@
 
 The buffer is two inverters. The input inverter (24+24 one-fin instances) is the only load that the buffer puts on a delay stage. Its threshold offset moves the phase by the offset divided by the stage's slow edge rate, so it is built of many instances, and its gate load equals one stage input (the stage's switches), which the loads below rely on. The output inverter (14 pmos and 10 nmos one-fin instances) drives the phase's distribution wire, a pi of 5 fF, 100 ohm and 5 fF that scales with wire_scale, and four sampler loads at its far end. It was sized for a 20 to 80 % rise under 15 ps at the far end. The block has 4 transistor lines and 72 instances.
 
-The top level uses the same buffer for all eight phases and for the detector's reference (ref_fb), which carries its own wire and four sampler loads, so that the buffer delay of P4 cancels at the detector. Stage 4 has no next stage, so one buffer input on each of its outputs stands in for a stage input. ref_pd drives only the reference buffer, whose input equals the first stage's input on ref_p, so no padding is needed. Beyond its wire and samplers, each phase also drives the detector, the monitor, the dvvc inputs or the equaliser clock, which load them unequally (P4 carries 16 fins of gate at l=20n, ref_fb 6 and P5 to P7 10 with the present equaliser). One padding inverter on each of the other phases and on ref_fb brings them all to P4's 16 fins, so every buffer sees the same load and ref_fb's delay matches P4's. A unit test sums the gate load on each of these nets through the netlists and fails when they differ.
+The top level uses the same buffer for all eight phases and for the detector's reference (ref_fb), which carries its own wire and four sampler loads, so that the buffer delay of P4 cancels at the detector. The reference buffer sits on s0n, the complementary output of the second edge replica, beside stage 1's input, and a buffer input on s0p balances it. Stage 4 drives a load stage, because a buffer input loads a stage more than a stage input does (its middle node swings faster than a starved output), and the load stage carries one buffer input a side. Beyond its wire and samplers, each phase also drives the detector, the monitor, the dvvc inputs or the equaliser clock, which load them unequally (P4 carries 16 fins of gate at l=20n, ref_fb 6 and P5 to P7 10 with the present equaliser). One padding inverter on each of the other phases and on ref_fb brings them all to P4's 16 fins, so every buffer sees the same load and ref_fb's delay matches P4's. A unit test sums the gate load on each of these nets through the netlists and fails when they differ.
 
 ## 2 Ports
 

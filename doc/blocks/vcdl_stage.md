@@ -22,6 +22,8 @@ Many fins on the internal nodes up and dn share their charge with the output as 
 
 The replicas draw about 0.28 mA a stage at tt, which the first design's half-size replicas did not. The stage loads vctrl with 28.6 fF (small-signal, tt, 0.32 V), so the line adds about 0.11 pF to the 2.1 pF filter capacitor, against 7 fF in the first design. Each trim net carries 2.3 fF of gate (0.45 fF before) beside the averager's 100 fF.
 
+Part of a stage's delay follows its input edges, their rate and how far the falling input leads the rising one. In a chain of stages that lead settles to a steady value, and a stage whose lead is off by some amount hands on about 0.6 to 0.7 of it, with the opposite sign. A stage driven by ckin_buf's fast edges, whose lead is near zero, ran about 8.5 ps short, and the error rang on through the next stages (doc/notes/vcdl_stage-drain-fins.md). In rxdll_line, therefore, two replica stages (xs6 and xs0, on vctrl and the band, with both trims at vdd/2 on a divider) stand between ckin_buf and stage 1, and stage 4 drives a fifth stage (xs5) instead of a buffer input, because a buffer input loads more than a stage input does. xs0 carries the loads of every other stage, with s0n driving the reference replica buffer, so its delay cancels at the detector. xs6 drives only xs0's input, which keeps its own lead closer to the steady value than a fully loaded stage would. The line then carries seven stages on vctrl, and its gate load on vctrl grows from about 0.11 pF to about 0.20 pF.
+
 A band switch that closes pulls its floating capacitor node to vss, which disturbs the next edge by up to 5 ps at ss. In the loop the band code changes only before lock, and the tune bench skips one period after every band change.
 
 ## 2 Ports
@@ -39,21 +41,37 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The tune bench runs four stages with their phase buffers, distribution wires and sampler loads, and one buffer input on each output of stage 4 as in the IP, with vctrl swept over the window (vlo to vhi) in every band and both trims at vdd/2. The stage delay is a quarter of the delay from the replica reference to P4 rising. The gain is K = -d ln(delay) / d vctrl over the lower and upper thirds of the window in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER`, which runs both wire loads, at revision dd4c1de.
+The tune bench runs the two edge replicas and four stages with their phase buffers, distribution wires and sampler loads, and the load stage after stage 4, as in the IP, with vctrl swept over the window (vlo to vhi) in every band and every trim at vdd/2. The stage delay is a quarter of the delay from the replica reference (a buffer on the output of xs0) to P4 rising. The gain is K = -d ln(delay) / d vctrl over the lower and upper thirds of the window in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER`, which runs both wire loads, at revision 19ebf55.
 
 | Figure | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x |
 |---|---:|---:|---:|---:|---:|---:|
-| f_low_ghz (at most 1.6) | 0.880 | 0.866 | 0.588 | 0.576 | 1.403 | 1.393 |
-| f_high_ghz (at least 2.4) | 4.205 | 4.031 | 2.950 | 2.818 | 6.002 | 5.789 |
-| overlap_pct (at least 10) | 43.4 | 46.2 | 15.4 | 19.2 | 63.0 | 65.4 |
-| K, least over bands (/V) | 3.39 | 3.37 | 3.31 | 3.37 | 3.53 | 3.49 |
-| K, greatest over bands (/V) | 4.34 | 4.45 | 3.83 | 3.63 | 4.94 | 4.95 |
-| kv_spread (at most 1.45) | 1.280 | 1.319 | 1.157 | 1.077 | 1.400 | 1.419 |
-| 2 GHz point nearest vmid (band, vctrl) | 2, 0.316 V | 2, 0.322 V | 1, 0.336 V | 1, 0.344 V | 6, 0.351 V | 6, 0.353 V |
-| trim_ps_per_mv at vdd/2 | 0.217 | | 0.135 | | 0.184 | |
-| trim_slow_ps | 15.2 | | 10.2 | | 14.0 | |
-| trim_fast_ps | 26.1 | | 17.2 | | 23.2 | |
+| f_low_ghz (at most 1.6) | 0.832 | 0.827 | 0.549 | 0.545 | 1.352 | 1.347 |
+| f_high_ghz (at least 2.4) | 4.102 | 3.937 | 2.881 | 2.756 | 5.845 | 5.643 |
+| overlap_pct (at least 10) | 41.2 | 45.1 | 12.0 | 17.1 | 62.7 | 65.2 |
+| K, least over bands (/V) | 3.39 | 3.34 | 3.34 | 3.35 | 3.53 | 3.53 |
+| K, greatest over bands (/V) | 4.42 | 4.44 | 3.55 | 3.52 | 4.82 | 4.82 |
+| kv_spread (at most 1.45) | 1.306 | 1.328 | 1.062 | 1.052 | 1.365 | 1.368 |
+| 2 GHz point nearest vmid (band, vctrl) | 2, 0.325 V | 2, 0.329 V | 1, 0.345 V | 1, 0.352 V | 5, 0.337 V | 5, 0.339 V |
+| trim_ps_per_mv at vdd/2 | 0.159 | | 0.098 | | 0.175 | |
+| trim_slow_ps | 14.2 | | 9.9 | | 15.4 | |
+| trim_fast_ps | 19.4 | | 13.0 | | 20.4 | |
 
-Every tune row is met at every corner and wire load. kv_spread at ff is 1.419 with every wire load doubled, close to the limit of 1.45, because the long vctrl devices are steeper at -40 C. K lies between 3.31 and 4.95 /V over the corners. At 2 GHz the band search of rxdll_ctrl stops at band 3 at tt (the fastest band that is late at vmid), not at band 2, whose lock point lies nearest vmid, and the loop bench presets band 3, where K is higher over the decay (doc/notes/vcdl_stage-loop-bandwidth.md). With the 2.1 pF filter the closed loop meets every row that the first line met, at 36.5, 27.2 and 49.4 MHz at tt, ss and ff (loop bench, revision dd4c1de). The tune deck carried two stage-4 dummies a side until revision 15772ce, which gave 19.3 % overlap at ss (doc/notes/vcdl_stage-band-overlap-ss.md).
+Every tune row is met at every corner and wire load. With the replicas every stage sees a starved stage's edges, so the bands are 2 to 4 % slower than at revision 2074b09, and the least overlap at ss fell from 15.4 to 12.0 %. Inside the window narrowed by the comparators' offsets the overlap of bands 0 and 1 at ss is negative (doc/notes/vcdl_stage-window-overlap-ss.md). The trim slope of stage 1 fell by about a quarter (0.217, 0.135 and 0.184 ps/mV before), because part of a trim's move on stage 1 is now handed back by stage 2 through the lead of its input edges. At 2 GHz the band search of rxdll_ctrl stops at band 3 at tt and band 6 at ff (the fastest band that is late at vmid), and the loop bench presets those bands (doc/notes/vcdl_stage-loop-bandwidth.md).
 
-The untrimmed interval error under mismatch is 2.0 to 2.7 ps sigma over the corners (RXDLL line mismatch budget, section 3). The trim reach on the slow side at ss (10.2 ps) covers four sigma of it at that corner (8.2 ps) but not, in addition, stage 1's share of the nominal error (doc/notes/vcdl_stage-drain-fins.md) and of the static offset (doc/notes/vcdl_stage-trim-reach-ss.md). The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.
+The nominal line's own interval error at its 2 GHz lock point, from `signoff sim sweeps/rxdll_line_nominal.toml line_nominal --corner CORNER` (the mismatch bench's search on the line deck, schematic), is given in the next table before and after the edge replicas. Interval k runs from Pk to Pk+1.
+
+| Interval error (ps) | tt 2074b09 | tt 5453738 | ss 2074b09 | ss 5453738 | ff 2074b09 | ff 5453738 |
+|---|---:|---:|---:|---:|---:|---:|
+| P0 to P1 | -6.92 | -0.59 | -6.84 | -1.05 | -7.58 | -0.55 |
+| P1 to P2 | -0.21 | -0.55 | -1.67 | -0.81 | 1.20 | -0.10 |
+| P2 to P3 | 3.30 | 0.33 | 3.90 | 0.43 | 2.64 | 0.13 |
+| P3 to P4 | 2.83 | -0.05 | 2.95 | -0.05 | 3.08 | 0.08 |
+| P4 to P5 | -5.34 | 1.14 | -4.28 | 1.85 | -6.47 | 0.52 |
+| P5 to P6 | 0.36 | -0.32 | -0.60 | -0.40 | 1.46 | -0.03 |
+| P6 to P7 | 2.97 | 0.23 | 3.32 | 0.23 | 2.52 | 0.08 |
+| P7 to P0 | 3.05 | 0.06 | 3.41 | 0.16 | 3.16 | 0.15 |
+| rms | 3.77 | 0.53 | 3.79 | 0.84 | 4.12 | 0.28 |
+
+What is left comes mostly from P0 to P1 against P4 to P5. s0p rises on ckin_buf's rising ref_p and falling ref_n, s0n on the falling ref_p and rising ref_n, and ckin_buf's second pair arrives about 1.3 to 1.6 ps later than its first at ss, so P4 settles that much late against the reference and P0 to P1 shortens by twice that.
+
+The untrimmed interval error under mismatch was 2.0 to 2.7 ps sigma over the corners without the edge replicas and is 2.5 to 3.3 ps with them, because the two replicas' own mismatch moves P4 against the reference (RXDLL line mismatch budget, section 5). The trim reach on the slow side at ss (9.9 ps) covers four sigma of it at that corner (10.1 ps) less 0.2 ps, where the nominal error of P0 to P1 no longer takes a share. The static offset's share stays open (doc/notes/vcdl_stage-trim-reach-ss.md). The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.
