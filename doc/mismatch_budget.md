@@ -55,7 +55,7 @@ With the two edge replica stages and the load stage of revision 5453738 in rxdll
 | nominal line, no mismatch (ps rms) | 0.53 | 0.82 | 0.28 |
 | lock point (band, vctrl) | 3, 0.362 V | 1, 0.340 V | 6, 0.357 V |
 
-The nominal error falls by a factor of 4 to 14, and the mismatch sigma rises by 0.5 to 0.6 ps, because the replicas' own mismatch moves P4 against the reference, which P0 to P1 takes at about 1.75 times its size. At ff the line misses its budget of 3 ps sigma. The reach that a trim needs, four sigma plus the nominal error, still falls at every corner (15.4 to 13.4 ps at ff, 12.0 to 10.9 ps at ss).
+The nominal error falls by a factor of 4 to 14, and the mismatch sigma rises by 0.5 to 0.6 ps, because the replicas' own mismatch moves P4 against the reference, which P0 to P1 takes at about 1.75 times its size. At ff the line misses its budget of 3 ps sigma. The reach that a trim needs, four sigma plus the nominal error, still falls at every corner (15.0 to 13.4 ps at ff, 12.0 to 10.9 ps at ss).
 
 ## 3 Shares and target
 
