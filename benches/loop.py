@@ -21,9 +21,9 @@ INCLUDES = ["spice/rxdll.sp", spicerun.LANE_LOAD]   # the IP and the lane loads 
 # line begins slow and P4 late by about 40 ps. The 1.6 and 2.4 GHz runs are
 # a make target at tt alone.
 PRESET = {
-    ("tt", 2.0): {"band": 3, "vctrl_start": 0.328},
-    ("ss", 2.0): {"band": 1, "vctrl_start": 0.295},
-    ("ff", 2.0): {"band": 6, "vctrl_start": 0.327},
+    ("tt", 2.0): {"band": 3, "vctrl_start": 0.315},
+    ("ss", 2.0): {"band": 1, "vctrl_start": 0.297},
+    ("ff", 2.0): {"band": 6, "vctrl_start": 0.324},
     ("tt", 1.6): {"band": 4, "vctrl_start": 0.311},
     ("tt", 2.4): {"band": 1, "vctrl_start": 0.266},
 }

@@ -58,22 +58,25 @@ Nkp_n   out_n   out_p    vdd     vdd  pmos_lvt nfin=1 l=200n  m=5
 Nkn_n   out_n   out_p    vss     vss  nmos_lvt nfin=1 l=200n  m=5
 
 * ================= load bands =================
-* band code 0 is the fastest, binary weights of 4.2 fF
-C0_p    out_p   vss     {2.5f*cap_spread}
-Cb0_p   out_p   b0_p    {4.2f*cap_spread}
-Cb1_p   out_p   b1_p    {8.4f*cap_spread}
-Cb2_p   out_p   b2_p    {16.8f*cap_spread}
-Nb0_p   b0_p    band0   vss     vss  nmos_lvt nfin=1 l=20n   m=6    $ switch fins scale with the cap
-Nb1_p   b1_p    band1   vss     vss  nmos_lvt nfin=1 l=20n   m=12
-Nb2_p   b2_p    band2   vss     vss  nmos_lvt nfin=1 l=20n   m=24
+* band code 0 is the fastest
+* The weights are below binary, so that the early codes, whose steps are the
+* largest against the load, still overlap inside the window narrowed by the
+* comparators' offsets at ss. C0 is raised to keep the range at ff.
+C0_p    out_p   vss     {3.3f*cap_spread}
+Cb0_p   out_p   b0_p    {3.2f*cap_spread}
+Cb1_p   out_p   b1_p    {7.1f*cap_spread}
+Cb2_p   out_p   b2_p    {16.0f*cap_spread}
+Nb0_p   b0_p    band0   vss     vss  nmos_lvt nfin=1 l=20n   m=5    $ switch fins scale with the cap
+Nb1_p   b1_p    band1   vss     vss  nmos_lvt nfin=1 l=20n   m=10
+Nb2_p   b2_p    band2   vss     vss  nmos_lvt nfin=1 l=20n   m=23
 
-C0_n    out_n   vss     {2.5f*cap_spread}
-Cb0_n   out_n   b0_n    {4.2f*cap_spread}
-Cb1_n   out_n   b1_n    {8.4f*cap_spread}
-Cb2_n   out_n   b2_n    {16.8f*cap_spread}
-Nb0_n   b0_n    band0   vss     vss  nmos_lvt nfin=1 l=20n   m=6
-Nb1_n   b1_n    band1   vss     vss  nmos_lvt nfin=1 l=20n   m=12
-Nb2_n   b2_n    band2   vss     vss  nmos_lvt nfin=1 l=20n   m=24
+C0_n    out_n   vss     {3.3f*cap_spread}
+Cb0_n   out_n   b0_n    {3.2f*cap_spread}
+Cb1_n   out_n   b1_n    {7.1f*cap_spread}
+Cb2_n   out_n   b2_n    {16.0f*cap_spread}
+Nb0_n   b0_n    band0   vss     vss  nmos_lvt nfin=1 l=20n   m=5
+Nb1_n   b1_n    band1   vss     vss  nmos_lvt nfin=1 l=20n   m=10
+Nb2_n   b2_n    band2   vss     vss  nmos_lvt nfin=1 l=20n   m=23
 
 * ================= wire load =================
 Cw_up_p     up_p     vss  {0.15f*wire_scale}

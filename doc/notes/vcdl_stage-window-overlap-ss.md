@@ -20,4 +20,21 @@ With the edge replicas every stage sees a starved stage's edges. Stage 1 no long
 
 ## 3 Fix
 
-None is in the IP yet. A first band step smaller than the others (Cb0 below the binary weight, or a fixed capacitor on band 0 alone) centres it, but a linear ladder with a smaller unit raises f_low at ff (1.352 GHz with the present ladder, against at most 1.6), so the ladder has to be re-planned with the range rows at every corner and both wire loads. The row stands on signoff/pending until then.
+With a binary ladder the largest relative steps are the early ones, and the overlap at ss needs every step below about x 1.29 inside the narrowed window. Taking delay as proportional to the output load (about 11.4 fF fixed, from the band 0 to 1 step), the ladder was re-planned to steps of about x 1.27 at the early codes, with C0 raised so that band 7 still reaches below 1.6 GHz at ff. The band capacitors are given in the next table, with the switch instances scaled to the capacitance.
+
+| Capacitor | Before (fF) | After (fF) | Switch instances, after |
+|---|---:|---:|---:|
+| C0 (fixed) | 2.5 | 3.3 | |
+| Cb0 | 4.2 | 3.2 | 5 |
+| Cb1 | 8.4 | 7.1 | 10 |
+| Cb2 | 16.8 | 16.0 | 23 |
+
+A first try with Cb0 of 3.2 fF and Cb1 of 7.4 fF on the old C0 gave 7.06 % at ss, limited by the steps from band 1 to 2 (x 1.31) and band 3 to 4 (x 1.30). The window bench with the table's values (schematic, the tree of revision 5593ffb with the new ladder) gave the figures in the next table.
+
+| Figure | tt | ss | ff | Limit |
+|---|---:|---:|---:|---|
+| window_band_overlap (%) | 41.44 | 18.64 | 58.02 | at least 10 |
+| window_range_low (GHz) | 0.916 | 0.606 | 1.488 | at most 1.6 |
+| window_range_high (GHz) | 3.762 | 2.618 | 5.432 | at least 2.4 |
+
+The tune bench meets every row at both wire loads (ss: overlap 35.0 %, range_high 2.683 GHz and 2.576 GHz with 2x wire; ff: range_low 1.425 GHz). The 2 GHz lock points on the line deck moved to 0.349 V at tt (band 3), 0.337 V at ss (band 1) and 0.351 V at ff (band 6), and the loop presets follow them.
