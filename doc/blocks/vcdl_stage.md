@@ -16,9 +16,9 @@ The stage is built to a mismatch budget. The threshold offset of 20 mV sigma bel
 | Nrd | replica pmos diode | 48 | 200 |
 | Nrn, Nrx, Nrt | replica copy of Nns, Nnx, Ntf | 48, 8, 12 | 120, 200, 60 |
 | Nkp, Nkn | keepers | 5 | 200 |
-| Nb0, Nb1, Nb2 | band switches | 6, 12, 24 | 20 |
+| Nb0, Nb1, Nb2 | band switches | 5, 10, 23 | 20 |
 
-Many fins on the internal nodes up and dn share their charge with the output as a switch opens, which makes the delay depend on the input edge rate (doc/notes/vcdl_stage-drain-fins.md). The stage therefore carries three times the current and load of the first design: each output has a fixed 2.5 fF and band capacitors of 4.2, 8.4 and 16.8 fF, switched to vss. A band bit high adds its capacitor, so band code 0 is the fastest. The floor and trim currents do not follow vctrl, and their share holds K near 4 /V over the window, where the starvers alone fall from about 25 to 12 /V. Weak cross-coupled keepers hold the outputs complementary. The stage has 30 transistor lines and 664 instances.
+Many fins on the internal nodes up and dn share their charge with the output as a switch opens, which makes the delay depend on the input edge rate (doc/notes/vcdl_stage-drain-fins.md). The stage therefore carries three times the current and load of the first design: each output has a fixed 3.3 fF and band capacitors of 3.2, 7.1 and 16.0 fF, switched to vss. A band bit high adds its capacitor, so band code 0 is the fastest. The floor and trim currents do not follow vctrl, and their share holds K near 4 /V over the window, where the starvers alone fall from about 25 to 12 /V. Weak cross-coupled keepers hold the outputs complementary. The stage has 30 transistor lines and 664 instances.
 
 The replicas draw about 0.28 mA a stage at tt, which the first design's half-size replicas did not. The stage loads vctrl with 28.6 fF (small-signal, tt, 0.32 V), so the line adds about 0.11 pF to the 2.1 pF filter capacitor, against 7 fF in the first design. Each trim net carries 2.3 fF of gate (0.45 fF before) beside the averager's 100 fF.
 
@@ -41,36 +41,36 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The tune bench runs the two edge replicas and four stages with their phase buffers, distribution wires and sampler loads, and the load stage after stage 4, as in the IP, with vctrl swept over the window (vlo to vhi) in every band and every trim at vdd/2. The stage delay is a quarter of the delay from the replica reference (a buffer on the output of xs0) to P4 rising. The gain is K = -d ln(delay) / d vctrl over the lower and upper thirds of the window in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER`, which runs both wire loads, at revision 19ebf55.
+The tune bench runs the two edge replicas and four stages with their phase buffers, distribution wires and sampler loads, and the load stage after stage 4, as in the IP, with vctrl swept over the window (vlo to vhi) in every band and every trim at vdd/2. The stage delay is a quarter of the delay from the replica reference (a buffer on the output of xs0) to P4 rising. The gain is K = -d ln(delay) / d vctrl over the lower and upper thirds of the window in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER -j 1`, which runs both wire loads, on the tree of revision 80c6f6d.
 
 | Figure | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x |
 |---|---:|---:|---:|---:|---:|---:|
-| f_low_ghz (at most 1.6) | 0.832 | 0.827 | 0.549 | 0.545 | 1.352 | 1.347 |
-| f_high_ghz (at least 2.4) | 4.102 | 3.937 | 2.881 | 2.756 | 5.845 | 5.643 |
-| overlap_pct (at least 10) | 41.2 | 45.1 | 12.0 | 17.1 | 62.7 | 65.2 |
-| K, least over bands (/V) | 3.39 | 3.34 | 3.34 | 3.35 | 3.53 | 3.53 |
-| K, greatest over bands (/V) | 4.42 | 4.44 | 3.55 | 3.52 | 4.82 | 4.82 |
-| kv_spread (at most 1.45) | 1.306 | 1.328 | 1.062 | 1.052 | 1.365 | 1.368 |
-| 2 GHz point nearest vmid (band, vctrl) | 2, 0.325 V | 2, 0.329 V | 1, 0.345 V | 1, 0.352 V | 5, 0.337 V | 5, 0.339 V |
-| trim_ps_per_mv at vdd/2 | 0.159 | | 0.098 | | 0.175 | |
-| trim_slow_ps | 14.2 | | 9.9 | | 15.4 | |
-| trim_fast_ps | 19.4 | | 13.0 | | 20.4 | |
+| f_low_ghz (at most 1.6) | 0.880 | 0.876 | 0.582 | 0.579 | 1.425 | 1.421 |
+| f_high_ghz (at least 2.4) | 3.871 | 3.725 | 2.683 | 2.576 | 5.601 | 5.417 |
+| overlap_pct (at least 10) | 52.7 | 52.1 | 35.0 | 34.4 | 65.9 | 65.5 |
+| K, least over bands (/V) | 3.37 | 3.35 | 3.35 | 3.35 | 3.53 | 3.54 |
+| K, greatest over bands (/V) | 4.41 | 4.43 | 3.50 | 3.52 | 4.82 | 4.81 |
+| kv_spread (at most 1.45) | 1.308 | 1.323 | 1.046 | 1.050 | 1.363 | 1.360 |
+| 2 GHz point nearest vmid (band, vctrl) | 2, 0.320 V | 2, 0.324 V | 1, 0.342 V | 0, 0.291 V | 6, 0.352 V | 6, 0.354 V |
+| trim_ps_per_mv at vdd/2 | 0.165 | | 0.101 | | 0.155 | |
+| trim_slow_ps | 14.8 | | 10.1 | | 13.4 | |
+| trim_fast_ps | 20.0 | | 13.3 | | 18.6 | |
 
-Every tune row is met at every corner and wire load. With the replicas every stage sees a starved stage's edges, so the bands are 2 to 4 % slower than at revision 2074b09, and the least overlap at ss fell from 15.4 to 12.0 %. Inside the window narrowed by the comparators' offsets the overlap of bands 0 and 1 at ss is negative (doc/notes/vcdl_stage-window-overlap-ss.md). The trim slope of stage 1 fell by about a quarter (0.217, 0.135 and 0.184 ps/mV before), because part of a trim's move on stage 1 is now handed back by stage 2 through the lead of its input edges. At 2 GHz the band search of rxdll_ctrl stops at band 3 at tt and band 6 at ff (the fastest band that is late at vmid), and the loop bench presets those bands (doc/notes/vcdl_stage-loop-bandwidth.md).
+Every tune row is met at every corner and wire load. With the replicas every stage sees a starved stage's edges, and stage 1 no longer runs short, more so in the heavier bands. Inside the window narrowed by the comparators' offsets that left a gap between bands 0 and 1 at ss, so the band ladder is below binary weights (3.2, 7.1 and 16.0 fF) with C0 at 3.3 fF, which gives 18.6 % in the narrowed window at ss (doc/notes/vcdl_stage-window-overlap-ss.md). The trim slope of stage 1 fell by about a quarter (0.217, 0.135 and 0.184 ps/mV at revision 2074b09), because part of a trim's move on stage 1 is now handed back by stage 2 through the lead of its input edges. At 2 GHz the band search of rxdll_ctrl stops at band 3 at tt (the fastest band that is late at vmid), band 1 at ss and band 6 at ff, and the loop bench presets those bands. On the line deck they lock at 0.349, 0.337 and 0.351 V.
 
-The nominal line's own interval error at its 2 GHz lock point, from `signoff sim sweeps/rxdll_line_nominal.toml line_nominal --corner CORNER` (the mismatch bench's search on the line deck, schematic), is given in the next table before and after the edge replicas. Interval k runs from Pk to Pk+1.
+The nominal line's own interval error at its 2 GHz lock point, from `signoff sim sweeps/rxdll_line_nominal.toml line_nominal --corner CORNER` (the mismatch bench's search on the line deck, schematic), is given in the next table before the edge replicas and with them and the present band ladder.
 
-| Interval error (ps) | tt 2074b09 | tt 5453738 | ss 2074b09 | ss 5453738 | ff 2074b09 | ff 5453738 |
+| Interval error (ps) | tt 2074b09 | tt 80c6f6d | ss 2074b09 | ss 80c6f6d | ff 2074b09 | ff 80c6f6d |
 |---|---:|---:|---:|---:|---:|---:|
-| P0 to P1 | -6.92 | -0.59 | -6.84 | -1.05 | -7.58 | -0.55 |
-| P1 to P2 | -0.21 | -0.55 | -1.67 | -0.81 | 1.20 | -0.10 |
-| P2 to P3 | 3.30 | 0.33 | 3.90 | 0.43 | 2.64 | 0.13 |
-| P3 to P4 | 2.83 | -0.05 | 2.95 | -0.05 | 3.08 | 0.08 |
-| P4 to P5 | -5.34 | 1.14 | -4.28 | 1.85 | -6.47 | 0.52 |
-| P5 to P6 | 0.36 | -0.32 | -0.60 | -0.40 | 1.46 | -0.03 |
-| P6 to P7 | 2.97 | 0.23 | 3.32 | 0.23 | 2.52 | 0.08 |
-| P7 to P0 | 3.05 | 0.06 | 3.41 | 0.16 | 3.16 | 0.15 |
-| rms | 3.77 | 0.53 | 3.79 | 0.84 | 4.12 | 0.28 |
+| P0 to P1 | -6.92 | -0.89 | -6.84 | -1.17 | -7.58 | -0.59 |
+| P1 to P2 | -0.21 | -0.29 | -1.67 | -0.76 | 1.20 | -0.07 |
+| P2 to P3 | 3.30 | 0.26 | 3.90 | 0.44 | 2.64 | 0.12 |
+| P3 to P4 | 2.83 | 0.04 | 2.95 | -0.03 | 3.08 | 0.09 |
+| P4 to P5 | -5.34 | 0.90 | -4.28 | 1.70 | -6.47 | 0.46 |
+| P5 to P6 | 0.36 | -0.09 | -0.60 | -0.29 | 1.46 | 0.02 |
+| P6 to P7 | 2.97 | 0.14 | 3.32 | 0.22 | 2.52 | 0.10 |
+| P7 to P0 | 3.05 | 0.20 | 3.41 | 0.23 | 3.16 | 0.18 |
+| rms | 3.77 | 0.48 | 3.79 | 0.81 | 4.12 | 0.28 |
 
 What is left comes mostly from P0 to P1 against P4 to P5. s0p rises on ckin_buf's rising ref_p and falling ref_n, s0n on the falling ref_p and rising ref_n, and ckin_buf's second pair arrives about 1.3 to 1.6 ps later than its first at ss, so P4 settles that much late against the reference and P0 to P1 shortens by twice that.
 
