@@ -47,15 +47,15 @@ The interval error sigma (ps) of each group and of all devices at once is given 
 
 The before columns ran the design of revision eb50866 with benches/mismatch_budget.py of revision 061d7af (the tt column with the same arithmetic, before the script's CPU figure was corrected). The after columns ran the rebuilt line at revision dd4c1de, where the loop bench presets band 3 at tt (lock at 0.355 V), band 1 at ss (0.332 V) and band 6 at ff (0.351 V), and the line deck settles two cycles. Each column is one run of `python3 benches/mismatch_budget.py --jobs 1 --out DIR --corner CORNER=RUN` (jobs 2 at ff), where RUN is the folder of `signoff sim signoff/rxdll.toml clocks --corner CORNER`, which supplies the corner's header and the kit's cells. `make mismatch-budget` runs the three corners in turn. A corner costs about 80 line runs, 160 to 225 CPU seconds at dd4c1de. The same line at revision 63a6d77, with band 2 preset at tt and three cycles of settling, gave 2.64, 2.08 and 2.72 ps with all devices mismatched, and band 2 at tt on revision 15772ce gave 2.60 ps.
 
-With the two edge replica stages and the load stage of revision 5453738 in rxdll_line (doc/blocks/vcdl_stage.md, section 1), the same script with all devices of rxdll_line mismatched at once (`--groups all`, three seeds) gave the figures in the next table. The replicas' devices fall in the stage groups of section 1 (their instance names are xs6, xs0 and xs5, and their dummy buffers xdm4p0, xdm4p1 and xdm4n1), and a run at ff with the replicas alone as groups put 1.01 ps on xs6, 1.37 ps on xs0 and 0.01 ps on xs5.
+With the two edge replica stages and the load stage in rxdll_line (doc/blocks/vcdl_stage.md, section 1) and the band ladder of revision 80c6f6d, the same script with all devices of rxdll_line mismatched at once (`--groups all`, three seeds) gave the figures in the next table. The replicas' devices fall in the stage groups of section 1 (their instance names are xs6, xs0 and xs5, and their dummy buffers xdm4p0, xdm4p1 and xdm4n1). A run at ff on revision 5453738 (binary ladder) with the replicas alone as groups put 1.01 ps on xs6, 1.37 ps on xs0 and 0.01 ps on xs5.
 
 | Figure | tt | ss | ff |
 |---|---:|---:|---:|
-| all devices of rxdll_line (ps sigma) | 2.81 | 2.51 | 3.29 |
-| nominal line, no mismatch (ps rms) | 0.53 | 0.82 | 0.28 |
-| lock point (band, vctrl) | 3, 0.362 V | 1, 0.340 V | 6, 0.357 V |
+| all devices of rxdll_line (ps sigma) | 2.92 | 2.52 | 3.35 |
+| nominal line, no mismatch (ps rms) | 0.47 | 0.80 | 0.29 |
+| lock point (band, vctrl) | 3, 0.349 V | 1, 0.337 V | 6, 0.351 V |
 
-The nominal error falls by a factor of 4 to 14, and the mismatch sigma rises by 0.5 to 0.6 ps, because the replicas' own mismatch moves P4 against the reference, which P0 to P1 takes at about 1.75 times its size. At ff the line misses its budget of 3 ps sigma. The reach that a trim needs, four sigma plus the nominal error, still falls at every corner (15.0 to 13.4 ps at ff, 12.0 to 10.9 ps at ss).
+The nominal error falls by a factor of 5 to 14, and the mismatch sigma rises by 0.5 to 0.6 ps, because the replicas' own mismatch moves P4 against the reference, which P0 to P1 takes at about 1.75 times its size. At ff the line misses its budget of 3 ps sigma. The reach that stage 1's slower trim needs, four sigma plus the nominal error, still falls at every corner (13.0 to 12.2 ps at tt, 12.0 to 10.9 ps at ss, 15.0 to 13.7 ps at ff), and against trim_slow_ps of the tune bench the margin improves from 2.2 to 2.6 ps at tt, from -1.8 to -0.8 ps at ss and from -1.0 to -0.3 ps at ff.
 
 ## 3 Shares and target
 

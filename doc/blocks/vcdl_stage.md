@@ -74,4 +74,4 @@ The nominal line's own interval error at its 2 GHz lock point, from `signoff sim
 
 What is left comes mostly from P0 to P1 against P4 to P5. s0p rises on ckin_buf's rising ref_p and falling ref_n, s0n on the falling ref_p and rising ref_n, and ckin_buf's second pair arrives about 1.3 to 1.6 ps later than its first at ss, so P4 settles that much late against the reference and P0 to P1 shortens by twice that.
 
-The untrimmed interval error under mismatch was 2.0 to 2.7 ps sigma over the corners without the edge replicas and is 2.5 to 3.3 ps with them, because the two replicas' own mismatch moves P4 against the reference (RXDLL line mismatch budget, section 5). The trim reach on the slow side at ss (9.9 ps) covers four sigma of it at that corner (10.1 ps) less 0.2 ps, where the nominal error of P0 to P1 no longer takes a share. The static offset's share stays open (doc/notes/vcdl_stage-trim-reach-ss.md). The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.
+The untrimmed interval error under mismatch was 2.0 to 2.7 ps sigma over the corners without the edge replicas and is 2.5 to 3.4 ps with them, because the two replicas' own mismatch moves P4 against the reference (RXDLL line mismatch budget, section 2). The trim reach on the slow side at ss (10.1 ps) falls 0.8 ps short of four sigma plus the nominal error there (10.9 ps), against 1.8 ps before, and the static offset's share stays open (doc/notes/vcdl_stage-trim-reach-ss.md). The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.
