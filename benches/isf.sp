@@ -88,7 +88,9 @@ Cw_s6n     s6n     vss {0.15f*wire_scale}
 Cw_s0p     s0p     vss {0.15f*wire_scale}
 Cw_s0n     s0n     vss {0.15f*wire_scale}
 Cw_dm0p    dm0p    vss {0.15f*wire_scale}
+Cd_dm0p   dm0p  vss {5f*wire_scale*cap_spread}
 Cw_dmpd    dmpd    vss {0.15f*wire_scale}
+Cd_dmpd   dmpd  vss {5f*wire_scale*cap_spread}
 Cw_s5p     s5p     vss {0.15f*wire_scale}
 Cw_s5n     s5n     vss {0.15f*wire_scale}
 Cw_s1p     s1p     vss {0.15f*wire_scale}
@@ -100,7 +102,9 @@ Cw_s3n     s3n     vss {0.15f*wire_scale}
 Cw_s4p     s4p     vss {0.15f*wire_scale}
 Cw_s4n     s4n     vss {0.15f*wire_scale}
 Cw_dm4p1   dm4p1   vss {0.15f*wire_scale}
+Cd_dm4p1   dm4p1  vss {5f*wire_scale*cap_spread}
 Cw_dm4n1   dm4n1   vss {0.15f*wire_scale}
+Cd_dm4n1   dm4n1  vss {5f*wire_scale*cap_spread}
 
 * ---------------- charge kicks ----------------
 .include isf_kicks.sp

@@ -44,6 +44,7 @@ Rt0_up  vdd    trim0  {10k*res_spread}
 Rt0_dn  trim0  vss    {10k*res_spread}
 Ct0     trim0  vss    {20f*cap_spread}
 xdm4p0 s0p dm0p   vdd vss phase_buffer
+Cd_dm0p   dm0p  vss {5f*wire_scale*cap_spread}
 xpbr  s0n ref_fb vdd vss phase_buffer
 
 xs1   s0p   s0n   s1p s1n vctrl trim_r1 trim_f1 band0 band1 band2 vdd vss vcdl_stage
@@ -52,7 +53,9 @@ xs3   s2p   s2n   s3p s3n vctrl trim_r3 trim_f3 band0 band1 band2 vdd vss vcdl_s
 xs4   s3p   s3n   s4p s4n vctrl trim_r4 trim_f4 band0 band1 band2 vdd vss vcdl_stage
 xs5   s4p   s4n   s5p s5n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
 xdm4p1 s5p dm4p1 vdd vss phase_buffer
+Cd_dm4p1   dm4p1  vss {5f*wire_scale*cap_spread}
 xdm4n1 s5n dm4n1 vdd vss phase_buffer
+Cd_dm4n1   dm4n1  vss {5f*wire_scale*cap_spread}
 
 * ---------------- phase buffers ----------------
 xpb1  s1p p1 vdd vss phase_buffer

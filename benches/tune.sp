@@ -38,6 +38,7 @@ Cw_r6_n  r6_n  0 {0.15f*wire_scale}
 Cw_s0_p  s0_p  0 {0.15f*wire_scale}
 Cw_s0_n  s0_n  0 {0.15f*wire_scale}
 Cw_dm0n  dm0n  0 {0.15f*wire_scale}
+Cd_dm0n   dm0n  0 {5f*wire_scale*cap_spread}
 Cw_s1_p  s1_p  0 {0.15f*wire_scale}
 Cw_s1_n  s1_n  0 {0.15f*wire_scale}
 Cw_s2_p  s2_p  0 {0.15f*wire_scale}
@@ -55,7 +56,9 @@ Xdm4n1 s5_n  dm4n1 vdd 0 phase_buffer
 Cw_s5_p  s5_p  0 {0.15f*wire_scale}
 Cw_s5_n  s5_n  0 {0.15f*wire_scale}
 Cw_dm4p1 dm4p1 0 {0.15f*wire_scale}
+Cd_dm4p1   dm4p1  0 {5f*wire_scale*cap_spread}
 Cw_dm4n1 dm4n1 0 {0.15f*wire_scale}
+Cd_dm4n1   dm4n1  0 {5f*wire_scale*cap_spread}
 
 * ================= phase buffers =================
 * pref is a replica of the P4 path on the line input, as the detector sees it

@@ -68,6 +68,15 @@ Rwr   ref_fb  ref_far {100*wire_scale*res_spread}
 Cwr2  ref_far vss {5f*wire_scale*cap_spread}
 xsr   ref_far vdd vss sampler_load
 
+* ---------------- dummy outputs ----------------
+* Each dummy buffer drives the near end of a phase's wire. Unloaded, its
+* output switched in a fraction of a picosecond, and trap then stalled on
+* the pin driver's inner node at ff.
+Cd_dm0p    dm0p    vss {5f*wire_scale*cap_spread}
+Cd_dmpd    dmpd    vss {5f*wire_scale*cap_spread}
+Cd_dm4p1   dm4p1   vss {5f*wire_scale*cap_spread}
+Cd_dm4n1   dm4n1   vss {5f*wire_scale*cap_spread}
+
 * ---------------- wire load ----------------
 Cw_ref_p   ref_p   vss {0.15f*wire_scale}
 Cw_ref_n   ref_n   vss {0.15f*wire_scale}
