@@ -31,7 +31,7 @@ ven     en_line 0 {vdd}
 xin   ckp ckn en_line ref_p ref_n ref_pd ref_div vdd vss ckin_buf
 
 * ---------------- edge replicas ----------------
-xs6   ref_p ref_n s6p s6n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
+xs6   ref_p ref_n s6p s6n trim  trim trim band0 band1 band2 vdd vss vcdl_stage
 xs0   s6p   s6n   s0p s0n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
 xdm4p0 s0p    dm0p   vdd vss phase_buffer
 xpbd   ref_pd dmpd   vdd vss phase_buffer
@@ -42,7 +42,7 @@ xs1   s0p   s0n   s1p s1n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
 xs2   s1p   s1n   s2p s2n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
 xs3   s2p   s2n   s3p s3n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
 xs4   s3p   s3n   s4p s4n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
-xs5   s4p   s4n   s5p s5n vctrl trim trim band0 band1 band2 vdd vss vcdl_stage
+xs5   s4p   s4n   s5p s5n trim  trim trim band0 band1 band2 vdd vss vcdl_stage
 xdm4p1 s5p dm4p1 vdd vss phase_buffer
 xdm4n1 s5n dm4n1 vdd vss phase_buffer
 

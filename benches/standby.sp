@@ -38,10 +38,10 @@ xdrv_div  vss vdd clk_src clk_div_n INVx2_ASAP7_75t_L
 xdrv_divb vss vdd clk_div_n clk_div INVx2_ASAP7_75t_L
 
 * edge replicas, trims at vdd/2 on the IP's divider
-xs6   ref_p ref_n s6p s6n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
+xs6   ref_p ref_n s6p s6n trim0 trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
 xs0   s6p   s6n   s0p s0n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
-Rt0_up  vdd    trim0  {10k*res_spread}
-Rt0_dn  trim0  vss    {10k*res_spread}
+Rt0_up  vdd    trim0  {4k*res_spread}
+Rt0_dn  trim0  vss    {4k*res_spread}
 Ct0     trim0  vss    {20f*cap_spread}
 xdm4p0 s0p dm0p   vdd vss phase_buffer
 Cd_dm0p   dm0p  vss {5f*wire_scale*cap_spread}
@@ -51,7 +51,7 @@ xs1   s0p   s0n   s1p s1n vctrl trim_r1 trim_f1 band0 band1 band2 vdd vss vcdl_s
 xs2   s1p   s1n   s2p s2n vctrl trim_r2 trim_f2 band0 band1 band2 vdd vss vcdl_stage
 xs3   s2p   s2n   s3p s3n vctrl trim_r3 trim_f3 band0 band1 band2 vdd vss vcdl_stage
 xs4   s3p   s3n   s4p s4n vctrl trim_r4 trim_f4 band0 band1 band2 vdd vss vcdl_stage
-xs5   s4p   s4n   s5p s5n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
+xs5   s4p   s4n   s5p s5n trim0 trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
 xdm4p1 s5p dm4p1 vdd vss phase_buffer
 Cd_dm4p1   dm4p1  vss {5f*wire_scale*cap_spread}
 xdm4n1 s5n dm4n1 vdd vss phase_buffer

@@ -20,7 +20,7 @@ Xdrv_n ckn  in_n  vdd 0 phase_buffer
 
 * ================= edge replicas =================
 * as in the IP, two replica stages shape the first stage's input
-X6  in_p in_n r6_p r6_n vctrl trim0 trim0 band0 band1 band2 vdd 0 vcdl_stage
+X6  in_p in_n r6_p r6_n trim0 trim0 trim0 band0 band1 band2 vdd 0 vcdl_stage
 X0  r6_p r6_n s0_p s0_n vctrl trim0 trim0 band0 band1 band2 vdd 0 vcdl_stage
 Xdm0n s0_n dm0n vdd 0 phase_buffer
 
@@ -50,7 +50,7 @@ Cw_s4_n  s4_n  0 {0.15f*wire_scale}
 
 * ================= stage 4 load =================
 * a fifth stage with one buffer input a side, as in the IP
-X5  s4_p s4_n s5_p s5_n vctrl trim0 trim0 band0 band1 band2 vdd 0 vcdl_stage
+X5  s4_p s4_n s5_p s5_n trim0 trim0 trim0 band0 band1 band2 vdd 0 vcdl_stage
 Xdm4p1 s5_p  dm4p1 vdd 0 phase_buffer
 Xdm4n1 s5_n  dm4n1 vdd 0 phase_buffer
 Cw_s5_p  s5_p  0 {0.15f*wire_scale}

@@ -18,13 +18,15 @@ xin   ckp ckn en_line ref_p ref_n ref_pd ref_div vdd vss ckin_buf
 * of its error a stage, and a stage driven by ckin_buf starts it near zero,
 * so two replica stages shape stage 1's input. xs6 drives only xs0's input,
 * which keeps its own lead near the line's. s0p feeds the line and s0n the
-* reference replica, so their delay cancels at the detector. Their trims
-* sit at vdd/2 on a divider.
-xs6   ref_p ref_n s6p s6n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
+* reference replica, so their delay cancels at the detector. xs0 runs on
+* vctrl, so that stage 1's input edges follow the line's. xs6 and the load
+* stage xs5 only shape edges, so they run at vdd/2, inside the window, and
+* leave their gate load off vctrl. Every replica trim sits at vdd/2.
+xs6   ref_p ref_n s6p s6n trim0 trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
 xs0   s6p   s6n   s0p s0n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
-Rt0_up  vdd    trim0  {10k*res_spread}
-Rt0_dn  trim0  vss    {10k*res_spread}
-Ct0     trim0  vss    {20f*cap_spread}   $ settles within the first two reference cycles
+Rt0_up  vdd    trim0  {4k*res_spread}
+Rt0_dn  trim0  vss    {4k*res_spread}
+Ct0     trim0  vss    {20f*cap_spread}   $ with the gates on it, settles within two reference cycles
 
 * ---------------- delay line ----------------
 xs1   s0p   s0n   s1p s1n vctrl trim_r1 trim_f1 band0 band1 band2 vdd vss vcdl_stage
@@ -36,7 +38,7 @@ xs4   s3p   s3n   s4p s4n vctrl trim_r4 trim_f4 band0 band1 band2 vdd vss vcdl_s
 * A buffer input loads more than a stage input, whose output moves slower
 * than a buffer's middle node, so stage 4 drives a fifth stage as the
 * others do, and that stage a buffer input a side.
-xs5   s4p   s4n   s5p s5n vctrl trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
+xs5   s4p   s4n   s5p s5n trim0 trim0 trim0 band0 band1 band2 vdd vss vcdl_stage
 xdm4p1 s5p dm4p1 vdd vss phase_buffer
 xdm4n1 s5n dm4n1 vdd vss phase_buffer
 
