@@ -22,7 +22,7 @@ Many fins on the internal nodes up and dn share their charge with the output as 
 
 The replicas draw about 0.28 mA a stage at tt, which the first design's half-size replicas did not. The stage loads vctrl with 28.6 fF (small-signal, tt, 0.32 V), so the line adds about 0.11 pF to the 2.1 pF filter capacitor, against 7 fF in the first design. Each trim net carries 2.3 fF of gate (0.45 fF before) beside the averager's 100 fF.
 
-Part of a stage's delay follows its input edges, their rate and how far the falling input leads the rising one. In a chain of stages that lead settles to a steady value, and a stage whose lead is off by some amount hands on about 0.6 to 0.7 of it, with the opposite sign. A stage driven by ckin_buf's fast edges, whose lead is near zero, ran about 8.5 ps short, and the error rang on through the next stages (doc/notes/vcdl_stage-drain-fins.md). In rxdll_line, therefore, two replica stages (xs6 and xs0, on vctrl and the band, with both trims at vdd/2 on a divider) stand between ckin_buf and stage 1, and stage 4 drives a fifth stage (xs5) instead of a buffer input, because a buffer input loads more than a stage input does. xs0 carries the loads of every other stage, with s0n driving the reference replica buffer, so its delay cancels at the detector. xs6 drives only xs0's input, which keeps its own lead closer to the steady value than a fully loaded stage would. The line then carries seven stages on vctrl, and its gate load on vctrl grows from about 0.11 pF to about 0.20 pF.
+Part of a stage's delay follows its input edges, their rate and how far the falling input leads the rising one. In a chain of stages that lead settles to a steady value, and a stage whose lead is off by some amount hands on about 0.6 to 0.7 of it, with the opposite sign. A stage driven by ckin_buf's fast edges, whose lead is near zero, ran about 8.5 ps short, and the error rang on through the next stages (doc/notes/vcdl_stage-drain-fins.md). In rxdll_line, therefore, two replica stages (xs6 and xs0, with both trims at vdd/2 on a divider) stand between ckin_buf and stage 1, and stage 4 drives a fifth stage (xs5) instead of a buffer input, because a buffer input loads more than a stage input does. xs0 runs on vctrl and the band and carries the loads of every other stage, with s0n driving the reference replica buffer, so its delay cancels at the detector. xs6 drives only xs0's input, which keeps its own lead closer to the steady value than a fully loaded stage would. xs6 and xs5 only shape edges, so their control input sits at vdd/2, inside the window, and their gates stay off vctrl. Five stages then load vctrl, about 0.14 pF, against 0.11 pF for four.
 
 A band switch that closes pulls its floating capacitor node to vss, which disturbs the next edge by up to 5 ps at ss. In the loop the band code changes only before lock, and the tune bench skips one period after every band change.
 
@@ -58,20 +58,20 @@ The tune bench runs the two edge replicas and four stages with their phase buffe
 
 Every tune row is met at every corner and wire load. With the replicas every stage sees a starved stage's edges, and stage 1 no longer runs short, more so in the heavier bands. Inside the window narrowed by the comparators' offsets that left a gap between bands 0 and 1 at ss, so the band ladder is below binary weights (3.2, 7.1 and 16.0 fF) with C0 at 3.3 fF, which gives 18.6 % in the narrowed window at ss (doc/notes/vcdl_stage-window-overlap-ss.md). The trim slope of stage 1 fell by about a quarter (0.217, 0.135 and 0.184 ps/mV at revision 2074b09), because part of a trim's move on stage 1 is now handed back by stage 2 through the lead of its input edges. At 2 GHz the band search of rxdll_ctrl stops at band 3 at tt (the fastest band that is late at vmid), band 1 at ss and band 6 at ff, and the loop bench presets those bands. On the line deck they lock at 0.349, 0.337 and 0.351 V.
 
-The nominal line's own interval error at its 2 GHz lock point, from `signoff sim sweeps/rxdll_line_nominal.toml line_nominal --corner CORNER` (the mismatch bench's search on the line deck, schematic), is given in the next table before the edge replicas and with them and the present band ladder.
+The nominal line's own interval error at its 2 GHz lock point, from `signoff sim sweeps/rxdll_line_nominal.toml line_nominal --corner CORNER` (the mismatch bench's search on the line deck, schematic), is given in the next table before the edge replicas (revision 2074b09) and with them (revision 2520eee).
 
-| Interval error (ps) | tt 2074b09 | tt 80c6f6d | ss 2074b09 | ss 80c6f6d | ff 2074b09 | ff 80c6f6d |
+| Interval error (ps) | tt 2074b09 | tt 2520eee | ss 2074b09 | ss 2520eee | ff 2074b09 | ff 2520eee |
 |---|---:|---:|---:|---:|---:|---:|
-| P0 to P1 | -6.92 | -0.89 | -6.84 | -1.17 | -7.58 | -0.59 |
-| P1 to P2 | -0.21 | -0.29 | -1.67 | -0.76 | 1.20 | -0.07 |
-| P2 to P3 | 3.30 | 0.26 | 3.90 | 0.44 | 2.64 | 0.12 |
-| P3 to P4 | 2.83 | 0.04 | 2.95 | -0.03 | 3.08 | 0.09 |
-| P4 to P5 | -5.34 | 0.90 | -4.28 | 1.70 | -6.47 | 0.46 |
-| P5 to P6 | 0.36 | -0.09 | -0.60 | -0.29 | 1.46 | 0.02 |
-| P6 to P7 | 2.97 | 0.14 | 3.32 | 0.22 | 2.52 | 0.10 |
-| P7 to P0 | 3.05 | 0.20 | 3.41 | 0.23 | 3.16 | 0.18 |
-| rms | 3.77 | 0.48 | 3.79 | 0.81 | 4.12 | 0.28 |
+| P0 to P1 | -6.92 | -0.21 | -6.84 | -0.79 | -7.58 | 0.30 |
+| P1 to P2 | -0.21 | -0.53 | -1.67 | -0.81 | 1.20 | -0.52 |
+| P2 to P3 | 3.30 | 0.34 | 3.90 | 0.47 | 2.64 | 0.24 |
+| P3 to P4 | 2.83 | -0.07 | 2.95 | -0.08 | 3.08 | -0.05 |
+| P4 to P5 | -5.34 | 1.30 | -4.28 | 1.90 | -6.47 | 1.10 |
+| P5 to P6 | 0.36 | -0.34 | -0.60 | -0.33 | 1.46 | -0.44 |
+| P6 to P7 | 2.97 | 0.26 | 3.32 | 0.27 | 2.52 | 0.19 |
+| P7 to P0 | 3.05 | 0.10 | 3.41 | 0.16 | 3.16 | 0.02 |
+| rms | 3.77 | 0.54 | 3.79 | 0.82 | 4.12 | 0.48 |
 
-What is left comes mostly from P0 to P1 against P4 to P5. s0p rises on ckin_buf's rising ref_p and falling ref_n, s0n on the falling ref_p and rising ref_n, and ckin_buf's second pair arrives about 1.3 to 1.6 ps later than its first at ss, so P4 settles that much late against the reference and P0 to P1 shortens by twice that.
+What is left is mostly stage 1 running 1.1 to 1.9 ps long on P4 to P5, the part of the lead error that the two replicas still hand on. P0 to P1 is shorter than P4 to P5 by twice the delay by which s0n, and so the reference, lags s0p. s0p rises on ckin_buf's rising ref_p and falling ref_n, s0n on the falling ref_p and rising ref_n, and that second pair arrives about 1.3 to 1.6 ps later than the first at ss.
 
 The untrimmed interval error under mismatch was 2.0 to 2.7 ps sigma over the corners without the edge replicas and is 2.5 to 3.4 ps with them, because the two replicas' own mismatch moves P4 against the reference (RXDLL line mismatch budget, section 2). The trim reach on the slow side at ss (10.1 ps) falls 0.8 ps short of four sigma plus the nominal error there (10.9 ps), against 1.8 ps before, and the static offset's share stays open (doc/notes/vcdl_stage-trim-reach-ss.md). The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.

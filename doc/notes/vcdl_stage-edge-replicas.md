@@ -14,7 +14,7 @@ Two smaller causes were found on the way. A buffer input on stage 4's outputs lo
 
 ## 3 Fix
 
-Two replica stages (xs6 and xs0) stand in front of stage 1, and stage 4 drives a fifth stage (xs5) with one buffer input a side. xs0 carries the loads of every stage, with the reference replica buffer on s0n and a dummy buffer input on s0p. xs6 drives xs0's input alone, because its lighter load brings its own lead closer to the settled value. The replicas' trims sit at vdd/2 on a 10 kohm divider with 20 fF. The trials are given in the next table (rms of the eight interval errors, ps).
+Two replica stages (xs6 and xs0) stand in front of stage 1, and stage 4 drives a fifth stage (xs5) with one buffer input a side. xs0 carries the loads of every stage, with the reference replica buffer on s0n and a dummy buffer input on s0p. xs6 drives xs0's input alone, because its lighter load brings its own lead closer to the settled value. The replicas' trims sit at vdd/2 on a 4 kohm divider with 20 fF. xs6 and xs5 only shape edges, so their control input sits on the same divider, which keeps their gate load off vctrl: with all seven stages on vctrl the model bench read model_bandwidth_low of 19.955 MHz at ss once the model's capacitance took in the line's load. The trials are given in the next table (rms of the eight interval errors, ps).
 
 | Line | tt | ss | ff |
 |---|---:|---:|---:|
@@ -24,7 +24,8 @@ Two replica stages (xs6 and xs0) stand in front of stage 1, and stage 4 drives a
 | two replicas with buffer inputs, load stage | 0.84 | 1.40 | 0.35 |
 | two replicas, xs6 without buffer inputs, load stage (5453738) | 0.53 | 0.84 | 0.28 |
 | the same with the present band ladder (80c6f6d) | 0.48 | 0.81 | 0.28 |
+| the same with xs6 and xs5 at vdd/2 instead of vctrl (2520eee) | 0.54 | 0.81 | 0.48 |
 
 The second row was read while the divider still settled, and is not comparable with the others. What is left comes mostly from P0 to P1 against P4 to P5: ckin_buf's second pair of edges (ref_p falling, ref_n rising), which starts s0n and so the reference, arrives 1.3 to 1.6 ps later than its first pair at ss. One more fin on the clocked device of the NAND's and the NOR's parallel pair overshot it, to -2.0 ps at ss and 4.7 ps on P0 to P1, so ckin_buf is unchanged.
 
-The three added stages raise the stages' power by about three quarters and put about 0.20 pF of gate on vctrl instead of 0.11 pF, and their own mismatch raises the line's untrimmed sigma by 0.5 to 0.6 ps (RXDLL line mismatch budget, section 2). The line deck stalled under trap with the replicas in at tt and ff, so it runs gear, which gave the same intervals within 0.03 ps.
+The three added stages raise the stages' power by about three quarters and put about 0.14 pF of gate on vctrl instead of 0.11 pF, and their own mismatch raises the line's untrimmed sigma by 0.5 to 0.6 ps (RXDLL line mismatch budget, section 2). The line deck stalled under trap with the replicas in at tt and ff, so it runs gear, which gave the same intervals within 0.03 ps.
