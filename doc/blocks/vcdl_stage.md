@@ -41,22 +41,22 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Results
 
-The tune bench runs the two edge replicas and four stages with their phase buffers, distribution wires and sampler loads, and the load stage after stage 4, as in the IP, with vctrl swept over the window (vlo to vhi) in every band and every trim at vdd/2. The stage delay is a quarter of the delay from the replica reference (a buffer on the output of xs0) to P4 rising. The gain is K = -d ln(delay) / d vctrl over the lower and upper thirds of the window in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER -j 1`, which runs both wire loads, on the tree of revision 80c6f6d.
+The tune bench runs the two edge replicas and four stages with their phase buffers, distribution wires and sampler loads, and the load stage after stage 4, as in the IP, with vctrl swept over the window (vlo to vhi) in every band and every trim at vdd/2. The stage delay is a quarter of the delay from the replica reference (a buffer on the output of xs0) to P4 rising. The gain is K = -d ln(delay) / d vctrl over the lower and upper thirds of the window in each band. The trim figures come from a second run at the 2 GHz lock point, in which trim_r of the first stage alone is moved and the shift of P4 is read. The figures in the next table come from the schematic, `signoff sim signoff/rxdll.toml tune --corner CORNER -j 1`, which runs both wire loads, on the tree of revision ae27797.
 
 | Figure | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x |
 |---|---:|---:|---:|---:|---:|---:|
-| f_low_ghz (at most 1.6) | 0.880 | 0.876 | 0.582 | 0.579 | 1.425 | 1.421 |
-| f_high_ghz (at least 2.4) | 3.871 | 3.725 | 2.683 | 2.576 | 5.601 | 5.417 |
-| overlap_pct (at least 10) | 52.7 | 52.1 | 35.0 | 34.4 | 65.9 | 65.5 |
-| K, least over bands (/V) | 3.37 | 3.35 | 3.35 | 3.35 | 3.53 | 3.54 |
-| K, greatest over bands (/V) | 4.41 | 4.43 | 3.50 | 3.52 | 4.82 | 4.81 |
-| kv_spread (at most 1.45) | 1.308 | 1.323 | 1.046 | 1.050 | 1.363 | 1.360 |
-| 2 GHz point nearest vmid (band, vctrl) | 2, 0.320 V | 2, 0.324 V | 1, 0.342 V | 0, 0.291 V | 6, 0.352 V | 6, 0.354 V |
-| trim_ps_per_mv at vdd/2 | 0.165 | | 0.101 | | 0.155 | |
-| trim_slow_ps | 14.8 | | 10.1 | | 13.4 | |
-| trim_fast_ps | 20.0 | | 13.3 | | 18.6 | |
+| f_low_ghz (at most 1.6) | 0.878 | 0.874 | 0.581 | 0.577 | 1.423 | 1.418 |
+| f_high_ghz (at least 2.4) | 3.892 | 3.745 | 2.696 | 2.588 | 5.635 | 5.448 |
+| overlap_pct (at least 10) | 53.5 | 53.0 | 36.4 | 35.8 | 66.6 | 66.2 |
+| K, least over bands (/V) | 3.39 | 3.38 | 3.42 | 3.39 | 3.58 | 3.56 |
+| K, greatest over bands (/V) | 4.52 | 4.54 | 3.62 | 3.63 | 4.93 | 4.92 |
+| kv_spread (at most 1.45) | 1.334 | 1.343 | 1.060 | 1.070 | 1.380 | 1.382 |
+| 2 GHz point nearest vmid (band, vctrl) | 2, 0.320 V | 2, 0.324 V | 1, 0.341 V | 0, 0.292 V | 6, 0.352 V | 6, 0.354 V |
+| trim_ps_per_mv at vdd/2 | 0.164 | | 0.102 | | 0.156 | |
+| trim_slow_ps | 14.7 | | 10.2 | | 13.4 | |
+| trim_fast_ps | 19.9 | | 13.3 | | 18.6 | |
 
-Every tune row is met at every corner and wire load. With the replicas every stage sees a starved stage's edges, and stage 1 no longer runs short, more so in the heavier bands. Inside the window narrowed by the comparators' offsets that left a gap between bands 0 and 1 at ss, so the band ladder is below binary weights (3.2, 7.1 and 16.0 fF) with C0 at 3.3 fF, which gives 18.6 % in the narrowed window at ss (doc/notes/vcdl_stage-window-overlap-ss.md). The trim slope of stage 1 fell by about a quarter (0.217, 0.135 and 0.184 ps/mV at revision 2074b09), because part of a trim's move on stage 1 is now handed back by stage 2 through the lead of its input edges. At 2 GHz the band search of rxdll_ctrl stops at band 3 at tt (the fastest band that is late at vmid), band 1 at ss and band 6 at ff, and the loop bench presets those bands. On the line deck they lock at 0.349, 0.337 and 0.351 V.
+Every tune row is met at every corner and wire load. With the replicas every stage sees a starved stage's edges, and stage 1 no longer runs short, more so in the heavier bands. Inside the window narrowed by the comparators' offsets that left a gap between bands 0 and 1 at ss, so the band ladder is below binary weights (3.2, 7.1 and 16.0 fF) with C0 at 3.3 fF, which gives 19.8 % in the narrowed window at ss (doc/notes/vcdl_stage-window-overlap-ss.md). The trim slope of stage 1 fell by about a quarter (0.217, 0.135 and 0.184 ps/mV at revision 2074b09), because part of a trim's move on stage 1 is now handed back by stage 2 through the lead of its input edges. At 2 GHz the band search of rxdll_ctrl stops at band 3 at tt (the fastest band that is late at vmid), band 1 at ss and band 6 at ff, and the loop bench presets those bands. On the line deck they lock at 0.349, 0.337 and 0.351 V.
 
 The nominal line's own interval error at its 2 GHz lock point, from `signoff sim sweeps/rxdll_line_nominal.toml line_nominal --corner CORNER` (the mismatch bench's search on the line deck, schematic), is given in the next table before the edge replicas (revision 2074b09) and with them (revision 2520eee).
 
@@ -74,4 +74,4 @@ The nominal line's own interval error at its 2 GHz lock point, from `signoff sim
 
 What is left is mostly stage 1 running 1.1 to 1.9 ps long on P4 to P5, the part of the lead error that the two replicas still hand on. P0 to P1 is shorter than P4 to P5 by twice the delay by which s0n, and so the reference, lags s0p. s0p rises on ckin_buf's rising ref_p and falling ref_n, s0n on the falling ref_p and rising ref_n, and that second pair arrives about 1.3 to 1.6 ps later than the first at ss.
 
-The untrimmed interval error under mismatch was 2.0 to 2.7 ps sigma over the corners without the edge replicas and is 2.5 to 3.4 ps with them, because the two replicas' own mismatch moves P4 against the reference (RXDLL line mismatch budget, section 2). The trim reach on the slow side at ss (10.1 ps) falls 0.8 ps short of four sigma plus the nominal error there (10.9 ps), against 1.8 ps before, and the static offset's share stays open (doc/notes/vcdl_stage-trim-reach-ss.md). The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.
+The untrimmed interval error under mismatch was 2.0 to 2.7 ps sigma over the corners without the edge replicas and is 2.5 to 3.4 ps with them, because the two replicas' own mismatch moves P4 against the reference (RXDLL line mismatch budget, section 2). The trim reach on the slow side at ss (10.2 ps) falls 0.7 ps short of four sigma plus the nominal error there (10.9 ps), against 1.8 ps before, and the static offset's share stays open (doc/notes/vcdl_stage-trim-reach-ss.md). The bench does not measure supply sensitivity, noise or power, and trim_f is held at vdd/2 in every run.

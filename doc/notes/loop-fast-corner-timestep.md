@@ -10,4 +10,4 @@ ckp was held low at that time, and its last data points read +1.55e-7, -1.12e-7 
 
 ## 3 Fix
 
-Every dummy buffer output in rxdll_line (dm0p, dmpd, dm4p1, dm4n1) carries 5 fF, the near end of a phase's wire, and the bench decks that copy them do the same. The line deck under trap then ran at tt and ff (nominal intervals within 0.02 ps of the unloaded dummies), and the loop bench's results are given in the stage's notes and the sign-off runs that follow.
+Every dummy buffer output in rxdll_line (dm0p, dmpd, dm4p1, dm4n1) carries 5 fF, the near end of a phase's wire, and the bench decks that copy them do the same. The line deck under trap then ran at tt and ff (nominal intervals within 0.02 ps of the unloaded dummies), and the loop bench at ff on revision 2520eee ran to its end (1143.5 CPU s) and met lock, static phase error, deterministic jitter, bandwidth and model agreement.
