@@ -539,3 +539,79 @@ the IP (doc/notes/equaliser-frame-attempt-1.md).
        0.3 ps sigma at every corner, and the m=N deck is slower over the
        line by the same amount in every seed, up to 2.45 ps on one
        interval at ff (doc/mismatch.md, section 4).
+
+1.5  Findings of the mismatch rebuild review
+============================================
+
+Two readers went through the netlists, benches and documents after the
+mismatch bench and the rebuilt pump landed (revision baa09a1), and one ran
+the rebuilt line of revision c0584d5 on that tree. Their findings on the
+loop comparison, the model's capacitance and the mismatch bench are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-46
+     - The loop bandwidth came from the median of successive step ratios,
+       which alternate between about 0.85 and 0.89 at ff, so the median
+       gave 23.67 % of model_agreement where a fit of the same traces
+       gives 14.7 %.
+     - high
+     - measure.step_decay fits final + step a^n by least squares over
+       the whole held record, the first cycle left out, on the transistor
+       and the model traces alike, and the equaliser is held for 32
+       cycles at every corner (revision ebb8083).
+     - Unit tests in tests/test_measure.py and tests/test_loop.py (an
+       alternating ripple in both phases, swapped traces, a one-cycle
+       misalignment, short and garbled traces); rows bandwidth,
+       model_agreement, model_bandwidth_low and model_bandwidth_high.
+   * - DR-47
+     - The model's filter capacitance was measured without the line's
+       gate load on vctrl (about 0.11 pF), so its Icp/C read 9 % above
+       the transistor trace's vctrl slope at ff.
+     - high
+     - The model's C is the pump deck's figure plus the running line's
+       own load, measured on benches/vctrl_load.sp in the same command,
+       and the filter is re-centred at 2.05 pF (revisions 3737c2f and
+       6bc2134).
+     - tests/test_model_cap.py; row model_vctrl_slope of the project's
+       own (0.98 to 1.02), met at ss and on the pending list at tt and
+       ff, where the smallest errors step vctrl 1.19 to 1.25 times Icp/C
+       per ps (doc/notes/model-vctrl-slope-tt-replicas.md).
+   * - DR-48
+     - The mismatch bench judged lock at the last 16 reference edges of a
+       43-cycle run, 4 of the 16 clk_div samples that rxdll_lockdet
+       counts.
+     - high
+     - The confirming run lasts 99 cycles, and mismatch.qualification
+       counts inwin with harm, below and above low at clk_div's rising
+       edges through the flag synchroniser's two-edge latency, restarting
+       on any other sample, until 16 (revision 78179ef).
+     - Unit tests in tests/test_mismatch.py; row mismatch_lock on every
+       seed, with qualifying_samples and lock_sample printed.
+   * - DR-49
+     - mismatch_static_phase_error said closed loop and read the
+       detector deck with vctrl off the seed's lock point.
+     - medium
+     - spe_ps is the closed loop's mean detector error over the 64 cycles
+       of the qualification, and the detector deck's figure is printed
+       as detector_spe_ps.
+     - Row mismatch_static_phase_error, whose about names its source.
+   * - DR-50
+     - With an instance renamed, offsets.table drew nothing and the deck
+       ran without mismatch, which passed window_pair_sigma at 1e-17 mV.
+     - medium
+     - offsets.table and offsets.apply raise SelectionError when a
+       selection draws no device, leaves out part of the group that the
+       deck holds, or names a path the deck lacks (revision 2435e81).
+     - Unit tests in tests/test_offsets.py for a renamed instance, an
+       empty group and a partial group. benches/mismatch_budget.py's
+       sub-group selections get the empty and renamed checks but not the
+       group-size check.

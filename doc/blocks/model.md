@@ -57,7 +57,7 @@ The model runs the cases in the next table. Every case fails the bench on an ass
 | long | 2.0 GHz, 20 us at 125 C and 5 us at the other corners | trim_max_share |
 | start | 1.6 and 2.4 GHz, released at eight phases of ckp | wrong_start |
 
-The bandwidth of a step is the -3 dB frequency of the sampled first-order loop whose decay a cycle is the median ratio of successive phase errors, taken about the mean of the last 16 of 100 cycles (measure.decay_ratio and measure.bandwidth_3db). The standby of 10 us is the length the datasheet states. With the largest leakage measured (0.32 nA drawn out of vctrl at ss and vlo) the capacitor droops 1.4 mV over it, which moves the line by about 0.6 %.
+The bandwidth of a step is the -3 dB frequency of the sampled first-order loop whose decay a cycle is fitted by least squares as final + step a^n over the record, the first cycle left out (measure.step_decay and measure.bandwidth_3db). The standby of 10 us is the length the datasheet states. With the largest leakage measured (0.32 nA drawn out of vctrl at ss and vlo) the capacitor droops 1.4 mV over it, which moves the line by about 0.6 %.
 
 A cold case with the trims at one end sets every trim to the end of its range as reset is released. Its lock time runs until the loop is locked, every trim is back inside its range and every interval is within 3 ps, and it is one of the cases of cold_lock_us. The model's preset pulls each trim to mid-range with the fitted trim_preset_tau, which the sequencer holds through the whole band search.
 
@@ -121,7 +121,7 @@ The loop bench passes no lock point to the capacitance run, so the line's load t
 
 The equaliser, the phase monitor and the divider are left out, because the loop run holds the equaliser in its preset during the decay and the model's logic stays in reset. preset_tau is measured although the case overwrites vctrl at the release, because the model reads it while its preset is asserted before then.
 
-The model's step case is run with the preset band and vctrl, the step set to zero, no settling cycles and the equaliser held (+hold_eq=1), so it starts from the same state as the transistor deck at its release. Its first phase error is the model's own start error. Both responses are normalised as (e - e_final)/(e_0 - e_final), where e_final is the mean of the last 32 cycles of the transistor run and of the last 16 of the 100 model cycles. They are compared over the cycles that the transistor run holds the equaliser (31 at tt and ss, 15 at ff). The model's bandwidth comes from the same cycles with the same estimator as the transistor figure (measure.step_decay_ratio). agreement_pct is the larger of the bandwidths' difference in percent of the transistor bandwidth and the largest difference of the two normalised responses in percent of the step. The log of the bench holds both responses as a table, and loop_agreement.csv holds them in the run's folder.
+The model's step case is run with the preset band and vctrl, the step set to zero, no settling cycles and the equaliser held (+hold_eq=1), so it starts from the same state as the transistor deck at its release. Its first phase error is the model's own start error. Both responses are normalised as (e - e_final)/(e_0 - e_final), where e_final is the mean of the last 32 cycles of the transistor run and of the last 16 of the 100 model cycles. They are compared over the cycles that the transistor run holds the equaliser (31 at every corner). The model's bandwidth comes from the same cycles with the same least-squares decay fit as the transistor figure (measure.step_decay). agreement_pct is the larger of the bandwidths' difference in percent of the transistor bandwidth and the largest difference of the two normalised responses in percent of the step. The log of the bench holds both responses as a table, and loop_agreement.csv holds them in the run's folder.
 
 The figures in the next table come from the loop bench in the sign-off run of revision 607036a (schematic, 2.35 pF filter). Bandwidths and start errors are given for the transistor run and the model.
 
@@ -136,6 +136,6 @@ The figures in the next table come from the loop bench in the sign-off run of re
 | agreement_pct | 2.52 | 4.81 | 4.74 |
 | CPU of the block runs and the model (s) | 48.5 | 46.9 | 75.5 |
 
-The specification's limit of 20 % is met at every corner. The largest response difference falls on the first cycle at tt and ss, where the transistor error drops 2.5 and 4.0 % of the step further than the model's and the two then decay side by side (read from the tables in the bench's log; this run's responses were not plotted). The tune deck's line is slower than the IP's at the same vctrl, so the model starts 2.1 to 3.9 ps further from lock. At ff the responses agree within 0.72 %, and the 4.7 % between the bandwidths comes from the ratio of successive steps over only 15 held cycles, on which the pump's kicks scatter the transistor figure.
+The specification's limit of 20 % is met at every corner. The largest response difference falls on the first cycle at tt and ss, where the transistor error drops 2.5 and 4.0 % of the step further than the model's and the two then decay side by side (read from the tables in the bench's log; this run's responses were not plotted). The tune deck's line is slower than the IP's at the same vctrl, so the model starts 2.1 to 3.9 ps further from lock. At ff the responses agree within 0.72 %, and the 4.7 % between the bandwidths came from the median of successive step ratios over only 15 held cycles, on which the pump's kicks scatter the transistor figure. That estimator has since been replaced by the least-squares fit over 31 held cycles (doc/notes/loop-bandwidth-median.md).
 
 The transistor bandwidth at ss fell from 27.26 MHz at revision 8c57b3d to 24.11 MHz at revisions dbca193 and 607036a, with the same main loop and the same model figure (25.27 MHz). The only change in the deck was the averagers' output switches and the window keeper, and the equaliser is held in its preset during the decay, so the cause was not found; the agreement improved from 7.30 to 4.81 %.

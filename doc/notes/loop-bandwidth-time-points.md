@@ -19,8 +19,8 @@ Every row still holds (bandwidth 20 to 50 MHz, agreement at most 20 %). The hand
 
 ## 2 Cause
 
-A deck of one phase buffer and its lane wire, with four two-device samplers beside one m=4 sampler_load on the same time points, gave far-end waveforms within 66 pV, so the circuit is unchanged. The m=4 deck takes other time points (31558 accepted against 30778 over the run). The bandwidth is the median of about 30 ratios of successive cycle-to-cycle steps of the phase error, and those ratios scatter from 0.68 to 1.02 as the steps fall towards 0.5 ps. Their median moved from 0.8916 to 0.8862, and the bandwidth moves about 0.35 MHz for each 0.001 of it.
+A deck of one phase buffer and its lane wire, with four two-device samplers beside one m=4 sampler_load on the same time points, gave far-end waveforms within 66 pV, so the circuit is unchanged. The m=4 deck takes other time points (31558 accepted against 30778 over the run). The bandwidth was then the median of about 30 ratios of successive cycle-to-cycle steps of the phase error, and those ratios scatter from 0.68 to 1.02 as the steps fall towards 0.5 ps. Their median moved from 0.8916 to 0.8862, and the bandwidth moves about 0.35 MHz for each 0.001 of it.
 
 ## 3 Next step
 
-The bandwidth figure of the loop bench carries about 5 % of numerical spread at tt, which any change of time points can show. A fit over the whole held decay, or a smaller step cap over the decay, would make it steadier. Neither is made here, because both change what the row measures.
+The bandwidth figure of the loop bench carries about 5 % of numerical spread at tt, which any change of time points can show. A fit over the whole held decay would make it steadier. That fit replaced the median at revision ebb8083 (doc/notes/loop-bandwidth-median.md).

@@ -14,4 +14,4 @@ The model's C is measured on the pump deck, which has no delay line. The line pu
 
 ## 4 Fix
 
-C is to be measured with the line's load on vctrl. That change is not in this revision, and the row stays on signoff/pending until it is.
+From revision 3737c2f the model's C is the pump deck's figure plus the running line's own load on vctrl, measured on benches/vctrl_load.sp in the same command (doc/notes/model-capacitance-line-load.md). With it the ratio reads 1.0233, 1.003 and 1.0484 at tt, ss and ff on the line of revision 2520eee. The fit over the large errors alone is within 1 % at ff, and what is left comes from the smallest errors (doc/notes/model-vctrl-slope-tt-replicas.md). The row stays on signoff/pending.

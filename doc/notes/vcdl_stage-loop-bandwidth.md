@@ -47,6 +47,11 @@ The runs of revision d32b8dd repeated every figure to the digit (CPU 191.8, 148.
 
 The rebuilt line and the rebuilt pump of revision ff2a8ea were run together on a trial merge (`signoff sim signoff/rxdll.toml loop --corner CORNER -j 1` and the model bench at ss and ff, schematic). Every loop row was met at tt and ss, but at ff the loop bench read 43.08 MHz against 53.28 MHz from the model, so model_agreement was 23.67 % and missed. The model bench put model_bandwidth_high at 49.49 MHz at ff and model_bandwidth_low at 20.19 MHz at ss.
 
-The cycle-by-cycle step responses of the two ff runs (line alone and line with the new pump) are nearly the same. Over cycles 1 to 14 the transistor steps shrink by about 0.87 a cycle in both (the geometric mean of the step ratios), which is about 44 MHz, while the model's shrink by about 0.85 (52 to 53 MHz). The ratios of successive transistor steps alternate by about 0.1 from cycle to cycle, so the median that the bench takes moves by about 0.015 between runs. With the line alone the median fell at 0.857 (49.37 MHz, 6.98 %), and with the new pump at 0.874 (43.08 MHz, 23.67 %). The rebuilt line's agreement at ff therefore sits at the row's limit, and its cause is the model's ff gain, not the pump. The gain of the rebuilt line is more curved at ff (kv_spread 1.40 against 1.09 for the first line), and the model takes it from the tune deck's four points a band.
+The cycle-by-cycle step responses of the two ff runs (line alone and line with the new pump) are nearly the same. Over cycles 1 to 14 the transistor steps shrink by about 0.87 a cycle in both (the geometric mean of the step ratios), which is about 44 MHz, while the model's shrink by about 0.85 (52 to 53 MHz). The ratios of successive transistor steps alternate by about 0.1 from cycle to cycle, so the median that the bench takes moves by about 0.015 between runs. With the line alone the median fell at 0.857 (49.37 MHz, 6.98 %), and with the new pump at 0.874 (43.08 MHz, 23.67 %). The figure was therefore decided by the estimator, and the cause given at the time (the model's gain at ff, taken from four tuning points a band) was wrong. A later reading of the same traces found two causes, neither of them in the tuning table, whose 12 mV chords agree with the transistor line's gain within 3 to 4 % (1.325, 1.335 and 1.298 against 1.276 ns/V). First, the median of alternating step ratios: a least-squares fit of the decay over cycles 1 to 14 gives 0.8666 on transistors and about 0.849 in the model, 45.65 against 52.37 MHz, 14.7 % apart instead of 23.67 %. Second, the model's filter capacitance: it was measured on the pump deck, which has no line, and the rebuilt line puts about 0.11 pF of gate on vctrl (28.6 fF a stage, 6.4 % of 1.79 pF). On the transistor trace vctrl moved 1.036e8 V/s per second of phase error against the model's Icp/C of 1.132e8 V/s (a ratio of 0.915, against 0.978 with the first line).
 
-Because the rebuilt pump meets every row with the first line (loop bench at ff 47.27 MHz and 3.56 % with it) and the rebuilt line does not with the rebuilt pump, the first line went back into the IP at revision b13bbce and the rebuilt pump stays. The rebuilt line's cells are those of revision c0584d5. The next step is a model tuning table dense enough to give the local gain within a few percent at the lock point, or a line whose gain is flatter at ff, before the rebuilt line returns.
+Because the rebuilt pump meets every row with the first line (loop bench at ff 47.27 MHz and 3.56 % with it) and the rebuilt line does not with the rebuilt pump, the first line went back into the IP at revision b13bbce and the rebuilt pump stays. The rebuilt line's cells are those of revision c0584d5. The rebuilt line could return once both causes were mended.
+
+## 6 Return to the IP
+
+The rebuilt line went back into the IP at revision 2074b09 with three repairs around it. The loop bench and the model fit the decay by least squares over 31 held cycles at every corner (revision ebb8083, doc/notes/loop-bandwidth-median.md). The model's C includes the running line's own load on vctrl, measured in the same command (revision 3737c2f, doc/notes/model-capacitance-line-load.md), and the filter was re-centred at 2.05 pF. Two edge-replica stages drive stage 1 and a load stage follows stage 4, which brings the nominal interval error to 0.5 to 0.8 ps rms (revision 2520eee, doc/notes/vcdl_stage-edge-replicas.md). On that revision the loop bench gave 36.13, 24.10 and 47.71 MHz with model_agreement at 11.38, 19.31 and 6.96 % at tt, ss and ff (`signoff sim signoff/rxdll.toml loop --corner CORNER -j 1`, schematic). The sign-off figures are in the datasheet.
+
