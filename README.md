@@ -13,14 +13,14 @@ is SystemVerilog in rtl/, and a real-number model of the analog part runs around
 ## 1 Block diagram
 
 ```
- ckp/ckn --> ckin_buf --ref_p/ref_n--> [stage1]-->[stage2]-->[stage3]-->[stage4]
-               |   |                      |  each stage: vctrl, trim_r, trim_f, band[2:0]
-               |   +--ref_pd--> replica phase_buffer --> ref_fb --+
-               |                                                  v
+ ckp/ckn --> ckin_buf --ref_p/ref_n--> [xs6]-->[xs0]-->[stage1]-->...-->[stage4]-->[xs5]
+               |                                 |        each stage: vctrl, trim_r, trim_f, band[2:0]
+               |                                 +--s0n--> replica phase_buffer --> ref_fb --+
+               |                                                                             v
                +--ref_div--> div4 --> clk_div          pfd <-- P4 (phase_buffer of stage 4)
                                 |                        | up/dn
                                 v                        v
-                      eq_clockgen (on P0)        charge_pump --> vctrl (loop_filter, 2.35 pF)
+                      eq_clockgen (on P0)        charge_pump --> vctrl (loop_filter, 2.05 pF)
                                 | phi1..3                            |
                P0..P7 --> dvvc x4 --> averager x4 --> trims      vctrl_window --> below/above
                P1..P4, ref_fb --> phase_monitor --> early, inwin, harm
@@ -32,50 +32,50 @@ is SystemVerilog in rtl/, and a real-number model of the analog part runs around
 
 ## 2 Results
 
-The figures below come from the sign-off run of revision 65f26cb (`.ci/run` on a clean clone,
-which calls `make test` and so `signoff run signoff/rxdll.toml`). Loop, mismatch, block and
-power figures come from the schematic (no layout exists). Lock times, relock cycles and the
-model's bandwidths come from the real-number model fitted to the schematic's block runs at each
-corner, and the random jitter is an estimate from simulated sensitivities and device noise.
-The main figures are given in the next table.
+The figures below come from the sign-off run of revision 88f5061 (`.ci/run` on a clean clone
+with an empty HOME, which calls `make test` and so `signoff run signoff/rxdll.toml`). Loop,
+mismatch, block and power figures come from the schematic (no layout exists). Lock times, relock
+cycles and the model's bandwidths come from the real-number model fitted to the schematic's
+block runs at each corner, and the random jitter is an estimate from simulated sensitivities and
+device noise. The main figures are given in the next table.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---:|---:|---:|---|
 | Closed loop on transistors locked | yes | yes | yes | lock |
-| Static phase error at the detector (ps) | -0.037 | -0.007 | -0.121 | +/- 8 (at ss) |
-| Deterministic jitter, worst phase (ps) | 0.525 | 0.573 | 0.859 | 1.5 |
-| Loop bandwidth at 2 GHz (MHz) | 38.11 | 25.52 | 47.97 | 20 to 50 |
-| Model against transistors on the same phase step (%) | 3.91 | 3.87 | 1.98 | 20 |
-| Worst adjacent spacing error, no mismatch (ps) | 2.201 | 3.566 | 1.852 | 1.0 (own row, missed) |
-| Power with phase buffers and sampler loads (mW) | 0.996 | | | 35 (at tt) |
-| Cold lock with band search, worst (us, model) | 0.409 | 0.337 | 0.542 | 1 |
+| Static phase error at the detector (ps) | 0.067 | 0.098 | 0.029 | +/- 8 (at ss) |
+| Deterministic jitter, worst phase (ps) | 0.459 | 0.466 | 0.460 | 1.5 |
+| Loop bandwidth at 2 GHz (MHz) | 36.18 | 24.11 | 47.75 | 20 to 50 |
+| Model against transistors on the same phase step (%) | 11.37 | 19.31 | 6.99 | 20 |
+| Worst adjacent spacing error, no mismatch (ps) | 0.517 | 2.016 | 1.403 | 1.0 (own row, missed at ss and ff) |
+| Power with phase buffers and sampler loads (mW) | 2.86 | | | 35 (at tt) |
+| Cold lock with band search, worst (us, model) | 0.419 | 0.342 | 0.542 | 1 |
 | Relock after 10 us of standby (cycles, model) | 86 | 86 | 86 | 200 |
-| Loop bandwidth over 1.6 to 2.4 GHz and bands (MHz, model) | 27.4 to 33.5 | 20.4 to 23.8 | 34.6 to 45.4 | 20 to 50 |
-| Random jitter, 1 MHz to 1 GHz (ps rms, estimate) | 0.57 | 0.71 | 0.43 | 3 |
-| Untrimmed interval sigma under mismatch, worst of seeds 101 to 105 (ps) | 17.93 | 17.15 | 18.95 | 3 (own row, missed) |
-| Static phase error under mismatch, worst seed (ps) | 3.02 | 4.29 | 2.33 | +/- 8 (own row) |
-| Seeds holding lock by rxdll_ctrl's rule under mismatch | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 (own row) |
-| Least band overlap inside the window narrowed by the comparators' offset (%) | 37.7 | 11.7 | 53.7 | 10 (own row) |
+| Loop bandwidth over 1.6 to 2.4 GHz and bands (MHz, model) | 26.0 to 37.2 | 20.6 to 25.2 | 26.9 to 47.7 | 20 to 50 |
+| Random jitter, 1 MHz to 1 GHz (ps rms, estimate, delay line only) | 0.28 | 0.37 | 0.31 | 3 |
+| Nominal line's own interval error, RMS (ps) | 0.538 | 0.815 | 0.481 | 1.5 (own row) |
+| Untrimmed interval sigma under mismatch, worst of seeds 101 to 105 (ps) | 6.77 | 5.98 | 7.55 | 3 (own row, missed) |
+| Static phase error under mismatch, closed loop, worst seed (ps) | 3.67 | 4.58 | 3.56 | +/- 8 (own row) |
+| Seeds qualifying lock by rxdll_ctrl's count under mismatch | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 (own row) |
+| Least band overlap inside the window narrowed by the comparators' offset (%) | 42.3 | 19.8 | 59.0 | 10 (own row) |
 | Logic bench failures, unknowns after reset | 0, 0 | | | 0 |
 
-In that run the start bench stopped on a too-small time step at tt, and it met its row there
-in the run of revision f0dedb8, which repeats such a release with half the step. Every range and
-band-overlap row holds at every corner, also with every wire load doubled. The rows missed
-without mismatch are the loop's spacing and eq_short_interval at ss, because the equaliser in
-the IP still senses the wrong edges and its loop gain at ss is about 0.05 an update. Three
-attempts at a reworked equaliser failed to hold lock in the closed loop, so none is in the IP
-(doc/notes/equaliser-closed-loop.md, doc/notes/equaliser-gain-spread.md).
+Every range and band-overlap row holds at every corner, also with every wire load doubled. The
+line in the IP is rebuilt from repeated one-fin instances, with two edge-replica stages in front
+of stage 1 and a load stage after stage 4, which bring its own interval error without mismatch
+to 0.5 to 0.8 ps rms (doc/notes/vcdl_stage-edge-replicas.md). The loop and the model fit the
+main loop's decay by least squares over 31 held cycles (doc/notes/loop-bandwidth-median.md),
+and the model's filter capacitance includes the running line's own load on vctrl
+(doc/notes/model-capacitance-line-load.md). The rows missed without mismatch are the loop's
+spacing at ss and ff and eq_short_interval at ss, because the equaliser in the IP still senses
+the wrong edges and its loop gain at ss is about 0.05 an update, and model_vctrl_slope at tt and
+ff, where the smallest phase errors step vctrl more than the model's held pump current does.
 
 Under a 20 mV sigma threshold offset on every transistor (the mismatch bench, doc/mismatch.md)
-the pump and detector, rebuilt from repeated single-fin instances, hold the static phase error
-to 1.2 to 1.6 ps sigma (doc/mismatch_budget_loop.md), and every seed holds lock at every
-corner. The line is still the first design's, whose untrimmed interval error misses its row.
-A line rebuilt from repeated instances met its budget of 3 ps sigma alone in two attempts
-(doc/mismatch_budget.md), but the model's bandwidth at ff lay 20 % from the transistor loop's
-with it, so it is not in the IP (doc/notes/vcdl_stage-loop-bandwidth.md). The equalised
-spacing under mismatch, the equaliser bench and the OpenROAD flow are not built. Each missed
-or missing row stands in signoff/pending with its reason, and doc/datasheet.md gives every row
-at every corner.
+every seed qualifies lock by rxdll_ctrl's own count of 16 clk_div samples, with at most 4.6 ps
+of static phase error in the closed loop. The line's untrimmed interval error still misses its
+row on seeds 102 to 104 after three attempts. The equalised spacing under mismatch, the equaliser
+bench and the OpenROAD flow are not built. Each missed or missing row stands in signoff/pending
+with its reason, and doc/datasheet.md gives every row at every corner.
 
 ## 3 Set-up
 
@@ -117,15 +117,15 @@ of a run is its verdict, and only SIGNOFF PASS is signed off. Rows and parts not
 yet built are listed, each with its reason, in signoff/pending, which `make test` prints after
 every run.
 
-The sign-off run of revision f0dedb8 (`.ci/run` on a clean clone, 8 cores) took 6 minutes of
-wall time, and its benches and fault reruns 34 CPU minutes against the budget of 220. Its
-verdict was SIGNOFF OPEN: the spec check was open (49 of 58 items passed), with every failure
-on signoff/pending, and both planted faults were caught (the pump mirror fault took the model's
-lowest bandwidth at ss to 13.07 MHz, and the band-search fault failed the logic bench). Every
-row's figure equals that of the run of revision 65f26cb where that run gave one, from which doc/cpu_budget.md is
-priced (54 CPU minutes, with other jobs on the machine). That machine ran the benches about four
-times faster than the one of the run of bf8e591 (158 CPU minutes in 26.5 minutes), so the same
-run would take about 215 CPU minutes there.
+The sign-off run of revision 88f5061 (`.ci/run` on a clean clone with an empty HOME, on a
+machine of 8 cores with nothing else running) took 49 minutes of wall time, and its benches and
+fault reruns 326 CPU minutes (19540 CPU s). That is 22.0 times the tt loop bench's own 888.9 CPU
+s in the same run, inside the budget of 28 times it (doc/cpu_budget.md). Its verdict was SIGNOFF
+OPEN: the spec check was open (50 of 60 items passed), with every failure on signoff/pending,
+and both planted faults were caught (the pump mirror fault took the model's lowest bandwidth at
+ss from 20.64 to 12.00 MHz, and the band-search fault failed 8 checks of the logic bench).
+Machines of this kind differ up to fourfold in speed, so CPU is compared as a ratio to the tt
+loop bench of the same run.
 
 ## 5 Documents
 
