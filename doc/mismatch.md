@@ -67,6 +67,16 @@ Every seed qualifies lock at every corner at the first edge that allows it (lock
 
 mismatch_untrimmed_sigma is missed by seed 103 at every corner (4.57, 4.43 and 5.29 ps) and by seed 102 at ss and ff (3.002 and 3.227 ps), and met by the others (1.66 to 2.93 ps). nominal_interval_rms is missed at every corner (3.77, 3.79 and 4.12 ps), because the rebuilt line has a nominal interval error of that size without mismatch (doc/notes/vcdl_stage-loop-bandwidth.md, section 4). The figure does not depend on the seed.
 
+The table above comes from the line without edge replicas. The sign-off run of revision 88f5061 (`.ci/run` on a clean clone, schematic), whose line has two edge-replica stages in front of stage 1 and a load stage after stage 4, gave the figures in the next table for the same seeds.
+
+| Corner | untrimmed_sigma_ps, seeds 101 to 105 | spe_ps, seeds 101 to 105 | nominal_rms_ps | locked, lock_sample |
+|---|---|---|---:|---|
+| tt_0p70v_25c | 2.21, 3.263, 6.765, 3.317, 2.314 | 3.673, -1.515, 2.176, 1.13, -0.943 | 0.538 | 1 and 18 on every seed |
+| ss_0p665v_125c | 2.406, 3.649, 5.98, 3.595, 1.891 | 4.58, -2.063, 1.843, 2.389, -1.74 | 0.815 | 1 and 18 on every seed |
+| ff_0p735v_m40c | 1.983, 3.269, 7.548, 3.149, 2.583 | 3.56, -1.457, 3.487, 0.597, -0.497 | 0.481 | 1 and 18 on every seed |
+
+nominal_interval_rms is met at every corner there. mismatch_untrimmed_sigma is missed on seeds 102 to 104 and worse than without the replicas, whose own mismatch adds to the line's (doc/mismatch_budget.md), and it stays on signoff/pending after three attempts.
+
 ### 3.2 Time steps of the confirming run
 
 The qualification reads only the monitor's and the window comparators' flags and a mean detector error, so the confirming run was tried at 100 time steps a reference cycle against the 200 of the loop bench. Seed 101 ran both ways at every corner (`signoff sim signoff/rxdll.toml mismatch --corner CORNER --at mismatch_seed=101 --out build/NAME`, 200 steps on revision 78179ef and 100 steps on revision 6c5900d, schematic). The figures of the confirming run and its cost are given in the next table. Points are the accepted time points in loop.dat, and the CPU columns are the bench's own split (closed loop) and its cpu_s (whole seed).
