@@ -224,14 +224,13 @@ def qualification(time, clk_div, flags, vdd, start, period,
     (counted from 1 after start) at which qualified would rise or None,
     and the window of samples that the verdict rests on.
     """
-    time = _increasing("time", time)
-    vdd = _positive("vdd", vdd)
-    period = _positive("period", period)
-    start = _finite("start", start)
-    clock = _waveform(time, clk_div, "clk_div")
+    time, clock = measure._waveform(time, clk_div, "clk_div")
+    vdd = measure._number("vdd", vdd, positive=True)
+    period = measure._number("period", period, positive=True)
+    start = measure._number("start", start)
     if flags is None or set(flags) != set(FLAGS):
         raise ValueError(f"flags must be exactly {', '.join(FLAGS)}, got {sorted(flags or [])}")
-    levels = {name: _waveform(time, flags[name], name) for name in FLAGS}
+    levels = {name: measure._waveform(time, flags[name], name)[1] for name in FLAGS}
 
     # rising clk_div edges, a divided reference period apart
     edges = measure.crossings(time, clock, vdd / 2, "rise")
@@ -269,7 +268,7 @@ def qualification(time, clk_div, flags, vdd, start, period,
 def window_error(ref_edges, errors, window, period, samples=QUALIFY_SAMPLES):
     """Mean detector error of the reference cycles that the window's clk_div
     samples cover, DIVIDE of them for each sample."""
-    ref_edges = _increasing("reference edges", ref_edges)
+    ref_edges = measure._increasing("reference edges", ref_edges, 2)
     errors = np.asarray(errors, dtype=float)
     if errors.shape != ref_edges.shape or not np.all(np.isfinite(errors)):
         raise ValueError("detector errors must be one finite number for each reference edge")
@@ -278,44 +277,6 @@ def window_error(ref_edges, errors, window, period, samples=QUALIFY_SAMPLES):
     if np.sum(inside) != DIVIDE * samples:
         raise ValueError(f"the window holds {int(np.sum(inside))} detector errors, not {DIVIDE * samples}")
     return float(np.mean(errors[inside]))
-
-
-def _increasing(name, values):
-    values = _waveform(None, values, name)
-    if values.size < 2 or np.any(np.diff(values) <= 0):
-        raise ValueError(f"{name} is not strictly increasing")
-    return values
-
-
-def _waveform(time, values, name):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not numeric") from None
-    if values.ndim != 1 or not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} must be a finite one-dimensional series")
-    if time is not None and values.size != time.size:
-        raise ValueError(f"time has {time.size} points but {name} has {values.size}")
-    return values
-
-
-def _finite(name, value):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not np.isfinite(value):
-        raise ValueError(f"{name} is not finite")
-    return value
-
-
-def _positive(name, value):
-    value = _finite(name, value)
-    if value <= 0:
-        raise ValueError(f"{name} must be positive, got {value}")
-    return value
 
 
 def interval_rms(intervals, period):
