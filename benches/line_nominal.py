@@ -8,7 +8,6 @@ import sys
 import line
 import loop
 import mismatch
-import mismatch_budget
 import spicerun
 
 
@@ -22,7 +21,7 @@ def main():
 
     for index, error in enumerate(errors):
         print(f"interval{index}_ps = {error * 1e12:.3f}")
-    print(f"rms_ps = {mismatch_budget.interval_sigma([errors]) * 1e12:.3f}")
+    print(f"rms_ps = {mismatch.error_rms(errors) * 1e12:.3f}")
     print(f"transistors = {line.transistors(env)}")
     print(f"cpu_s = {loop.spent(before):.1f}")
 
