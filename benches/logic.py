@@ -27,6 +27,8 @@ CASES = [
     ("refstop",         "model_tt.params"),
     ("regs",            "model_tt.params"),
     ("regs_fast_bus",   "model_tt.params"),
+    ("hold_with_run",   "model_tt.params"),
+    ("hold_with_run_fast_bus", "model_tt.params"),
 ]
 
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\d+[munpf]?s\)$")

@@ -615,3 +615,25 @@ in the following table.
        empty group and a partial group. benches/mismatch_budget.py's
        sub-group selections get the empty and renamed checks but not the
        group-size check.
+
+1.6  Findings after the rebuilt line
+====================================
+
+The following table lists the defects found after the sign-off run of
+revision 88f5061.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-62
+     - run written with band_hold crossed before the held band, so the
+       loop started in band 0 and ended in FAIL.
+     - high
+     - run crosses in the held band's handshake word.
+     - Logic bench cases hold_with_run and hold_with_run_fast_bus.

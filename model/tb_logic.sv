@@ -428,6 +428,35 @@ module tb_logic;
         check(locked === 1'b1, "locks after run high");
     endtask
 
+
+    // Run low, the held band and run high with band_hold in one write, back
+    // to back: the loop must start in the band written with run.
+    task automatic hold_with_run_case(input real hz, input logic [2:0] held);
+        bit done;
+        logic [7:0] data;
+        set_fref(hz);
+        reset_and_start();
+        wait_settled(5e-6, done);
+        check(locked === 1'b1, $sformatf("locks at %.2f GHz after reset", hz * 1e-9));
+        run_for(0.2e-6);
+        clear_watch();
+
+        cfg_write(A_CTRL, 8'h04);
+        cfg_write(A_BAND, {5'd0, held});
+        cfg_write(A_CTRL, CTRL_HOLD);
+        `WAIT_LEVEL(locked, 1'b0, 1e-6, done)
+        wait_settled(5e-6, done);
+        check(band_at_release == held, $sformatf("first release in held band %0d (%0d)",
+                                                 held, band_at_release));
+        check(locked === 1'b1 && band === held, $sformatf("locks in held band %0d (%0d)", held, band));
+        check(cal_fail === 1'b0, "cal_fail low");
+        check(steps_before_lock == 0, $sformatf("no window step (%0d)", steps_before_lock));
+        run_for(1e-6);
+        check(locked === 1'b1 && band === held && cal_fail === 1'b0, "lock held for 1 us in the held band");
+        cfg_read(A_BANDSTAT, data);
+        check(data[2:0] === held && data[7:4] === 4'd6, $sformatf("BANDSTAT %h", data));
+    endtask
+
     // ==================================================================
     // Main
     // ==================================================================
@@ -451,6 +480,11 @@ module tb_logic;
             // a bus clock of 1 GHz, faster than clk_div at 1.6 GHz
             cfg_half_fs = 500000;
             regs_case(1.6e9, 3'd5);
+        end
+        else if (case_name == "hold_with_run") hold_with_run_case(2.0e9, 3'd2);
+        else if (case_name == "hold_with_run_fast_bus") begin
+            cfg_half_fs = 500000;
+            hold_with_run_case(1.6e9, 3'd5);
         end
         else $fatal(1, "LOGIC ERROR unknown case %s", case_name);
 

@@ -3,8 +3,10 @@
 // ------------------------------------------------------------------
 // The source reloads its holding register only after the destination
 // has acknowledged the previous word, so the holding register is
-// stable whenever the destination copies it. Every completed transfer
-// pulses dst_update, which doubles as a heartbeat of the source clock.
+// stable whenever the destination copies it. src_load marks the source
+// cycle whose src_data is taken into the holding register. Every
+// completed transfer pulses dst_update, which doubles as a heartbeat of
+// the source clock.
 module rxdll_cdc #(
     parameter int               WIDTH = 8,
     parameter logic [WIDTH-1:0] INIT  = '0
@@ -12,6 +14,7 @@ module rxdll_cdc #(
     input  logic             src_clk,
     input  logic             src_rst_n,
     input  logic [WIDTH-1:0] src_data,
+    output logic             src_load,
     input  logic             dst_clk,
     input  logic             dst_rst_n,
     output logic [WIDTH-1:0] dst_data,
@@ -29,11 +32,13 @@ module rxdll_cdc #(
         .clk(src_clk), .rst_n(src_rst_n), .d(acknowledge), .q(acknowledge_seen)
     );
 
+    assign src_load = acknowledge_seen == request;
+
     always_ff @(posedge src_clk or negedge src_rst_n) begin
         if (!src_rst_n) begin
             request <= 1'b0;
             hold    <= INIT;
-        end else if (acknowledge_seen == request) begin
+        end else if (src_load) begin
             hold    <= src_data;
             request <= ~request;
         end

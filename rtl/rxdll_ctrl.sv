@@ -35,7 +35,10 @@ module rxdll_ctrl (
 
     logic        div_rst_n, cfg_rst_n;
     logic        early_s, inwin_s, harm_s, below_s, above_s;
-    logic [7:0]  control_cfg, control;
+    logic [7:0]  control_cfg;
+    logic        word_load, run_low_held, word_run;
+    logic [5:0]  word;              // restart toggle, held band, band_hold, run
+    logic [1:0]  levels;            // eq_allow, standby or run low
     logic        restart_seen;
     logic [16:0] status, status_cfg;
     logic        status_update;
@@ -65,31 +68,50 @@ module rxdll_ctrl (
         .control(control_cfg), .status(status_cfg), .status_update(status_update)
     );
 
-    // Run, standby and the equaliser enable cross through their own
-    // synchronisers to keep the wake latency short. The held band, its
-    // enable and the restart toggle cross as one word, so that a restart
-    // never overtakes a band written before it.
-    rxdll_sync #(.WIDTH(3), .INIT(CONTROL_RESET[2:0])) u_control_sync (
-        .clk(clk_div), .rst_n(div_rst_n), .d(control_cfg[2:0]), .q(control[2:0])
+    // run crosses in one handshake word with band_hold, the held band and
+    // the restart toggle, so the sequencer never starts on a band or a
+    // restart older than run. A run low is held in the word until one
+    // word has carried it, so a low shorter than a handshake is not lost.
+    always_ff @(posedge cfg_clk or negedge cfg_rst_n) begin
+        if (!cfg_rst_n)
+            run_low_held <= 1'b0;
+        else if (word_load && !word_run)
+            run_low_held <= 1'b0;
+        else if (!control_cfg[0])
+            run_low_held <= 1'b1;
+    end
+
+    assign word_run = control_cfg[0] && !run_low_held;
+
+    rxdll_cdc #(.WIDTH(6), .INIT({CONTROL_RESET[7:3], CONTROL_RESET[0]})) u_word_cdc (
+        .src_clk(cfg_clk), .src_rst_n(cfg_rst_n), .src_data({control_cfg[7:3], word_run}),
+        .src_load(word_load),
+        .dst_clk(clk_div), .dst_rst_n(div_rst_n), .dst_data(word), .dst_update()
     );
 
-    rxdll_cdc #(.WIDTH(5), .INIT(CONTROL_RESET[7:3])) u_band_cdc (
-        .src_clk(cfg_clk), .src_rst_n(cfg_rst_n), .src_data(control_cfg[7:3]),
-        .dst_clk(clk_div), .dst_rst_n(div_rst_n), .dst_data(control[7:3]), .dst_update()
+    // Standby and eq_allow are levels on their own synchronisers, which
+    // keeps the wake latency near one cfg_clk cycle plus three clk_div
+    // cycles. The standby lane also carries run low, so a stop starts the
+    // drain at that latency and a standby is never left ahead of a run low
+    // still in the word.
+    rxdll_sync #(.WIDTH(2),
+                 .INIT({CONTROL_RESET[2], CONTROL_RESET[1] | !CONTROL_RESET[0]})) u_level_sync (
+        .clk(clk_div), .rst_n(div_rst_n),
+        .d({control_cfg[2], control_cfg[1] | !control_cfg[0]}), .q(levels)
     );
 
     rxdll_cdc #(.WIDTH(17)) u_status_cdc (
-        .src_clk(clk_div), .src_rst_n(div_rst_n), .src_data(status),
+        .src_clk(clk_div), .src_rst_n(div_rst_n), .src_data(status), .src_load(),
         .dst_clk(cfg_clk), .dst_rst_n(cfg_rst_n), .dst_data(status_cfg),
         .dst_update(status_update)
     );
 
-    // restart arrives as a toggle of the control word's top bit
+    // restart arrives as a toggle of the word's top bit
     always_ff @(posedge clk_div or negedge div_rst_n) begin
         if (!div_rst_n)
             restart_seen <= CONTROL_RESET[7];
         else
-            restart_seen <= control[7];
+            restart_seen <= word[5];
     end
 
     assign status = {retry_count, loss_count, state_code, band,
@@ -120,9 +142,9 @@ module rxdll_ctrl (
 
     rxdll_seq u_seq (
         .clk(clk_div), .rst_n(div_rst_n),
-        .run(control[0]), .standby_request(control[1]), .eq_allow(control[2]),
-        .band_hold(control[3]), .band_value(control[6:4]),
-        .restart(control[7] != restart_seen),
+        .run(word[0]), .standby_request(levels[0]), .eq_allow(levels[1]),
+        .band_hold(word[1]), .band_value(word[4:2]),
+        .restart(word[5] != restart_seen),
         .early(early_s), .qualified(qualified), .lost(lost),
         .window_below(window_below), .window_above(window_above), .harmonic(harmonic),
         .at_slowest(at_slowest), .at_fastest(at_fastest),

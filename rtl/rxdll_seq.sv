@@ -85,6 +85,7 @@ module rxdll_seq #(
     logic       vctrl_preset, vctrl_preset_next;
     logic       trims_fresh, trims_fresh_next;
     logic       eq_settled, eq_settled_next;
+    logic       drain_to_off, drain_to_off_next;
     logic [1:0] last_step, last_step_next;
     logic [1:0] retries, retries_next;
     logic [3:0] losses, losses_next;
@@ -108,6 +109,7 @@ module rxdll_seq #(
         vctrl_preset_next   = vctrl_preset;
         trims_fresh_next    = trims_fresh;
         eq_settled_next     = eq_settled;
+        drain_to_off_next   = drain_to_off;
         last_step_next      = last_step;
         retries_next        = retries;
         losses_next         = losses;
@@ -177,8 +179,9 @@ module rxdll_seq #(
 
                 S_ACQUIRE: begin
                     if (!run || standby_request) begin
-                        state_next = S_DRAIN;
-                        count_next = '0;
+                        state_next        = S_DRAIN;
+                        count_next        = '0;
+                        drain_to_off_next = !run;
                     end else if (harmonic || count == 8'(ACQUIRE_TIMEOUT)) begin
                         count_next = '0;
                         if (retries == 2'(MAX_RETRIES)) begin
@@ -219,8 +222,9 @@ module rxdll_seq #(
 
                 S_SETTLE, S_LOCKED: begin
                     if (!run || standby_request) begin
-                        state_next = S_DRAIN;
-                        count_next = '0;
+                        state_next        = S_DRAIN;
+                        count_next        = '0;
+                        drain_to_off_next = !run;
                     end else if (harmonic) begin
                         state_next          = S_PRESET;
                         count_next          = '0;
@@ -244,10 +248,13 @@ module rxdll_seq #(
                     end
                 end
 
-                // the equaliser stops before the line so that no window is cut
+                // the equaliser stops before the line so that no window is cut;
+                // a run low seen in the drain ends in OFF even if run is back,
+                // so that run high calibrates again with the band sent with it
                 S_DRAIN: begin
+                    drain_to_off_next = drain_to_off || !run;
                     if (count == 8'(DRAIN_CYCLES - 1)) begin
-                        if (run)
+                        if (!drain_to_off_next)
                             state_next = S_STANDBY;
                         else
                             state_next = S_OFF;
@@ -329,6 +336,7 @@ module rxdll_seq #(
             vctrl_preset   <= 1'b1;
             trims_fresh    <= 1'b1;
             eq_settled     <= 1'b0;
+            drain_to_off   <= 1'b0;
             last_step      <= DIR_NONE;
             retries        <= '0;
             losses         <= '0;
@@ -347,6 +355,7 @@ module rxdll_seq #(
             vctrl_preset   <= vctrl_preset_next;
             trims_fresh    <= trims_fresh_next;
             eq_settled     <= eq_settled_next;
+            drain_to_off   <= drain_to_off_next;
             last_step      <= last_step_next;
             retries        <= retries_next;
             losses         <= losses_next;

@@ -211,7 +211,7 @@ The registers of rxdll_ctrl are given in the next table. Reserved bits read 0, a
 | 6 | VERSION | read | 0x01 | register map version |
 | 7 | SCRATCH | read, write | 0x00 | bus test |
 
-Control fields cross into the clk_div domain through synchronisers and status returns the same way. clk_stopped is raised after 64 cfg_clk cycles without a status transfer from the clk_div domain, because logic clocked by the forwarded clock cannot see that clock vanish, and its return starts a recalibration.
+With band_hold set the search is skipped and the loop is released in the band of the BAND register. A new held band takes effect at a restart or when run rises, also when run and band_hold are raised in the same write. Control fields cross into the clk_div domain through synchronisers and status returns the same way. clk_stopped is raised after 64 cfg_clk cycles without a status transfer from the clk_div domain, because logic clocked by the forwarded clock cannot see that clock vanish, and its return starts a recalibration.
 
 ## 5 Standby
 

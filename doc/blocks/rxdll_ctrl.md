@@ -58,7 +58,7 @@ The states and the outputs that each state drives are given in the next table. T
 | 4 | ACQUIRE | 1 | 1 | 1 | 0 | 0 | qualified, window step, harmonic, time-out |
 | 5 | SETTLE | 1 | 1 | 1 | 0 | eq_allow | 40 cycles, loss, harmonic |
 | 6 | LOCKED | 1 | 1 | 1 | 0 | eq_allow | loss, harmonic, standby |
-| 7 | DRAIN | 1 | 1 | 1 | 0 | 0 | 4 cycles, to STANDBY or OFF |
+| 7 | DRAIN | 1 | 1 | 1 | 0 | 0 | 4 cycles, to STANDBY, or to OFF if run was low in it |
 | 8 | STANDBY | 1 | 0 | 0 | 0 | 0 | wake, to RELEASE |
 | 9 | FAIL | 1 | 1 | 0 | 1 | 0 | restart or run low |
 
@@ -93,6 +93,7 @@ The cases below are decided by the design, where the architecture leaves them op
 - A standby request is taken in ACQUIRE, SETTLE and LOCKED. During PRESET, SEARCH and RELEASE it waits until the loop is released, and in FAIL it is ignored.
 - Standby and run low both pass through DRAIN, so eq_en is low for 4 cycles (two equaliser cycles) before en_line falls, and a started equaliser window always completes. eq_en rises only in SETTLE and LOCKED, when the line has run for at least 16 cycles.
 - Wake goes through RELEASE without the preset, so vctrl and the band are kept.
+- A drain in which run was seen low ends in OFF even when run is high again, so that run high calibrates anew with the band written with it. A run low shorter than a handshake still reaches the sequencer, because the word holds it until one transfer has carried it.
 - The watchdog in the register block declares clk_div stopped after 64 cfg_clk cycles without a status transfer. The first transfer after a stop restarts the calibration, because the reference may have returned at another frequency. A stop shorter than 64 cfg_clk cycles is not seen.
 - The IP calibrates after reset without any register access and without cfg_clk, since the clk_div side of every crossing resets to the register block's reset values.
 
@@ -115,13 +116,13 @@ With band_hold set the search is skipped and the loop is released in the band of
 
 ## 6 Clock domains
 
-Every analog flag passes a two-flop synchroniser into clk_div. run, standby and eq_allow each cross through their own synchroniser, which keeps the wake latency near one cfg_clk cycle plus three clk_div cycles. The held band, band_hold and the restart toggle cross together through a toggle handshake, so a restart never arrives ahead of a band written before it. The status word (17 bits) crosses back to cfg_clk through a second handshake, and every completed transfer restarts the watchdog. The handshake reloads its holding register only after the previous word has been acknowledged, so the holding register is stable whenever the other side copies it.
+Every analog flag passes a two-flop synchroniser into clk_div. run, band_hold, the held band and the restart toggle cross together through a toggle handshake, so the sequencer never starts on a band or a restart written before run. standby and eq_allow each cross through their own synchroniser, which keeps the wake latency near one cfg_clk cycle plus three clk_div cycles. The standby synchroniser carries standby or run low, so a stop starts the drain at that latency and a wake is never seen ahead of a run low that is still in the word. The status word (17 bits) crosses back to cfg_clk through a second handshake, and every completed transfer restarts the watchdog. The handshake reloads its holding register only after the previous word has been acknowledged, so the holding register is stable whenever the other side copies it.
 
 rst_n is asserted asynchronously in both domains and released through a reset synchroniser in each.
 
 ## 7 Synthesis
 
-`make synth` runs rtl/synth.ys in Yosys (read_slang, generic synth). It fails on any latch left after proc, on any latch or set-reset cell after synth, and on any problem found by `check -assert`, which includes multiple drivers. The run of this revision gave 725 generic cells, 167 of them flip-flops, with no latch and no problem. `make test` runs it ahead of the unit tests.
+`make synth` runs rtl/synth.ys in Yosys (read_slang, generic synth). It fails on any latch left after proc, on any latch or set-reset cell after synth, and on any problem found by `check -assert`, which includes multiple drivers. The run of this revision gave 724 generic cells, 169 of them flip-flops, with no latch and no problem. `make test` runs it ahead of the unit tests.
 
 ## 8 Model
 
@@ -216,11 +217,13 @@ The logic bench, benches/logic.py, compiles model/tb_logic.sv with the RTL and t
 | refstop | tt, 2.0 GHz, back at 2.4 GHz | ckp stopped for 2 us, STATUS shows the stop, calibration restarts, lock in the band for 2.4 GHz, clear of the seen bit | 8 |
 | regs | tt, 2.0 GHz, cfg_clk 133 MHz | reset values, SCRATCH, STATUS, BANDSTAT, EVENTS, held band 2, search again, run low and high | 18 |
 | regs_fast_bus | tt, 1.6 GHz, cfg_clk 1 GHz | as regs, with held band 5 and a bus clock faster than clk_div | 18 |
+| hold_with_run | tt, 2.0 GHz, cfg_clk 133 MHz | from lock, CTRL = 0x04, BAND = 2 and CTRL = 0x0D written back to back, first release and lock in band 2, no window step, cal_fail low, lock held for 1 us, BANDSTAT | 9 |
+| hold_with_run_fast_bus | tt, 1.6 GHz, cfg_clk 1 GHz | as hold_with_run, with held band 5 | 9 |
 
 The phase step in phase_loss holds the pump off, because the loop alone pulls a 60 ps error back inside the monitor's window in about three logic cycles, under the 4-cycle rule. The harmonic case forces the band seen by the model, as a fault on the analog side, because no band of the tt tables holds both the right lock point and the harmonic one. It also holds the pump off for four reference cycles while vctrl is set to the harmonic point, so that the detector restarts with P4 paired one period late.
 
 The reset test, model/tb_reset.sv, drives rxdll_ctrl alone. It asserts rst_n from power-up with both clocks running and samples the 21 output bits twice during reset and at 400 clk_div edges after release. It then asserts reset again with both clocks stopped, samples once, and samples at 100 edges after the second release. reset_unknowns is the sum of unknown bits over those 503 samples.
 
-`signoff sim signoff/rxdll.toml logic --corner tt_0p70v_25c` gave failures = 0, reset_unknowns = 0 and cases = 13 in 16.4 CPU s. The planted fault tests/faults/logic_band_search.patch makes the search release one band slower than the first late band. Applied to a copy, the logic bench then gave failures = 8 (the search's band in every cold case and in band_step, an extra window step at 2.0 and 2.4 GHz, and the band of the second search in regs_fast_bus). A copy with the reset of cfg_rdata removed gave reset_unknowns = 8 in the reset test.
+`signoff sim signoff/rxdll.toml logic --corner tt_0p70v_25c` gave failures = 0, reset_unknowns = 0 and cases = 15 in 10.2 CPU s. The planted fault tests/faults/logic_band_search.patch makes the search release one band slower than the first late band. Applied to a copy, the logic bench then gave failures = 8 (the search's band in every cold case and in band_step, an extra window step at 2.0 and 2.4 GHz, and the band of the second search in regs_fast_bus). A copy with the reset of cfg_rdata removed gave reset_unknowns = 8 in the reset test.
 
 The model's own cases were run by hand with tb_model. At 50.5 % duty the cold lock took 224 to 541 ns over the three parameter files at 1.6, 2.0 and 2.4 GHz, the longest at ff and 1.6 GHz in band 7. At 50 % duty and 2.4 GHz every start phase from 0 to 7/8 of a period gave the expected first sign with each file. These are model figures, with the parameter files of section 8.1, and not the model bench's.
