@@ -357,8 +357,8 @@ coverage are listed in the following table, in the same form as section
      - Each transconductor reaches its trim through a transmission gate
        on phi2, and with eq_en low its output is held at mid-range, so
        the off gate sits well below threshold. Over 10 us at ss a trim
-       moves by under 1 mV near mid-range and 8 to 14 mV at the range
-       ends, and the two trims of an averager no longer pull together.
+       moves by under 1 mV near mid-range and 8 to 14 mV at 0.2 and 0.8
+       of vdd, and the two trims of an averager no longer pull together.
      - Row relock of the model bench, fed by the standby deck's transistor
        runs: 86 cycles at every corner at revision 77ab833
        (doc/notes/model-standby-trim-droop.md).
@@ -619,8 +619,8 @@ in the following table.
 1.6  Findings after the rebuilt line
 ====================================
 
-The following table lists the defects found after the sign-off run of
-revision 88f5061.
+The following table lists the defects in the logic and the datasheet
+found after the sign-off run of revision 88f5061.
 
 .. list-table::
    :header-rows: 1
@@ -637,3 +637,9 @@ revision 88f5061.
      - high
      - run crosses in the held band's handshake word.
      - Logic bench cases hold_with_run and hold_with_run_fast_bus.
+   * - DR-63
+     - The datasheet's trim droop held only from 0.2 to 0.8 of vdd, its
+       vctrl droop left out the line's gates, and 50 % duty went unsaid.
+     - medium
+     - Each figure states its condition.
+     - Documents only.

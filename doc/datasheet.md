@@ -16,7 +16,7 @@ The IP's ports are given in the next table.
 
 | Port | Direction | Description |
 |---|---|---|
-| ckp, ckn | in | forwarded clock, rail-to-rail differential, 1.6 to 2.4 GHz |
+| ckp, ckn | in | forwarded clock, rail-to-rail differential, 1.6 to 2.4 GHz. The spacing figures are for 50 % duty, and a duty error of ckp passes into the spacing |
 | ibias | in | 20 uA from the chip's bias block, flowing into the pin |
 | p0 to p7 | out | phases, P(k) at k T/8 plus the insertion delay (section 3.2) after the rising ckp crossing |
 | clk_div | out | f_ref/4, clocks rxdll_ctrl, runs whenever ckp runs |
@@ -150,11 +150,13 @@ The model bench's figures at each corner, from the same run, are given in the ne
 | Releases with a wrong first correction |  | 0 | 0 | 0 |
 | Filter capacitance with the line's load | pF | 2.2226 | 2.4961 | 1.9663 |
 | The running line's share of it | pF | 0.16504 | 0.1319 | 0.21533 |
-| vctrl droop over 10 us of standby | mV | 0.054977 | 1.2417 | 0.17883 |
-| Largest trim droop over 10 us of standby (schematic) | mV | 2.4057 | 15.387 | 2.9319 |
+| vctrl droop over 10 us of standby from the pump, filter and window leakage | mV | 0.054977 | 1.2417 | 0.17883 |
+| Largest trim droop over 10 us of standby, trims between 0.2 and 0.8 of vdd (schematic) | mV | 2.4057 | 15.387 | 2.9319 |
 | Largest leakage into vctrl, en low | nA | -0.012219 | -0.30992 | -0.035161 |
 | Pump current up and dn at vmid (schematic) | uA | 192.35, 193.17 | 176.52, 176.92 | 202.05, 203.15 |
 | CPU time of the run | s | 319.2 | 298.03 | 370.22 |
+
+The vctrl droop row comes from the leakage of the pump, filter and window into vctrl, as the model takes it. It leaves out the gates of the five stages on vctrl (xs0 to xs4), which stay on it in standby. Their current, read outside CI at each corner on the standby deck (benches/standby.sp, whose held vctrl carries only those gates, schematic), adds more droop than the row's figure at tt and ff and about as much at ss. The trim droop row is for trims started between 0.2 and 0.8 of vdd. A trim nearer the rails droops faster, and from 0.6 V at ss and 125 C it moved by more than 14 mV over 10 us in the same deck, run outside CI.
 
 doc/phase_noise_tt.png shows the estimated phase noise of P4 by source at tt (`make phasenoise`).
 
@@ -215,7 +217,7 @@ With band_hold set the search is skipped and the loop is released in the band of
 
 ## 5 Standby
 
-Standby keeps vctrl on the filter capacitor and the trims on theirs. The longest standby after which relock from standby is stated is 10 us. The model bench measures the pump's leakage into vctrl with en low at each corner, and the trims' droop and the pull between the two trims of each averager in transistor runs of the standby deck (benches/standby.sp). It then runs relock after 10 us of standby at 1.6, 2.0 and 2.4 GHz, counted until the loop is locked and every interval is within 3 ps (row relock). The averagers' output switches hold each trim within about 1 mV near mid-range and within 8 to 14 mV at the ends of its range over 10 us at ss and 125 C, and the two trims of a stage no longer pull together (figures in section 3.3, note doc/notes/model-standby-trim-droop.md).
+Standby keeps vctrl on the filter capacitor and the trims on theirs. The longest standby after which relock from standby is stated is 10 us. The model bench measures the pump's leakage into vctrl with en low at each corner, and the trims' droop and the pull between the two trims of each averager in transistor runs of the standby deck (benches/standby.sp). It then runs relock after 10 us of standby at 1.6, 2.0 and 2.4 GHz, counted until the loop is locked and every interval is within 3 ps (row relock). The averagers' output switches hold each trim within about 1 mV near mid-range and within 8 to 14 mV at 0.2 and 0.8 of vdd over 10 us at ss and 125 C, and the two trims of a stage no longer pull together. A trim nearer the rails droops faster, and from 0.6 V at ss and 125 C it moves by more than 14 mV (figures in section 3.3, note doc/notes/model-standby-trim-droop.md).
 
 ## 6 Not yet built
 
