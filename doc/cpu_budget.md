@@ -26,7 +26,7 @@ Each bench runs once per corner and per combination of its rows' 'at' values. Th
 | fault logic_band_search (logic bench) | tt |  | 1 | 0.01 | 0.01 |
 | Total | | | 46 | | 21.98 |
 
-The total is 19540 CPU s, 21.98 times the tt loop bench, and the whole `.ci/run` took 49 minutes of wall time on 8 cores. The mismatch bench is 63 % of it. A seed runs the detector deck, five runs of the line deck (three for the lock point under mismatch, two for the nominal line) and 99 reference cycles of the whole loop deck at 100 steps a cycle, which cover the settling and rxdll_ctrl's whole qualification of 16 clk_div samples with the synchroniser's latency. At 100 steps a cycle seed 101 gave the same flags and the same static phase error within 0.02 ps as at 200 at every corner, but saved under 10 % of the CPU (doc/mismatch.md). The 43-cycle run it replaced cost about half as much a seed. The loop and mismatch decks hold 899 transistors, and the line holds seven stages, five of them on vctrl.
+The total is 19540 CPU s, 21.98 times the tt loop bench, and the whole `.ci/run` took 49 minutes of wall time on 8 cores. The sign-off run of revision e1d0e91, with the same decks and two more Icarus cases in the logic bench, gave 18393 CPU s in 46 minutes, 22.52 times its tt loop bench of 816.9 CPU s. That loop run took 8 % less CPU than in the run of 88f5061 and the whole run 6 % less, so the ratio moves by about half a unit between runs of the same decks. The mismatch bench is 63 % of it. A seed runs the detector deck, five runs of the line deck (three for the lock point under mismatch, two for the nominal line) and 99 reference cycles of the whole loop deck at 100 steps a cycle, which cover the settling and rxdll_ctrl's whole qualification of 16 clk_div samples with the synchroniser's latency. At 100 steps a cycle seed 101 gave the same flags and the same static phase error within 0.02 ps as at 200 at every corner, but saved under 10 % of the CPU (doc/mismatch.md). The 43-cycle run it replaced cost about half as much a seed. The loop and mismatch decks hold 899 transistors, and the line holds seven stages, five of them on vctrl.
 
 ## 3 Loop run length
 
